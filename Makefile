@@ -1,0 +1,29 @@
+PYTHON ?= python3
+XSCHEM ?= xschem
+NETLIST_DIR := build/netlist
+CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
+NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS))) $(NETLIST_DIR)/INVx1_ASAP7_75t_R.spice
+KIT_NETLIST := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
+
+.PHONY: all netlists test clean
+
+all: netlists
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+$(NETLIST_DIR)/%.spice: xschem/cells/%.sch xschem/cells/%.sym $(wildcard xschem/symbols/*.sym) xschem/xschemrc
+	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	  -o $(NETLIST_DIR) -N $*.spice $<
+	@test -s $@
+
+$(NETLIST_DIR)/INVx1_ASAP7_75t_R.spice: scripts/kit_cell.py
+	@mkdir -p $(NETLIST_DIR)
+	$(PYTHON) scripts/kit_cell.py $(KIT_NETLIST) INVx1_ASAP7_75t_R $@
+
+clean:
+	rm -rf build
+
+# Block build rules
+-include mk/*.mk

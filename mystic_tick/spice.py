@@ -1,0 +1,110 @@
+"""Run ngspice decks for the benches, under signoff or on their own."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "asap7"
+
+# CORNERS
+# Kept equal to the specification's corners; used only when a bench runs outside signoff.
+CORNERS = {
+    "tt": dict(process="TT", vdd=0.70, temp=25, cap_scale=1.0),
+    "ss": dict(process="SS", vdd=0.665, temp=125, cap_scale=1.15),
+    "ff": dict(process="FF", vdd=0.735, temp=-40, cap_scale=0.85),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def vdd():
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    return CORNERS[corner_name()]["vdd"]
+
+
+def header_text(corner=None):
+    """Model, temperature and parameters of the corner, as signoff gives them."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path and corner is None:
+        return Path(path).read_text()
+    c = CORNERS[corner or corner_name()]
+    return "\n".join([
+        f"* {corner or corner_name()}",
+        f".include {KIT}/models/ngspice/7nm_{c['process']}.pm",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        f".param cap_scale={c['cap_scale']}",
+        f'.include "{ROOT}/spice/wire_load.spice"',
+        "",
+    ])
+
+
+def netlist_text(cells):
+    """The cells' netlists: signoff's under a run, else the built ones and the kit inverter."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text() + "\n"
+    lines = []
+    for cell in cells:
+        built = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not built.exists():
+            raise SimulationError(f"no netlist for cell {cell}: run make netlists")
+        lines.append(f'.include "{built}"')
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    Path(folder, ".spiceinit").write_text(
+        "set num_threads=1\n"
+        "set ng_nomodcheck\n"
+        f"osdi {KIT}/models/osdi/bsimcmg.osdi\n"
+    )
+
+
+def run(deck, folder, name="run", timeout=3600, needs=("wrdata",)):
+    """Write deck to folder/name.sp, run ngspice in batch mode, and return its log.
+
+    ngspice exits 0 after an aborted transient, so the log is read for errors and
+    for the end of the analysis.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        proc = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+            text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as err:
+        raise SimulationError(f"{folder / name}: ngspice timed out after {timeout} s") from err
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|aborted|timestep too small|singular matrix", line, re.I)
+           and "no error" not in line.lower()]
+    if proc.returncode != 0 or bad:
+        raise SimulationError(f"{folder / name}: ngspice failed: {bad[:3] or proc.returncode}")
+    return log
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file written with 'set wr_singlescale' into (time, columns...)."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != columns + 1:
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {columns + 1}")
+    return data[:, 0], data[:, 1:]
