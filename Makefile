@@ -5,14 +5,16 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS))) $(NETLIST_DIR)/INVx1_ASAP7_75t_R.spice
 KIT_NETLIST := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 
-.PHONY: all netlists test clean
+.PHONY: all build netlists test lock clean
 
-all: netlists
+all: build lock
+
+build: netlists
 
 # NETLISTS
 netlists: $(NETLISTS)
 
-$(NETLIST_DIR)/%.spice: xschem/cells/%.sch xschem/cells/%.sym $(wildcard xschem/symbols/*.sym) xschem/xschemrc
+$(NETLIST_DIR)/%.spice: xschem/cells/%.sch $(wildcard xschem/cells/*.sch xschem/cells/*.sym xschem/symbols/*.sym) xschem/xschemrc
 	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	  -o $(NETLIST_DIR) -N $*.spice $<
@@ -21,6 +23,15 @@ $(NETLIST_DIR)/%.spice: xschem/cells/%.sch xschem/cells/%.sym $(wildcard xschem/
 $(NETLIST_DIR)/INVx1_ASAP7_75t_R.spice: scripts/kit_cell.py
 	@mkdir -p $(NETLIST_DIR)
 	$(PYTHON) scripts/kit_cell.py $(KIT_NETLIST) INVx1_ASAP7_75t_R $@
+
+# TESTS
+test:
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/mystic_tick.toml
+
+# TYPICAL LOCK
+lock: build
+	$(PYTHON) benches/loop.py --corner tt --folder build/lock_tt --plot doc/img/lock_transient_tt.png
 
 clean:
 	rm -rf build

@@ -73,7 +73,7 @@ def spiceinit(folder):
     )
 
 
-def run(deck, folder, name="run", timeout=3600, needs=("wrdata",)):
+def run(deck, folder, name="run", timeout=3600):
     """Write deck to folder/name.sp, run ngspice in batch mode, and return its log.
 
     ngspice exits 0 after an aborted transient, so the log is read for errors and
