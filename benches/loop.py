@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from mystic_tick import figures, model, spice  # noqa: E402
+from mystic_tick import figures, model, spice, tdc_code  # noqa: E402
 from mystic_tick.dco_table import measure  # noqa: E402
 
 F_REF = 250e6
@@ -112,20 +112,27 @@ xlogic VDD 0 REF_B RST_N {bus("T", 10)} {bus("CR", 5)} {bus("CN", 5)}
 
 
 def read_trace(path):
-    """phi_e per REF cycle in UI from the logic's trace, in cycle order."""
+    """phi_e (UI) and TDC code k per REF cycle from the logic's trace, in cycle order."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path}: missing")
     rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
         try:
-            rows.append((int(fields[0]), int(fields[1]) / 65536))
-        except (ValueError, IndexError) as err:
+            if len(fields) != 7:
+                raise ValueError
+            rows.append((int(fields[0]), int(fields[1]) / 65536, int(fields[2])))
+        except ValueError as err:
             raise spice.SimulationError(f"{path}:{number}: cannot read '{line}'") from err
     if not rows:
         raise spice.SimulationError(f"{path}: no cycles")
     rows.sort()
-    return np.array([phi for _, phi in rows])
+    if [row[0] for row in rows] != list(range(len(rows))):
+        raise spice.SimulationError(f"{path}: cycles missing or repeated")
+    return np.array([row[1] for row in rows]), np.array([row[2] for row in rows])
 
 
 def plot(model_phi, loop_phi, op, path, corner):
@@ -168,9 +175,6 @@ def main():
     for key in ("band", "fine", "k_hz", "gain"):
         print(f"operating_{key} = {op[key]:.6g}")
 
-    model_phi = model.step_response(k=op["k_ui"], gain=op["gain"], fine=op["fine"], nr=NR,
-                                    step_ui=STEP_UI, cycles=CYCLES)
-
     library = ROOT / "build" / "cosim" / "adpll_cosim.so"
     if not library.exists():
         raise SystemExit(f"{library} missing: run make build")
@@ -181,9 +185,15 @@ def main():
         raise SystemExit("the logic library did not load")
     cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start) / 60
 
-    loop_phi = read_trace(folder / "loop" / "logic_trace.txt")[:CYCLES]
+    loop_phi, codes = read_trace(folder / "loop" / "logic_trace.txt")
     if len(loop_phi) < CYCLES:
         raise SystemExit(f"the loop ran {len(loop_phi)} of {CYCLES} REF cycles")
+    loop_phi = loop_phi[:CYCLES]
+
+    # The model starts from the DCO phase of the loop's first sample.
+    model_phi = model.step_response(op["k_ui"], abs(op["gain"]), op["fine"], NR,
+                                    step_ui=STEP_UI, cycles=CYCLES,
+                                    start_phase=tdc_code.xi(int(codes[0])))
     print(f"lock_error_ui = {figures.lock_error_ui(loop_phi):.4f}")
     print(f"step_mismatch_pct = {figures.step_mismatch_pct(model_phi, loop_phi):.2f}")
     print(f"model_lock_error_ui = {figures.lock_error_ui(model_phi):.4f}")

@@ -1,0 +1,80 @@
+import numpy as np
+import pytest
+
+from mystic_tick.figures import lock_error_ui, step_mismatch_pct
+
+N = np.arange(64)
+MODEL = 0.5 * (1 - N / 32) * np.exp(-N / 32)
+
+
+def test_lock_error_constant():
+    assert lock_error_ui(np.full(180, -0.02)) == pytest.approx(0.02)
+
+
+def test_lock_error_takes_worst_window():
+    phi_e = np.zeros(180)
+    phi_e[170] = 0.8
+    assert lock_error_ui(phi_e) == pytest.approx(0.05)
+
+
+def test_lock_error_window_ends_both_orders():
+    early = np.zeros(180)
+    early[148:164] = 0.04
+    early[164:180] = 0.01
+    late = np.zeros(180)
+    late[148:164] = 0.01
+    late[164:180] = 0.04
+    assert lock_error_ui(early) == pytest.approx(0.04)
+    assert lock_error_ui(late) == pytest.approx(0.04)
+
+
+def test_lock_error_ignores_earlier_cycles():
+    phi_e = np.zeros(180)
+    phi_e[147] = 10.0
+    phi_e[180 - 32] = 0.32
+    assert lock_error_ui(phi_e) == pytest.approx(0.02)
+
+
+def test_lock_error_uses_first_cycles_only():
+    phi_e = np.zeros(200)
+    phi_e[185] = 5.0
+    assert lock_error_ui(phi_e, 180) == 0
+
+
+@pytest.mark.parametrize("bad", [np.zeros(179), np.r_[np.zeros(170), np.nan, np.zeros(9)],
+                                 np.zeros((180, 2)), []])
+def test_lock_error_bad_input_raises(bad):
+    with pytest.raises(ValueError):
+        lock_error_ui(bad)
+
+
+def test_mismatch_review_cases():
+    double = 0.5 * (1.207 * np.exp(-0.107 * N) - 0.207 * np.exp(-0.0183 * N))
+    half = 0.5 * np.exp(-N / 64) * (np.cos(N / 64) - np.sin(N / 64))
+    assert step_mismatch_pct(MODEL, double) == pytest.approx(42, abs=3)
+    assert step_mismatch_pct(MODEL, half) == pytest.approx(57, abs=3)
+
+
+def test_mismatch_known_scales():
+    assert step_mismatch_pct(MODEL, MODEL) == 0
+    assert step_mismatch_pct(MODEL, 2 * MODEL) == pytest.approx(100)
+    assert step_mismatch_pct(2 * MODEL, MODEL) == pytest.approx(50)
+    assert step_mismatch_pct(MODEL, -MODEL) == pytest.approx(200)
+
+
+def test_mismatch_uses_64_cycles():
+    loop = np.r_[MODEL, np.full(100, 9.0)]
+    assert step_mismatch_pct(np.r_[MODEL, np.zeros(100)], loop) == 0
+
+
+@pytest.mark.parametrize("bad", [MODEL[:63], np.r_[MODEL[:10], np.nan, MODEL[11:]]])
+def test_mismatch_bad_input_raises(bad):
+    with pytest.raises(ValueError):
+        step_mismatch_pct(MODEL, bad)
+    with pytest.raises(ValueError):
+        step_mismatch_pct(bad, MODEL)
+
+
+def test_mismatch_zero_model_raises():
+    with pytest.raises(ValueError):
+        step_mismatch_pct(np.zeros(64), MODEL)
