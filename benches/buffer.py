@@ -196,7 +196,7 @@ def main():
     parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
     parser.add_argument("--folder", default=None)
     args = parser.parse_args()
-    folder = args.folder or os.environ.get("SIGNOFF_DIR") or f"/tmp/buffer_{args.corner}"
+    folder = args.folder or os.environ.get("SIGNOFF_DIR") or f"build/buffer_{args.corner}"
 
     bench = Bench(args.corner, folder)
     figures = bench.duty_and_enable()

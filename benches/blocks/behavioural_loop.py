@@ -152,7 +152,7 @@ def first_sample_phase(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", default="/tmp/model/behavioural_loop")
+    parser.add_argument("--folder", default="build/behavioural_loop")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--max-step", default="2p")
     parser.add_argument("--gain-error", type=float, default=0.0,
