@@ -44,3 +44,18 @@ def step_mismatch_pct(model_phi_e, loop_phi_e):
     if scale == 0:
         raise ValueError("model_phi_e is zero over the compared cycles")
     return float(100 * np.sqrt(np.mean((loop - model) ** 2)) / scale)
+
+
+def count_slips(phi_e, cycles, limit=0.5):
+    """Cycles whose phi_e moved by more than `limit` UI from the cycle before.
+
+    A wrong count reads as a jump of a whole UI, far above what the loop corrects in one cycle.
+    """
+    error = _trace(phi_e, cycles, "phi_e")
+    return int(np.count_nonzero(np.abs(np.diff(error)) > limit))
+
+
+def correction_ui(phi_e, cycles):
+    """Fall of phi_e from the first to the last of `cycles` cycles, positive when it corrects."""
+    error = _trace(phi_e, cycles, "phi_e")
+    return float(error[0] - error[-1])

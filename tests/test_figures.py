@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from mystic_tick import figures
 from mystic_tick.figures import lock_error_ui, step_mismatch_pct
 
 N = np.arange(64)
@@ -78,3 +79,31 @@ def test_mismatch_bad_input_raises(bad):
 def test_mismatch_zero_model_raises():
     with pytest.raises(ValueError):
         step_mismatch_pct(np.zeros(64), MODEL)
+
+
+# COUNT AND CORRECTION OF A SHORT RUN
+def test_count_slips_finds_whole_ui_jumps():
+    clean = 0.5 * np.exp(-np.arange(10) / 8)
+    assert figures.count_slips(clean, 10) == 0
+    slipped = clean.copy()
+    slipped[4:] += 1.0
+    assert figures.count_slips(slipped, 10) == 1
+    slipped[7:] -= 1.0
+    assert figures.count_slips(slipped, 10) == 2
+
+
+def test_count_slips_ignores_later_cycles_and_fails_on_short_trace():
+    trace = np.zeros(12)
+    trace[11] = 1.0
+    assert figures.count_slips(trace, 10) == 0
+    with pytest.raises(ValueError):
+        figures.count_slips(np.zeros(5), 10)
+    with pytest.raises(ValueError):
+        figures.count_slips([0.0, np.nan] + [0.0] * 8, 10)
+
+
+def test_correction_sign():
+    falling = 0.5 * np.exp(-np.arange(10) / 8)
+    assert figures.correction_ui(falling, 10) == pytest.approx(0.5 - 0.5 * np.exp(-9 / 8))
+    assert figures.correction_ui(-falling, 10) < 0
+    assert figures.correction_ui(falling[::-1], 10) < 0

@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mystic_tick import sampler_figures as figures  # noqa: E402
+from mystic_tick import spice  # noqa: E402
+
+CELLS = ["ckv_buffer", "tspc_counter", "counter_sampler", "ref_buffer", "INVx1_ASAP7_75t_R"]
+SWEEP_GHZ = (3.2, 4.8)
+CARRIES = (4, 15, 31)
+SLICES = 2
+REF_STEP = 1e-12
+FIRST_EDGE = 30e-12
+REF_DELAY_GUESS = 8e-12
+SETTLE_TAIL = 70e-12
+TIMING_CYCLES = 38
+REF_PERIOD = 4e-9
+FMAX_GHZ = {"ss": 5.5, "ff": 7.75}
+
+# BENCH CIRCUIT
+# P0 comes from a pulse source with ring-like edges (0.15 of a period, about one and a half
+# stage delays) behind 1 kOhm. REF_IN goes through the real ref_buffer. The tdc's clock
+# input is stood in for by an inverter with its gate load (ten samplers, 4 n fins and 2 p
+# fins each), because a device with drain, source and bulk on one node leaves its
+# thermal node singular.
+CIRCUIT = """
+vdd vdd 0 {{vdd}}
+vp0 p0_source 0 pulse(0 {{vdd}} {first:.6g} {edge:.6g} {edge:.6g} {high:.6g} {period:.6g})
+rp0 p0_source p0 1k
+cw_p0 p0 0 {{cwire*cap_scale}}
+xckv vdd 0 p0 ckv ckv_buffer
+cw_ckv ckv 0 {{cwire*cap_scale}}
+xcnt vdd 0 ckv q4 q3 q2 q1 q0 tspc_counter
+xsmp vdd 0 refb ckv q4 q3 q2 q1 q0 cr4 cr3 cr2 cr1 cr0 cn4 cn3 cn2 cn1 cn0 counter_sampler
+{loads}
+vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6g} 20p 20p {ref_high:.6g} {ref_period:.6g})
+rref ref_source ref_in 1k
+cw_ref_in ref_in 0 {{cwire*cap_scale}}
+xref vdd 0 ref_in refb ref_buffer
+cw_refb refb 0 {{cwire*cap_scale}}
+Ntdc_n tdc_load refb 0 0 nmos_lvt l=20n nfin=40
+Ntdc_p tdc_load refb vdd vdd pmos_lvt l=20n nfin=20
+cw_tdc_load tdc_load 0 {{cwire*cap_scale}}
+.options method=trap
+"""
+
+# The operating point does not converge with the TSPC nodes floating, so the timing run
+# starts from uic and the first P0 edge comes 30 ps later, after the flops have settled.
+# The maximum step is held to 2 ps because at ff, with T/50, ngspice stops on a
+# timestep too small at the end of a P0 edge.
+
+
+def loads():
+    lines = []
+    for i in range(5):
+        lines.append(f"cw_q{i} q{i} 0 {{cwire*cap_scale}}")
+        # CR and CN each drive one logic input
+        for bus in ("cr", "cn"):
+            lines.append(f"cw_{bus}{i} {bus}{i} 0 {{cwire*cap_scale}}")
+            lines.append(f"xlogic_{bus}{i} 0 vdd {bus}{i} logic_{bus}{i} INVx1_ASAP7_75t_R")
+            lines.append(f"cw_logic_{bus}{i} logic_{bus}{i} 0 {{cwire*cap_scale}}")
+    return "\n".join(lines)
+
+
+def circuit(period, ref_delay, ref_high, ref_period):
+    edge = 0.15 * period
+    return CIRCUIT.format(first=FIRST_EDGE, edge=edge, high=period / 2 - edge, period=period,
+                          loads=loads(), ref_delay=ref_delay, ref_high=ref_high,
+                          ref_period=ref_period)
+
+
+def max_step(period):
+    return min(period / 50, 2e-12)
+
+
+# A position that still stops on a timestep too small is run again at 1 ps
+RETRY_STEP = 1e-12
+
+
+def deck(body, control):
+    return "\n".join([
+        "* counter sampler bench",
+        spice.header_text(),
+        spice.netlist_text(CELLS),
+        body,
+        ".control",
+        "set wr_singlescale",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def tag(ghz):
+    return f"{ghz:g}".replace(".", "g")
+
+
+# TIMING RUN
+# A free-running count over more than 32 cycles, with two REF edges 4 ns apart to check
+# that CR and CN hold between them.
+TIMING_VECTORS = (["v(p0)", "v(ckv)", "v(refb)"] + [f"v(q{i})" for i in range(5)]
+                  + [f"v(xsmp.qn{i})" for i in range(5)] + [f"v(cr{i})" for i in range(5)]
+                  + [f"v(cn{i})" for i in range(5)])
+
+
+def timing_run(folder, ghz):
+    period = 1e-9 / ghz
+    stop = max(TIMING_CYCLES * period, REF_PERIOD + 0.6e-9)
+    body = circuit(period, 0.5e-9, REF_PERIOD / 2, REF_PERIOD)
+    step = max_step(period)
+    control = [f"tran 0.5p {stop:.4g} 0 {step:.4g} uic",
+               "wrdata timing.txt " + " ".join(TIMING_VECTORS)]
+    spice.run(deck(body, control), folder, "timing")
+    time, data = spice.read_wrdata(Path(folder) / "timing.txt", len(TIMING_VECTORS))
+    return timing_figures(time, data, period)
+
+
+def timing_figures(time, data, period):
+    vdd = spice.vdd()
+    half = vdd / 2
+    p0, ckv, refb = data[:, 0], data[:, 1], data[:, 2]
+    q, qn, outputs = data[:, 3:8], data[:, 8:13], data[:, 13:23]
+
+    p0_rises = figures.crossings(time, p0, half, True)
+    ckv_rises = figures.crossings(time, ckv, half, True)
+    ckv_falls = figures.crossings(time, ckv, half, False)
+    lag = figures.first_delays(p0_rises, ckv_rises, period / 2) / period
+
+    q_events = np.concatenate([figures.all_crossings(time, q[:, i], half) for i in range(5)])
+    settle = figures.delays(ckv_rises, q_events, period / 2) / period
+    qn_events = np.concatenate([figures.all_crossings(time, qn[:, i], half) for i in range(5)])
+    clock_to_output = figures.delays(ckv_falls, qn_events, period / 2) / period
+
+    # Counts read just before the next edge of each kind
+    last = time[-1] - period
+    rises = ckv_rises[ckv_rises < last]
+    falls = ckv_falls[ckv_falls < last]
+    counts = figures.bits_to_count(sample(time, q, rises + 0.45 * period), vdd)
+    errors = figures.sequence_errors(counts)
+    # The CN flop holds Q inverted
+    captured = figures.bits_to_count(vdd - sample(time, qn, falls + 0.45 * period), vdd)
+    expected = figures.bits_to_count(sample(time, q, falls), vdd)
+    errors += int(np.count_nonzero(captured != expected))
+
+    ref_rises = figures.crossings(time, refb, half, True)
+    if ref_rises.size == 0:
+        raise spice.SimulationError("timing run has no REF_B edge")
+    output_events = np.concatenate([figures.all_crossings(time, outputs[:, i], half)
+                                    for i in range(10)])
+    output_events = output_events[output_events > ref_rises[0]]
+    settling = np.zeros(output_events.size, dtype=bool)
+    for edge in ref_rises:
+        settling |= (output_events > edge) & (output_events < edge + SETTLE_TAIL)
+    return dict(lag_min=lag.min(), lag_max=lag.max(), settle=settle[1:].max(),
+                clock_to_output=clock_to_output[1:].max(), errors=errors,
+                held_errors=int(np.count_nonzero(~settling)))
+
+
+def sample(time, volts, at):
+    return np.stack([np.interp(at, time, volts[:, i]) for i in range(volts.shape[1])], axis=-1)
+
+
+# SWEEP RUNS
+# The counter is preset to carry - 1 ahead of P0's first edge, so its second edge makes the
+# carry from carry to carry + 1. REF_B walks through the period from 0.5 UI after the first edge in 1 ps steps.
+SWEEP_VECTORS = ["v(p0)", "v(refb)"] + [f"v(cr{i})" for i in range(5)] + [f"v(cn{i})" for i in range(5)]
+
+
+def positions(ghz):
+    period = 1e-9 / ghz
+    return period, int(round(period / REF_STEP))
+
+
+def preset(count):
+    # Every node that floats with CKV and REF_B low is held for the operating point, which
+    # does not converge otherwise
+    vdd = spice.vdd()
+    nodes = []
+    for i in range(5):
+        nodes += [f"v(xcnt.qb{i})={0 if count >> i & 1 else vdd:g}",
+                  f"v(xsmp.xcr{i}.qb)={vdd:g}", f"v(xsmp.xrn{i}.qb)={vdd:g}", f"v(xsmp.xcn{i}.y)=0"]
+    return ".ic " + " ".join(nodes)
+
+
+def sweep_run(folder, ghz, carry, indices):
+    period, _ = positions(ghz)
+    first = ref_delay(period, 0)
+    # The OSDI transistors add no gmin, so the operating point needs a shunt on every node.
+    # 10 GOhm leaks 70 pA, which moves a held node by less than 0.1 V over the window.
+    # The direct and gmin-stepping solutions are skipped for source stepping because they
+    # report the thermal nodes as singular.
+    body = (circuit(period, first, 1e-9, 10e-9) + ".options rshunt=1e10 gminsteps=0 noopiter\n"
+            + preset((carry - 1) % 32) + "\n")
+    for old in Path(folder).glob("**/position*.txt"):
+        old.unlink()
+    try:
+        spice.run(deck(body, sweep_control(period, max_step(period), indices)), folder, "sweep")
+        done = indices
+    except spice.SimulationError as err:
+        if "timestep too small" not in str(err).lower():
+            raise
+        done = [index for index in indices if complete(folder, period, index)]
+        again = [index for index in indices if index not in done]
+        if not again:
+            raise
+        retry = Path(folder) / "retry"
+        spice.run(deck(body, sweep_control(period, RETRY_STEP, again)), retry, "sweep")
+        return sorted(read_positions(folder, period, done) + read_positions(retry, period, again))
+    return read_positions(folder, period, done)
+
+
+def sweep_control(period, step, indices):
+    vdd = spice.vdd()
+    control = []
+    for index in indices:
+        delay = ref_delay(period, index)
+        control += [f"alter @vref[pulse] = [ 0 {vdd:g} {delay:.6g} 20p 20p 1n 10n ]",
+                    f"tran 0.5p {delay + REF_DELAY_GUESS + SETTLE_TAIL:.6g} 0 {step:.4g}",
+                    f"wrdata position{index}.txt " + " ".join(SWEEP_VECTORS),
+                    "destroy all"]
+    return control
+
+
+def ref_delay(period, index):
+    return FIRST_EDGE + 0.5 * period - REF_DELAY_GUESS + index * REF_STEP
+
+
+def complete(folder, period, index):
+    """A position whose transient reached its stop time."""
+    path = Path(folder) / f"position{index}.txt"
+    if not path.exists():
+        return False
+    time, _ = spice.read_wrdata(path, len(SWEEP_VECTORS))
+    stop = ref_delay(period, index) + REF_DELAY_GUESS + SETTLE_TAIL
+    return time[-1] > stop - 1e-13
+
+
+def read_positions(folder, period, indices):
+    vdd = spice.vdd()
+    rows = []
+    for index in indices:
+        time, data = spice.read_wrdata(Path(folder) / f"position{index}.txt", len(SWEEP_VECTORS))
+        p0_rises = figures.crossings(time, data[:, 0], vdd / 2, True)
+        ref = figures.crossings(time, data[:, 1], vdd / 2, True)
+        if ref.size != 1 or p0_rises.size == 0 or p0_rises[0] > ref[0]:
+            raise spice.SimulationError(f"{folder}: position {index} has no usable P0 or REF_B edge")
+        theta = (ref[0] - p0_rises[p0_rises < ref[0]][-1]) / period
+        use_cr = figures.LOW_CODES <= figures.tdc_codes([theta % 1.0])[0] < figures.HIGH_CODES
+        try:
+            cr = figures.bits_to_count(data[-1, 2:7], vdd, strict=use_cr)
+            cn = figures.bits_to_count(data[-1, 7:12], vdd, strict=not use_cr)
+        except ValueError as err:
+            raise spice.SimulationError(f"{folder}: position {index}: {err}") from err
+        rows.append((index, theta, cr, cn))
+    return rows
+
+
+def sweep_errors(rows, carry, record):
+    rows = sorted(rows)
+    figures.write_sweep(record, [row[1] for row in rows], [row[2] for row in rows],
+                        [row[3] for row in rows])
+    theta, cr, cn = figures.load_sweep(record)
+    k = figures.tdc_codes(theta)
+    seen = set(figures.select_count(k, cr, cn).tolist())
+    if not {carry, (carry + 1) % 32} <= seen:
+        raise spice.SimulationError(f"sweep for carry {carry} saw counts {sorted(seen)}")
+    return figures.count_errors(k, cr, cn), figures.switch_margins(theta, cr, cn)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    args = parser.parse_args()
+    if args.corner:
+        os.environ["SIGNOFF_CORNER"] = args.corner
+    corner = spice.corner_name()
+    root = Path(args.folder or os.environ.get("SIGNOFF_DIR") or f"build/sampler/{corner}")
+
+    timing_ghz = list(SWEEP_GHZ) + ([FMAX_GHZ[corner]] if corner in FMAX_GHZ else [])
+    jobs = {}
+    with ThreadPoolExecutor(args.workers) as pool:
+        for ghz in timing_ghz:
+            jobs[("timing", ghz)] = pool.submit(timing_run, root / f"timing_{tag(ghz)}", ghz)
+        for ghz in SWEEP_GHZ:
+            _, count = positions(ghz)
+            for carry in CARRIES:
+                for part in range(SLICES):
+                    folder = root / f"sweep_{tag(ghz)}_carry{carry}_{part}"
+                    jobs[(ghz, carry, part)] = pool.submit(
+                        sweep_run, folder, ghz, carry, list(range(part, count, SLICES)))
+        results = {key: job.result() for key, job in jobs.items()}
+
+    print("note: the TDC code k is taken from the REF_B phase measured against P0, "
+          "and the tdc cell itself is not simulated")
+    total = 0
+    for ghz in SWEEP_GHZ:
+        least = {}
+        for carry in CARRIES:
+            rows = [row for part in range(SLICES) for row in results[(ghz, carry, part)]]
+            errors, margins = sweep_errors(rows, carry, root / f"sweep_{tag(ghz)}_carry{carry}.csv")
+            total += errors
+            print(f"count_errors_{tag(ghz)}_carry{carry} = {errors}")
+            for name, value in margins.items():
+                least[name] = min(value, least.get(name, value))
+        for name, value in least.items():
+            print(f"margin_{name}_ui_{tag(ghz)} = {value:.4f}")
+    print(f"count_errors = {total}")
+    held = 0
+    for ghz in timing_ghz:
+        timing = results[("timing", ghz)]
+        name = tag(ghz)
+        print(f"ckv_lag_min_ui_{name} = {timing['lag_min']:.4f}")
+        print(f"ckv_lag_max_ui_{name} = {timing['lag_max']:.4f}")
+        print(f"counter_settle_ui_{name} = {timing['settle']:.4f}")
+        print(f"cn_clock_to_output_ui_{name} = {timing['clock_to_output']:.4f}")
+        print(f"counter_errors_{name} = {timing['errors']}")
+        held += timing["held_errors"]
+    print(f"held_errors = {held}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,149 @@
+Counter and samplers
+====================
+
+Design
+------
+
+P0 is buffered into CKV by ckv_buffer, two lvt inverters in series. CKV clocks a 5-bit
+synchronous counter (tspc_counter) and the five CN flops of counter_sampler. The counter
+bits are TSPC flops with the toggle condition folded into the first stage, so every bit
+leaves its flop at the same time and no carry ripples after the edge. The carry gates
+(T2 to T4) have the whole period to settle before the next edge.
+
+The counter sampler holds two copies of the count for the loop logic:
+
+- CR is Q sampled at REF_B rising.
+- CN is Q captured on CKV's falling edge by a falling-edge TSPC flop, then sampled at
+  REF_B rising.
+
+The logic picks C = CN + 1 for TDC codes 0 to 7, C = CR for codes 8 to 17 and C = CN for
+codes 18 and 19. CR is then never read near the counter's own transition, which follows P0's
+rising edge by the CKV lag plus the settling time.
+
+Every flop is a true single-phase (TSPC) flop of our own. The kit's DFFHQNx1 takes 47 ps and
+was not used. The REF_B flops keep their state on dynamic nodes through the 2 ns phases of
+REF_B, and no keeper is fitted. The held-output check of the bench covers this at every
+corner, and a TSPC divider clocked at 250 MHz at ss (125 C, where leakage is highest) kept
+every node at its rail.
+
+Cells
+-----
+
+==================  ===============================================  ========
+Cell                Port order                                       FinFETs
+==================  ===============================================  ========
+ckv_buffer          VDD VSS P0 CKV                                   4
+tspc_counter        VDD VSS CKV Q[4:0]                               97
+counter_sampler     VDD VSS REF_B CKV Q[4:0] CR[4:0] CN[4:0]         165
+tspc_dff            VDD VSS CK D Q QB                                11
+tspc_tff            VDD VSS CK T TB Q QB                             17
+sampler_cnff        VDD VSS CK D QB                                  9
+sampler_dff         VDD VSS CK D Q                                   11
+==================  ===============================================  ========
+
+tspc_counter is one tspc_dff (bit 0, D tied to its own QB), four tspc_tff and three
+NAND-inverter carry gates. counter_sampler is five sampler_cnff, ten sampler_dff and an
+inverter on each CN output. All devices are lvt at l=20n.
+
+Sizes
+-----
+
+=====================================  =====  ===================================================
+Device group                           Fins   Reason
+=====================================  =====  ===================================================
+ckv_buffer input inverter              2      fixed, the dco copies it as dummy loads on P1..P4
+ckv_buffer output inverter             14     drives about 90 clock fins; larger only moves the
+                                              delay into the first stage
+TSPC stage 1 data devices              1      half a period to settle, small load on Q
+tspc_tff clock device of stage 1       2      three pmos in series
+TSPC stage 2 and 3, counter            4      on the clock-to-output path
+counter output inverter                4      Q drives own stage 1, carry gates, both samplers
+carry gates                            1 / 2  a whole period to settle (pmos 1, series nmos 2)
+CN flop Y pull-up and its clock        4      the slow (rising) case of the CN flop
+CN flop QB pull-down                   3      same
+REF sampler flops                      1      a REF period to resolve, small load on REF_B
+REF sampler output inverter            2      drives a logic input or the CN inverter
+=====================================  =====  ===================================================
+
+The clock device of tspc_tff's pull-up sits next to X. It was first placed at VDD, and the
+charge left on the branch nodes then reached X whenever T fell while the clock was high, which
+lifted X to 0.3 V and made bit 1 toggle on every edge.
+
+The CN flop leaves Q inverted on its dynamic node, and the REF sampler reads that node
+directly. An output inverter in the CN flop cost a stage (0.085 UI at ss), so the inversion
+was moved behind the REF sampler, where time is plentiful.
+
+Timing
+------
+
+The CKV lag is measured from P0 to CKV at 50 %. Counter settling is measured from CKV rising
+to the last crossing of vdd/2 by any Q bit, glitches included. The CN flop's clock to output is
+measured from CKV falling to the last crossing of its output node. Each is the worst over 38
+cycles, which take the counter through every transition. The lag is given as the least and the
+largest value of the run.
+
+=====================================  ==========  ===========  ===========  ===========
+Figure (UI)                            Budget      tt           ss           ff
+=====================================  ==========  ===========  ===========  ===========
+CKV lag, 3.2 GHz                       0.03-0.12   0.074-0.075  0.087-0.089  0.063-0.064
+CKV lag, 4.8 GHz                       0.03-0.12   0.097-0.100  0.116-0.119  0.083-0.085
+Counter settled after CKV, 3.2 GHz     0.10        0.046        0.062        0.035
+Counter settled after CKV, 4.8 GHz     0.10        0.068        0.092        0.053
+CN flop clock to output, 4.8 GHz       0.08        0.047        0.063        0.035
+=====================================  ==========  ===========  ===========  ===========
+
+At ss and 4.8 GHz the lag is within 0.001 UI of its limit, and any added load on CKV must be
+taken out of the counter or the CN flops. The counter counts correctly at ss up to 5.5 GHz
+(settled 0.105 UI after CKV) and at ff up to 7.75 GHz (0.084 UI).
+
+Sweep
+-----
+
+The sampler bench drives P0 from a pulse source with edges of 0.15 of a period behind
+1 kOhm, and REF_IN through the ref_buffer cell. REF_B also carries an inverter with the tdc's
+clock load (ten samplers, 4 n fins and 2 p fins each), and every CR and CN bit drives a kit
+inverter as its logic input. The TDC code is taken from the REF_B 50 % crossing against P0's
+last rising edge, and the tdc cell itself is not simulated.
+
+Each REF position is its own short transient. The counter is preset through .ic so that the
+second P0 edge makes the chosen carry (4 to 5, 15 to 16 or 31 to 0), and REF_B is swept in 1 ps
+steps from 0.5 to 1.5 UI after the first edge. The three sweeps run at 3.2 and 4.8 GHz, which
+gives 1560 positions at each corner. The bench also checks that CR and CN hold between two
+REF_B edges 4 ns apart (held_errors).
+
+The switch margins come from the same sweeps. cr_settle is the distance from the last
+position where CR still differs from CN + 1 to the k = 8 switch. cn_valid is the distance from
+the last position where CN differs from CR to the k = 18 switch. cr_hold is the time from the
+k = 18 switch until CR takes the new count after the next edge. Each is the least over the
+three carries.
+
+=====================================  ===========  ===========  ===========
+Figure                                 tt           ss           ff
+=====================================  ===========  ===========  ===========
+count_errors, each of the six sweeps   0            0            0
+margin cr_settle, 3.2 / 4.8 GHz (UI)   0.248/0.188  0.197/0.116  0.281/0.232
+margin cn_valid, 3.2 / 4.8 GHz (UI)    0.254/0.197  0.210/0.130  0.287/0.245
+margin cr_hold, 3.2 / 4.8 GHz (UI)     0.184/0.212  0.197/0.231  0.171/0.197
+held_errors                            0            0            0
+Bench wall time, 2 workers             845 s        866 s        872 s + 68 s
+=====================================  ===========  ===========  ===========
+
+The least margin is 0.116 UI, at ss and 4.8 GHz, where CR settles late. The tdc samples about
+10 ps after REF_B at tt (TDC design note, Measured figures), which is 0.05 UI at 4.8 GHz. That
+offset is not in this bench and is covered by the margins above.
+
+The ff run stopped on a timestep too small at 37 of its positions. Those positions were run
+again at a 1 ps step and the figures above combine both. The bench has since been changed to
+do this on its own, and a clean ff run with that change is still to be made.
+
+Simulation notes
+----------------
+
+- The OSDI transistors add no gmin, so the operating point of a deck with TSPC flops does not
+  converge. The sweep decks add a 10 GOhm shunt on every node and go straight to source
+  stepping. The timing decks start from uic instead.
+- The counter's dynamic nodes are preset with .ic, which only holds through an operating
+  point. With uic the first step disturbs the floating QB nodes through the device
+  capacitances and the preset is lost.
+- At ff the transient stops on a timestep too small at the end of a P0 edge when the maximum
+  step is T/50. The step is held to 2 ps, and a position that still stops is run again at 1 ps.

@@ -1,0 +1,213 @@
+"""Counter sampler figures: count selection, count_errors and the CKV-domain timing."""
+
+import numpy as np
+
+from mystic_tick import tdc_code
+
+MODULUS = 32
+BITS = 5
+STEP = 1.0 / tdc_code.STEPS
+TOLERANCE = 1e-6
+
+# SELECTION
+# Codes 0..7 take CN + 1, codes 8..17 take CR, codes 18 and 19 take CN.
+LOW_CODES = 8
+HIGH_CODES = 18
+
+
+def _codes(values, name, limit):
+    values = np.asarray(values)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"{name}: expected a non-empty sequence, got shape {values.shape}")
+    if values.dtype.kind not in "iu":
+        raise TypeError(f"{name}: expected integers, got {values.dtype}")
+    if values.min() < 0 or values.max() >= limit:
+        raise ValueError(f"{name}: values outside 0..{limit - 1}")
+    return values.astype(int)
+
+
+def tdc_codes(theta):
+    """TDC code k = floor(20 theta) for phases theta in [0, 1) since P0's rising edge."""
+    theta = np.asarray(theta, dtype=float)
+    if theta.ndim != 1 or theta.size == 0 or not np.all(np.isfinite(theta)):
+        raise ValueError("theta: expected a non-empty sequence of finite phases")
+    if theta.min() < 0 or theta.max() >= 1:
+        raise ValueError("theta: phases must lie in [0, 1)")
+    return np.floor(theta * tdc_code.STEPS).astype(int)
+
+
+def select_count(k, cr, cn):
+    """Count C chosen from CR and CN by the TDC code."""
+    k = _codes(k, "k", tdc_code.STEPS)
+    cr = _codes(cr, "CR", MODULUS)
+    cn = _codes(cn, "CN", MODULUS)
+    if not k.size == cr.size == cn.size:
+        raise ValueError(f"k, CR and CN differ in length: {k.size}, {cr.size}, {cn.size}")
+    return np.where(k < LOW_CODES, (cn + 1) % MODULUS, np.where(k < HIGH_CODES, cr, cn))
+
+
+def variable_phase(k, cr, cn):
+    """phi_v = C + xi in UI, modulo 32."""
+    count = select_count(k, cr, cn)
+    xi = (np.asarray(k) + 0.5) / tdc_code.STEPS
+    return (count + xi) % MODULUS
+
+
+def count_errors(k, cr, cn):
+    """Steps of phi_v between neighbouring REF positions other than none or one TDC step.
+
+    The positions must be in the order of the sweep, REF moving later by less than one
+    TDC step each time.
+    """
+    phase = variable_phase(k, cr, cn)
+    if phase.size < 2:
+        raise ValueError("a sweep needs at least two REF positions")
+    steps = np.diff(phase) % MODULUS
+    good = (np.abs(steps) < TOLERANCE) | (np.abs(steps - STEP) < TOLERANCE)
+    return int(np.count_nonzero(~good))
+
+
+def bits_to_count(volts, vdd, strict=True):
+    """Bus voltages (last axis bit 0..4) to integers.
+
+    Strict reading raises on a level between 20 and 80 % of vdd; otherwise the bits are
+    split at vdd/2 (for a bus the selection ignores, which may still be resolving).
+    """
+    volts = np.asarray(volts, dtype=float)
+    if volts.ndim < 1 or volts.shape[-1] != BITS:
+        raise ValueError(f"expected {BITS} bits on the last axis, got shape {volts.shape}")
+    if not np.all(np.isfinite(volts)) or not vdd > 0:
+        raise ValueError("bus voltage or vdd is not finite and positive")
+    high = volts > (0.8 if strict else 0.5) * vdd
+    low = volts < (0.2 if strict else 0.5) * vdd
+    if not np.all(high | low):
+        raise ValueError("bus voltage between logic levels")
+    return (high * (1 << np.arange(BITS))).sum(axis=-1).astype(int)
+
+
+# WAVEFORM TIMING
+def crossings(time, volts, level, rising=True):
+    """Interpolated times at which volts crosses level in one direction."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.shape != volts.shape or time.ndim != 1 or time.size < 2:
+        raise ValueError("time and volts must be equal 1-D sequences")
+    above = volts > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    index = index[above[index + 1] == rising]
+    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def all_crossings(time, volts, level):
+    return np.sort(np.concatenate([crossings(time, volts, level, True),
+                                   crossings(time, volts, level, False)]))
+
+
+def delays(starts, events, window):
+    """For every start, the time to the last event within window after it (0 when none)."""
+    starts = np.asarray(starts, dtype=float)
+    events = np.sort(np.asarray(events, dtype=float))
+    if starts.size == 0:
+        raise ValueError("no reference edges")
+    out = []
+    for start in starts:
+        inside = events[(events > start) & (events <= start + window)]
+        out.append(inside[-1] - start if inside.size else 0.0)
+    return np.array(out)
+
+
+def first_delays(starts, events, window):
+    """For every start, the time to the first event within window after it; none raises."""
+    starts = np.asarray(starts, dtype=float)
+    events = np.sort(np.asarray(events, dtype=float))
+    if starts.size == 0:
+        raise ValueError("no reference edges")
+    out = []
+    for start in starts:
+        inside = events[(events > start) & (events <= start + window)]
+        if inside.size == 0:
+            raise ValueError(f"no edge within {window:.3g} s after {start:.4g} s")
+        out.append(inside[0] - start)
+    return np.array(out)
+
+
+def sequence_errors(counts):
+    """Cycles in which a count sequence does not advance by exactly one, modulo 32."""
+    counts = _codes(counts, "counts", MODULUS)
+    if counts.size < 2:
+        raise ValueError("a count sequence needs at least two values")
+    return int(np.count_nonzero(np.diff(counts) % MODULUS != 1))
+
+
+# SWEEP RECORDS
+def write_sweep(path, theta, cr, cn):
+    with open(path, "w") as out:
+        out.write("theta,cr,cn\n")
+        for row in zip(theta, cr, cn):
+            out.write(f"{row[0]:.9f},{int(row[1])},{int(row[2])}\n")
+
+
+def load_sweep(path):
+    """(theta, CR, CN) of a sweep record, in sweep order; a missing or garbled file raises."""
+    with open(path) as source:
+        lines = [line.strip() for line in source if line.strip()]
+    if not lines or lines[0] != "theta,cr,cn":
+        raise ValueError(f"{path}: expected the header theta,cr,cn")
+    theta, cr, cn = [], [], []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != 3:
+            raise ValueError(f"{path}:{number}: expected three fields")
+        try:
+            theta.append(float(fields[0]))
+            cr.append(int(fields[1]))
+            cn.append(int(fields[2]))
+        except ValueError as err:
+            raise ValueError(f"{path}:{number}: {err}") from err
+    if len(theta) < 2:
+        raise ValueError(f"{path}: a sweep needs at least two REF positions")
+    return np.array(theta), np.array(cr), np.array(cn)
+
+
+# SWITCH MARGINS
+def unwrap(theta):
+    """Phases of a sweep that moves later each step, made continuous across P0's edge."""
+    theta = np.asarray(theta, dtype=float)
+    tdc_codes(theta)
+    jumps = np.concatenate([[0], np.cumsum(np.diff(theta) < -0.5)])
+    out = theta + jumps
+    if np.any(np.diff(out) <= 0):
+        raise ValueError("theta does not move later at every step")
+    return out
+
+
+def _first_bad_below(theta, good, top, bottom):
+    """Distance from top down to the first bad position at or above bottom."""
+    inside = (theta >= bottom) & (theta < top)
+    if not inside.any():
+        raise ValueError(f"no REF position between {bottom} and {top} UI")
+    bad = inside & ~good
+    return float(top - theta[bad].max()) if bad.any() else float(top - bottom)
+
+
+def switch_margins(theta, cr, cn):
+    """Margins in UI at the switch points of a sweep from 0.5 to 1.5 UI past P0's first edge.
+
+    cr_settle: CR equals CN + 1 from this far ahead of the switch to CR at 1.4 UI (k = 8).
+    cn_valid: CN equals CR from this far ahead of the switch to CN at 0.9 UI (k = 18).
+    cr_hold: CR keeps the count this long after 0.9 UI, until it changes after the edge.
+    A margin that reaches the end of its search window is that window's length.
+    """
+    theta = unwrap(theta)
+    cr = _codes(cr, "CR", MODULUS)
+    cn = _codes(cn, "CN", MODULUS)
+    if not theta.size == cr.size == cn.size:
+        raise ValueError("theta, CR and CN differ in length")
+    settle = _first_bad_below(theta, cr == (cn + 1) % MODULUS, 1.4, 1.0)
+    valid = _first_bad_below(theta, cn == cr, 0.9, 0.5)
+    after = (theta >= 0.9) & (cr != cn)
+    if not np.any(theta >= 0.9):
+        raise ValueError("no REF position after 0.9 UI")
+    hold = float(theta[after].min() - 0.9) if after.any() else float(theta.max() - 0.9)
+    return dict(cr_settle=settle, cn_valid=valid, cr_hold=hold)

@@ -1,0 +1,181 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mystic_tick import sampler_figures as figures
+
+CASES = Path(__file__).parent / "cases"
+
+
+def carry_sweep():
+    theta, cr, cn = figures.load_sweep(CASES / "sampler_sweep_carry15.csv")
+    return figures.tdc_codes(theta), cr, cn
+
+
+# SELECTION
+def test_selection_by_code():
+    k = np.array([0, 7, 8, 17, 18, 19])
+    cr = np.array([20, 20, 20, 20, 20, 20])
+    cn = np.array([9, 9, 9, 9, 9, 31])
+    assert figures.select_count(k, cr, cn).tolist() == [10, 10, 20, 20, 9, 31]
+
+
+def test_cn_plus_one_wraps():
+    assert figures.select_count([3], [0], [31]).tolist() == [0]
+
+
+def test_variable_phase_adds_xi():
+    assert figures.variable_phase([9], [4], [0])[0] == pytest.approx(4.475)
+
+
+# COUNT ERRORS
+def test_clean_carry_sweep_has_no_errors():
+    assert figures.count_errors(*carry_sweep()) == 0
+
+
+def test_one_wrong_count_inside_the_sweep():
+    k, cr, cn = carry_sweep()
+    cr = cr.copy()
+    cr[12] += 1
+    assert figures.count_errors(k, cr, cn) == 2
+
+
+def test_one_wrong_count_at_either_end():
+    k, cr, cn = carry_sweep()
+    first, last = cr.copy(), cr.copy()
+    first[0] -= 1
+    last[-1] -= 1
+    assert figures.count_errors(k, first, cn) == 1
+    assert figures.count_errors(k, last, cn) == 1
+
+
+def test_swapped_selection_is_caught():
+    k, cr, cn = carry_sweep()
+    assert figures.count_errors(k, cn, cr) == 3
+
+
+def test_reversed_sweep_fails_at_every_code_change():
+    k, cr, cn = carry_sweep()
+    assert figures.count_errors(k[::-1], cr[::-1], cn[::-1]) == 19
+
+
+# GARBLED INPUTS
+def test_missing_record_raises():
+    with pytest.raises(FileNotFoundError):
+        figures.load_sweep(CASES / "sampler_sweep_none.csv")
+
+
+def test_garbled_record_raises():
+    with pytest.raises(ValueError):
+        figures.load_sweep(CASES / "sampler_sweep_garbled.csv")
+
+
+@pytest.mark.parametrize("k, cr, cn", [
+    ([1, 2], [3], [3, 3]),
+    ([1, 20], [3, 3], [3, 3]),
+    ([1, 2], [3, 32], [3, 3]),
+    ([1, 2], [3, 3], [-1, 3]),
+    ([1.0, 2.0], [3, 3], [3, 3]),
+    ([], [], []),
+    ([1], [3], [3]),
+])
+def test_bad_sequences_raise(k, cr, cn):
+    with pytest.raises((ValueError, TypeError)):
+        figures.count_errors(np.array(k), np.array(cr), np.array(cn))
+
+
+def test_tdc_codes():
+    assert figures.tdc_codes([0.0, 0.049, 0.051, 0.999]).tolist() == [0, 0, 1, 19]
+    for bad in ([1.0], [-0.01], [np.nan], []):
+        with pytest.raises(ValueError):
+            figures.tdc_codes(bad)
+
+
+# BUS READING
+def test_bits_to_count():
+    assert figures.bits_to_count([0.7, 0.0, 0.7, 0.0, 0.0], 0.7) == 5
+    assert figures.bits_to_count([0.0, 0.0, 0.0, 0.0, 0.7], 0.7) == 16
+
+
+def test_bits_between_levels():
+    volts = [0.7, 0.3, 0.0, 0.0, 0.0]
+    with pytest.raises(ValueError):
+        figures.bits_to_count(volts, 0.7)
+    assert figures.bits_to_count(volts, 0.7, strict=False) == 1
+    with pytest.raises(ValueError):
+        figures.bits_to_count([0.7, 0.0, 0.0, 0.0], 0.7)
+    with pytest.raises(ValueError):
+        figures.bits_to_count([0.7, np.nan, 0.0, 0.0, 0.0], 0.7)
+
+
+# WAVEFORM TIMING
+def triangle():
+    time = np.linspace(0, 4e-9, 401)
+    volts = 0.7 * (1 - np.abs((time % 2e-9) - 1e-9) / 1e-9)
+    return time, volts
+
+
+def test_crossings_pick_the_edge():
+    time, volts = triangle()
+    rising = figures.crossings(time, volts, 0.35, True)
+    falling = figures.crossings(time, volts, 0.35, False)
+    assert rising == pytest.approx([0.5e-9, 2.5e-9], abs=1e-13)
+    assert falling == pytest.approx([1.5e-9, 3.5e-9], abs=1e-13)
+
+
+def test_crossings_garbled():
+    with pytest.raises(ValueError):
+        figures.crossings([0, 1, 2], [0, 1], 0.5)
+
+
+def test_delays_take_the_last_event_in_both_orders():
+    starts = [0.0, 10.0]
+    early_first = [1.0, 3.0, 11.0]
+    late_first = [2.0, 11.0, 16.0]
+    assert figures.delays(starts, early_first, 5.0).tolist() == [3.0, 1.0]
+    assert figures.delays(starts, late_first, 5.0).tolist() == [2.0, 1.0]
+    assert figures.delays(starts[::-1], early_first[::-1], 5.0).tolist() == [1.0, 3.0]
+    assert figures.delays(starts, [], 5.0).tolist() == [0.0, 0.0]
+
+
+def test_first_delays_in_both_orders_and_missing_edge():
+    assert figures.first_delays([0.0, 10.0], [2.0, 11.0], 5.0).tolist() == [2.0, 1.0]
+    assert figures.first_delays([0.0, 10.0], [1.0, 12.0], 5.0).tolist() == [1.0, 2.0]
+    with pytest.raises(ValueError):
+        figures.first_delays([0.0, 10.0], [2.0], 5.0)
+
+
+def test_sequence_errors():
+    assert figures.sequence_errors([30, 31, 0, 1]) == 0
+    assert figures.sequence_errors([30, 31, 1, 2]) == 1
+    assert figures.sequence_errors([2, 1, 0]) == 2
+    with pytest.raises(ValueError):
+        figures.sequence_errors([3])
+
+
+# SWITCH MARGINS
+def test_switch_margins_of_the_carry_sweep():
+    theta, cr, cn = figures.load_sweep(CASES / "sampler_sweep_carry15.csv")
+    margins = figures.switch_margins(theta, cr, cn)
+    assert margins["cr_settle"] == pytest.approx(1.4 - 1.1875)
+    assert margins["cn_valid"] == pytest.approx(0.9 - 0.5875)
+    assert margins["cr_hold"] == pytest.approx(1.2125 - 0.9)
+
+
+def test_switch_margins_shrink_with_a_late_bus():
+    theta, cr, cn = figures.load_sweep(CASES / "sampler_sweep_carry15.csv")
+    late_cr = cr.copy()
+    late_cr[(np.arange(cr.size) >= 28) & (np.arange(cr.size) < 32)] = 15
+    late_cn = cn.copy()
+    late_cn[:12] = 14
+    assert figures.switch_margins(theta, late_cr, cn)["cr_settle"] == pytest.approx(1.4 - 1.2875)
+    assert figures.switch_margins(theta, cr, late_cn)["cn_valid"] == pytest.approx(0.9 - 0.7875)
+
+
+def test_switch_margins_need_an_ordered_sweep():
+    theta, cr, cn = figures.load_sweep(CASES / "sampler_sweep_carry15.csv")
+    with pytest.raises(ValueError):
+        figures.switch_margins(theta[::-1], cr[::-1], cn[::-1])
+    with pytest.raises(ValueError):
+        figures.switch_margins(theta[:4], cr[:4], cn[:4])
