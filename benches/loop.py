@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from mystic_tick import dco_table, figures, model, spice, tdc_code  # noqa: E402
+from mystic_tick.trace import read_trace  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 from dco import measure  # noqa: E402
 
@@ -180,30 +181,6 @@ rusage all
 """
 
 
-def read_trace(path):
-    """phi_e (UI) and TDC code k per REF cycle from the logic's trace, in cycle order."""
-    path = Path(path)
-    if not path.exists():
-        raise spice.SimulationError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        try:
-            if len(fields) != 7:
-                raise ValueError
-            rows.append((int(fields[0]), int(fields[1]) / 65536, int(fields[2])))
-        except ValueError as err:
-            raise spice.SimulationError(f"{path}:{number}: cannot read '{line}'") from err
-    if not rows:
-        raise spice.SimulationError(f"{path}: no cycles")
-    rows.sort()
-    if [row[0] for row in rows] != list(range(len(rows))):
-        raise spice.SimulationError(f"{path}: cycles missing or repeated")
-    return np.array([row[1] for row in rows]), np.array([row[2] for row in rows])
-
-
 def plot(model_phi, loop_phi, op, path, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -229,14 +206,14 @@ def run_loop(op, cycles, folder):
     log = spice.run(loop_deck(op, cycles), folder, "loop", timeout=100 * 60)
     if "Cannot open" in log or "failed to load" in log:
         raise SystemExit("the logic library did not load")
-    loop_phi, codes = read_trace(Path(folder) / "logic_trace.txt")
+    loop_phi, rows = read_trace(Path(folder) / "logic_trace.txt")
     if len(loop_phi) < cycles:
         raise SystemExit(f"the loop ran {len(loop_phi)} of {cycles} REF cycles")
 
     # The model starts from the DCO phase of the loop's first sample.
     model_phi = model.step_response(op["k_ui"], abs(op["gain"]), op["fine"], NR,
                                     step_ui=STEP_UI, cycles=max(cycles, figures.COMPARED),
-                                    start_phase=tdc_code.xi(int(codes[0])))
+                                    start_phase=tdc_code.xi(int(rows[0, 2])))
     return loop_phi[:cycles], model_phi
 
 

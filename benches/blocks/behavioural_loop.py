@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from mystic_tick.trace import read_trace  # noqa: E402
 from mystic_tick import figures, model, spice  # noqa: E402
 
 F_REF = 250e6
@@ -114,27 +115,6 @@ def deck_text(settings, corner, max_step):
         "",
     ]
     return "\n".join(lines), dict(ref_buffer=ref_kind, ckv_buffer=ckv_kind)
-
-
-def read_trace(path):
-    """Phase error (UI) of every traced REF cycle, with the TDC code and count."""
-    path = Path(path)
-    if not path.exists():
-        raise spice.SimulationError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != 7:
-            raise spice.SimulationError(f"{path}:{number}: expected 7 fields, got {line!r}")
-        rows.append([int(field) for field in fields])
-    if not rows:
-        raise spice.SimulationError(f"{path}: no cycles")
-    rows = np.array(rows)
-    if not np.array_equal(rows[:, 0], np.arange(len(rows))):
-        raise spice.SimulationError(f"{path}: cycles out of order")
-    return rows[:, 1] / 65536, rows
 
 
 def first_sample_phase(folder):
