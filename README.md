@@ -17,7 +17,22 @@ The variable phase is the count C of DCO edges plus the fraction xi from a ring-
 
 ## Results
 
-RESULTS_TABLE
+Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Each names the bench that made it and whether it comes from the schematic or the model; there is no layout yet. signoff/pending lists every row that is not built or not met.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| band_low (GHz) | at most 3.2 | 2.14 | 1.80 | 2.38 | dco bench, schematic |
+| band_high (GHz) | at least 4.8 | 8.07 | 5.83 | 10.91 | dco bench, schematic |
+| band_overlap (%) | at least 30 | 62.6 | 64.9 | 60.7 | dco bench, schematic |
+| band_spacing (fine codes) | at most 32 | 24.1 | 22.5 | 25.8 | dco bench, schematic |
+| count_errors | 0 | 0 | 0 | 0 | sampler bench, schematic |
+| duty_cycle (%) | 45 to 55 | 51.1 | 50.9 | 51.3 | buffer bench, schematic |
+| lock_transistors_tt (UI) | at most 0.05 | LOCK_TT | | | loop bench, schematic |
+| model_agreement (%) | at most 20 | MISMATCH_TT | not measured | not measured | loop bench, schematic against the model |
+| tdc_spacing (ps) | at most 3 | 12.0 (no mismatch) | 12.7 | 8.4 | tdc development bench, schematic, not a signoff bench yet |
+| bandwidth (MHz), peaking (dB) | 2 to 5, at most 2 | 3.43, 1.33 | | | model at nominal gain, not yet from block runs |
+
+The fine step at 3.6 GHz is 1.50, 1.76 and 1.39 MHz at tt, ss and ff (dco bench, schematic). The closed loop on transistors at tt took LOOP_CPU CPU minutes (loop bench). The figures above come from the benches run one corner at a time outside CI, and CI's `signoff run` repeats them.
 
 ## Building and testing
 
