@@ -233,7 +233,7 @@ def main():
 
     if args.plot:
         name = corner or spice.corner_name()
-        plot(table, args.plot, f"DCO tuning curve, schematic, {name} corner (run {folder})")
+        plot(table, args.plot, f"DCO tuning curve at {name}, dco bench, schematic")
 
 
 if __name__ == "__main__":
