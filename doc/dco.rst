@@ -71,8 +71,9 @@ Measured band figures
 The figures below come from ``benches/dco.py`` on the schematic netlist, with
 the tdc load on each node stood in by the input of one kit inverter.
 
-Each corner was run once by hand with ``benches/dco.py --corner <corner>``
-(run folders ``/tmp/dco/tt``, ``/tmp/dco/ss`` and ``/tmp/dco/ff``).
+Each corner was run once outside CI with ``benches/dco.py --corner <corner>``,
+and the tt corner again under ``signoff sim`` with the same figures. The plot
+comes from that signoff run's band table.
 
 =============================  ========  ========  ========  =========
 Figure                         tt        ss        ff        Limit
