@@ -171,6 +171,8 @@ xlogic VDD 0 REF_B {bus("T", 10)} {bus("CR", 5)} {bus("CN", 5)}
 
 {RING_START}
 .options method=trap
+* Only the logic's trace is read, and keeping every node of a 250,000-point run takes 8 GB.
+.save v(REF_B)
 .tran {t_step:.4g} {t_end:.6g} 0 {t_step:.4g} uic
 
 .control

@@ -29,7 +29,7 @@ First review
      - A 117-cycle transistor run gives lock_error_ui of 0.051 UI on a sound, noiseless loop, against 0.05 UI.
      - serious
      - The loop runs 180 REF cycles after the 0.5 UI step.
-     - Loop bench, rows lock_transistors_tt, lock_transistors and model_agreement.
+     - Loop bench, rows lock_transistors_tt (met at tt, 0.0010 UI over cycles 148 to 179), lock_transistors and model_agreement (pending).
    * - DR-4
      - With the coarse code frozen, about 5 mV of supply or 8 to 15 K of warming runs the fine bank to a rail. An Nr write of 0.05 forced a restart whose band trials reached CLK_OUT.
      - serious

@@ -20,4 +20,65 @@ Simulation cost
 
 The analog top holds 759 FinFETs, 71 of them pairs in kit inverters with their extracted parasitics, and the logic adds 94 XSPICE bridges. ngspice stops on "timestep too small" at the TSPC counter's edges when the maximum step is above 3 ps, so the loop runs at 3 ps, below the 5.6 ps that 50 points a DCO period would give. That is about 250,000 time points at about 3.9 Newton iterations each.
 
-CPU_TIME_TABLE
+Measured on this machine, one ngspice thread a run, with other benches running beside it for part of the time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time points
+     - Newton iterations
+     - CPU minutes
+   * - tt, 180 REF cycles, whole loop
+     - 248,210
+     - 975,674
+     - 76.8
+   * - ss, ten REF cycles
+     - not recorded
+     - not recorded
+     - 5.8
+   * - ff, ten REF cycles
+     - not recorded
+     - not recorded
+     - 6.2
+
+The tt run above kept every node in memory (8 GB at the end). The bench now saves one node only. A three-cycle tt run saved that way took 15.2 ms a time point, against 17.9 ms for a 4 ns run that kept every node, so the figure above is an upper bound for the bench as it stands.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lock_error_ui (limit 0.05)
+     - 0.0010
+     - not measured
+     - not measured
+   * - step_mismatch_pct (limit 20)
+     - 25.5
+     - not measured
+     - not measured
+   * - model_lock_error_ui
+     - 0.0104
+     - 
+     - 
+   * - short_count_slips
+     - 0
+     - 0
+     - 0
+   * - short_correction_ui (model)
+     - 0.200 (0.250)
+     - 0.200 (0.200)
+     - 0.200 (0.250)
+   * - band, fine preset, K_hat (MHz per code)
+     - 58, 41.74, -1.505
+     - 36, 48.04, -1.786
+     - 73, 38.75, -1.378
+
+The figures come from one run of the loop bench at each corner outside CI, on the schematic. The transistor loop locks to within one TDC step and then dithers between 0 and -0.05 UI, so its held error is smaller than the model's. Over the first 64 cycles it reads 25.5 % against the model, above the 20 % limit: it holds at 0.15 UI for eight cycles where the model moves on, which points at the tdc's systematic spacing error (8 to 13 ps, doc/tdc.rst) that the model leaves out.
+
+.. image:: img/lock_transient_tt.png

@@ -27,12 +27,14 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | band_spacing (fine codes) | at most 32 | 24.1 | 22.5 | 25.8 | dco bench, schematic |
 | count_errors | 0 | 0 | 0 | 0 | sampler bench, schematic |
 | duty_cycle (%) | 45 to 55 | 51.1 | 50.9 | 51.3 | buffer bench, schematic |
-| lock_transistors_tt (UI) | at most 0.05 | LOCK_TT | | | loop bench, schematic |
-| model_agreement (%) | at most 20 | MISMATCH_TT | not measured | not measured | loop bench, schematic against the model |
+| lock_transistors_tt (UI) | at most 0.05 | 0.0010 | | | loop bench, schematic |
+| model_agreement (%) | at most 20 | 25.5 | not measured | not measured | loop bench, schematic against the model |
 | tdc_spacing (ps) | at most 3 | 12.0 (no mismatch) | 12.7 | 8.4 | tdc development bench, schematic, not a signoff bench yet |
 | bandwidth (MHz), peaking (dB) | 2 to 5, at most 2 | 3.43, 1.33 | | | model at nominal gain, not yet from block runs |
 
-The fine step at 3.6 GHz is 1.50, 1.76 and 1.39 MHz at tt, ss and ff (dco bench, schematic). The closed loop on transistors at tt took LOOP_CPU CPU minutes (loop bench). The figures above come from the benches run one corner at a time outside CI, and CI's `signoff run` repeats them.
+![Lock transient at tt, loop bench, schematic](doc/img/lock_transient_tt.png)
+
+The fine step at 3.6 GHz is 1.50, 1.76 and 1.39 MHz at tt, ss and ff (dco bench, schematic). The closed loop on transistors at tt took 76.8 CPU minutes (loop bench). The figures above come from the benches run one corner at a time outside CI, and CI's `signoff run` repeats them.
 
 ## Building and testing
 
