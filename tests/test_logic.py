@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from mystic_tick.spice import CORNERS, ROOT, SimulationError, header_text, read_wrdata, run
+from mystic_tick.trace import TraceError, read_trace
 
 LIBRARY = ROOT / "build" / "cosim" / "adpll_cosim.so"
 CASES = Path(__file__).parent / "cases"
@@ -138,23 +139,6 @@ def write_deck(settings, samples, corner, library):
     return "\n".join(lines) + "\n"
 
 
-def read_trace(path):
-    path = Path(path)
-    if not path.exists():
-        raise SimulationError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != 7 or not all(field.lstrip("-").isdigit() for field in fields):
-            raise SimulationError(f"{path}:{number}: unparsed line {line!r}")
-        rows.append([int(field) for field in fields])
-    if not rows:
-        raise SimulationError(f"{path}: no cycles")
-    return np.array(rows, dtype=np.int64)
-
-
 def simulate(folder, settings, samples, corner="tt", library=LIBRARY):
     """Run one case and return (trace rows, per-cycle output bits read from the waveforms)."""
     log = run(write_deck(settings, samples, corner, library), folder, "logic")
@@ -162,7 +146,7 @@ def simulate(folder, settings, samples, corner="tt", library=LIBRARY):
         raise SimulationError(f"{folder}: d_cosim did not load {library}")
     if "WARNING" in log:
         raise SimulationError(f"{folder}: d_cosim warning in the log")
-    trace = read_trace(Path(folder) / "logic_trace.txt")
+    trace = read_trace(Path(folder) / "logic_trace.txt")[1]
 
     time, volts = read_wrdata(Path(folder) / "outputs.txt", len(OUTPUTS))
     middles = edge(np.arange(len(samples)) + RESET_EDGES) + PERIOD / 2
@@ -267,7 +251,7 @@ def test_missing_library_fails(library, tmp_path):
 
 
 def test_garbled_trace_fails():
-    with pytest.raises(SimulationError):
+    with pytest.raises(TraceError):
         read_trace(CASES / "logic_trace_garbled.txt")
-    with pytest.raises(SimulationError):
+    with pytest.raises(TraceError):
         read_trace(CASES / "logic_trace_missing.txt")
