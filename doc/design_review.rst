@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, by reviewers who had only the specification and the plan. Each finding below was a failing case worked through the plan. The table keeps the case, its severity, the fix, and the test or run that covers it now. Cases whose part is not built yet are listed in signoff/pending, and the rule that the part must follow is written here.
+The plan went through two design reviews, one before any circuit was designed and one while the first loop was built. Each finding is a failing case worked through the plan. The second review's cases came from reading the plan and the specification, and each is checked here by the shortest run or test that shows it where the part exists. The table keeps the case, its severity, the fix, and the test or run that covers it now. Cases whose part is not built yet are listed in signoff/pending, and the rule that the part must follow is written here.
 
 First review
 ------------
