@@ -22,7 +22,7 @@ FASTEST_HZ = 8e9
 MAX_STEP = 4e-12
 BRACKET_ROUNDS = 4
 MARGIN_BANDS = 1
-EXTEND_ROUNDS = 6
+EXTEND_ROUNDS = 9
 
 
 # DECK
@@ -150,17 +150,19 @@ def find_bands(runner):
     guess = lambda fc: float(np.interp(fc, sorted(points), [points[c] for c in sorted(points)]))
     bands = list(range(first, last + 1))
 
-    for _ in range(EXTEND_ROUNDS):
+    # A band law that folds back (a bit drawn at the wrong weight) can put bands in range
+    # far from the prediction, so the search widens by doubling steps up to the whole code.
+    for step in (2 ** n for n in range(EXTEND_ROUNDS)):
         runner.run([(fc, ff) for fc in bands for ff in dco_table.FINE_CODES], guess)
         table = {fc: {ff: runner.results[(fc, ff)] for ff in dco_table.FINE_CODES} for fc in bands}
-        grow = []
-        if bands[0] > 0 and dco_table.reaches(table[bands[0]]):
-            grow.append(bands[0] - 1)
-        if bands[-1] < 127 and dco_table.reaches(table[bands[-1]]):
-            grow.append(bands[-1] + 1)
-        if not grow:
+        first, last = bands[0], bands[-1]
+        if first > 0 and dco_table.reaches(table[first]):
+            first = max(0, first - step)
+        if last < 127 and dco_table.reaches(table[last]):
+            last = min(127, last + step)
+        if (first, last) == (bands[0], bands[-1]):
             return table
-        bands = sorted(set(bands + grow))
+        bands = list(range(first, last + 1))
     raise spice.SimulationError("band search did not close on the range")
 
 

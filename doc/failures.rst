@@ -51,3 +51,9 @@ Closed loop on transistors
 
 - **The whole loop stopped on "timestep too small" with a 5.5 ps maximum step** (1/50 of a DCO period), a few nanoseconds into the run. The DCO alone runs at that step. With the TSPC counter on the ring it stops at 4 ps and runs at 3 ps, so the loop bench holds the step to 3 ps.
 - **The preset from the dco bench was 53 MHz off in the loop.** The dco bench loads each ring node with a kit inverter input as a stand-in for the tdc, which loads it less. The loop bench now measures the gain and the preset on the whole analog top with static codes and a running REF, and moves one band when the preset falls outside fine codes 8 to 56.
+
+Continuous integration
+----------------------
+
+- **The first clean-clone run timed out the dco and sampler benches.** They run niced beside the typical loop, which holds one core for about 80 minutes, and with every corner's workers at once they did not finish inside their 15- and 20-minute limits. The limits are now 45 and 60 minutes, still well inside the loop's own span.
+- **The dco bench raised on the planted half-weight coarse bit at ss.** The folded band law put in-range bands far from the bisection's prediction, and the search that grew one band per round gave up. It now widens by doubling steps up to the whole coarse code, so a broken band law is reported by its figures rather than by a crash.
