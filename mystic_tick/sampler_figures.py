@@ -104,28 +104,25 @@ def all_crossings(time, volts, level):
                                    crossings(time, volts, level, False)]))
 
 
-def delays(starts, events, window):
-    """For every start, the time to the last event within window after it (0 when none)."""
+def _windows(starts, events, window):
+    """For every start, the events within window after it."""
     starts = np.asarray(starts, dtype=float)
     events = np.sort(np.asarray(events, dtype=float))
     if starts.size == 0:
         raise ValueError("no reference edges")
-    out = []
-    for start in starts:
-        inside = events[(events > start) & (events <= start + window)]
-        out.append(inside[-1] - start if inside.size else 0.0)
-    return np.array(out)
+    return [(start, events[(events > start) & (events <= start + window)]) for start in starts]
+
+
+def delays(starts, events, window):
+    """For every start, the time to the last event within window after it (0 when none)."""
+    return np.array([inside[-1] - start if inside.size else 0.0
+                     for start, inside in _windows(starts, events, window)])
 
 
 def first_delays(starts, events, window):
     """For every start, the time to the first event within window after it; none raises."""
-    starts = np.asarray(starts, dtype=float)
-    events = np.sort(np.asarray(events, dtype=float))
-    if starts.size == 0:
-        raise ValueError("no reference edges")
     out = []
-    for start in starts:
-        inside = events[(events > start) & (events <= start + window)]
+    for start, inside in _windows(starts, events, window):
         if inside.size == 0:
             raise ValueError(f"no edge within {window:.3g} s after {start:.4g} s")
         out.append(inside[0] - start)
