@@ -4,8 +4,11 @@ Loop logic
 The loop logic (``adpll_core``) runs on REF_B alone. Every reference cycle it turns the
 TDC and counter samples into a variable phase, compares it with the reference phase, and
 drives the DCO through a proportional-integral filter and a first-order sigma-delta on the
-fine bank. The coarse code is held at its preset. In simulation the RTL is compiled by
-Verilator and runs inside ngspice through the ``d_cosim`` code model.
+fine bank. After reset a sequencer finds the band, measures the DCO gain and presets the
+loop, and in track it steps bands, adds a frequency aid on large frequency steps, follows
+Nr writes and watches lock. A preset mode starts the core in track from preset codes, as
+the transistor loop bench needs. In simulation the RTL runs inside ngspice through the
+``d_cosim`` code model (Verilator), and the logic bench drives it from Python.
 
 Phase detector
 --------------
@@ -54,12 +57,16 @@ Loop filter and fine code
 The filter is ``OTW[n] = preset_fine - G * (alpha * phi_e[n] + rho * sum(phi_e))`` with
 alpha = 2^-4 and rho = 2^-10, in fine codes. Every fine code adds load to the ring, so a
 higher code lowers the frequency and the DCO gain K_hat is negative. The core takes
-G = 1 / abs(K_hat) and subtracts the filter output. We keep every product exact:
+G = 1 / abs(K_hat) and subtracts the filter output. The LOOP register holds both
+exponents (4 and 10 after reset), and P enters I as ``P * 2^(10 - rho_exp)`` and OTW as
+``P * 2^(10 - alpha_exp)``, both in LSBs of I. We keep every product exact:
 
 - ``P[n] = -G * phi_e[n]``, a signed integer with an LSB of 2^-23 fine codes.
-- ``I[n] = clamp(I[n-1] + P[n], 0, 2^39 - 1)``, LSB 2^-33 fine codes, which is rho
-  applied by reading P with a smaller LSB. The clamp keeps the integral inside the fine
-  bank (0 to 64 codes), so it never winds up past a rail.
+- ``I[n] = clamp(I[n-1] + P[n] + A[n], -2^40, 2^40 - 1)``, LSB 2^-33 fine codes, which
+  is rho applied by reading P with a smaller LSB. A[n] holds the frequency aid and the Nr
+  feed-forward, and band steps move I by whole band spacings before the clamp. The clamp
+  at -128 and +128 codes only bounds the register, because band steps keep I between
+  fine codes 12 and 52 in track.
 - ``OTW[n] = clamp(floor((I[n] + 64 * P[n]) / 2^25), 0, 16383)``, Q6.8. The factor 64 is
   alpha relative to rho. The floor is toward minus infinity.
 - The sigma-delta adds the 8 fractional bits of OTW to an 8-bit accumulator S, and the
@@ -75,14 +82,134 @@ Nr                        Q5.16      unsigned, 14.4 is 943718
 G                         Q9.7       unsigned magnitude, fine codes per (UI per REF cycle)
 phase_offset              Q5.16      mod 32 UI, so a two's complement value works
 preset_fine               Q6.8       unsigned
-preset_coarse             7 bits     binary, driven onto FC unchanged
+preset_coarse             7 bits     binary, FC until the first band step
 phi_r, phi_v              Q5.16      unsigned, wrap at 32 UI
 phi_e                     Q5.16      signed, two's complement, 21 bits
 P                         Q14.23     signed, 38 bits
-I                         Q6.33      clamped to [0, 64)
+I                         Q8.33      signed, clamped to [-128, 128)
 OTW                       Q6.8       clamped to [0, 63 + 255/256]
 S                         Q0.8       sigma-delta accumulator
 ========================= ========== ===========================================
+
+Start-up sequence
+-----------------
+
+After reset the sequencer runs the steps below with the loop open, and the DCO settles for
+two cycles after every code change before the frequency is counted. A frequency is the sum
+of the phase steps ``phi_v[n] - phi_v[n-1]`` (mod 32 UI) over 8 or 32 cycles, compared
+with 8 or 32 times Nr.
+
+=================== ============ ======================================================
+Step                REF cycles   What happens
+=================== ============ ======================================================
+Reset               4            Coarse code 64, fine code 32, EN low
+Band search         7 x 10       Successive approximation on the coarse code, MSB first,
+                                 at fine code 32. A band as fast as Nr or faster keeps
+                                 its bit, so the search ends on the slowest band that
+                                 reaches Nr
+Band table          (2R+1) x 10  Frequency at fine code 32 of bands b-R to b+R around
+                                 the band b of the search, the window moved inside 0 to
+                                 127
+Band choice         1            The band whose frequency is nearest Nr (R3-6)
+Gain normalisation  2 x 34       Frequency at fine codes 16 and 48, 32 cycles each
+Divide              16           ``G = floor(2^33 / (F16 - F48))``, one quotient bit a
+                                 cycle
+Preset              1            ``I = 16 + 32 (F16 - 32 Nr) / (F16 - F48)`` fine codes
+Table fill          32           Band spacings in fine codes, ``(F[c] - F[c+1]) G / 8``
+Track               from 262     phi_r aligned to phi_v, loop closed, lock and EN
+=================== ============ ======================================================
+
+With R = 3 the core enters track 262 cycles (1.05 us) after reset. The trial codes of the
+search never pass below a band already found too slow, so a count that comes out lower
+than that slow band's count can only be an alias of a frequency above 31 cycles per REF
+cycle (7.75 GHz). Such a trial is taken as too fast. This holds for any frequency below 32
+plus the slow band's count in cycles per REF cycle, far beyond the DCO's fastest band.
+
+Calibration fails, raising cal_fail and leaving the DCO at coarse 64 and fine 32 with EN
+low, in these cases:
+
+- No band of the table reaches Nr: the fastest band of the table is slower than Nr or the
+  slowest is faster.
+- ``D = F16 - F48`` is outside 0.25 to 4 times the nominal ``((Nr^2) * KNOM)`` (both in
+  the units of D, see the KNOM register), or D is at most 2^17, where G would not fit Q9.7.
+- The preset lies outside fine codes 8 to 56.
+
+A failed calibration stays failed until the restart bit is written or RST_N falls.
+
+Tracking
+--------
+
+In track every cycle runs the filter above, and the total code, the integral path with
+the aid and the feed-forward added, is checked against fine codes 12 and 52. Above 52 the
+coarse code steps one band slower and the integral path drops by that band's spacing.
+Below 12 the coarse code steps one band faster and the integral path rises by the
+spacing. Up to four steps are taken in the same cycle and any rest in the next, because
+the aid's largest correction (about 135 codes at Nr = 12.8 with the typical law) can need
+six. The spacing sums for one to four steps either way depend only on the band, so the
+step count comes from four compares in parallel rather than a chain of compares and
+subtractions.
+
+The spacing table holds 32 entries, for the band pairs from 16 below to 15 above the
+chosen band. The table fill writes every entry from the measured bands. Pairs beyond the
+2R measured pairs take the outermost measured spacing on their side, and bands beyond the
+32 entries use the end entries. After a single band step the entry of the pair crossed is
+overwritten once the loop has settled: the first 16-cycle block that starts after the step
+and passes the lock test writes the distance between the total code before the step and the
+settled integral path (R3-9).
+
+The frequency aid tells a frequency step from a phase step by the change of phi_e,
+``d[n] = phi_e[n] - phi_e[n-1]``:
+
+- It fires when d[n] and d[n-1] have the same sign and the smaller of the two exceeds the
+  AID_THR register (0.15 UI per cycle). The smaller one is the estimate.
+- The estimate times G goes into the integral path at once, across bands through the
+  table, and the aid is blocked for the next cycle, whose sample still shows the old
+  frequency.
+- For 15 cycles after a firing it may not fire the other way, so the PI loop's own pull-in
+  and the aid's own correction never make it fire back (R3-7).
+
+A phase step changes phi_e once and the next change has the other sign, so 0.5 and 1 UI
+steps never fire it.
+
+A write of NR goes to a shadow register. At the next edge G times the change of Nr is fed
+into the integral path, and one edge later the reference phase takes the new Nr, which is
+when the fed-forward code first reaches the samples.
+
+Lock is set at the end of a 16-cycle block whose sum of abs(phi_e) is below 16 times
+LOCK_THR, and EN follows lock in track. A loss of lock is declared when abs(phi_e) exceeds
+SLIP_THR (8 UI) or when a band step would leave coarse codes 0 to 127. It clears lock and
+EN, counts one event when lock was set, and restarts the whole sequence when CTRL bit 0 is
+set. Without restart the loop stays in track and lock returns through the block test.
+
+Registers
+---------
+
+The register bus runs on REF_B. A write takes reg_addr_i and reg_wdata_i at a rising edge
+with reg_we_i high. reg_rdata_o follows reg_addr_i without a register.
+
+======= ========= ====== ========= ==========================================================
+Address Name      Access Reset     Meaning
+======= ========= ====== ========= ==========================================================
+0       NR        rw     943718    Nr, Q5.16 in bits 20:0, through the shadow register
+1       LOOP      rw     0xA4      alpha exponent in bits 3:0, rho exponent in bits 7:4
+2       REACH     rw     3         R in bits 2:0, a write of 0 gives 1
+3       LOCK_THR  rw     3277      lock threshold on the mean abs(phi_e), Q0.16 (0.05 UI)
+4       SLIP_THR  rw     524288    cycle-slip threshold on abs(phi_e), Q5.16 (8 UI)
+5       AID_THR   rw     9830      aid threshold, Q0.16 UI per cycle (0.15)
+6       CTRL      rw     1         bit 0 restart on loss of lock, and a 1 written to bit 1
+                                   restarts the sequence (reads 0)
+7       KNOM      rw     7767      nominal ``D / Nr^2`` as Q8.8 of ``(Nr^2 Q10.6)``, from the
+                                   typical DCO (K_hat = 2.89e-5 Nr^2 UI per cycle per code)
+8       STATUS    ro               bit 0 lock, 1 cal_fail, 2 EN, 7:4 state, 14:8 coarse code
+9       FINE      ro               6:0 fine code, 23:8 integral path, signed Q8.8
+10      KHAT      ro               D = F16 - F48 over 32 cycles, LSB 2^-16 UI, so
+                                   ``K_hat = D / 2^26`` UI per cycle per fine code
+11      GAIN      ro               G, Q9.7
+12      LOL       ro     0         loss-of-lock count, held at 65535
+======= ========= ====== ========= ==========================================================
+
+The state field counts 0 reset, 1 search, 2 table, 3 choice, 4 and 5 normalisation at
+fine codes 16 and 48, 6 divide, 7 preset, 8 table fill, 9 track and 10 failed.
 
 Timing
 ------
@@ -105,16 +232,24 @@ Reset and preset
 ----------------
 
 RST_N is active low and asynchronous. It is not synchronised inside the core, so it must
-be released away from a REF_B rising edge. While RST_N is low, FC is preset_coarse and FF
-is the thermometer code of the integer part of preset_fine.
+be released away from a REF_B rising edge. Every flip-flop has a reset value, and the
+reset test checks that no output or register read-back is unknown after it.
 
-Cycle 0 is the first REF_B rising edge with RST_N high, and it registers the samples
-taken one edge earlier. In that cycle ``phi_r[0] = phi_v[0] + phase_offset``, so
+With preset_i low the core runs the start-up sequence. With preset_i high it starts in
+track once after reset, with the preset pins in place of the sequence's results: while
+RST_N is low, FC is preset_coarse and FF is the thermometer code of the integer part of
+preset_fine. Cycle 0 is the first REF_B rising edge with RST_N high, and it registers the
+samples taken one edge earlier. In that cycle ``phi_r[0] = phi_v[0] + phase_offset``, so
 ``phi_e[0] = phase_offset`` (wrapped), the integral starts from
-``I[-1] = preset_fine * 2^25`` and S starts from 0. Cycle 0 is otherwise a normal cycle,
-so ``phi_e[0]`` enters both paths and ``fine[0]`` is applied right after that edge. From
-cycle 1 on the loop runs closed with ``phi_r[n] = phi_r[n-1] + Nr``. FC stays at
-preset_coarse and EN is held at 0.
+``I[-1] = preset_fine * 2^25``, S starts from 0, and nr_i and gain_i are taken into the
+Nr and G registers. Cycle 0 is otherwise a normal cycle, so ``phi_e[0]`` enters both paths
+and ``fine[0]`` is applied right after that edge. From cycle 1 on the loop runs closed with
+``phi_r[n] = phi_r[n-1] + Nr``. Band steps use a spacing of 24 fine codes for every band
+until a calibration fills the table, and a restart always runs the whole sequence.
+
+A 0.5 UI step at a preset near fine code 32 neither steps a band nor fires the aid, so in
+preset mode the core follows the arithmetic of the first loop (``mystic_tick.model.Logic``)
+exactly. The logic bench checks this over 180 cycles.
 
 RTL ports
 ---------
@@ -124,24 +259,33 @@ Port               Dir    Width   Meaning
 ================== ====== ======= ============================================
 clk_i              in     1       REF_B
 rst_ni             in     1       asynchronous reset, active low
-nr_i               in     21      Nr, Q5.16
-gain_i             in     16      G, Q9.7
-phase_offset_i     in     21      Q5.16
-preset_coarse_i    in     7       coarse code
-preset_fine_i      in     14      Q6.8
+preset_i           in     1       start in track from the preset pins
+nr_i               in     21      Nr, Q5.16, preset start only
+gain_i             in     16      G, Q9.7, preset start only
+phase_offset_i     in     21      Q5.16, preset start only
+preset_coarse_i    in     7       coarse code, preset start only
+preset_fine_i      in     14      Q6.8, preset start only
 tdc_i              in     10      T[9:0]
 count_ref_i        in     5       CR[4:0]
 count_neg_i        in     5       CN[4:0]
+reg_addr_i         in     4       register address
+reg_wdata_i        in     32      register write data
+reg_we_i           in     1       register write enable
+reg_rdata_o        out    32      register read data
 coarse_o           out    7       FC[6:0]
 fine_o             out    64      FF[63:0], thermometer from FF[0]
-en_o               out    1       EN, held at 0
+en_o               out    1       EN, lock in track
+lock_o             out    1       lock
+cal_fail_o         out    1       calibration failed
 ================== ====== ======= ============================================
 
 Co-simulation
 -------------
 
 ``make cosim`` builds ``build/cosim/adpll_cosim.so`` from ``benches/cosim/adpll_cosim.v``
-and ``rtl/adpll_core.sv`` with the ngspice ``vlnggen`` script and Verilator. The rule
+and ``rtl/adpll_core.sv`` with the ngspice ``vlnggen`` script and Verilator. The wrapper
+ties preset_i high and leaves the register bus idle, so the core starts in track from the
+settings and keeps its register defaults. The rule
 fails when the library is missing or when the generated port order differs from the node
 order in ``spice/logic_cosim.spice``, because ngspice itself exits 0 when vlnggen fails.
 
@@ -187,22 +331,115 @@ cycle        edge that registers the line, 0 at the first with RST_N high
 phi_e        signed, LSB 2^-16 UI
 k            TDC code after decoding
 c            selected count C
-fc           FC
+fc           FC before this edge
 fine         fine code applied from this edge, 0 to 64
 otw          OTW, LSB 1/256 fine code
 ============ ================================================
 
+Models
+------
+
+``mystic_tick/logic.py`` is the bit-exact twin of the RTL. ``Logic(preset=None)`` steps
+one REF_B edge with ``cycle(tdc_word, count_ref, count_neg, write=None)``, where write is
+an (address, data) bus write at that edge, and ``read(address)`` and ``outputs()`` give
+the read-back and the FC and fine code shown after the edge. ``PresetLogic(G, fine_preset,
+Nr, phase_offset, coarse)`` has the call shape of ``model.Logic``: ``cycle(k, cr, cn)``.
+
+``mystic_tick/plant.py`` closes the loop around it at REF rate. ``BandLaw`` holds the
+frequency of each band at fine codes 16 and 48, linear in fine units, with bands beyond the
+measured ones extrapolated from the outermost measured spacing in period, and relative
+temperature and supply coefficients. ``BandLaw.typical()``, ``slow()`` and ``fast()`` fit a
+period law to the tt, ss and ff figures of the dco bench (reach, fine step), with the
+plan's drift coefficients until the model bench measures them. ``simulate()`` runs the
+DCO, counter and TDC (ideal or measured edges) with temperature ramps, supply steps, Nr
+writes and phase steps, ``lock_time_us()`` gives the time from reset until the 16-cycle
+mean of abs(phi_e) stays below 0.05 UI, and ``unlock_events()`` counts loss-of-lock
+events over the lock_hold cases (Nr 12.8, 14 + 2/5 and 19.2; a 60 K ramp over 200 us,
+35 mV steps both ways, Nr writes of +/-0.05, and 165 K from either end over 200 us
+followed by a 35 mV step the same way).
+
+With the typical, ss and ff laws the model locks in 1.108 us at all three Nr and counts no
+loss-of-lock event (model run of this change, ideal TDC edges, 31 CPU seconds for the
+three laws). The largest transient is 3.1 UI, at Nr = 19.2 after the 165 K warm-up and a
+-35 mV step with the ss law, so the 8 UI slip limit keeps a margin of 4.9 UI.
+
+Logic bench
+-----------
+
+``benches/logic.py`` (signoff bench ``logic``) builds the harness with ``make logic``
+(Verilator, ``benches/logic/logic_harness.sv`` and a ctypes shim), closes the RTL's loop
+around the plant model each REF cycle, and compares the RTL's state (state, counters, codes,
+integral path, phases, sigma-delta, G, Nr, band tables, lock, cal_fail, loss-of-lock count
+and every register read-back) with the model every cycle. Every case carries that
+comparison as a check and adds its own:
+
+================================== =======================================================
+Case                               Checks beyond the cycle-by-cycle comparison
+================================== =======================================================
+lock from reset, 13 Nr             Nr 12.8, 14 + 2/5, 19.2 and ten Nr from seed 20261: no
+                                   cal_fail, lock within 3 us, EN only in lock, settled,
+                                   preset inside fine codes 16 to 48
+nr_sweep                           Nr in 0.5 MHz steps across two band intervals around
+                                   3.6 GHz (139 points): preset inside 16 to 48 (R3-6)
+cal_fail_slow_table                tests/cases/logic_band_table_slow.csv, no band reaches
+                                   Nr: cal_fail, no lock, EN low
+cal_fail_flat_table                tests/cases/logic_band_table_flat.csv, K_hat an eighth
+                                   of nominal: cal_fail, no lock, EN low
+phase_step_0.5_ui, phase_step_1.0  steps both ways in lock: aid never fires (R3-7), lock
+                                   and EN held, settled
+preset_step_0.5_ui                 preset start: phi_e equals ``model.Logic`` over 180
+                                   cycles, no aid, no band step
+supply_35mv, 3 Nr                  +35 mV then -35 mV: no loss of lock, abs(phi_e) below
+                                   4 UI, aid fires and never fires back (R3-8)
+drift_165k, warm and cool, 3 Nr    165 K over 200 us from either end, then 35 mV the same
+                                   way: no loss of lock, below 4 UI, at least 5 bands
+                                   stepped, at least 3 table entries rewritten (R3-9)
+nr_write, 3 Nr                     +0.05 then back: no loss of lock, below 0.1 UI
+slip_restart, slip_no_restart      10 UI phase kick: one event, lock and EN low until
+                                   relock within 3 us, band search only with restart set
+run_off_top, run_off_bottom        preset start at band 124 or 3 and a 165 K ramp toward
+                                   the end: one event at band 127 or 0, restart, EN low
+registers_reach5_restart           REACH 5 and other thresholds written, restart command
+================================== =======================================================
+
+The same bench compiles ``benches/logic/reset_tb.sv`` with ``iverilog -g2012`` and counts
+unknown bits on every output and every register read-back after reset, in both starts.
+
+Run of this change (``python3 benches/logic.py --folder build/dev/h3_logic/bench``, RTL
+and plant model): 36 cases, 366 checks, failures = 0, no listed miss, unknown_outputs = 0,
+0.6 CPU minutes. Listed misses go in ``tests/cases/logic_misses.txt``. The deliberate
+fault ``tests/faults/logic_band_step_wrong_way.patch`` makes the upward band step go the
+wrong way, and the bench then reports 29 failures.
+
+Synthesis
+---------
+
+``make logic-synth`` runs ``yosys -p 'read_slang rtl/adpll_core.sv; synth -top
+adpll_core'`` with ``check -assert``, ``stat`` and ``ltp -noff``. The run of this change
+maps the core to 31,465 generic cells without a latch, 1,496 of them flip-flops with
+asynchronous reset, and ``check -assert`` finds no problem. The two multipliers (phi_e
+times G, and one shared by the aid, the Nr feed-forward and the calibration arithmetic),
+the nearest-band choice and the band-step compares take most of the area. The longest
+combinational path is 417 generic cells deep. Its timing at 250 MHz is left to the flow's
+run, which has not been made on this version.
+
 Tests
 -----
 
-``tests/test_logic.py`` builds the library and runs two co-simulation cases. Both are
-compared cycle by cycle, through the output waveforms and through the trace, with an exact
-Python model of the arithmetic above.
+``tests/test_logic.py`` builds the co-simulation library and runs three co-simulation
+cases, compared cycle by cycle, through the output waveforms and through the trace, with
+the logic model in preset mode.
 
 - A constant phase error of 0.25 UI, then a step to -1.2 UI, at tt, ss and ff. It checks
   the PI response against hand values, the count selection, the bit order and the
   one-cycle delay.
-- A scan through all 1024 TDC patterns with Nr = 14.4, G = 400 and an offset of -0.5 UI.
-  The wrapping phase error drives the fine code to both rails (0 and 64).
+- A scan through all 1024 TDC patterns with counts that slip the loop, so the sequencer
+  restarts and runs its band search on the scan.
+- A held phase error of -1 UI, then +1 UI, which drives the fine code to 64 and then to 0
+  while the band steps.
 
 A deck with a missing library and a garbled trace file must both fail.
+``tests/test_logic_model.py`` checks the model against ``model.Logic``, the aid's estimate,
+blocking and hold, phase steps, the Nr feed-forward, the registers, the nearest-band choice
+in both orders, the three calibration failures and an aliasing band search.
+``tests/test_plant.py`` checks the band law, the samplers, the lock time and the hold cases.

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from mystic_tick import logic
 from mystic_tick.spice import CORNERS, ROOT, SimulationError, header_text, read_wrdata, run
 from mystic_tick.trace import TraceError, read_trace
 
@@ -51,27 +52,33 @@ def select_count(code, count_ref, count_neg):
 
 
 def reference(settings, samples):
-    """Cycle-by-cycle loop logic; samples[j] is (T, CR, CN) registered at cycle j."""
-    rows = []
-    phi_r = integ = sigma = 0
+    """Trace rows of the logic model in preset mode; samples[j] is (T, CR, CN) at cycle j.
+
+    phi_e and otw are only compared in track, where the model holds them.
+    """
+    core = logic.Logic(preset=(settings["preset_coarse"], settings["preset_fine"],
+                               settings["gain"], settings["nr"], settings["phase_offset"]))
+    rows, tracked = [], []
     for cycle, (tdc, count_ref, count_neg) in enumerate(samples):
         code = tdc_decode(tdc)
-        count = select_count(code, count_ref, count_neg)
-        phi_v = (count << 16) + ((2 * code + 1) * 65536 + 20) // 40
-        if cycle == 0:
-            phi_r = (phi_v + settings["phase_offset"]) % 2**21
-            integ = settings["preset_fine"] << 25
-        else:
-            phi_r = (phi_r + settings["nr"]) % 2**21
-        phi_e = (phi_r - phi_v + 2**20) % 2**21 - 2**20
-        product = -phi_e * settings["gain"]
-        integ = min(max(integ + product, 0), 2**39 - 1)
-        otw = min(max((integ + (product << 6)) >> 25, 0), 2**14 - 1)
-        total = sigma + (otw & 255)
-        sigma = total & 255
-        rows.append((cycle, phi_e, code, count, settings["preset_coarse"],
-                     (otw >> 8) + (total >> 8), otw))
-    return np.array(rows, dtype=np.int64)
+        coarse = core.outputs()[0]
+        core.cycle(tdc, count_ref, count_neg)
+        in_track = core.state == logic.TRACK or core.lol_event
+        rows.append((cycle, core.phi_e, code, select_count(code, count_ref, count_neg), coarse,
+                     core.fine, core.otw))
+        tracked.append(in_track)
+    return np.array(rows, dtype=np.int64), np.array(tracked)
+
+
+def after_coarse(settings, samples):
+    """FC shown after each cycle's edge, from the logic model."""
+    core = logic.Logic(preset=(settings["preset_coarse"], settings["preset_fine"],
+                               settings["gain"], settings["nr"], settings["phase_offset"]))
+    coarse = []
+    for tdc, count_ref, count_neg in samples:
+        core.cycle(tdc, count_ref, count_neg)
+        coarse.append(core.outputs()[0])
+    return np.array(coarse)
 
 
 # DECK
@@ -206,7 +213,8 @@ def test_reference_patterns():
 def test_phase_step(library, tmp_path, corner):
     samples = step_samples()
     trace, bits = simulate(tmp_path, STEP_SETTINGS, samples, corner)
-    expected = reference(STEP_SETTINGS, samples)
+    expected, tracked = reference(STEP_SETTINGS, samples)
+    assert tracked.all()
     assert trace.shape == expected.shape
     assert (trace == expected).all()
 
@@ -229,20 +237,37 @@ def test_phase_step(library, tmp_path, corner):
     assert not bits[:, 0].any()
 
 
-def test_scan_and_rails(library, tmp_path):
-    """Every T pattern once, a wrapping reference phase, a negative offset and both rails."""
+def test_scan(library, tmp_path):
+    """Every T pattern once with counts that slip the loop, so the sequencer restarts."""
     settings = dict(nr=943718, gain=400 << 7, preset_coarse=3, preset_fine=(60 << 8) + 128,
                     phase_offset=2**21 - (1 << 15))
     samples = [(cycle % 1024, (cycle * 7) % 32, (cycle * 13 + 5) % 32) for cycle in range(1100)]
     trace, bits = simulate(tmp_path, settings, samples)
-    expected = reference(settings, samples)
-    assert (trace == expected).all()
+    expected, tracked = reference(settings, samples)
+    assert trace.shape == expected.shape
+    assert (trace[:, [0, 2, 3, 4, 5]] == expected[:, [0, 2, 3, 4, 5]]).all()
+    assert (trace[tracked] == expected[tracked]).all()
+    assert tracked[:2].all() and not tracked.all()
     assert trace[0, 1] == -(1 << 15)
     assert set(trace[:, 2]) == set(range(20))
     ones = fine_code(bits)
     assert (ones == trace[:, 5]).all()
-    assert ones.min() == 0 and ones.max() == 64
-    assert (coarse_code(bits) == 3).all()
+    assert (coarse_code(bits) == after_coarse(settings, samples)).all()
+
+
+def test_rails(library, tmp_path):
+    """A held phase error of -1 UI drives FF to 64, then +1 UI drives it to 0."""
+    settings = dict(nr=0, gain=400 << 7, preset_coarse=70, preset_fine=40 << 8,
+                    phase_offset=2**21 - (1 << 16))
+    samples = [(PATTERNS[12], 7 if cycle < 20 else 5, 5) for cycle in range(90)]
+    trace, bits = simulate(tmp_path, settings, samples)
+    expected, tracked = reference(settings, samples)
+    assert tracked.all()
+    assert (trace == expected).all()
+    ones = fine_code(bits)
+    assert (ones == trace[:, 5]).all()
+    assert ones[:20].max() == 64 and ones.min() == 0
+    assert (coarse_code(bits) == after_coarse(settings, samples)).all()
 
 
 def test_missing_library_fails(library, tmp_path):

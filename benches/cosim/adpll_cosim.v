@@ -18,10 +18,15 @@ module adpll_cosim (
   wire [6:0]  coarse;
   wire [63:0] fine;
   wire        en;
+  wire        lock;
+  wire        cal_fail;
+  wire [31:0] reg_rdata;
 
+  // The core starts in track from the preset inputs and keeps its register defaults.
   adpll_core u_core (
     .clk_i           (clk),
     .rst_ni          (rst_n),
+    .preset_i        (1'b1),
     .nr_i            (in_nr),
     .gain_i          (in_gain),
     .phase_offset_i  (in_offset),
@@ -30,10 +35,18 @@ module adpll_cosim (
     .tdc_i           (in_ctrl[19:10]),
     .count_ref_i     (in_ctrl[9:5]),
     .count_neg_i     (in_ctrl[4:0]),
+    .reg_addr_i      (4'd0),
+    .reg_wdata_i     (32'd0),
+    .reg_we_i        (1'b0),
+    .reg_rdata_o     (reg_rdata),
     .coarse_o        (coarse),
     .fine_o          (fine),
-    .en_o            (en)
+    .en_o            (en),
+    .lock_o          (lock),
+    .cal_fail_o      (cal_fail)
   );
+
+  wire unused_outputs = ^{lock, cal_fail, reg_rdata};
 
   assign out_code  = {en, coarse};
   assign out_ff_hi = fine[63:32];
