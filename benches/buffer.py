@@ -198,12 +198,15 @@ def main():
     args = parser.parse_args()
     folder = args.folder or os.environ.get("SIGNOFF_DIR") or f"build/buffer_{args.corner}"
 
+    cpu = os.times()
     bench = Bench(args.corner, folder)
     figures = bench.duty_and_enable()
     figures.update(bench.power())
     figures.update(bench.input_capacitance())
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    end = os.times()
+    print(f"cpu_minutes = {(end.children_user - cpu.children_user + end.user - cpu.user) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -5,14 +5,13 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mystic_tick import dco_table, spice  # noqa: E402
+from mystic_tick import dco_runs, dco_table, spice  # noqa: E402
 
 SETTLE = 0.3e-9
 CYCLES = 4
@@ -20,6 +19,8 @@ STEPS_PER_PERIOD = 50
 SLOWEST_HZ = 2.5e9
 FASTEST_HZ = 8e9
 MAX_STEP = 4e-12
+# The four end codes keep the 2.5 ps step of a run sized for 8 GHz, as the reach figures had it
+END_STEP = 2.5e-12
 BRACKET_ROUNDS = 4
 MARGIN_BANDS = 1
 EXTEND_ROUNDS = 9
@@ -106,23 +107,27 @@ def measure(corner_header, netlist, fc, ff_count, folder):
 # BAND SEARCH
 
 class Runner:
+    """Measured codes, run through dco_runs several to one ngspice run."""
+
     def __init__(self, header, netlist, folder, workers):
         self.header, self.netlist = header, netlist
         self.folder = Path(folder)
-        self.pool = ThreadPoolExecutor(workers)
+        self.workers = workers
         self.results = {}
         self.power = {}
+        self.batches = 0
 
-    def run(self, codes, guess=None):
+    def run(self, codes, guess, step=None):
         codes = [code for code in dict.fromkeys(codes) if code not in self.results]
-        jobs = {}
-        for fc, ff in codes:
-            folder = self.folder / f"fc{fc:03d}_ff{ff:02d}"
-            hint = guess(fc) if guess else None
-            jobs[(fc, ff)] = self.pool.submit(
-                measure_run, self.header, self.netlist, fc, ff, folder, hint)
-        for code, job in jobs.items():
-            self.results[code], self.power[code] = job.result()
+        if not codes:
+            return
+        folder = self.folder / f"batch{self.batches:02d}"
+        self.batches += 1
+        frequency, power = dco_runs.measure(
+            self.header, self.netlist, codes, folder, [guess(fc) for fc, _ in codes],
+            step, self.workers)
+        for code, value, watts in zip(codes, frequency, power):
+            self.results[code], self.power[code] = float(value), float(watts)
 
 
 def predict(points, target):
@@ -133,16 +138,17 @@ def predict(points, target):
 
 def find_bands(runner):
     low, high = dco_table.RANGE_HZ
-    runner.run([(0, 32), (127, 32), (0, 16), (127, 48)])
+    runner.run([(0, 32), (0, 16), (127, 32), (127, 48)],
+               lambda fc: FASTEST_HZ if fc == 0 else SLOWEST_HZ, END_STEP)
     centres = lambda: {fc: f for (fc, ff), f in runner.results.items() if ff == 32}
 
     for _ in range(BRACKET_ROUNDS):
         points = centres()
-        probes = {round(predict(points, f)) for f in (low, 0.5 * (low + high), high)}
-        probes -= set(points)
+        targets = {round(predict(points, f)): f for f in (low, 0.5 * (low + high), high)}
+        probes = sorted(set(targets) - set(points))
         if not probes:
             break
-        runner.run([(fc, 32) for fc in probes])
+        runner.run([(fc, 32) for fc in probes], targets.get)
 
     points = centres()
     first = max(0, round(predict(points, high)) - MARGIN_BANDS)
@@ -229,9 +235,10 @@ def main():
     for name, value in figures(runner, table).items():
         print(f"{name} = {value:.6g}")
     end = os.times()
-    print(f"runs = {len(runner.results)}")
+    print(f"codes = {len(runner.results)}")
+    print(f"ngspice_runs = {runner.batches}")
     print(f"wall_s = {time.time() - start:.1f}")
-    print(f"cpu_s = {end.children_user + end.children_system - cpu.children_user - cpu.children_system:.1f}")
+    print(f"cpu_minutes = {(end.children_user - cpu.children_user + end.user - cpu.user) / 60:.2f}")
 
     if args.plot:
         name = corner or spice.corner_name()

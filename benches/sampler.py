@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
 import sys
+import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -190,40 +192,118 @@ def preset(count):
     return ".ic " + " ".join(nodes)
 
 
+# SHARED START
+# Every position runs the same circuit up to its REF edge. One run with REF held low takes the
+# counter through P0's edges and writes its whole state, and each group of positions starts
+# again from that state just before its first REF edge: every node outside the devices is set
+# with .ic, P0 continues as a shifted PWL of the same pulse, and REF moves as before. The
+# state is taken at a time point of the shared run, so nothing is interpolated.
+GROUP = 8
+LEAD = 2e-12
+# The OSDI transistors add no gmin, so the operating point needs a shunt on every node.
+# 10 GOhm leaks 70 pA, which moves a held node by less than 0.1 V over the window.
+# From the preset alone the direct and gmin-stepping solutions report the thermal nodes
+# as singular, so the shared run goes straight to source stepping. A restart holds every
+# node, and its direct solution converges in a few iterations.
+SHUNT = ".options rshunt=1e10\n"
+OP_OPTIONS = ".options rshunt=1e10 gminsteps=0 noopiter\n"
+
+
+def shared_run(folder, period, carry, stop, step):
+    body = circuit(period, 1.0, 1e-9, 10e-9) + OP_OPTIONS + preset((carry - 1) % 32) + "\n"
+    control = ["set filetype=ascii", f"tran 0.5p {stop:.6g} 0 {step:.4g}", "write shared.raw"]
+    spice.run(deck(body, control), folder, "shared")
+    try:
+        names, rows = figures.read_state(Path(folder) / "shared.raw")
+    except ValueError as err:
+        raise spice.SimulationError(str(err)) from err
+    (Path(folder) / "shared.raw").unlink()
+    if rows[-1, 0] < stop - 1e-13:
+        raise spice.SimulationError(f"{folder}: shared run stopped at {rows[-1, 0]:.4g} s")
+    return names, rows
+
+
+def p0_corners(period):
+    """Corner times and levels of the P0 pulse source, up to well past the sweep."""
+    edge, vdd = 0.15 * period, spice.vdd()
+    high = period / 2 - edge
+    corners = [(0.0, 0.0)]
+    for cycle in range(4):
+        rise = FIRST_EDGE + cycle * period
+        corners += [(rise, 0.0), (rise + edge, vdd), (rise + edge + high, vdd),
+                    (rise + 2 * edge + high, 0.0)]
+    return np.array(corners)
+
+
+def p0_from(period, shift):
+    points = figures.continue_pwl(p0_corners(period), shift)
+    return "pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")"
+
+
+def restart_body(period, names, state, shift):
+    body = re.sub(r"^vp0 .*$", f"vp0 p0_source 0 {p0_from(period, shift)}",
+                  circuit(period, 1.0, 1e-9, 10e-9), flags=re.M)
+    # The devices' own nodes (drain, source and thermal) are left to the operating point
+    held = [f"{name}={value:.6g}" for name, value in zip(names, state)
+            if name.startswith("v(") and "#" not in name]
+    return body + SHUNT + "".join(
+        ".ic " + " ".join(held[i:i + 8]) + "\n" for i in range(0, len(held), 8))
+
+
 def sweep_run(folder, ghz, carry, indices):
     period, _ = positions(ghz)
-    first = ref_delay(period, 0)
-    # The OSDI transistors add no gmin, so the operating point needs a shunt on every node.
-    # 10 GOhm leaks 70 pA, which moves a held node by less than 0.1 V over the window.
-    # The direct and gmin-stepping solutions are skipped for source stepping because they
-    # report the thermal nodes as singular.
-    body = (circuit(period, first, 1e-9, 10e-9) + ".options rshunt=1e10 gminsteps=0 noopiter\n"
-            + preset((carry - 1) % 32) + "\n")
-    for old in Path(folder).glob("**/position*.txt"):
+    step = max_step(period)
+    folder = Path(folder)
+    for old in folder.glob("**/position*.txt"):
         old.unlink()
+    starts = [ref_delay(period, indices[i]) - LEAD for i in range(0, len(indices), GROUP)]
     try:
-        spice.run(deck(body, sweep_control(period, max_step(period), indices)), folder, "sweep")
+        names, rows = shared_run(folder, period, carry, max(starts) + 2 * step, step)
+    except spice.SimulationError as err:
+        if "timestep too small" not in str(err).lower():
+            raise
+        names, rows = shared_run(folder / "retry", period, carry, max(starts) + 2 * step, RETRY_STEP)
+    p0 = names.index("v(p0)")
+    vdd = spice.vdd()
+    shared_rises = figures.crossings(rows[:, 0], rows[:, p0], vdd / 2, True)
+
+    out = []
+    for number, start in enumerate(starts):
+        group = indices[number * GROUP:(number + 1) * GROUP]
+        row = np.nonzero(rows[:, 0] <= start)[0][-1]
+        shift = rows[row, 0]
+        body = restart_body(period, names, rows[row], shift)
+        place = folder / f"group{number:02d}"
+        rises = shared_rises[shared_rises <= shift]
+        out += group_run(place, body, period, shift, group, rises)
+    return sorted(out)
+
+
+def group_run(folder, body, period, shift, indices, rises):
+    try:
+        spice.run(deck(body, sweep_control(period, max_step(period), indices, shift)), folder, "sweep")
         done = indices
     except spice.SimulationError as err:
         if "timestep too small" not in str(err).lower():
             raise
-        done = [index for index in indices if complete(folder, period, index)]
+        done = [index for index in indices if complete(folder, period, index, shift)]
         again = [index for index in indices if index not in done]
         if not again:
             raise
         retry = Path(folder) / "retry"
-        spice.run(deck(body, sweep_control(period, RETRY_STEP, again)), retry, "sweep")
-        return sorted(read_positions(folder, period, done) + read_positions(retry, period, again))
-    return read_positions(folder, period, done)
+        spice.run(deck(body, sweep_control(period, RETRY_STEP, again, shift)), retry, "sweep")
+        return (read_positions(folder, period, done, shift, rises)
+                + read_positions(retry, period, again, shift, rises))
+    return read_positions(folder, period, done, shift, rises)
 
 
-def sweep_control(period, step, indices):
+def sweep_control(period, step, indices, shift=0.0):
     vdd = spice.vdd()
     control = []
     for index in indices:
         delay = ref_delay(period, index)
-        control += [f"alter @vref[pulse] = [ 0 {vdd:g} {delay:.6g} 20p 20p 1n 10n ]",
-                    f"tran 0.5p {delay + REF_DELAY_GUESS + SETTLE_TAIL:.6g} 0 {step:.4g}",
+        control += [f"alter @vref[pulse] = [ 0 {vdd:g} {delay - shift:.6g} 20p 20p 1n 10n ]",
+                    f"tran 0.5p {delay + REF_DELAY_GUESS + SETTLE_TAIL - shift:.6g} 0 {step:.4g}",
                     f"wrdata position{index}.txt " + " ".join(SWEEP_VECTORS),
                     "destroy all"]
     return control
@@ -233,22 +313,25 @@ def ref_delay(period, index):
     return FIRST_EDGE + 0.5 * period - REF_DELAY_GUESS + index * REF_STEP
 
 
-def complete(folder, period, index):
+def complete(folder, period, index, shift=0.0):
     """A position whose transient reached its stop time."""
     path = Path(folder) / f"position{index}.txt"
     if not path.exists():
         return False
     time, _ = spice.read_wrdata(path, len(SWEEP_VECTORS))
-    stop = ref_delay(period, index) + REF_DELAY_GUESS + SETTLE_TAIL
+    stop = ref_delay(period, index) + REF_DELAY_GUESS + SETTLE_TAIL - shift
     return time[-1] > stop - 1e-13
 
 
-def read_positions(folder, period, indices):
+def read_positions(folder, period, indices, shift=0.0, earlier_rises=()):
+    """(index, theta, CR, CN) of every position; P0 edges before the restart come from the shared run."""
     vdd = spice.vdd()
     rows = []
     for index in indices:
         time, data = spice.read_wrdata(Path(folder) / f"position{index}.txt", len(SWEEP_VECTORS))
-        p0_rises = figures.crossings(time, data[:, 0], vdd / 2, True)
+        time = time + shift
+        p0_rises = np.concatenate([np.asarray(earlier_rises, dtype=float),
+                                   figures.crossings(time, data[:, 0], vdd / 2, True)])
         ref = figures.crossings(time, data[:, 1], vdd / 2, True)
         if ref.size != 1 or p0_rises.size == 0 or p0_rises[0] > ref[0]:
             raise spice.SimulationError(f"{folder}: position {index} has no usable P0 or REF_B edge")
@@ -287,6 +370,7 @@ def main():
     root = Path(args.folder or os.environ.get("SIGNOFF_DIR") or f"build/sampler/{corner}")
 
     timing_ghz = list(SWEEP_GHZ) + ([FMAX_GHZ[corner]] if corner in FMAX_GHZ else [])
+    start, cpu = clock.time(), os.times()
     jobs = {}
     with ThreadPoolExecutor(args.workers) as pool:
         for ghz in timing_ghz:
@@ -296,8 +380,9 @@ def main():
             for carry in CARRIES:
                 for part in range(SLICES):
                     folder = root / f"sweep_{tag(ghz)}_carry{carry}_{part}"
+                    share = -(-count // SLICES)
                     jobs[(ghz, carry, part)] = pool.submit(
-                        sweep_run, folder, ghz, carry, list(range(part, count, SLICES)))
+                        sweep_run, folder, ghz, carry, list(range(part * share, min(count, (part + 1) * share))))
         results = {key: job.result() for key, job in jobs.items()}
 
     print("note: the TDC code k is taken from the REF_B phase measured against P0, "
@@ -326,6 +411,9 @@ def main():
         print(f"counter_errors_{name} = {timing['errors']}")
         held += timing["held_errors"]
     print(f"held_errors = {held}")
+    end = os.times()
+    print(f"wall_s = {clock.time() - start:.1f}")
+    print(f"cpu_minutes = {(end.children_user - cpu.children_user + end.user - cpu.user) / 60:.2f}")
 
 
 if __name__ == "__main__":

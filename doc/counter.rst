@@ -111,6 +111,20 @@ steps from 0.5 to 1.5 UI after the first edge. The three sweeps run at 3.2 and 4
 gives 1560 positions at each corner. The bench also checks that CR and CN hold between two
 REF_B edges 4 ns apart (held_errors).
 
+Every position runs the same circuit until its REF edge, so the bench does not simulate that
+part once per position. One shared run per sweep holds REF low, takes the counter through
+P0's edges and writes the state of every node. Each group of eight positions then starts
+again from a time point of that run 2 ps before the group's first REF edge. Every node
+outside the transistors is set with .ic, P0 continues as a PWL copy of its pulse, and REF
+moves as before. Each position still ends 78 ps after its REF source edge, where CR and CN are
+read. With every node held, the operating point of a restart converges directly in a few
+iterations. The source stepping that the preset alone needs took about half of the old
+per-position cost.
+
+We checked the restart against the old per-position runs at tt, 4.8 GHz, carry 4 (positions 90
+to 121). Every CR and CN value was the same and the REF_B phase agreed to 1.4e-5 UI. The full
+tt run gave the same count errors and switch margins as the old bench to the last digit shown.
+
 The switch margins come from the same sweeps. cr_settle is the distance from the last
 position where CR still differs from CN + 1 to the k = 8 switch. cn_valid is the distance from
 the last position where CN differs from CR to the k = 18 switch. cr_hold is the time from the
@@ -123,25 +137,37 @@ Figure                                 tt           ss           ff
 count_errors, each of the six sweeps   0            0            0
 margin cr_settle, 3.2 / 4.8 GHz (UI)   0.248/0.188  0.197/0.116  0.281/0.232
 margin cn_valid, 3.2 / 4.8 GHz (UI)    0.254/0.197  0.210/0.130  0.287/0.245
-margin cr_hold, 3.2 / 4.8 GHz (UI)     0.184/0.212  0.197/0.231  0.171/0.197
+margin cr_hold, 3.2 / 4.8 GHz (UI)     0.184/0.212  0.197/0.231  0.171/0.196
 held_errors                            0            0            0
-Bench wall time, 2 workers             845 s        866 s        872 s + 68 s
+CPU minutes (ngspice and the bench)    42.6 (a)     22.8         26.2
 =====================================  ===========  ===========  ===========
+
+The figures come from ``benches/sampler.py --corner <corner>`` on the schematic netlists,
+outside signoff. They equal those of the earlier bench, which ran every position from the
+preset, to the last digit shown, except cr_hold at ff and 4.8 GHz (0.197 before). The
+difference is less than one 1 ps position (0.0048 UI). (a) The tt run still paid the
+source-stepping operating point at every restart. That was removed for ss and ff after a group
+of eight positions at tt gave the same CR and CN and the same REF_B crossing to the femtosecond
+with either.
+
+The earlier bench took 845, 866 and 940 s of wall time on two workers. On the loaded
+machine of these runs one position of the earlier bench took 2.3 CPU seconds and one
+restart 0.73. The rest of a corner's time is the shared runs and the two or three timing runs.
 
 The least margin is 0.116 UI, at ss and 4.8 GHz, where CR settles late. The tdc samples about
 10 ps after REF_B at tt (TDC design note, Measured figures), which is 0.05 UI at 4.8 GHz. That
 offset is not in this bench and is covered by the margins above.
 
-The ff run stopped on a timestep too small at 37 of its positions. Those positions were run
-again at a 1 ps step and the figures above combine both. The bench has since been changed to
-do this on its own, and a clean ff run with that change is still to be made.
+At ff, 29 positions in 17 groups stopped on a timestep too small at the end of a P0 edge and
+ran again at a 1 ps step, and the figures combine both. The earlier ff run had 37
+such positions.
 
 Simulation notes
 ----------------
 
 - The OSDI transistors add no gmin, so the operating point of a deck with TSPC flops does not
-  converge. The sweep decks add a 10 GOhm shunt on every node and go straight to source
-  stepping. The timing decks start from uic instead.
+  converge. The sweep decks add a 10 GOhm shunt on every node, and the shared runs go
+  straight to source stepping. The timing decks start from uic instead.
 - The counter's dynamic nodes are preset with .ic, which only holds through an operating
   point. With uic the first step disturbs the floating QB nodes through the device
   capacitances and the preset is lost.

@@ -79,8 +79,11 @@ Power at 3.6 GHz (uW)     109.0    109.6    107.8
 Input capacitance (fF)    0.233    0.207    0.273
 ========================  =======  =======  =======
 
-These are the buffer bench runs at each corner, outside signoff. A longer run at ss
-with EN stepping through 40 phases also showed no glitch. Power includes the
+These are the buffer bench runs at each corner, outside signoff
+(``benches/buffer.py --corner <corner>``, schematic). The bench prints its CPU
+minutes (ngspice and its own), 0.52, 0.48 and 0.43 at tt, ss and ff, because
+each of its five to seven runs is a few nanoseconds of a small circuit. A longer
+run at ss with EN stepping through 40 phases also showed no glitch. Power includes the
 50 fF load. The input capacitance is the charge drawn by P0 over one rising edge
 at 3.6 GHz, divided by vdd.
 

@@ -1,5 +1,8 @@
 """Counter sampler figures: count selection, count_errors and the CKV-domain timing."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from mystic_tick import tdc_code
@@ -208,3 +211,36 @@ def switch_margins(theta, cr, cn):
         raise ValueError("no REF position after 0.9 UI")
     hold = float(theta[after].min() - 0.9) if after.any() else float(theta.max() - 0.9)
     return dict(cr_settle=settle, cn_valid=valid, cr_hold=hold)
+
+
+# SHARED START
+def read_state(path):
+    """Vector names and rows (time first) of an ASCII ngspice raw file; a garbled file raises."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"{path}: missing")
+    head, _, values = path.read_text().partition("Values:\n")
+    names = re.findall(r"^\t\d+\t(\S+)\t", head, re.M)
+    count = re.search(r"^No\. Variables:\s*(\d+)", head, re.M)
+    if not names or not count or int(count.group(1)) != len(names) or names[0] != "time":
+        raise ValueError(f"{path}: bad raw header")
+    fields = values.split()
+    if not fields or len(fields) % (len(names) + 1):
+        raise ValueError(f"{path}: {len(fields)} values for {len(names)} vectors")
+    try:
+        rows = np.array(fields, dtype=object).reshape(-1, len(names) + 1)[:, 1:].astype(float)
+    except ValueError as err:
+        raise ValueError(f"{path}: {err}") from err
+    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
+        raise ValueError(f"{path}: non-finite values or time not increasing")
+    return names, rows
+
+
+def continue_pwl(corners, shift):
+    """PWL points of a source with these (time, level) corners, restarted at time shift."""
+    corners = np.asarray(corners, dtype=float)
+    if corners.ndim != 2 or corners.shape[1] != 2 or np.any(np.diff(corners[:, 0]) < 0):
+        raise ValueError("corners must be (time, level) rows in time order")
+    later = corners[corners[:, 0] > shift]
+    points = [(0.0, float(np.interp(shift, corners[:, 0], corners[:, 1])))]
+    return points + [(time - shift, level) for time, level in later]

@@ -179,3 +179,38 @@ def test_switch_margins_need_an_ordered_sweep():
         figures.switch_margins(theta[::-1], cr[::-1], cn[::-1])
     with pytest.raises(ValueError):
         figures.switch_margins(theta[:4], cr[:4], cn[:4])
+
+
+# SHARED START
+def test_state_of_a_known_run():
+    names, rows = figures.read_state(CASES / "sampler_state_ascii.txt")
+    assert names == ["time", "v(a)", "v(b)"]
+    assert rows.shape == (6, 3)
+    assert rows[0, 0] == pytest.approx(10.5e-12)
+    # the source ramps 0.7 V in 10 ps from 10 ps, so v(a) is 70 V/ns times the time past 10 ps
+    assert rows[:5, 1] == pytest.approx(70e9 * (rows[:5, 0] - 10e-12))
+    assert rows[-1, 2] > rows[0, 2]
+
+
+def test_garbled_or_missing_state_fails(tmp_path):
+    with pytest.raises(ValueError):
+        figures.read_state(CASES / "sampler_state_ascii_garbled.txt")
+    with pytest.raises(ValueError):
+        figures.read_state(tmp_path / "shared.raw")
+    text = (CASES / "sampler_state_ascii.txt").read_text().replace("No. Variables: 3", "No. Variables: 4")
+    (tmp_path / "header.raw").write_text(text)
+    with pytest.raises(ValueError):
+        figures.read_state(tmp_path / "header.raw")
+
+
+def test_pwl_continues_a_pulse():
+    corners = [(0, 0), (30e-12, 0), (40e-12, 0.7), (100e-12, 0.7), (110e-12, 0)]
+    # mid-edge: the level there, then the rest of the corners moved to the new start
+    points = figures.continue_pwl(corners, 35e-12)
+    assert points[0] == (0.0, pytest.approx(0.35))
+    assert [p[0] for p in points[1:]] == pytest.approx([5e-12, 65e-12, 75e-12])
+    # between edges: held level, and a restart after the last corner holds it
+    assert figures.continue_pwl(corners, 70e-12)[0] == (0.0, pytest.approx(0.7))
+    assert figures.continue_pwl(corners, 200e-12) == [(0.0, pytest.approx(0.0))]
+    with pytest.raises(ValueError):
+        figures.continue_pwl([(10e-12, 0), (5e-12, 1)], 0)
