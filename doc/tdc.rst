@@ -5,56 +5,88 @@ Design
 ------
 
 The tdc resolves the DCO phase in 20 steps with ten samplers, all clocked by the rising edge of
-REF_B. Five threshold samplers compare ring node P(i) with a mid-rail voltage VM, so they see the
-ten ring edges. Five crossing samplers compare P(i) with P(i+1), so they see the ten interpolated
-edges midway between neighbouring ring edges. Every sampler is the same cell (tdc_sampler), a
-StrongARM sense amplifier followed by a hold latch, so both kinds share one aperture. The outputs
-T[9:0] hold their value until the next REF_B rising edge.
+REF_B. Five threshold samplers compare ring node P(i) with a reference VM, so they see the ten
+ring edges. Five crossing samplers compare P(i) with P(i+1), so they see the ten interpolated
+edges between neighbouring ring edges. Every sampler is the same cell (tdc_sampler), a StrongARM
+sense amplifier followed by a hold latch. The outputs T[9:0] hold their value until the next
+REF_B rising edge. Code k (0 to 19, counted from P0's rising edge) begins at edge k, and the code
+table is unchanged.
 
-VM comes from one self-biased inverter (input tied to output) of the same flavour and P/N ratio
-as the buffer inputs on the ring. It follows the ring's switching threshold over the corners. A
-10 fF capacitor holds VM, because the kickback of ten samplers otherwise pulls it down at every
-REF_B edge. Without it we measured rising ring edges 11 ps early against falling ones at tt.
+The dco's edges are not symmetric. Its rising edges are slower than its falling ones (34 ps
+against 25 ps, 20 to 80 %, at tt), so P0 is high for 0.53 of a period at mid-rail, and the two
+crossings of neighbouring nodes lie at different heights (0.55 V and 0.15 V at tt) and at
+different distances from the middle of their ring edges. Sampled at mid-rail, the ring itself
+puts its falling edges about 8 ps late against its rising ones. The level at which the ten ring edges
+are evenly spaced is 0.41 V at tt, 0.37 V at ss and 0.45 V at ff, which no inverter threshold
+follows (a self-biased inverter moves by about 25 mV over the corners).
 
-Each ring node sees exactly three sampler inputs (the + input of its threshold and crossing
-samplers and the - input of the crossing sampler before it), so all five nodes carry the same
-load.
+VM is therefore set by the ring itself. Five small OTAs in unity gain, one per ring node, drive
+VM. Each one pushes current into VM while its node is above VM and pulls it out while it is
+below, so VM settles where the nodes are high for half of the period, which is the level where
+rising and falling edges sample evenly. The VM-side input is twice the size of the ring-side
+one, which lowers VM by about 27 mV. That offset makes up for the sampler's own bias toward
+early rising edges. A 30 fF capacitor holds VM against the servo ripple (about 7 mV at tt) and the
+kickback of the samplers at every REF_B edge. Every ring node carries the same load: three
+sampler inputs and one OTA input.
+
+The crossing samplers get their bypass gate (the VM pin) at VDD. The bypass pair is drawn
+slightly unequal (NBYN at 25 nm against 20 nm), so with a strong gate it leans the decision
+toward INP. This moves the edge at the high crossing earlier and the one at the low crossing
+later, which brings them closer to the middle of their ring edges. The threshold samplers keep
+VM on their bypass gate, where the bypass current, and so its lean, is far smaller.
+
+SP and SN are precharged to VDD while REF_B is low. Without this, the tail node and the latch
+source nodes carry charge from one REF edge to the next, and the edges moved by up to 2 ps
+between REF edges one and three DCO periods apart. That comparison has not been repeated with
+the precharge in place.
 
 Sampler
 -------
 
-Neighbouring ring nodes cross close to a rail, not at mid-rail. At tt with the bench ring we see
-the falling-rising crossing at about 0.13 V and the rising-falling one at about 0.55 V. A plain
-nmos-input StrongARM has no gain at 0.13 V. In the first cut it stalled with both outputs
-between the rails for 150 ps. The cell therefore has three input paths per side:
+Neighbouring ring nodes cross close to a rail, not at mid-rail, so the cell has three input
+paths per side:
 
 - an lvt nmos pair for inputs above mid-rail,
 - an slvt pmos pair from the latch source nodes (SP, SN) to TAIL for inputs near ground. The
   pmos on the SP side is driven by INN, so a lower INN discharges SP faster, as a higher INP does,
-- two 1-fin bypass nmos gated by VM, which keep a discharge path when a fast ring edge turns
-  both input devices off during the evaluation. They also resolve the threshold samplers when
-  P(i) leaves the window mid-decision.
+- two 1-fin bypass nmos gated by the VM pin, which keep a discharge path when a fast ring edge
+  turns both input devices off during the evaluation.
 
 The hold latch is a pair of cross-coupled 1-fin inverters set by 2-fin pmos driven by OUTN and
-OUTP. It costs six devices instead of eight for a NAND SR latch.
+OUTP.
 
-===================  ===========  =====  =====================================================
-Device               Flavour      Fins   Reason
-===================  ===========  =====  =====================================================
-NTAIL                nmos lvt     4      fast tail turn-on for a narrow aperture
-NINP, NINN           nmos lvt     2      gm above mid-rail, same gate as the buffer inputs
-NPINN, NPINP         pmos slvt    2      gm for crossings near ground
-NBYP, NBYN           nmos lvt     1      discharge path when both inputs are off
-NLATP, NLATN         nmos lvt     2      regeneration
-NLOADP, NLOADN       pmos lvt     2      regeneration, balanced with the latch nmos
-NPREP, NPREN         pmos lvt     1      precharge has the whole low phase
-NSETP, NSETN         pmos lvt     2      overpower the 1-fin keeper nmos
-NKQP/N, NKBP/N       lvt          1      keeper
-NMIDP, NMIDN (tdc)   lvt          2      VM, same sizes as the buffer input stage
-===================  ===========  =====  =====================================================
+===================  ===========  ===========  ====================================================
+Device               Flavour      Fins, L      Reason
+===================  ===========  ===========  ====================================================
+NTAIL                nmos lvt     4, 20 nm     fast tail turn-on for a narrow aperture
+NINP, NINN           nmos lvt     2, 20 nm     gm above mid-rail
+NPINN, NPINP         pmos slvt    2, 20 nm     gm for crossings near ground
+NBYP                 nmos lvt     1, 20 nm     discharge path when both inputs are off
+NBYN                 nmos lvt     1, 25 nm     as NBYP, a little weaker, leans toward INP
+NLATP, NLATN         nmos lvt     2, 20 nm     regeneration
+NLOADP, NLOADN       pmos lvt     2, 20 nm     regeneration, balanced with the latch nmos
+NPREP, NPREN         pmos lvt     1, 20 nm     output precharge
+NPRESP, NPRESN       pmos lvt     1, 20 nm     SP and SN precharge, every decision starts from
+                                               VDD
+NSETP, NSETN         pmos lvt     2, 20 nm     overpower the 1-fin keeper nmos
+NKQP/N, NKBP/N       lvt          1, 20 nm     keeper
+===================  ===========  ===========  ====================================================
 
-All devices are drawn at l=20n. The tdc has 192 FinFETs (19 per sampler and two for VM). The
-reference buffer has four.
+==================  ===========  ===========  =====================================================
+VM servo (tdc)      Flavour      Fins, L      Reason
+==================  ===========  ===========  =====================================================
+NMIP0..4            nmos lvt     4, 20 nm     ring input, the same load on every node
+NMIN0..4            nmos lvt     8, 20 nm     VM input, twice NMIP for the 27 mV offset
+NMLD0..4, NMLO0..4  pmos lvt     2, 20 nm     current mirror
+NMIT0..4            nmos lvt     1, 40 nm     tail, gate at VDD, a few uA
+C2                  capacitor    30 fF        holds VM against ripple and kickback
+==================  ===========  ===========  =====================================================
+
+The tdc has 235 FinFETs (21 per sampler and 25 in the servo). The reference buffer has four.
+
+We tried larger input pairs (8 nmos and 4 pmos fins) against mismatch. Under the same REF
+pattern the ring's phase then drifted about 3 ps at every REF edge, some 30 times as fast as
+with 2-fin pairs and well over the 1 ps pulling budget, so the input pairs were kept at 2 fins.
 
 Ports
 -----
@@ -63,7 +95,8 @@ Ports
 Cell               Port order                                  Note
 =================  ==========================================  =================================
 tdc                VDD VSS REF_B P[4:0] T[9:0]                 as in the block table
-tdc_sampler        VDD VSS CK INP INN VM Q                     Q is 1 when INP is above INN
+tdc_sampler        VDD VSS CK INP INN VM Q                     Q is 1 when INP is above INN,
+                                                               VM gates the bypass pair
 ref_buffer         VDD VSS REF_IN REF_B                        non-inverting
 =================  ==========================================  =================================
 
@@ -74,58 +107,125 @@ Two lvt inverters (4 and 20 fins a side) drive REF_B as one net to the tdc, the 
 and the logic clock root. The first stage keeps the load on the external source small and
 sharpens its 25 ps edge. The second one drives about 15 fF at a fanout near 5.
 
-Interface figures
------------------
+Measuring the edges
+-------------------
 
-===============================================  ============  =================================
-Figure                                           Value         Condition
-===============================================  ============  =================================
-REF_B input charge of the tdc, as a capacitance  3.2 fF        tt, rising edge
-P(i) input of the tdc, as a capacitance          0.32 fF       tt, rising edge, REF_B low
-REF_B 20-80 % rise time                          13.8 ps       tt, full REF_B load
-REF_B 20-80 % rise time                          20.7 ps       ss
-REF_B 20-80 % rise time                          10.0 ps       ff
-T levels                                         rail to rail  held until the next REF_B edge
-===============================================  ============  =================================
+The edges are measured on the real dco (mystic_tick/tdc_edges.py, ``measure_edges``). The dco
+runs at fine code 40 in the band nearest 3.6 GHz, with its codes from DC rails through its kit
+inverters, and its P0 also drives copies of the ckv_buffer and out_buffer input stages. REF_IN
+comes from a PWL source with 25 ps ramps behind 50 ohm into the ref_buffer. REF_B is loaded by
+ten kit inverters in place of the counter sampler's REF-clocked flops and 5 fF for the logic
+clock root, and every T output drives one kit inverter. The tdc has its own supply source, so
+its power is read separately.
 
-The bench loads REF_B with ten kit inverters in place of the counter sampler's REF-clocked flops
-(0.6 fF each) and the logic clock root with 5 fF. Each T output drives one kit inverter.
+A short run with REF_B held low gives the dco period and the time of a P0 rising edge after
+1.5 ns, by which time the ring and the VM servo have settled. If the period is more than 0.6 %
+from 3.6 GHz, the band is stepped and the run repeated. Every later run places one REF edge in
+each DCO period, one for every edge being measured, in increasing phase. Each REF edge samples
+all ten samplers, but only the sampler with an edge near the REF_B phase learns anything, so
+every edge is found by bisection: each round places its REF edge at the middle of the edge's
+bracket, the bracket being the last sample before the edge and the first after it. The REF
+times of the next round are moved from the phases measured in the last one.
+
+The phase at a REF_B edge is carried from the latest rising edge of any ring node at least
+10 ps before it, over at most a fifth of a period, with the period taken from ring edges that no
+REF_B edge falls between. The five rising edges are 0.2 UI apart by symmetry. This matters,
+because every REF_B edge kicks the ring by up to about 1 ps, and a phase taken across a kick puts
+the REF edges after the first up to 3 ps off.
+
+The edge position is the middle of the final bracket. The aperture is the mean offset of the
+20 edges from k/20, and the spacing errors are the differences of neighbouring edges after it
+is removed, over the ten ring edges (row tdc_spacing) and over all 20.
+
+A run that stops on a collapsed time step is repeated with the step held at 1 ps, which costs
+about four times as much. At tt this happens now and then, when a sampler resolves within a
+fraction of a picosecond of its edge. At ff every run collapsed at 60 ps, during the start-up
+from the initial conditions, and ran at 1 ps.
+
+The signoff bench (benches/tdc.py) runs the nominal case with six rounds from a bracket of
++-0.03 UI and then 20 fixed seeds, each with a delvtrand of 20 mV / sqrt(nfin) on every FinFET
+of the tdc and every sampler in its own subckt copy. A seed starts from the nominal edges and
+REF timing with a bracket of +-0.012 UI and three rounds, so an edge that stays inside it is
+known to about +-0.4 ps, against +-0.3 ps for the nominal case. The dco is left without mismatch: with it, the
+seeds moved the dco by 2 % and the nominal REF timing no longer applied.
 
 Measured figures
 ----------------
 
-The development bench (benches/blocks/tdc_check.py) drives P[4:0] from a plain five-stage lvt
-ring with 6.2 fF per node, and REF_IN from a 25 ps pulse behind 50 ohm. The REF period is
-(1 + 0.618) ring periods, so 400 samples spread evenly over the ring period. Theta is taken at the
-REF_B 50 % crossing from the P0 50 % crossings. At ff the transient step is held at 2 ps,
-because a longer one collapses on REF_IN after its edge at -40 C. The bench ring is not tuned per
-corner, so it runs at 2.18 GHz at ss and 5.74 GHz at ff. The aperture delay is the mean shift of
-the 20 sampled edges, and the code check is made after it is removed. T valid is measured from
-REF_B rising (50 %) to the last T transition of the worst sample.
+All figures below are from the schematic netlists, with the dco at fine code 40. The tt column
+is the nominal part of ``python3 benches/tdc.py --corner tt``, and the ss and ff columns are
+``measure_edges`` alone at those corners with two workers, outside signoff. The ff runs all
+fell back to the 1 ps step, hence their cost. The edge errors are after the aperture is
+removed, and each edge is known to within half the widest bracket.
 
 ===================================  =========  =========  =========
-Figure (run tdc_check, 400 samples)  tt         ss         ff
+Figure (nominal, no mismatch)        tt         ss         ff
 ===================================  =========  =========  =========
-Bench ring frequency                 3.52 GHz   2.18 GHz   5.74 GHz
-Aperture delay after REF_B 50 %      10.0 ps    13.3 ps    7.5 ps
-Worst code error, raw                2          1          2
-Worst code error, aperture removed   1          1          1
-Bubbles (words not in the table)     0          0          0
-Worst spacing error, nominal         12.0 ps    12.7 ps    8.4 ps
-T valid after REF_B, worst           101 ps     128 ps     77 ps
+Band, DCO frequency                  56, 3.620  35, 3.592  72, 3.600
+                                     GHz        GHz        GHz
+VM                                   0.412 V      0.376 V    0.437 V
+Aperture after REF_B 50 %            2.35 ps    7.25 ps    -1.35 ps
+Spacing error, ten ring phases       0.51 ps    0.86 ps    1.66 ps
+Spacing error, all 20 phases         6.58 ps    8.66 ps    7.58 ps
+Widest final bracket                 0.63 ps    0.57 ps    0.47 ps
+CPU minutes of the measurement       about 8     8.1        33.2
 ===================================  =========  =========  =========
 
-The spacing error is systematic and repeats every four edges. At tt the mean edge errors are:
+The ten ring phases are within 1 ps at tt and ss and within 1.7 ps at ff, where the rising ring
+edges sit about 1.6 ps earlier than the falling ones. The interpolated edges are not: at every
+corner the edges at the high crossing (P(i) rising against P(i+1) falling) come late, and so do
+the ones at the low crossing, by less. At tt the edge errors are:
 
-- threshold samplers, rising ring edges: -4.7 ps,
-- crossing samplers, crossings near 0.55 V: +4.6 ps,
-- threshold samplers, falling ring edges: -0.3 ps,
-- crossing samplers, crossings near 0.13 V: +0.3 ps.
+- threshold samplers, rising and falling ring edges: -2.4 to -3.0 ps,
+- crossing samplers, high crossings: +3.3 to +3.6 ps,
+- crossing samplers, low crossings: +1.8 to +2.1 ps.
 
-The same pattern holds at ss (-5.1, +6.4, -0.7, -0.7 ps) and ff (-4.3, +3.6, +0.5, +0.3 ps).
+At ss the same groups sit at -2.9 to -3.9, +4.7 to +5.0 and +1.7 to +2.0 ps, and at ff at
+-2.0 to -3.7, +3.9 and +1.8 to +2.0 ps. About half of the lateness is in the dco's
+waveform (the crossings are not midway between the ring edges) and the rest is the slower
+decision of a StrongARM whose inputs sit near a rail.
 
-The decision time of the StrongARM depends on the input common mode, so crossings near the top
-rail resolve at a different point of the REF_B edge than those near ground. This is well above
-the 3 ps target and must be reduced before mismatch seeds are worth running. Candidates are a
-sharper REF_B, a stronger tail so the aperture is set by the edge and not by the input level,
-and balancing the slvt pmos pair against the nmos pair.
+Under mismatch we have four of the 20 seeds, at tt only (``python3 benches/tdc.py --corner tt
+--seeds 4``, 20.2 CPU minutes with the nominal part). The figure is well over the limit:
+
+===================================  ===========  ===========  ===========  ===========
+Figure (tt, schematic)               seed 1       seed 2       seed 3       seed 4
+===================================  ===========  ===========  ===========  ===========
+Spacing error, ten ring phases       5.91 ps      4.53 ps      7.04 ps      3.64 ps
+Spacing error, all 20 phases         10.52 ps     13.61 ps     10.26 ps     10.34 ps
+===================================  ===========  ===========  ===========  ===========
+
+Some edges moved by more than the 3.3 ps half-span a seed starts from, and three rounds did not
+close their brackets (widest 7.4 ps), so single edges in these rows are uncertain by up to
++-3.7 ps. The worst ring spacing is 7.0 ps (seed 3), which even so is far above 3 ps. With
+2-fin input pairs the input offset is about 20 mV, against ring edge slopes of 12 to 17 mV/ps.
+
+Power
+-----
+
+The tdc has its own supply source in the runs. With REF_B held low it draws 69.8 uW at tt,
+44.1 uW at ss and 110.4 uW at ff. Each REF_B edge adds 9.0 fJ at tt, 8.4 fJ at ss and
+10.0 fJ at ff, measured with REF edges one DCO period apart. With a 250 MHz REF the tdc takes
+72.1 uW at tt, 46.2 uW at ss and 112.9 uW at ff, against 0.3 mW.
+
+What is not met
+---------------
+
+- All 20 phases within 3 ps. The interpolated edges sit 4 to 6 ps late against the ring edges
+  (6.6 ps at tt, 8.7 ps at ss, 7.6 ps at ff). The bypass lean moves the two crossings against each other but
+  not both together. A knob that moves the crossing samplers' aperture alone is still needed,
+  for example a crossing sampler with its own, faster tail, or a phase interpolator in place of
+  the plain crossing.
+- The mismatch row: 7.0 ps worst over four seeds at tt for the ten ring phases, 13.6 ps for all
+  20, against 3 ps. Meeting it needs input pairs of 8 to 16 fins, and those need the kickback
+  kept off the ring (an input buffer or a neutralising charge from the inverted clock), which
+  was not done. The other 16 seeds and the ss and ff corners were not run.
+- The bench cost. At tt one nominal call costs about 8 CPU minutes and a seed about 3, so the
+  whole bench takes about 70 CPU minutes a corner against 4, and four times as much at ff, where
+  every run falls back to the 1 ps step. Each REF edge teaches one bit about one edge,
+  and every slot of one DCO period costs about 2.5 CPU seconds of dco and tdc, so the choices left
+  are fewer rounds (each one halves the bracket) or two REF edges a period, which must first be
+  shown free of memory. We chose the resolution over the cost: about +-0.3 ps nominal, and a
+  seed was meant to reach +-0.4 ps, which needs a wider start span for these samplers.
+- The previous interface figures of the tdc (REF_B input charge, P input capacitance) were not
+  measured again. Each ring node now also drives one 4-fin servo input.

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,12 +9,11 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from mystic_tick import spice, tdc_code  # noqa: E402
+from mystic_tick import spice, tdc_code, tdc_edges  # noqa: E402
 
 GOLDEN = (np.sqrt(5) - 1) / 2
 RING_LOAD = "6.2f"  # stand-in for the dco's own load, sets about 3.6 GHz at tt
 SETTLE = 1.5e-9
-SIGMA_ONE_FIN = 0.020
 COLUMNS = ["P0", "P1", "P2", "P3", "P4", "REF_B"] + [f"T{i}" for i in range(10)]
 
 
@@ -23,43 +21,11 @@ def bus(name, width):
     return " ".join(f"{name}{i}" for i in reversed(range(width)))
 
 
-# MISMATCH
-def with_mismatch(netlist, seed):
-    """Give every tdc sampler its own subckt copy and every FinFET of the tdc a delvtrand."""
-    rng = np.random.default_rng(seed)
-    blocks = {m.group(1): m.group(0)
-              for m in re.finditer(r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b", netlist)}
-    if "tdc" not in blocks or "tdc_sampler" not in blocks:
-        raise spice.SimulationError("tdc netlist has no tdc or tdc_sampler subckt")
-
-    def shift(block):
-        lines = []
-        for line in block.splitlines():
-            found = re.match(r"(?i)^N\S+\s.*\bnfin=(\d+)", line)
-            if found:
-                sigma = SIGMA_ONE_FIN / np.sqrt(int(found.group(1)))
-                line += f" delvtrand={rng.normal(0, sigma):.5f}"
-            lines.append(line)
-        return "\n".join(lines)
-
-    top, copies = [], []
-    for line in blocks["tdc"].splitlines():
-        fields = line.split()
-        if fields and fields[0][0] in "xX" and fields[-1] == "tdc_sampler":
-            name = f"tdc_sampler_{fields[0]}"
-            copies.append(shift(blocks["tdc_sampler"].replace(
-                ".subckt tdc_sampler ", f".subckt {name} ", 1)))
-            line = " ".join(fields[:-1] + [name])
-        top.append(line)
-    return "\n\n".join(copies + [shift("\n".join(top))]) + "\n"
-
-
 # DECK
 def deck(corner, ref_period, samples, seed=None):
     netlist = spice.netlist_text(["tdc", "ref_buffer", "INVx1_ASAP7_75t_R"])
     if seed is not None:
-        tdc_file = ROOT / "build" / "netlist" / "tdc.spice"
-        netlist = netlist.replace(f'.include "{tdc_file}"', with_mismatch(tdc_file.read_text(), seed))
+        netlist = tdc_edges.with_mismatch(tdc_edges.expand(netlist), seed)
     stop = SETTLE + (samples + 1) * ref_period
     # At ff and -40 C the step collapses on REF_IN after its edge unless it is held at 2 ps.
     step = 2e-12 if corner == "ff" else 1 / 3.6e9 / 60

@@ -39,13 +39,13 @@ C {lab_pin.sym} -880 420 0 1 {name=l21 lab=SP}
 C {lab_pin.sym} -920 450 0 0 {name=l22 lab=VM}
 C {lab_pin.sym} -880 480 0 1 {name=l23 lab=TAIL}
 C {lab_pin.sym} -880 450 0 1 {name=l24 lab=VSS}
-T {1 fin at mid-rail: discharge path when both inputs turn off} -840 430 0 0 0.2 0.2 {}
-C {nfet.sym} 900 450 0 0 {name=NBYN model=nmos_lvt l=20n nfin=1}
+T {1 fin: discharge path when both inputs turn off, gate on the VM pin} -840 430 0 0 0.2 0.2 {}
+C {nfet.sym} 900 450 0 0 {name=NBYN model=nmos_lvt l=25n nfin=1}
 C {lab_pin.sym} 920 420 0 1 {name=l25 lab=SN}
 C {lab_pin.sym} 880 450 0 0 {name=l26 lab=VM}
 C {lab_pin.sym} 920 480 0 1 {name=l27 lab=TAIL}
 C {lab_pin.sym} 920 450 0 1 {name=l28 lab=VSS}
-T {1 fin: matches NBYP} 960 430 0 0 0.2 0.2 {}
+T {1 fin, 25 nm: a little weaker than NBYP, so a VM pin at VDD leans the decision toward INP by a few mV} 960 430 0 0 0.2 0.2 {}
 C {nfet.sym} -300 300 0 0 {name=NLATP model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -280 270 0 1 {name=l29 lab=OUTN}
 C {lab_pin.sym} -320 300 0 0 {name=l30 lab=OUTP}
@@ -118,6 +118,18 @@ C {lab_pin.sym} 1480 400 0 0 {name=l74 lab=Q}
 C {lab_pin.sym} 1520 430 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1520 400 0 1 {name=l76 lab=VSS}
 T {1 fin: keeper} 1560 380 0 0 0.2 0.2 {}
+C {pfet.sym} -900 150 0 0 {name=NPRESP model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -880 120 0 1 {name=l89 lab=SP}
+C {lab_pin.sym} -920 150 0 0 {name=l90 lab=CK}
+C {lab_pin.sym} -880 180 0 1 {name=l91 lab=VDD}
+C {lab_pin.sym} -880 150 0 1 {name=l92 lab=VDD}
+T {1 fin: precharges SP, so the aperture does not depend on how long REF_B was low} -840 130 0 0 0.2 0.2 {}
+C {pfet.sym} 900 150 0 0 {name=NPRESN model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 920 120 0 1 {name=l93 lab=SN}
+C {lab_pin.sym} 880 150 0 0 {name=l94 lab=CK}
+C {lab_pin.sym} 920 180 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 920 150 0 1 {name=l96 lab=VDD}
+T {1 fin: matches NPRESP} 960 130 0 0 0.2 0.2 {}
 C {capa.sym} 0 800 0 0 {name=C1 value="\{cwire*cap_scale\}" m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l77 lab=TAIL}
 C {lab_pin.sym} 0 830 0 1 {name=l78 lab=VSS}

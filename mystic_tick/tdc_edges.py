@@ -1,0 +1,472 @@
+"""Sampled TDC edges of the tdc on the real dco, found by bisection on the REF_B phase."""
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from mystic_tick import spice, tdc_code
+
+CELLS = ["dco", "tdc", "ref_buffer", "INVx1_ASAP7_75t_R"]
+BANDS = {"tt": 56, "ss": 35, "ff": 73}  # first guess near 3.6 GHz at fine code 40, then searched
+FINE_CODE = 40
+SIGMA_ONE_FIN = 0.020  # delvtrand of a one-fin device, divided by sqrt(nfin)
+EDGES = 20
+RING_EDGES = np.arange(0, EDGES, 2)
+
+# REF SCHEDULE
+# One REF edge every DCO period. REF_B stays high for half a period, so every sample
+# has about 140 ps to resolve and as long again to precharge.
+SETTLE = 1.5e-9  # the ring and the VM servo settle from the initial conditions
+REF_RAMP = 25e-12
+REF_DELAY_GUESS = 20e-12
+APERTURE_GUESS_UI = -0.005
+SPAN_UI = 0.03
+SEED_SPAN_UI = 0.012
+ROUNDS = 6
+SLOT_PERIODS = 1
+SEED_ROUNDS = 3
+STEPS_PER_PERIOD = 60
+# The transient can collapse while a sampler resolves close to its edge, with the step at
+# period/60 and at 2 ps alike, so such a run is repeated with this step.
+FALLBACK_STEP = 1e-12
+MISPLACED = 2  # samples an edge may have on its wrong side (metastable decisions)
+GUESS_PERIOD = 1 / 3.6e9
+TARGET_HZ = 3.6e9
+REF_HZ = 250e6
+BAND_TOLERANCE = 0.006  # a little over half a coarse step
+BAND_STEP = 0.009  # frequency change of one coarse code near 3.6 GHz
+BAND_TRIES = 4
+
+NODE_PHASES = [(0.6 * i) % 1.0 for i in range(5)]  # rising edge of P(i) after P0's, in UI
+KICK_LEAD = 10e-12  # a REF_B edge moves the ring from this long before its 50 % point
+COLUMNS = (["P0", "P1", "P2", "P3", "P4", "REF_B"] + [f"T{i}" for i in range(10)]
+           + ["xtdc.VM", "VTDC"])
+VM_START = 0.58  # of VDD, where the VM servo settles at tt
+
+
+def edge_samplers():
+    """Sampler j and polarity (1 when T[j] turns on) of each edge k at k/20 UI."""
+    table = {}
+    for j, phase in enumerate(tdc_code.PHASES):
+        table[round(phase * EDGES) % EDGES] = (j, 1)
+        table[round((phase + 0.5) * EDGES) % EDGES] = (j, 0)
+    return [table[k] for k in range(EDGES)]
+
+
+EDGE_SAMPLERS = edge_samplers()
+
+
+def circular(x):
+    return (np.asarray(x, dtype=float) + 0.5) % 1.0 - 0.5
+
+
+# NETLIST
+def expand(netlist):
+    """Replace .include lines of built cells by their text, so subckts can be copied."""
+    def read(match):
+        path = Path(match.group(1))
+        if not path.exists():
+            raise spice.SimulationError(f"{path}: missing")
+        return path.read_text()
+    return re.sub(r'(?im)^\.include\s+"([^"]+\.spice)"\s*$', read, netlist)
+
+
+def subckts(netlist):
+    return {m.group(1).lower(): m for m in
+            re.finditer(r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*", netlist)}
+
+
+def with_mismatch(netlist, seed, sigma_one_fin=SIGMA_ONE_FIN, dco=False):
+    """The netlist with a delvtrand on every FinFET of the tdc, and of the dco if asked.
+
+    Every tdc sampler gets its own subckt copy, because ngspice gives all instances of
+    one subckt the same parameters. The dco is placed once, so its own devices are
+    shifted in place. The kit inverters are left alone.
+    """
+    rng = np.random.default_rng(seed)
+    blocks = subckts(netlist)
+    for name in ("tdc", "tdc_sampler"):
+        if name not in blocks:
+            raise spice.SimulationError(f"netlist has no {name} subckt")
+
+    def shift(block):
+        lines = []
+        for line in block.splitlines():
+            found = re.match(r"(?i)^N\S+\s.*\bnfin=(\d+)", line)
+            if found:
+                sigma = sigma_one_fin / np.sqrt(int(found.group(1)))
+                line += f" delvtrand={rng.normal(0, sigma):.5f}"
+            lines.append(line)
+        return "\n".join(lines)
+
+    sampler = blocks["tdc_sampler"].group(0)
+    top, copies = [], []
+    for line in blocks["tdc"].group(0).splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xX" and fields[-1].lower() == "tdc_sampler":
+            name = f"tdc_sampler_{fields[0].lower()}"
+            copies.append(shift(re.sub(r"(?i)^\.subckt\s+tdc_sampler\b", f".subckt {name}", sampler)))
+            line = " ".join(fields[:-1] + [name])
+        top.append(line)
+    if len(copies) != 10:
+        raise spice.SimulationError(f"tdc has {len(copies)} samplers, expected 10")
+    shifted = {"tdc": "\n\n".join(copies + [shift("\n".join(top))])}
+    if dco and "dco" in blocks:
+        shifted["dco"] = shift(blocks["dco"].group(0))
+
+    out = netlist
+    for name, text in sorted(shifted.items(), key=lambda item: -blocks[item[0]].start()):
+        match = blocks[name]
+        out = out[:match.start()] + text + out[match.end():]
+    return out
+
+
+# DECK
+def bus(name, width):
+    return " ".join(f"{name}{i}" for i in reversed(range(width)))
+
+
+def ref_source(starts, high, vdd):
+    """PWL points of REF pulses whose ramps start at the given times."""
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start:.6e} 0", f"{start + REF_RAMP:.6e} {vdd:.4g}",
+                   f"{start + REF_RAMP + high:.6e} {vdd:.4g}",
+                   f"{start + 2 * REF_RAMP + high:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(header, netlist, vdd, band, starts, high, stop, step, vm_start):
+    pins = ["hi" if band >> (6 - n) & 1 else "lo" for n in range(7)]
+    pins += ["hi" if 63 - n < FINE_CODE else "lo" for n in range(64)]
+    ring_loads = "\n".join(f"cw_p{i} P{i} 0 {{cwire*cap_scale}}" for i in range(5))
+    # P0 also drives the ckv_buffer and out_buffer inputs; P1 to P4 carry dummies inside the dco
+    p0_loads = "\n".join(
+        f"N{name}p {name} P0 VDD VDD pmos_lvt l=20n nfin=2\n"
+        f"N{name}n {name} P0 0 0 nmos_lvt l=20n nfin=2\n"
+        f"cw_{name} {name} 0 {{cwire*cap_scale}}" for name in ("ckv", "out"))
+    logic_inputs = "\n".join(
+        f"xlt{i} 0 VDD T{i} TL{i} INVx1_ASAP7_75t_R\n"
+        f"cw_t{i} T{i} 0 {{cwire*cap_scale}}\ncw_tl{i} TL{i} 0 {{cwire*cap_scale}}"
+        for i in range(10))
+    # ten REF-clocked flops of the counter sampler and the logic clock root
+    counter_clocks = "\n".join(
+        f"xcs{i} 0 VDD REF_B CSK{i} INVx1_ASAP7_75t_R\ncw_csk{i} CSK{i} 0 {{cwire*cap_scale}}"
+        for i in range(10))
+    vectors = " ".join(f"v({n})" for n in COLUMNS[:-1]) + " i(vtdc)"
+    return f"""* tdc edges on the dco, band {band}, fine code {FINE_CODE}
+{header}
+{netlist}
+
+* SUPPLY AND CODES
+vdd VDD 0 {{vdd}}
+vhi hi 0 {{vdd}}
+vlo lo 0 0
+
+* DCO
+xdco VDD 0 {" ".join(pins)} {bus("P", 5)} dco
+{ring_loads}
+{p0_loads}
+
+* REFERENCE
+vref ref_source 0 {ref_source(starts, high, vdd)}
+rref ref_source REF_IN 50
+cw_ref_in REF_IN 0 {{cwire*cap_scale}}
+xref VDD 0 REF_IN REF_B ref_buffer
+cw_ref_b REF_B 0 {{cwire*cap_scale}}
+{counter_clocks}
+croot REF_B 0 {{5f*cap_scale}}
+
+* TDC, on its own supply source for its power
+vtdc VTDC 0 {{vdd}}
+xtdc VTDC 0 REF_B {bus("P", 5)} {bus("T", 10)} tdc
+{logic_inputs}
+
+* The ring's operating point is singular at the varactor nodes, so every node is set.
+.ic v(P0)=0 v(P1)={{vdd}} v(P2)=0 v(P3)={{vdd}} v(P4)={{vdd/2}} v(xtdc.VM)={vm_start:.4f}
+.options method=trap noopiter
+.tran {step:.4g} {stop:.6g} 0 {step:.4g} uic
+.control
+set wr_singlescale
+run
+wrdata edges.dat {vectors}
+.endc
+.end
+"""
+
+
+# WAVEFORM ANALYSIS
+def crossings(time, value, level):
+    above = value > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def samples_of(time, data, vdd, count):
+    """Phase of P0 at each REF_B rising edge, the word T held until the next, and the period.
+
+    Every REF_B edge kicks the ring, so the phase is carried from the latest rising edge of
+    any ring node at least KICK_LEAD before it, over at most a fifth of a period, with the
+    period taken from rising edges that no REF_B edge falls between. The five rising edges
+    are 0.2 UI apart by the ring's symmetry.
+    """
+    half = vdd / 2
+    ref = crossings(time, data[:, 5], half)
+    if len(ref) != count:
+        raise spice.SimulationError(f"{len(ref)} REF_B edges, expected {count}")
+    edges = sorted((t, NODE_PHASES[i]) for i in range(5) for t in crossings(time, data[:, i], half))
+    if len(edges) < 15:
+        raise spice.SimulationError("dco did not start")
+    rise = np.array([t for t, _ in edges])
+    phase = np.array([p for _, p in edges])
+    quiet = [b - a for a, b in zip(rise[:-1], rise[1:])
+             if not np.any((ref > a - KICK_LEAD) & (ref <= b))]
+    if len(quiet) < 5:
+        raise spice.SimulationError("no ring edges clear of REF_B to measure the period")
+    period = 5 * float(np.median(quiet))
+
+    ends = np.append(ref[1:], time[-1] + 1e-12)
+    theta, words = [], []
+    for n, (start, end) in enumerate(zip(ref, ends)):
+        last = np.searchsorted(rise, start - KICK_LEAD) - 1
+        if last < 0 or (n and rise[last] < ref[n - 1]):
+            raise spice.SimulationError(f"no ring edge clear of REF_B before {start:.4g} s")
+        held = np.searchsorted(time, end - 5e-12) - 1
+        levels = data[held, 6:16]
+        if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+            raise spice.SimulationError(f"T not at a rail before {end:.4g} s: {np.round(levels, 3)}")
+        theta.append((phase[last] + (start - rise[last]) / period) % 1.0)
+        words.append(tdc_code.pattern(int(v > half) for v in levels))
+    return np.array(theta), np.array(words, dtype=int), np.full(len(theta), period)
+
+
+def brackets(theta, words, edges=range(EDGES)):
+    """Per edge: the last sample before it and the first after it, in UI from k/20.
+
+    A sample counts for edge k when it lies within 0.2 UI of k/20, where the sampler has
+    no other edge. A side without samples is nan.
+    """
+    theta, words = np.asarray(theta, dtype=float), np.asarray(words, dtype=int)
+    rows = {}
+    for k in edges:
+        j, turns_on = EDGE_SAMPLERS[k]
+        offset = circular(theta - k / EDGES)
+        near = np.abs(offset) < 0.2
+        after = ((words[near] >> j) & 1) == turns_on
+        before_x, after_x = offset[near][~after], offset[near][after]
+        rows[k] = (before_x.max() if len(before_x) else np.nan,
+                   after_x.min() if len(after_x) else np.nan,
+                   int(np.sum(before_x > (after_x.min() if len(after_x) else np.inf))))
+    return rows
+
+
+def edge_estimates(theta, words, edges=range(EDGES)):
+    """Edge k in UI from P0's rising edge, the middle of its bracket, and the bracket width.
+
+    Samples on the wrong side of a closer sample (a late or metastable decision) leave an
+    inverted bracket; the edge is then placed where the fewest samples are misplaced.
+    """
+    theta, words = np.asarray(theta, dtype=float), np.asarray(words, dtype=int)
+    found, width = {}, {}
+    for k in edges:
+        j, turns_on = EDGE_SAMPLERS[k]
+        offset = circular(theta - k / EDGES)
+        near = np.abs(offset) < 0.2
+        order = np.argsort(offset[near])
+        x = offset[near][order]
+        after = ((words[near][order] >> j) & 1) == turns_on
+        if after.all() or not after.any():
+            raise spice.SimulationError(f"edge {k} (T[{j}]) has samples on one side only")
+        wrong = np.array([np.sum(after[:n]) + np.sum(~after[n:]) for n in range(1, len(x))])
+        if wrong.min() > max(MISPLACED, 0.05 * len(x)):
+            raise spice.SimulationError(f"edge {k} (T[{j}]): {wrong.min()} of {len(x)} samples misplaced")
+        best = np.flatnonzero(wrong == wrong.min())
+        n = int(best[len(best) // 2]) + 1
+        found[k] = k / EDGES + (x[n - 1] + x[n]) / 2
+        width[k] = x[n] - x[n - 1]
+    return found, width
+
+
+def spacing(edges_ui, period_s):
+    """Common aperture, and spacing errors of neighbouring edges in ps, ring phases and all 20."""
+    edges_ui = np.asarray(edges_ui, dtype=float)
+    if edges_ui.shape != (EDGES,) or not np.all(np.isfinite(edges_ui)):
+        raise ValueError(f"expected 20 finite edges, got {edges_ui!r}")
+    if not 0 < period_s < 1e-9:
+        raise ValueError(f"period {period_s!r} s is not a DCO period")
+    error = circular(edges_ui - np.arange(EDGES) / EDGES)
+    aperture = float(np.mean(error))
+    error = error - aperture
+    all_gaps = np.diff(np.append(error, error[0]))
+    if np.any(all_gaps <= -1 / EDGES):
+        raise ValueError(f"edges out of order: {np.round(edges_ui, 4)}")
+    ring = error[RING_EDGES]
+    ring_gaps = np.diff(np.append(ring, ring[0]))
+    return dict(aperture_ui=aperture, edge_error_ps=error * period_s * 1e12,
+                spacing_error_ps=float(np.max(np.abs(ring_gaps))) * period_s * 1e12,
+                spacing_error_all_ps=float(np.max(np.abs(all_gaps))) * period_s * 1e12)
+
+
+def worst(results, key):
+    """Largest figure over seeds, with the seed it came from."""
+    if not results:
+        raise ValueError("no seeds")
+    values = [(float(result[key]), seed) for seed, result in results.items()]
+    if not all(np.isfinite(value) for value, _ in values):
+        raise ValueError(f"{key} is not finite for every seed")
+    return max(values)
+
+
+# BISECTION
+def run_deck(text, folder, step):
+    """Run a deck; on a collapsed timestep run it again with the step held at FALLBACK_STEP."""
+    try:
+        spice.run(text, folder, "edges", timeout=3600)
+    except spice.SimulationError:
+        log = Path(folder, "edges.log")
+        if step <= FALLBACK_STEP or not log.exists() or "timestep too small" not in log.read_text().lower():
+            raise
+        held = text.replace(f".tran {step:.4g} ", f".tran {FALLBACK_STEP:.4g} ").replace(
+            f" 0 {step:.4g} uic", f" 0 {FALLBACK_STEP:.4g} uic")
+        spice.run(held, folder, "edges", timeout=3600)
+
+
+def supply_power(time, data, vdd, start, stop):
+    """Mean power drawn by the tdc between two times."""
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 3:
+        raise spice.SimulationError("no tdc supply record in the window")
+    return -vdd * float(np.trapezoid(data[window, 17], time[window])) / (time[window][-1] - time[window][0])
+
+
+def run_samples(folder, text, vdd, count, step):
+    run_deck(text, folder, step)
+    time, data = spice.read_wrdata(Path(folder) / "edges.dat", len(COLUMNS))
+    theta, words, periods = samples_of(time, data, vdd, count)
+    ref = crossings(time, data[:, 5], vdd / 2)
+    if count < 2:
+        return theta, words, periods, (np.nan, np.nan)
+    return theta, words, periods, (supply_power(time, data, vdd, ref[0], ref[-1]),
+                                   (ref[-1] - ref[0]) / (count - 1))
+
+
+def ring_timing(header, netlist, vdd, band, folder):
+    """Period and a late P0 rising edge of the loaded dco, from a run with REF_B held low."""
+    stop = SETTLE + 4.5 * GUESS_PERIOD
+    step = GUESS_PERIOD / STEPS_PER_PERIOD
+    run_deck(deck(header, netlist, vdd, band, [], 0, stop, step, VM_START * vdd), folder, step)
+    time, data = spice.read_wrdata(Path(folder) / "edges.dat", len(COLUMNS))
+    static = supply_power(time, data, vdd, SETTLE, stop)
+    rises = crossings(time, data[:, 0], vdd / 2)
+    rises = rises[rises > SETTLE - GUESS_PERIOD]
+    if len(rises) < 3:
+        raise spice.SimulationError(f"{folder}: dco did not start")
+    period = float(np.median(np.diff(rises)))
+    if not 0.5 / 3.6e9 < period < 2 / 3.6e9:
+        raise spice.SimulationError(f"{folder}: dco period {period:.4g} s is far from 3.6 GHz")
+    return period, float(rises[rises > SETTLE][0]), float(data[-1, 16]), static
+
+
+def find_band(header, netlist, vdd, band, folder):
+    """The coarse code nearest 3.6 GHz at fine code 40, from a few timing runs."""
+    tried = {}
+    for _ in range(BAND_TRIES):
+        tried[band] = ring_timing(header, netlist, vdd, band, Path(folder) / f"timing_band{band}")
+        error = tried[band][0] * TARGET_HZ - 1
+        step = int(np.clip(round(error / BAND_STEP), -20, 20))
+        if abs(error) < BAND_TOLERANCE or step == 0 or not 0 <= band - step < 128 or band - step in tried:
+            break
+        band -= step
+    best = min(tried, key=lambda code: abs(tried[code][0] * TARGET_HZ - 1))
+    return best, tried[best]
+
+
+def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=None, edges=None,
+                  sigma_one_fin=SIGMA_ONE_FIN, slot_periods=SLOT_PERIODS):
+    """The 20 TDC edges at the environment's corner, with the dco near 3.6 GHz.
+
+    start is an earlier result on the same band (the nominal run): its REF timing is reused,
+    and the bisection begins at its edges with a narrower span and fewer rounds.
+    """
+    corner = spice.corner_name()
+    header = spice.header_text()
+    vdd = spice.vdd()
+    band = BANDS[corner] if band is None else band
+    netlist = expand(spice.netlist_text(CELLS))
+    if seed is not None:
+        netlist = with_mismatch(netlist, seed, sigma_one_fin)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "samples.txt").write_text("# round edge theta_ui word period_s\n")
+    edges = list(range(EDGES) if edges is None else edges)
+    groups = [edges[n::workers] for n in range(workers) if edges[n::workers]]
+
+    if start is None:
+        band, (period, anchor, vm, static) = find_band(header, netlist, vdd, band, folder)
+        x = {k: k / EDGES + APERTURE_GUESS_UI for k in edges}
+        span = SPAN_UI
+        rounds = ROUNDS if rounds is None else rounds
+        sources = [[anchor + (n * slot_periods + x[k]) * period - REF_DELAY_GUESS - REF_RAMP / 2
+                    for n, k in enumerate(group)] for group in groups]
+        measured = None
+    else:
+        band, period, vm, static = start["band"], start["period_s"], start["vm_v"], start["static_w"]
+        x = {k: float(start["edges_ui"][k]) for k in edges}
+        span = SEED_SPAN_UI
+        rounds = SEED_ROUNDS if rounds is None else rounds
+        sources, measured = start["timing"]
+    low = {k: x[k] - span for k in edges}
+    high = {k: x[k] + span for k in edges}
+
+    theta_all, words_all, periods_all, energies = [], [], [], []
+    for round_index in range(rounds):
+        jobs = []
+        for g, group in enumerate(groups):
+            targets = [(low[k] + high[k]) / 2 for k in group]
+            if measured is not None:
+                sources[g] = [s + circular(t - m) * period
+                              for s, t, m in zip(sources[g], targets, measured[g])]
+            stop = sources[g][-1] + 2 * REF_RAMP + period
+            text = deck(header, netlist, vdd, band, sources[g], period / 2 - REF_RAMP,
+                        stop, period / STEPS_PER_PERIOD, vm)
+            jobs.append((folder / f"round{round_index}_group{g}", text, vdd, len(group),
+                         period / STEPS_PER_PERIOD))
+        with ThreadPoolExecutor(len(jobs)) as pool:
+            results = list(pool.map(lambda job: run_samples(*job), jobs))
+        measured = [list(theta) for theta, _, _, _ in results]
+        energies += [(power - static) * interval for _, _, _, (power, interval) in results
+                     if np.isfinite(power)]
+        with open(folder / "samples.txt", "a") as record:
+            for group, (theta, words, periods, _) in zip(groups, results):
+                for k, x, word, ui in zip(group, theta, words, periods):
+                    record.write(f"{round_index} {k} {x:.6f} {word} {ui:.6e}\n")
+        for theta, words, periods, _ in results:
+            theta_all += list(theta)
+            words_all += list(words)
+            periods_all += list(periods)
+        for k, (before, after, _) in brackets(theta_all, words_all, edges).items():
+            before = k / EDGES + before if np.isfinite(before) else None
+            after = k / EDGES + after if np.isfinite(after) else None
+            if before is not None and after is not None and before < after:
+                low[k], high[k] = before, after
+            elif before is None and after is not None:
+                low[k], high[k] = after - span, after
+            elif after is None and before is not None:
+                low[k], high[k] = before, before + span
+
+    found, width = edge_estimates(theta_all, words_all, edges)
+    period_s = float(np.median(periods_all))
+    energy = float(np.median(energies)) if energies else np.nan
+    result = dict(band=band, period_s=period_s, samples=len(theta_all), vm_v=vm, static_w=static,
+                  energy_j=energy, power_w=static + energy * REF_HZ,
+                  theta=np.array(theta_all), words=np.array(words_all),
+                  resolution_ps=max(width.values()) * period_s * 1e12,
+                  timing=(sources, measured))
+    result["edges_partial"] = found
+    if len(edges) == EDGES:
+        result["edges_ui"] = np.array([found[k] for k in range(EDGES)])
+        result.update(spacing(result["edges_ui"], period_s))
+    return result

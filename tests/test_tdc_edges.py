@@ -1,0 +1,238 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mystic_tick import spice, tdc_code, tdc_edges
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 1 / 3.6e9
+IDEAL = np.arange(20) / 20
+
+
+def words_for(theta, edges):
+    """T words a tdc with its 20 edges at the given phases (UI) gives at each theta."""
+    on = {}
+    off = {}
+    for k, (j, turns_on) in enumerate(tdc_edges.EDGE_SAMPLERS):
+        (on if turns_on else off)[j] = edges[k]
+    words = []
+    for x in theta:
+        bits = [int((x - on[j]) % 1.0 < (off[j] - on[j]) % 1.0) for j in range(10)]
+        words.append(tdc_code.pattern(bits))
+    return np.array(words)
+
+
+def bisect(edges, rounds=8, span=0.03):
+    """Samples placed as measure_edges places them, on a synthetic tdc."""
+    low, high = IDEAL - span, IDEAL + span
+    theta, words = [], []
+    for _ in range(rounds):
+        targets = (low + high) / 2
+        theta += list(targets % 1.0)
+        words += list(words_for(targets % 1.0, edges))
+        for k, (before, after, _) in tdc_edges.brackets(theta, words).items():
+            low[k], high[k] = k / 20 + before, k / 20 + after
+    return np.array(theta), np.array(words)
+
+
+# EDGE EXTRACTION
+def test_ideal_edges_found_within_the_last_bracket():
+    edges = IDEAL + 0.004
+    theta, words = bisect(edges)
+    found, width = tdc_edges.edge_estimates(theta, words)
+    assert max(width.values()) < 0.06 / 2 ** 7
+    assert np.allclose([found[k] for k in range(20)], edges, atol=0.06 / 2 ** 8)
+
+
+def test_one_shifted_edge_and_its_sign():
+    edges = IDEAL.copy()
+    edges[5] += 0.01  # 2.8 ps late
+    theta, words = bisect(edges)
+    found, _ = tdc_edges.edge_estimates(theta, words)
+    figures = tdc_edges.spacing(np.array([found[k] for k in range(20)]), PERIOD)
+    error = figures["edge_error_ps"]
+    assert np.argmax(error) == 5
+    assert error[5] == pytest.approx(0.0095 * PERIOD * 1e12, abs=0.1)
+    assert figures["spacing_error_all_ps"] == pytest.approx(0.01 * PERIOD * 1e12, abs=0.1)
+    # edge 5 is an interpolated edge, so the ring phases stay even
+    assert figures["spacing_error_ps"] < 0.1
+
+
+def test_ring_edge_shift_shows_in_both_rows():
+    edges = IDEAL.copy()
+    edges[4] -= 0.008
+    theta, words = bisect(edges)
+    found, _ = tdc_edges.edge_estimates(theta, words)
+    figures = tdc_edges.spacing(np.array([found[k] for k in range(20)]), PERIOD)
+    assert figures["spacing_error_ps"] == pytest.approx(0.008 * PERIOD * 1e12, abs=0.1)
+    assert figures["spacing_error_all_ps"] == pytest.approx(0.008 * PERIOD * 1e12, abs=0.1)
+    assert figures["edge_error_ps"][4] < -1.5
+
+
+def test_period_scales_the_figures():
+    edges = IDEAL.copy()
+    edges[2] += 0.01
+    single = tdc_edges.spacing(edges, PERIOD)
+    double = tdc_edges.spacing(edges, 2 * PERIOD)
+    assert double["spacing_error_all_ps"] == pytest.approx(2 * single["spacing_error_all_ps"])
+    assert single["spacing_error_all_ps"] == pytest.approx(0.01 * PERIOD * 1e12, rel=0.06)
+
+
+def test_common_offset_is_the_aperture_not_an_error():
+    figures = tdc_edges.spacing(IDEAL - 0.04, PERIOD)
+    assert figures["aperture_ui"] == pytest.approx(-0.04)
+    assert figures["spacing_error_all_ps"] == pytest.approx(0, abs=1e-9)
+
+
+def test_swapped_sampler_is_caught():
+    theta, words = bisect(IDEAL)
+    bits = (words[:, None] >> np.arange(10)) & 1
+    bits[:, [0, 5]] = bits[:, [5, 0]]
+    swapped = np.array([tdc_code.pattern(row) for row in bits])
+    with pytest.raises((spice.SimulationError, ValueError)):
+        found, _ = tdc_edges.edge_estimates(theta, swapped)
+        tdc_edges.spacing(np.array([found[k] for k in range(20)]), PERIOD)
+
+
+def test_edge_with_samples_on_one_side_fails():
+    theta = np.linspace(0.01, 0.04, 8)
+    with pytest.raises(spice.SimulationError):
+        tdc_edges.edge_estimates(theta, words_for(theta, IDEAL), edges=[0])
+
+
+def test_sampler_map_covers_every_edge_once():
+    pairs = tdc_edges.EDGE_SAMPLERS
+    assert len(set(pairs)) == 20
+    assert pairs[0] == (0, 1) and pairs[1] == (5, 1) and pairs[2] == (1, 0) and pairs[10] == (0, 0)
+
+
+# WORST OVER SEEDS
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_worst_over_seeds_in_both_orders(order):
+    values = {1: dict(spacing_error_ps=1.2), 2: dict(spacing_error_ps=2.7)}
+    results = {seed: values[seed] for seed in order}
+    assert tdc_edges.worst(results, "spacing_error_ps") == (2.7, 2)
+
+
+def test_worst_of_nothing_or_nan_fails():
+    with pytest.raises(ValueError):
+        tdc_edges.worst({}, "spacing_error_ps")
+    with pytest.raises(ValueError):
+        tdc_edges.worst({1: dict(spacing_error_ps=float("nan"))}, "spacing_error_ps")
+
+
+# WAVEFORM RECORD
+def record(ref_times, period=PERIOD, stop=4e-9, step=0.5e-12, vdd=0.7, word=0b1111100000):
+    time = np.arange(0, stop, step)
+    data = np.zeros((len(time), len(tdc_edges.COLUMNS)))
+    for i in range(5):
+        data[:, i] = vdd * ((time / period - 0.6 * i) % 1.0 < 0.5)
+    ref = np.zeros_like(time)
+    for start in ref_times:
+        ref += vdd * ((time > start) & (time < start + period / 2))
+    data[:, 5] = ref
+    for j in range(10):
+        data[:, 6 + j] = vdd * ((word >> j) & 1)
+    return time, data
+
+
+def test_theta_and_period_from_a_record():
+    period = PERIOD
+    starts = [5 * period + 0.3 * period, 8 * period + 0.75 * period]
+    time, data = record(starts, period)
+    theta, words, periods = tdc_edges.samples_of(time, data, 0.7, 2)
+    assert theta == pytest.approx([0.3, 0.75], abs=0.005)
+    assert periods == pytest.approx([period, period], rel=0.01)
+    assert list(words) == [0b1111100000] * 2
+
+
+def test_missing_ref_edge_fails():
+    time, data = record([5 * PERIOD])
+    with pytest.raises(spice.SimulationError):
+        tdc_edges.samples_of(time, data, 0.7, 2)
+
+
+def test_output_between_rails_fails():
+    time, data = record([5 * PERIOD])
+    data[:, 6] = 0.35
+    with pytest.raises(spice.SimulationError):
+        tdc_edges.samples_of(time, data, 0.7, 1)
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "edges.dat", len(tdc_edges.COLUMNS))
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.read_wrdata(CASES / "tdc_edges_garbled.dat", len(tdc_edges.COLUMNS))
+
+
+def test_bad_edge_list_fails():
+    with pytest.raises(ValueError):
+        tdc_edges.spacing(IDEAL[:19], PERIOD)
+    with pytest.raises(ValueError):
+        tdc_edges.spacing(np.append(IDEAL[:19], np.nan), PERIOD)
+    with pytest.raises(ValueError):
+        tdc_edges.spacing(IDEAL, 0.0)
+
+
+# MISMATCH
+NETLIST = """.subckt tdc VDD VSS REF_B P[4] P[3] P[2] P[1] P[0] T[9] T[8] T[7] T[6] T[5] T[4] T[3] T[2] T[1] T[0]
+""" + "\n".join(f"x{i} VDD VSS REF_B P[0] VM VM T[{i}] tdc_sampler" for i in range(10)) + """
+NMIDN VM VM VSS VSS nmos_lvt l=20n nfin=4
+.ends
+.subckt tdc_sampler VDD VSS CK INP INN VM Q
+NTAIL TAIL CK VSS VSS nmos_lvt l=20n nfin=4
+.ends
+.subckt dco VDD VSS P[0]
+NRN0 P[0] P[0] VSS VSS nmos_lvt l=40n nfin=12
+.ends
+"""
+
+
+def test_mismatch_gives_every_sampler_its_own_copy():
+    text = tdc_edges.with_mismatch(NETLIST, 3)
+    assert text.count(".subckt tdc_sampler_x") == 10
+    shifts = [float(v) for v in __import__("re").findall(r"delvtrand=(\S+)", text)]
+    assert len(shifts) == 10 + 1
+    with_dco = tdc_edges.with_mismatch(NETLIST, 3, dco=True)
+    assert with_dco.count("delvtrand") == 10 + 1 + 1
+    assert len(set(shifts)) == len(shifts)
+    assert text == tdc_edges.with_mismatch(NETLIST, 3)
+    assert text != tdc_edges.with_mismatch(NETLIST, 4)
+
+
+def test_mismatch_sigma_follows_the_fins():
+    text = tdc_edges.with_mismatch(NETLIST, 1, sigma_one_fin=1.0, dco=True)
+    rows = __import__("re").findall(r"nfin=(\d+) delvtrand=(\S+)", text)
+    assert all(abs(float(v)) < 6 / np.sqrt(int(n)) for n, v in rows)
+
+
+def test_mismatch_without_the_tdc_fails():
+    with pytest.raises(spice.SimulationError):
+        tdc_edges.with_mismatch(".subckt dco VDD\n.ends\n", 1)
+
+
+def test_phase_ignores_the_kick_of_each_ref_edge():
+    period, kick, vdd = PERIOD, 0.004, 0.7
+    starts = np.array([6.0, 7.25, 8.45, 9.65, 10.9]) * period
+    time = np.arange(0, 12 * period, 0.25e-12)
+    phase = time / period - kick * (time[:, None] > starts[None, :] + 5e-12).sum(axis=1)
+    data = np.zeros((len(time), len(tdc_edges.COLUMNS)))
+    for i in range(5):
+        data[:, i] = vdd * ((phase - 0.6 * i) % 1.0 < 0.5)
+    for start in starts:
+        data[:, 5] += vdd * ((time > start) & (time < start + period / 2))
+    theta, _, periods = tdc_edges.samples_of(time, data, vdd, len(starts))
+    expected = (starts / period - kick * np.arange(len(starts))) % 1.0
+    assert tdc_edges.circular(theta - expected) == pytest.approx(np.zeros(len(starts)), abs=0.0015)
+    assert periods == pytest.approx(period, rel=0.002)
+
+
+def test_supply_power_of_a_known_current():
+    time = np.linspace(0, 1e-9, 101)
+    data = np.zeros((len(time), len(tdc_edges.COLUMNS)))
+    data[:, 17] = -20e-6
+    assert tdc_edges.supply_power(time, data, 0.7, 0, 1e-9) == pytest.approx(14e-6)
+    with pytest.raises(spice.SimulationError):
+        tdc_edges.supply_power(time, data, 0.7, 2e-9, 3e-9)
