@@ -34,7 +34,9 @@ TDC code k   C
 T[i] (i = 0 to 4) switches at frac(0.6 i) UI and T[5+i] at frac(0.6 i + 0.05) UI, which
 gives the 20 valid patterns below. An invalid pattern (a bubble from a metastable sampler) is
 decoded to the valid pattern at the smallest Hamming distance, and to the lowest k among
-equal distances. All zeros decode to 3 and all ones to 1.
+equal distances. All zeros decode to 3 and all ones to 1. The RTL builds this decode as
+a table of all 1024 samples when it is elaborated, so synthesis maps one 10-input function
+rather than twenty distance compares in a row.
 
 ==== ============ ==== ============
 k    T[9:0]       k    T[9:0]
@@ -145,9 +147,11 @@ coarse code steps one band slower and the integral path drops by that band's spa
 Below 12 the coarse code steps one band faster and the integral path rises by the
 spacing. Up to four steps are taken in the same cycle and any rest in the next, because
 the aid's largest correction (about 135 codes at Nr = 12.8 with the typical law) can need
-six. The spacing sums for one to four steps either way depend only on the band, so the
-step count comes from four compares in parallel rather than a chain of compares and
-subtractions.
+six. We tried one step a cycle, and six of the 36 logic bench cases then fail (the
+supply_35mv and drift_165k warm cases exceed 4 UI or see the aid fire back), so four
+steps stay. The spacing sums for one to four steps either way depend only on the band and
+the table, and the total code is summed for all nine outcomes (stay, one to four up, one
+to four down) in parallel, as described under Timing.
 
 The spacing table holds 32 entries, for the band pairs from 16 below to 15 above the
 chosen band. The table fill writes every entry from the measured bands. Pairs beyond the
@@ -155,7 +159,9 @@ chosen band. The table fill writes every entry from the measured bands. Pairs be
 32 entries use the end entries. After a single band step the entry of the pair crossed is
 overwritten once the loop has settled: the first 16-cycle block that starts after the step
 and passes the lock test writes the distance between the total code before the step and the
-settled integral path (R3-9).
+settled integral path (R3-9). The entry is written one edge after that block ends. A
+band step in that cycle reads the new value through a bypass, so the table behaves as if
+it were written at once.
 
 The frequency aid tells a frequency step from a phase step by the change of phi_e,
 ``d[n] = phi_e[n] - phi_e[n-1]``:
@@ -214,8 +220,8 @@ fine codes 16 and 48, 6 divide, 7 preset, 8 table fill, 9 track and 10 failed.
 Timing
 ------
 
-There is one register stage, and the whole update is combinational between REF_B rising
-edges:
+The loop has one register stage, and its whole update is combinational between REF_B
+rising edges:
 
 - At REF_B rising edge n the samplers capture T, CR and CN and hold them until edge n+1.
 - At edge n+1 the core registers ``phi_r[n]``, ``I[n]``, ``S[n]`` and ``fine[n]``, all
@@ -227,6 +233,40 @@ So a sample taken at edge n reaches the DCO right after edge n+1, and the loop h
 one reference cycle of delay. In co-simulation the sampler outputs must move after the
 REF_B crossing seen by the core. This holds because their clock-to-output delay is
 positive and every input bridge has the same 1 ps delay.
+
+Only the path from T, CR and CN through the phase detector and the filter to the code
+registers has to fit in one cycle. Everything that does not depend on the samples is
+formed from flip-flops, or registered one edge ahead:
+
+======================== ================================================================
+Register                 Holds
+======================== ================================================================
+ref_q                    ``phi_r + Nr`` for the coming cycle, so phi_e is one subtraction
+product_q                ``P[n-1]``, so ``-G * d[n] = P[n] - P[n-1]`` needs no multiplier
+delta_product_q          ``-G * d[n-1]``, the aid's other candidate
+band_index_q             coarse code minus the chosen band plus 16, the table index
+preset_error_q           ``F16 - 32 Nr`` for the preset step
+fill_difference_q        ``F[c] - F[c+1]`` of the next table fill entry
+learn_write_q, settled_q the learned table entry, written one edge late
+======================== ================================================================
+
+None of these changes what the core does, and the logic bench compares it with the
+unchanged model every cycle. The datapath is arranged as follows:
+
+- ``-G * phi_e`` leaves the multiplier as a carry-save pair. The sign of phi_e is folded
+  into a constant, so both rows are non-negative and can be shifted left by ``15 - rho``
+  and ``15 - alpha`` and inverted without a carry chain. The sums run on the total code
+  times 32, and dropping those five bits afterwards gives exactly the floors of the
+  right-shifted products.
+- The aid only fires when d[n] has the sign of d[n-1], so its tests compare d[n] with
+  d[n-1] and with the threshold directly, and its correction is ``P[n] - P[n-1]`` (plus
+  G times 32 UI when d wraps) or the registered ``-G * d[n-1]``.
+- The band offsets are a multiple of 2^30 in these units. The low 30 bits of the total
+  are summed once, and the high bits, the threshold tests and the fine code are summed
+  for all nine band-step outcomes and both clamps before the step count is known. The
+  sigma-delta sum ``OTW + S`` is formed with every candidate too.
+- The Nr feed-forward product comes from the NR, shadow and G flip-flops, and the
+  nearest-band choice is a tree of pairwise compares.
 
 Reset and preset
 ----------------
@@ -405,9 +445,9 @@ registers_reach5_restart           REACH 5 and other thresholds written, restart
 The same bench compiles ``benches/logic/reset_tb.sv`` with ``iverilog -g2012`` and counts
 unknown bits on every output and every register read-back after reset, in both starts.
 
-Run of this change (``python3 benches/logic.py --folder build/dev/h3_logic/bench``, RTL
+Run of this change (``python3 benches/logic.py --folder build/dev/timing/bench``, RTL
 and plant model): 36 cases, 366 checks, failures = 0, no listed miss, unknown_outputs = 0,
-0.6 CPU minutes. Listed misses go in ``tests/cases/logic_misses.txt``. The deliberate
+1.0 CPU minutes. Listed misses go in ``tests/cases/logic_misses.txt``. The deliberate
 fault ``tests/faults/logic_band_step_wrong_way.patch`` makes the upward band step go the
 wrong way, and the bench then reports 29 failures.
 
@@ -415,13 +455,38 @@ Synthesis
 ---------
 
 ``make logic-synth`` runs ``yosys -p 'read_slang rtl/adpll_core.sv; synth -top
-adpll_core'`` with ``check -assert``, ``stat`` and ``ltp -noff``. The run of this change
-maps the core to 31,465 generic cells without a latch, 1,496 of them flip-flops with
-asynchronous reset, and ``check -assert`` finds no problem. The two multipliers (phi_e
-times G, and one shared by the aid, the Nr feed-forward and the calibration arithmetic),
-the nearest-band choice and the band-step compares take most of the area. The longest
-combinational path is 417 generic cells deep. Its timing at 250 MHz is left to the flow's
-run, which has not been made on this version.
+adpll_core'`` with ``check -assert``, ``stat`` and ``ltp -noff``, and fails on a latch.
+On this change it maps the core to 42,340 generic cells without a latch, and the longest
+topological path is 209 cells deep (417 before).
+
+For timing we map the core to the ASAP7 RVT standard cells at the SS corner with yosys
+(``synth -flatten``, ``dfflibmap``, ``abc -D 4000``) and run OpenSTA on the netlist as
+mapped, with a 4 ns REF_B clock and no sizing, buffering or derate. The table gives the
+same script on the RTL before this change and on this change (run ``r9_final`` under
+``build/dev/timing/runs``, scripts ``s.ys`` and ``sta_path.tcl``):
+
+======================== ========== ========== ==================================
+Netlist                  Cells      Area um2   Worst setup arrival at SS
+======================== ========== ========== ==================================
+before this change       24,415     2,522      13.1 ns (T to the fine code)
+after this change        33,903     3,366      8.63 ns (state to S)
+======================== ========== ========== ==================================
+
+The path from T arrives at 8.49 ns, or 8.62 ns with the 0.13 ns input delay of T, CR and
+CN at ss. The target for this netlist is 3.0 ns, so that the flow's sizing and the 5 % derate fit in the
+4 ns period, and it is not met. The cells grew by 39 %, mostly the nine parallel band-step
+sums, the carry-save rows and a third multiplier for the Nr feed-forward.
+
+A large part of the remaining delay sits in a few unbuffered nets with fanouts of 50 to
+240, each costing 0.4 to 1 ns in the unsized netlist: the preset select, the aid's
+choice, which gates the aid rows, and the band-step choice, which selects among the nine
+sums. The rest is the decode, the phase subtraction, the multiplier rows, the carry-save
+sums and one carry chain in each sum. As a diagnostic only, the same RTL mapped with
+ABC's own buffering and gate sizing added to the script (``buffer -p; upsize; dnsize``
+after ``&nf``, run ``r9_buffered``) gives 35,917 cells, 3,489 um2 and a worst arrival of
+4.31 ns, T to the fine code, still above the 3.8 ns that the derate leaves. The next steps
+are to register the aid's decision one cycle later, which the plan's timing of the aid
+does not allow as written, and to duplicate the high-fanout selects in flip-flops.
 
 Tests
 -----

@@ -41,6 +41,7 @@ module adpll_core (
   localparam int DiffW     = 28;
   localparam int TableN    = 32;
   localparam int MaxSteps  = 4;
+  localparam int TdcCodes  = 20;
   localparam logic [3:0] AidHold = 4'd15;
 
   localparam logic signed [TotalW-1:0] IntegMax  = (TotalW'(1) <<< (IntegFrac + 7)) - 1;
@@ -83,27 +84,37 @@ module adpll_core (
     return pattern;
   endfunction
 
-  // Nearest valid pattern by Hamming distance, lowest code on a tie.
-  function automatic logic [4:0] tdc_decode(logic [9:0] sample);
-    logic [4:0] best_code;
-    logic [9:0] difference;
+  function automatic logic [10*TdcCodes-1:0] pattern_table();
+    logic [10*TdcCodes-1:0] patterns;
+    for (int unsigned code = 0; code < TdcCodes; code++) begin
+      patterns[10*code +: 10] = tdc_pattern(code);
+    end
+    return patterns;
+  endfunction
+
+  localparam logic [10*TdcCodes-1:0] TdcPatterns = pattern_table();
+
+  // Nearest valid pattern by Hamming distance, lowest code on a tie, tabulated for every
+  // sample so that synthesis sees one 10-input function instead of a chain of compares.
+  function automatic logic [5*1024-1:0] decode_table();
+    logic [5*1024-1:0] codes;
     int unsigned best_distance;
     int unsigned distance;
-    best_code = '0;
-    best_distance = 11;
-    for (int unsigned code = 0; code < 20; code++) begin
-      difference = sample ^ tdc_pattern(code);
-      distance = 0;
-      for (int unsigned i = 0; i < 10; i++) begin
-        distance += 32'(difference[i]);
-      end
-      if (distance < best_distance) begin
-        best_distance = distance;
-        best_code = 5'(code);
+    for (int unsigned sample = 0; sample < 1024; sample++) begin
+      codes[5*sample +: 5] = '0;
+      best_distance = 11;
+      for (int unsigned code = 0; code < TdcCodes; code++) begin
+        distance = $countones(10'(sample) ^ TdcPatterns[10*code +: 10]);
+        if (distance < best_distance) begin
+          best_distance = distance;
+          codes[5*sample +: 5] = 5'(code);
+        end
       end
     end
-    return best_code;
+    return codes;
   endfunction
+
+  localparam logic [5*1024-1:0] TdcDecode = decode_table();
 
   // (k + 1/2) / 20 UI rounded to Q0.16
   function automatic logic [15:0] tdc_fraction(logic [4:0] code);
@@ -155,6 +166,14 @@ module adpll_core (
   logic [4:0]               learn_index_q, learn_index_d;
   logic                     learn_up_q, learn_up_d;
   logic signed [TotalW-26:0] learn_start_q, learn_start_d;
+  logic                     learn_write_q, learn_write_d;
+  logic signed [IntegW-26:0] settled_q, settled_d;
+  logic [PhaseW-1:0]        ref_q, ref_d;
+  logic signed [37:0]       product_q, product_d;
+  logic signed [37:0]       delta_product_q, delta_product_d;
+  logic signed [8:0]        band_index_q, band_index_d;
+  logic signed [DiffW-1:0]  preset_error_q;
+  logic signed [FreqW:0]    fill_difference_q;
 
   logic [PhaseW-1:0]        nr_q, nr_d;
   logic [PhaseW-1:0]        nr_shadow_q, nr_shadow_d;
@@ -184,7 +203,7 @@ module adpll_core (
   logic [PhaseW-1:0] phi_v;
   logic [PhaseW-1:0] phase_step;
 
-  assign tdc_code = tdc_decode(tdc_i);
+  assign tdc_code = TdcDecode[5*tdc_i +: 5];
 
   // CR is not used near a CKV edge, where the counter may still be settling.
   always_comb begin
@@ -223,60 +242,189 @@ module adpll_core (
   assign centre      = preset_start ? preset_coarse_i : centre_q;
   assign offset      = preset_start ? phase_offset_i : offset_q;
 
+  // The reference phase of each cycle is summed one edge ahead (ref_q), so the phase error
+  // needs one subtraction after the samples settle. On the first cycle it is the offset.
   logic [PhaseW-1:0]        phi_r;
   logic signed [PhaseW-1:0] phi_e;
+  logic signed [PhaseW:0]   delta_wide;
   logic signed [PhaseW-1:0] delta;
 
-  assign phi_r = first ? phi_v + offset : phi_r_q + nr_q;
-  assign phi_e = phi_r - phi_v;
-  assign delta = phi_e - phi_e_q;
+  assign phi_r      = first ? phi_v + offset : ref_q;
+  assign phi_e      = first ? offset : ref_q - phi_v;
+  assign delta_wide = $signed({phi_e[PhaseW-1], phi_e}) - $signed({phi_e_q[PhaseW-1], phi_e_q});
+  assign delta      = delta_wide[PhaseW-1:0];
 
-  // SHARED MULTIPLIER
-  // One multiplier serves the aid and the Nr feed-forward in track, whose terms add, and
-  // the gain check, the preset and the table fill during start-up.
-  logic signed [28:0] mult_a;
-  logic signed [16:0] mult_b;
-  logic signed [45:0] mult_p;
+  // FILTER PRODUCT
+  // phi_e * G stays a carry-save pair up to the sums of the total code. The rows are kept
+  // non-negative by folding the sign of phi_e into RowBias, so the pair can be shifted by
+  // rho and alpha and negated without a carry chain. T is the total code times 32: the
+  // right shifts of the product become left shifts, and the five guard bits are dropped
+  // after the sums, which gives exactly the floors of the shifted product.
+  localparam int PairW    = 38;
+  localparam int SumW     = TotalW + 5;  // LSB 2^-38 fine codes
+  localparam int PpRows   = 16;
+  localparam int PpLevels = 6;
+  localparam logic [SumW-1:0] RowBias = SumW'((64'd1 << 36) - (64'd1 << 20));
 
-  assign mult_p = mult_a * mult_b;
+  function automatic int rows_at(int level);
+    int count;
+    count = PpRows;
+    for (int l = 0; l < level; l++) begin
+      count = 2 * (count / 3) + count % 3;
+    end
+    return count;
+  endfunction
 
-  // LOOP FILTER
-  logic signed [ProdW-1:0]  product;
-  logic signed [TotalW-1:0] product_wide;
-  logic signed [TotalW-1:0] integ_term, prop_term;
+  logic [PairW-1:0] pp_tree [PpLevels+1][PpRows];
+  logic [PairW-1:0] pair_sum, pair_carry;
 
-  // A higher fine code adds load and lowers the frequency, so the filter acts on -phi_e.
-  assign product      = -(phi_e * $signed({1'b0, gain}));
-  assign product_wide = TotalW'(product) <<< 10;
-  assign integ_term   = product_wide >>> rho_q;
-  assign prop_term    = product_wide >>> alpha_q;
+  always_comb begin
+    for (int l = 0; l <= PpLevels; l++) begin
+      for (int r = 0; r < PpRows; r++) begin
+        pp_tree[l][r] = '0;
+      end
+    end
+    for (int r = 0; r < PpRows; r++) begin
+      pp_tree[0][r] = PairW'({~(gain[r] & phi_e[PhaseW-1]), gain[r] ? phi_e[PhaseW-2:0] : 20'd0})
+                      << r;
+    end
+    for (int l = 0; l < PpLevels; l++) begin
+      for (int g = 0; g < rows_at(l) / 3; g++) begin
+        pp_tree[l+1][2*g]   = pp_tree[l][3*g] ^ pp_tree[l][3*g+1] ^ pp_tree[l][3*g+2];
+        pp_tree[l+1][2*g+1] = ((pp_tree[l][3*g] & pp_tree[l][3*g+1])
+                             | (pp_tree[l][3*g] & pp_tree[l][3*g+2])
+                             | (pp_tree[l][3*g+1] & pp_tree[l][3*g+2])) << 1;
+      end
+      for (int r = 0; r < rows_at(l) % 3; r++) begin
+        pp_tree[l+1][2*(rows_at(l)/3)+r] = pp_tree[l][3*(rows_at(l)/3)+r];
+      end
+    end
+  end
+
+  assign pair_sum   = pp_tree[PpLevels][0];
+  assign pair_carry = pp_tree[PpLevels][1];
+
+  // -phi_e * G << n is ~(sum << n) + ~(carry << n) + 2 + (RowBias << n).
+  logic [3:0]      rho_shift, alpha_shift;
+  logic [SumW-1:0] rho_sum, rho_carry, alpha_sum, alpha_carry, aid_sum, aid_carry;
+  logic [SumW-1:0] rho_bias, alpha_bias, aid_bias;
+
+  assign rho_shift   = ~rho_q;    // 15 - rho
+  assign alpha_shift = ~alpha_q;
+  assign rho_sum     = ~(SumW'(pair_sum) << rho_shift);
+  assign rho_carry   = ~(SumW'(pair_carry) << rho_shift);
+  assign alpha_sum   = ~(SumW'(pair_sum) << alpha_shift);
+  assign alpha_carry = ~(SumW'(pair_carry) << alpha_shift);
+  assign rho_bias    = SumW'(2) + (RowBias << rho_shift);
+  assign alpha_bias  = SumW'(2) + (RowBias << alpha_shift);
+  assign aid_bias    = SumW'(2) + (RowBias << 15);
+
+  logic signed [ProdW-1:0] product;
+
+  assign product = ProdW'(RowBias) - pair_sum - pair_carry;
 
   // FREQUENCY AID
-  logic [PhaseW:0]          delta_mag, delta_q_mag, estimate_mag;
-  logic signed [PhaseW-1:0] estimate;
+  // -estimate * G comes from this cycle's and the last cycle's products, so the aid needs
+  // no multiplier of its own. A wrap of delta adds or removes G * 32 UI.
+  logic                     aid_ready;
+  logic                     aid_sign;
   logic                     same_sign;
-  logic                     aid_reverse;
+  logic                     delta_big, delta_q_big;
+  logic                     use_delta;
   logic                     aid_fire;
+  logic                     aid_now, aid_last;
+  logic                     wrap_up, wrap_down;
+  logic signed [ProdW-1:0]  delta_product;
+  logic [SumW-1:0]          aid_hold_term, aid_up_term, aid_down_term, aid_last_term;
+  logic [SumW-1:0]          aid_term;
+  logic signed [PhaseW:0]   aid_limit;
 
-  assign delta_mag    = delta[PhaseW-1] ? (PhaseW+1)'(-$signed({delta[PhaseW-1], delta}))
-                                        : (PhaseW+1)'(delta);
-  assign delta_q_mag  = delta_q[PhaseW-1] ? (PhaseW+1)'(-$signed({delta_q[PhaseW-1], delta_q}))
-                                          : (PhaseW+1)'(delta_q);
-  assign same_sign    = (delta != '0) && (delta_q != '0) && (delta[PhaseW-1] == delta_q[PhaseW-1]);
-  assign estimate     = (delta_mag <= delta_q_mag) ? delta : delta_q;
-  assign estimate_mag = (delta_mag <= delta_q_mag) ? delta_mag : delta_q_mag;
-  assign aid_reverse  = (aid_hold_q != '0) && (estimate[PhaseW-1] != aid_negative_q);
-  assign aid_fire     = in_track && (aid_valid_q == 2'd2) && !aid_blocked_q && same_sign &&
-                        (estimate_mag > (PhaseW+1)'(aid_thr_q)) && !aid_reverse;
+  // The aid can only fire when delta has the sign of delta_q, so every compare is made
+  // against values known at the edge: the smaller magnitude is picked by comparing delta
+  // with delta_q directly, and the reverse check needs only delta_q's sign. aid_fire is
+  // read in track alone, and aid_valid_q is 0 at a preset start, so it is not gated by
+  // in_track, which has a large fanout.
+  assign aid_sign    = delta_q[PhaseW-1];
+  assign aid_limit   = $signed({6'b0, aid_thr_q});
+  assign aid_ready   = (aid_valid_q == 2'd2) && !aid_blocked_q && (delta_q != '0)
+                       && !((aid_hold_q != '0) && (aid_sign != aid_negative_q));
+  assign same_sign   = (delta != '0) && (delta[PhaseW-1] == aid_sign);
+  assign use_delta   = aid_sign ? (delta >= delta_q) : (delta <= delta_q);
+  assign delta_big   = aid_sign ? ($signed({delta[PhaseW-1], delta}) < -aid_limit)
+                                : ($signed({delta[PhaseW-1], delta}) > aid_limit);
+  assign delta_q_big = aid_sign ? ($signed({delta_q[PhaseW-1], delta_q}) < -aid_limit)
+                                : ($signed({delta_q[PhaseW-1], delta_q}) > aid_limit);
+  assign aid_fire    = aid_ready && same_sign && (use_delta ? delta_big : delta_q_big);
+  assign aid_now      = aid_fire && use_delta;
+  assign aid_last     = aid_fire && !use_delta;
+  assign wrap_up      = delta_wide[PhaseW:PhaseW-1] == 2'b01;
+  assign wrap_down    = delta_wide[PhaseW:PhaseW-1] == 2'b10;
+
+  assign delta_product = product - product_q
+                       + (wrap_up ? ProdW'({gain, 21'd0}) : '0)
+                       - (wrap_down ? ProdW'({gain, 21'd0}) : '0);
+
+  assign aid_hold_term = aid_bias - (SumW'(product_q) << 15);
+  assign aid_up_term   = aid_hold_term + (SumW'(gain) << 36);
+  assign aid_down_term = aid_hold_term - (SumW'(gain) << 36);
+  assign aid_last_term = SumW'(delta_product_q) << 15;
+  assign aid_term      = aid_last ? aid_last_term
+                       : !aid_now ? '0
+                       : wrap_up ? aid_up_term
+                       : wrap_down ? aid_down_term : aid_hold_term;
 
   // NR FEED-FORWARD
-  logic signed [PhaseW:0]   nr_change;
+  // G * (old Nr - new Nr) comes from flip-flops alone, so it settles while the samples do.
   logic                     feed_forward;
-  logic signed [TotalW-1:0] correction;
+  logic signed [PhaseW:0]   nr_step;
+  logic signed [ProdW:0]    feed_product;
 
-  assign nr_change    = $signed({1'b0, nr_shadow_q}) - $signed({1'b0, nr_q});
   assign feed_forward = tracking && (nr_pending_q == 2'd1);
-  assign correction   = in_track ? TotalW'(-mult_p) <<< 10 : '0;
+  assign nr_step      = $signed({1'b0, nr_q}) - $signed({1'b0, nr_shadow_q});
+  assign feed_product = (ProdW+1)'(nr_step) * (ProdW+1)'($signed({1'b0, gain_q}));
+
+  // TOTAL CODE
+  // The rows of T and of the fine code are reduced in carry-save form. Band offsets are
+  // multiples of 2^30 in T, so the low 30 bits are summed once and only the high bits are
+  // summed for every possible band step.
+  function automatic logic [2*SumW-1:0] compress(logic [SumW-1:0] a, logic [SumW-1:0] b,
+                                                 logic [SumW-1:0] c);
+    return {((a & b) | (a & c) | (b & c)) << 1, a ^ b ^ c};
+  endfunction
+
+  localparam int HighW = SumW - 30;
+  localparam int Ways  = 2 * MaxSteps + 1;  // stay, 1 to 4 bands up, 1 to 4 bands down
+
+  logic [SumW-1:0] total_base;
+  logic [SumW-1:0] rows [9];
+  logic [SumW-1:0] sum_a, carry_a, sum_b, carry_b, sum_c, carry_c, sum_d, carry_d;
+  logic [SumW-1:0] sum_e, carry_e, sum_f, carry_f;
+  logic [SumW-1:0] total_sum, total_carry, code_sum, code_carry;
+
+  assign aid_sum    = ~(SumW'(pair_sum) << 15);
+  assign aid_carry  = ~(SumW'(pair_carry) << 15);
+  assign total_base = (SumW'(integ_base) << 5) + rho_bias
+                    + (feed_forward ? SumW'(feed_product) << 15 : '0);
+
+  // rows 0 to 5 sum to T, rows 6 to 8 to the proportional term plus one
+  assign rows[0] = total_base;
+  assign rows[1] = rho_sum;
+  assign rows[2] = rho_carry;
+  assign rows[3] = aid_now ? aid_sum : '0;
+  assign rows[4] = aid_now ? aid_carry : '0;
+  assign rows[5] = aid_term;
+  assign rows[6] = alpha_bias + SumW'(1);
+  assign rows[7] = alpha_sum;
+  assign rows[8] = alpha_carry;
+
+  assign {carry_a, sum_a}         = compress(rows[0], rows[1], rows[2]);
+  assign {carry_b, sum_b}         = compress(rows[3], rows[4], rows[5]);
+  assign {carry_c, sum_c}         = compress(rows[6], rows[7], rows[8]);
+  assign {carry_d, sum_d}         = compress(sum_a, carry_a, sum_b);
+  assign {total_carry, total_sum} = compress(sum_d, carry_d, carry_b);
+  assign {carry_e, sum_e}         = compress(carry_b, sum_c, carry_c);
+  assign {carry_f, sum_f}         = compress(sum_d, carry_d, sum_e);
+  assign {code_carry, code_sum}   = compress(sum_f, carry_f, carry_e);
 
   // BAND STEPS
   function automatic logic [4:0] table_index(logic [6:0] coarse, logic [6:0] middle);
@@ -290,39 +438,124 @@ module adpll_core (
     return index[4:0];
   endfunction
 
+  // A learned entry is written one edge late and read through learn_value until then.
+  logic [SpacingW-1:0] learn_value;
+
+  // The offsets of the bands within reach depend only on the band and the table, so they
+  // settle while the samples do.
+  logic [4:0]             up_index [MaxSteps];
+  logic [4:0]             down_index [MaxSteps];
+  logic [SpacingW+2:0]    up_sum [MaxSteps+1];
+  logic [SpacingW+2:0]    down_sum [MaxSteps+1];
+  logic [HighW-1:0]       band_offset [Ways];
+
+  // band_index_q holds coarse - centre + 16 for the band in use, which is 16 at a preset
+  // start as well. Steps past band 0 or 127 never take effect, so the indices need no wrap
+  // at the coarse range.
+  logic [SpacingW-1:0] up_spacing [MaxSteps];
+  logic [SpacingW-1:0] down_spacing [MaxSteps];
+
+  function automatic logic [4:0] clamp_index(logic signed [8:0] index);
+    if (index < 0) begin
+      return 5'd0;
+    end else if (index > 9'sd31) begin
+      return 5'd31;
+    end
+    return index[4:0];
+  endfunction
+
+  assign band_index_d = $signed({2'b0, coarse_d}) - $signed({2'b0, centre_d}) + 9'sd16;
+
+  always_comb begin
+    for (int j = 0; j < MaxSteps; j++) begin
+      up_index[j]     = clamp_index(band_index_q + 9'(j));
+      down_index[j]   = clamp_index(band_index_q - 9'(j + 1));
+      up_spacing[j]   = (learn_write_q && learn_index_q == up_index[j])
+                      ? learn_value : spacing_q[up_index[j]];
+      down_spacing[j] = (learn_write_q && learn_index_q == down_index[j])
+                      ? learn_value : spacing_q[down_index[j]];
+    end
+    up_sum[0]   = '0;
+    down_sum[0] = '0;
+    for (int j = 1; j <= MaxSteps; j++) begin
+      up_sum[j]   = '0;
+      down_sum[j] = '0;
+      for (int i = 0; i < j; i++) begin
+        up_sum[j]   = up_sum[j] + (SpacingW+3)'(up_spacing[i]);
+        down_sum[j] = down_sum[j] + (SpacingW+3)'(down_spacing[i]);
+      end
+    end
+    band_offset[0] = '0;
+    for (int j = 1; j <= MaxSteps; j++) begin
+      band_offset[j]            = -HighW'(up_sum[j]);
+      band_offset[MaxSteps + j] = HighW'(down_sum[j]);
+    end
+  end
+
+  logic                     total_low_carry;
+  logic [29:0]              total_low;
+  logic [1:0]               code_low_carry;
+  logic [29:0]              code_low;
+  logic [4:0]               guard;
+  logic signed [TotalW-1:0] total_way [Ways];
+  logic signed [HighW-1:0]  code_way [Ways];
+
+  assign {total_low_carry, total_low} = {1'b0, total_sum[29:0]} + {1'b0, total_carry[29:0]};
+  assign guard = total_low[4:0];
+
+  // The guard bits of T leave the fine code through ~guard, the rest of -guard is the -1
+  // in the high sums.
+  assign {code_low_carry, code_low} = {2'b0, code_sum[29:0]} + {2'b0, code_carry[29:0]}
+                                    + {2'b0, 25'h1ffffff, ~guard};
+
+  always_comb begin
+    for (int way = 0; way < Ways; way++) begin
+      total_way[way] = {total_sum[SumW-1:30] + total_carry[SumW-1:30] + band_offset[way]
+                        + HighW'(total_low_carry), total_low[29:5]};
+      code_way[way]  = code_sum[SumW-1:30] + code_carry[SumW-1:30] + band_offset[way]
+                     + HighW'(code_low_carry) - HighW'(1);
+    end
+  end
+
+  // The threshold tests are summed beside the totals rather than compared after them. The
+  // total passes fine code 52 when the high part of T is above 52 * 2^8, or equal with a
+  // non-zero low part beyond the guard bits, and it is below 12 when the high part is below
+  // 12 * 2^8.
+  localparam logic [HighW-1:0] HighTest = HighW'(HighStep >>> 25) + HighW'(1);
+  localparam logic [HighW-1:0] LowTest  = HighW'(LowStep >>> 25);
+
+  logic             low_part;
+  logic [HighW-1:0] up_test [MaxSteps];
+  logic [HighW-1:0] down_test [MaxSteps];
+
+  assign low_part = total_low[29:5] != '0;
+
+  always_comb begin
+    for (int j = 0; j < MaxSteps; j++) begin
+      up_test[j]   = total_sum[SumW-1:30] + total_carry[SumW-1:30] + band_offset[j]
+                   + HighW'(total_low_carry) + HighW'(low_part) - HighTest;
+      down_test[j] = total_sum[SumW-1:30] + total_carry[SumW-1:30]
+                   + band_offset[(j == 0) ? 0 : MaxSteps + j] + HighW'(total_low_carry)
+                   - LowTest;
+    end
+  end
+
   logic signed [TotalW-1:0] total_start, total;
+  logic [MaxSteps-1:0]      up_go, down_go;
+  logic [2:0]               up_want, down_want;
+  logic [2:0]               up_room, down_room;
+  logic [2:0]               up_steps, down_steps;
   logic [6:0]               coarse_step;
   logic [2:0]               steps;
   logic                     run_off;
+  logic [3:0]               way;
 
-  assign total_start = integ_base + integ_term + correction;
-
-  // The spacing sums of up to four steps either way depend only on the band and the table,
-  // so they settle before the total code, and the step count needs one compare per count
-  // in parallel instead of a chain of compares and subtractions.
-  logic [SpacingW+2:0] up_sum [MaxSteps+1];
-  logic [SpacingW+2:0] down_sum [MaxSteps+1];
-  logic signed [TotalW-1:0] up_limit [MaxSteps];
-  logic signed [TotalW-1:0] down_limit [MaxSteps];
-  logic [MaxSteps-1:0] up_go, down_go;
-  logic [2:0]          up_want, down_want;
-  logic [2:0]          up_room, down_room;
-  logic [2:0]          up_steps, down_steps;
+  assign total_start = total_way[0];
 
   always_comb begin
-    up_sum[0]   = '0;
-    down_sum[0] = '0;
     for (int j = 0; j < MaxSteps; j++) begin
-      up_sum[j+1]   = up_sum[j]
-                    + (SpacingW+3)'(spacing_q[table_index(coarse_base + 7'(j), centre)]);
-      down_sum[j+1] = down_sum[j]
-                    + (SpacingW+3)'(spacing_q[table_index(coarse_base - 7'(j + 1), centre)]);
-    end
-    for (int j = 0; j < MaxSteps; j++) begin
-      up_limit[j]   = HighStep + ($signed(TotalW'(up_sum[j])) <<< 25);
-      down_limit[j] = LowStep - ($signed(TotalW'(down_sum[j])) <<< 25);
-      up_go[j]      = total_start > up_limit[j];
-      down_go[j]    = total_start < down_limit[j];
+      up_go[j]   = !up_test[j][HighW-1];
+      down_go[j] = down_test[j][HighW-1];
     end
     up_want   = '0;
     down_want = '0;
@@ -342,38 +575,64 @@ module adpll_core (
   assign down_steps = (down_want > down_room) ? down_room : down_want;
 
   always_comb begin
-    total       = total_start;
+    way         = '0;
     coarse_step = coarse_base;
     steps       = '0;
     run_off     = 1'b0;
     if (up_go[0]) begin
-      total       = total_start - (TotalW'(up_sum[up_steps]) <<< 25);
+      way         = {1'b0, up_steps};
       coarse_step = coarse_base + {4'd0, up_steps};
       steps       = up_steps;
       run_off     = up_want > up_room;
     end else if (down_go[0]) begin
-      total       = total_start + (TotalW'(down_sum[down_steps]) <<< 25);
+      way         = (down_steps == 3'd0) ? 4'd0 : 4'(MaxSteps) + {1'b0, down_steps};
       coarse_step = coarse_base - {4'd0, down_steps};
       steps       = down_steps;
       run_off     = down_want > down_room;
     end
   end
 
-  logic signed [TotalW-1:0] integ_clamped;
-  logic signed [TotalW-1:0] otw_wide;
-  logic [OtwW-1:0]          otw;
+  assign total = total_way[way];
 
-  assign integ_clamped = (total < IntegMin) ? IntegMin : (total > IntegMax) ? IntegMax : total;
-  assign otw_wide      = (integ_clamped + prop_term) >>> (IntegFrac - 8);
-  assign otw           = (otw_wide < 0) ? '0
-                         : (otw_wide > TotalW'((1 << OtwW) - 1)) ? '1 : OtwW'(otw_wide);
+  logic signed [TotalW-1:0] integ_clamped;
+  logic                     clamp_low, clamp_high;
+
+  assign clamp_low     = total < IntegMin;
+  assign clamp_high    = total > IntegMax;
+  assign integ_clamped = clamp_low ? IntegMin : clamp_high ? IntegMax : total;
+
+  // FINE CODE
+  // The code is (32 * integral + proportional product) >> 30, summed for every band step
+  // and both clamps before the choice is known.
+  logic [SumW-1:0]         code_min_sum, code_max_sum;
+  logic signed [HighW-1:0] otw_wide;
+  logic [OtwW-1:0]         otw;
+
+  assign code_min_sum = (SumW'(IntegMin) << 5) + alpha_sum + alpha_carry + alpha_bias;
+  assign code_max_sum = (SumW'(IntegMax) << 5) + alpha_sum + alpha_carry + alpha_bias;
+  assign otw_wide     = clamp_low ? code_min_sum[SumW-1:30]
+                      : clamp_high ? code_max_sum[SumW-1:30] : code_way[way];
+  assign otw          = (otw_wide < 0) ? '0
+                      : (otw_wide > HighW'((1 << OtwW) - 1)) ? '1 : OtwW'(otw_wide);
 
   // SIGMA-DELTA
-  logic [8:0] sd_sum;
-  logic [6:0] fine_track;
+  // OTW + S is summed with every candidate code, so the carry into the fine code does not
+  // wait for the choice. Only 15 bits are needed, as OTW + S stays below 2^15 in range.
+  logic [14:0] dither_way [Ways];
+  logic [14:0] dither_low, dither_high, dither;
 
-  assign sd_sum     = {1'b0, sd_q} + {1'b0, otw[7:0]};
-  assign fine_track = {1'b0, otw[13:8]} + {6'd0, sd_sum[8]};
+  always_comb begin
+    for (int w = 0; w < Ways; w++) begin
+      dither_way[w] = code_sum[44:30] + code_carry[44:30] + band_offset[w][14:0]
+                    + 15'(code_low_carry) - 15'd1 + {7'd0, sd_q};
+    end
+  end
+
+  assign dither_low  = code_min_sum[44:30] + {7'd0, sd_q};
+  assign dither_high = code_max_sum[44:30] + {7'd0, sd_q};
+  assign dither      = (otw_wide < 0) ? {7'd0, sd_q}
+                     : (otw_wide > HighW'((1 << OtwW) - 1)) ? 15'((1 << OtwW) - 1) + {7'd0, sd_q}
+                     : clamp_low ? dither_low : clamp_high ? dither_high : dither_way[way];
 
   // LOCK DETECTOR
   logic [PhaseW:0] phi_e_mag;
@@ -388,14 +647,27 @@ module adpll_core (
   assign slip       = !first && ((phi_e_mag > (PhaseW+1)'(slip_thr_q)) || run_off);
 
   // TABLE LEARNING
+  // The settled code is registered and the table entry written one edge later. Until then
+  // the band step reads the new value through learn_value.
   logic signed [IntegW-26:0] settled;
   logic signed [TotalW-25:0] learned;
 
-  assign settled = integ_clamped[IntegW-1:25];
-  assign learned = learn_up_q ? $signed({learn_start_q[TotalW-26], learn_start_q})
-                                - $signed({{12{settled[IntegW-26]}}, settled})
-                              : $signed({{12{settled[IntegW-26]}}, settled})
-                                - $signed({learn_start_q[TotalW-26], learn_start_q});
+  assign settled     = integ_clamped[IntegW-1:25];
+  assign learned     = learn_up_q ? $signed({learn_start_q[TotalW-26], learn_start_q})
+                                    - $signed({{12{settled_q[IntegW-26]}}, settled_q})
+                                  : $signed({{12{settled_q[IntegW-26]}}, settled_q})
+                                    - $signed({learn_start_q[TotalW-26], learn_start_q});
+  assign learn_value = (learned < 0) ? '0
+                     : (learned > (TotalW-24)'((1 << SpacingW) - 1)) ? '1
+                     : SpacingW'(learned);
+
+  // START-UP MULTIPLIER
+  // One multiplier serves the gain check, the preset and the table fill.
+  logic signed [28:0] mult_a;
+  logic signed [16:0] mult_b;
+  logic signed [45:0] mult_p;
+
+  assign mult_p = mult_a * mult_b;
 
   // CALIBRATION ARITHMETIC
   logic [AccW-1:0]          acc_next;
@@ -404,7 +676,6 @@ module adpll_core (
   logic [3:0]               last_entry;
   logic [FreqW-1:0]         freq_last;
   logic [3:0]               nearest;
-  logic [FreqW-1:0]         nearest_error, entry_error;
   logic signed [DiffW-1:0]  gain_difference;
   logic                     gain_in_range;
   logic signed [DiffW-1:0]  preset_error;
@@ -426,32 +697,64 @@ module adpll_core (
     return (a >= b) ? a - b : b - a;
   endfunction
 
+  // Nearest band as a tree of pairwise choices. The lower entry wins a tie, which picks the
+  // lowest of equally near bands as a scan would.
+  logic [FreqW-1:0] choice_error [5][16];
+  logic [3:0]       choice_entry [5][16];
+  logic             choice_valid [5][16];
+
   always_comb begin
-    nearest       = '0;
-    nearest_error = distance(freq_q[0], nr_times8);
-    for (int j = 1; j < 15; j++) begin
-      entry_error = distance(freq_q[j], nr_times8);
-      if ((4'(j) <= last_entry) && (entry_error < nearest_error)) begin
-        nearest       = 4'(j);
-        nearest_error = entry_error;
+    for (int level = 0; level < 5; level++) begin
+      for (int j = 0; j < 16; j++) begin
+        choice_error[level][j] = '0;
+        choice_entry[level][j] = '0;
+        choice_valid[level][j] = 1'b0;
+      end
+    end
+    for (int j = 0; j < 15; j++) begin
+      choice_error[0][j] = distance(freq_q[j], nr_times8);
+      choice_entry[0][j] = 4'(j);
+      choice_valid[0][j] = 4'(j) <= last_entry;
+    end
+    for (int level = 0; level < 4; level++) begin
+      for (int j = 0; j < (8 >> level); j++) begin
+        if (choice_valid[level][2*j+1] && (!choice_valid[level][2*j]
+            || choice_error[level][2*j+1] < choice_error[level][2*j])) begin
+          choice_error[level+1][j] = choice_error[level][2*j+1];
+          choice_entry[level+1][j] = choice_entry[level][2*j+1];
+          choice_valid[level+1][j] = 1'b1;
+        end else begin
+          choice_error[level+1][j] = choice_error[level][2*j];
+          choice_entry[level+1][j] = choice_entry[level][2*j];
+          choice_valid[level+1][j] = choice_valid[level][2*j];
+        end
       end
     end
   end
+
+  assign nearest = choice_entry[4][0];
 
   assign gain_difference = $signed({1'b0, f16_q}) - $signed({1'b0, acc_next});
   assign gain_in_range   = (gain_difference > DiffW'(1 << 17)) &&
                            ($signed({gain_difference, 2'd0}) >= $signed({6'd0, nominal_q})) &&
                            (gain_difference <= $signed({2'd0, nominal_q, 2'd0}));
 
-  assign preset_error = $signed({1'b0, f16_q}) - $signed({2'd0, nr_q, 5'd0});
+  // The preset error and the fill differences are formed a cycle ahead, so the start-up
+  // multiplier starts from flip-flops. The centre and the table base do not change in the
+  // preset and fill steps, but REACH can be written at any edge, so its next state is used.
+  assign preset_error = $signed({1'b0, f16_d}) - $signed({2'd0, nr_d, 5'd0});
   assign preset_value = (TotalW'(16) <<< IntegFrac) + (TotalW'(mult_p) <<< 5);
+
+  logic [4:0] fill_next;
+
+  assign fill_next = (state_q == StFill) ? count_q[4:0] + 5'd1 : 5'd0;
 
   always_comb begin
     logic signed [8:0] pair;
     logic signed [8:0] pair_low, pair_high;
-    pair      = $signed({2'b0, centre_q}) - 9'sd16 + $signed({3'b0, count_q});
+    pair      = $signed({2'b0, centre_q}) - 9'sd16 + $signed({4'b0, fill_next});
     pair_low  = $signed({2'b0, base_q});
-    pair_high = $signed({2'b0, base_q}) + $signed({5'b0, reach_q, 1'b0}) - 9'sd1;
+    pair_high = $signed({2'b0, base_q}) + $signed({5'b0, reach_d, 1'b0}) - 9'sd1;
     if (pair < pair_low) begin
       pair = pair_low;
     end else if (pair > pair_high) begin
@@ -539,6 +842,16 @@ module adpll_core (
     spacing_we     = 1'b0;
     spacing_waddr  = count_q[4:0];
     spacing_wdata  = fill_spacing;
+    learn_write_d  = 1'b0;
+    settled_d      = settled_q;
+    product_d      = product_q;
+    delta_product_d = delta_product_q;
+
+    if (learn_write_q) begin
+      spacing_we    = 1'b1;
+      spacing_waddr = learn_index_q;
+      spacing_wdata = learn_value;
+    end
 
     unique case (state_q)
       StReset: begin
@@ -714,10 +1027,12 @@ module adpll_core (
       phi_r_d       = phi_r;
       phi_e_d       = phi_e;
       delta_d       = delta;
+      product_d     = product;
+      delta_product_d = delta_product;
       aid_blocked_d = aid_fire;
       if (aid_fire) begin
         aid_hold_d     = AidHold;
-        aid_negative_d = estimate[PhaseW-1];
+        aid_negative_d = aid_sign;
       end else if (aid_hold_q != '0) begin
         aid_hold_d = aid_hold_q - 4'd1;
       end
@@ -725,8 +1040,8 @@ module adpll_core (
       integ_d       = IntegW'(integ_clamped);
       coarse_d      = coarse_step;
       otw_d         = otw;
-      sd_d          = sd_sum[7:0];
-      fine_code_d   = fine_track;
+      sd_d          = dither[7:0];
+      fine_code_d   = dither[14:8];
 
       if (block_pass) begin
         lock_d = 1'b1;
@@ -743,11 +1058,8 @@ module adpll_core (
       end else if (block_end && learn_q == 2'd1) begin
         learn_d = 2'd2;
       end else if (block_pass && learn_q == 2'd2) begin
-        spacing_we    = 1'b1;
-        spacing_waddr = learn_index_q;
-        spacing_wdata = (learned < 0) ? '0
-                      : (learned > (TotalW-24)'((1 << SpacingW) - 1)) ? '1
-                      : SpacingW'(learned);
+        learn_write_d = 1'b1;
+        settled_d     = settled;
         learn_d       = '0;
       end
       block_sum_d   = block_end ? '0 : block_sum_q + 25'(phi_e_mag);
@@ -772,6 +1084,12 @@ module adpll_core (
       preset_used_d = 1'b1;
     end
   end
+
+  // ref_d is phi_r_d + nr_d with the additions that do not need the samples done first
+  logic [PhaseW-1:0] offset_next;
+
+  assign offset_next = offset + nr_d;
+  assign ref_d       = !in_track ? phi_r_q + nr_d : first ? phi_v + offset_next : ref_q + nr_d;
 
   // REGISTER BLOCK
   // An Nr write is fed forward into the integral path at the next edge, and the reference
@@ -851,30 +1169,22 @@ module adpll_core (
 
   logic unused_bits;
   assign unused_bits = ^{reg_wdata_i[31:PhaseW], mult_p[45:32], mult_p[7:0],
-                         fill_pair_wide[7:4], total_start[24:0]};
-
-  logic signed [22:0] aid_operand, nr_operand, correction_sum;
-
-  assign aid_operand    = aid_fire ? 23'(estimate) : '0;
-  assign nr_operand     = feed_forward ? 23'(nr_change) : '0;
-  assign correction_sum = aid_operand + nr_operand;
+                         fill_pair_wide[7:4], total_start[24:0],
+                         integ_clamped[TotalW-1:IntegW], code_min_sum[29:0],
+                         code_max_sum[29:0], code_low};
 
   always_comb begin
     mult_a = '0;
-    mult_b = $signed({1'b0, gain});
-    if (in_track) begin
-      mult_a = 29'(correction_sum);
-    end else begin
-      unique case (state_q)
-        StNorm16: begin
-          mult_a = (count_q == 6'd0) ? $signed({13'd0, nr_q[20:5]}) : $signed({13'd0, nr_square_q});
-          mult_b = (count_q == 6'd0) ? $signed({1'b0, nr_q[20:5]}) : $signed({1'b0, knom_q});
-        end
-        StPreset: mult_a = 29'(preset_error);
-        StFill:   mult_a = 29'(fill_difference);
-        default: ;
-      endcase
-    end
+    mult_b = $signed({1'b0, gain_q});
+    unique case (state_q)
+      StNorm16: begin
+        mult_a = (count_q == 6'd0) ? $signed({13'd0, nr_q[20:5]}) : $signed({13'd0, nr_square_q});
+        mult_b = (count_q == 6'd0) ? $signed({1'b0, nr_q[20:5]}) : $signed({1'b0, knom_q});
+      end
+      StPreset: mult_a = 29'(preset_error_q);
+      StFill:   mult_a = 29'(fill_difference_q);
+      default: ;
+    endcase
   end
 
   // FLIP-FLOPS
@@ -921,6 +1231,14 @@ module adpll_core (
       learn_index_q  <= '0;
       learn_up_q     <= 1'b0;
       learn_start_q  <= '0;
+      learn_write_q  <= 1'b0;
+      settled_q      <= '0;
+      ref_q          <= 21'd943718;
+      product_q      <= '0;
+      delta_product_q <= '0;
+      band_index_q   <= 9'sd16;
+      preset_error_q <= '0;
+      fill_difference_q <= '0;
       nr_q           <= 21'd943718;  // 14 + 2/5
       nr_shadow_q    <= 21'd943718;
       nr_next_q      <= 21'd943718;
@@ -976,6 +1294,14 @@ module adpll_core (
       learn_index_q  <= learn_index_d;
       learn_up_q     <= learn_up_d;
       learn_start_q  <= learn_start_d;
+      learn_write_q  <= learn_write_d;
+      settled_q      <= settled_d;
+      ref_q          <= ref_d;
+      product_q      <= product_d;
+      delta_product_q <= delta_product_d;
+      band_index_q   <= band_index_d;
+      preset_error_q <= preset_error;
+      fill_difference_q <= fill_difference;
       nr_q           <= nr_d;
       nr_shadow_q    <= nr_shadow_d;
       nr_next_q      <= nr_next_d;

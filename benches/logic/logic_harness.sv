@@ -69,7 +69,12 @@ module logic_harness (
   always_comb begin
     spacing_hash_o = '0;
     for (int j = 0; j < 32; j++) begin
-      spacing_hash_o = spacing_hash_o + 32'(u_core.spacing_q[j]) * 32'(j + 1);
+      // a learned entry counts from the edge it is learned at, as the band step reads it
+      if (u_core.learn_write_q && u_core.learn_index_q == 5'(j)) begin
+        spacing_hash_o = spacing_hash_o + 32'(u_core.learn_value) * 32'(j + 1);
+      end else begin
+        spacing_hash_o = spacing_hash_o + 32'(u_core.spacing_q[j]) * 32'(j + 1);
+      end
     end
     freq_hash_o = '0;
     for (int j = 0; j < 15; j++) begin
