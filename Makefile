@@ -30,8 +30,11 @@ test:
 	signoff run signoff/mystic_tick.toml
 
 # TYPICAL LOCK
+# The whole 180-cycle loop on transistors, over an hour of one core; CI judges lock by the
+# loop bench's two runs instead.
 lock: build
-	$(PYTHON) benches/loop.py --corner tt --folder build/lock_tt --plot doc/img/lock_transient_tt.png
+	$(PYTHON) benches/loop.py --whole --corner tt --folder build/lock_tt \
+	  --plot doc/img/lock_transient_tt.png
 
 clean:
 	rm -rf build

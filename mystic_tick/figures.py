@@ -59,3 +59,19 @@ def correction_ui(phi_e, cycles):
     """Fall of phi_e from the first to the last of `cycles` cycles, positive when it corrects."""
     error = _trace(phi_e, cycles, "phi_e")
     return float(error[0] - error[-1])
+
+
+def sign_ok(model_phi_e, loop_phi_e, cycles):
+    """1 when the loop's correction over `cycles` cycles is nonzero and has the model's sign."""
+    model = correction_ui(model_phi_e, cycles)
+    loop = correction_ui(loop_phi_e, cycles)
+    if model == 0:
+        raise ValueError("the model makes no correction to compare with")
+    return int(loop * model > 0)
+
+
+def rms_difference_ui(model_phi_e, loop_phi_e, cycles):
+    """R.m.s. difference of two traces over their first `cycles` cycles."""
+    model = _trace(model_phi_e, cycles, "model_phi_e")
+    loop = _trace(loop_phi_e, cycles, "loop_phi_e")
+    return float(np.sqrt(np.mean((loop - model) ** 2)))

@@ -121,24 +121,72 @@ def linear_ratios(K, fine_preset, n_preset):
     return n_preset + K * (np.arange(FINE_UNITS + 1) - fine_preset)
 
 
-def sample(phase):
-    """Ideal samplers at a DCO phase (UI, counted from a P0 rising edge): k, CR, CN."""
+def measured_edges(edges):
+    """TDC edges as an array, checked: 20 finite phases in UI, edge k within 1/8 UI of k/20."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.shape != (tdc_code.STEPS,):
+        raise ValueError(f"expected {tdc_code.STEPS} TDC edges, got shape {edges.shape}")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("TDC edges hold NaN or infinite values")
+    ideal = np.arange(tdc_code.STEPS) / tdc_code.STEPS
+    offset = (edges - ideal + 0.5) % 1.0 - 0.5
+    if np.any(np.abs(offset) > 0.125):
+        worst = int(np.argmax(np.abs(offset)))
+        raise ValueError(f"TDC edge {worst} sits {offset[worst]:+.3f} UI from {ideal[worst]:.2f}")
+    return edges
+
+
+# Each sampler bit is high from its rising edge to its falling edge, ten codes later.
+RISING_EDGE = np.rint(tdc_code.PHASES * tdc_code.STEPS).astype(int) % tdc_code.STEPS
+FALLING_EDGE = (RISING_EDGE + tdc_code.STEPS // 2) % tdc_code.STEPS
+
+
+def tdc_sample(theta, edges):
+    """Code k that the samplers and the decoder give at DCO phase theta with measured edges."""
+    rising = edges[RISING_EDGE]
+    width = (edges[FALLING_EDGE] - rising) % 1.0
+    bits = ((theta - rising) % 1.0 < width).astype(int)
+    return tdc_code.decode(tdc_code.pattern(bits))
+
+
+def sample(phase, edges=None):
+    """Samplers at a DCO phase (UI, counted from a P0 rising edge): k, CR, CN.
+
+    With edges (20 measured phases in UI, edge k in place of k/20) each sampler bit switches
+    at its own measured edges and the word goes through the logic's decoder, so a misplaced
+    edge moves the code boundaries as it does in the circuit.
+    """
     cycles = int(np.floor(phase))
     theta = phase - cycles
-    k = min(int(np.floor(theta * tdc_code.STEPS)), tdc_code.STEPS - 1)
+    if edges is None:
+        k = min(int(np.floor(theta * tdc_code.STEPS)), tdc_code.STEPS - 1)
+    else:
+        k = tdc_sample(theta, measured_edges(edges))
     count = cycles % 32
     # CN is the count before this cycle's edge while the counter may still be moving
     cn = (count - 1) % 32 if theta < 0.5 else count
     return k, count, cn
 
 
+def code_phase(k, edges=None):
+    """Middle of code k's bin in UI, ideal or between the measured edges."""
+    if edges is None:
+        return tdc_code.xi(k)
+    tdc_code.xi(k)
+    following = edges[(k + 1) % tdc_code.STEPS] + (1.0 if k == tdc_code.STEPS - 1 else 0.0)
+    return float((edges[k] + following) / 2 % 1.0)
+
+
 def step_response(K, G, fine_preset, Nr, step_ui=0.5, cycles=180, n_preset=None, ratios=None,
-                  quantised=True, start_phase=0.3, detail=False):
+                  quantised=True, start_phase=0.3, detail=False, edges=None, logic=None):
     """Phase error phi_e (UI) per REF cycle after a phase step of step_ui at cycle 0.
 
     The DCO runs at n_preset cycles per REF cycle (default Nr) at the fine code fine_preset and
-    moves by K per fine code (negative, since a code adds load), unless ratios gives cycles per REF cycle for fine codes 0..64. The
-    quantised loop follows the logic cycle for cycle. The linear loop leaves out the TDC, the
+    moves by K per fine code (negative, since a code adds load), unless ratios gives cycles per
+    REF cycle for fine codes 0..64. The quantised loop follows the logic cycle for cycle and
+    samples with the measured TDC edges when edges is given. logic is the class that runs the
+    loop arithmetic (Logic by default, or any class with its constructor and cycle(k, cr, cn)
+    such as the RTL's twin in preset mode). The linear loop leaves out the TDC, the
     fixed-point formats, the sigma-delta and the rails.
     """
     if n_preset is None:
@@ -149,15 +197,17 @@ def step_response(K, G, fine_preset, Nr, step_ui=0.5, cycles=180, n_preset=None,
     if ratios.shape != (FINE_UNITS + 1,):
         raise ValueError("ratios must give fine codes 0 to 64")
 
+    if edges is not None:
+        edges = measured_edges(edges)
     if not quantised:
         return _linear_step(K, G, fine_preset, Nr, n_preset, step_ui, cycles)
 
-    logic = Logic(G, fine_preset, Nr, phase_offset=step_ui)
+    logic = (logic or Logic)(G, fine_preset, Nr, phase_offset=step_ui)
     phase = start_phase
     code = logic.fine
     rows = []
     for n in range(cycles):
-        k, cr, cn = sample(phase)
+        k, cr, cn = sample(phase, edges)
         rows.append(logic.cycle(k, cr, cn))
 
         # The code from sample n drives the DCO from REF edge n+1 on

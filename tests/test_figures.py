@@ -107,3 +107,23 @@ def test_correction_sign():
     assert figures.correction_ui(falling, 10) == pytest.approx(0.5 - 0.5 * np.exp(-9 / 8))
     assert figures.correction_ui(-falling, 10) < 0
     assert figures.correction_ui(falling[::-1], 10) < 0
+
+
+def test_sign_ok_both_orders():
+    falling = 0.5 * np.exp(-np.arange(10) / 8)
+    assert figures.sign_ok(falling, 0.9 * falling, 10) == 1
+    assert figures.sign_ok(falling, falling[::-1], 10) == 0
+    assert figures.sign_ok(-falling, -falling, 10) == 1
+    assert figures.sign_ok(-falling, falling, 10) == 0
+    assert figures.sign_ok(falling, np.full(10, 0.5), 10) == 0
+    with pytest.raises(ValueError):
+        figures.sign_ok(np.full(10, 0.5), falling, 10)
+
+
+def test_rms_difference():
+    base = np.zeros(12)
+    other = np.r_[np.full(10, 0.02), np.full(2, 5.0)]
+    assert figures.rms_difference_ui(base, other, 10) == pytest.approx(0.02)
+    assert figures.rms_difference_ui(other, base, 10) == pytest.approx(0.02)
+    with pytest.raises(ValueError):
+        figures.rms_difference_ui(base[:9], other, 10)

@@ -138,3 +138,84 @@ def test_bad_inputs_raise():
         model.step_response(K, G, PRESET, NR, ratios=np.ones(64))
     with pytest.raises(ValueError):
         model.Logic(G=600, fine_preset=32, Nr=14.4)
+
+
+# MEASURED TDC EDGES
+IDEAL_EDGES = np.arange(20) / 20
+PHASES = np.arange(0.0025, 1, 0.005)  # never on an ideal edge
+
+
+def codes(edges):
+    return [model.sample(theta, edges)[0] for theta in PHASES]
+
+
+def test_ideal_edges_give_the_ideal_codes():
+    assert codes(IDEAL_EDGES) == codes(None)
+    assert codes(None)[::10] == list(range(20))
+
+
+def test_shifted_edge_moves_one_boundary():
+    edges = IDEAL_EDGES.copy()
+    edges[5] += 0.02
+    assert model.sample(0.26, None)[0] == 5
+    assert model.sample(0.26, edges)[0] == 4
+    assert model.sample(0.275, edges)[0] == 5
+    changed = [theta for theta, a, b in zip(PHASES, codes(None), codes(edges)) if a != b]
+    assert min(changed) > 0.25 and max(changed) < 0.27
+
+
+def test_swapped_edges_are_caught():
+    edges = IDEAL_EDGES.copy()
+    edges[[3, 4]] = edges[[4, 3]]
+    assert model.sample(0.175, edges)[0] != 3
+    assert codes(edges) != codes(None)
+    ideal = model.step_response(K, G, PRESET, NR, edges=IDEAL_EDGES, start_phase=0.3)
+    swapped = model.step_response(K, G, PRESET, NR, edges=edges, start_phase=0.3)
+    assert not np.array_equal(ideal, swapped)
+
+
+def test_common_edge_shift_reads_as_a_phase_offset():
+    # All edges 0.03 UI late: sampling at theta reads like the ideal TDC at theta - 0.03
+    edges = IDEAL_EDGES + 0.03
+    assert [model.sample(t, edges)[0] for t in PHASES] == \
+        [model.sample((t - 0.03) % 1, None)[0] for t in PHASES]
+
+
+def test_step_response_with_ideal_edges_matches_ideal_path():
+    for start in (0.0125, 0.3125, 0.7125):
+        ideal = model.step_response(K, G, PRESET, NR, start_phase=start)
+        measured = model.step_response(K, G, PRESET, NR, start_phase=start, edges=IDEAL_EDGES)
+        assert np.array_equal(ideal, measured)
+
+
+def test_code_phase():
+    assert model.code_phase(0) == 0.025
+    assert model.code_phase(19) == 0.975
+    edges = IDEAL_EDGES.copy()
+    edges[0], edges[1], edges[19] = 0.01, 0.07, 0.96
+    assert model.code_phase(0, edges) == pytest.approx(0.04)
+    assert model.code_phase(19, edges) == pytest.approx(0.985)
+    with pytest.raises(ValueError):
+        model.code_phase(20, edges)
+
+
+@pytest.mark.parametrize("bad", [IDEAL_EDGES[:19], np.r_[IDEAL_EDGES[:19], np.nan],
+                                 IDEAL_EDGES + np.r_[np.zeros(19), 0.2], np.ones((20, 2))])
+def test_garbled_edges_raise(bad):
+    with pytest.raises(ValueError):
+        model.measured_edges(bad)
+    with pytest.raises(ValueError):
+        model.step_response(K, G, PRESET, NR, edges=bad)
+
+
+def test_step_response_runs_the_given_logic():
+    calls = []
+
+    class Recording(model.Logic):
+        def cycle(self, k, cr, cn):
+            calls.append((k, cr, cn))
+            return super().cycle(k, cr, cn)
+
+    phi_e = model.step_response(K, G, PRESET, NR, cycles=12, logic=Recording)
+    assert len(calls) == 12
+    assert np.array_equal(phi_e, model.step_response(K, G, PRESET, NR, cycles=12))

@@ -3,32 +3,33 @@
 .subckt dco_behav VDD VSS FC6 FC5 FC4 FC3 FC2 FC1 FC0 FF63 FF62 FF61 FF60 FF59 FF58 FF57 FF56 FF55
 + FF54 FF53 FF52 FF51 FF50 FF49 FF48 FF47 FF46 FF45 FF44 FF43 FF42 FF41 FF40 FF39 FF38 FF37 FF36
 + FF35 FF34 FF33 FF32 FF31 FF30 FF29 FF28 FF27 FF26 FF25 FF24 FF23 FF22 FF21 FF20 FF19 FF18 FF17
-+ FF16 FF15 FF14 FF13 FF12 FF11 FF10 FF9 FF8 FF7 FF6 FF5 FF4 FF3 FF2 FF1 FF0 P4 P3 P2 P1 P0
-+ t0=133.3p tc=2.7p tf=0.108p edge=3 phase0=0 rout=200
++ FF16 FF15 FF14 FF13 FF12 FF11 FF10 FF9 FF8 FF7 FF6 FF5 FF4 FF3 FF2 FF1 FF0 P4 P3 P2 P1 P0 RING_PHASE
++ t0=133.3p tc=2.7p tf=0.108p tf2=0 edge=3 phase0=0 rout=200
 
-* Inputs are thresholded smoothly around vdd/2, so a code edge moves the frequency without a
-* discontinuity that would stall the timestep control.
+* The coarse bits are thresholded smoothly around vdd/2. The fine units are summed in
+* proportion to their voltage, so a code step follows the driver's ramp and the timestep
+* control sees no corner.
 .func on(x) {0.5*(1 + tanh((x - vdd/2)/0.02))}
 
 * LOAD CODES
 Bcoarse coarse VSS V = 64*on(V(FC6)) + 32*on(V(FC5)) + 16*on(V(FC4)) + 8*on(V(FC3)) + 4*on(V(FC2)) +
 + 2*on(V(FC1)) + 1*on(V(FC0))
-Bfine fine VSS V = on(V(FF0)) + on(V(FF1)) + on(V(FF2)) + on(V(FF3)) + on(V(FF4)) + on(V(FF5)) +
-+ on(V(FF6)) + on(V(FF7)) + on(V(FF8)) + on(V(FF9)) + on(V(FF10)) + on(V(FF11)) + on(V(FF12)) +
-+ on(V(FF13)) + on(V(FF14)) + on(V(FF15)) + on(V(FF16)) + on(V(FF17)) + on(V(FF18)) + on(V(FF19)) +
-+ on(V(FF20)) + on(V(FF21)) + on(V(FF22)) + on(V(FF23)) + on(V(FF24)) + on(V(FF25)) + on(V(FF26)) +
-+ on(V(FF27)) + on(V(FF28)) + on(V(FF29)) + on(V(FF30)) + on(V(FF31)) + on(V(FF32)) + on(V(FF33)) +
-+ on(V(FF34)) + on(V(FF35)) + on(V(FF36)) + on(V(FF37)) + on(V(FF38)) + on(V(FF39)) + on(V(FF40)) +
-+ on(V(FF41)) + on(V(FF42)) + on(V(FF43)) + on(V(FF44)) + on(V(FF45)) + on(V(FF46)) + on(V(FF47)) +
-+ on(V(FF48)) + on(V(FF49)) + on(V(FF50)) + on(V(FF51)) + on(V(FF52)) + on(V(FF53)) + on(V(FF54)) +
-+ on(V(FF55)) + on(V(FF56)) + on(V(FF57)) + on(V(FF58)) + on(V(FF59)) + on(V(FF60)) + on(V(FF61)) +
-+ on(V(FF62)) + on(V(FF63))
+Bfine fine VSS V = (V(FF0) + V(FF1) + V(FF2) + V(FF3) + V(FF4) + V(FF5) + V(FF6) + V(FF7) + V(FF8) + V(FF9) +
++ V(FF10) + V(FF11) + V(FF12) + V(FF13) + V(FF14) + V(FF15) + V(FF16) + V(FF17) + V(FF18) +
++ V(FF19) + V(FF20) + V(FF21) + V(FF22) + V(FF23) + V(FF24) + V(FF25) + V(FF26) + V(FF27) +
++ V(FF28) + V(FF29) + V(FF30) + V(FF31) + V(FF32) + V(FF33) + V(FF34) + V(FF35) + V(FF36) +
++ V(FF37) + V(FF38) + V(FF39) + V(FF40) + V(FF41) + V(FF42) + V(FF43) + V(FF44) + V(FF45) +
++ V(FF46) + V(FF47) + V(FF48) + V(FF49) + V(FF50) + V(FF51) + V(FF52) + V(FF53) + V(FF54) +
++ V(FF55) + V(FF56) + V(FF57) + V(FF58) + V(FF59) + V(FF60) + V(FF61) + V(FF62) + V(FF63))/V(VDD, VSS)
 
 * PHASE INTEGRATOR
 * V(phase) counts DCO cycles from zero at the operating point.
-Bfrequency frequency VSS V = 1/(1e9*({t0} + {tc}*V(coarse) + {tf}*V(fine)))
+Bfrequency frequency VSS V = 1/(1e9*({t0} + {tc}*V(coarse) + {tf}*V(fine) + {tf2}*V(fine)*V(fine)))
 Aphase frequency phase cycles
 .model cycles int(gain=1e9 out_ic=0 out_lower_limit=-1e12 out_upper_limit=1e12)
+
+* Phase in cycles from a P0 rising edge, for the behavioural TDC
+Bring_phase RING_PHASE VSS V = V(phase) + {phase0}
 
 * RING NODES
 Bp0 p0_int VSS V = V(VSS) + V(VDD, VSS)/2*(1 + tanh({edge}*sin(2*pi*(V(phase) + {phase0} - 0.0))))

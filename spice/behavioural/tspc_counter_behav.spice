@@ -1,7 +1,10 @@
 * Behavioural counter: five-bit synchronous count of CKV rising edges
 
 .subckt tspc_counter_behav VDD VSS CKV Q4 Q3 Q2 Q1 Q0
-+ tclk=8p tedge=10p
++ tclk0=8p tclk1=8p tclk2=8p tclk3=8p tclk4=8p tedge=10p cin=0
+
+* Clock pin load of the five flops
+Cin CKV VSS {cin}
 
 Ain [CKV] [clock] level
 .model level adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -18,12 +21,16 @@ Ax4 [bit4 a3] n4 toggle
 .model carry d_and(rise_delay=1p fall_delay=1p input_load=1f)
 
 * STATE
-Ab0 bit0_b clock NULL NULL bit0 bit0_b flop
-Ab1 n1 clock NULL NULL bit1 NULL flop
-Ab2 n2 clock NULL NULL bit2 NULL flop
-Ab3 n3 clock NULL NULL bit3 NULL flop
-Ab4 n4 clock NULL NULL bit4 NULL flop
-.model flop d_dff(clk_delay={tclk} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+Ab0 bit0_b clock NULL NULL bit0 bit0_b flop0
+Ab1 n1 clock NULL NULL bit1 NULL flop1
+Ab2 n2 clock NULL NULL bit2 NULL flop2
+Ab3 n3 clock NULL NULL bit3 NULL flop3
+Ab4 n4 clock NULL NULL bit4 NULL flop4
+.model flop0 d_dff(clk_delay={tclk0} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model flop1 d_dff(clk_delay={tclk1} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model flop2 d_dff(clk_delay={tclk2} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model flop3 d_dff(clk_delay={tclk3} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model flop4 d_dff(clk_delay={tclk4} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 
 * OUTPUTS
 Aout [bit4 bit3 bit2 bit1 bit0] [Q4 Q3 Q2 Q1 Q0] driver

@@ -1,0 +1,131 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "blocks"))
+
+import behavioural_loop as behavioural  # noqa: E402
+
+VDD = 0.7
+
+
+# PERIOD LAW
+def test_period_law_recovers_a_quadratic():
+    t0, tf, tf2 = 270e-12, 0.12e-12, 0.5e-15
+    codes = np.array([16, 41, 48])
+    law = behavioural.fit_period_law(codes, 1 / (t0 + tf * codes + tf2 * codes ** 2))
+    assert law["t0"] == pytest.approx(t0, rel=1e-9)
+    assert law["tf"] == pytest.approx(tf, rel=1e-6)
+    assert law["tf2"] == pytest.approx(tf2, rel=1e-5)
+    assert law["ratios"][30] == pytest.approx(1 / ((t0 + 30 * tf + 900 * tf2) * 250e6))
+    assert law["ratios"].shape == (65,)
+
+
+def test_period_law_order_does_not_matter_and_two_codes_give_a_line():
+    frequencies = [3.66e9, 3.60e9, 3.61e9]
+    a = behavioural.fit_period_law([16, 41, 48], frequencies)
+    b = behavioural.fit_period_law([48, 16, 41], frequencies[::-1][:1] + frequencies[:2])
+    assert a["tf"] == pytest.approx(b["tf"]) and a["tf2"] == pytest.approx(b["tf2"])
+    line = behavioural.fit_period_law([16, 48], [3.66e9, 3.61e9])
+    assert line["tf2"] == 0
+    assert line["tf"] == pytest.approx((1 / 3.61e9 - 1 / 3.66e9) / 32)
+
+
+@pytest.mark.parametrize("codes, frequencies", [([16], [3.6e9]), ([16, 16], [3.6e9, 3.5e9]),
+                                                ([16, 48], [3.6e9, np.nan]),
+                                                ([16, 48], [3.6e9, 0.0]), ([16, 48], [3.6e9])])
+def test_period_law_garbled_input_raises(codes, frequencies):
+    with pytest.raises(ValueError):
+        behavioural.fit_period_law(codes, frequencies)
+
+
+# COUNTER FIT
+PERIOD = 280e-12
+STEP = 0.25e-12
+
+
+def ramp(time_s, starts, rising, duration):
+    """0/VDD wave with linear edges of the given duration starting at each time."""
+    wave = np.zeros_like(time_s) if rising[0] else np.full_like(time_s, VDD)
+    for start, up in zip(starts, rising):
+        shape = np.clip((time_s - start) / duration, 0, 1)
+        wave = np.where(time_s >= start, VDD * shape if up else VDD * (1 - shape), wave)
+    return wave
+
+
+def counter_waves(delays, ramp_s=10e-12, lag=(30e-12, 24e-12), cycles=8):
+    time_s = np.arange(0, (cycles + 1) * PERIOD, STEP)
+    edges = 50e-12 + PERIOD * np.arange(cycles)
+    clock_ramp = 20e-12
+    clock_starts = np.sort(np.r_[edges, edges + PERIOD / 2])
+    clock = ramp(time_s, clock_starts, [n % 2 == 0 for n in range(clock_starts.size)], clock_ramp)
+
+    # P0 crosses mid-rail lag before the clock does, with a slower edge
+    source_ramp = 40e-12
+    source_starts = np.sort(np.r_[edges - lag[0], edges + PERIOD / 2 - lag[1]]) \
+        + clock_ramp / 2 - source_ramp / 2
+    source = ramp(time_s, source_starts, [n % 2 == 0 for n in range(source_starts.size)],
+                  source_ramp)
+
+    # Output midpoints sit `delay` after the clock's midpoint
+    crossing = edges + clock_ramp / 2
+    outputs = []
+    for bit, delay in enumerate(delays):
+        toggles = crossing[(np.arange(cycles) % (1 << bit)) == 0] + delay - ramp_s / 2
+        outputs.append(ramp(time_s, toggles, [n % 2 == 0 for n in range(len(toggles))], ramp_s))
+    return time_s, source, clock, np.array(outputs)
+
+
+def test_counter_fit_known_delays_both_orders():
+    for delays, lag in (([12e-12, 9e-12, 15e-12], (30e-12, 24e-12)),
+                        ([15e-12, 12e-12, 9e-12], (24e-12, 30e-12))):
+        fit = behavioural.fit_counter(*counter_waves(delays, lag=lag), VDD)
+        assert fit["delay"] == pytest.approx(delays, abs=0.3e-12)
+        assert fit["tedge"] == pytest.approx(10e-12, rel=0.05)
+        assert fit["tclk"] == pytest.approx([d - 1e-12 - fit["tedge"] / 2 for d in delays])
+        assert fit["lag"][True] == pytest.approx(lag[0], abs=0.3e-12)
+        assert fit["lag"][False] == pytest.approx(lag[1], abs=0.3e-12)
+        assert fit["ckv_edge"] == pytest.approx(20e-12, rel=0.05)
+        assert fit["lag_rise"] == pytest.approx(lag[0] - fit["ckv_edge"] / 2)
+        assert fit["period"] == pytest.approx(PERIOD, rel=1e-3)
+
+
+def test_counter_fit_fails_on_a_dead_output_or_a_dead_clock():
+    time_s, source, clock, outputs = counter_waves([12e-12, 9e-12])
+    dead = outputs.copy()
+    dead[1] = 0.0
+    with pytest.raises(ValueError):
+        behavioural.fit_counter(time_s, source, clock, dead, VDD)
+    with pytest.raises(ValueError):
+        behavioural.fit_counter(time_s, source, np.zeros_like(clock), outputs, VDD)
+    with pytest.raises(ValueError):
+        behavioural.fit_counter(time_s, np.zeros_like(source), clock, outputs, VDD)
+
+
+def test_counter_fit_rejects_an_output_late_by_half_a_period():
+    time_s, source, clock, outputs = counter_waves([12e-12, 0.6 * PERIOD])
+    with pytest.raises(ValueError):
+        behavioural.fit_counter(time_s, source, clock, outputs, VDD)
+
+
+# DEVICE COUNT
+def test_finfet_count_follows_the_hierarchy(tmp_path):
+    cell = tmp_path / "pair.spice"
+    cell.write_text(".subckt pair a b\nN1 a b 0 0 nmos_lvt\nN2 a b 1 1 pmos_lvt\n.ends\n")
+    deck = f"""* test
+.include "{cell}"
+.subckt quad a b
+x1 a b pair
+x2 a
++ b pair
+.ends
+xtop 1 2 quad
+x3 1 2 pair
+Nalone 1 2 0 0 nmos_lvt
+* N9 commented out
+a1 [1] [2] bridge
+"""
+    assert behavioural.finfet_count(deck) == 7
+    assert behavioural.xspice_count(deck) == 1
