@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through two design reviews, one before any circuit was designed and one while the first loop was built. Each finding is a failing case worked through the plan. The second review's cases came from reading the plan and the specification, and each is checked here by the shortest run or test that shows it where the part exists. The table keeps the case, its severity, the fix, and the test or run that covers it now. Cases whose part is not built yet are listed in signoff/pending, and the rule that the part must follow is written here.
+The plan went through three design reviews: one before any circuit was designed, one while the first loop was built, and one after the first loop locked on transistors. Each finding is a failing case worked through the plan. The second review's cases came from reading the plan and the specification, and each is checked here by the shortest run or test that shows it where the part exists. The table keeps the case, its severity, the fix, and the test or run that covers it now. Cases whose part is not built yet are listed in signoff/pending, and the rule that the part must follow is written here.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - At Nr = 14 + 2/5 the fraction is exactly four steps of a Tv/10 TDC, so the samples sit at the same place in their bins every cycle. Device noise cannot dither a 28 ps step, and the loop limit-cycles across a bin (about 9 ps of jitter and spurs near -34 dBc).
      - serious
      - A Tv/20 TDC (the ten ring edges and one interpolated edge between each neighbouring pair, still normalised to Tv) and a first-order sigma-delta on the fine code's fractional bits at REF rate.
-     - The TDC and the sigma-delta are built (doc/tdc.rst, doc/logic.rst). The jitter and spur rows, which judge the quantised loop, are pending until the noise model is written.
+     - Model bench, rows jitter and spur: the quantised loop with the TDC edges measured at each corner (doc/model.rst).
    * - DR-2
      - The CN/CR switch points ignored the CKV delay. At ss and 4.8 GHz CN is unsafe until about 0.75 UI and CR until 0.31 UI, so the count reads one low (a 1 UI phase error).
      - serious
@@ -34,7 +34,7 @@ First review
      - With the coarse code frozen, about 5 mV of supply or 8 to 15 K of warming runs the fine bank to a rail. An Nr write of 0.05 forced a restart whose band trials reached CLK_OUT.
      - serious
      - Band stepping in track mode, Nr writes fed forward into the integral path, loss of lock only on a cycle slip or a missing neighbour band, and a glitch-free EN on out_buffer.
-     - The out_buffer's retimed EN is built. Band stepping, Nr feed-forward and lock detection are not built yet (pending logic-band-stepping, logic-lock, and row lock_hold).
+     - Logic bench cases for band steps, Nr writes, cycle slips and restart (doc/logic.rst), and row lock_hold (model bench, unlock_events) at every corner. The out_buffer's retimed EN holds CLK_OUT until lock.
    * - DR-5
      - Plain fmin/fmax rows pass while calibration fails at the ends of Nr, and an overlap of exactly 30 % puts band centres 45 codes apart.
      - serious
@@ -57,12 +57,12 @@ Second review
      - A 35 mV supply step moves the ring by about 180 MHz (0.72 UI per REF cycle). With alpha = 2^-4 and rho = 2^-10 the phase error passes the 4 UI loss-of-lock threshold within about 10 cycles, before the integral path moves far enough to start a band step.
      - serious
      - Rule for the tracking logic: a frequency-aid step estimates the frequency error from the change of phi_e per cycle and corrects the coarse and integral codes at once, across several bands, and band steps are triggered from the total code rather than the integral path alone.
-     - Not built yet (pending logic-band-stepping and row lock_hold).
+     - Built as refined by R3-7 and R3-8: logic bench cases for 35 mV steps at Nr 12.8, 14 + 2/5 and 19.2, and row lock_hold.
    * - R2-2
      - Start-up measures only the two neighbours of the chosen band. Drift of about 2 % needs a second band step in the same direction, whose offset was never measured.
      - serious
-     - Rule for the sequencer: at start-up, measure the mid-code frequency of every band that drift over the full supply and temperature range can reach (about 20 bands at 10 cycles each fit in the 3 us limit).
-     - Not built yet (pending logic-sequencer and row lock_hold).
+     - A band table, sized by R3-9: the bands b - 3 to b + 3 measured at start-up, the rest extrapolated, and each entry overwritten once the loop has settled in that band.
+     - Logic bench drift cases across the whole 165 K range, and row lock_hold.
    * - R2-3
      - step_mismatch_pct divided the r.m.s. difference by the full 0.5 UI step, so a loop with twice or half the model's gain read 14 % or 19 % and passed the 20 % limit.
      - serious
@@ -73,3 +73,68 @@ Second review
      - serious
      - The sampler bench repeats the sweep with the swept period containing the 15 to 16 carry and the 31 to 0 carry, at 3.2 and 4.8 GHz and every corner, and adds the errors into count_errors.
      - Sampler bench, row count_errors.
+
+Third review
+------------
+
+R3-1 to R3-5 came from reading the netlists, benches, waveforms and notes of the first loop. R3-6 to R3-10 came from a reviewer who had only the specification and the changed plan, working concrete cases through a noiseless REF-rate loop model. Each case was checked against the plan's own numbers before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The tdc's rising ring edges sat 4.7 ps early and the crossings near 0.55 V 4.6 ps late (12.0, 12.7 and 8.4 ps worst spacing error at tt, ss and ff with no mismatch), so the 20-phase TDC behaved like a 10-phase one and DR-1's limit cycle returned.
+     - serious
+     - A mid-rail reference set by a servo to where the ring's edges are evenly spaced, and crossing samplers leaned to balance the two crossings (doc/tdc.rst).
+     - tdc bench, row tdc_spacing (20 seeds at every corner) and its 20-phase figure. The ten ring phases now meet 3 ps with no mismatch at every corner. The row under mismatch and the 20-phase figure are not met yet (signoff/pending).
+   * - R3-2
+     - The model's ideal TDC hid the transistor loop's steps: model_agreement read 25.5 % at tt.
+     - serious
+     - The loop and model benches measure the TDC edges at their corner, and the quantised model decodes the sampled bits at those edges.
+     - Loop bench, row model_agreement at every corner.
+   * - R3-3
+     - The typical transistor loop took 76.8 CPU minutes on one machine and over three hours on a slower one under CI's load.
+     - serious
+     - Both lock rows are judged by the specification's two-run method at every corner, tt included. The whole loop is ``make lock``.
+     - Loop bench, rows lock_transistors_tt, lock_transistors, transistor_count_slips and transistor_correction_sign. The last whole run is recorded in doc/loop.rst.
+   * - R3-4
+     - ``make`` ran the whole transistor loop, 80 minutes with no sign of progress.
+     - minor
+     - ``make`` builds and runs the model's lock from reset at tt with its plot. ``make lock`` keeps the transistor loop, and long runs print the REF cycle they are on.
+     - The README's commands on a clean clone.
+   * - R3-5
+     - A ring at 0.15 mW might put L(1 MHz) near -81 dBc/Hz and take the jitter margin.
+     - serious
+     - Measure L(f) by the ISF and .noise first, and resize the ring if the DCO term costs the jitter row its margin.
+     - Model bench, row jitter and the phase-noise plot. L(1 MHz) is -87.3 dBc/Hz at tt (doc/model.rst), so the ring was not resized.
+   * - R3-6
+     - A plain band search ends on one fixed side of Nr, so the preset can fall at fine code 56 and calibration fails for an ordinary Nr.
+     - serious
+     - After the band table, the band whose mid-code frequency is nearest Nr is chosen.
+     - Logic bench, Nr swept in 0.5 MHz steps across two band intervals (139 points): every preset lies within fine codes 16 to 48.
+   * - R3-7
+     - A two-cycle mean fired the frequency aid on a 0.5 UI phase step and made it fire back on its own correction.
+     - serious
+     - The aid takes the smaller of two consecutive same-sign changes of phi_e, fires above 0.15 UI per cycle, and is blocked for the loop-delay cycle after it fires. A 15-cycle hold against firing the other way was added when the logic bench showed a fire-back at Nr = 19.2.
+     - Logic bench, 0.5 and 1 UI phase steps both ways (the aid never fires), and the preset-mode step compared with the model over 180 cycles. Row model_agreement.
+   * - R3-8
+     - With the fine code clipping, the PI loop alone holds only about 0.23 UI per cycle, and a 35 mV step is 0.72 to 0.96 UI per cycle.
+     - serious
+     - The aid of R3-7, and loss of lock at 8 UI instead of 4.
+     - Logic bench, 35 mV steps at Nr 12.8, 14 + 2/5 and 19.2. Row lock_hold.
+   * - R3-9
+     - A band table covering the whole drift does not fit in 3 us, and a short one declares loss of lock after a warm-up from a cold calibration.
+     - serious
+     - Bands b - 3 to b + 3 measured at start-up, the rest extrapolated from the outermost measured spacing, each entry overwritten with the settled integral path.
+     - Logic bench, drift across the whole 165 K range from either end and then a 35 mV step the same way. Rows lock_hold and lock_time.
+   * - R3-10
+     - At a 3 ps maximum step the whole loop cannot come below about 38 CPU minutes.
+     - serious
+     - The two-run method in CI (R3-3). The cause of the 3 ps cap was searched and is recorded.
+     - doc/failures.rst (the clocked TSPC stages' stack node). The loop bench prints its devices, points and CPU minutes.

@@ -26,6 +26,12 @@ TDC
 
 - **An nmos-input sampler stalled on the interpolated edges.** Neighbouring ring nodes cross near a rail (about 0.13 V and 0.55 V), where an nmos pair carries almost no current. The samplers use slvt pmos inputs and two small bypass devices so that the latch always finishes.
 - **Kickback moved the mid-rail reference** and skewed rising against falling ring edges by 11 ps. A 10 fF capacitor on VM brought that to 4.4 ps.
+- **The mid-rail reference could not follow the ring.** The dco's edges are uneven at mid-rail (P0 is high for 0.53 of a period at tt), and the level where the ring edges are evenly spaced is 0.41, 0.37 and 0.45 V at tt, ss and ff. A self-biased inverter moves only about 25 mV over the corners. VM is now set by five small OTAs, one per ring node, that hold VM where the nodes are high half the time.
+- **Wider input pairs pulled the ring.** Input pairs of 8 fins would cut the samplers' offset, but their kickback moved the ring by about 3 ps at every REF edge. The pairs stay at 2 fins, so the mismatch row is not met yet.
+- **The crossing samplers decide 4 to 6 ps late.** A lean (VDD on the crossing samplers' bypass gate, NBYN at 25 nm) balances the two crossings against each other but does not remove their common lateness against the ring edges.
+- **Sampler memory between REF edges.** Without a precharge of the StrongARM's source nodes, an edge moved by up to 1.8 ps between REF edges one and three DCO periods apart. Two 1-fin pmos now precharge SP and SN.
+- **Edge measurement across a REF kick.** Phase measured across a REF edge put every later edge up to 3 ps off. The phase is now carried from a ring edge at least 10 ps before REF_B, with the period from kick-free intervals.
+- **Mismatch seeds ran on the wrong band.** A seed took the default band instead of the nominal run's, so the dco ran 2 % off. The seed now takes the nominal run's band.
 
 DCO
 ---
@@ -35,6 +41,8 @@ DCO
 - **The operating point was singular at the varactors' internal nodes.** The dco bench sets all five ring nodes (P4 at mid-rail) and skips the operating-point iteration (``noopiter``).
 - **"Timestep too small" at ff on the start-up edge** with a 6.7 ps maximum step. The step is capped at 4 ps.
 - **reach_low read fine code 48 of every band** instead of the slowest one. The figure was fixed and a test holds it.
+- **A code changed inside a running ring settled slowly** (a coarse step over a lap, a fine step most of a lap). Each code in a batched dco run has its own transient, set by ``alter`` between runs.
+- **Codes with FC[6] set still run 100 to 540 ppm slow after 1.5 laps at ff,** which moved the ff overlap from 60.7 to 58.8 %. With 2.5 laps the worst ff pair reads 60.6 % again, at a third more CPU time. The bench keeps 1.5 laps and the figure stays far inside its limit.
 
 Counter and samplers
 --------------------
@@ -45,11 +53,32 @@ Counter and samplers
 - **The extra clock load pushed the CKV lag over 0.12 UI.** The precharge and CN clock devices were cut to one fin and the buffer's output stage set to 14 fins.
 - **ngspice would not solve the starting point** with the TSPC nodes floating, because the kit's models add no minimum conductance. Timing runs start from ``uic``, and the sweeps add 10 GOhm from every node to ground with source stepping only.
 - **Transients stopped on "timestep too small" at the end of a P0 edge at ff.** Neither gear integration nor the tolerance options helped. The sampler bench holds the maximum step to 2 ps and reruns a position that still stops at 1 ps.
+- **Sampler restarts read the wrong node voltages.** The sweep positions restart from one shared run's saved state, and the ``.ic`` values were first shifted by one column (the time column), which gave wrong counts. The columns were fixed and the restarts checked against the earlier runs from time zero.
+
+Loop logic
+----------
+
+- **Band steps lost codes at the integral clamp.** The frequency aid's largest correction (about 135 fine codes at Nr = 12.8) ran the integral path into its clamp in the middle of a chain of band steps. The integral path is now signed with a range of +/-128 fine codes, and the steps beyond four a cycle are taken in the next cycle.
+- **The frequency aid fired back at Nr = 19.2** on the PI loop's own pull-in after a 35 mV step (+0.15 UI after -0.95 UI). After it fires, the aid may not fire the other way for 15 cycles.
+- **Loss of lock counted every cycle above 8 UI** while unlocked (23 events for one slip). The count now rises only when lock was set.
+- **A serial chain of band steps gave a 515-cell path, and seven multipliers 46,000 cells.** The steps are worked out in parallel, and one multiplier is shared.
+
+Noise and spur model
+--------------------
+
+- **.noise of the whole analog top had no operating point** with the ring nodes held, because the varactors' internal nodes go singular. The noise deck runs only the stage that drives P0. The other loads on P0 add capacitance but no drain noise.
+- **ISF kicks landed in pairs on the same phase** when the ring ran 0.4 % off its guessed period with kicks 1.15 periods apart. The kicks are now 1.382 periods apart (the golden ratio), which spreads them evenly.
+- **Jitter read 5.60 ps at tt on the first tdc,** whose interpolated edges sat in pairs (R3-1). The redesigned tdc gives 4.47 ps.
 
 Closed loop on transistors
 --------------------------
 
 - **The whole loop stopped on "timestep too small" with a 5.5 ps maximum step** (1/50 of a DCO period), a few nanoseconds into the run. The DCO alone runs at that step. With the TSPC counter on the ring it stops at 4 ps and runs at 3 ps, so the loop bench holds the step to 3 ps.
+- **Why the TSPC stages cap the step (R3-10).** The clocked TSPC stages stop ngspice on "timestep too small" with Newton never converging, even at 1e-23 s steps. Three FinFETs reproduce it: the TSPC Y stage, a clocked pmos precharge over an nmos stack with the clocked device at the bottom, stops at a 10 ps step and runs at 7, 5 and 3 ps. It runs at 10 ps when the clocked device is at the top of the stack, when the precharge is a resistor, with 1.5 fF on the stack node, with 5 fF on the clock node, or with the upper gate at 0.5 V. The ckv_buffer alone runs at 20 ps, with the counter it stops at 5 ps, and counter plus samplers stop even at 3 ps after 5.2 ns, while the counter driven straight from 50 ohm runs at 5 ps. Nothing of the following helped: gear integration, reltol 1e-4 or 1e-2, abstol 1e-10 with vntol 1e-4, vntol 1e-3 with reltol 1e-2, gmin 1e-9, rshunt 1e9, itl4 200 or 1000, trtol 1, xmu 0.4. chgtol 1e-16 let the counter alone run at 5 ps, but not with the samplers. Copies of the counter and sampler netlists with 1.5 fF more on the stack nodes M2 and M3 ran at 3 and 5 ps but still stopped at 10 ps, and with 3 fF they stopped at 7 and 10 ps. The cause is the stack node of the clocked stages, which has no capacitance of its own in the schematic. The cells are unchanged: the extra capacitance slows the flops and has not been tried in the whole loop, so `make lock` still runs at 3 ps.
+- **The settling run stopped on "timestep too small"** at 10 and 20 ps with the ckv_buffer on transistors. The ckv_buffer is behavioural in the settling run, fitted from the counter run at the corner.
+- **The behavioural DCO's port PHASE merged with its internal node phase,** because ngspice names are case-insensitive, which left the matrix singular. The port is RING_PHASE.
+- **The counter fit run stopped on "timestep too small" at 2 ps at ff.** It retries at 1 ps and then 0.5 ps.
+- **A coincident pair of TDC edges threw away the whole edge measurement.** At ff the first tdc put edges 3 and 4, and 7 and 8, on the same place, and the spacing check raised inside the measurement.
 - **The preset from the dco bench was 53 MHz off in the loop.** The dco bench loads each ring node with a kit inverter input as a stand-in for the tdc, which loads it less. The loop bench now measures the gain and the preset on the whole analog top with static codes and a running REF, and moves one band when the preset falls outside fine codes 8 to 56.
 
 Continuous integration
