@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -13,95 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mystic_tick import dco_runs, dco_table, spice  # noqa: E402
 
-SETTLE = 0.3e-9
-CYCLES = 4
-STEPS_PER_PERIOD = 50
 SLOWEST_HZ = 2.5e9
 FASTEST_HZ = 8e9
-MAX_STEP = 4e-12
 # The four end codes keep the 2.5 ps step of a run sized for 8 GHz, as the reach figures had it
 END_STEP = 2.5e-12
 BRACKET_ROUNDS = 4
 MARGIN_BANDS = 1
 EXTEND_ROUNDS = 9
-
-
-# DECK
-
-def deck(corner_header, netlist, fc, ff_count, tstop, step):
-    vdd = header_vdd(corner_header)
-    lines = [
-        f"* dco bench fc={fc} ff={ff_count}",
-        corner_header,
-        netlist,
-        # The first direct operating point iteration can meet a singular matrix at the
-        # varactors' internal nodes, so gmin stepping is used from the start.
-        ".options method=trap noopiter",
-        "vdco vdd 0 {vdd}",
-        "vload vddl 0 {vdd}",
-        "vhi hi 0 {vdd}",
-        "vlo lo 0 0",
-    ]
-
-    # codes from DC rails into the kit inverters
-    pins = [("hi" if fc >> (6 - n) & 1 else "lo") for n in range(7)]
-    pins += [("hi" if 63 - n < ff_count else "lo") for n in range(64)]
-    lines.append("xdco vdd 0 " + " ".join(pins) + " p4 p3 p2 p1 p0 dco")
-
-    # ring node loads
-    for node in range(5):
-        lines.append(f"cw{node} p{node} 0 {{cwire*cap_scale}}")
-        # one kit inverter input stands in for the tdc until its load is known
-        lines.append(f"xtdc{node} 0 vddl p{node} t{node} INVx1_ASAP7_75t_R")
-        lines.append(f"ct{node} t{node} 0 {{cwire*cap_scale}}")
-    for name in ("ckv", "out"):
-        lines.append(f"N{name}p {name} p0 vddl vddl pmos_lvt l=20n nfin=2")
-        lines.append(f"N{name}n {name} p0 0 0 nmos_lvt l=20n nfin=2")
-        lines.append(f"c{name} {name} 0 {{cwire*cap_scale}}")
-
-    lines += [
-        # Every ring node is set, one at mid-rail, because a start from p0 alone
-        # leaves the operating point singular at the varactor nodes.
-        f".ic v(p0)=0 v(p1)={vdd} v(p2)=0 v(p3)={vdd} v(p4)={vdd / 2}",
-        f".tran {step:.3g} {tstop:.4g} 0 {step:.3g}",
-        ".control",
-        "set wr_singlescale",
-        "run",
-        "wrdata dco.txt v(p0) i(vdco)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def header_vdd(corner_header):
-    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", corner_header, re.M | re.I)
-    return float(match.group(1)) if match else spice.vdd()
-
-
-def measure_run(corner_header, netlist, fc, ff_count, folder, guess_hz=None):
-    """Frequency and DCO supply power at one code."""
-    if not (0 <= fc < 128 and 0 <= ff_count <= 64):
-        raise ValueError(f"code out of range: fc={fc} ff_count={ff_count}")
-    if guess_hz is None:
-        tstop, step = SETTLE + (CYCLES + 2.5) / SLOWEST_HZ, 1 / (STEPS_PER_PERIOD * FASTEST_HZ)
-    else:
-        # Steps above 4 ps stall the start-up edge at ff, so the step is capped there.
-        tstop = SETTLE + (CYCLES + 2.5) / (0.8 * guess_hz)
-        step = min(MAX_STEP, 1 / (STEPS_PER_PERIOD * guess_hz))
-    spice.run(deck(corner_header, netlist, fc, ff_count, tstop, step), folder, "dco")
-    vdd = header_vdd(corner_header)
-    time_s, data = spice.read_wrdata(Path(folder) / "dco.txt", 2)
-    freq = dco_table.frequency(time_s, data[:, 0], vdd / 2, SETTLE, CYCLES)
-    window = time_s >= time_s[-1] - CYCLES / freq
-    power = -vdd * np.trapezoid(data[window, 1], time_s[window]) / (time_s[window][-1] - time_s[window][0])
-    return freq, power
-
-
-def measure(corner_header, netlist, fc, ff_count, folder):
-    """Frequency in Hz at coarse code fc with ff_count fine bits set."""
-    return measure_run(corner_header, netlist, fc, ff_count, folder)[0]
 
 
 # BAND SEARCH
