@@ -1,7 +1,7 @@
 Loop model
 ==========
 
-The loop model in ``mystic_tick.model`` has two parts. The linear part gives the z-domain transfer functions, the bandwidth and the peaking. The quantised part runs the loop one REF cycle at a time with the logic's own integer arithmetic, so its phase-error trace can be laid over a co-simulated trace cycle for cycle.
+The loop model in ``mystic_tick.model`` has two parts, and ``mystic_tick.noise`` and ``mystic_tick.spur`` add the phase noise and the spurs on top of them. The linear part gives the z-domain transfer functions, the bandwidth and the peaking. The quantised part runs the loop one REF cycle at a time with the logic's own integer arithmetic, so its phase-error trace can be laid over a co-simulated trace cycle for cycle.
 
 Linear loop
 -----------
@@ -65,6 +65,210 @@ Figures
 - ``step_mismatch_pct`` is the r.m.s. difference of two traces over cycles 0 to 63, divided by the r.m.s. of the model's trace over the same cycles, in %. The design review's own cases read 40.7 % (twice the gain) and 54.9 % (half the gain).
 
 A trace that is shorter than needed or holds a NaN raises an error.
+
+Phase noise and jitter
+----------------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter and phase noise below are estimates from simulated sensitivities and device noise. No run shows random jitter by itself.
+
+The DCO's phase noise follows the impulse sensitivity function (ISF) method of Hajimiri and Lee. ``mystic_tick.blocks`` runs the whole analog top (all leaf cells, 759 FinFETs) at the band and fine code that calibration reaches for Nr = 14 + 2/5, with REF held low through 50 Ω:
+
+- The reference run has no stimulus. The kicked run adds 12 charge kicks of 0.4 fC (about 5 % of the node's charge swing) into P0, 1.382 periods apart so that their phases spread evenly over the cycle. The lead of every ring edge over the reference run, averaged between kicks, gives the phase each kick leaves. Divided by the kick charge it is Γ(x)/q_max in rad per coulomb, so q_max never has to be estimated separately.
+- ``noise.fourier_fit`` fits four harmonics to the 12 samples. Γ_dc and Γ_rms are the mean and the r.m.s. of the fit. On the 20 kicks of an earlier tt run, six harmonics on all 20 and four on the first 12 gave the same Γ_rms within 0.5 % and Γ_dc within 0.0007 rad/fC, and the kicked and reference runs are 36 % shorter with 12 kicks.
+- The stage that drives P0 is copied from the dco netlist and frozen at 40 points of the reference run's cycle (P0 and P4 held by sources). ``.noise`` gives the current into P0 at each point, and ``noise.split_noise`` fits S(x, f) = F(x)/f + W(x) to it. The full analog top has no operating point with its ring nodes held (the varactors' internal nodes go singular), which is why the stage runs on its own. The loads on P0 add gate capacitance but no drain noise.
+- With Γ in rad per coulomb, the one-sided phase spectrum of one node is S_φ(f) = [mean(Γ√F)²/f + mean(Γ²W)] / (2πf)², and every one of the five nodes adds the same. L(f) is half of it. The first term is the 1/f³ part and the second the 1/f² part.
+
+The loop's jitter is the sum of two parts, integrated from 10 kHz to 100 MHz at 3.6 GHz:
+
+- The quantised loop: ``plant.simulate`` runs the logic model with the measured TDC edges and the measured band law, noiseless and in lock, for 2^17 REF cycles after 4096 cycles of settling. The DCO holds its frequency through each REF cycle, so the phase spectrum is the Welch spectrum of the cycle-by-cycle frequency times sinc²(f/f_ref)/(f/f_ref)². This part holds the TDC steps, the sigma-delta dither and any limit cycle.
+- The DCO: L(f) from the ISF, shaped by |1 - H|² of the z-domain loop with the local fine gain and the G that normalisation computes.
+
+The reference buffer and the samplers' own noise (shaped by H) are not in the figure yet. Their budget is 0.3 ps, which would add about 0.02 ps to the sum of squares.
+
+Spurs
+-----
+
+Injection pulling follows the Fourier-series model with rectangular pulses of Mendel, Vogel and Da Dalt, "A Phase-Domain All-Digital Phase-Locked Loop Architecture Without Reference Clock Retiming" (Sections II and V). The pulled run is the same analog top with one REF period (rising edge, 2 ns high, falling edge, 2 ns low). The lead of the pulled ring over the reference run, sampled at every ring edge, is rebuilt as a train of rectangular frequency pulses, one between neighbouring edges. The pulses after the rising edge form h0 and those after the falling edge h1. At a multiple m of f_ref the frequency disturbance has the Fourier coefficient f_ref (H0 + (-1)^m H1), so equal rising and falling pulses cancel the odd multiples. The sideband is that coefficient divided by m f_ref. The loop samples every one of these tones at DC, so it removes only the mean frequency shift.
+
+The quantised loop's own tones come from the same run as its jitter. ``spur.loop_tones`` takes the peaks of the windowed spectrum of the frequency sequence and carries each to the continuous phase with its images above f_ref/2. spur_dbc is the worst of both sets from 1 to 500 MHz.
+
+Model bench
+-----------
+
+``benches/model.py`` measures the blocks at its corner and then runs the model. Every block run is the schematic netlist on the corner's models:
+
+- Band law: ``dco_runs.frequencies`` at fine codes 16 and 48 on coarse codes 0, 32, 64, 96 and 127. On that law the bench finds the band and fine preset that calibration reaches for each Nr (12.8, 14 + 2/5 and 19.2) and measures each preset band at fine codes 16 and 48 and 4 codes either side of the preset, which gives the local fine gain. A preset band that moves once its own codes are in the law is measured in turn. Every other band is interpolated linearly in period between measured bands. Against the 29 bands measured in an earlier tt run, an interpolated band was off by up to 860 ppm (about a tenth of a band step) from this grid and by up to 830 ppm from a grid on every 16th code, because the error is the coarse bank's own step-to-step spread and not curvature.
+- Supply and temperature: the 3.6 GHz band at fine code 32 at VDD ± 35 mV and at -40 and 125 °C, in the same batch as the preset codes.
+- TDC edges: ``tdc_edges.measure_edges`` without mismatch.
+- The ring runs and ``.noise`` points described above.
+
+The model then gives:
+
+- lock_time_us: ``plant.lock_time_us`` from reset, worst over the three Nr.
+- bandwidth_mhz and peaking_db: ``model.bandwidth`` with the local gain K and the G = 1/K_hat that normalisation computes from the band's codes 16 and 48, worst over the three Nr. The worst bandwidth is the one nearest either end of 2 to 5 MHz.
+- jitter_ps, spur_dbc as above, and unlock_events from ``plant.unlock_events``.
+
+Results (model with parameters from schematic block runs; run: ``benches/model.py --corner <corner> --folder build/dev/modelcpu/<corner>``, two workers at tt and one each at ss and ff, which ran side by side; at tt also with ``--plot --lock-plot doc/img/lock_from_reset_tt.png``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - lock_time_us
+     - 1.108
+     - 1.108
+     - 1.108
+     - 3
+   * - bandwidth_mhz at Nr 12.8, 14 + 2/5, 19.2
+     - 3.45, 3.48, 3.45
+     - 3.40, 3.44, 3.38
+     - 3.45, 3.77, 3.40
+     - 2 to 5
+   * - peaking_db (worst)
+     - 1.32
+     - 1.34
+     - 1.34
+     - 2
+   * - jitter_ps (model estimate)
+     - 4.46
+     - 5.28
+     - 4.24
+     - 5 (stretch 4)
+   * - quantised loop part, DCO part (ps)
+     - 3.86, 2.24
+     - 4.17, 3.23
+     - 3.94, 1.55
+     - 
+   * - spur_dbc
+     - -36.1
+     - -32.8
+     - -38.9
+     - -35
+   * - pulling tone at 250 MHz, quantised loop's worst tone (dBc)
+     - -36.1, -58.3
+     - -32.8, -57.9
+     - -38.9, -62.0
+     - 
+   * - unlock_events
+     - 0
+     - 1
+     - 0
+     - 0
+   * - cpu_minutes (band law, TDC edges, ring)
+     - 11.9 (1.7, 6.8, 3.4)
+     - 13.1 (2.3, 6.7, 4.0)
+     - 34.2 (2.8, 26.9, 4.6)
+     - 
+
+Every run uses the netlists built at 16:48 UTC on the day of the runs.
+
+Measured parameters:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - Band and fine preset for Nr = 14 + 2/5
+     - 57, 27.6
+     - 35, 25.7
+     - 72, 32.7
+   * - Fine step at that preset, measured and K_hat (MHz per code)
+     - -1.520, -1.495
+     - -1.760, -1.749
+     - -1.505, -1.359
+   * - Supply and temperature sensitivity
+     - +1210 ppm/mV, -1141 ppm/K
+     - +1529 ppm/mV, -1302 ppm/K
+     - +860 ppm/mV, -978 ppm/K
+   * - TDC spacing error, ten ring phases and all 20 (ps)
+     - 0.5, 6.6
+     - 0.7, 8.5
+     - 1.7, 7.6
+   * - Ring in the analog top at the preset
+     - 3.610 GHz
+     - 3.620 GHz
+     - 3.605 GHz
+   * - Γ_dc/q_max, Γ_rms/q_max (rad/fC)
+     - -0.0043, 0.0401
+     - -0.0029, 0.0637
+     - -0.0042, 0.0252
+   * - L(f) at 10 kHz, 100 kHz, 1 MHz, 10 MHz (dBc/Hz)
+     - -43.7, -66.8, -87.3, -107.3
+     - -42.9, -64.0, -84.1, -104.1
+     - -41.3, -68.0, -90.0, -110.2
+   * - 1/f³ corner
+     - 12.7 kHz
+     - 3.4 kHz
+     - 68.6 kHz
+   * - Phase left by the REF rising and falling edges
+     - +7.05 ps, -0.04 ps
+     - +10.08 ps, +0.28 ps
+     - +4.64 ps, -0.15 ps
+
+.. image:: img/phase_noise_tt.png
+
+.. image:: img/lock_from_reset_tt.png
+
+Findings:
+
+- The jitter row is met at tt (4.46 ps) and ff (4.24 ps) and missed at ss (5.28 ps against 5 ps), where the quantised loop gives 4.17 ps and the DCO 3.23 ps. The stretch figure of 4 ps is missed at tt and ss. The quantised loop part follows the TDC edges: the interpolated edges sit up to 6.6 ps off at tt and 8.5 ps at ss (the ten ring phases are within 0.5 and 0.7 ps). With evenly spaced edges an earlier tt run gave 2.94 ps for the quantised loop.
+- L(1 MHz) is -87.3 dBc/Hz at tt (3.61 GHz), -84.1 dBc/Hz at ss (125 °C, 0.665 V) and -90.0 dBc/Hz at ff, against -90 dBc/Hz in the dco budget. The 1/f² part dominates above a few kHz at tt and ss, because Γ_dc is about a tenth of Γ_rms or less. After the loop the DCO term is 2.2 ps at tt, 3.2 ps at ss and 1.6 ps at ff, against a budget of 1.1 to 1.5 ps.
+- The worst spur is the REF pulling tone at 250 MHz at every corner: -36.1 dBc at tt, 1.1 dB inside the specification's -35 dBc, -32.8 dBc at ss, 2.2 dB outside it, and -38.9 dBc at ff. The pulling is not a short pulse: while REF_B is high the ring runs at a different frequency, and after REF_B falls it recovers over about 1 ns. The rising and falling pulses are far from equal (+7.05 ps against -0.04 ps at tt, +10.08 ps against +0.28 ps at ss), so the tone at f_ref does not cancel. An earlier ss run on the netlists built before 16:48 UTC, with the tdc and tdc_sampler schematics before their latest change, gave +1.80 ps and +2.43 ps (-46.1 dBc), and its ring ran at 3.675 GHz at the same code (band 35, fine 26).
+- unlock_events is 1 at ss and 0 at ff. The event is described below. At ss, Nr = 19.2 reaches band 0 in the case that warms from -40 to 125 °C and then drops the supply by 35 mV (bands 0 to 19), so the coarse range has no band to spare there.
+
+Lock hold margin
+----------------
+
+The one loss of lock at ss, and one in an earlier tt run on the previous tdc, are the same event: Nr = 14 + 2/5, cooling from 125 to -40 °C over 200 us and then raising the supply by 35 mV. At tt on the current TDC edges the same case peaks at 1.67 UI. Rerunning it in the model with the tt band law and the old TDC edges gives the event again (8.28 UI, 13 cycles after the supply step). The cause is the band table, not the size of the step:
+
+- The 165 K ramp moves the frequency by about 6e-5 UI a cycle per cycle, and the loop tracks it with a steady phase error of that over rho (at -K G = 1), about -0.06 UI (0.055 UI at tt, 0.063 UI at ss). This is above the 0.05 UI lock threshold, so a 16-cycle block passes only when the TDC steps happen to pull its mean below it.
+- The loop steps one band at a time during the ramp (19 steps at tt) and learns each step's spacing once a block passes after it. Most learns are cancelled by the next step. The last one completes only after the ramp stops, about 2,000 cycles after its step, and so takes the ramp's drift of the integral into the spacing: 4.5 fine codes at tt (old edges) and 6.3 at ss, against about 22.
+- The band was then beyond the 32 entries around the calibrated band, so the spacing went into the shared last entry, which serves every band above the table.
+- At the supply step the frequency aid fires (-0.50 UI a cycle at tt), and because each band step now takes only a few codes off the total code, the stepper takes its 4 steps a cycle on 3 or 4 cycles in a row (bands 66 to 82 at tt, 44 to 57 at ss) where about 4.5 bands were needed. The ring then runs slow with the fine code at 0 until phi_e passes the 8 UI slip threshold.
+- With the last entry set back to its neighbour's value just after that learn, the same runs peak at 2.32 UI (tt, old edges) and 3.07 UI (ss) and keep lock.
+
+The case follows the plan's row: the whole 165 K from either end, then a 35 mV supply step that moves the frequency the same way as the ramp. The plan gives no ramp rate for it, and the model uses 200 us, as for the 60 K ramp. Margin would come from the logic's table learning: a learn that has not completed within a few lock blocks of its band step should be dropped, and a learned spacing far from the calibrated ones should be refused. A lock-pass test for learning that allows for the ramp error (or a wider threshold for it) would let the learns complete during the ramp.
+
+CPU cost
+--------
+
+The bench prints its CPU minutes (ngspice's user time) in total and for each part. At tt on this machine (run: ``benches/model.py --corner tt``, two workers, machine shared with other runs, 8 minutes wall):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What runs
+     - CPU minutes
+   * - Band law
+     - 26 codes of the dco with its loads: 10 on the grid, 12 on the preset bands, 4 supply and temperature runs
+     - 1.71
+   * - TDC edges
+     - ``tdc_edges.measure_edges``, one nominal call
+     - 6.81
+   * - Ring
+     - 3 transients of the analog top (reference, 12 kicks, one REF period) and the ``.noise`` points
+     - 3.41
+   * - Model
+     - lock, jitter, spurs and the 21 lock hold cases (Python, not in the total)
+     - 0.35
+   * - Total
+     -
+     - 11.94
+
+Against the run before these changes (20.0 CPU minutes) the band law went from 73 codes to 26 and the kicked and reference ring runs from 20 kicks to 12. The signoff figures moved by at most 0.6 % (worst bandwidth 3.447 against 3.441 MHz). The local fine gain at the 3.6 GHz preset came out 0.6 % higher, because its codes now sit 4 codes either side of the grid law's preset, 1.4 codes from the final one. The 1/f³ corner moved from 15 to 13 kHz with the four-harmonic fit of Γ_dc. At ss and ff (one worker each, the two runs side by side) the bench took 13.1 and 34.2 CPU minutes, of which the TDC edge search took 6.7 and 26.9. The ss band law needed 30 codes, because one preset band moved once it was measured. The bench is still about three times the 4 CPU minutes a corner that keeps it within its limit on a machine 2.5 times slower at tt and ss, and over eight times at ff. Without the TDC edge search it takes 5.1 to 7.4 CPU minutes a corner.
+
+We measured, and did not take, two other cuts:
+
+- The ring step cap: with 50 instead of 100 steps a period the reference run took 2,825 points instead of 3,058, because ngspice's truncation error control sets most of the steps.
+- Leaving the counter and the counter samplers out of the ring runs saves 28 % a time point (17.7 against 24.5 s for 578 points). They are the loads of the ckv buffer and of REF_B, which carries the pulling, so the ring runs keep them.
 
 Behavioural blocks
 ------------------

@@ -1,0 +1,159 @@
+import numpy as np
+import pytest
+
+from mystic_tick import noise, plant
+
+PERIOD = 1 / 3.6e9
+LEVEL = 0.35
+
+
+def ring_waves(time_s, phase_ui):
+    """Five ring nodes for a P_0 phase in UI, P_0 rising through mid-rail at whole UI."""
+    return np.column_stack([LEVEL + LEVEL * np.tanh(4 * np.sin(2 * np.pi * (phase_ui - 0.6 * i)))
+                            for i in range(5)])
+
+
+def isf_case(gamma, charge=1e-15, kicks=20, spacing=1.15):
+    time_s = np.arange(0, (kicks + 3) * spacing * PERIOD, PERIOD / 200)
+    kick_times = (np.arange(kicks) + 1.3) * spacing * PERIOD
+    phases = (kick_times / PERIOD) % 1
+    shifts = gamma(phases) * charge / (2 * np.pi)
+    lead = np.zeros_like(time_s)
+    for t, shift in zip(kick_times, shifts):
+        lead[time_s >= t] += shift
+    reference = (time_s, ring_waves(time_s, time_s / PERIOD))
+    kicked = (time_s, ring_waves(time_s, time_s / PERIOD + lead))
+    return reference, kicked, kick_times, charge, phases
+
+
+def known_gamma(x):
+    return (0.2 + np.cos(2 * np.pi * x) + 0.3 * np.sin(4 * np.pi * x)) * 1e13
+
+
+def test_isf_known_kick_response():
+    reference, kicked, times, charge, phases = isf_case(known_gamma)
+    found, gamma, period = noise.kick_response(reference, kicked, times, charge, LEVEL)
+    assert period == pytest.approx(PERIOD, rel=1e-4)
+    assert found == pytest.approx(phases, abs=1e-3)
+    assert gamma == pytest.approx(known_gamma(phases), abs=0.01e13)
+
+    coefficients = noise.fourier_fit(found, gamma)
+    dc, rms = noise.isf_summary(coefficients)
+    assert dc == pytest.approx(0.2e13, abs=0.01e13)
+    assert rms == pytest.approx(np.sqrt(0.04 + 0.5 + 0.045) * 1e13, rel=0.01)
+
+
+def test_isf_sign_and_charge():
+    reference, kicked, times, charge, phases = isf_case(known_gamma)
+    _, gamma, _ = noise.kick_response(reference, kicked, times, -charge, LEVEL)
+    assert gamma == pytest.approx(-known_gamma(phases), abs=0.01e13)
+    # Swapping the runs turns every lead into a lag (the phases move with the kicked run)
+    _, swapped, _ = noise.kick_response(kicked, reference, times, charge, LEVEL)
+    assert np.corrcoef(swapped, known_gamma(phases))[0, 1] < -0.99
+    with pytest.raises(ValueError):
+        noise.kick_response(reference, kicked, times, 0.0, LEVEL)
+
+
+def test_isf_garbled_input_fails():
+    reference, kicked, times, charge, _ = isf_case(known_gamma)
+    broken = (kicked[0], kicked[1].copy())
+    broken[1][100, 0] = np.nan
+    with pytest.raises(ValueError):
+        noise.kick_response(reference, broken, times, charge, LEVEL)
+    with pytest.raises(ValueError):
+        noise.kick_response(reference, kicked, times[::-1], charge, LEVEL)
+    flat = (reference[0], np.full_like(reference[1], LEVEL / 2))
+    with pytest.raises(ValueError):
+        noise.kick_response(flat, flat, times, charge, LEVEL)
+
+
+def test_split_noise_recovers_flicker_and_white():
+    freq = np.geomspace(1e3, 1e10, 29)
+    spectra = np.array([2e-17 / freq + 3e-23, 5e-18 / freq + 1e-23])
+    flicker, white = noise.split_noise(freq, spectra)
+    assert flicker == pytest.approx([2e-17, 5e-18], rel=1e-6)
+    assert white == pytest.approx([3e-23, 1e-23], rel=1e-6)
+    with pytest.raises(ValueError):
+        noise.split_noise(freq, spectra[:, :-1])
+    with pytest.raises(ValueError):
+        noise.split_noise(freq, -spectra)
+
+
+def test_phase_noise_closed_form():
+    # Flat ISF of 1e13 rad/C and a node current with W = 1e-23 A^2/Hz and F = 1e-17 A^2
+    coefficients = np.zeros(13)
+    coefficients[0] = 1e13
+    phases = np.arange(10) / 10
+    offsets = np.array([1e5, 1e6])
+    result = noise.phase_noise(offsets, coefficients, phases, np.full(10, 1e-17),
+                               np.full(10, 1e-23), nodes=5)
+    white = 5 * 1e26 * 1e-23 / (2 * (2 * np.pi * offsets) ** 2)
+    flicker = 5 * 1e26 * 1e-17 / offsets / (2 * (2 * np.pi * offsets) ** 2)
+    assert result["white"] == pytest.approx(10 * np.log10(white), abs=0.01)
+    assert result["flicker"] == pytest.approx(10 * np.log10(flicker), abs=0.01)
+    assert noise.corner_offset(result) == pytest.approx(1e6)
+
+    # An ISF that averages to zero upconverts no flicker noise
+    coefficients[0], coefficients[1] = 0, 1e13
+    result = noise.phase_noise(offsets, coefficients, phases, np.full(10, 1e-17),
+                               np.full(10, 1e-23), nodes=1)
+    assert result["white"] == pytest.approx(10 * np.log10(0.5e26 * 1e-23 / (2 * (2 * np.pi * offsets) ** 2)), abs=0.01)
+    assert np.all(result["flicker"] < -250)
+
+
+def test_integration_closed_forms():
+    freq = np.geomspace(1e3, 1e9, 61)
+    assert noise.integrate(freq, np.full_like(freq, 2e-12), 1e4, 1e8) == pytest.approx(2e-12 * (1e8 - 1e4), rel=1e-9)
+    assert noise.integrate(freq, 3.0 / freq ** 2, 1e4, 1e8) == pytest.approx(3.0 * (1e-4 - 1e-8), rel=1e-9)
+    assert noise.integrate(freq, 5.0 / freq, 1e4, 1e8) == pytest.approx(5.0 * np.log(1e4), rel=1e-9)
+
+    # -90 dBc/Hz flat from 10 kHz to 100 MHz at 3.6 GHz
+    s_phi = noise.l_to_s_phi(np.full_like(freq, -90.0))
+    expected = np.sqrt(2e-9 * (1e8 - 1e4)) / (2 * np.pi * 3.6e9)
+    assert noise.jitter_seconds(freq, s_phi, 3.6e9) == pytest.approx(expected, rel=1e-9)
+
+    with pytest.raises(ValueError):
+        noise.integrate(freq, np.full_like(freq, 1.0), 1e2, 1e8)
+    with pytest.raises(ValueError):
+        noise.integrate(freq[::-1], np.full_like(freq, 1.0), 1e4, 1e8)
+    bad = np.full_like(freq, 1.0)
+    bad[3] = np.nan
+    with pytest.raises(ValueError):
+        noise.integrate(freq, bad, 1e4, 1e8)
+
+
+def test_loop_phase_spectrum_of_a_white_phase_step():
+    # White frequency steps of sigma UI per cycle give S = 2 sigma^2 / f_ref (2 pi)^2 ... at low f
+    rng = np.random.default_rng(1)
+    y = rng.normal(0, 1e-3, 1 << 16)
+    freq, s_phi = noise.loop_phase_spectrum(y, segment=1 << 12)
+    low = (freq > 1e6) & (freq < 5e6)
+    expected = 2 * 1e-6 / noise.F_REF / (freq[low] / noise.F_REF) ** 2
+    assert np.median(s_phi[low] / expected) == pytest.approx(1.0, rel=0.1)
+
+
+def test_quantised_loop_tdc_steps_set_its_jitter():
+    law = plant.BandLaw.typical()
+    nr = 14 + 2 / 5
+    ideal = np.arange(20) / 20
+    y = noise.quantised_frequency(law, nr, ideal, cycles=1 << 14, settle=2048)
+    freq, s_phi = noise.loop_phase_spectrum(y, segment=1 << 12)
+    fine = noise.jitter_seconds(freq, s_phi, 3.6e9, band=(freq[0], 100e6))
+    assert 0.5e-12 < fine < 5e-12
+
+    # Edges bunched in pairs make a 10-phase TDC, and the jitter must grow
+    pairs = np.repeat(np.arange(10) / 10, 2) + np.tile([0.0, 0.001], 10)
+    y = noise.quantised_frequency(law, nr, pairs, cycles=1 << 14, settle=2048)
+    freq, s_phi = noise.loop_phase_spectrum(y, segment=1 << 12)
+    coarse = noise.jitter_seconds(freq, s_phi, 3.6e9, band=(freq[0], 100e6))
+    assert coarse > 1.3 * fine
+
+
+def test_lock_preset_and_garbled_edges():
+    law = plant.BandLaw.typical()
+    coarse, fine, gain, k_ui = noise.lock_preset(law, 14 + 2 / 5)
+    assert 16 <= fine <= 48
+    assert gain == pytest.approx(-1 / k_ui)
+    assert law.frequency(coarse, fine) == pytest.approx(3.6e9, rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.quantised_frequency(law, 14.4, np.arange(19) / 19, cycles=256, settle=64)
