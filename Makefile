@@ -5,9 +5,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS))) $(NETLIST_DIR)/INVx1_ASAP7_75t_R.spice
 KIT_NETLIST := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 
-.PHONY: all build netlists test lock clean
+.PHONY: all build netlists test model-lock lock clean
 
-all: build lock
+all: build model-lock
 
 build: netlists
 
@@ -28,6 +28,12 @@ $(NETLIST_DIR)/INVx1_ASAP7_75t_R.spice: scripts/kit_cell.py
 test:
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/mystic_tick.toml
+
+# MODEL LOCK FROM RESET
+# The model bench at tt: block runs, then the model's lock from reset with its plot.
+model-lock: build
+	$(PYTHON) benches/model.py --corner tt --folder build/model_tt \
+	  --lock-plot doc/img/lock_from_reset_tt.png
 
 # TYPICAL LOCK
 # The whole 180-cycle loop on transistors, over an hour of one core; CI judges lock by the
