@@ -29,7 +29,7 @@ def main():
 
     nominal = tdc_edges.measure_edges(folder / "nominal", workers=WORKERS)
 
-    # Every seed starts from the nominal REF timing and edges, so it needs fewer rounds.
+    # Every seed starts from the nominal REF timing and edges
     results = {}
     for seed in seeds:
         results[seed] = tdc_edges.measure_edges(folder / f"seed{seed:02d}", seed=seed, start=nominal,
@@ -45,6 +45,8 @@ def main():
     print(f"nominal_spacing_error_ps = {nominal['spacing_error_ps']:.2f}")
     print(f"nominal_spacing_error_all_ps = {nominal['spacing_error_all_ps']:.2f}")
     print(f"nominal_resolution_ps = {nominal['resolution_ps']:.2f}")
+    print(f"nominal_ref_edges = {nominal['samples']}")
+    print(f"nominal_cpu_minutes = {nominal['cpu_minutes']:.1f}")
     print(f"power_uw_at_250mhz = {nominal['power_w'] * 1e6:.1f}")
     print(f"static_power_uw = {nominal['static_w'] * 1e6:.1f}")
     print(f"energy_fj_per_ref_edge = {nominal['energy_j'] * 1e15:.1f}")
@@ -54,6 +56,8 @@ def main():
         print(f"seed{seed:02d}_spacing_error_ps = {result['spacing_error_ps']:.2f}")
         print(f"seed{seed:02d}_spacing_error_all_ps = {result['spacing_error_all_ps']:.2f}")
         print(f"seed{seed:02d}_resolution_ps = {result['resolution_ps']:.2f}")
+        print(f"seed{seed:02d}_ref_edges = {result['samples']}")
+        print(f"seed{seed:02d}_cpu_minutes = {result['cpu_minutes']:.1f}")
     ring, ring_seed = tdc_edges.worst(results, "spacing_error_ps")
     every, every_seed = tdc_edges.worst(results, "spacing_error_all_ps")
     resolution, _ = tdc_edges.worst(results, "resolution_ps")
@@ -64,6 +68,12 @@ def main():
     print(f"spacing_error_all_ps = {every:.2f}")
     print(f"spacing_error_all_seed = {every_seed}")
     print(f"seed_resolution_ps = {resolution:.2f}")
+    methods = {}
+    for result in [nominal, *results.values()]:
+        for method, count in result["methods"].items():
+            methods[method] = methods.get(method, 0) + count
+    for method, count in sorted(methods.items()):
+        print(f"runs_{method.replace(' ', '_')} = {count}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
     print(f"cpu_minutes = {cpu:.1f}")
     return 0

@@ -118,9 +118,11 @@ ten kit inverters in place of the counter sampler's REF-clocked flops and 5 fF f
 clock root, and every T output drives one kit inverter. The tdc has its own supply source, so
 its power is read separately.
 
-A short run with REF_B held low gives the dco period and the time of a P0 rising edge after
-1.5 ns, by which time the ring and the VM servo have settled. If the period is more than 0.6 %
-from 3.6 GHz, the band is stepped and the run repeated. Every later run places one REF edge in
+A short run with REF_B held low gives the dco period, the settled VM and the time of a P0
+rising edge. It runs 1.5 ns before the period is read, by which time the ring and the VM servo
+have settled. If the period is more than 0.6 % from 3.6 GHz, the band is stepped and the run
+repeated. Every later run starts VM at its settled value and places its first REF edge 0.7 ns
+in, because the ring period is steady after two cycles. Each such run places one REF edge in
 each DCO period, one for every edge being measured, in increasing phase. Each REF edge samples
 all ten samplers, but only the sampler with an edge near the REF_B phase learns anything, so
 every edge is found by bisection: each round places its REF edge at the middle of the edge's
@@ -137,38 +139,44 @@ The edge position is the middle of the final bracket. The aperture is the mean o
 20 edges from k/20, and the spacing errors are the differences of neighbouring edges after it
 is removed, over the ten ring edges (row tdc_spacing) and over all 20.
 
-A run that stops on a collapsed time step is repeated with the step held at 1 ps, which costs
-about four times as much. At tt this happens now and then, when a sampler resolves within a
-fraction of a picosecond of its edge. At ff every run collapsed at 60 ps, during the start-up
-from the initial conditions, and ran at 1 ps.
+Every run starts from the initial conditions with a first time step of 0.05 ps and a largest
+step of a sixtieth of a period. With the first step at the largest one, trap collapsed at about
+60 ps into the ff start-up (node P1) in every run, at band 71 and 73 alike, and with the small
+first step it does not. A run that still stops on a collapsed time step, which happens now and
+then when a sampler resolves within a fraction of a picosecond of its edge, is repeated with
+gear and then, if that collapses too, with trap at a 1 ps step, which costs about four times as
+much. The bench reports how many runs finished each way.
 
 The signoff bench (benches/tdc.py) runs the nominal case with six rounds from a bracket of
 +-0.03 UI and then 20 fixed seeds, each with a delvtrand of 20 mV / sqrt(nfin) on every FinFET
 of the tdc and every sampler in its own subckt copy. A seed starts from the nominal edges and
 REF timing with a bracket of +-0.012 UI and three rounds, so an edge that stays inside it is
-known to about +-0.4 ps, against +-0.3 ps for the nominal case. The dco is left without mismatch: with it, the
+known to about +-0.4 ps, as in the nominal case. The dco is left without mismatch: with it, the
 seeds moved the dco by 2 % and the nominal REF timing no longer applied.
 
 Measured figures
 ----------------
 
 All figures below are from the schematic netlists, with the dco at fine code 40. The tt column
-is the nominal part of ``python3 benches/tdc.py --corner tt``, and the ss and ff columns are
-``measure_edges`` alone at those corners with two workers, outside signoff. The ff runs all
-fell back to the 1 ps step, hence their cost. The edge errors are after the aperture is
-removed, and each edge is known to within half the widest bracket.
+is the nominal part of ``python3 benches/tdc.py --corner tt --seeds 10``, taken from its
+samples because that run stopped at seed 5 (see below). ``measure_edges`` alone at tt with two
+workers gave the same figures in 7.4 CPU minutes, against about 8 before. The ss column is
+``measure_edges`` alone at ss with one worker, outside signoff. The ff column is an earlier
+``measure_edges`` run with two workers, on the same netlists but before the small first step,
+when every run fell back to the 1 ps step. The edge errors are after the aperture is removed,
+and each edge is known to within half the widest bracket.
 
 ===================================  =========  =========  =========
 Figure (nominal, no mismatch)        tt         ss         ff
 ===================================  =========  =========  =========
-Band, DCO frequency                  56, 3.620  35, 3.592  72, 3.600
+Band, DCO frequency                  56, 3.622  35, 3.609  72, 3.600
                                      GHz        GHz        GHz
-VM                                   0.412 V      0.376 V    0.437 V
-Aperture after REF_B 50 %            2.35 ps    7.25 ps    -1.35 ps
-Spacing error, ten ring phases       0.51 ps    0.86 ps    1.66 ps
-Spacing error, all 20 phases         6.58 ps    8.66 ps    7.58 ps
-Widest final bracket                 0.63 ps    0.57 ps    0.47 ps
-CPU minutes of the measurement       about 8     8.1        33.2
+VM                                   0.412 V    0.376 V    0.437 V
+Aperture after REF_B 50 %            2.29 ps    7.05 ps    -1.35 ps
+Spacing error, ten ring phases       0.51 ps    0.81 ps    1.66 ps
+Spacing error, all 20 phases         6.52 ps    8.55 ps    7.58 ps
+Widest final bracket                 0.79 ps    0.71 ps    0.47 ps
+CPU minutes of the measurement       7.4        6.5        33.2
 ===================================  =========  =========  =========
 
 The ten ring phases are within 1 ps at tt and ss and within 1.7 ps at ff, where the rising ring
@@ -176,29 +184,35 @@ edges sit about 1.6 ps earlier than the falling ones. The interpolated edges are
 corner the edges at the high crossing (P(i) rising against P(i+1) falling) come late, and so do
 the ones at the low crossing, by less. At tt the edge errors are:
 
-- threshold samplers, rising and falling ring edges: -2.4 to -3.0 ps,
-- crossing samplers, high crossings: +3.3 to +3.6 ps,
-- crossing samplers, low crossings: +1.8 to +2.1 ps.
+- threshold samplers, rising and falling ring edges: -2.5 to -3.0 ps,
+- crossing samplers, high crossings: +3.3 to +3.5 ps,
+- crossing samplers, low crossings: +1.9 to +2.1 ps.
 
-At ss the same groups sit at -2.9 to -3.9, +4.7 to +5.0 and +1.7 to +2.0 ps, and at ff at
+At ss the same groups sit at -2.9 to -3.8, +4.5 to +4.9 and +1.6 to +2.0 ps, and at ff at
 -2.0 to -3.7, +3.9 and +1.8 to +2.0 ps. About half of the lateness is in the dco's
 waveform (the crossings are not midway between the ring edges) and the rest is the slower
 decision of a StrongARM whose inputs sit near a rail.
 
-Under mismatch we have four of the 20 seeds, at tt only (``python3 benches/tdc.py --corner tt
---seeds 4``, 20.2 CPU minutes with the nominal part). The figure is well over the limit:
+Under mismatch we have four of the 20 seeds, at tt only. They come from the samples of
+``python3 benches/tdc.py --corner tt --seeds 10``, which stopped at seed 5: two of its edges (7
+and 8) came out at the same phase, and the spacing check refuses a missing code. The figure is
+well over the limit:
 
-===================================  ===========  ===========  ===========  ===========
-Figure (tt, schematic)               seed 1       seed 2       seed 3       seed 4
-===================================  ===========  ===========  ===========  ===========
-Spacing error, ten ring phases       5.91 ps      4.53 ps      7.04 ps      3.64 ps
-Spacing error, all 20 phases         10.52 ps     13.61 ps     10.26 ps     10.34 ps
-===================================  ===========  ===========  ===========  ===========
+=======  ===============  ==============  ===============
+Seed     Ten ring phases  All 20 phases   Widest bracket
+=======  ===============  ==============  ===============
+1        5.98 ps          10.83 ps        5.32 ps
+2        4.82 ps          12.81 ps        6.24 ps
+3        6.22 ps          10.27 ps        6.93 ps
+4        3.23 ps          9.20 ps         5.85 ps
+=======  ===============  ==============  ===============
 
 Some edges moved by more than the 3.3 ps half-span a seed starts from, and three rounds did not
-close their brackets (widest 7.4 ps), so single edges in these rows are uncertain by up to
-+-3.7 ps. The worst ring spacing is 7.0 ps (seed 3), which even so is far above 3 ps. With
-2-fin input pairs the input offset is about 20 mV, against ring edge slopes of 12 to 17 mV/ps.
+close their brackets, so single edges in these rows are uncertain by up to half the widest
+bracket (up to 3.5 ps). The worst ring spacing is 6.2 ps (seed 3), which even so is far above
+3 ps, but seed 4 cannot be told from the limit at this resolution. An earlier run of the same
+four seeds read 5.91, 4.53, 7.04 and 3.64 ps. With 2-fin input pairs the input offset is about
+20 mV, against ring edge slopes of 12 to 17 mV/ps.
 
 Power
 -----
@@ -216,16 +230,38 @@ What is not met
   not both together. A knob that moves the crossing samplers' aperture alone is still needed,
   for example a crossing sampler with its own, faster tail, or a phase interpolator in place of
   the plain crossing.
-- The mismatch row: 7.0 ps worst over four seeds at tt for the ten ring phases, 13.6 ps for all
+- The mismatch row: 6.2 ps worst over four seeds at tt for the ten ring phases, 12.8 ps for all
   20, against 3 ps. Meeting it needs input pairs of 8 to 16 fins, and those need the kickback
   kept off the ring (an input buffer or a neutralising charge from the inverted clock), which
   was not done. The other 16 seeds and the ss and ff corners were not run.
-- The bench cost. At tt one nominal call costs about 8 CPU minutes and a seed about 3, so the
-  whole bench takes about 70 CPU minutes a corner against 4, and four times as much at ff, where
-  every run falls back to the 1 ps step. Each REF edge teaches one bit about one edge,
-  and every slot of one DCO period costs about 2.5 CPU seconds of dco and tdc, so the choices left
-  are fewer rounds (each one halves the bracket) or two REF edges a period, which must first be
-  shown free of memory. We chose the resolution over the cost: about +-0.3 ps nominal, and a
-  seed was meant to reach +-0.4 ps, which needs a wider start span for these samplers.
+- The seed search. A seed starts from the nominal edges with +-0.012 UI and three rounds, which
+  does not follow an edge that moved further, so seed brackets stay 5 to 7 ps wide and seed 5
+  put two edges at the same phase. A wider start span or more rounds would close them at more
+  cost.
+- The bench cost. A nominal call costs 7.4 CPU minutes at tt and 6.5 at ss, and a seed about 4
+  (about 2 minutes on two workers at tt), against about 1 and well under 1 for a bench of 4 CPU
+  minutes a corner. The settling cut and the small first step took the ss call from 8.1 CPU
+  minutes. Every REF edge teaches one bit
+  about one edge, and every slot of one DCO period costs about 2.6 CPU seconds of dco and tdc,
+  so six rounds of 20 slots cost about 5 CPU minutes before any settling. Cutting the rounds
+  needs more than one bit from each REF edge.
+- The ff cost. With the small first step the ff timing runs start cleanly (bands 73 and 72),
+  but the first search run at ff still collapsed at 1.46 to 1.75 ns, in trap and in gear, and
+  went on at 1 ps. Just before the collapse ngspice reported a singular matrix at the thermal
+  node of a coarse-bank device (xdco.nc4_0), and a 1 Tohm shunt on every node (rshunt) did not
+  help. That run was stopped, so the ff column above is the earlier run.
+- The latch read. We tried placing each REF edge from the latch differential v(OUTP) - v(OUTN)
+  of the deciding sampler, read at a fixed delay after REF_B's crossing. A REF phase scan at tt
+  (17 REF edges about 0.2 ps apart across one edge) showed that its zero moves with the read
+  delay. For a crossing sampler it is within 0.15 ps of the decision at 12.5 to 25 ps, but for
+  a threshold sampler it sits 1.4 ps late at 12.5 ps and 0.2 ps late at 20 ps, because the
+  input keeps moving during the evaluation. At 20 ps the differential saturates at about 1 ps
+  from the edge. A search that placed REF edges from the 20 ps zero and closed the brackets by
+  decisions agreed with the bisection within 0.56 ps on every edge at tt. It took 140 REF edges
+  and 9.6 CPU minutes for a 1.2 ps widest bracket, against 120 REF edges and 0.8 ps for the
+  bisection, because a REF edge lands up to 0.9 ps from its target when the slot layout changes
+  between rounds. It was not kept. Both runs were scripts outside the benches. A
+  one-round interpolation would need a read that is linear over the bracket and has no offset
+  against the decision, for example the decision time of the latch, which was not tried.
 - The previous interface figures of the tdc (REF_B input charge, P input capacitance) were not
   measured again. Each ring node now also drives one 4-fin servo input.

@@ -1,6 +1,8 @@
 """Sampled TDC edges of the tdc on the real dco, found by bisection on the REF_B phase."""
 
 import re
+import resource
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,6 +21,9 @@ RING_EDGES = np.arange(0, EDGES, 2)
 # One REF edge every DCO period. REF_B stays high for half a period, so every sample
 # has about 140 ps to resolve and as long again to precharge.
 SETTLE = 1.5e-9  # the ring and the VM servo settle from the initial conditions
+# Later runs start VM at its settled value from the timing run, and the ring period
+# settles within two cycles of the initial conditions.
+ROUND_SETTLE = 0.7e-9
 REF_RAMP = 25e-12
 REF_DELAY_GUESS = 20e-12
 APERTURE_GUESS_UI = -0.005
@@ -28,8 +33,10 @@ ROUNDS = 6
 SLOT_PERIODS = 1
 SEED_ROUNDS = 3
 STEPS_PER_PERIOD = 60
-# The transient can collapse while a sampler resolves close to its edge, with the step at
-# period/60 and at 2 ps alike, so such a run is repeated with this step.
+# Without small first steps, trap collapses near 60 ps in the ff start-up. Any corner can
+# still collapse while a sampler resolves close to its edge. Such a run is repeated with
+# gear, and only then with trap at FALLBACK_STEP, which costs about four times as much.
+FIRST_STEP = 0.05e-12
 FALLBACK_STEP = 1e-12
 MISPLACED = 2  # samples an edge may have on its wrong side (metastable decisions)
 GUESS_PERIOD = 1 / 3.6e9
@@ -187,7 +194,7 @@ xtdc VTDC 0 REF_B {bus("P", 5)} {bus("T", 10)} tdc
 * The ring's operating point is singular at the varactor nodes, so every node is set.
 .ic v(P0)=0 v(P1)={{vdd}} v(P2)=0 v(P3)={{vdd}} v(P4)={{vdd/2}} v(xtdc.VM)={vm_start:.4f}
 .options method=trap noopiter
-.tran {step:.4g} {stop:.6g} 0 {step:.4g} uic
+.tran {FIRST_STEP:.4g} {stop:.6g} 0 {step:.4g} uic
 .control
 set wr_singlescale
 run
@@ -300,8 +307,10 @@ def spacing(edges_ui, period_s):
     error = circular(edges_ui - np.arange(EDGES) / EDGES)
     aperture = float(np.mean(error))
     error = error - aperture
+    # A gap of exactly -1/20 is a code of zero width (two edges on one place under mismatch),
+    # a spacing error of one whole step; only edges that pass each other are refused.
     all_gaps = np.diff(np.append(error, error[0]))
-    if np.any(all_gaps <= -1 / EDGES):
+    if np.any(all_gaps < -1 / EDGES - 1e-9):
         raise ValueError(f"edges out of order: {np.round(edges_ui, 4)}")
     ring = error[RING_EDGES]
     ring_gaps = np.diff(np.append(ring, ring[0]))
@@ -322,16 +331,24 @@ def worst(results, key):
 
 # BISECTION
 def run_deck(text, folder, step):
-    """Run a deck; on a collapsed timestep run it again with the step held at FALLBACK_STEP."""
-    try:
-        spice.run(text, folder, "edges", timeout=3600)
-    except spice.SimulationError:
-        log = Path(folder, "edges.log")
-        if step <= FALLBACK_STEP or not log.exists() or "timestep too small" not in log.read_text().lower():
-            raise
-        held = text.replace(f".tran {step:.4g} ", f".tran {FALLBACK_STEP:.4g} ").replace(
-            f" 0 {step:.4g} uic", f" 0 {FALLBACK_STEP:.4g} uic")
-        spice.run(held, folder, "edges", timeout=3600)
+    """Run a deck; on a collapsed time step run it again with gear, then with the step held.
+
+    The method that finished (trap, gear or trap held) is left in method.txt.
+    """
+    tries = [("trap", text),
+             ("gear", text.replace(".options method=trap", ".options method=gear"))]
+    if step > FALLBACK_STEP:
+        tries.append(("trap held", text.replace(f" 0 {step:.4g} uic", f" 0 {FALLBACK_STEP:.4g} uic")))
+    for n, (method, deck_text) in enumerate(tries):
+        try:
+            spice.run(deck_text, folder, "edges", timeout=3600)
+            Path(folder, "method.txt").write_text(method + "\n")
+            return method
+        except spice.SimulationError:
+            log = Path(folder, "edges.log")
+            if n == len(tries) - 1 or not log.exists() or "timestep too small" not in log.read_text().lower():
+                raise
+            Path(folder, f"edges_{method.replace(' ', '_')}.log").write_text(log.read_text())
 
 
 def supply_power(time, data, vdd, start, stop):
@@ -367,7 +384,7 @@ def ring_timing(header, netlist, vdd, band, folder):
     period = float(np.median(np.diff(rises)))
     if not 0.5 / 3.6e9 < period < 2 / 3.6e9:
         raise spice.SimulationError(f"{folder}: dco period {period:.4g} s is far from 3.6 GHz")
-    return period, float(rises[rises > SETTLE][0]), float(data[-1, 16]), static
+    return period, float(rises[rises > ROUND_SETTLE][0]), float(data[-1, 16]), static
 
 
 def find_band(header, netlist, vdd, band, folder):
@@ -391,6 +408,7 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
     start is an earlier result on the same band (the nominal run): its REF timing is reused,
     and the bisection begins at its edges with a narrower span and fewer rounds.
     """
+    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     corner = spice.corner_name()
     header = spice.header_text()
     vdd = spice.vdd()
@@ -466,6 +484,8 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
                   resolution_ps=max(width.values()) * period_s * 1e12,
                   timing=(sources, measured))
     result["edges_partial"] = found
+    result["cpu_minutes"] = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start) / 60
+    result["methods"] = dict(Counter(path.read_text().strip() for path in folder.rglob("method.txt")))
     if len(edges) == EDGES:
         result["edges_ui"] = np.array([found[k] for k in range(EDGES)])
         result.update(spacing(result["edges_ui"], period_s))

@@ -95,6 +95,16 @@ def test_swapped_sampler_is_caught():
         tdc_edges.spacing(np.array([found[k] for k in range(20)]), PERIOD)
 
 
+def test_coincident_edges_read_one_whole_step():
+    edges = IDEAL.copy()
+    edges[8] = edges[7]
+    figures = tdc_edges.spacing(edges, PERIOD)
+    assert figures["spacing_error_all_ps"] == pytest.approx(1e12 * PERIOD / 20, rel=0.11)
+    edges[8] = edges[7] - 0.01
+    with pytest.raises(ValueError):
+        tdc_edges.spacing(edges, PERIOD)
+
+
 def test_edge_with_samples_on_one_side_fails():
     theta = np.linspace(0.01, 0.04, 8)
     with pytest.raises(spice.SimulationError):
@@ -236,3 +246,43 @@ def test_supply_power_of_a_known_current():
     assert tdc_edges.supply_power(time, data, 0.7, 0, 1e-9) == pytest.approx(14e-6)
     with pytest.raises(spice.SimulationError):
         tdc_edges.supply_power(time, data, 0.7, 2e-9, 3e-9)
+
+
+# COLLAPSED RUNS
+def collapsing_run(fails, calls):
+    """A stand-in for spice.run whose first runs stop on a collapsed time step."""
+    def run(text, folder, name, timeout):
+        calls.append(text)
+        log = "doAnalyses: TRAN:  Timestep too small" if len(calls) <= fails else "done"
+        Path(folder, f"{name}.log").write_text(log)
+        if len(calls) <= fails:
+            raise spice.SimulationError("collapsed")
+        return log
+    return run
+
+
+DECK = ".options method=trap noopiter\n.tran 5e-14 3e-09 0 4.63e-12 uic\n"
+
+
+@pytest.mark.parametrize("fails, method", [(0, "trap"), (1, "gear"), (2, "trap held")])
+def test_collapsed_run_falls_back_to_gear_then_to_the_held_step(tmp_path, monkeypatch, fails, method):
+    calls = []
+    monkeypatch.setattr(spice, "run", collapsing_run(fails, calls))
+    assert tdc_edges.run_deck(DECK, tmp_path, 4.63e-12) == method
+    assert (tmp_path / "method.txt").read_text().strip() == method
+    assert len(calls) == fails + 1
+    if fails >= 1:
+        assert "method=gear" in calls[1]
+    if fails == 2:
+        assert "method=trap" in calls[2] and " 0 1e-12 uic" in calls[2]
+
+
+def test_three_collapsed_runs_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", collapsing_run(3, []))
+    with pytest.raises(spice.SimulationError):
+        tdc_edges.run_deck(DECK, tmp_path, 4.63e-12)
+
+
+def test_deck_starts_with_small_steps():
+    text = tdc_edges.deck("* header", "* cells", 0.7, 56, [1e-9], 1e-10, 2e-9, 4.63e-12, 0.41)
+    assert ".tran 5e-14 2e-09 0 4.63e-12 uic" in text
