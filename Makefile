@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS))) $(NETLIST_DIR)/INVx1_ASAP7_75t_R.spice
 KIT_NETLIST := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 
-.PHONY: all build netlists test model-lock lock clean
+.PHONY: all build netlists test model-lock tdc lock clean
 
 all: build model-lock
 
@@ -34,6 +34,14 @@ test:
 model-lock: build
 	$(PYTHON) benches/model.py --corner tt --folder build/model_tt \
 	  --lock-plot doc/img/lock_from_reset_tt.png
+
+# TDC UNDER MISMATCH
+# Nominal edges and 20 fixed seeds at every corner, about 80 CPU minutes a corner, so it runs
+# outside CI and its results are recorded in doc/tdc.rst.
+tdc: build
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/tdc.py --corner $$corner --folder build/tdc_$$corner || exit 1; \
+	done
 
 # TYPICAL LOCK
 # The whole 180-cycle loop on transistors, over an hour of one core; CI judges lock by the
