@@ -17,30 +17,46 @@ The variable phase is the count C of DCO edges plus the fraction xi from a ring-
 
 ## Results
 
-Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Each names the bench that made it and whether it comes from the schematic or the model; there is no layout yet. signoff/pending lists every row that is not built or not met.
+Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Each names the bench that made it and whether it comes from the schematic or the model; there is no layout yet. The model's figures take their parameters from schematic block runs made by the same bench at the same corner. Jitter is an estimate from simulated sensitivities and device noise. The figures come from runs of each bench one corner at a time outside CI (named in the notes under doc/), and CI's `signoff run` repeats every bench but the tdc bench. signoff/pending lists every row that is not built or not met.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | band_low (GHz) | at most 3.2 | 2.14 | 1.80 | 2.38 | dco bench, schematic |
 | band_high (GHz) | at least 4.8 | 8.07 | 5.83 | 10.91 | dco bench, schematic |
-| band_overlap (%) | at least 30 | 62.6 | 64.9 | 60.7 | dco bench, schematic |
-| band_spacing (fine codes) | at most 32 | 24.1 | 22.5 | 25.8 | dco bench, schematic |
-| count_errors | 0 | 0 | 0 | 0 | sampler bench, schematic |
+| band_overlap (%) | at least 30 | 62.7 | 65.1 | 58.8 | dco bench, schematic |
+| band_spacing (fine codes) | at most 32 | 24.0 | 22.4 | 25.7 | dco bench, schematic |
+| count_errors (and both long carries) | 0 | 0 | 0 | 0 | sampler bench, schematic |
 | duty_cycle (%) | 45 to 55 | 51.1 | 50.9 | 51.3 | buffer bench, schematic |
-| lock_transistors_tt (UI) | at most 0.05 | 0.0010 | | | loop bench, schematic |
-| model_agreement (%) | at most 20 | 25.5 | not measured | not measured | loop bench, schematic against the model |
-| tdc_spacing (ps) | at most 3 | 12.0 (no mismatch) | 12.7 | 8.4 | tdc development bench, schematic, not a signoff bench yet |
-| bandwidth (MHz), peaking (dB) | 2 to 5, at most 2 | 3.43, 1.33 | | | model at nominal gain, not yet from block runs |
+| tdc_spacing (ps) | at most 3 | 6.2 (4 of 20 seeds), not met | not run | not run | tdc bench, schematic |
+| ten ring phases, no mismatch (ps) | | 0.51 | 0.81 | 1.66 | tdc bench, schematic |
+| lock_time (us) | at most 3 | 1.11 | 1.11 | 1.11 | model bench, model |
+| bandwidth (MHz) | 2 to 5 | 3.45 | 3.38 | 3.78 | model bench, model |
+| peaking (dB) | at most 2 | 1.33 | 1.35 | 1.34 | model bench, model |
+| lock_hold (loss-of-lock events) | 0 | 0 | 1, not met | 0 | model bench, model |
+| jitter (ps, estimate) | at most 5 (stretch 4) | 4.47 | 5.28, not met | 4.24 | model bench, model |
+| spur (dBc) | at most -35 | -36.1 | -32.8, not met | -38.9 | model bench, model |
+| lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0135 | 0.0135 | 0.0104 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner) |
+| model_agreement (%) | at most 20 | 9.4 | 12.2 | 4.8 | loop bench, settling run against the model |
+| ten transistor cycles: slips, sign | 0, right | 0, right | 0, right (before the last tdc change) | 0, right | loop bench, schematic |
+| logic_bench (failures) | 0 | 0 | | | logic bench, RTL against the model |
+| logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus |
+| power, setup_slack, hold_slack, route_violations | | not built | | | |
 
-![Lock transient at tt, loop bench, schematic](doc/img/lock_transient_tt.png)
+![Lock from reset at tt, model bench, model](doc/img/lock_from_reset_tt.png)
 
-The fine step at 3.6 GHz is 1.50, 1.76 and 1.39 MHz at tt, ss and ff (dco bench, schematic). The closed loop on transistors at tt took 76.8 CPU minutes (loop bench). The figures above come from the benches run one corner at a time outside CI, and CI's `signoff run` repeats them.
+![Phase noise by source at tt, model bench, model estimate](doc/img/phase_noise_tt.png)
+
+The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, with the first loop logic and tdc) locked to 0.0010 UI in 76.8 CPU minutes. It has not been rerun with the present logic and tdc. doc/loop.rst has the two-run method and its CPU cost.
+
+![Lock transient at tt, whole loop on transistors, schematic](doc/img/lock_transient_tt.png)
 
 ## Building and testing
 
-The project needs ngspice 45 with OSDI and XSPICE, xschem, Verilator, Python 3 with NumPy, SciPy, Matplotlib and pytest (installed by .ci/run into a venv from requirements.txt), the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending, which CI prints.
+The project needs ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Verilog, a C++ compiler, Python 3 with NumPy, SciPy, Matplotlib and pytest (installed by .ci/run into a venv from requirements.txt), the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending, which CI prints.
 
 ```
-make          # netlists, co-simulation library, and the typical-corner lock with its plot
+make          # netlists, co-simulation libraries, and the model's lock from reset at tt with its plot
+make lock     # the whole loop on transistors at tt, 180 REF cycles (over an hour)
+make tdc      # the tdc under mismatch, 20 seeds at every corner (about 80 CPU minutes a corner)
 make test     # pytest, then signoff run signoff/mystic_tick.toml
 ```
