@@ -40,7 +40,7 @@ Blocks
      - VDD VSS REF_B CKV Q[4:0] CR[4:0] CN[4:0]
    * - tdc
      - xschem
-     - 192
+     - 235
      - VDD VSS REF_B P[4:0] T[9:0]
    * - ref_buffer
      - xschem
@@ -52,11 +52,11 @@ Blocks
      - VDD VSS P0 EN CLK_OUT
    * - mystic_tick_analog
      - SPICE
-     - 759
+     - 802
      - the blocks above
    * - adpll_core
      - SystemVerilog
-     - (not synthesised yet)
+     - about 34,000 ASAP7 cells (synthesis outside the flow)
      - clk rst_n T CR CN Nr presets; FC FF EN
 
 The tdc resolves its 20 phases with 10 samplers. Each sampled wave has both of its edges in the period, so T[9:0] carries 20 states.
@@ -89,17 +89,17 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - dco bench, schematic
    * - band_overlap (%)
      - at least 30
-     - 62.6
-     - 64.9
-     - 60.7
+     - 62.7
+     - 65.1
+     - 58.8
      - dco bench, schematic
    * - band_spacing (fine codes)
      - at most 32
-     - 24.1
-     - 22.5
-     - 25.8
+     - 24.0
+     - 22.4
+     - 25.7
      - dco bench, schematic
-   * - count_errors
+   * - count_errors, both long carries included
      - 0
      - 0
      - 0
@@ -111,32 +111,82 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - 50.9
      - 51.3
      - buffer bench, schematic
-   * - lock_transistors_tt (UI)
-     - at most 0.05
-     - 0.0010
-     - -
-     - -
-     - loop bench, schematic
-   * - model_agreement (%)
-     - at most 20
-     - 25.5
-     - not measured
-     - not measured
-     - loop bench, schematic against the model
    * - tdc_spacing (ps)
      - at most 3
-     - 12.0 (no mismatch)
-     - 12.7
-     - 8.4
-     - tdc development bench, schematic, not a signoff bench yet
-   * - bandwidth (MHz), peaking (dB)
-     - 2 to 5, at most 2
-     - 3.43, 1.33
+     - 6.2 over 4 of 20 seeds, not met
+     - not run
+     - not run
+     - tdc bench, schematic
+   * - ten ring phases with no mismatch (ps)
+     - -
+     - 0.51
+     - 0.81
+     - 1.66
+     - tdc bench, schematic
+   * - lock_time (us)
+     - at most 3
+     - 1.11
+     - 1.11
+     - 1.11
+     - model bench, model
+   * - bandwidth (MHz)
+     - 2 to 5
+     - 3.45
+     - 3.38
+     - 3.78
+     - model bench, model
+   * - peaking (dB)
+     - at most 2
+     - 1.33
+     - 1.35
+     - 1.34
+     - model bench, model
+   * - lock_hold (loss-of-lock events)
+     - 0
+     - 0
+     - 1, not met
+     - 0
+     - model bench, model
+   * - jitter (ps, estimate)
+     - at most 5
+     - 4.47
+     - 5.28, not met
+     - 4.24
+     - model bench, model
+   * - spur (dBc)
+     - at most -35
+     - -36.1
+     - -32.8, not met
+     - -38.9
+     - model bench, model
+   * - lock_transistors_tt, lock_transistors (UI)
+     - at most 0.05
+     - 0.0135
+     - 0.0135
+     - 0.0104
+     - loop bench, settling run with behavioural DCO, counter, samplers and tdc fitted at the corner
+   * - model_agreement (%)
+     - at most 20
+     - 9.4
+     - 12.2
+     - 4.8
+     - loop bench, settling run against the model
+   * - logic_bench (failures), logic_reset (unknown outputs)
+     - 0, 0
+     - 0, 0
      - -
      - -
-     - model at nominal gain, not yet from block runs
+     - logic bench, RTL against the model, Icarus
+   * - power, setup_slack, hold_slack, route_violations
+     - -
+     - not built
+     - -
+     - -
+     - -
+
+The figures come from runs of each bench one corner at a time outside CI. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``, with the first logic and tdc) locked to 0.0010 UI.
 
 Not yet built or not met
 ------------------------
 
-signoff/pending lists every row, cell and fault of the specification that is not built or not met, with its reason. In short: the tdc misses its 3 ps spacing limit by a systematic aperture difference between its two sampler kinds, the start-up sequencer, gain normalisation, lock detection, band stepping and registers are not written, the noise, spur and power models are not written, and at ss and ff the loop bench runs only the ten transistor cycles of the two-run method.
+signoff/pending lists every row, cell and fault of the specification that is not built or not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases only without mismatch, and its interpolated edges sit 4 to 6 ps late; at ss the REF edge pulls the ring through the tdc's samplers (spur), the jitter estimate is 0.3 ps over its limit, and one lock-hold case slips; the power bench and the logic's stock flow are not built; the benches' CPU time is over its budget.
