@@ -71,7 +71,7 @@ Phase noise and jitter
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter and phase noise below are estimates from simulated sensitivities and device noise. No run shows random jitter by itself.
 
-The DCO's phase noise follows the impulse sensitivity function (ISF) method of Hajimiri and Lee. ``mystic_tick.blocks`` runs the whole analog top (all leaf cells, 759 FinFETs) at the band and fine code that calibration reaches for Nr = 14 + 2/5, with REF held low through 50 Ω:
+The DCO's phase noise follows the impulse sensitivity function (ISF) method of Hajimiri and Lee. ``mystic_tick.blocks`` runs the whole analog top (all leaf cells, 802 FinFETs) at the band and fine code that calibration reaches for Nr = 14 + 2/5, with REF held low through 50 Ω:
 
 - The reference run has no stimulus. The kicked run adds 12 charge kicks of 0.4 fC (about 5 % of the node's charge swing) into P0, 1.382 periods apart so that their phases spread evenly over the cycle. The lead of every ring edge over the reference run, averaged between kicks, gives the phase each kick leaves. Divided by the kick charge it is Γ(x)/q_max in rad per coulomb, so q_max never has to be estimated separately.
 - ``noise.fourier_fit`` fits four harmonics to the 12 samples. Γ_dc and Γ_rms are the mean and the r.m.s. of the fit. On the 20 kicks of an earlier tt run, six harmonics on all 20 and four on the first 12 gave the same Γ_rms within 0.5 % and Γ_dc within 0.0007 rad/fC, and the kicked and reference runs are 36 % shorter with 12 kicks.
