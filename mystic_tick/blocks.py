@@ -207,20 +207,10 @@ def noise_run(phases, volts, folder):
     """Noise current density into P_0 (A^2/Hz, one-sided) at each bias point."""
     folder = Path(folder)
     netlist = spice.netlist_text(["dco"])
-    text = netlist if "subckt" in netlist.lower() else expand(netlist)
+    text = netlist if "subckt" in netlist.lower() else spice.expand(netlist)
     spice.run(noise_deck(text, volts), folder, "noise")
     spectra = []
     for n in range(len(phases)):
         freq, data = spice.read_wrdata(folder / f"noise_{n}.txt", 1)
         spectra.append(data[:, 0] ** 2)
     return dict(freq=freq, phases=np.asarray(phases), spectra=np.array(spectra))
-
-
-def expand(netlist):
-    """The text of the .include lines of built cells."""
-    def read(match):
-        path = Path(match.group(1))
-        if not path.exists():
-            raise spice.SimulationError(f"{path}: missing")
-        return path.read_text()
-    return re.sub(r'(?im)^\.include\s+"([^"]+)"\s*$', read, netlist)

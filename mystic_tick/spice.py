@@ -65,6 +65,16 @@ def netlist_text(cells):
     return "\n".join(lines) + "\n"
 
 
+def expand(netlist):
+    """Replace .include lines of built cells by their text, so subckts can be copied."""
+    def read(match):
+        path = Path(match.group(1))
+        if not path.exists():
+            raise SimulationError(f"{path}: missing")
+        return path.read_text()
+    return re.sub(r'(?im)^\.include\s+"([^"]+\.spice)"\s*$', read, netlist)
+
+
 def spiceinit(folder):
     Path(folder, ".spiceinit").write_text(
         "set num_threads=1\n"

@@ -70,16 +70,6 @@ def circular(x):
 
 
 # NETLIST
-def expand(netlist):
-    """Replace .include lines of built cells by their text, so subckts can be copied."""
-    def read(match):
-        path = Path(match.group(1))
-        if not path.exists():
-            raise spice.SimulationError(f"{path}: missing")
-        return path.read_text()
-    return re.sub(r'(?im)^\.include\s+"([^"]+\.spice)"\s*$', read, netlist)
-
-
 def subckts(netlist):
     return {m.group(1).lower(): m for m in
             re.finditer(r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*", netlist)}
@@ -413,7 +403,7 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
     header = spice.header_text()
     vdd = spice.vdd()
     band = BANDS[corner] if band is None else band
-    netlist = expand(spice.netlist_text(CELLS))
+    netlist = spice.expand(spice.netlist_text(CELLS))
     if seed is not None:
         netlist = with_mismatch(netlist, seed, sigma_one_fin)
     folder = Path(folder)
