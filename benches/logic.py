@@ -322,6 +322,21 @@ def run_cases(rtl, checks):
                           f"{learned} entries"))
             checks.case(f"drift_165k_{name}_nr_{nr_label(nr)}", record, items)
 
+    # A faster cooling ramp on the slow law keeps phi_e above the lock threshold, so a learn
+    # left open at the end of the ramp would settle only after the integral had drifted and
+    # shrink the last table entry. The supply step then needs more bands than the table gives.
+    slow = plant.BandLaw.slow()
+    ramp = 30_000
+    stop = SETTLE + ramp
+    events = [dict(kind="ramp", start=SETTLE, cycles=ramp, kelvin=-165.0),
+              dict(kind="supply", cycle=stop + 2000, volts=0.035)]
+    record = closed_loop(rtl, slow, 14.4, stop + 4000, events, d_temp=82.5, snapshot=SETTLE)
+    items, _ = hold_checks(record, SETTLE)
+    learned = sum(a != b for a, b in zip(record["spacings_at_snapshot"],
+                                         record["logic"].spacings))
+    items.append(("settled spacings written to the table", learned >= 3, f"{learned} entries"))
+    checks.case("drift_165k_fast_cool_slow_law_nr_14+2/5", record, items)
+
     # Nr writes through the shadow register
     for nr in HOLD_NR:
         events = [dict(kind="nr", cycle=SETTLE, nr=nr + 0.05),

@@ -157,11 +157,31 @@ The spacing table holds 32 entries, for the band pairs from 16 below to 15 above
 chosen band. The table fill writes every entry from the measured bands. Pairs beyond the
 2R measured pairs take the outermost measured spacing on their side, and bands beyond the
 32 entries use the end entries. After a single band step the entry of the pair crossed is
-overwritten once the loop has settled: the first 16-cycle block that starts after the step
-and passes the lock test writes the distance between the total code before the step and the
-settled integral path (R3-9). The entry is written one edge after that block ends. A
-band step in that cycle reads the new value through a bypass, so the table behaves as if
-it were written at once.
+overwritten once the loop has settled (R3-9). The learn ends at the first 16-cycle block,
+among the four that follow the block of the step, that is settled in one of two ways:
+
+- it passes the lock test, or
+- its sum of phi_e differs from the previous block's by less than 16 times LOCK_THR, so
+  phi_e has stopped moving.
+
+The distance between the total code before the step and the integral path at the end of
+that block is the new spacing. It is written only if it lies within half to twice the
+entry it replaces, and a learn with no settled block in those four is dropped. Any further
+band step also drops it. The entry is written one edge after the block ends. A band step
+in that cycle reads the new value through a bypass, so the table behaves as if it were
+written at once.
+
+These limits keep the integral path's drift out of the table. A fast temperature ramp
+holds phi_e just above the lock threshold, so blocks seldom pass while it lasts. Without
+the limits a learn opened late in a 165 K ramp ended about 2000 cycles later, after the
+ramp had stopped and the integral path had drifted 17 codes, and the table's last entry,
+which every band past it uses, took 4.5 codes (6.3 at ss) instead of about 22. This is
+the plant model with the band laws the model bench measured on the schematic. At the
+following supply step each band step then removed too little, the fine code ran to 0 and
+phi_e passed 8 UI at ss. The logic bench case
+drift_165k_fast_cool_slow_law reproduces this on the slow law. In a steady ramp phi_e is
+constant, so the steady-block test still lets the table learn during the ramp, with at
+most 80 cycles of drift in the learned spacing (under a tenth of a band at 3.6 GHz).
 
 The frequency aid tells a frequency step from a phase step by the change of phi_e,
 ``d[n] = phi_e[n] - phi_e[n-1]``:
@@ -437,6 +457,9 @@ drift_165k, warm and cool, 3 Nr    165 K over 200 us from either end, then 35 mV
 nr_write, 3 Nr                     +0.05 then back: no loss of lock, below 0.1 UI
 slip_restart, slip_no_restart      10 UI phase kick: one event, lock and EN low until
                                    relock within 3 us, band search only with restart set
+drift_165k_fast_cool_slow_law      slow law, 165 K cooling over 120 us from 125 C, then
+                                   +35 mV: no loss of lock, below 4 UI, at least 3 table
+                                   entries rewritten
 run_off_top, run_off_bottom        preset start at band 124 or 3 and a 165 K ramp toward
                                    the end: one event at band 127 or 0, restart, EN low
 registers_reach5_restart           REACH 5 and other thresholds written, restart command
@@ -445,11 +468,11 @@ registers_reach5_restart           REACH 5 and other thresholds written, restart
 The same bench compiles ``benches/logic/reset_tb.sv`` with ``iverilog -g2012`` and counts
 unknown bits on every output and every register read-back after reset, in both starts.
 
-Run of this change (``python3 benches/logic.py --folder build/dev/timing/bench``, RTL
-and plant model): 36 cases, 366 checks, failures = 0, no listed miss, unknown_outputs = 0,
-1.0 CPU minutes. Listed misses go in ``tests/cases/logic_misses.txt``. The deliberate
-fault ``tests/faults/logic_band_step_wrong_way.patch`` makes the upward band step go the
-wrong way, and the bench then reports 29 failures.
+Run of the learning limits (``python3 benches/logic.py --folder build/dev/learn/bench``,
+RTL and plant model): 37 cases, 372 checks, failures = 0, no listed miss,
+unknown_outputs = 0, 0.60 CPU minutes. Listed misses go in ``tests/cases/logic_misses.txt``.
+The deliberate fault ``tests/faults/logic_band_step_wrong_way.patch`` makes the upward band
+step go the wrong way, and the bench then reports 41 failures (same run on a patched copy).
 
 Synthesis
 ---------
@@ -457,7 +480,9 @@ Synthesis
 ``make logic-synth`` runs ``yosys -p 'read_slang rtl/adpll_core.sv; synth -top
 adpll_core'`` with ``check -assert``, ``stat`` and ``ltp -noff``, and fails on a latch.
 On this change it maps the core to 42,340 generic cells without a latch, and the longest
-topological path is 209 cells deep (417 before).
+topological path is 209 cells deep (417 before). With the learning limits it maps to
+43,498 cells without a latch, 207 deep. The ASAP7 mapping and OpenSTA run below were not
+repeated for the learning limits.
 
 For timing we map the core to the ASAP7 RVT standard cells at the SS corner with yosys
 (``synth -flatten``, ``dfflibmap``, ``abc -D 4000``) and run OpenSTA on the netlist as

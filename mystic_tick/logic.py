@@ -20,6 +20,7 @@ TABLE_HALF = 16
 MAX_STEPS = 4  # band steps in one cycle
 AID_HOLD = 15  # cycles after a firing in which the aid may not fire the other way
 SPACING_RESET = 24 << OTW_FRAC
+LEARN_BLOCKS = 4  # lock blocks after a band step's own block in which its learn may complete
 
 # STATES
 RESET, SEARCH, TABLE, CHOOSE, NORM16, NORM48, DIVIDE, PRESET, FILL, TRACK, FAIL = range(11)
@@ -129,6 +130,8 @@ class Logic:
         self.steps = 0
         self.block_count = 0
         self.block_sum = 0
+        self.block_signed = 0
+        self.block_previous = 0
         self.lock = 0
         self.learn = 0
         self.learn_index = 0
@@ -430,6 +433,8 @@ class Logic:
         self.aid_hold = 0
         self.block_count = 0
         self.block_sum = 0
+        self.block_signed = 0
+        self.block_previous = 0
         self.learn = 0
 
     def _index(self, coarse):
@@ -510,6 +515,8 @@ class Logic:
         passed = block_end and self.block_sum + magnitude < self.lock_threshold << 4
         if passed:
             self.lock = 1
+        signed_sum = self.block_signed + phi_e
+        steady = block_end and abs(signed_sum - self.block_previous) < self.lock_threshold << 4
 
         # table learning once settled after a single band step
         if self.steps == 1 and not self.aid_fired:
@@ -521,12 +528,20 @@ class Logic:
             self.learn = 0
         elif block_end and self.learn == 1:
             self.learn = 2
-        elif passed and self.learn == 2:
+        elif (passed or steady) and self.learn >= 2:
             settled = integral >> (INTEGRAL_FRAC - OTW_FRAC)
             spacing = self.learn_start - settled if self.learn_up else settled - self.learn_start
-            self.spacings[self.learn_index] = clamp(spacing, 0, SPACING_MAX)
+            spacing = clamp(spacing, 0, SPACING_MAX)
+            held = self.spacings[self.learn_index]
+            if 2 * spacing >= held and spacing <= 2 * held:
+                self.spacings[self.learn_index] = spacing
             self.learn = 0
+        elif block_end and self.learn >= 2:
+            self.learn = 0 if self.learn == LEARN_BLOCKS + 1 else self.learn + 1
         self.block_sum = 0 if block_end else self.block_sum + magnitude
+        if block_end:
+            self.block_previous = signed_sum
+        self.block_signed = 0 if block_end else signed_sum
         self.block_count = (self.block_count + 1) & 15
 
         self.integral = integral

@@ -76,9 +76,9 @@ class BandLaw:
     # The DCO document gives, for each corner's run of benches/dco.py outside CI, the
     # slowest band at fine code 48, the fastest at fine code 16 and the fine step at 3.6 GHz.
     # The ring period is close to linear in load, so the law is period = t0 + a*coarse +
-    # b*fine fitted to those three figures. The temperature and supply coefficients are the
-    # plan's figures (8 to 16 bands over 165 K, 0.72 UI per cycle at 3.6 GHz for 35 mV)
-    # until the model bench measures them.
+    # b*fine fitted to those three figures. The temperature coefficients are those measured
+    # on the schematic by the model bench's supply and temperature runs at each corner. The
+    # supply coefficient is still the plan's figure (0.72 UI per cycle at 3.6 GHz for 35 mV).
     @classmethod
     def from_figures(cls, reach_low_hz, reach_high_hz, fine_step_hz, temp_coeff, supply_coeff):
         fine_period = fine_step_hz / 3.6e9 ** 2
@@ -91,15 +91,15 @@ class BandLaw:
 
     @classmethod
     def typical(cls):
-        return cls.from_figures(2.142e9, 8.074e9, 1.50e6, -6.4e-4, 1.43)
+        return cls.from_figures(2.142e9, 8.074e9, 1.50e6, -1.141e-3, 1.43)
 
     @classmethod
     def slow(cls):
-        return cls.from_figures(1.797e9, 5.834e9, 1.76e6, -1.0e-3, 1.43)
+        return cls.from_figures(1.797e9, 5.834e9, 1.76e6, -1.302e-3, 1.43)
 
     @classmethod
     def fast(cls):
-        return cls.from_figures(2.382e9, 10.906e9, 1.39e6, -4.5e-4, 1.43)
+        return cls.from_figures(2.382e9, 10.906e9, 1.39e6, -9.78e-4, 1.43)
 
 
 # SAMPLERS

@@ -43,6 +43,7 @@ module adpll_core (
   localparam int MaxSteps  = 4;
   localparam int TdcCodes  = 20;
   localparam logic [3:0] AidHold = 4'd15;
+  localparam int LearnBlocks = 4;  // lock blocks in which a learn may settle
 
   localparam logic signed [TotalW-1:0] IntegMax  = (TotalW'(1) <<< (IntegFrac + 7)) - 1;
   localparam logic signed [TotalW-1:0] IntegMin  = -(TotalW'(1) <<< (IntegFrac + 7));
@@ -161,8 +162,10 @@ module adpll_core (
   logic                     aid_negative_q, aid_negative_d;
   logic [3:0]               block_count_q, block_count_d;
   logic [24:0]              block_sum_q, block_sum_d;
+  logic signed [24:0]       block_signed_q, block_signed_d;  // phi_e summed over the block
+  logic signed [24:0]       block_previous_q, block_previous_d;
   logic                     lock_q, lock_d;
-  logic [1:0]               learn_q, learn_d;
+  logic [2:0]               learn_q, learn_d;
   logic [4:0]               learn_index_q, learn_index_d;
   logic                     learn_up_q, learn_up_d;
   logic signed [TotalW-26:0] learn_start_q, learn_start_d;
@@ -440,6 +443,7 @@ module adpll_core (
 
   // A learned entry is written one edge late and read through learn_value until then.
   logic [SpacingW-1:0] learn_value;
+  logic                learn_write;
 
   // The offsets of the bands within reach depend only on the band and the table, so they
   // settle while the samples do.
@@ -470,9 +474,9 @@ module adpll_core (
     for (int j = 0; j < MaxSteps; j++) begin
       up_index[j]     = clamp_index(band_index_q + 9'(j));
       down_index[j]   = clamp_index(band_index_q - 9'(j + 1));
-      up_spacing[j]   = (learn_write_q && learn_index_q == up_index[j])
+      up_spacing[j]   = (learn_write && learn_index_q == up_index[j])
                       ? learn_value : spacing_q[up_index[j]];
-      down_spacing[j] = (learn_write_q && learn_index_q == down_index[j])
+      down_spacing[j] = (learn_write && learn_index_q == down_index[j])
                       ? learn_value : spacing_q[down_index[j]];
     end
     up_sum[0]   = '0;
@@ -647,6 +651,18 @@ module adpll_core (
   assign slip       = !first && ((phi_e_mag > (PhaseW+1)'(slip_thr_q)) || run_off);
 
   // TABLE LEARNING
+  // A learn also settles on a block whose phi_e sum is within the lock threshold of the
+  // last block's, so the table still learns while phi_e rides above the threshold in a ramp.
+  logic signed [24:0] signed_sum;
+  logic signed [25:0] block_change;
+  logic [25:0]        block_change_mag;
+  logic               block_steady;
+
+  assign signed_sum       = block_signed_q + 25'(phi_e);
+  assign block_change     = 26'(signed_sum) - 26'(block_previous_q);
+  assign block_change_mag = block_change[25] ? 26'(-block_change) : 26'(block_change);
+  assign block_steady     = block_end && (block_change_mag < {6'd0, lock_thr_q, 4'd0});
+
   // The settled code is registered and the table entry written one edge later. Until then
   // the band step reads the new value through learn_value.
   logic signed [IntegW-26:0] settled;
@@ -660,6 +676,14 @@ module adpll_core (
   assign learn_value = (learned < 0) ? '0
                      : (learned > (TotalW-24)'((1 << SpacingW) - 1)) ? '1
                      : SpacingW'(learned);
+
+  // A spacing outside half to twice the entry it replaces is refused.
+  logic [SpacingW-1:0] learn_held;
+
+  assign learn_held  = spacing_q[learn_index_q];
+  assign learn_write = learn_write_q
+                    && ({learn_value, 1'b0} >= {1'b0, learn_held})
+                    && ({1'b0, learn_value} <= {learn_held, 1'b0});
 
   // START-UP MULTIPLIER
   // One multiplier serves the gain check, the preset and the table fill.
@@ -829,6 +853,8 @@ module adpll_core (
     aid_negative_d = aid_negative_q;
     block_count_d  = block_count_q;
     block_sum_d    = block_sum_q;
+    block_signed_d   = block_signed_q;
+    block_previous_d = block_previous_q;
     lock_d         = lock_q;
     learn_d        = learn_q;
     learn_index_d  = learn_index_q;
@@ -847,7 +873,7 @@ module adpll_core (
     product_d      = product_q;
     delta_product_d = delta_product_q;
 
-    if (learn_write_q) begin
+    if (learn_write) begin
       spacing_we    = 1'b1;
       spacing_waddr = learn_index_q;
       spacing_wdata = learn_value;
@@ -1013,6 +1039,8 @@ module adpll_core (
           aid_hold_d    = '0;
           block_count_d = '0;
           block_sum_d   = '0;
+          block_signed_d   = '0;
+          block_previous_d = '0;
           learn_d       = '0;
         end
       end
@@ -1048,21 +1076,28 @@ module adpll_core (
       end
 
       if (steps == 3'd1 && !aid_fire) begin
-        learn_d       = 2'd1;
+        learn_d       = 3'd1;
         learn_up_d    = coarse_step > coarse_base;
         learn_index_d = table_index((coarse_step > coarse_base) ? coarse_base : coarse_step,
                                     centre);
         learn_start_d = total_start[TotalW-1:25];
       end else if (steps != 3'd0) begin
         learn_d = '0;
-      end else if (block_end && learn_q == 2'd1) begin
-        learn_d = 2'd2;
-      end else if (block_pass && learn_q == 2'd2) begin
+      end else if (block_end && learn_q == 3'd1) begin
+        learn_d = 3'd2;
+      end else if ((block_pass || block_steady) && learn_q >= 3'd2) begin
         learn_write_d = 1'b1;
         settled_d     = settled;
         learn_d       = '0;
+      end else if (block_end && learn_q >= 3'd2) begin
+        // A learn not settled within LearnBlocks lock blocks is dropped.
+        learn_d = (learn_q == 3'(LearnBlocks + 1)) ? '0 : learn_q + 3'd1;
       end
       block_sum_d   = block_end ? '0 : block_sum_q + 25'(phi_e_mag);
+      block_signed_d = block_end ? '0 : signed_sum;
+      if (block_end) begin
+        block_previous_d = signed_sum;
+      end
       block_count_d = block_count_q + 4'd1;
 
       if (slip) begin
@@ -1226,6 +1261,8 @@ module adpll_core (
       aid_negative_q <= 1'b0;
       block_count_q  <= '0;
       block_sum_q    <= '0;
+      block_signed_q   <= '0;
+      block_previous_q <= '0;
       lock_q         <= 1'b0;
       learn_q        <= '0;
       learn_index_q  <= '0;
@@ -1289,6 +1326,8 @@ module adpll_core (
       aid_negative_q <= aid_negative_d;
       block_count_q  <= block_count_d;
       block_sum_q    <= block_sum_d;
+      block_signed_q   <= block_signed_d;
+      block_previous_q <= block_previous_d;
       lock_q         <= lock_d;
       learn_q        <= learn_d;
       learn_index_q  <= learn_index_d;

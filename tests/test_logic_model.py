@@ -188,3 +188,64 @@ def test_bench_missing_misses_file_fails(tmp_path, monkeypatch):
     listed.write_text("# heading\ncase_a  # why\n\ncase_b\n")
     monkeypatch.setattr(module, "MISSES", listed)
     assert module.read_misses() == ["case_a", "case_b"]
+
+
+# TABLE LEARNING
+def block_end_core(learned, held, learn=2, block_sum=0, previous=0, threshold=logic.LOCK_RESET):
+    """A tracking core at a block end with a learn open, phi_e = 0 and the settled code at
+    30 fine codes."""
+    core = logic.Logic()
+    core.state = logic.TRACK
+    core.nr = logic.NR_RESET
+    core.gain = 200
+    core.lock_threshold = threshold
+    core.integral = 30 << logic.INTEGRAL_FRAC
+    core.centre = core.coarse = 64
+    core.block_count = 15
+    core.block_sum = block_sum
+    core.block_previous = previous
+    core.learn, core.learn_index, core.learn_up = learn, 16, 1
+    core.learn_start = (30 << 8) + learned
+    core.spacings[16] = held
+    core._track(logic.NR_RESET, 0)
+    return core
+
+
+@pytest.mark.parametrize("learned, held, kept", [
+    (22 << 8, 24 << 8, 22 << 8),
+    (12 << 8, 24 << 8, 12 << 8),
+    (1152, 24 << 8, 24 << 8),  # the 4.5 codes of a learn that settled after a ramp
+    (49 << 8, 24 << 8, 24 << 8),
+    (24 << 8, 1152, 1152),
+])
+def test_learn_refuses_spacing_far_from_held(learned, held, kept):
+    core = block_end_core(learned, held)
+    assert core.spacings[16] == kept
+    assert core.learn == 0
+
+
+def test_learn_dropped_after_lock_blocks():
+    failing = dict(block_sum=1 << 20, previous=1 << 20)
+    core = block_end_core(22 << 8, 24 << 8, learn=2, **failing)
+    assert (core.learn, core.spacings[16]) == (3, 24 << 8)
+    core = block_end_core(22 << 8, 24 << 8, learn=logic.LEARN_BLOCKS + 1, **failing)
+    assert (core.learn, core.spacings[16]) == (0, 24 << 8)
+
+
+def test_learn_settles_on_steady_block_above_threshold():
+    core = block_end_core(22 << 8, 24 << 8, block_sum=1 << 20, previous=0, threshold=1)
+    assert (core.learn, core.spacings[16]) == (0, 22 << 8)
+    core = block_end_core(22 << 8, 24 << 8, block_sum=1 << 20, previous=16, threshold=1)
+    assert (core.learn, core.spacings[16]) == (3, 24 << 8)
+    core = block_end_core(22 << 8, 24 << 8, block_sum=1 << 20, previous=-16, threshold=1)
+    assert (core.learn, core.spacings[16]) == (3, 24 << 8)
+
+
+def test_learn_after_fast_ramp_holds_lock():
+    ramp, settle = 30_000, 1000
+    events = [dict(kind="ramp", start=settle, cycles=ramp, kelvin=-165.0),
+              dict(kind="supply", cycle=settle + ramp + 2000, volts=0.035)]
+    record = plant.simulate(plant.BandLaw.slow(), 14.4, settle + ramp + 4000, events,
+                            d_temp=82.5)
+    assert record["lol"][-1] == 0
+    assert np.nanmax(np.abs(record["phi_e"][settle:])) < 4.0

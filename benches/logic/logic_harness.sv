@@ -34,7 +34,7 @@ module logic_harness (
   output logic [20:0]  nr_shadow_o,
   output logic [15:0]  lol_count_o,
   output logic         aid_blocked_o,
-  output logic [1:0]   learn_o,
+  output logic [2:0]   learn_o,
   output logic [6:0]   centre_o,
   output logic [6:0]   sar_o,
   output logic [24:0]  block_sum_o,
@@ -70,7 +70,7 @@ module logic_harness (
     spacing_hash_o = '0;
     for (int j = 0; j < 32; j++) begin
       // a learned entry counts from the edge it is learned at, as the band step reads it
-      if (u_core.learn_write_q && u_core.learn_index_q == 5'(j)) begin
+      if (u_core.learn_write && u_core.learn_index_q == 5'(j)) begin
         spacing_hash_o = spacing_hash_o + 32'(u_core.learn_value) * 32'(j + 1);
       end else begin
         spacing_hash_o = spacing_hash_o + 32'(u_core.spacing_q[j]) * 32'(j + 1);
