@@ -132,7 +132,7 @@ R3-1 to R3-5 came from reading the netlists, benches, waveforms and notes of the
      - A band table covering the whole drift does not fit in 3 us, and a short one declares loss of lock after a warm-up from a cold calibration.
      - serious
      - Bands b - 3 to b + 3 measured at start-up, the rest extrapolated from the outermost measured spacing, each entry overwritten with the settled integral path.
-     - Logic bench, drift across the whole 165 K range from either end and then a 35 mV step the same way. Rows lock_hold and lock_time.
+     - Logic bench, drift across the whole 165 K range from either end and then a 35 mV step the same way, and a fast ramp whose last learn completes after it. Rows lock_hold and lock_time. A learn must settle within four lock blocks or is dropped (doc/failures.rst).
    * - R3-10
      - At a 3 ps maximum step the whole loop cannot come below about 38 CPU minutes.
      - serious

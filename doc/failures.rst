@@ -61,6 +61,8 @@ Loop logic
 - **Band steps lost codes at the integral clamp.** The frequency aid's largest correction (about 135 fine codes at Nr = 12.8) ran the integral path into its clamp in the middle of a chain of band steps. The integral path is now signed with a range of +/-128 fine codes, and the steps beyond four a cycle are taken in the next cycle.
 - **The frequency aid fired back at Nr = 19.2** on the PI loop's own pull-in after a 35 mV step (+0.15 UI after -0.95 UI). After it fires, the aid may not fire the other way for 15 cycles.
 - **Loss of lock counted every cycle above 8 UI** while unlocked (23 events for one slip). The count now rises only when lock was set.
+- **A band-table learn recorded a drift.** In the model bench's lock-hold case of the whole 165 K range followed by +35 mV at Nr = 14 + 2/5, the ramp holds phi_e near -0.06 UI, above the lock threshold, so the last band step's learn completed only after the ramp, when the integral path had drifted 17 codes. It wrote 4.5 fine codes (6.3 at ss) into the table's last entry in place of about 22, and at the supply step the aid's band steps fell short and phi_e passed 8 UI at ss. A learn must now settle within four 16-cycle blocks, on a block that passes the lock test or whose phi_e sum has stopped moving, or it is dropped, and a spacing outside half to twice the entry it would replace is refused. A logic bench case holds the slip.
+- **The aid's path and the TDC decode were too slow for 250 MHz.** A synthesis outside the flow put the worst path at 13.1 ns at SS. The nearest-pattern decode became a table built at elaboration, terms that do not depend on the cycle's sample are registered a cycle ahead, the filter product stays in carry-save form, and the band-step outcomes are summed in parallel, which gives 8.63 ns unsized. Timing is still open.
 - **A serial chain of band steps gave a 515-cell path, and seven multipliers 46,000 cells.** The steps are worked out in parallel, and one multiplier is shared.
 
 Noise and spur model
