@@ -144,13 +144,13 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
    * - lock_hold (loss-of-lock events)
      - 0
      - 0
-     - 1, not met
+     - 0
      - 0
      - model bench, model
    * - jitter (ps, estimate)
      - at most 5
      - 4.47
-     - 5.28, not met
+     - 5.25, not met
      - 4.24
      - model bench, model
    * - spur (dBc)
@@ -168,7 +168,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
    * - model_agreement (%)
      - at most 20
      - 9.4
-     - 12.2
+     - 6.1
      - 4.8
      - loop bench, settling run against the model
    * - logic_bench (failures), logic_reset (unknown outputs)
@@ -189,4 +189,4 @@ The figures come from runs of each bench one corner at a time outside CI. Jitter
 Not yet built or not met
 ------------------------
 
-signoff/pending lists every row, cell and fault of the specification that is not built or not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases only without mismatch, and its interpolated edges sit 4 to 6 ps late; at ss the REF edge pulls the ring through the tdc's samplers (spur), the jitter estimate is 0.3 ps over its limit, and one lock-hold case slips; the power bench and the logic's stock flow are not built; the benches' CPU time is over its budget.
+signoff/pending lists every row, cell and fault of the specification that is not built or not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases only without mismatch, and its interpolated edges sit 4 to 6 ps late; at ss the REF edge pulls the ring through the tdc's samplers (spur), and the jitter estimate is 0.25 ps over its limit; the power bench and the logic's stock flow are not built; the benches' CPU time is over its budget.
