@@ -207,7 +207,7 @@ def noise_run(phases, volts, folder):
     """Noise current density into P_0 (A^2/Hz, one-sided) at each bias point."""
     folder = Path(folder)
     netlist = spice.netlist_text(["dco"])
-    text = netlist if "subckt" in netlist.lower() else spice.expand(netlist)
+    text = spice.expand(netlist)
     spice.run(noise_deck(text, volts), folder, "noise")
     spectra = []
     for n in range(len(phases)):
