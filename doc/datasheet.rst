@@ -149,10 +149,10 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench, model
    * - jitter (ps, estimate)
      - at most 5
-     - 4.47
-     - 5.25, not met
+     - 4.49
+     - 5.30, not met
      - 4.24
-     - model bench, model
+     - model bench, model (tt and ss from the clean-clone signoff run)
    * - spur (dBc)
      - at most -35
      - -36.1
@@ -189,4 +189,4 @@ The figures come from runs of each bench one corner at a time outside CI. Jitter
 Not yet built or not met
 ------------------------
 
-signoff/pending lists every row, cell and fault of the specification that is not built or not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases only without mismatch, and its interpolated edges sit 4 to 6 ps late; at ss the REF edge pulls the ring through the tdc's samplers (spur), and the jitter estimate is 0.25 ps over its limit; the power bench and the logic's stock flow are not built; the benches' CPU time is over its budget.
+signoff/pending lists every row, cell and fault of the specification that is not built or not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases only without mismatch, and its interpolated edges sit 4 to 6 ps late; at ss the REF edge pulls the ring through the tdc's samplers (spur), and the jitter estimate is 0.3 ps over its limit; the power bench and the logic's stock flow are not built; the benches' CPU time is over its budget.

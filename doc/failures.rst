@@ -70,6 +70,7 @@ Noise and spur model
 
 - **.noise of the whole analog top had no operating point** with the ring nodes held, because the varactors' internal nodes go singular. The noise deck runs only the stage that drives P0. The other loads on P0 add capacitance but no drain noise.
 - **ISF kicks landed in pairs on the same phase** when the ring ran 0.4 % off its guessed period with kicks 1.15 periods apart. The kicks are now 1.382 periods apart (the golden ratio), which spreads them evenly.
+- **The model bench found no dco under signoff.** Its noise run expanded the cells' include lines only when the netlist text held no subckt, and signoff's netlist carries the kit inverter inline beside the includes, so the dco's ring stage was never read. The include lines are now always expanded. The bench had run only on its own before, never under signoff.
 - **Jitter read 5.60 ps at tt on the first tdc,** whose interpolated edges sat in pairs (R3-1). The redesigned tdc gives 4.47 ps.
 
 Closed loop on transistors

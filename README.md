@@ -33,7 +33,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | bandwidth (MHz) | 2 to 5 | 3.45 | 3.38 | 3.78 | model bench, model |
 | peaking (dB) | at most 2 | 1.33 | 1.35 | 1.34 | model bench, model |
 | lock_hold (loss-of-lock events) | 0 | 0 | 0 | 0 | model bench, model |
-| jitter (ps, estimate) | at most 5 (stretch 4) | 4.47 | 5.25, not met | 4.24 | model bench, model |
+| jitter (ps, estimate) | at most 5 (stretch 4) | 4.49 | 5.30, not met | 4.24 | model bench, model (tt and ss from the clean-clone signoff run) |
 | spur (dBc) | at most -35 | -36.1 | -32.8, not met | -38.9 | model bench, model |
 | lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0135 | 0.0135 | 0.0104 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner) |
 | model_agreement (%) | at most 20 | 9.4 | 6.1 | 4.8 | loop bench, settling run against the model |
