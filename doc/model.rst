@@ -73,7 +73,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 The DCO's phase noise follows the impulse sensitivity function (ISF) method of Hajimiri and Lee. ``mystic_tick.blocks`` runs the whole analog top (all leaf cells, 802 FinFETs) at the band and fine code that calibration reaches for Nr = 14 + 2/5, with REF held low through 50 Ω:
 
-- The reference run has no stimulus. The kicked run adds 12 charge kicks of 0.4 fC (about 5 % of the node's charge swing) into P0, 1.382 periods apart so that their phases spread evenly over the cycle. The lead of every ring edge over the reference run, averaged between kicks, gives the phase each kick leaves. Divided by the kick charge it is Γ(x)/q_max in rad per coulomb, so q_max never has to be estimated separately.
+- The reference run has no stimulus. The kicked run adds 12 charge kicks of 0.4 fC (about 5 % of the node's charge swing) into P0, 1.382 periods apart so that their phases spread evenly over the cycle. The advance of every ring edge over the reference run, averaged between kicks, gives the phase each kick leaves. Divided by the kick charge it is Γ(x)/q_max in rad per coulomb, so q_max never has to be estimated separately.
 - ``noise.fourier_fit`` fits four harmonics to the 12 samples. Γ_dc and Γ_rms are the mean and the r.m.s. of the fit. On the 20 kicks of an earlier tt run, six harmonics on all 20 and four on the first 12 gave the same Γ_rms within 0.5 % and Γ_dc within 0.0007 rad/fC, and the kicked and reference runs are 36 % shorter with 12 kicks.
 - The stage that drives P0 is copied from the dco netlist and frozen at 40 points of the reference run's cycle (P0 and P4 held by sources). ``.noise`` gives the current into P0 at each point, and ``noise.split_noise`` fits S(x, f) = F(x)/f + W(x) to it. The full analog top has no operating point with its ring nodes held (the varactors' internal nodes go singular), which is why the stage runs on its own. The loads on P0 add gate capacitance but no drain noise.
 - With Γ in rad per coulomb, the one-sided phase spectrum of one node is S_φ(f) = [mean(Γ√F)²/f + mean(Γ²W)] / (2πf)², and every one of the five nodes adds the same. L(f) is half of it. The first term is the 1/f³ part and the second the 1/f² part.
@@ -88,7 +88,7 @@ The reference buffer and the samplers' own noise (shaped by H) are not in the fi
 Spurs
 -----
 
-Injection pulling follows the Fourier-series model with rectangular pulses of Mendel, Vogel and Da Dalt, "A Phase-Domain All-Digital Phase-Locked Loop Architecture Without Reference Clock Retiming" (Sections II and V). The pulled run is the same analog top with one REF period (rising edge, 2 ns high, falling edge, 2 ns low). The lead of the pulled ring over the reference run, sampled at every ring edge, is rebuilt as a train of rectangular frequency pulses, one between neighbouring edges. The pulses after the rising edge form h0 and those after the falling edge h1. At a multiple m of f_ref the frequency disturbance has the Fourier coefficient f_ref (H0 + (-1)^m H1), so equal rising and falling pulses cancel the odd multiples. The sideband is that coefficient divided by m f_ref. The loop samples every one of these tones at DC, so it removes only the mean frequency shift.
+Injection pulling follows the Fourier-series model with rectangular pulses of Mendel, Vogel and Da Dalt, "A Phase-Domain All-Digital Phase-Locked Loop Architecture Without Reference Clock Retiming" (Sections II and V). The pulled run is the same analog top with one REF period (rising edge, 2 ns high, falling edge, 2 ns low). The advance of the pulled ring over the reference run, sampled at every ring edge, is rebuilt as a train of rectangular frequency pulses, one between neighbouring edges. The pulses after the rising edge form h0 and those after the falling edge h1. At a multiple m of f_ref the frequency disturbance has the Fourier coefficient f_ref (H0 + (-1)^m H1), so equal rising and falling pulses cancel the odd multiples. The sideband is that coefficient divided by m f_ref. The loop samples every one of these tones at DC, so it removes only the mean frequency shift.
 
 The quantised loop's own tones come from the same run as its jitter. ``spur.loop_tones`` takes the peaks of the windowed spectrum of the frequency sequence and carries each to the continuous phase with its images above f_ref/2. spur_dbc is the worst of both sets from 1 to 500 MHz.
 

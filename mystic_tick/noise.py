@@ -49,7 +49,7 @@ def all_crossings(time_s, waves, level):
 
 
 def phase_lead(reference, other, level, period):
-    """Times (of the reference's crossings) and the lead of other over reference there, in UI.
+    """Times (of the reference's crossings) and the advance of other over reference there, in UI.
 
     Crossings are paired by nearest time, so the two runs must stay within a quarter period.
     """

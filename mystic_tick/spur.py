@@ -10,10 +10,10 @@ SPUR_BAND = (1e6, 500e6)
 
 # PULLING PULSES
 def pulse_from_lead(times, lead, start, stop):
-    """Rectangular pulses (start time, width, phase in UI) that rebuild the lead of the pulled
+    """Rectangular pulses (start time, width, phase in UI) that rebuild the advance of the pulled
     ring over the reference from start to stop, one pulse between neighbouring crossings.
 
-    The lead at start is taken from the last crossing before it.
+    The advance at start is taken from the last crossing before it.
     """
     times = np.asarray(times, dtype=float)
     lead = np.asarray(lead, dtype=float)
