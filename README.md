@@ -35,9 +35,9 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | lock_hold (loss-of-lock events) | 0 | 0 | 0 | 0 | model bench, model |
 | jitter (ps, estimate) | at most 5 (stretch 4) | 4.49 | 5.30, not met | 4.24 | model bench, model (tt and ss from the clean-clone signoff run) |
 | spur (dBc) | at most -35 | -36.1 | -32.8, not met | -38.9 | model bench, model |
-| lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0135 | 0.0135 | 0.0104 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner) |
-| model_agreement (%) | at most 20 | 9.4 | 6.1 | 4.8 | loop bench, settling run against the model |
-| ten transistor cycles: slips, sign | 0, right | 0, right | 0, right (before the last tdc change) | 0, right | loop bench, schematic |
+| lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0166 | 0.0135 | 0.0103 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner), clean-clone signoff run |
+| model_agreement (%) | at most 20 | 9.4 | 6.1 | 4.8 | loop bench, settling run against the model, clean-clone signoff run |
+| ten transistor cycles: slips, sign (correction, model's) | 0, right | 0, right (0.050 UI, 0.200) | 0, right (0.0001 UI, 0.200) | 0, right (0.150 UI, 0.250) | loop bench, schematic; tt and ss from the clean-clone signoff run, ff from a run outside CI |
 | logic_bench (failures) | 0 | 0 | | | logic bench, RTL against the model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus |
 | power, setup_slack, hold_slack, route_violations | | not built | | | |
@@ -45,6 +45,8 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 ![Lock from reset at tt, model bench, model](doc/img/lock_from_reset_tt.png)
 
 ![Phase noise by source at tt, model bench, model estimate](doc/img/phase_noise_tt.png)
+
+In the ten transistor cycles the loop corrects far less than the model at tt and ss. The ring on transistors runs about 0.03 UI a REF cycle slower than its fitted law at tt, which the REF edge's pull on the ring through the tdc samplers (the spur row's pulling pulse, +7 ps at tt and +10 ps at ss a REF cycle) accounts for. The behavioural settling run leaves that pull out.
 
 The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, with the first loop logic and tdc) locked to 0.0010 UI in 76.8 CPU minutes. It has not been rerun with the present logic and tdc. doc/loop.rst has the two-run method and its CPU cost.
 
