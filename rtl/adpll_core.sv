@@ -430,15 +430,17 @@ module adpll_core (
   assign {code_carry, code_sum}   = compress(sum_f, carry_f, carry_e);
 
   // BAND STEPS
-  function automatic logic [4:0] table_index(logic [6:0] coarse, logic [6:0] middle);
-    logic signed [8:0] index;
-    index = $signed({2'b0, coarse}) - $signed({2'b0, middle}) + 9'sd16;
+  function automatic logic [4:0] clamp_index(logic signed [8:0] index);
     if (index < 0) begin
       return 5'd0;
     end else if (index > 9'sd31) begin
       return 5'd31;
     end
     return index[4:0];
+  endfunction
+
+  function automatic logic [4:0] table_index(logic [6:0] coarse, logic [6:0] middle);
+    return clamp_index($signed({2'b0, coarse}) - $signed({2'b0, middle}) + 9'sd16);
   endfunction
 
   // A learned entry is written one edge late and read through learn_value until then.
@@ -458,15 +460,6 @@ module adpll_core (
   // at the coarse range.
   logic [SpacingW-1:0] up_spacing [MaxSteps];
   logic [SpacingW-1:0] down_spacing [MaxSteps];
-
-  function automatic logic [4:0] clamp_index(logic signed [8:0] index);
-    if (index < 0) begin
-      return 5'd0;
-    end else if (index > 9'sd31) begin
-      return 5'd31;
-    end
-    return index[4:0];
-  endfunction
 
   assign band_index_d = $signed({2'b0, coarse_d}) - $signed({2'b0, centre_d}) + 9'sd16;
 
