@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from mystic_tick import dco_runs, figures, model, spice  # noqa: E402
+from mystic_tick import dco_runs, figures, model, plant, spice  # noqa: E402
 from mystic_tick.trace import TraceError, read_trace  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 import behavioural_loop as behavioural  # noqa: E402
@@ -25,18 +25,21 @@ NR_Q16 = round(NR * 65536)
 STEP_UI = 0.5
 CYCLES = 180
 SHORT_CYCLES = 10
-RESET_CYCLES = 4  # ring start and sampler fill before the step
+RESET_CYCLES = 2  # ring start and sampler fill before the step
 # Steps above 3 ps stall ngspice on the TSPC counter's edges (timestep too small).
 MAX_STEP = 3e-12
 SETTLING_STEP = 10e-12
 COUNTER_STEPS = (2e-12, 1e-12, 0.5e-12)
-COUNTER_CYCLES = 18  # bit 4 toggles on the 16th edge
+# Bit 4 toggles on the 16th edge. One more cycle settles it, and a run of 18 cycles
+# stopped on "timestep too small" at ff after 5.2 ns, so it ran again at 1 ps.
+COUNTER_CYCLES = 17
 # Three bisection rounds place each TDC edge to about 0.006 UI (1.7 ps at 3.6 GHz), well
 # inside the 13.9 ps TDC step, at half the cost of the tdc bench's six.
 EDGE_ROUNDS = 3
 SWEEP_CODES = [24, 48, 72, 96]
-# Lower bound of the fine code 32 frequencies over the corners (ss), which sizes the windows
-SWEEP_GUESS = ([0, 24, 48, 72, 96, 127], [5.5e9, 3.9e9, 3.1e9, 2.5e9, 2.1e9, 1.75e9])
+# The dco bench's band law of the corner sizes the sweep's windows. A guess over 11 % fast
+# costs a rerun, not a figure.
+GUESS_LAWS = {"tt": plant.BandLaw.typical, "ss": plant.BandLaw.slow, "ff": plant.BandLaw.fast}
 CELLS = ["dco", "ckv_buffer", "tspc_counter", "counter_sampler", "tdc", "ref_buffer",
          "out_buffer", "INVx1_ASAP7_75t_R"]
 
@@ -113,7 +116,8 @@ def find_operating_point(folder, workers=2):
     target = NR * F_REF
     sweep = {}
     coarse = SWEEP_CODES
-    guess = np.interp(coarse, SWEEP_GUESS[0], SWEEP_GUESS[1])
+    guess_law = GUESS_LAWS.get(spice.corner_name(), plant.BandLaw.typical)()
+    guess = [guess_law.frequency(c, 32) for c in coarse]
     for name in ("sweep", "near"):
         measured = dco_runs.frequencies([(c, 32) for c in coarse], folder / name,
                                         workers=workers, guess_hz=guess)

@@ -18,14 +18,15 @@ from mystic_tick import blocks, dco_runs, model, noise, plant, spice, spur, tdc_
 F_REF = 250e6
 NR_CASES = (12.8, 14 + 2 / 5, 19.2)
 NR_JITTER = 14 + 2 / 5
-GRID = (0, 32, 64, 96, 127)  # coarse codes measured across the whole range
+GRID = (0, 48, 96, 127)  # coarse codes measured across the whole range
 SLOPE_SPAN = 4  # fine codes either side of the preset for the local gain
 SUPPLY_STEP = 0.035
 TEMPERATURES = (-40.0, 125.0)
 JITTER_CYCLES = 1 << 17
 SETTLE_CYCLES = 4096
-# Only a guess for the run windows; a wrong guess costs a rerun of that code, not a figure.
-SPEED = {"tt": 1.0, "ss": 1 / 1.39, "ff": 1.35}
+# The dco bench's band law of the corner sizes the grid's windows. A guess over 11 % fast
+# costs a rerun, not a figure.
+GUESS_LAWS = {"tt": plant.BandLaw.typical, "ss": plant.BandLaw.slow, "ff": plant.BandLaw.fast}
 
 
 def log(message):
@@ -63,7 +64,7 @@ def preset_codes(law, nrs=NR_CASES):
 def measure_bands(codes, folder, workers, guess_law, **corner):
     """Frequencies at codes, fastest first, in `workers` chains."""
     codes = sorted(set(codes), key=lambda code: -guess_law.frequency(*code))
-    guess = [guess_law.frequency(*code) * SPEED.get(spice.corner_name(), 1.0) for code in codes]
+    guess = [guess_law.frequency(*code) for code in codes]
     found = dco_runs.frequencies(codes, folder, workers=workers, guess_hz=guess, **corner)
     if not np.all(np.isfinite(found)):
         raise spice.SimulationError("dco_runs returned a missing frequency")
@@ -76,7 +77,7 @@ def band_law(folder, workers):
     Coarse codes on GRID and the preset bands are measured, every other band is interpolated
     in period. The supply and temperature runs share the batch of the preset codes.
     """
-    guess_law = plant.BandLaw.typical()
+    guess_law = GUESS_LAWS.get(spice.corner_name(), plant.BandLaw.typical)()
     grid = measure_bands([(c, f) for c in GRID for f in (16, 48)], folder / "grid", workers, guess_law)
     measured = {c: (grid[(c, 16)], grid[(c, 48)]) for c in GRID}
     rough = plant.BandLaw(interpolated_law(measured), 0.0, 0.0)
@@ -160,10 +161,10 @@ def ring_figures(law, folder, workers):
     times, lead = noise.phase_lead(reference, runs["waves"]["pulled"], level, period)
     rise, fall = runs["edge_times"]
     rising = spur.pulse_from_lead(times, lead, rise, fall)
-    falling = spur.pulse_from_lead(times, lead, fall, fall + 0.5 / F_REF)
+    falling = spur.pulse_from_lead(times, lead, fall, runs["pull_end"])
     return dict(coarse=coarse, fine=fine_count, period=period, isf=coefficients,
                 kick_phases=phases, kick_gamma=gamma, bias_phases=bias_phases,
-                flicker=flicker, white=white, rising=rising, falling=falling)
+                flicker=flicker, white=white, rising=rising, falling=falling, tight=runs["tight"])
 
 
 # MODEL
@@ -317,6 +318,7 @@ def main():
     for f, value in zip(offsets, l_ring["total"]):
         print(f"dco_l_{f / 1e6:g}mhz_dbc = {value:.1f}")
     print(f"dco_flicker_corner_khz = {noise.corner_offset(l_ring) / 1e3:.1f}")
+    print(f"ring_runs_tight = {int(ring['tight'])}")
     print(f"pull_rising_ps = {ring['rising'][:, 2].sum() * period * 1e12:.3f}")
     print(f"pull_falling_ps = {ring['falling'][:, 2].sum() * period * 1e12:.3f}")
     for f, level in zip(pull_freq, pull_dbc):

@@ -173,7 +173,11 @@ def sample(time, volts, at):
 # SWEEP RUNS
 # The counter is preset to carry - 1 ahead of P0's first edge, so its second edge makes the
 # carry from carry to carry + 1. REF_B walks through the period from 0.5 UI after the first edge in 1 ps steps.
-SWEEP_VECTORS = ["v(p0)", "v(refb)"] + [f"v(cr{i})" for i in range(5)] + [f"v(cn{i})" for i in range(5)]
+# Besides CR and CN, the dynamic and output nodes of the ten REF flops show when a sample is resolved.
+FLOP_NODES = [f"v(xsmp.x{bank}{i}.{node})" for bank in ("cr", "rn") for i in range(5) for node in ("y", "qb")]
+SWEEP_VECTORS = (["v(p0)", "v(refb)"] + [f"v(cr{i})" for i in range(5)] + [f"v(cn{i})" for i in range(5)]
+                 + FLOP_NODES)
+RESOLVE_COLUMNS = slice(2, len(SWEEP_VECTORS))
 
 
 def positions(ghz):
@@ -267,7 +271,7 @@ def sweep_run(folder, ghz, carry, indices):
     vdd = spice.vdd()
     shared_rises = figures.crossings(rows[:, 0], rows[:, p0], vdd / 2, True)
 
-    out = []
+    out, read_after = [], None
     for number, start in enumerate(starts):
         group = indices[number * GROUP:(number + 1) * GROUP]
         row = np.nonzero(rows[:, 0] <= start)[0][-1]
@@ -275,35 +279,73 @@ def sweep_run(folder, ghz, carry, indices):
         body = restart_body(period, names, rows[row], shift)
         place = folder / f"group{number:02d}"
         rises = shared_rises[shared_rises <= shift]
-        out += group_run(place, body, period, shift, group, rises)
+        read = group_run(place, body, period, shift, group, rises, read_after)
+        if read_after is None:
+            read_after = figures.check_time([entry[5] for entry in read], READ_MARGIN)
+        out += read
     return sorted(out)
 
 
-def group_run(folder, body, period, shift, indices, rises):
+def group_run(folder, body, period, shift, indices, rises, read_after=None):
     try:
-        spice.run(deck(body, sweep_control(period, max_step(period), indices, shift)), folder, "sweep")
+        spice.run(deck(body, sweep_control(period, max_step(period), indices, shift, read_after)),
+                  folder, "sweep")
         done = indices
     except spice.SimulationError as err:
         if "timestep too small" not in str(err).lower():
             raise
-        done = [index for index in indices if complete(folder, period, index, shift)]
+        done = [index for index in indices if complete(folder, period, index, shift, read_after)]
         again = [index for index in indices if index not in done]
         if not again:
             raise
         retry = Path(folder) / "retry"
-        spice.run(deck(body, sweep_control(period, RETRY_STEP, again, shift)), retry, "sweep")
-        return (read_positions(folder, period, done, shift, rises)
-                + read_positions(retry, period, again, shift, rises))
-    return read_positions(folder, period, done, shift, rises)
+        spice.run(deck(body, sweep_control(period, RETRY_STEP, again, shift, read_after)), retry, "sweep")
+        return (read_positions(folder, period, done, shift, rises, read_after)
+                + read_positions(retry, period, again, shift, rises, read_after))
+    return read_positions(folder, period, done, shift, rises, read_after)
 
 
-def sweep_control(period, step, indices, shift=0.0):
+# EARLY READ
+# The first group of every sweep runs the whole window, SETTLE_TAIL after the expected REF_B
+# edge. The latest time at which one of its CR, CN or REF flop nodes is still away from a rail,
+# counted from the REF source edge and plus READ_MARGIN, is when later groups check their
+# positions. A position whose nodes are then all within 10 % of a rail is read there, and any
+# other resumes to the whole window. The transient's own stop lies beyond both, because a
+# short tstop makes ngspice start with a step a tenth as long, two more time points a position.
+READ_MARGIN = 4e-12
+RAIL_BAND = 0.1
+
+
+def resolved_test(vdd):
+    """ngspice expression counting the sweep's flop and output nodes at a rail at the last point."""
+    # 1 uV inside the band, so that the rounding of wrdata cannot move a node out of it
+    half, reach = vdd / 2, (0.5 - RAIL_BAND) * vdd + 1e-6
+    return " + ".join(f"(abs({vector}[n] - {half:.6g}) gt {reach:.6g})"
+                      for vector in SWEEP_VECTORS[RESOLVE_COLUMNS])
+
+
+def sweep_control(period, step, indices, shift=0.0, read_after=None):
     vdd = spice.vdd()
+    count = len(SWEEP_VECTORS[RESOLVE_COLUMNS])
     control = []
     for index in indices:
         delay = ref_delay(period, index)
-        control += [f"alter @vref[pulse] = [ 0 {vdd:g} {delay - shift:.6g} 20p 20p 1n 10n ]",
-                    f"tran 0.5p {delay + REF_DELAY_GUESS + SETTLE_TAIL - shift:.6g} 0 {step:.4g}",
+        short = short_stop(period, index, read_after)
+        full = full_stop(period, index) - shift
+        control += [f"alter @vref[pulse] = [ 0 {vdd:g} {delay - shift:.6g} 20p 20p 1n 10n ]"]
+        if short is None:
+            control += [f"stop when time > {full:.6g}", f"tran 20p {2 * full:.6g} 0 {step:.4g}"]
+        else:
+            control += [f"stop when time > {short - shift:.6g}",
+                        f"tran 20p {2 * full:.6g} 0 {step:.4g}",
+                        "let n = length(time) - 1",
+                        f"let resolved = {resolved_test(vdd)}",
+                        f"if resolved lt {count}",
+                        "delete all",
+                        f"stop when time > {full:.6g}",
+                        "resume",
+                        "end"]
+        control += ["delete all",
                     f"wrdata position{index}.txt " + " ".join(SWEEP_VECTORS),
                     "destroy all"]
     return control
@@ -313,23 +355,49 @@ def ref_delay(period, index):
     return FIRST_EDGE + 0.5 * period - REF_DELAY_GUESS + index * REF_STEP
 
 
-def complete(folder, period, index, shift=0.0):
-    """A position whose transient reached its stop time."""
+def short_stop(period, index, read_after):
+    """Early check time of a position, None when it runs the whole window."""
+    if read_after is None or read_after >= REF_DELAY_GUESS + SETTLE_TAIL:
+        return None
+    return ref_delay(period, index) + read_after
+
+
+def full_stop(period, index):
+    return ref_delay(period, index) + REF_DELAY_GUESS + SETTLE_TAIL
+
+
+def complete(folder, period, index, shift=0.0, read_after=None):
+    """A position whose transient reached a point where it may be read."""
     path = Path(folder) / f"position{index}.txt"
     if not path.exists():
         return False
-    time, _ = spice.read_wrdata(path, len(SWEEP_VECTORS))
-    stop = ref_delay(period, index) + REF_DELAY_GUESS + SETTLE_TAIL - shift
-    return time[-1] > stop - 1e-13
+    time, data = spice.read_wrdata(path, len(SWEEP_VECTORS))
+    short = short_stop(period, index, read_after)
+    return figures.read_kind(time + shift, data[:, RESOLVE_COLUMNS], short, full_stop(period, index),
+                             spice.vdd(), RAIL_BAND) is not None
 
 
-def read_positions(folder, period, indices, shift=0.0, earlier_rises=()):
-    """(index, theta, CR, CN) of every position; P0 edges before the restart come from the shared run."""
+def read_positions(folder, period, indices, shift=0.0, earlier_rises=(), read_after=None):
+    """(index, theta, CR, CN, read, settle) of every position.
+
+    read is 'short' or 'full', and settle is the time from the REF source edge until every
+    resolve node stays at a rail (None when one is away from its rails at the end). P0 edges
+    before the restart come from the shared run.
+    """
     vdd = spice.vdd()
     rows = []
     for index in indices:
         time, data = spice.read_wrdata(Path(folder) / f"position{index}.txt", len(SWEEP_VECTORS))
         time = time + shift
+        read = figures.read_kind(time, data[:, RESOLVE_COLUMNS], short_stop(period, index, read_after),
+                                 full_stop(period, index), vdd, RAIL_BAND)
+        if read is None:
+            raise spice.SimulationError(f"{folder}: position {index} stopped at {time[-1]:.4g} s, "
+                                        "unresolved and short of its window")
+        try:
+            settle = figures.settle_time(time, data[:, RESOLVE_COLUMNS], vdd, RAIL_BAND) - ref_delay(period, index)
+        except figures.Unsettled:
+            settle = None
         p0_rises = np.concatenate([np.asarray(earlier_rises, dtype=float),
                                    figures.crossings(time, data[:, 0], vdd / 2, True)])
         ref = figures.crossings(time, data[:, 1], vdd / 2, True)
@@ -342,7 +410,7 @@ def read_positions(folder, period, indices, shift=0.0, earlier_rises=()):
             cn = figures.bits_to_count(data[-1, 7:12], vdd, strict=not use_cr)
         except ValueError as err:
             raise spice.SimulationError(f"{folder}: position {index}: {err}") from err
-        rows.append((index, theta, cr, cn))
+        rows.append((index, theta, cr, cn, read, settle))
     return rows
 
 
@@ -400,6 +468,9 @@ def main():
         for name, value in least.items():
             print(f"margin_{name}_ui_{tag(ghz)} = {value:.4f}")
     print(f"count_errors = {total}")
+    rows = [row for key, result in results.items() if key[0] != "timing" for row in result]
+    print(f"sweep_positions = {len(rows)}")
+    print(f"sweep_positions_full_window = {sum(row[4] == 'full' for row in rows)}")
     held = 0
     for ghz in timing_ghz:
         timing = results[("timing", ghz)]

@@ -46,6 +46,8 @@ def main():
     print(f"nominal_spacing_error_all_ps = {nominal['spacing_error_all_ps']:.2f}")
     print(f"nominal_resolution_ps = {nominal['resolution_ps']:.2f}")
     print(f"nominal_ref_edges = {nominal['samples']}")
+    print(f"ref_delay_ps = {nominal['ref_delay_s'] * 1e12:.2f}")
+    print(f"kick_ui_per_ref_edge = {nominal['kick_ui']:.4f}")
     print(f"nominal_cpu_minutes = {nominal['cpu_minutes']:.1f}")
     print(f"power_uw_at_250mhz = {nominal['power_w'] * 1e6:.1f}")
     print(f"static_power_uw = {nominal['static_w'] * 1e6:.1f}")

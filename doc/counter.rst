@@ -107,23 +107,29 @@ last rising edge, and the tdc cell itself is not simulated.
 
 Each REF position is its own short transient. The counter is preset through .ic so that the
 second P0 edge makes the chosen carry (4 to 5, 15 to 16 or 31 to 0), and REF_B is swept in 1 ps
-steps from 0.5 to 1.5 UI after the first edge. The three sweeps run at 3.2 and 4.8 GHz, which
-gives 1560 positions at each corner. The bench also checks that CR and CN hold between two
-REF_B edges 4 ns apart (held_errors).
+steps from 0.5 to 1.5 UI after the first edge. The three sweeps run at 3.2 and 4.8 GHz, with
+312 and 208 positions each, which gives 1560 positions at each corner. The bench also checks
+that CR and CN hold between two REF_B edges 4 ns apart (held_errors).
 
 Every position runs the same circuit until its REF edge, so the bench does not simulate that
 part once per position. One shared run per sweep holds REF low, takes the counter through
 P0's edges and writes the state of every node. Each group of eight positions then starts
 again from a time point of that run 2 ps before the group's first REF edge. Every node
 outside the transistors is set with .ic, P0 continues as a PWL copy of its pulse, and REF
-moves as before. Each position still ends 78 ps after its REF source edge, where CR and CN are
-read. With every node held, the operating point of a restart converges directly in a few
-iterations. The source stepping that the preset alone needs took about half of the old
-per-position cost.
+moves as before. With every node held, the operating point of a restart converges directly in
+a few iterations.
 
-We checked the restart against the old per-position runs at tt, 4.8 GHz, carry 4 (positions 90
-to 121). Every CR and CN value was the same and the REF_B phase agreed to 1.4e-5 UI. The full
-tt run gave the same count errors and switch margins as the old bench to the last digit shown.
+A position is read as soon as its sample has resolved. REF_B crosses mid-rail 23 to 30 ps after
+the REF source edge starts, and for most positions the last CR or CN bit reaches its rail 49,
+63 and 41 ps after it at tt, ss and ff. The bench watches 30 nodes: the ten CR and CN bits and
+the dynamic and output nodes of the ten REF flops. The first group of each sweep runs the whole
+window of 78 ps from the REF source edge and gives the latest time at which a watched node is
+more than 10 % of vdd from a rail. The later groups pause 4 ps after that time, which came to
+55, 69 and 48 ps at tt, ss and ff. A position whose watched nodes are then all within 10 % of a
+rail is read there, and any other resumes to the whole window. After the run the bench checks
+again that every position either ended with its watched nodes at a rail or reached the whole
+window, and fails otherwise. The 157 to 206 positions a corner that ran the whole window are
+printed as sweep_positions_full_window.
 
 The switch margins come from the same sweeps. cr_settle is the distance from the last
 position where CR still differs from CN + 1 to the k = 8 switch. cn_valid is the distance from
@@ -139,28 +145,47 @@ margin cr_settle, 3.2 / 4.8 GHz (UI)   0.248/0.188  0.197/0.116  0.281/0.232
 margin cn_valid, 3.2 / 4.8 GHz (UI)    0.254/0.197  0.210/0.130  0.287/0.245
 margin cr_hold, 3.2 / 4.8 GHz (UI)     0.184/0.212  0.197/0.231  0.171/0.196
 held_errors                            0            0            0
-CPU minutes (ngspice and the bench)    42.6 (a)     22.8         26.2
+Time points a position (mean)          51.2         57.9         46.5
+CPU minutes (ngspice and the bench)    19.4         20.8         20.3
 =====================================  ===========  ===========  ===========
 
-The figures come from ``benches/sampler.py --corner <corner>`` on the schematic netlists,
-outside signoff. They equal those of the earlier bench, which ran every position from the
-preset, to the last digit shown, except cr_hold at ff and 4.8 GHz (0.197 before). The
-difference is less than one 1 ps position (0.0048 UI). (a) The tt run still paid the
-source-stepping operating point at every restart. That was removed for ss and ff after a group
-of eight positions at tt gave the same CR and CN and the same REF_B crossing to the femtosecond
-with either.
+The figures come from ``benches/sampler.py --corner <corner> --workers 2`` on the schematic
+netlists, outside signoff, one corner at a time on the shared machine. The timing figures
+above come from the same runs. Every figure equals that of the bench with a fixed 78 ps window
+to the last digit shown, and so does every CR and CN value of the 1560 positions at each
+corner. The REF_B phase moved by up to 3.4e-4 UI at tt and ss, at the first position of a
+group, where the first steps of a restart differ. At tt, 3.2 GHz, a run of such a position with
+a 0.25 ps maximum step puts REF_B 0.15 ps before the new crossing and 0.25 ps before the old
+one. At ff the phase moved by up to 4.4e-4 UI at such positions and by up to 1.0e-3 UI
+(0.21 ps) at positions that ran at the 1 ps retry step in only one of the two runs. Every
+shift is well under one 1 ps position.
 
-The earlier bench took 845, 866 and 940 s of wall time on two workers. On the loaded
-machine of these runs one position of the earlier bench took 2.3 CPU seconds and one
-restart 0.73. The rest of a corner's time is the shared runs and the two or three timing runs.
+The fixed-window bench took 23.3, 23.6 and 26.7 CPU minutes at tt, ss and ff in a clean-clone
+signoff run, and 22.8, 22.8 and 26.2 in runs of the bench on this machine. The early read cuts
+the mean from 63 time points a position to the figures in the table, so ss, whose samples
+resolve last, gains least.
+
+The cost is set by the deck and the step. A sweep deck holds 292 FinFETs: 97 in the counter,
+165 in counter_sampler, 4 each in ckv_buffer and ref_buffer, 20 in the logic-input inverters and
+2 in the TDC clock load. At tt a time point takes about 12 ms, 3.3 Newton iterations of about
+11 us a FinFET, and device evaluation is close to 90 % of the analysis time. Every restart
+also pays about 0.1 s for its operating point and first steps. Most time points are at the
+2 ps maximum step. With a 4 ps or longer step, restarts at tt already stop on a timestep too
+small at P0 (the same failure as at ff), so the step stays at 2 ps. Each corner also spends
+about 2 to 3 CPU minutes in its timing runs (4450 time points at 4.8 GHz, tt). The
+1560 positions therefore cost about 17 CPU minutes at tt with this deck, against a budget of
+about 4 a corner. Ideal sources or fewer loads would change what the sweep measures. We did
+not put several positions in one transient, because the REF flops would hold the count of the
+position before and kick back onto the counter. Full copies of the circuit in one deck would
+cost as much per time point as separate runs, because device evaluation dominates.
 
 The least margin is 0.116 UI, at ss and 4.8 GHz, where CR settles late. The tdc samples about
 10 ps after REF_B at tt (TDC design note, Measured figures), which is 0.05 UI at 4.8 GHz. That
 offset is not in this bench and is covered by the margins above.
 
-At ff, 29 positions in 17 groups stopped on a timestep too small at the end of a P0 edge and
-ran again at a 1 ps step, and the figures combine both. The earlier ff run had 37
-such positions.
+At ff, 40 positions in 21 groups stopped on a timestep too small at the end of a P0 edge and
+ran again at a 1 ps step, and the figures combine both. The fixed-window ff run had 39 such
+positions.
 
 Simulation notes
 ----------------
@@ -173,3 +198,5 @@ Simulation notes
   capacitances and the preset is lost.
 - At ff the transient stops on a timestep too small at the end of a P0 edge when the maximum
   step is T/50. The step is held to 2 ps, and a position that still stops is run again at 1 ps.
+- A transient paused with stop when and resumed starts its step again small, which costs about
+  four time points, so each position pauses only once, at its check time.

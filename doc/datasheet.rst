@@ -40,7 +40,7 @@ Blocks
      - VDD VSS REF_B CKV Q[4:0] CR[4:0] CN[4:0]
    * - tdc
      - xschem
-     - 235
+     - 263
      - VDD VSS REF_B P[4:0] T[9:0]
    * - ref_buffer
      - xschem
@@ -52,7 +52,7 @@ Blocks
      - VDD VSS P0 EN CLK_OUT
    * - mystic_tick_analog
      - SPICE
-     - 802
+     - 830
      - the blocks above
    * - adpll_core
      - SystemVerilog

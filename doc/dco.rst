@@ -68,51 +68,43 @@ neighbouring bands overlap by about two thirds.
 Measured band figures
 ---------------------
 
-The figures below come from ``benches/dco.py --corner <corner>`` on the
-schematic netlist, outside signoff, with the tdc load on each node stood in by
-the input of one kit inverter. The earlier columns are the earlier bench's
-runs, which gave every code its own long ngspice run. The plot comes from an
-earlier signoff run at tt.
+The figures below come from ``python3 benches/dco.py --corner <corner>
+--folder build/dev/dco/<corner> --workers 2`` on the schematic netlist,
+outside signoff, with the tdc load on each node stood in by the input of one
+kit inverter. The earlier column is the earlier bench, which measured every
+band reaching the range at fine codes 0, 16, 48 and 63 on a 4 ps step, also
+run outside signoff. The plot comes from a signoff run of that earlier bench at tt.
 
 =============================  ===============  ===============  ===============  =========
 Figure (earlier / now)         tt               ss               ff               Limit
 =============================  ===============  ===============  ===============  =========
 reach_low_ghz                  2.142 / 2.142    1.797 / 1.797    2.382 / 2.382    <= 3.2
 reach_high_ghz                 8.074 / 8.074    5.834 / 5.834    10.906 / 10.906  >= 4.8
-overlap_min_pct                62.6 / 62.7      64.9 / 65.1      60.7 / 58.8      >= 30
-center_spacing_codes           24.1 / 24.0      22.5 / 22.4      25.8 / 25.7      <= 32
-fine step at 3.6 GHz (MHz)     1.50 / 1.50      1.76 / 1.75      1.39 / 1.36      < 2
-bands reaching 3.2 to 4.8 GHz  42 / 42          37 / 37          43 / 43
-DCO supply power (mW)          0.15 / 0.15      0.09 / 0.09      0.25 / 0.25
-CPU minutes, now               11.1             10.5             12.3
+overlap_min_pct                62.70 / 62.63    65.05 / 65.05    58.80 / 59.97    >= 30
+center_spacing_codes           23.97 / 23.95    22.42 / 22.43    25.66 / 25.63    <= 32
+fine step at 3.6 GHz (MHz)     1.495 / 1.496    1.749 / 1.752    1.360 / 1.371    < 2
+bands reaching 3.2 to 4.8 GHz  42 / 42          37 / 37          43 / 44
+DCO supply power (mW)          0.151 / 0.150    0.091 / 0.091    0.255 / 0.253
+codes run                      184 / 26         164 / 35         187 / 29
+CPU minutes                    11.1 / 2.11      10.5 / 2.64      12.3 / 1.92
 =============================  ===============  ===============  ===============  =========
 
-The earlier bench ran 183 codes at tt, each its own ngspice run of 8.6 to 16
-CPU seconds, or about 34 CPU minutes a corner. The new runs take 184 codes in
-eleven ngspice runs. The CPU minutes include every ngspice run and the
-bench itself, on a machine shared with other runs.
+Signoff's clean-clone run of the earlier bench took 12.8, 11.4 and 13.0 CPU
+minutes at tt, ss and ff. The CPU minutes include every ngspice run and the
+bench itself.
 
 Every row keeps its limit with a wide margin at every corner. At tt and ss
-every figure is within the scatter of the earlier method. At ff the least
-overlap falls from 60.7 to 58.8 % and the fine step from 1.39 to 1.36 MHz.
-Both come from bands with FC[6] set, which at -40 C still run 100 to 540 ppm
-slow after 1.5 laps, by different amounts at different fine codes. We ran the
-earlier method again on the worst ff pairs:
-
-==========================  ================  ================
-ff pair                     earlier method    frequency runs
-==========================  ================  ================
-79 and 80, overlap (%)      60.69             58.80
-79 and 80, spacing (codes)  25.32             25.66
-71 and 72, overlap (%)      59.89             61.24
-71 and 72, spacing (codes)  25.57             25.56
-==========================  ================  ================
-
-The earlier method's own run of pair 71 and 72 (59.89 %) lies below the least
-overlap of its full run (60.7 %), so its scatter is about 1 % as well. With
-2.5 laps of settling, pair 79 and 80 at ff gave 60.57 % and 25.30 codes, within
-0.12 of the earlier method, at about a third more CPU time. The bench still
-settles for 1.5 laps, and the ff table above comes from that.
+every figure moves by less than the scatter of one pair (about 0.4 codes and
+1 %). At ff the least overlap rises from 58.80 to 59.97 %. The earlier figure
+came from bands 79 and 80 on the 4 ps step, on which the lap period of a
+3.4 GHz band wobbles by about 200 ppm with the phase of the time grid. A long
+run of the earlier method gave that pair 60.69 % and bands 71 and 72 59.89 %
+and 25.57 codes, and the new figures (59.97 % and 25.63 codes) come from bands
+71 and 72. A trial run of the bench that measured two groups for each figure
+also took bands 79 and 80 and gave them 59.9 % and 25.65 codes. The ff band count grows by one because the 3 ps step runs about
+1.7e-3 faster than the 4 ps step at ff (band 80 against a 2 ps run: -1225 ppm
+on 4 ps, +460 ppm on 3 ps, +200 ppm on 2.5 ps), which lifts fine code 0 of band
+87 from 3.1986 GHz to just above 3.2 GHz.
 
 The power is taken from the DCO supply at the measured code nearest 3.6 GHz.
 The ss corner is about 1.39 times slower than typical and the ff corner about
@@ -125,10 +117,81 @@ Bench
 
 The bench drives the codes from DC rails through the kit inverters, loads P0
 with the ckv_buffer and out_buffer input stages and every node with a kit
-inverter input and a wire load. It brackets the bands with runs at fine code
-32, then measures every band that reaches 3.2 to 4.8 GHz at fine codes 0, 16,
-48 and 63. The band centre is taken halfway between codes 16 and 48. The band
-table is written to ``band_table.csv`` in the run folder.
+inverter input and a wire load. Every figure comes from transistor runs of
+these codes. A band law only chooses which bands to run.
+
+1. Codes (0, 16) and (127, 48) give the reach figures, on a 2.5 ps step.
+2. Runs at fine code 32 bracket the bands whose centre meets 3.2, 4.0 and
+   4.8 GHz. The search spans those bands and one more at either end.
+3. Every fifth band of the span runs at fine code 32, and the band nearest
+   3.6 GHz at fine codes 0 and 63.
+4. The band law is fitted to every band measured in the span. The centre period
+   is a constant plus one weight for each coarse bit that is set, and the
+   period of one fine code is a straight line in the centre period.
+5. The law orders the bands of the span by frequency. Neighbour pairs are
+   grouped by the coarse bits in which they differ, so the carries into bit 2
+   form one group. Under the law every pair of a group has the same coarse
+   step, and its spacing drifts only with the fine gain along the range, so
+   the worst pair of a group is its first or its last. The first and last pair
+   of the group with the largest mean spacing, and of the group with the least
+   mean overlap, are measured at fine codes 0 and 63.
+6. The law is fitted again with the new bands, and steps 5 and 6 repeat until
+   the law names no band that has not been measured.
+7. A band that the law puts within one fine code of 3.2 or 4.8 GHz gets that
+   fine end measured, so the band count does not hang on the law.
+
+The overlap and spacing figures are the worst over every measured pair that
+the law puts next to each other in frequency. Fine codes 16 and 48 of a
+measured band are taken from its period, which is linear in the fine code
+between 0 and 63 because every fine unit adds the same load. On the earlier
+bench's tables, codes 16 and 48 taken this way from codes 0 and 63 lay within
+2e-5 r.m.s. of the measured ones at tt (6e-6 at ss, 1e-4 at ff on the 4 ps
+grid), with a mean offset of at most 1.2e-5, so a band centre moved by 0.04
+fine codes r.m.s. at tt. The band centre is the mean of codes 16 and 48 as before.
+
+If a measured centre lies more than one fine code off the law, the law is not
+trusted, and every band of the span runs at fine codes 0 and 63 with every
+neighbour pair counted. The largest offset is printed as
+``law_residual_codes``. It was 0.30, 0.26 and 0.24 fine codes at tt, ss and
+ff, about the code-to-code scatter of the runs. On the earlier
+bench's tables the spacing within a group rises smoothly with the band at tt
+and ss (the carries into bit 2 at tt from 23.28 codes at band 43 to 23.87 at
+band 67), so the ends of a group hold its worst pair. At ff the same tables
+scatter by about 0.5 codes from pair to pair, which is the 4 ps grid's wobble.
+
+==================================  ======  ======  ======
+Counts of the runs above            tt      ss      ff
+==================================  ======  ======  ======
+codes run                           26      35      29
+bands run at fine codes 0 and 63    5       10      5
+pairs in the figures                3       7       2
+ngspice batches                     6       8       8
+==================================  ======  ======  ======
+
+Each code takes 2.8 laps on a 3 ps step, about 260 time points at 3.6 GHz,
+with 281 FinFETs in the deck (125 in the cell, 142 in its 71 kit drivers, 10
+in the tdc stand-ins and 4 in the buffer inputs). That is 4 to 5 CPU seconds a
+code on this machine, retries and the bench included.
+
+The measured bands are written to ``band_table.csv`` in the run folder, at
+fine codes 0 and 63 only.
+
+The planted half-weight FC[5] (the dco_fc5_half_weight fault) was run in a
+copy of the tree with the patch applied and the netlists rebuilt, the same way
+as above.
+
+=============================  ===============  ===============  ===============
+Half-weight FC[5]              tt               ss               ff
+=============================  ===============  ===============  ===============
+center_spacing_codes           385.8            22.39            400.9
+overlap_min_pct                -619             65.12            -663
+codes run                      21               32               28
+CPU minutes                    1.70             2.42             1.87
+=============================  ===============  ===============  ===============
+
+At tt and ff the gap between bands 63 and 64 lies in the range and fails both
+rows. At ss bands 32 to 47 fall back onto bands 16 to 31 and no gap reaches the
+range, as with the earlier bench (22.39 codes).
 
 Frequency runs
 --------------
@@ -140,26 +203,27 @@ sources changed with ``alter`` between transients. The batch is split in order
 over the workers.
 
 - A transient lasts 1.5 laps to settle and 1.3 laps to measure, sized from a
-  guess of the frequency (the band law interpolated from the bracketing runs,
-  and 8 GHz or 2.5 GHz for the end bands 0 and 127).
+  guess of the frequency (the band law, or the bracket runs interpolated, and
+  8 GHz or 2.5 GHz for the end codes).
 - The period is the mean of every whole lap of every ring node, rising and
   falling, that starts after the settling time. Each crossing is placed by a
-  cubic through the four nearest samples. On the 4 ps grid a straight line
-  misplaces an edge by up to 0.1 ps and the cubic by about 0.01 ps, so one lap
-  gives the period to about 5e-5.
+  cubic through the four nearest samples.
 - A code whose own period shows that it settled for less than 1.35 laps (a
   guess more than a tenth too fast) runs again with a longer transient.
-- The step is the smaller of 4 ps and a fiftieth of the guessed period, as
-  before. The four end codes keep the 2.5 ps step the reach figures were
-  measured with.
+- The dco bench runs every code on a 3 ps step, and the two end codes on
+  2.5 ps. The other benches keep the default, the smaller of 4 ps and a
+  fiftieth of the guessed period.
 
-The earlier bench gave each code 0.3 ns plus 6.5 guessed periods at 0.8 of the
-guess and took the mean of its last four P0 periods, about nine laps a code.
-The new runs take 2.8 laps. A cold ring does not settle at once: the first lap
-runs about 0.25 % slow, and codes with FC[6] set still run about 2e-4 slow
-after 1.5 laps. We have not isolated the cause, and the large FC[6] control
-line charging through its kit inverter would fit. We compared both methods at tt on bands 55, 56 (the worst pair) and
-67, 68 (FC[6] set).
+A cold ring does not settle at once. The lap period decays to its own with a
+time constant of about 0.3 laps on band 40 at tt and about 0.45 laps on
+band 70 at tt and band 80 at ff, both with FC[6] set. The FC[6] bands
+therefore still run about 100 to 540 ppm slow after 1.5 laps,
+by amounts that differ from code to code. Starting from a snapshot of the
+running ring instead of the rails was tried at tt on bands 40 and 70. It
+turned the sign of the settling error and cut it by about three after 2.6
+laps. It was not tried at ss or ff and is not used. We compared the per-code runs with the
+earlier method (0.3 ns plus 6.5 guessed periods, the mean of the last four P0
+periods) at tt on bands 55, 56 (the worst pair) and 67, 68 (FC[6] set).
 
 ==========================  ================  ================
 Bands 55 and 56, tt         earlier method    frequency runs
@@ -197,9 +261,6 @@ thermometer units. ``frequencies`` takes the header and the cell netlists from
 ``mystic_tick/spice.py``, so it runs under signoff and alone. ``vdd`` and
 ``temp`` replace the corner's for sensitivity runs. Without ``guess_hz`` every
 transient is sized for 4 GHz and slower codes run again.
-
-``benches/dco.py`` still provides ``measure(corner_header, netlist, fc,
-ff_count, folder)``, the earlier single-code run, for the loop bench.
 
 Note that the first direct operating-point iteration can meet a singular
 matrix at the varactors' internal nodes. The bench sets every ring node with

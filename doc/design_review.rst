@@ -91,8 +91,8 @@ R3-1 to R3-5 came from reading the netlists, benches, waveforms and notes of the
    * - R3-1
      - The tdc's rising ring edges sat 4.7 ps early and the crossings near 0.55 V 4.6 ps late (12.0, 12.7 and 8.4 ps worst spacing error at tt, ss and ff with no mismatch), so the 20-phase TDC behaved like a 10-phase one and DR-1's limit cycle returned.
      - serious
-     - A mid-rail reference set by a servo to where the ring's edges are evenly spaced, and crossing samplers leaned to balance the two crossings (doc/tdc.rst).
-     - tdc bench, row tdc_spacing (20 seeds at every corner) and its 20-phase figure. The ten ring phases now meet 3 ps with no mismatch at every corner. The row under mismatch and the 20-phase figure are not met yet (signoff/pending).
+     - A mid-rail reference set by a servo to where the ring's edges are evenly spaced, crossing samplers leaned to balance the two crossings, and a clock buffer for each group of five samplers that clocks the crossing group about 5 ps later (doc/tdc.rst).
+     - tdc bench, row tdc_spacing (20 seeds at every corner) and its 20-phase figure; the model bench measures the same edges at every corner. With no mismatch the ten ring phases meet 3 ps at every corner, and all 20 phases meet it at tt and ss (2.4 and 2.9 ps) but not at ff (4.0 ps, widest bracket 2.8 ps). The row under mismatch is not met yet (signoff/pending).
    * - R3-2
      - The model's ideal TDC hid the transistor loop's steps: model_agreement read 25.5 % at tt.
      - serious

@@ -28,10 +28,13 @@ TDC
 - **Kickback moved the mid-rail reference** and skewed rising against falling ring edges by 11 ps. A 10 fF capacitor on VM brought that to 4.4 ps.
 - **The mid-rail reference could not follow the ring.** The dco's edges are uneven at mid-rail (P0 is high for 0.53 of a period at tt), and the level where the ring edges are evenly spaced is 0.41, 0.37 and 0.45 V at tt, ss and ff. A self-biased inverter moves only about 25 mV over the corners. VM is now set by five small OTAs, one per ring node, that hold VM where the nodes are high half the time.
 - **Wider input pairs pulled the ring.** Input pairs of 8 fins would cut the samplers' offset, but their kickback moved the ring by about 3 ps at every REF edge. The pairs stay at 2 fins, so the mismatch row is not met yet.
-- **The crossing samplers decide 4 to 6 ps late.** A lean (VDD on the crossing samplers' bypass gate, NBYN at 25 nm) balances the two crossings against each other but does not remove their common lateness against the ring edges.
+- **REF pulled the ring by 10 ps at ss.** The samplers' pmos inputs have a channel while REF_B is low and the nmos inputs while it is high, so the ring ran 0.49 % faster over each high half of REF (model bench at ss: pull_rising_ps 10.1, spur -32.8 dBc). The ring's phase advance ramped from the rising REF edge to the falling one, so this was a load change and not a kick. A 1-fin rvt nmos on each input, drain and source on TAIL, evens the load (model bench at ss, build/dev run: pull_rising_ps 1.39, spur -49.2 dBc).
+- **The crossing samplers decide 4 to 6 ps late.** A lean (VDD on the crossing samplers' bypass gate, NBYN at 25 nm) balances the two crossings against each other but does not remove their common lateness against the ring edges. Two-inverter clock buffers, one for each group of five samplers, now clock the crossing group 5.6 ps after the threshold group at tt (7.2 at ss, 4.6 at ff). A buffer on the crossing group alone could not be made shorter than 11 ps at tt, because of REF_B's own edge, and it overshot: the crossing edges then came 3 ps early, and the ring edges scattered over 5.4 ps.
 - **Sampler memory between REF edges.** Without a precharge of the StrongARM's source nodes, an edge moved by up to 1.8 ps between REF edges one and three DCO periods apart. Two 1-fin pmos now precharge SP and SN.
 - **Edge measurement across a REF kick.** Phase measured across a REF edge put every later edge up to 3 ps off. The phase is now carried from a ring edge at least 10 ps before REF_B, with the period from kick-free intervals.
 - **Mismatch seeds ran on the wrong band.** A seed took the default band instead of the nominal run's, so the dco ran 2 % off. The seed now takes the nominal run's band.
+- **Edge search runs stopped at 1.46 ns at ff** on "timestep too small" at P1, in trap and in gear, so every run fell back to a 1 ps step. ngspice's default charge tolerance (10 fC) is far above the charge of fF nodes, so only the largest step limits the step, and it can land in the middle of REF_B's edge while all ten sampler tails discharge. A run that stops is repeated with chgtol 1e-17, and the rest of that measurement keeps it. KLU, rshunt, cshunt, itl4 and xmu did not help, and trtol 1 or chgtol 1e-16 only moved the stop later.
+- **First-round REF edges landed up to 15 ps off**, because the REF_B delay and the ring's kick at each REF edge were guessed. The timing run now ends with ten REF edges that measure both, and the aperture, which moved by 9 to 16 ps with the group clock buffers.
 
 DCO
 ---
@@ -43,6 +46,7 @@ DCO
 - **reach_low read fine code 48 of every band** instead of the slowest one. The figure was fixed and a test holds it.
 - **A code changed inside a running ring settled slowly** (a coarse step over a lap, a fine step most of a lap). Each code in a batched dco run has its own transient, set by ``alter`` between runs.
 - **Codes with FC[6] set still run 100 to 540 ppm slow after 1.5 laps at ff,** which moved the ff overlap from 60.7 to 58.8 %. With 2.5 laps the worst ff pair reads 60.6 % again, at a third more CPU time. The bench keeps 1.5 laps and the figure stays far inside its limit.
+- **The ff overlap read 1.2 % low.** On a 4 ps step the lap period of a 3.4 GHz band wobbles by about 200 ppm with the time grid's phase, half a fine code. The dco bench runs codes in range on a 3 ps step (about 40 ppm).
 
 Counter and samplers
 --------------------
@@ -54,6 +58,8 @@ Counter and samplers
 - **ngspice would not solve the starting point** with the TSPC nodes floating, because the kit's models add no minimum conductance. Timing runs start from ``uic``, and the sweeps add 10 GOhm from every node to ground with source stepping only.
 - **Transients stopped on "timestep too small" at the end of a P0 edge at ff.** Neither gear integration nor the tolerance options helped. The sampler bench holds the maximum step to 2 ps and reruns a position that still stops at 1 ps.
 - **Sampler restarts read the wrong node voltages.** The sweep positions restart from one shared run's saved state, and the ``.ic`` values were first shifted by one column (the time column), which gave wrong counts. The columns were fixed and the restarts checked against the earlier runs from time zero.
+- **Sweep restarts stopped on "timestep too small" at P0 with a 4 ps largest step**, even at tt, in trap, in gear at 3 ps and with xmu 0.3 or 0.4. The step stays at 2 ps.
+- **A restart cannot skip its operating point.** ngspice's .ic refuses the OSDI devices' internal nodes, so each restart keeps the operating point of its shared state.
 
 Loop logic
 ----------

@@ -26,12 +26,17 @@ block runs at its corner:
 
 1. **Band.** dco runs (mystic_tick/dco_runs.py, several codes to a run) at fine code 32 sweep the
    coarse codes 24, 48, 72 and 96 and then the three codes around the band that the sweep
-   predicts.
+   predicts. The sweep's run windows are sized from the dco bench's band law of the corner
+   (``plant.BandLaw.typical``, ``slow`` and ``fast``), which lies within 0.2 % of the sweep's
+   results at every corner.
 2. **Real loads.** One run of the whole analog top at fine code 32, with REF running, measures
    the ring's period in its own context over six laps that end before the second REF edge. The
    difference from the dco run at the same code is the extra period of the real loads (the tdc
    and the buffers against the dco runs' stand-ins). It is added to every code's period, and the
-   band nearest Nr is chosen with it.
+   band nearest Nr is chosen with it. Without the counter and the counter samplers the run gave
+   278.7530 ps against 278.7568 ps at tt, band 57, in 29 instead of 37 CPU seconds, but the
+   model bench's pulled run stopped at ff without them (doc/model.rst), so this run keeps the
+   whole top as well.
 3. **Period law.** dco runs at fine codes 16, 32 and 48 of the band give a quadratic period law
    in the number of fine units, moved by the extra period. The preset is the fine code that the
    law's points at 16 and 48 interpolate for Nr, and G = 1 / abs(K_hat) with K_hat from the same
@@ -70,7 +75,7 @@ Settling run
      - 
 
 The counter run puts the ckv_buffer, the tspc_counter and the counter_sampler on transistors for
-18 DCO cycles at 3.6 GHz, with P0 driven through 50 ohm with edges of 0.15 of the period (about
+17 DCO cycles at 3.6 GHz, with P0 driven through 50 ohm with edges of 0.15 of the period (about
 the behavioural ring's), so bit 4 switches once. The tdc edges come from the tdc measurement
 (mystic_tick/tdc_edges.py) with three bisection rounds, which place each edge to about 0.006 UI.
 Edge 9 is measured twice, so that the measurement does not run the tdc bench's spacing check,
@@ -87,9 +92,9 @@ fine units in proportion to their voltage, so a code step follows the logic's ou
 Ten transistor cycles
 ---------------------
 
-The analog top (802 FinFETs in the runs below) and the logic start from the preset codes. RST_N
-is released after four REF cycles and the loop runs ten REF cycles after the step, at the 3 ps
-maximum step. The bench prints short_count_slips (cycles whose phi_e jumps by more than 0.5 UI,
+The analog top (822 FinFETs in the runs below) and the logic start from the preset codes. RST_N
+is released after two REF cycles, in which the ring starts and the samplers fill, and the loop
+runs ten REF cycles after the step, at the 3 ps maximum step. The bench prints short_count_slips (cycles whose phi_e jumps by more than 0.5 UI,
 0 expected), short_sign_ok (1 when the fall of phi_e over the ten cycles has the model's sign),
 short_correction_ui and short_model_correction_ui (that fall in the loop and in the model), and
 short_correction_difference_ui and short_rms_difference_ui (the loop against the model's first
@@ -109,14 +114,14 @@ Results
 -------
 
 The figures below come from one run of the loop bench at each corner outside CI, on the
-schematic (``benches/loop.py --corner C --workers 1 --folder build/dev/loop/C``, two workers at
-ff), with the netlists of the redesigned tdc (802 FinFETs in the analog top). The logic library
-was rebuilt from changed RTL after the tt run, so ss and ff ran a later build. At ss the library
-was rebuilt again while the transistor cycles started, so they did not run (the bench failed on
-the missing library), and the short figures and their cost in the ss column come from the
-earlier ss run (build/dev/loop/ss_first, 759-FinFET netlists, an earlier band search).
-lock_error_ui and step_mismatch_pct come from the settling run (behavioural blocks, the RTL and
-the model with the measured edges), the short figures from the ten transistor cycles.
+schematic (``benches/loop.py --corner C --workers 1 --folder build/dev/loopcpu/C``, the tt run
+with two workers). The tt run used the netlists built at 21:55 UTC (the tdc samplers with the
+devices that give the ring the same load in both halves of REF, 822 FinFETs in the analog top),
+the ss and ff runs those built at 22:37 UTC (the tdc's own sampler clock buffers as well, 830
+FinFETs). These runs made their context run without the counter and the counter samplers, a
+variant that was dropped afterwards (see the operating point). lock_error_ui and
+step_mismatch_pct come from the settling run (behavioural blocks, the RTL and the model with the
+measured edges), the short figures from the ten transistor cycles.
 
 .. list-table::
    :header-rows: 1
@@ -128,15 +133,15 @@ the model with the measured edges), the short figures from the ten transistor cy
    * - lock_error_ui (limit 0.05)
      - 0.0135
      - 0.0135
-     - 0.0104
+     - 0.0135
    * - step_mismatch_pct (limit 20)
-     - 9.41
-     - 12.22
-     - 4.84
+     - 7.44
+     - 8.63
+     - 5.85
    * - model_lock_error_ui
-     - 0.0166
      - 0.0135
      - 0.0104
+     - 0.0136
    * - short_count_slips
      - 0
      - 0
@@ -146,30 +151,34 @@ the model with the measured edges), the short figures from the ten transistor cy
      - 1
      - 1
    * - short_correction_ui (model)
-     - 0.050 (0.200)
-     - 0.200 (0.200)
-     - 0.150 (0.250)
+     - 0.250 (0.250)
+     - 0.200 (0.250)
+     - 0.250 (0.200)
    * - short_rms_difference_ui
-     - 0.126
-     - 0.016
-     - 0.063
+     - 0.035
+     - 0.042
+     - 0.039
    * - band, fine preset, K_hat (MHz per code)
-     - 57, 41.94, -1.514
-     - 35, 46.82, -1.786
-     - 72, 41.55, -1.373
+     - 57, 23.68, -1.491
+     - 35, 26.37, -1.750
+     - 72, 26.81, -1.357
    * - tdc aperture (UI, mean edge offset from k/20)
-     - -0.007
-     - -0.026
-     - 0.005
+     - -0.009
+     - -0.081
+     - -0.027
 
 The settling run locks to within one TDC step's dither at every corner and follows the model to
-within 13 % over the 64 cycles after the step. The ten transistor cycles count without a slip
-and correct in the model's direction, but by less: 0.05 UI against 0.20 at tt and 0.15 against
-0.25 at ff. At tt the fine code dithers between 36 and 37 as the model's does, so the ring in
-the loop runs about 0.03 UI per REF cycle (7.5 MHz) slower than the period law says at that
-code. The first tt run, with the earlier netlists (759 FinFETs, build/dev/loop/tt_first),
-corrected 0.30 UI against the model's 0.25. The redesigned tdc's pull on the ring at each REF
-edge, which the context run's window leaves out, is the likely cause and has not been measured.
+within 9 % over the 64 cycles after the step. The ten transistor cycles count without a slip and
+correct in the model's direction, by the model's 0.25 UI at tt, one TDC step (0.05 UI) less at
+ss and one step more at ff. On the netlists before the tdc samplers' added devices they corrected 0.05 UI against
+the model's 0.20 at tt, because the REF edge pulled the ring. The preset is lower than before
+(23.7 against 41.9 at tt), because the added devices slow the ring in its context by about
+2.1 ps.
+
+At tt the same operating point and edges with RST_N released after four REF cycles, as before,
+gave 0 slips and a correction of 0.200 UI against the model's 0.200 (r.m.s. difference 0.022 UI)
+in 13.1 CPU minutes and 19,522 time points, against 10.9 minutes and 16,852 points with two.
+The first sample falls at another phase of the TDC step, which moves both corrections alike.
 
 Fitted parameters of the settling run:
 
@@ -181,73 +190,75 @@ Fitted parameters of the settling run:
      - ss
      - ff
    * - period law t0 (ps), tf (ps per unit), tf2 (fs per unit squared)
-     - 272.919, 0.11654, -0.0110
-     - 271.422, 0.13582, -0.0006
-     - 273.349, 0.11070, -0.0868
+     - 275.035, 0.11654, -0.0110
+     - 274.211, 0.13582, -0.0006
+     - 274.902, 0.11060, -0.0851
    * - P0 to CKV lag, rising and falling (ps), CKV edge (ps)
      - 22.4, 24.1, 12.5
-     - 26.6, 29.1, 16.9
-     - 19.1, 20.5, 9.9
+     - 26.6, 29.2, 16.9
+     - 19.2, 20.6, 10.1
    * - counter clock to Q[0..4] at mid-rail (ps), output edge (ps)
-     - 12.0, 11.4, 11.7, 11.7, 9.2, 5.9
-     - 15.9, 15.1, 15.4, 15.5, 12.0, 8.1
-     - 9.1, 8.6, 8.8, 8.8, 7.2, 4.1
+     - 12.2, 11.4, 11.7, 11.7, 9.2, 5.9
+     - 16.1, 15.1, 15.5, 15.5, 12.0, 8.1
+     - 9.3, 8.7, 8.9, 8.9, 7.3, 5.0
 
 Simulation cost
 ---------------
 
 CPU minutes of each part (children's user time) on this machine, with the other benches of the
-project running beside it. The ten transistor cycles took about 11 ms a Newton iteration here,
-against 4.7 ms in the earlier whole run.
+project running beside it, so a part's figure varies by about 15 % from run to run. "Before" is
+the clean-clone signoff run of the bench before the changes below.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - tt
+     - tt, before and now
      - ss
      - ff
    * - operating point (dco runs and one context run)
-     - 1.26
-     - 1.37
-     - 1.25
+     - 1.36, 1.01
+     - 1.07, 1.06
+     - 1.29, 0.99
    * - tdc edges
-     - 3.74
-     - 3.27
-     - 17.68
+     - 3.7, 4.38
+     - 4.0, 3.78
+     - 16.4, 8.80
    * - counter run
-     - 0.46
-     - 0.39
-     - 1.15
+     - 0.35, 0.31
+     - 0.40, 0.49
+     - 1.16, 0.43
    * - settling run
-     - 1.89
-     - 1.75
-     - 1.74
+     - 1.55, 1.65
+     - 1.61, 1.87
+     - 1.63, 1.99
    * - all but the transistor cycles
-     - 7.35
-     - 6.78
-     - 21.83
+     - 6.96, 7.35
+     - 7.08, 7.19
+     - 20.48, 12.21
    * - ten transistor cycles
-     - 14.34
-     - 14.54
-     - 13.26
-   * - whole bench
-     - 21.69
-     - failed at the transistor cycles
-     - 35.09
-   * - settling run points, iterations
-     - 112,147, 561,365
-     - 113,387, 550,869
-     - 116,110, 578,897
+     - 14.0, 10.85
+     - 13.3, 11.47
+     - 12.8, 12.68
    * - transistor cycles points, iterations
-     - 19,531, 76,679
-     - 19,522, 73,829
-     - 19,521, 79,165
+     - 19,531 before, 16,852, 66,118
+     - 19,522 before, 16,846, 63,666
+     - 19,521 before, 16,836, 68,444
 
-Everything but the transistor cycles should cost at most about 4 CPU minutes here (10 on a
-machine 2.5 times slower). The bench's own runs come to 3.5 to 4.1 minutes. The tdc edge
-measurement, three rounds of the tdc bench's bisection, adds 3.3 to 17.7 minutes and keeps the
-bench over that budget.
+The changes:
+
+- The ten transistor cycles release RST_N after two REF cycles instead of four, which takes
+  8 ns off the 58 ns run (14 % of its time points).
+- The counter run is 17 DCO cycles instead of 18. At ff the 18-cycle run stopped on "timestep
+  too small" at 2 ps after 5.2 ns and ran again at 1 ps. The 17-cycle run ends at 5.0 ns and
+  passes at 2 ps, with clock-to-output delays within 0.2 ps of the 1 ps run.
+- The band sweep's windows come from the corner's band law instead of a lower bound over the
+  corners, so they are no longer 1.2 to 1.7 times as long as needed at tt and ff.
+
+Counting the tdc edges at 1.5 minutes, all but the transistor cycles would come to 4.5, 4.9
+and 4.9 minutes at tt, ss and ff, against a budget of about 4 here (10 on a machine 2.5 times
+slower). The settling run (1.7 to 2.0) and the operating point (about 1.0) are the largest
+parts left, and the transistor cycles still take 11 to 13 CPU minutes a corner.
 
 The whole loop on transistors
 -----------------------------

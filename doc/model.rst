@@ -71,7 +71,11 @@ Phase noise and jitter
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter and phase noise below are estimates from simulated sensitivities and device noise. No run shows random jitter by itself.
 
-The DCO's phase noise follows the impulse sensitivity function (ISF) method of Hajimiri and Lee. ``mystic_tick.blocks`` runs the whole analog top (all leaf cells, 802 FinFETs) at the band and fine code that calibration reaches for Nr = 14 + 2/5, with REF held low through 50 Ω:
+The DCO's phase noise follows the impulse sensitivity function (ISF) method of Hajimiri and Lee. ``mystic_tick.blocks`` runs the whole analog top (all leaf cells, 830 FinFETs) at the band and fine code that calibration reaches for Nr = 14 + 2/5, with REF held low through 50 Ω.
+
+We tried the ring runs without the counter and the counter samplers (560 FinFETs), which cost 22 to 28 % less a time point. On the netlists built at 16:48 UTC (tt, band 57, fine code 28) they gave the same ring frequency (3.6095 GHz), the same Γ_dc and Γ_rms to four digits and a rising pull of 7.066 against 7.052 ps. On the netlists built at 22:37 UTC, with the tdc's own sampler clock buffers, the pulled run without them stopped at ff on "timestep too small" at the REF rising edge, while the whole top ran. Without the counter samplers REF_B carries less load and switches faster into the tdc's clock buffers, and that edge is what pulls the ring, so the ring runs keep the whole top with every block loaded by its next stage.
+
+Γ and the device noise come from three transients and a set of ``.noise`` points:
 
 - The reference run has no stimulus. The kicked run adds 12 charge kicks of 0.4 fC (about 5 % of the node's charge swing) into P0, 1.382 periods apart so that their phases spread evenly over the cycle. The advance of every ring edge over the reference run, averaged between kicks, gives the phase each kick leaves. Divided by the kick charge it is Γ(x)/q_max in rad per coulomb, so q_max never has to be estimated separately.
 - ``noise.fourier_fit`` fits four harmonics to the 12 samples. Γ_dc and Γ_rms are the mean and the r.m.s. of the fit. On the 20 kicks of an earlier tt run, six harmonics on all 20 and four on the first 12 gave the same Γ_rms within 0.5 % and Γ_dc within 0.0007 rad/fC, and the kicked and reference runs are 36 % shorter with 12 kicks.
@@ -88,7 +92,7 @@ The reference buffer and the samplers' own noise (shaped by H) are not in the fi
 Spurs
 -----
 
-Injection pulling follows the Fourier-series model with rectangular pulses of Mendel, Vogel and Da Dalt, "A Phase-Domain All-Digital Phase-Locked Loop Architecture Without Reference Clock Retiming" (Sections II and V). The pulled run is the same analog top with one REF period (rising edge, 2 ns high, falling edge, 2 ns low). The advance of the pulled ring over the reference run, sampled at every ring edge, is rebuilt as a train of rectangular frequency pulses, one between neighbouring edges. The pulses after the rising edge form h0 and those after the falling edge h1. At a multiple m of f_ref the frequency disturbance has the Fourier coefficient f_ref (H0 + (-1)^m H1), so equal rising and falling pulses cancel the odd multiples. The sideband is that coefficient divided by m f_ref. The loop samples every one of these tones at DC, so it removes only the mean frequency shift.
+Injection pulling follows the Fourier-series model with rectangular pulses of Mendel, Vogel and Da Dalt, "A Phase-Domain All-Digital Phase-Locked Loop Architecture Without Reference Clock Retiming" (Sections II and V). The pulled run is the same circuit with one REF pulse (rising edge, 2 ns high, falling edge) and ends 1 ns after the falling edge. At tt the advance settles within 0.3 ns of each edge, and on the earlier tt run cutting the 2 ns tail to 1 ns moved the falling pulse from -0.043 to -0.045 ps and the tones by less than 0.05 dB. The advance of the pulled ring over the reference run, sampled at every ring edge, is rebuilt as a train of rectangular frequency pulses, one between neighbouring edges. The pulses after the rising edge form h0 and those after the falling edge h1. At a multiple m of f_ref the frequency disturbance has the Fourier coefficient f_ref (H0 + (-1)^m H1), so equal rising and falling pulses cancel the odd multiples. The sideband is that coefficient divided by m f_ref. The loop samples every one of these tones at DC, so it removes only the mean frequency shift.
 
 The quantised loop's own tones come from the same run as its jitter. ``spur.loop_tones`` takes the peaks of the windowed spectrum of the frequency sequence and carries each to the continuous phase with its images above f_ref/2. spur_dbc is the worst of both sets from 1 to 500 MHz.
 
@@ -97,7 +101,7 @@ Model bench
 
 ``benches/model.py`` measures the blocks at its corner and then runs the model. Every block run is the schematic netlist on the corner's models:
 
-- Band law: ``dco_runs.frequencies`` at fine codes 16 and 48 on coarse codes 0, 32, 64, 96 and 127. On that law the bench finds the band and fine preset that calibration reaches for each Nr (12.8, 14 + 2/5 and 19.2) and measures each preset band at fine codes 16 and 48 and 4 codes either side of the preset, which gives the local fine gain. A preset band that moves once its own codes are in the law is measured in turn. Every other band is interpolated linearly in period between measured bands. Against the 29 bands measured in an earlier tt run, an interpolated band was off by up to 860 ppm (about a tenth of a band step) from this grid and by up to 830 ppm from a grid on every 16th code, because the error is the coarse bank's own step-to-step spread and not curvature.
+- Band law: ``dco_runs.frequencies`` at fine codes 16 and 48 on coarse codes 0, 48, 96 and 127. On that law the bench finds the band and fine preset that calibration reaches for each Nr (12.8, 14 + 2/5 and 19.2) and measures each preset band at fine codes 16 and 48 and 4 codes either side of the preset, which gives the local fine gain. A preset band that moves once its own codes are in the law is measured in turn. Every other band is interpolated linearly in period between measured bands. Against the 29 bands measured in an earlier tt run, an interpolated band was off by up to 1000 ppm (510 ppm r.m.s.) from this grid, 860 ppm (470 ppm) from a grid on every 32nd code and 830 ppm from one on every 16th code, about a tenth of a band step in each case, because the error is mostly the coarse bank's own step-to-step spread. A grid of 0, 64 and 127 gave 1460 ppm. The run windows of the grid are sized from the dco bench's band law of the corner (``plant.BandLaw.typical``, ``slow`` and ``fast``), and those of every later code from the law measured so far.
 - Supply and temperature: the 3.6 GHz band at fine code 32 at VDD ± 35 mV and at -40 and 125 °C, in the same batch as the preset codes.
 - TDC edges: ``tdc_edges.measure_edges`` without mismatch.
 - The ring runs and ``.noise`` points described above.
@@ -108,7 +112,7 @@ The model then gives:
 - bandwidth_mhz and peaking_db: ``model.bandwidth`` with the local gain K and the G = 1/K_hat that normalisation computes from the band's codes 16 and 48, worst over the three Nr. The worst bandwidth is the one nearest either end of 2 to 5 MHz.
 - jitter_ps, spur_dbc as above, and unlock_events from ``plant.unlock_events``.
 
-Results (model with parameters from schematic block runs; run: ``benches/model.py --corner <corner> --folder build/dev/modelcpu/<corner>``, two workers at tt and one each at ss and ff, which ran side by side; at tt also with ``--plot --lock-plot doc/img/lock_from_reset_tt.png``):
+Results (model with parameters from schematic block runs; run: ``benches/model.py --corner <corner> --workers 1 --folder build/dev/modelcpu/<corner>``, two corners at a time side by side, on the netlists built at 22:37 UTC with the tdc's own sampler clock buffers and the tdc samplers' added devices, 830 FinFETs in the analog top). The ss run with these netlists stopped in the TDC edge search ("timing samples do not straddle the edges"), so the ss column comes from the run on the netlists built at 21:55 UTC, before the tdc's clock buffers, whose ring runs left out the counter and the counter samplers:
 
 .. list-table::
    :header-rows: 1
@@ -124,34 +128,34 @@ Results (model with parameters from schematic block runs; run: ``benches/model.p
      - 1.108
      - 3
    * - bandwidth_mhz at Nr 12.8, 14 + 2/5, 19.2
-     - 3.45, 3.48, 3.45
-     - 3.40, 3.44, 3.38
-     - 3.45, 3.77, 3.40
+     - 3.44, 3.46, 3.45
+     - 3.40, 3.45, 3.37
+     - 3.49, 3.79, 3.44
      - 2 to 5
    * - peaking_db (worst)
-     - 1.32
-     - 1.34
-     - 1.34
+     - 1.33
+     - 1.35
+     - 1.33
      - 2
    * - jitter_ps (model estimate)
-     - 4.46
-     - 5.25
-     - 4.24
+     - 3.67
+     - 5.38
+     - 3.42
      - 5 (stretch 4)
    * - quantised loop part, DCO part (ps)
-     - 3.86, 2.24
-     - 4.17, 3.23
-     - 3.94, 1.55
+     - 2.87, 2.27
+     - 4.19, 3.37
+     - 3.09, 1.48
      - 
    * - spur_dbc
-     - -36.1
-     - -32.8
-     - -38.9
+     - -54.2
+     - -49.2
+     - -48.3
      - -35
    * - pulling tone at 250 MHz, quantised loop's worst tone (dBc)
-     - -36.1, -58.3
-     - -32.8, -57.9
-     - -38.9, -62.0
+     - -54.2, -55.8
+     - -49.2, -57.4
+     - -48.3, -63.9
      - 
    * - unlock_events
      - 0
@@ -159,12 +163,12 @@ Results (model with parameters from schematic block runs; run: ``benches/model.p
      - 0
      - 0
    * - cpu_minutes (band law, TDC edges, ring)
-     - 11.9 (1.7, 6.8, 3.4)
-     - 13.1 (2.3, 6.7, 4.0)
-     - 34.2 (2.8, 26.9, 4.6)
-     - 
+     - 13.96 (1.53, 8.21, 4.22)
+     - 9.73 (1.55, 5.39, 2.79)
+     - 21.55 (1.45, 16.34, 3.76)
+     -
 
-Every run uses the netlists built at 16:48 UTC on the day of the runs. The ss column's jitter and unlock_events come from a later ss run (``benches/model.py --corner ss``, three workers, 15.4 CPU minutes) with the band-table learning of doc/logic.rst; the first ss run, with the earlier learning, gave 5.28 ps and one loss of lock.
+The plots below come from the earlier tt run on the netlists built at 16:48 UTC (``--plot --lock-plot doc/img/lock_from_reset_tt.png``) and have not been made again.
 
 Measured parameters:
 
@@ -178,50 +182,88 @@ Measured parameters:
    * - Band and fine preset for Nr = 14 + 2/5
      - 57, 27.6
      - 35, 25.7
-     - 72, 32.7
+     - 72, 32.6
    * - Fine step at that preset, measured and K_hat (MHz per code)
-     - -1.520, -1.495
+     - -1.511, -1.495
      - -1.760, -1.749
-     - -1.505, -1.359
+     - -1.507, -1.356
    * - Supply and temperature sensitivity
      - +1210 ppm/mV, -1141 ppm/K
      - +1529 ppm/mV, -1302 ppm/K
-     - +860 ppm/mV, -978 ppm/K
+     - +860 ppm/mV, -975 ppm/K
    * - TDC spacing error, ten ring phases and all 20 (ps)
-     - 0.5, 6.6
-     - 0.7, 8.5
-     - 1.7, 7.6
+     - 1.7, 1.5
+     - 0.9, 8.9
+     - 2.0, 3.3
    * - Ring in the analog top at the preset
-     - 3.610 GHz
-     - 3.620 GHz
-     - 3.605 GHz
+     - 3.595 GHz
+     - 3.599 GHz
+     - 3.595 GHz
    * - Γ_dc/q_max, Γ_rms/q_max (rad/fC)
-     - -0.0043, 0.0401
-     - -0.0029, 0.0637
-     - -0.0042, 0.0252
+     - -0.0022, 0.0408
+     - -0.0032, 0.0669
+     - -0.0019, 0.0245
    * - L(f) at 10 kHz, 100 kHz, 1 MHz, 10 MHz (dBc/Hz)
-     - -43.7, -66.8, -87.3, -107.3
-     - -42.9, -64.0, -84.1, -104.1
-     - -41.3, -68.0, -90.0, -110.2
+     - -44.8, -66.9, -87.2, -107.2
+     - -42.9, -63.7, -83.8, -103.8
+     - -44.7, -69.5, -90.5, -110.6
    * - 1/f³ corner
-     - 12.7 kHz
-     - 3.4 kHz
-     - 68.6 kHz
+     - 7.4 kHz
+     - 2.3 kHz
+     - 28.6 kHz
    * - Phase left by the REF rising and falling edges
-     - +7.05 ps, -0.04 ps
-     - +10.08 ps, +0.28 ps
-     - +4.64 ps, -0.15 ps
+     - +0.22 ps, -0.31 ps
+     - +1.36 ps, +0.09 ps
+     - -1.05 ps, -0.42 ps
 
 .. image:: img/phase_noise_tt.png
 
 .. image:: img/lock_from_reset_tt.png
 
+lock_time_us                 
+bandwidth_mhz_nr12.8         
+bandwidth_mhz_nr14.4         
+bandwidth_mhz_nr19.2         
+bandwidth_mhz                
+peaking_db                   
+jitter_ps                    
+jitter_tdc_ps                
+jitter_dco_ps                
+spur_dbc                     
+pull_spur_250mhz_dbc         
+loop_spur_dbc                
+unlock_events                
+band_nr14.4                  
+fine_preset_nr14.4           
+k_real_mhz_nr14.4            
+k_hat_mhz_nr14.4             
+supply_ppm_per_mv            
+temp_ppm_per_k               
+tdc_spacing_error_ps         
+tdc_spacing_error_all_ps     
+ring_ghz                     
+isf_gamma_dc_rad_per_fc      
+isf_gamma_rms_rad_per_fc     
+dco_l_0.01mhz_dbc            
+dco_l_0.1mhz_dbc             
+dco_l_1mhz_dbc               
+dco_l_10mhz_dbc              
+dco_flicker_corner_khz       
+pull_rising_ps               
+pull_falling_ps              
+band_law_codes               
+cpu_minutes_band_law         
+cpu_minutes_tdc_edges        
+cpu_minutes_ring             
+model_cpu_minutes            
+cpu_minutes                  
+wall_s                       
 Findings:
 
-- The jitter row is met at tt (4.46 ps) and ff (4.24 ps) and missed at ss (5.25 ps against 5 ps, 5.28 ps in the first ss run, where the quantised loop gave 4.17 ps and the DCO 3.23 ps). The stretch figure of 4 ps is missed at tt and ss. The quantised loop part follows the TDC edges: the interpolated edges sit up to 6.6 ps off at tt and 8.5 ps at ss (the ten ring phases are within 0.5 and 0.7 ps). With evenly spaced edges an earlier tt run gave 2.94 ps for the quantised loop.
-- L(1 MHz) is -87.3 dBc/Hz at tt (3.61 GHz), -84.1 dBc/Hz at ss (125 °C, 0.665 V) and -90.0 dBc/Hz at ff, against -90 dBc/Hz in the dco budget. The 1/f² part dominates above a few kHz at tt and ss, because Γ_dc is about a tenth of Γ_rms or less. After the loop the DCO term is 2.2 ps at tt, 3.2 ps at ss and 1.6 ps at ff, against a budget of 1.1 to 1.5 ps.
-- The worst spur is the REF pulling tone at 250 MHz at every corner: -36.1 dBc at tt, 1.1 dB inside the specification's -35 dBc, -32.8 dBc at ss, 2.2 dB outside it, and -38.9 dBc at ff. The pulling is not a short pulse: while REF_B is high the ring runs at a different frequency, and after REF_B falls it recovers over about 1 ns. The rising and falling pulses are far from equal (+7.05 ps against -0.04 ps at tt, +10.08 ps against +0.28 ps at ss), so the tone at f_ref does not cancel. An earlier ss run on the netlists built before 16:48 UTC, with the tdc and tdc_sampler schematics before their latest change, gave +1.80 ps and +2.43 ps (-46.1 dBc), and its ring ran at 3.675 GHz at the same code (band 35, fine 26).
-- unlock_events is 0 at every corner with the band-table learning of doc/logic.rst. The first ss run, with the earlier learning, had one event, described below. At ss, Nr = 19.2 reaches band 0 in the case that warms from -40 to 125 °C and then drops the supply by 35 mV (bands 0 to 19), so the coarse range has no band to spare there.
+- jitter_ps is 3.67 ps at tt, 5.38 ps at ss and 3.42 ps at ff, against 5 ps (stretch 4 ps). The quantised loop part follows the TDC edges, which sit within 1.5, 8.9 and 3.3 ps of their places (all 20, at tt, ss and ff, the ss edges from the earlier tdc), and gives 2.87, 4.19 and 3.09 ps. The DCO part is 2.27, 3.37 and 1.48 ps, against a budget of 1.1 to 1.5 ps.
+- L(1 MHz) is -87.2 dBc/Hz at tt, -83.8 dBc/Hz at ss (125 °C, 0.665 V) and -90.5 dBc/Hz at ff, against -90 dBc/Hz in the dco budget. The 1/f² part dominates above a few kHz, because Γ_dc is about a tenth of Γ_rms or less.
+- The REF pulling tone at 250 MHz is -54.2, -49.2 and -48.3 dBc at tt, ss and ff, and spur_dbc is -54.2, -49.2 and -48.3 dBc. With the tdc samplers' added devices the ring carries the same load in both halves of REF, so the pull is a short pulse at each edge (+0.22 and -0.31 ps at tt) instead of a frequency step while REF_B is high (+7.05 and -0.04 ps at tt on the netlists built at 16:48 UTC, -36.1 dBc).
+- unlock_events is 0 at every corner with the band-table learning of doc/logic.rst. At ss, Nr = 19.2 reaches band 0 in the case that warms from -40 to 125 °C and then drops the supply by 35 mV, so the coarse range has no band to spare there.
 
 Lock hold margin
 ----------------
@@ -239,36 +281,57 @@ The logic now drops a learn that has not settled within four lock blocks of its 
 CPU cost
 --------
 
-The bench prints its CPU minutes (ngspice's user time) in total and for each part. At tt on this machine (run: ``benches/model.py --corner tt``, two workers, machine shared with other runs, 8 minutes wall):
+The bench prints its CPU minutes (ngspice's user time) in total and for each part. The table gives the clean-clone signoff run of the bench before the changes below and the runs of the results table (``benches/model.py --corner <corner> --folder build/dev/modelcpu/<corner>``, on a machine shared with other runs):
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - What runs
-     - CPU minutes
+     - tt, before and now
+     - ss
+     - ff
    * - Band law
-     - 26 codes of the dco with its loads: 10 on the grid, 12 on the preset bands, 4 supply and temperature runs
-     - 1.71
+     - 24 codes of the dco with its stand-in loads (8 on the grid, 12 on the preset bands, 4 supply and temperature runs), more where a preset band moves
+     - 1.45, 1.53
+     - 2.26, 1.55
+     - 3.06, 1.45
    * - TDC edges
      - ``tdc_edges.measure_edges``, one nominal call
-     - 6.81
+     - 6.95, 8.21
+     - 7.48, 5.39
+     - 32.4, 16.34
    * - Ring
-     - 3 transients of the analog top (reference, 12 kicks, one REF period) and the ``.noise`` points
-     - 3.41
+     - 3 transients of the analog top (reference and kicked runs 5.4 ns, pulled run 3.7 ns, at 2.78 ps) and the ``.noise`` points
+     - 4.52, 4.22
+     - 4.41, 2.79
+     - 4.09, 3.76
    * - Model
      - lock, jitter, spurs and the 21 lock hold cases (Python, not in the total)
-     - 0.35
-   * - Total
+     - 0.4, 0.38
+     - 0.4, 0.43
+     - 0.4, 0.37
+   * - Total without the TDC edges
      -
-     - 11.94
+     - 5.97, 5.75
+     - 6.67, 4.34
+     - 7.15, 5.21
 
-Against the run before these changes (20.0 CPU minutes) the band law went from 73 codes to 26 and the kicked and reference ring runs from 20 kicks to 12. The signoff figures moved by at most 0.6 % (worst bandwidth 3.447 against 3.441 MHz). The local fine gain at the 3.6 GHz preset came out 0.6 % higher, because its codes now sit 4 codes either side of the grid law's preset, 1.4 codes from the final one. The 1/f³ corner moved from 15 to 13 kHz with the four-harmonic fit of Γ_dc. At ss and ff (one worker each, the two runs side by side) the bench took 13.1 and 34.2 CPU minutes, of which the TDC edge search took 6.7 and 26.9. The ss band law needed 30 codes, because one preset band moved once it was measured. The bench is still about three times the 4 CPU minutes a corner that keeps it within its limit on a machine 2.5 times slower at tt and ss, and over eight times at ff. Without the TDC edge search it takes 5.1 to 7.4 CPU minutes a corner.
+At tt the ring runs took 1,952, 2,166 and 1,348 time points (reference, kicked, pulled, with 1,708 for the pulled run before). The changes:
 
-We measured, and did not take, two other cuts:
+- The pulled run ends 1 ns after the REF falling edge instead of 2 ns, which takes 1 ns off the 15.5 ns of the three runs.
+- The band law's grid has four coarse codes instead of five (see the band law above).
+- The windows of the grid's runs come from the dco bench's band law of the corner. Before, the typical law was scaled by a fixed speed at ss and ff, and the same scaling was applied again to the law the bench had already measured. At ff that guessed the slow bands over 20 % fast, so every ff code ran twice, and at ss every window after the grid was 39 % longer than needed.
 
-- The ring step cap: with 50 instead of 100 steps a period the reference run took 2,825 points instead of 3,058, because ngspice's truncation error control sets most of the steps.
-- Leaving the counter and the counter samplers out of the ring runs saves 28 % a time point (17.7 against 24.5 s for 578 points). They are the loads of the ckv buffer and of REF_B, which carries the pulling, so the ring runs keep them.
+We weighed, and did not take:
+
+- Ring runs without the counter and the counter samplers (see above).
+- One ring run that carries the kicks while REF is held and then the REF pulse, with the reference run shared. The kicks must wait until the pull has settled after the falling edge, and the reference must span the whole run, so two runs of 8.3 ns (16.6 ns) would replace three of 5.4, 5.4 and 3.7 ns (14.5 ns). With REF held high the pull is not flat (it drifts 0.1 ps/ns with a ripple of ±0.06 ps at tt), so the kicks cannot sit inside the pulse either.
+- A longer step. At 5.5 ps (50 a period) the reference run took 994 time points instead of 1,954, but the ring ran 0.2 % faster, Γ_dc halved (-0.0022 against -0.0043 rad/fC, netlists of 16:48 UTC) and the rising pull fell by 1.4 %. The 2.78 ps cap sets nearly every step, so the step, and not ngspice's truncation error control, sets the accuracy here. The dco runs likewise gave frequencies 1,200 ppm lower at their 4 ps cap than at 2 ps.
+- Kicks 0.618 periods apart, which spread the phases just as evenly in 2.6 ns: Γ_rms came out 6 % lower and Γ_dc -0.0038 against -0.0022 rad/fC, because the window after each kick is too short for the ring to settle.
+- Fewer kicks: four harmonics on the first 9 of the 12 kicks gave Γ_rms 0.0466 against 0.0401 rad/fC.
+
+The TDC edge search (``mystic_tick/tdc_edges.py``) is not changed here. Counted at 1.5 CPU minutes, the bench would take 7.3, 5.8 and 6.7 CPU minutes at tt, ss and ff (the ss run with the ring runs left without the counter and its samplers, which saves about 1.3 there), against a budget of about 4 a corner on this machine, so it stays over its limit. The ring runs are the largest part left, and their cost is set by the 2.78 ps step that their figures need. The same tt band law took 1.28 CPU minutes in an earlier run of the day, so a part's figure varies by about 20 % with the load on the machine.
 
 Behavioural blocks
 ------------------

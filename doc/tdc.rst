@@ -4,7 +4,7 @@ Ring-phase TDC and reference buffer
 Design
 ------
 
-The tdc resolves the DCO phase in 20 steps with ten samplers, all clocked by the rising edge of
+The tdc resolves the DCO phase in 20 steps with ten samplers, all clocked from the rising edge of
 REF_B. Five threshold samplers compare ring node P(i) with a reference VM, so they see the ten
 ring edges. Five crossing samplers compare P(i) with P(i+1), so they see the ten interpolated
 edges between neighbouring ring edges. Every sampler is the same cell (tdc_sampler), a StrongARM
@@ -29,11 +29,31 @@ early rising edges. A 30 fF capacitor holds VM against the servo ripple (about 7
 kickback of the samplers at every REF_B edge. Every ring node carries the same load: three
 sampler inputs and one OTA input.
 
+The crossing samplers decide about 5 ps later than the threshold samplers, because their inputs
+cross near a rail, where the StrongARM has little gain. Each group of five therefore has its own
+two-inverter clock buffer from REF_B, and the crossing group's buffer has a weaker first stage.
+Its clock CKX comes 5.6 ps after the threshold group's CKT at tt, 7.2 ps at ss and 4.6 ps at ff
+(50 % points, dco and tdc at fine code 40 with REF edges through the ref_buffer). The skew
+grows at ss as the decision time does. Both groups still fire within a few picoseconds of each
+other, so their kickback lands on the ring at nearly the same phase.
+
 The crossing samplers get their bypass gate (the VM pin) at VDD. The bypass pair is drawn
 slightly unequal (NBYN at 25 nm against 20 nm), so with a strong gate it leans the decision
 toward INP. This moves the edge at the high crossing earlier and the one at the low crossing
 later, which brings them closer to the middle of their ring edges. The threshold samplers keep
 VM on their bypass gate, where the bypass current, and so its lean, is far smaller.
+
+Every ring node carries three sampler inputs, and their gate load must not depend on the half
+of REF they are in. While REF_B is low, SP, SN and TAIL sit near VDD, so the pmos inputs have a
+channel and the nmos inputs have none. While REF_B is high it is the other way round. Without a
+correction the ring ran 0.49 % faster with REF_B held high than held low at ss (0.33 % at tt,
+0.23 % at ff), which pulled it by about 10 ps over each high half of REF and put the spur row
+over its limit at ss. Each input now carries a 1-fin rvt nmos with drain and source on TAIL,
+whose channel forms only while REF_B is high. The difference falls to 0.06 % at ss, -0.02 % at
+tt and -0.07 % at ff (ring period of the dco with the tdc at fine code 40, REF_B held high
+against held low, twelve periods after 1.2 ns, a comparison run outside the benches). An lvt
+dummy of the same size overcorrected to -0.11 % at tt and -0.16 % at ff, and a 2-fin one to
+-0.56 % at ss.
 
 SP and SN are precharged to VDD while REF_B is low. Without this, the tail node and the latch
 source nodes carry charge from one REF edge to the next, and the edges moved by up to 2 ps
@@ -70,7 +90,18 @@ NPRESP, NPRESN       pmos lvt     1, 20 nm     SP and SN precharge, every decisi
                                                VDD
 NSETP, NSETN         pmos lvt     2, 20 nm     overpower the 1-fin keeper nmos
 NKQP/N, NKBP/N       lvt          1, 20 nm     keeper
+NDUMP, NDUMN         nmos rvt     1, 20 nm     drain and source on TAIL, the same ring load in
+                                               both halves of REF
 ===================  ===========  ===========  ====================================================
+
+==================  ===========  ===========  =====================================================
+Clock buffers (tdc) Flavour      Fins, L      Reason
+==================  ===========  ===========  =====================================================
+NCTP1, NCTN1        lvt          6, 20 nm     threshold group, fast first stage
+NCTP2, NCTN2        lvt          16, 20 nm    drives five tails and precharge devices (CKT)
+NCXP1, NCXN1        lvt          3, 20 nm     crossing group, weaker first stage for the skew
+NCXP2, NCXN2        lvt          20, 20 nm    drives five tails and precharge devices (CKX)
+==================  ===========  ===========  =====================================================
 
 ==================  ===========  ===========  =====================================================
 VM servo (tdc)      Flavour      Fins, L      Reason
@@ -82,11 +113,13 @@ NMIT0..4            nmos lvt     1, 40 nm     tail, gate at VDD, a few uA
 C2                  capacitor    30 fF        holds VM against ripple and kickback
 ==================  ===========  ===========  =====================================================
 
-The tdc has 235 FinFETs (21 per sampler and 25 in the servo). The reference buffer has four.
+The tdc has 263 FinFETs (23 per sampler, 25 in the servo and 8 in the clock buffers). The reference buffer has four.
 
 We tried larger input pairs (8 nmos and 4 pmos fins) against mismatch. Under the same REF
 pattern the ring's phase then drifted about 3 ps at every REF edge, some 30 times as fast as
 with 2-fin pairs and well over the 1 ps pulling budget, so the input pairs were kept at 2 fins.
+That drift is the same load difference between the halves of REF, so larger pairs would need
+their dummies scaled with them.
 
 Ports
 -----
@@ -118,16 +151,41 @@ ten kit inverters in place of the counter sampler's REF-clocked flops and 5 fF f
 clock root, and every T output drives one kit inverter. The tdc has its own supply source, so
 its power is read separately.
 
-A short run with REF_B held low gives the dco period, the settled VM and the time of a P0
-rising edge. It runs 1.5 ns before the period is read, by which time the ring and the VM servo
-have settled. If the period is more than 0.6 % from 3.6 GHz, the band is stepped and the run
-repeated. Every later run starts VM at its settled value and places its first REF edge 0.7 ns
-in, because the ring period is steady after two cycles. Each such run places one REF edge in
-each DCO period, one for every edge being measured, in increasing phase. Each REF edge samples
-all ten samplers, but only the sampler with an edge near the REF_B phase learns anything, so
-every edge is found by bisection: each round places its REF edge at the middle of the edge's
-bracket, the bracket being the last sample before the edge and the first after it. The REF
-times of the next round are moved from the phases measured in the last one.
+A timing run comes first. REF_B is held low for 1.5 ns, by which time the ring and the VM
+servo have settled, and for 4.5 periods more, over which the dco period, VM and the static
+power of the tdc are read. If the period is more than 0.6 % from 3.6 GHz, the band is stepped
+and the run repeated. Ten REF edges 1.105 periods apart end the run. They give the delay from
+the start of the REF_IN ramp to the REF_B crossing, and the phase by which every REF edge
+advances the ring (the kick, 0.0005 to 0.0034 UI). Before the timing run measured these, the
+REF edges of a first round landed up to 0.055 UI (15 ps) from their aim at ss, and that round
+was mostly lost. Now they land within 0.0042 UI (1.2 ps). The ten REF edges step through the
+phases 0.005 UI at a time against the 20 edges, and each of them counts for every edge within
+0.2 UI, as in the search. The one offset from k/20 that puts the fewest of those decisions on
+the wrong side is the first estimate of the aperture. Counting only the edges within 0.06 UI
+failed at ss once the aperture had grown to 0.086 UI.
+
+Every later run starts from the same initial conditions with VM at its settled value, and
+places one REF edge in each DCO period from 0.7 ns on, one for every edge being measured, in
+increasing phase. Each REF edge samples all ten samplers, but only the sampler with an edge near
+the REF_B phase learns anything, so every edge is found by bisection. Each round places a REF
+edge at the middle of the bracket of every edge that is not yet known to 0.0028 UI (0.78 ps),
+the bracket being the last sample before the edge and the first after it. An edge whose
+bracket is that narrow takes no more REF edges, so the fifth and later rounds are short runs.
+The first round aims by the P0 rising edges of the timing run, the REF_B delay and one kick for
+every REF edge before the slot. A later round moves each slot by the phase error measured in
+the same slot of the round before, so that each slot keeps the kicks before it.
+
+The first bracket is k/20 plus that aperture, +-0.02 UI. Every edge of the earlier nominal
+runs lay within 0.018 UI of the mean aperture. A fixed aperture per corner, taken from earlier
+runs, was used at first. It was 0.05 UI off at tt once each sampler group had its own clock
+buffer, and the search then took 160 REF edges and 18.9 CPU minutes at tt and still ended with
+a 2.4 ps bracket. Each end of the bracket stays a guess until a sample falls inside it.
+When the bracket closes on an end that is still a guess, that end moves out so that the next
+REF edge lands on it, and further each round. When at least 16 of the 20 edges have closed to
+three quarters of the span on the same guessed end, the aperture guess itself is off, and that
+end moves out by the bracket's width for all of them at once. An edge outside the first bracket
+is therefore still found, at the cost of up to four more rounds, and at most eight rounds are
+run. The widest final bracket is reported with the edges.
 
 The phase at a REF_B edge is carried from the latest rising edge of any ring node at least
 10 ps before it, over at most a fifth of a period, with the period taken from ring edges that no
@@ -135,63 +193,132 @@ REF_B edge falls between. The five rising edges are 0.2 UI apart by symmetry. Th
 because every REF_B edge kicks the ring by up to about 1 ps, and a phase taken across a kick puts
 the REF edges after the first up to 3 ps off.
 
-The edge position is the middle of the final bracket. The aperture is the mean offset of the
-20 edges from k/20, and the spacing errors are the differences of neighbouring edges after it
-is removed, over the ten ring edges (row tdc_spacing) and over all 20.
+The edge position is the middle of the final bracket. Where the samples of an edge disagree (a
+late decision close to the edge), it is placed where the fewest samples are misplaced, and of
+several such places in the narrowest gap between two samples. One ff edge needed this, with a
+decision 0.2 ps beyond a contrary one; taking the middle one of the tied places, as before,
+gave it a 3.15 ps bracket. The aperture is the mean offset of the 20 edges from k/20, and the
+spacing errors are the differences of neighbouring edges after it is removed, over the ten
+ring edges (row tdc_spacing) and over all 20.
 
-Every run starts from the initial conditions with a first time step of 0.05 ps and a largest
+Time step
+~~~~~~~~~
+
+Every run uses trap from the initial conditions with a first time step of 0.05 ps and a largest
 step of a sixtieth of a period. With the first step at the largest one, trap collapsed at about
-60 ps into the ff start-up (node P1) in every run, at band 71 and 73 alike, and with the small
-first step it does not. A run that still stops on a collapsed time step, which happens now and
-then when a sampler resolves within a fraction of a picosecond of its edge, is repeated with
-gear and then, if that collapses too, with trap at a 1 ps step, which costs about four times as
-much. The bench reports how many runs finished each way.
+60 ps into the ff start-up. The default charge tolerance (chgtol, 10 fC) is far above the charge
+of a node of a few fF, so the truncation error hardly limits the step and the largest step
+decides it. At ff, a step of 3.7 ps then lands in the middle of the first REF_B edge of a run,
+while all ten sampler tails discharge, and no step after it converges ("timestep too small" at
+node P1, 1.46 ns into the first run of the search). The singular-matrix warnings before it name
+whichever internal node the solver meets first (the drain of a fine varactor, xdco.nf50, in
+the signoff run and of a coarse one, xdco.nc1_3, with KLU), so they are a symptom. On that
+run the following did not help: KLU, rshunt = 1 Tohm, cshunt = 1 aF, itl4 = 100 and the trap
+damping option xmu = 0.45. trtol = 1, chgtol = 1e-16 C and gear each moved the collapse to a
+later REF edge. A largest step of 2 ps passed the first REF edge, at the cost of a fine step
+everywhere.
 
-The signoff bench (benches/tdc.py) runs the nominal case with six rounds from a bracket of
-+-0.03 UI and then 20 fixed seeds, each with a delvtrand of 20 mV / sqrt(nfin) on every FinFET
-of the tdc and every sampler in its own subckt copy. A seed starts from the nominal edges and
-REF timing with a bracket of +-0.012 UI and three rounds, so an edge that stays inside it is
-known to about +-0.4 ps, as in the nominal case. The dco is left without mismatch: with it, the
-seeds moved the dco by 2 % and the nominal REF timing no longer applied.
+A charge tolerance of 1e-17 C lets the truncation error set the step, which stays short on the
+REF_B edges and the sampler decisions. A run that collapses is repeated with it (trap tight),
+and so is every later run of the same measurement, including the rest of the search when the
+timing run collapsed. Only if a tight run collapses too is the run repeated at a fixed 1 ps
+step (trap held). A tight run costs about twice a default run and a held one about four
+times. At ff the timing run collapsed at its first REF edge, so every run of the search was
+tight. On the first ff run of the search, the tight run and the 1 ps run gave the same ten
+decisions and phases within 0.0006 UI (0.17 ps). The bench reports how many runs finished
+each way.
+
+Cost
+~~~~
+
+The search was run four ways at each corner, always for the nominal case. The first is the
+TDC edges stage of the model bench in the clean-clone signoff run, with the six fixed rounds
+from +-0.03 UI used before. The others are ``measure_edges`` alone with two workers outside
+signoff. The second and third ran an earlier form of this search, with four REF edges in the
+timing run and a fixed aperture per corner, on the netlists of that signoff run and on later
+ones in which every sampler input also drives a 1-fin dummy on TAIL. The fourth is the search as
+described above, on netlists in which each sampler group also has its own clock buffer. CPU
+minutes are those of the ngspice runs, and the widest brackets are from the present estimate.
+
+==========================================  ========  ========  ========
+Nominal search                              tt        ss        ff
+==========================================  ========  ========  ========
+**Six rounds, clean-clone signoff run**
+CPU minutes                                 6.95      7.48      32.4
+REF edges                                   120       120       120
+Runs trap / tight / held                    13/0/0    13/0/0    2/0/12
+Widest final bracket                        0.79 ps   0.59 ps   0.50 ps
+**Earlier form, same netlists**
+CPU minutes                                 5.27      5.54      14.0
+REF edges                                   101       85        91
+Rounds                                      7         5         6
+Runs trap / tight / held                    15/0/0    11/0/0    0/13/0
+Widest final bracket                        0.74 ps   0.73 ps   0.77 ps
+Largest edge change against six rounds      0.60 ps   0.44 ps   0.45 ps
+**Earlier form, input dummies**
+CPU minutes                                 5.34      5.31      13.0
+REF edges                                   83        89        90
+Rounds                                      5         5         7
+Runs trap / tight / held                    11/0/0    12/0/0    0/13/0
+Widest final bracket                        0.76 ps   0.77 ps   0.77 ps
+**This search, group clock buffers**
+CPU minutes                                 11.96     4.71      14.8
+REF edges                                   110       81        86
+Rounds                                      7         5         6
+Runs trap / tight / held                    6/9/0     10/0/0    0/12/0
+Widest final bracket                        0.75 ps   0.76 ps   0.76 ps
+==========================================  ========  ========  ========
+
+The edges of the same netlists agree with the six-round ones within the two final brackets. The
+ss search with the input dummies took two timing runs (bands 35 and 34), which is why the first
+band at ss is now 34. With the group clock buffers the edges moved later by 9 to 12 ps at tt and
+ff and by 16 ps at ss, and the tt runs now collapse too, so most of them were tight. A group
+whose run turns tight lands its next REF edges up to 0.018 UI off, because the ring period of a
+tight run differs from that of a default one by about 0.14 %, and those edges take a round more.
+
+Each REF edge costs about one DCO period of simulation (2.4 CPU seconds at tt, twice that in a
+tight run) and each edge needs four or five of them. About 85 to 110 REF edges, the timing run
+and the settling of every run put the search at 5 CPU minutes at tt and ss where the runs stay
+default, and at 12 to 15 where they are tight. A cut to 1 to 2 CPU minutes would need fewer REF
+edges per edge than a bisection to 0.78 ps can do with, or a cheaper DCO period.
+
+The signoff bench (benches/tdc.py) runs the nominal case and then 20 fixed seeds, each with a
+delvtrand of 20 mV / sqrt(nfin) on every FinFET of the tdc and every sampler in its own subckt
+copy. A seed starts from the nominal edges and the REF timing of the nominal first round with a
+bracket of +-0.012 UI and at most three rounds, so an edge that stays inside it is known to
+about +-0.4 ps, as in the nominal case. The dco is left without mismatch: with it, the seeds
+moved the dco by 2 % and the nominal REF timing no longer applied.
 
 Measured figures
 ----------------
 
-All figures below are from the schematic netlists, with the dco at fine code 40. The tt column
-is the nominal part of ``python3 benches/tdc.py --corner tt --seeds 10``, taken from its
-samples because that run stopped at seed 5 (see below). ``measure_edges`` alone at tt with two
-workers gave the same figures in 7.4 CPU minutes, against about 8 before. The ss column is
-``measure_edges`` alone at ss with one worker, outside signoff. The ff column is an earlier
-``measure_edges`` run with two workers, on the same netlists but before the small first step,
-when every run fell back to the 1 ps step. The edge errors are after the aperture is removed,
-and each edge is known to within half the widest bracket.
+All figures below are from the schematic netlists with the sampler dummies and the group clock
+buffers, the dco at fine code 40, and ``measure_edges`` with two workers, run on its own at each
+corner outside signoff (build/dev runs, edges placed by the estimator in
+mystic_tick/tdc_edges.py). The edge errors are after the aperture is removed, and each edge is
+known to within half the widest bracket.
 
 ===================================  =========  =========  =========
 Figure (nominal, no mismatch)        tt         ss         ff
 ===================================  =========  =========  =========
-Band, DCO frequency                  56, 3.622  35, 3.609  72, 3.600
+Band, DCO frequency                  56, 3.617  34, 3.617  72, 3.591
                                      GHz        GHz        GHz
-VM                                   0.412 V    0.376 V    0.437 V
-Aperture after REF_B 50 %            2.29 ps    7.05 ps    -1.35 ps
-Spacing error, ten ring phases       0.51 ps    0.81 ps    1.66 ps
-Spacing error, all 20 phases         6.52 ps    8.55 ps    7.58 ps
-Widest final bracket                 0.79 ps    0.71 ps    0.47 ps
-CPU minutes of the measurement       7.4        6.5        33.2
+VM                                   0.409 V    0.374 V    0.440 V
+Aperture after REF_B 50 %            14.5 ps    23.1 ps    8.1 ps
+Spacing error, ten ring phases       0.52 ps    1.18 ps    1.68 ps
+Spacing error, all 20 phases         0.89 ps    2.99 ps    3.00 ps
+Widest final bracket                 0.75 ps    0.76 ps    0.76 ps
+REF edges                            110        81         86
+CPU minutes of the measurement       12.0       4.7        14.8
 ===================================  =========  =========  =========
 
-The ten ring phases are within 1 ps at tt and ss and within 1.7 ps at ff, where the rising ring
-edges sit about 1.6 ps earlier than the falling ones. The interpolated edges are not: at every
-corner the edges at the high crossing (P(i) rising against P(i+1) falling) come late, and so do
-the ones at the low crossing, by less. At tt the edge errors are:
-
-- threshold samplers, rising and falling ring edges: -2.5 to -3.0 ps,
-- crossing samplers, high crossings: +3.3 to +3.5 ps,
-- crossing samplers, low crossings: +1.9 to +2.1 ps.
-
-At ss the same groups sit at -2.9 to -3.8, +4.5 to +4.9 and +1.6 to +2.0 ps, and at ff at
--2.0 to -3.7, +3.9 and +1.8 to +2.0 ps. About half of the lateness is in the dco's
-waveform (the crossings are not midway between the ring edges) and the rest is the slower
-decision of a StrongARM whose inputs sit near a rail.
+The aperture grew by 9 to 16 ps with the clock buffers, which the logic does not see: it is a
+fixed delay between REF and the sampled phase. Before the buffers the crossing edges sat 4 to 6
+ps late against the ring edges (all 20 phases 6.52, 8.55 and 7.58 ps at tt, ss and ff). Now, at
+ss, the edges of one crossing sampler sit 1.5 to 1.9 ps early and the ring's rising edges up to
+1.4 ps late. At ff the ring's rising edges sit 1.1 to 1.5 ps early and the crossings after them
+1.4 to 1.6 ps late. The runs at tt and ff needed the tight charge tolerance in 9 and 12 of
+their runs, which is why they cost more than the ss run.
 
 Under mismatch we have four of the 20 seeds, at tt only. They come from the samples of
 ``python3 benches/tdc.py --corner tt --seeds 10``, which stopped at seed 5: two of its edges (7
@@ -217,39 +344,32 @@ four seeds read 5.91, 4.53, 7.04 and 3.64 ps. With 2-fin input pairs the input o
 Power
 -----
 
-The tdc has its own supply source in the runs. With REF_B held low it draws 69.8 uW at tt,
+The tdc has its own supply source in the runs. With the samplers before the dummies and clock
+buffers and REF_B held low, it drew 69.8 uW at tt,
 44.1 uW at ss and 110.4 uW at ff. Each REF_B edge adds 9.0 fJ at tt, 8.4 fJ at ss and
 10.0 fJ at ff, measured with REF edges one DCO period apart. With a 250 MHz REF the tdc takes
-72.1 uW at tt, 46.2 uW at ss and 112.9 uW at ff, against 0.3 mW.
+72.1 uW at tt, 46.2 uW at ss and 112.9 uW at ff, against 0.3 mW. These figures were not
+measured again with the present tdc.
 
 What is not met
 ---------------
 
-- All 20 phases within 3 ps. The interpolated edges sit 4 to 6 ps late against the ring edges
-  (6.6 ps at tt, 8.7 ps at ss, 7.6 ps at ff). The bypass lean moves the two crossings against each other but
-  not both together. A knob that moves the crossing samplers' aperture alone is still needed,
-  for example a crossing sampler with its own, faster tail, or a phase interpolator in place of
-  the plain crossing.
+- All 20 phases within 3 ps. With the group clock buffers they are at 0.89, 2.99 and 3.00 ps
+  at tt, ss and ff, with no margin at ss and ff. The skew between the groups follows the
+  corners only roughly (5.6, 7.2 and 4.6 ps), and the ring's rising and falling edges split by
+  about 1.5 ps at ff.
 - The mismatch row: 6.2 ps worst over four seeds at tt for the ten ring phases, 12.8 ps for all
-  20, against 3 ps. Meeting it needs input pairs of 8 to 16 fins, and those need the kickback
-  kept off the ring (an input buffer or a neutralising charge from the inverted clock), which
-  was not done. The other 16 seeds and the ss and ff corners were not run.
-- The seed search. A seed starts from the nominal edges with +-0.012 UI and three rounds, which
-  does not follow an edge that moved further, so seed brackets stay 5 to 7 ps wide and seed 5
-  put two edges at the same phase. A wider start span or more rounds would close them at more
-  cost.
-- The bench cost. A nominal call costs 7.4 CPU minutes at tt and 6.5 at ss, and a seed about 4
-  (about 2 minutes on two workers at tt), against about 1 and well under 1 for a bench of 4 CPU
-  minutes a corner. The settling cut and the small first step took the ss call from 8.1 CPU
-  minutes. Every REF edge teaches one bit
-  about one edge, and every slot of one DCO period costs about 2.6 CPU seconds of dco and tdc,
-  so six rounds of 20 slots cost about 5 CPU minutes before any settling. Cutting the rounds
-  needs more than one bit from each REF edge.
-- The ff cost. With the small first step the ff timing runs start cleanly (bands 73 and 72),
-  but the first search run at ff still collapsed at 1.46 to 1.75 ns, in trap and in gear, and
-  went on at 1 ps. Just before the collapse ngspice reported a singular matrix at the thermal
-  node of a coarse-bank device (xdco.nc4_0), and a 1 Tohm shunt on every node (rshunt) did not
-  help. That run was stopped, so the ff column above is the earlier run.
+  20, against 3 ps, with the samplers before the dummies and clock buffers. Meeting it needs
+  input pairs of 8 to 16 fins, and their dummies would have to grow with them so that the ring
+  load stays the same in both halves of REF. That was not done, and no seed has been run on the
+  present samplers.
+- The seed search. A seed starts from the nominal edges with a narrow bracket and few rounds,
+  which does not follow an edge that moved further. The earlier seed runs had brackets 5 to 7
+  ps wide, and seed 5 put two edges at the same phase.
+- The bench cost. A nominal call costs 4.7 to 15 CPU minutes (table above) against about 1 for
+  a bench of 4 CPU minutes a corner. Every REF edge teaches one bit about one edge, and some
+  80 to 110 REF edges of about one DCO period each set a floor near 5 CPU minutes, about twice
+  that where the runs need the tight charge tolerance.
 - The latch read. We tried placing each REF edge from the latch differential v(OUTP) - v(OUTN)
   of the deciding sampler, read at a fixed delay after REF_B's crossing. A REF phase scan at tt
   (17 REF edges about 0.2 ps apart across one edge) showed that its zero moves with the read

@@ -25,6 +25,8 @@ KICK_FLAT = 1.0e-12
 REF_EDGE = 25e-12
 REF_SOURCE_OHMS = 50
 PULL_LEAD = 1  # periods from SETTLE to the REF rising edge
+TIGHT_OPTIONS = ".options method=trap chgtol=1e-17"
+PULL_TAIL = 1e-9  # after the REF falling edge; the ring settles within 0.3 ns of it
 BIAS_POINTS = 40
 NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e10, 4
 PIN_LOAD = "0.6f"  # logic input pin on every T, CR and CN line
@@ -160,7 +162,8 @@ def ring_runs(band, fine_count, f_guess, folder, workers=2):
     """Reference, kicked and pulled transients of the loaded ring, all from the same start.
 
     The kicked run holds REF low and puts KICKS charge kicks into P_0. The pulled run has no
-    kicks and one REF period, rising edge first. The reference run has neither.
+    kicks and one REF pulse, rising edge first, and ends PULL_TAIL after its falling edge.
+    The reference run has neither.
     """
     folder = Path(folder)
     period = 1 / f_guess
@@ -169,7 +172,7 @@ def ring_runs(band, fine_count, f_guess, folder, workers=2):
     kicked_end = kicks[-1] + KICK_SPACING * period
     rise = SETTLE + PULL_LEAD * period
     fall = rise + 0.5 / F_REF
-    pulled_end = rise + 1 / F_REF
+    pulled_end = fall + PULL_TAIL
     reference_end = max(kicked_end, pulled_end)
 
     jobs = {
@@ -178,15 +181,26 @@ def ring_runs(band, fine_count, f_guess, folder, workers=2):
         "pulled": ring_deck(band, fine_count, pulled_end, step, ref_edges=(rise, fall)),
     }
 
-    def run(name):
-        spice.run(jobs[name], folder / name, "ring")
+    def run(name, tight=False):
+        deck = jobs[name].replace(".options method=trap", TIGHT_OPTIONS) if tight else jobs[name]
+        spice.run(deck, folder / name, "ring")
         return spice.read_wrdata(folder / name / "ring.txt", RING)
 
+    # A run that stops on a collapsed step at a REF edge is repeated with a tight charge
+    # tolerance, and then all three are, because the tolerance moves the ring period by
+    # about 0.1 % and the figures compare the runs with each other.
+    tight = False
     with ThreadPoolExecutor(max(1, workers)) as pool:
-        waves = dict(zip(jobs, pool.map(run, jobs)))
+        try:
+            waves = dict(zip(jobs, pool.map(run, jobs)))
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() and "singular" not in str(error).lower():
+                raise
+            tight = True
+            waves = dict(zip(jobs, pool.map(lambda name: run(name, tight=True), jobs)))
     return dict(waves=waves, kick_times=np.array(kicks) + KICK_RAMP + KICK_FLAT / 2,
                 kick_charge=KICK_CHARGE, edge_times=np.array([rise, fall]) + REF_EDGE / 2,
-                step=step)
+                pull_end=pulled_end, step=step, tight=tight)
 
 
 def bias_points(time_s, waves, level, count=BIAS_POINTS):

@@ -169,3 +169,108 @@ def k_near(table, target):
     check_table(table)
     band = min(table, key=lambda b: abs(centre(table[b]) - target))
     return k_band(table[band])
+
+
+# TWO-CODE BANDS
+# A band measured at fine codes 0 and 63 only gets 16 and 48 from its period, which is
+# linear in the fine code because every fine unit adds the same load.
+
+ENDS = (0, 63)
+
+
+def period_at(row, code):
+    check_table({0: row}, ENDS)
+    start, stop = 1 / row[0], 1 / row[63]
+    return start + (stop - start) * code / 63
+
+
+def filled(row):
+    full = dict(row)
+    for code in (16, 48):
+        if code not in full:
+            full[code] = 1 / period_at(row, code)
+    return full
+
+
+# BAND LAW
+# The centre period of a band is a constant plus one weight for each coarse bit set, and
+# the period of one fine code a straight line in the centre period. The law only picks the
+# pairs to measure and counts the bands; every figure of a pair comes from its own runs.
+
+COARSE_BITS = 7
+
+
+def bit_matrix(bands):
+    bands = np.asarray(list(bands), dtype=int)
+    return np.column_stack([np.ones(len(bands))] + [(bands >> bit) & 1 for bit in range(COARSE_BITS)])
+
+
+class BandLaw:
+    def __init__(self, centres, fine_rows):
+        """centres: band to period at fine code 32; fine_rows: band to row with codes 0 and 63."""
+        if len(centres) < 2 or not fine_rows:
+            raise TableError("band law needs two centres and one band at fine codes 0 and 63")
+        for band, period in centres.items():
+            if not (math.isfinite(period) and period > 0):
+                raise TableError(f"band {band}: bad centre period {period!r}")
+        bands = sorted(centres)
+        self.weights = np.linalg.lstsq(bit_matrix(bands), [centres[b] for b in bands], rcond=None)[0]
+        middle = [period_at(row, 32) for row in fine_rows.values()]
+        steps = [(1 / row[63] - 1 / row[0]) / 63 for row in fine_rows.values()]
+        if len(steps) > 1 and np.ptp(middle) > 0:
+            self.slope, self.offset = np.polyfit(middle, steps, 1)
+        else:
+            self.slope, self.offset = 0.0, float(np.mean(steps))
+        if min(self.fine_period(band) for band in bands) <= 0:
+            raise TableError("band law has no fine gain")
+
+    def centre_period(self, band):
+        return float(bit_matrix([band])[0] @ self.weights)
+
+    def fine_period(self, band):
+        return self.slope * self.centre_period(band) + self.offset
+
+    def row(self, band, codes=FINE_CODES):
+        centre, step = self.centre_period(band), self.fine_period(band)
+        return {code: 1 / (centre + (code - 32) * step) for code in codes}
+
+    def residual_codes(self, centres):
+        """Measured minus law centre period, in fine codes of the band."""
+        return {band: (period - self.centre_period(band)) / self.fine_period(band)
+                for band, period in centres.items()}
+
+
+def pair_groups(table):
+    """Neighbour pairs grouped by the coarse bits in which they differ, in frequency order.
+
+    Under the band law the pairs of a group share one coarse step, and their spacing only
+    drifts with the fine gain along the range.
+    """
+    groups = {}
+    for slow, fast in neighbour_pairs(table):
+        groups.setdefault((slow ^ fast, slow > fast), []).append((slow, fast))
+    return groups
+
+
+def worst_pairs(table, groups=1):
+    """First and last pair of the groups with the largest mean spacing and least mean overlap."""
+    found = pair_groups(table)
+    spacing = {key: np.mean([spacing_codes(table[a], table[b]) for a, b in pairs])
+               for key, pairs in found.items()}
+    overlap = {key: np.mean([overlap_pct(table[a], table[b]) for a, b in pairs])
+               for key, pairs in found.items()}
+    keys = sorted(found, key=lambda key: -spacing[key])[:groups]
+    keys += sorted(found, key=lambda key: overlap[key])[:groups]
+    return sorted({pair for key in keys for pair in (found[key][0], found[key][-1])})
+
+
+def pair_figures(table, pairs):
+    """Least overlap and largest centre spacing over the given pairs of measured bands."""
+    if not pairs:
+        raise TableError("no pairs")
+    missing = sorted({band for pair in pairs for band in pair} - set(table))
+    if missing:
+        raise TableError(f"bands {missing} not measured")
+    check_table({band: table[band] for pair in pairs for band in pair})
+    return (min(overlap_pct(table[a], table[b]) for a, b in pairs),
+            max(spacing_codes(table[a], table[b]) for a, b in pairs))

@@ -88,6 +88,56 @@ def bits_to_count(volts, vdd, strict=True):
     return (high * (1 << np.arange(BITS))).sum(axis=-1).astype(int)
 
 
+def at_rails(volts, vdd, band=0.1):
+    """True where every node of a row lies within band * vdd of a rail; a garbled row raises."""
+    volts = np.asarray(volts, dtype=float)
+    if volts.ndim < 1 or volts.shape[-1] == 0:
+        raise ValueError(f"expected nodes on the last axis, got shape {volts.shape}")
+    if not np.all(np.isfinite(volts)) or not vdd > 0 or not 0 < band < 0.5:
+        raise ValueError("node voltage, vdd or band is not usable")
+    return np.all((volts < band * vdd) | (volts > (1 - band) * vdd), axis=-1)
+
+
+class Unsettled(ValueError):
+    pass
+
+
+def settle_time(time, volts, vdd, band=0.1):
+    """First time point from which every node (columns of volts) stays within band * vdd of a rail."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time must be an increasing 1-D sequence")
+    if np.shape(volts)[0] != time.size:
+        raise ValueError(f"{time.size} time points for {np.shape(volts)[0]} rows")
+    away = ~at_rails(volts, vdd, band)
+    if away[-1]:
+        raise Unsettled(f"a node is away from its rails at the end, {time[-1]:.4g} s")
+    if not away.any():
+        return float(time[0])
+    return float(time[np.flatnonzero(away)[-1] + 1])
+
+
+def read_kind(time, volts, short, full, vdd, band=0.1):
+    """How a position may be read: 'full' once its run reached the whole window, 'short' once
+    it reached the early check with every node at a rail, else None (short None: no check)."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size == 0 or np.shape(volts)[0] != time.size:
+        raise ValueError("time and node rows differ or are empty")
+    if time[-1] > full - 1e-13:
+        return "full"
+    if short is not None and time[-1] > short - 1e-13 and at_rails(np.asarray(volts)[-1], vdd, band):
+        return "short"
+    return None
+
+
+def check_time(settles, margin):
+    """Early check time after the REF source edge: the latest settling time plus margin, None if none settled."""
+    settled = [value for value in settles if value is not None]
+    if any(not np.isfinite(value) or value < 0 for value in settled) or not margin >= 0:
+        raise ValueError("settling times and margin must be finite and not negative")
+    return max(settled) + margin if settled else None
+
+
 # WAVEFORM TIMING
 def crossings(time, volts, level, rising=True):
     """Interpolated times at which volts crosses level in one direction."""

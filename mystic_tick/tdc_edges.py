@@ -11,7 +11,7 @@ import numpy as np
 from mystic_tick import spice, tdc_code
 
 CELLS = ["dco", "tdc", "ref_buffer", "INVx1_ASAP7_75t_R"]
-BANDS = {"tt": 56, "ss": 35, "ff": 73}  # first guess near 3.6 GHz at fine code 40, then searched
+BANDS = {"tt": 56, "ss": 34, "ff": 72}  # first guess near 3.6 GHz at fine code 40, then searched
 FINE_CODE = 40
 SIGMA_ONE_FIN = 0.020  # delvtrand of a one-fin device, divided by sqrt(nfin)
 EDGES = 20
@@ -25,20 +25,35 @@ SETTLE = 1.5e-9  # the ring and the VM servo settle from the initial conditions
 # settles within two cycles of the initial conditions.
 ROUND_SETTLE = 0.7e-9
 REF_RAMP = 25e-12
-REF_DELAY_GUESS = 20e-12
-APERTURE_GUESS_UI = -0.005
-SPAN_UI = 0.03
+QUIET_PERIODS = 4.5  # REF_B low after SETTLE, for the period, VM and the static power
+# REF edges at the end of the timing run, 1.105 periods apart so that they step through the
+# phases 0.005 UI at a time against the edges
+CAL_EDGES = 10
+CAL_SPACING = 1.105
+CAL_REACH_UI = 0.2  # a timing sample counts for the edges this close to it, as in the search
+# First bracket, k/20 + aperture +- span, the aperture estimated from the timing samples.
+# The edges of the earlier nominal runs lay within 0.018 UI of their mean. An edge outside
+# the bracket is still found, by a bracket that moves after it at the cost of more rounds.
+SPAN_UI = 0.02
 SEED_SPAN_UI = 0.012
-ROUNDS = 6
-SLOT_PERIODS = 1
+RESOLUTION_UI = 0.0028  # 0.78 ps; an edge whose bracket is this narrow takes no more REF edges
+ROUNDS = 8  # at most; the rounds after the fourth carry few edges
 SEED_ROUNDS = 3
+SLOT_PERIODS = 1
 STEPS_PER_PERIOD = 60
-# Without small first steps, trap collapses near 60 ps in the ff start-up. Any corner can
-# still collapse while a sampler resolves close to its edge. Such a run is repeated with
-# gear, and only then with trap at FALLBACK_STEP, which costs about four times as much.
+# Without small first steps, trap collapses near 60 ps in the ff start-up.
 FIRST_STEP = 0.05e-12
+# The default charge tolerance (10 fC) is far above the charge of a node of a few fF, so
+# the time step is held only by the largest step. At ff a step of about 3.7 ps then lands
+# in the middle of the REF_B edge as all ten sampler tails discharge, and no step after it
+# converges. A run that collapses is repeated with this tolerance, which keeps the step
+# short there, and so are all later runs of the same measurement. Only then is trap held
+# at FALLBACK_STEP, which costs about four times as much.
+TIGHT_CHGTOL = 1e-17
 FALLBACK_STEP = 1e-12
 MISPLACED = 2  # samples an edge may have on its wrong side (metastable decisions)
+COMMON_SHIFT = 0.8  # share of edges with the same end still guessed that moves all of them
+MIN_GAP_PERIODS = 0.8  # REF pulse and precharge between two REF edges
 GUESS_PERIOD = 1 / 3.6e9
 TARGET_HZ = 3.6e9
 REF_HZ = 250e6
@@ -264,7 +279,9 @@ def edge_estimates(theta, words, edges=range(EDGES)):
     """Edge k in UI from P0's rising edge, the middle of its bracket, and the bracket width.
 
     Samples on the wrong side of a closer sample (a late or metastable decision) leave an
-    inverted bracket; the edge is then placed where the fewest samples are misplaced.
+    inverted bracket. The edge is then placed in the middle of the samples that disagree,
+    the first sample after the edge to the last one before it, as the search closes in on
+    them; the width is their spread.
     """
     theta, words = np.asarray(theta, dtype=float), np.asarray(words, dtype=int)
     found, width = {}, {}
@@ -280,10 +297,13 @@ def edge_estimates(theta, words, edges=range(EDGES)):
         wrong = np.array([np.sum(after[:n]) + np.sum(~after[n:]) for n in range(1, len(x))])
         if wrong.min() > max(MISPLACED, 0.05 * len(x)):
             raise spice.SimulationError(f"edge {k} (T[{j}]): {wrong.min()} of {len(x)} samples misplaced")
-        best = np.flatnonzero(wrong == wrong.min())
-        n = int(best[len(best) // 2]) + 1
-        found[k] = k / EDGES + (x[n - 1] + x[n]) / 2
-        width[k] = x[n] - x[n - 1]
+        if wrong.min() == 0:
+            n = int(np.argmin(wrong)) + 1
+            low, high = x[n - 1], x[n]
+        else:
+            low, high = x[after].min(), x[~after].max()
+        found[k] = k / EDGES + (low + high) / 2
+        width[k] = high - low
     return found, width
 
 
@@ -320,13 +340,23 @@ def worst(results, key):
 
 
 # BISECTION
-def run_deck(text, folder, step):
-    """Run a deck; on a collapsed time step run it again with gear, then with the step held.
+def tightened(text):
+    """The deck with the charge tolerance at TIGHT_CHGTOL."""
+    options = ".options method=trap noopiter\n"
+    if options not in text:
+        raise spice.SimulationError("deck has no trap options line to tighten")
+    return text.replace(options, options + f".options chgtol={TIGHT_CHGTOL:.0e}\n")
 
-    The method that finished (trap, gear or trap held) is left in method.txt.
+
+def run_deck(text, folder, step, tight=False):
+    """Run a deck; on a collapsed time step run it again tightened, then with the step held.
+
+    A tight run starts tightened. The method that finished (trap, trap tight or trap held)
+    is left in method.txt.
     """
-    tries = [("trap", text),
-             ("gear", text.replace(".options method=trap", ".options method=gear"))]
+    tries = [("trap tight", tightened(text))]
+    if not tight:
+        tries.insert(0, ("trap", text))
     if step > FALLBACK_STEP:
         tries.append(("trap held", text.replace(f" 0 {step:.4g} uic", f" 0 {FALLBACK_STEP:.4g} uic")))
     for n, (method, deck_text) in enumerate(tries):
@@ -349,54 +379,203 @@ def supply_power(time, data, vdd, start, stop):
     return -vdd * float(np.trapezoid(data[window, 17], time[window])) / (time[window][-1] - time[window][0])
 
 
-def run_samples(folder, text, vdd, count, step):
-    run_deck(text, folder, step)
+def run_samples(folder, text, vdd, count, step, tight=False):
+    method = run_deck(text, folder, step, tight)
     time, data = spice.read_wrdata(Path(folder) / "edges.dat", len(COLUMNS))
     theta, words, periods = samples_of(time, data, vdd, count)
     ref = crossings(time, data[:, 5], vdd / 2)
     if count < 2:
-        return theta, words, periods, (np.nan, np.nan)
+        return theta, words, periods, (np.nan, np.nan), method
     return theta, words, periods, (supply_power(time, data, vdd, ref[0], ref[-1]),
-                                   (ref[-1] - ref[0]) / (count - 1))
+                                   (ref[-1] - ref[0]) / (count - 1)), method
 
 
-def ring_timing(header, netlist, vdd, band, folder):
-    """Period and a late P0 rising edge of the loaded dco, from a run with REF_B held low."""
-    stop = SETTLE + 4.5 * GUESS_PERIOD
+def ring_timing(header, netlist, vdd, band, folder, tight=False):
+    """The loaded dco's period, VM, static tdc power and P0 rising edges, and the REF timing.
+
+    REF_B is held low for SETTLE and QUIET_PERIODS more, and then CAL_EDGES REF edges give
+    the REF_B delay, the phase advance (kick) of each REF edge and a first aperture.
+    """
+    quiet_end = SETTLE + QUIET_PERIODS * GUESS_PERIOD
+    starts = [quiet_end + (n * CAL_SPACING + 0.25) * GUESS_PERIOD for n in range(CAL_EDGES)]
+    stop = starts[-1] + 2 * REF_RAMP + GUESS_PERIOD
     step = GUESS_PERIOD / STEPS_PER_PERIOD
-    run_deck(deck(header, netlist, vdd, band, [], 0, stop, step, VM_START * vdd), folder, step)
+    method = run_deck(deck(header, netlist, vdd, band, starts, GUESS_PERIOD / 2 - REF_RAMP, stop, step,
+                           VM_START * vdd), folder, step, tight)
     time, data = spice.read_wrdata(Path(folder) / "edges.dat", len(COLUMNS))
-    static = supply_power(time, data, vdd, SETTLE, stop)
+    static = supply_power(time, data, vdd, SETTLE, quiet_end)
     rises = crossings(time, data[:, 0], vdd / 2)
-    rises = rises[rises > SETTLE - GUESS_PERIOD]
-    if len(rises) < 3:
+    rises = rises[rises < starts[0]]
+    late = rises[rises > SETTLE - GUESS_PERIOD]
+    if len(late) < 3:
         raise spice.SimulationError(f"{folder}: dco did not start")
-    period = float(np.median(np.diff(rises)))
+    period = float(np.median(np.diff(late)))
     if not 0.5 / 3.6e9 < period < 2 / 3.6e9:
         raise spice.SimulationError(f"{folder}: dco period {period:.4g} s is far from 3.6 GHz")
-    return period, float(rises[rises > ROUND_SETTLE][0]), float(data[-1, 16]), static
+
+    # REF timing
+    theta, words, _ = samples_of(time, data, vdd, CAL_EDGES)
+    ref = crossings(time, data[:, 5], vdd / 2)
+    ref_delay = float(np.median(ref - np.array(starts) - REF_RAMP / 2))
+    clean = rises[rises < ref[0] - KICK_LEAD][-1]
+    advance = circular(theta - (ref - clean) / period)
+    kick = float(np.polyfit(np.arange(CAL_EDGES), advance, 1)[0])
+    return dict(period=period, vm=float(np.interp(quiet_end, time, data[:, 16])), static=static,
+                rises=rises[rises > ROUND_SETTLE], ref_delay=ref_delay, kick=kick, method=method,
+                aperture=common_aperture(theta, words))
+
+
+def common_aperture(theta, words):
+    """The one offset from k/20 that best splits the samples of all edges, in UI.
+
+    Every sample counts for each edge within CAL_REACH_UI of it. The offset is the middle of
+    the range where the fewest samples fall on the wrong side.
+    """
+    offsets, after = [], []
+    for k, (j, turns_on) in enumerate(EDGE_SAMPLERS):
+        offset = circular(np.asarray(theta, dtype=float) - k / EDGES)
+        near = np.abs(offset) < CAL_REACH_UI
+        offsets += list(offset[near])
+        after += list(((np.asarray(words)[near] >> j) & 1) == turns_on)
+    if not any(after) or all(after):
+        raise spice.SimulationError("timing samples do not straddle the edges")
+    order = np.argsort(offsets)
+    x, after = np.array(offsets)[order], np.array(after)[order]
+    wrong = np.array([np.sum(after[:n]) + np.sum(~after[n:]) for n in range(1, len(x))])
+    best = np.flatnonzero(wrong == wrong.min())
+    return float((x[best[0]] + x[best[-1] + 1]) / 2)
+
+
+def first_times(timing, targets, slot_periods=SLOT_PERIODS):
+    """REF times that put slot n at its target phase, n * slot_periods periods in.
+
+    The ring is timed by the P0 rising edges of the timing run, which starts from the same
+    initial conditions, and is advanced by one kick for every REF edge before the slot.
+    """
+    rises, period = timing["rises"], timing["period"]
+    if len(rises) < 2:
+        raise spice.SimulationError("no P0 rising edges after the settling time")
+    times = []
+    for n, target in enumerate(targets):
+        index, phase = n * slot_periods, target - n * timing["kick"]
+        if index + 1 < len(rises):
+            crossing = rises[index] + phase * (rises[index + 1] - rises[index])
+        else:
+            crossing = rises[-1] + (index - len(rises) + 1 + phase) * period
+        times.append(crossing - timing["ref_delay"] - REF_RAMP / 2)
+    return times
 
 
 def find_band(header, netlist, vdd, band, folder):
     """The coarse code nearest 3.6 GHz at fine code 40, from a few timing runs."""
-    tried = {}
+    tried, tight = {}, False
     for _ in range(BAND_TRIES):
-        tried[band] = ring_timing(header, netlist, vdd, band, Path(folder) / f"timing_band{band}")
-        error = tried[band][0] * TARGET_HZ - 1
+        tried[band] = ring_timing(header, netlist, vdd, band, Path(folder) / f"timing_band{band}", tight)
+        tight = tried[band]["method"] != "trap"
+        error = tried[band]["period"] * TARGET_HZ - 1
         step = int(np.clip(round(error / BAND_STEP), -20, 20))
         if abs(error) < BAND_TOLERANCE or step == 0 or not 0 <= band - step < 128 or band - step in tried:
             break
         band -= step
-    best = min(tried, key=lambda code: abs(tried[code][0] * TARGET_HZ - 1))
+    best = min(tried, key=lambda code: abs(tried[code]["period"] * TARGET_HZ - 1))
     return best, tried[best]
+
+
+def placements(times, phases, targets, period):
+    """REF times of a run from the slot times and phases (UI, unwrapped) of the last one.
+
+    Slot n moves by its own phase error, so it keeps the REF kicks of the slots before it.
+    A slot that would follow the one before by less than MIN_GAP_PERIODS goes a whole
+    period later, and so does every slot after it.
+    """
+    if len(targets) > len(times) or len(times) != len(phases):
+        raise ValueError(f"{len(targets)} targets for {len(times)} slots and {len(phases)} phases")
+    placed, extra = [], 0.0
+    for time, phase, target in zip(times, phases, targets):
+        moved = time + (target - phase) * period + extra
+        while placed and moved - placed[-1] < MIN_GAP_PERIODS * period:
+            extra += period
+            moved += period
+        placed.append(moved)
+    return placed
+
+
+def narrowed(low, high, theta, words, edges, span, guess):
+    """Brackets after the samples so far, and the edges that have a sample at both ends.
+
+    The first bracket, guess +- span, is itself a guess. Each end stays a guess until a
+    sample inside the bracket replaces it, and a sample beyond it replaces the guess at
+    once. When the bracket has closed to a quarter of span on an end that is still a guess,
+    that end moves out so that the next REF edge lands on it, and further each time, so an
+    edge far beyond it is found in a few rounds. Samples on both sides in the wrong order
+    (a metastable decision) leave the bracket between them.
+
+    A guessed end that at least COMMON_SHIFT of the edges, and eight or more, have closed
+    in on to three quarters of span moves out for all of them at once.
+    """
+    low, high, known = dict(low), dict(high), set()
+    guessed = {"low": [], "high": []}
+    for k, (before, after, _) in brackets(theta, words, edges).items():
+        before = k / EDGES + before if np.isfinite(before) else None
+        after = k / EDGES + after if np.isfinite(after) else None
+        if before is not None and after is not None and before > after:
+            low[k], high[k] = after, before
+            known.add(k)
+            continue
+        hard_low = before is not None and before >= low[k]
+        hard_high = after is not None and after <= high[k]
+        if hard_low:
+            low[k] = before
+        if hard_high:
+            high[k] = after
+        if low[k] >= high[k]:
+            # a sample beyond the guessed end
+            if hard_low:
+                high[k], hard_high = (after, True) if after is not None else (low[k] + span, False)
+            else:
+                low[k], hard_low = (before, True) if before is not None else (high[k] - span, False)
+        width = high[k] - low[k]
+        if hard_low and hard_high:
+            known.add(k)
+        elif width <= span / 4 and not hard_high:
+            out = max(width, 4 * (high[k] - guess[k] - span))
+            high[k] = min(high[k] + out, after if after is not None else np.inf)
+        elif width <= span / 4 and not hard_low:
+            out = max(width, 4 * (guess[k] - span - low[k]))
+            low[k] = max(low[k] - out, before if before is not None else -np.inf)
+        elif not hard_low and width <= 0.75 * span:
+            guessed["low"].append((k, before))
+        elif not hard_high and width <= 0.75 * span:
+            guessed["high"].append((k, after))
+
+    # common shift
+    # When nearly every edge has closed in on the same guessed end, the aperture guess itself
+    # is off, so that end moves out by the bracket's width for every edge at once.
+    for end, found in guessed.items():
+        if len(found) < max(COMMON_SHIFT * len(set(edges)), 8):
+            continue
+        for k, sample in found:
+            width = high[k] - low[k]
+            if end == "low":
+                low[k] = max(low[k] - width, sample if sample is not None else -np.inf)
+            else:
+                high[k] = min(high[k] + width, sample if sample is not None else np.inf)
+    return low, high, known
+
+
+def pending(edges, low, high, known, resolution=RESOLUTION_UI):
+    """Edges not yet between two samples closer than the resolution, in the given order."""
+    return [k for k in edges if k not in known or high[k] - low[k] > resolution]
 
 
 def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=None, edges=None,
                   sigma_one_fin=SIGMA_ONE_FIN, slot_periods=SLOT_PERIODS):
     """The 20 TDC edges at the environment's corner, with the dco near 3.6 GHz.
 
-    start is an earlier result on the same band (the nominal run): its REF timing is reused,
-    and the bisection begins at its edges with a narrower span and fewer rounds.
+    Each round places one REF edge at the middle of the bracket of every edge that is not
+    yet known to RESOLUTION_UI, for at most rounds rounds. start is an earlier result on the
+    same band (the nominal run): its REF timing is reused, and the bisection begins at its
+    edges with a narrower span and fewer rounds.
     """
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     corner = spice.corner_name()
@@ -410,60 +589,70 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "samples.txt").write_text("# round edge theta_ui word period_s\n")
     edges = list(range(EDGES) if edges is None else edges)
-    groups = [edges[n::workers] for n in range(workers) if edges[n::workers]]
+    if any(b < a for a, b in zip(edges[:-1], edges[1:])):
+        raise ValueError(f"edges must be in increasing order, got {edges}")
 
     if start is None:
-        band, (period, anchor, vm, static) = find_band(header, netlist, vdd, band, folder)
-        x = {k: k / EDGES + APERTURE_GUESS_UI for k in edges}
+        band, timing = find_band(header, netlist, vdd, band, folder)
+        period, vm, static = timing["period"], timing["vm"], timing["static"]
+        tight = timing["method"] != "trap"
+        x = {k: k / EDGES + timing["aperture"] for k in edges}
         span = SPAN_UI
         rounds = ROUNDS if rounds is None else rounds
-        sources = [[anchor + (n * slot_periods + x[k]) * period - REF_DELAY_GUESS - REF_RAMP / 2
-                    for n, k in enumerate(group)] for group in groups]
-        measured = None
+        previous = None
     else:
         band, period, vm, static = start["band"], start["period_s"], start["vm_v"], start["static_w"]
         x = {k: float(start["edges_ui"][k]) for k in edges}
         span = SEED_SPAN_UI
         rounds = SEED_ROUNDS if rounds is None else rounds
-        sources, measured = start["timing"]
+        previous = start["timing"]
+        tight = any(method != "trap" for method in start["methods"])
     low = {k: x[k] - span for k in edges}
     high = {k: x[k] + span for k in edges}
+    known = set()
 
     theta_all, words_all, periods_all, energies = [], [], [], []
+    first = None
     for round_index in range(rounds):
-        jobs = []
+        todo = pending(edges, low, high, known)
+        if not todo:
+            break
+        groups = [todo[n::workers] for n in range(workers) if todo[n::workers]]
+        if previous is not None and len(previous) < len(groups):
+            raise ValueError(f"{len(groups)} groups but REF timing for {len(previous)}")
+        jobs, slots = [], []
         for g, group in enumerate(groups):
             targets = [(low[k] + high[k]) / 2 for k in group]
-            if measured is not None:
-                sources[g] = [s + circular(t - m) * period
-                              for s, t, m in zip(sources[g], targets, measured[g])]
-            stop = sources[g][-1] + 2 * REF_RAMP + period
-            text = deck(header, netlist, vdd, band, sources[g], period / 2 - REF_RAMP,
+            if previous is None:
+                times = first_times(timing, targets, slot_periods)
+            else:
+                times = placements(*previous[g], targets, period)
+            slots.append((times, targets))
+            stop = times[-1] + 2 * REF_RAMP + period
+            text = deck(header, netlist, vdd, band, times, period / 2 - REF_RAMP,
                         stop, period / STEPS_PER_PERIOD, vm)
             jobs.append((folder / f"round{round_index}_group{g}", text, vdd, len(group),
-                         period / STEPS_PER_PERIOD))
+                         period / STEPS_PER_PERIOD, tight))
         with ThreadPoolExecutor(len(jobs)) as pool:
             results = list(pool.map(lambda job: run_samples(*job), jobs))
-        measured = [list(theta) for theta, _, _, _ in results]
-        energies += [(power - static) * interval for _, _, _, (power, interval) in results
+
+        # REF timing of this round, for the next and for the seeds
+        previous = [(times, [target + float(circular(phase - target))
+                             for target, phase in zip(targets, theta)])
+                    for (times, targets), (theta, _, _, _, _) in zip(slots, results)]
+        first = previous if first is None else first
+        tight = tight or any(method != "trap" for *_, method in results)
+        energies += [(power - static) * interval for _, _, _, (power, interval), _ in results
                      if np.isfinite(power)]
         with open(folder / "samples.txt", "a") as record:
-            for group, (theta, words, periods, _) in zip(groups, results):
-                for k, x, word, ui in zip(group, theta, words, periods):
-                    record.write(f"{round_index} {k} {x:.6f} {word} {ui:.6e}\n")
-        for theta, words, periods, _ in results:
+            for group, (theta, words, periods, _, _) in zip(groups, results):
+                for k, phase, word, ui in zip(group, theta, words, periods):
+                    record.write(f"{round_index} {k} {phase:.6f} {word} {ui:.6e}\n")
+        for theta, words, periods, _, _ in results:
             theta_all += list(theta)
             words_all += list(words)
             periods_all += list(periods)
-        for k, (before, after, _) in brackets(theta_all, words_all, edges).items():
-            before = k / EDGES + before if np.isfinite(before) else None
-            after = k / EDGES + after if np.isfinite(after) else None
-            if before is not None and after is not None and before < after:
-                low[k], high[k] = before, after
-            elif before is None and after is not None:
-                low[k], high[k] = after - span, after
-            elif after is None and before is not None:
-                low[k], high[k] = before, before + span
+        low, high, known = narrowed(low, high, theta_all, words_all, edges, span, x)
 
     found, width = edge_estimates(theta_all, words_all, edges)
     period_s = float(np.median(periods_all))
@@ -472,7 +661,10 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
                   energy_j=energy, power_w=static + energy * REF_HZ,
                   theta=np.array(theta_all), words=np.array(words_all),
                   resolution_ps=max(width.values()) * period_s * 1e12,
-                  timing=(sources, measured))
+                  timing=first if start is None else start["timing"],
+                  ref_delay_s=timing["ref_delay"] if start is None else start["ref_delay_s"],
+                  kick_ui=timing["kick"] if start is None else start["kick_ui"],
+                  aperture_guess_ui=timing["aperture"] if start is None else start["aperture_guess_ui"])
     result["edges_partial"] = found
     result["cpu_minutes"] = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start) / 60
     result["methods"] = dict(Counter(path.read_text().strip() for path in folder.rglob("method.txt")))

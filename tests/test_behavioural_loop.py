@@ -129,3 +129,35 @@ a1 [1] [2] bridge
 """
     assert behavioural.finfet_count(deck) == 7
     assert behavioural.xspice_count(deck) == 1
+
+
+# LOOP BENCH
+def loop_bench():
+    import importlib.util
+    path = Path(__file__).resolve().parent.parent / "benches" / "loop.py"
+    spec = importlib.util.spec_from_file_location("loop_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_band_sweep_guesses_from_the_corner_law(monkeypatch, tmp_path):
+    from mystic_tick import dco_runs, plant
+    bench = loop_bench()
+    law = plant.BandLaw.slow()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    seen = {}
+
+    def frequencies(codes, folder, workers=1, guess_hz=None):
+        seen[Path(folder).name] = (list(codes), list(guess_hz))
+        return np.array([law.frequency(*code) for code in codes])
+
+    monkeypatch.setattr(dco_runs, "frequencies", frequencies)
+    monkeypatch.setattr(bench, "context_frequency", lambda band, folder: law.frequency(band, 32))
+    op = bench.find_operating_point(tmp_path)
+    codes, guesses = seen["sweep"]
+    assert guesses == pytest.approx([law.frequency(*code) for code in codes], rel=1e-9)
+    # The slow law puts 3.6 GHz lower in code than the typical one does
+    assert op["band"] < min(c for c in range(128)
+                            if plant.BandLaw.typical().frequency(c, 32) < 3.6e9)
+    assert 8 <= op["fine"] <= 56

@@ -20,6 +20,31 @@ def test_analog_top_is_flattened_with_plain_bus_names():
     assert not body.lstrip().startswith("+")
 
 
+def test_ring_runs_end_the_pulled_run_after_the_falling_edge(monkeypatch, tmp_path):
+    decks = {}
+
+    def run(deck, folder, name):
+        decks[folder.name] = deck
+        return ""
+
+    period = 1 / 3.6e9
+    time_s = np.arange(0, 6e-9, period / 100)
+    waves = np.column_stack([np.sin(2 * np.pi * time_s / period) for _ in range(5)])
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, columns: (time_s, waves))
+    runs = blocks.ring_runs(58, 32, 3.6e9, tmp_path, workers=1)
+    rise, fall = runs["edge_times"] - blocks.REF_EDGE / 2
+    assert fall - rise == pytest.approx(2e-9)
+    assert runs["pull_end"] == pytest.approx(fall + blocks.PULL_TAIL)
+    ends = {name: float(deck.split(".tran ")[1].split()[1]) for name, deck in decks.items()}
+    assert ends["pulled"] == pytest.approx(runs["pull_end"], rel=1e-5)
+    # The reference spans the longer of the other two, here the kicked run
+    assert ends["reference"] == pytest.approx(max(ends["kicked"], ends["pulled"]), rel=1e-5)
+    assert ends["kicked"] > ends["pulled"]
+    # The whole analog top: the counter samplers load REF_B, whose edge sets the pull
+    assert "xsampler VDD VSS REF_B" in decks["pulled"] and "cpin_CR_0" in decks["pulled"]
+
+
 def test_ring_stage_finds_the_driver_of_p0():
     devices = blocks.ring_stage(STAGE)
     assert [d[0] for d in devices] == ["NRP4", "NRN4"]
@@ -158,7 +183,7 @@ def test_band_law_recovers_a_known_law(monkeypatch, tmp_path):
     # Grid, preset codes and supply and temperature runs, each code once
     codes = [code for call in calls for code in call]
     assert len(codes) == len(set(codes)) + 3 == result["codes"]
-    assert result["codes"] <= 10 + 4 * len(model_bench.NR_CASES) + 4
+    assert result["codes"] <= 2 * len(model_bench.GRID) + 4 * len(model_bench.NR_CASES) + 4
 
 
 def test_band_law_missing_frequency_fails(monkeypatch, tmp_path):
@@ -175,3 +200,52 @@ def test_band_law_missing_frequency_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(dco_runs, "frequencies", missing)
     with pytest.raises(spice.SimulationError):
         model_bench.band_law(tmp_path, 2)
+
+
+def test_band_law_guesses_from_the_corner_and_then_from_what_it_measured(monkeypatch, tmp_path):
+    from mystic_tick import dco_runs, plant
+    model_bench = bench()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    law = plant.BandLaw.fast()
+    guesses = []
+    fake = fake_dco(law, 0.0, 1.0, [])
+
+    def frequencies(codes, folder, guess_hz=None, **options):
+        guesses.extend(zip(codes, guess_hz))
+        return fake(codes, folder, **options)
+
+    monkeypatch.setattr(dco_runs, "frequencies", frequencies)
+    model_bench.band_law(tmp_path, 2)
+    # Every guess within 1 % of the corner's own law, neither scaled twice nor typical
+    for code, guess in guesses:
+        assert guess == pytest.approx(law.frequency(*code), rel=0.01)
+    assert plant.BandLaw.typical().frequency(0, 16) < 0.8 * law.frequency(0, 16)
+
+
+def test_ring_runs_repeat_all_three_tight_when_one_collapses(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append((folder.name, deck))
+        if folder.name == "pulled" and "chgtol" not in deck:
+            raise spice.SimulationError(f"{folder}: ngspice failed: ['Timestep too small']")
+        return ""
+
+    period = 1 / 3.6e9
+    time_s = np.arange(0, 6e-9, period / 100)
+    waves = np.column_stack([np.sin(2 * np.pi * time_s / period) for _ in range(5)])
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, columns: (time_s, waves))
+    runs = blocks.ring_runs(58, 32, 3.6e9, tmp_path, workers=1)
+    assert runs["tight"]
+    tight = {name for name, deck in decks if blocks.TIGHT_OPTIONS in deck}
+    assert tight == {"reference", "kicked", "pulled"}
+
+
+def test_ring_runs_other_failures_are_not_retried(monkeypatch, tmp_path):
+    def run(deck, folder, name):
+        raise spice.SimulationError(f"{folder}: ngspice timed out after 3600 s")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="timed out"):
+        blocks.ring_runs(58, 32, 3.6e9, tmp_path, workers=1)

@@ -129,3 +129,100 @@ def test_bad_tables_raise():
         dco_table.center_spacing(table)
     with pytest.raises(TableError):
         dco_table.overlap_min(linear_table(range(2), top=9e9))
+
+
+# TWO-CODE BANDS AND THE BAND LAW
+
+STEP_D = 2.7e-12    # coarse LSB period
+STEP_K = STEP_D / 23    # fine code period
+
+
+def additive(band, fine, weights=None):
+    weights = weights or [STEP_D * 2 ** bit for bit in range(7)]
+    period = 125e-12 + sum(w for bit, w in enumerate(weights) if band >> bit & 1)
+    return 1 / (period + (fine - 32) * STEP_K)
+
+
+def test_filled_is_linear_in_period():
+    row = {0: additive(40, 0), 63: additive(40, 63)}
+    full = dco_table.filled(row)
+    assert full[16] == pytest.approx(additive(40, 16), rel=1e-12)
+    assert full[48] == pytest.approx(additive(40, 48), rel=1e-12)
+    assert dco_table.k_band(full) == pytest.approx((additive(40, 48) - additive(40, 16)) / 32)
+    with pytest.raises(TableError):
+        dco_table.filled({0: 4e9, 48: 3.9e9})
+    with pytest.raises(TableError):
+        dco_table.filled({0: 4e9, 63: math.nan})
+
+
+def test_law_recovers_bit_weights():
+    weights = [STEP_D * 2 ** bit for bit in range(7)]
+    weights[5] *= 0.5
+    centres = {band: 1 / additive(band, 32, weights) for band in range(20, 90, 3)}
+    rows = {band: {0: additive(band, 0, weights), 63: additive(band, 63, weights)} for band in (30, 70)}
+    law = dco_table.BandLaw(centres, rows)
+    assert law.weights[1:] == pytest.approx(weights, rel=1e-6)
+    assert law.fine_period(50) == pytest.approx(STEP_K, rel=1e-6)
+    assert law.row(63, (16,))[16] == pytest.approx(additive(63, 16, weights), rel=1e-9)
+    assert max(abs(r) for r in law.residual_codes(centres).values()) < 1e-6
+
+
+def test_law_needs_good_input():
+    rows = {30: {0: additive(30, 0), 63: additive(30, 63)}}
+    with pytest.raises(TableError):
+        dco_table.BandLaw({30: 1 / additive(30, 32)}, rows)
+    with pytest.raises(TableError):
+        dco_table.BandLaw({30: 1 / additive(30, 32), 31: math.nan}, rows)
+    with pytest.raises(TableError):
+        dco_table.BandLaw({30: 2e-10, 31: 2.1e-10}, {})
+
+
+def law_table(weights, bands=range(0, 128)):
+    return {band: {code: additive(band, code, weights) for code in dco_table.FINE_CODES} for band in bands}
+
+
+def test_worst_pairs_take_the_widest_step():
+    # bit 1 drawn a tenth of an LSB heavy: a carry that stops at bit 1 is 1.1 LSB wide
+    weights = [STEP_D * 2 ** bit for bit in range(7)]
+    weights[1] += 0.1 * STEP_D
+    table = law_table(weights)
+    pairs = dco_table.worst_pairs(table)
+    carries = [pair for pair in dco_table.neighbour_pairs(table) if pair[0] ^ pair[1] == 3]
+    assert len(carries) > 2
+    assert pairs == sorted({carries[0], carries[-1]})
+    assert dco_table.pair_figures(table, pairs)[1] == pytest.approx(dco_table.center_spacing(table))
+    backward = dict(sorted(table.items(), reverse=True))
+    assert dco_table.worst_pairs(backward) == pairs
+
+
+def test_worst_pairs_find_a_half_weight_bit():
+    weights = [STEP_D * 2 ** bit for bit in range(7)]
+    weights[5] *= 0.5
+    table = law_table(weights, range(40, 90))
+    pairs = dco_table.worst_pairs(table)
+    assert (64, 63) in pairs
+    assert dco_table.pair_figures(table, pairs)[1] == pytest.approx(17 * 23, rel=0.02)
+
+
+def test_pair_figures_pick_the_worst_in_either_order():
+    table = linear_table(range(10))
+    for code in table[6]:
+        table[6][code] -= 5e6
+    pairs = [(1, 0), (6, 5), (7, 6)]
+    for order in (pairs, pairs[::-1]):
+        overlap, spacing = dco_table.pair_figures(table, order)
+        assert spacing == pytest.approx(25.0)
+        assert overlap == pytest.approx(100 * 38 / 63)
+    with pytest.raises(TableError):
+        dco_table.pair_figures(table, [(1, 11)])
+    with pytest.raises(TableError):
+        dco_table.pair_figures(table, [])
+
+
+def test_two_code_table_round_trip(tmp_path):
+    rows = {band: {0: additive(band, 0), 63: additive(band, 63)} for band in (40, 41)}
+    dco_table.write_table(rows, tmp_path / "band_table.csv")
+    back = dco_table.read_table(tmp_path / "band_table.csv", dco_table.ENDS)
+    assert back[41][63] == pytest.approx(rows[41][63], rel=1e-6)
+    with pytest.raises(TableError):
+        dco_table.read_table(tmp_path / "band_table.csv")

@@ -214,3 +214,56 @@ def test_pwl_continues_a_pulse():
     assert figures.continue_pwl(corners, 200e-12) == [(0.0, pytest.approx(0.0))]
     with pytest.raises(ValueError):
         figures.continue_pwl([(10e-12, 0), (5e-12, 1)], 0)
+
+
+# EARLY READ
+def test_at_rails_band_on_both_sides():
+    vdd = 0.7
+    assert figures.at_rails([0.02, 0.69], vdd)
+    assert not figures.at_rails([0.02, 0.60], vdd)
+    assert not figures.at_rails([0.08, 0.69], vdd)
+    assert figures.at_rails([[0.0, 0.7], [0.35, 0.7]], vdd).tolist() == [True, False]
+    for bad in ([], [0.1, np.nan]):
+        with pytest.raises(ValueError):
+            figures.at_rails(bad, vdd)
+
+
+def test_settle_time_takes_the_latest_node_in_both_orders():
+    time = np.arange(8) * 1e-12
+    rising = np.array([0.0, 0.0, 0.2, 0.5, 0.7, 0.7, 0.7, 0.7])
+    falling = np.array([0.7, 0.7, 0.7, 0.7, 0.5, 0.3, 0.02, 0.0])
+    assert figures.settle_time(time, rising[:, None], 0.7) == pytest.approx(4e-12)
+    assert figures.settle_time(time, np.stack([rising, falling], -1), 0.7) == pytest.approx(6e-12)
+    assert figures.settle_time(time, np.stack([falling, rising], -1), 0.7) == pytest.approx(6e-12)
+    assert figures.settle_time(time, np.zeros((8, 2)), 0.7) == 0.0
+
+
+def test_settle_time_fails_unsettled_or_garbled():
+    time = np.arange(4) * 1e-12
+    with pytest.raises(figures.Unsettled):
+        figures.settle_time(time, np.array([[0.0], [0.1], [0.3], [0.4]]), 0.7)
+    with pytest.raises(ValueError):
+        figures.settle_time(time[:3], np.zeros((4, 1)), 0.7)
+    with pytest.raises(ValueError):
+        figures.settle_time(time[::-1], np.zeros((4, 1)), 0.7)
+
+
+def test_read_kind():
+    time = np.array([0.0, 20e-12, 40e-12])
+    settled = np.array([[0.3], [0.6], [0.7]])
+    metastable = np.array([[0.3], [0.4], [0.35]])
+    assert figures.read_kind(time, settled, 40e-12, 80e-12, 0.7) == "short"
+    assert figures.read_kind(time, metastable, 40e-12, 80e-12, 0.7) is None
+    assert figures.read_kind(time, settled, 50e-12, 80e-12, 0.7) is None
+    assert figures.read_kind(time, settled, None, 80e-12, 0.7) is None
+    assert figures.read_kind(time, metastable, None, 40e-12, 0.7) == "full"
+    with pytest.raises(ValueError):
+        figures.read_kind(time[:2], settled, 40e-12, 80e-12, 0.7)
+
+
+def test_check_time():
+    assert figures.check_time([50e-12, None, 52e-12], 4e-12) == pytest.approx(56e-12)
+    assert figures.check_time([52e-12, 50e-12], 4e-12) == pytest.approx(56e-12)
+    assert figures.check_time([None, None], 4e-12) is None
+    with pytest.raises(ValueError):
+        figures.check_time([np.nan], 4e-12)

@@ -264,23 +264,54 @@ def collapsing_run(fails, calls):
 DECK = ".options method=trap noopiter\n.tran 5e-14 3e-09 0 4.63e-12 uic\n"
 
 
-@pytest.mark.parametrize("fails, method", [(0, "trap"), (1, "gear"), (2, "trap held")])
-def test_collapsed_run_falls_back_to_gear_then_to_the_held_step(tmp_path, monkeypatch, fails, method):
+@pytest.mark.parametrize("fails, method", [(0, "trap"), (1, "trap tight"), (2, "trap held")])
+def test_collapsed_run_is_tightened_then_held(tmp_path, monkeypatch, fails, method):
     calls = []
     monkeypatch.setattr(spice, "run", collapsing_run(fails, calls))
     assert tdc_edges.run_deck(DECK, tmp_path, 4.63e-12) == method
     assert (tmp_path / "method.txt").read_text().strip() == method
     assert len(calls) == fails + 1
+    assert "chgtol" not in calls[0]
     if fails >= 1:
-        assert "method=gear" in calls[1]
+        assert ".options chgtol=1e-17\n" in calls[1] and " 0 4.63e-12 uic" in calls[1]
     if fails == 2:
-        assert "method=trap" in calls[2] and " 0 1e-12 uic" in calls[2]
+        assert "chgtol" not in calls[2] and " 0 1e-12 uic" in calls[2]
+
+
+@pytest.mark.parametrize("fails, method", [(0, "trap tight"), (1, "trap held")])
+def test_tight_run_starts_tightened(tmp_path, monkeypatch, fails, method):
+    calls = []
+    monkeypatch.setattr(spice, "run", collapsing_run(fails, calls))
+    assert tdc_edges.run_deck(DECK, tmp_path, 4.63e-12, tight=True) == method
+    assert "chgtol=1e-17" in calls[0]
+    assert len(calls) == fails + 1
 
 
 def test_three_collapsed_runs_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", collapsing_run(3, []))
     with pytest.raises(spice.SimulationError):
         tdc_edges.run_deck(DECK, tmp_path, 4.63e-12)
+    monkeypatch.setattr(spice, "run", collapsing_run(2, []))
+    with pytest.raises(spice.SimulationError):
+        tdc_edges.run_deck(DECK, tmp_path, 4.63e-12, tight=True)
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    calls = []
+
+    def run(text, folder, name, timeout):
+        calls.append(text)
+        Path(folder, f"{name}.log").write_text("Error: unknown subckt")
+        raise spice.SimulationError("failed")
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        tdc_edges.run_deck(DECK, tmp_path, 4.63e-12)
+    assert len(calls) == 1
+
+
+def test_deck_without_trap_options_cannot_be_tightened():
+    with pytest.raises(spice.SimulationError):
+        tdc_edges.tightened(".options method=gear\n.tran 5e-14 3e-09 0 4.63e-12 uic\n")
 
 
 def test_deck_starts_with_small_steps():

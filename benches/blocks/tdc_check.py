@@ -25,7 +25,7 @@ def bus(name, width):
 def deck(corner, ref_period, samples, seed=None):
     netlist = spice.netlist_text(["tdc", "ref_buffer", "INVx1_ASAP7_75t_R"])
     if seed is not None:
-        netlist = tdc_edges.with_mismatch(tdc_edges.expand(netlist), seed)
+        netlist = tdc_edges.with_mismatch(spice.expand(netlist), seed)
     stop = SETTLE + (samples + 1) * ref_period
     # At ff and -40 C the step collapses on REF_IN after its edge unless it is held at 2 ps.
     step = 2e-12 if corner == "ff" else 1 / 3.6e9 / 60

@@ -7,7 +7,7 @@ E {}
 C {tdc_sampler.sym} 0 0 0 0 {name=x0}
 C {lab_pin.sym} -40 -50 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -40 -30 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} -40 -10 0 0 {name=l3 lab=REF_B}
+C {lab_pin.sym} -40 -10 0 0 {name=l3 lab=CKT}
 C {lab_pin.sym} -40 10 0 0 {name=l4 lab=P[0]}
 C {lab_pin.sym} -40 30 0 0 {name=l5 lab=VM}
 C {lab_pin.sym} -40 50 0 0 {name=l6 lab=VM}
@@ -15,7 +15,7 @@ C {lab_pin.sym} 40 -50 0 1 {name=l7 lab=T[0]}
 C {tdc_sampler.sym} 0 300 0 0 {name=x5}
 C {lab_pin.sym} -40 250 0 0 {name=l8 lab=VDD}
 C {lab_pin.sym} -40 270 0 0 {name=l9 lab=VSS}
-C {lab_pin.sym} -40 290 0 0 {name=l10 lab=REF_B}
+C {lab_pin.sym} -40 290 0 0 {name=l10 lab=CKX}
 C {lab_pin.sym} -40 310 0 0 {name=l11 lab=P[0]}
 C {lab_pin.sym} -40 330 0 0 {name=l12 lab=P[1]}
 C {lab_pin.sym} -40 350 0 0 {name=l13 lab=VDD}
@@ -23,7 +23,7 @@ C {lab_pin.sym} 40 250 0 1 {name=l14 lab=T[5]}
 C {tdc_sampler.sym} 300 0 0 0 {name=x1}
 C {lab_pin.sym} 260 -50 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 260 -30 0 0 {name=l16 lab=VSS}
-C {lab_pin.sym} 260 -10 0 0 {name=l17 lab=REF_B}
+C {lab_pin.sym} 260 -10 0 0 {name=l17 lab=CKT}
 C {lab_pin.sym} 260 10 0 0 {name=l18 lab=P[1]}
 C {lab_pin.sym} 260 30 0 0 {name=l19 lab=VM}
 C {lab_pin.sym} 260 50 0 0 {name=l20 lab=VM}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 340 -50 0 1 {name=l21 lab=T[1]}
 C {tdc_sampler.sym} 300 300 0 0 {name=x6}
 C {lab_pin.sym} 260 250 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 260 270 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 260 290 0 0 {name=l24 lab=REF_B}
+C {lab_pin.sym} 260 290 0 0 {name=l24 lab=CKX}
 C {lab_pin.sym} 260 310 0 0 {name=l25 lab=P[1]}
 C {lab_pin.sym} 260 330 0 0 {name=l26 lab=P[2]}
 C {lab_pin.sym} 260 350 0 0 {name=l27 lab=VDD}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 340 250 0 1 {name=l28 lab=T[6]}
 C {tdc_sampler.sym} 600 0 0 0 {name=x2}
 C {lab_pin.sym} 560 -50 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 560 -30 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 560 -10 0 0 {name=l31 lab=REF_B}
+C {lab_pin.sym} 560 -10 0 0 {name=l31 lab=CKT}
 C {lab_pin.sym} 560 10 0 0 {name=l32 lab=P[2]}
 C {lab_pin.sym} 560 30 0 0 {name=l33 lab=VM}
 C {lab_pin.sym} 560 50 0 0 {name=l34 lab=VM}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 640 -50 0 1 {name=l35 lab=T[2]}
 C {tdc_sampler.sym} 600 300 0 0 {name=x7}
 C {lab_pin.sym} 560 250 0 0 {name=l36 lab=VDD}
 C {lab_pin.sym} 560 270 0 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 560 290 0 0 {name=l38 lab=REF_B}
+C {lab_pin.sym} 560 290 0 0 {name=l38 lab=CKX}
 C {lab_pin.sym} 560 310 0 0 {name=l39 lab=P[2]}
 C {lab_pin.sym} 560 330 0 0 {name=l40 lab=P[3]}
 C {lab_pin.sym} 560 350 0 0 {name=l41 lab=VDD}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 640 250 0 1 {name=l42 lab=T[7]}
 C {tdc_sampler.sym} 900 0 0 0 {name=x3}
 C {lab_pin.sym} 860 -50 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 860 -30 0 0 {name=l44 lab=VSS}
-C {lab_pin.sym} 860 -10 0 0 {name=l45 lab=REF_B}
+C {lab_pin.sym} 860 -10 0 0 {name=l45 lab=CKT}
 C {lab_pin.sym} 860 10 0 0 {name=l46 lab=P[3]}
 C {lab_pin.sym} 860 30 0 0 {name=l47 lab=VM}
 C {lab_pin.sym} 860 50 0 0 {name=l48 lab=VM}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 940 -50 0 1 {name=l49 lab=T[3]}
 C {tdc_sampler.sym} 900 300 0 0 {name=x8}
 C {lab_pin.sym} 860 250 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 860 270 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 860 290 0 0 {name=l52 lab=REF_B}
+C {lab_pin.sym} 860 290 0 0 {name=l52 lab=CKX}
 C {lab_pin.sym} 860 310 0 0 {name=l53 lab=P[3]}
 C {lab_pin.sym} 860 330 0 0 {name=l54 lab=P[4]}
 C {lab_pin.sym} 860 350 0 0 {name=l55 lab=VDD}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 940 250 0 1 {name=l56 lab=T[8]}
 C {tdc_sampler.sym} 1200 0 0 0 {name=x4}
 C {lab_pin.sym} 1160 -50 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1160 -30 0 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 1160 -10 0 0 {name=l59 lab=REF_B}
+C {lab_pin.sym} 1160 -10 0 0 {name=l59 lab=CKT}
 C {lab_pin.sym} 1160 10 0 0 {name=l60 lab=P[4]}
 C {lab_pin.sym} 1160 30 0 0 {name=l61 lab=VM}
 C {lab_pin.sym} 1160 50 0 0 {name=l62 lab=VM}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1240 -50 0 1 {name=l63 lab=T[4]}
 C {tdc_sampler.sym} 1200 300 0 0 {name=x9}
 C {lab_pin.sym} 1160 250 0 0 {name=l64 lab=VDD}
 C {lab_pin.sym} 1160 270 0 0 {name=l65 lab=VSS}
-C {lab_pin.sym} 1160 290 0 0 {name=l66 lab=REF_B}
+C {lab_pin.sym} 1160 290 0 0 {name=l66 lab=CKX}
 C {lab_pin.sym} 1160 310 0 0 {name=l67 lab=P[4]}
 C {lab_pin.sym} 1160 330 0 0 {name=l68 lab=P[0]}
 C {lab_pin.sym} 1160 350 0 0 {name=l69 lab=VDD}
@@ -257,6 +257,64 @@ C {lab_pin.sym} 1600 1130 0 1 {name=m122 lab=VSS}
 C {capa.sym} 1600 1200 0 0 {name=CVMT4 value="\{cwire*cap_scale\}" m=1}
 C {lab_pin.sym} 1600 1170 0 1 {name=m123 lab=VMT4}
 C {lab_pin.sym} 1600 1230 0 1 {name=m124 lab=VSS}
+T {SAMPLER CLOCKS} 2200 -120 0 0 0.3 0.3 {}
+T {The crossing samplers decide about 5 ps later than the threshold samplers, because their inputs cross near a rail. Each group gets its own clock buffer, and the crossing group's is slower by about that much.} 2200 -90 0 0 0.2 0.2 {}
+C {pfet.sym} 2200 0 0 0 {name=NCTP1 model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 2220 -30 0 1 {name=kNCTP1d lab=CKTB}
+C {lab_pin.sym} 2180 0 0 0 {name=kNCTP1g lab=REF_B}
+C {lab_pin.sym} 2220 30 0 1 {name=kNCTP1s lab=VDD}
+C {lab_pin.sym} 2220 0 0 1 {name=kNCTP1b lab=VDD}
+T {6 fins: threshold group, fast first stage} 2260 -20 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 100 0 0 {name=NCTN1 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 2220 70 0 1 {name=kNCTN1d lab=CKTB}
+C {lab_pin.sym} 2180 100 0 0 {name=kNCTN1g lab=REF_B}
+C {lab_pin.sym} 2220 130 0 1 {name=kNCTN1s lab=VSS}
+C {lab_pin.sym} 2220 100 0 1 {name=kNCTN1b lab=VSS}
+C {pfet.sym} 2500 0 0 0 {name=NCTP2 model=pmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 2520 -30 0 1 {name=kNCTP2d lab=CKT}
+C {lab_pin.sym} 2480 0 0 0 {name=kNCTP2g lab=CKTB}
+C {lab_pin.sym} 2520 30 0 1 {name=kNCTP2s lab=VDD}
+C {lab_pin.sym} 2520 0 0 1 {name=kNCTP2b lab=VDD}
+T {16 fins: drives five sampler tails and precharges} 2560 -20 0 0 0.2 0.2 {}
+C {nfet.sym} 2500 100 0 0 {name=NCTN2 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 2520 70 0 1 {name=kNCTN2d lab=CKT}
+C {lab_pin.sym} 2480 100 0 0 {name=kNCTN2g lab=CKTB}
+C {lab_pin.sym} 2520 130 0 1 {name=kNCTN2s lab=VSS}
+C {lab_pin.sym} 2520 100 0 1 {name=kNCTN2b lab=VSS}
+C {pfet.sym} 2200 300 0 0 {name=NCXP1 model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 2220 270 0 1 {name=kNCXP1d lab=CKXB}
+C {lab_pin.sym} 2180 300 0 0 {name=kNCXP1g lab=REF_B}
+C {lab_pin.sym} 2220 330 0 1 {name=kNCXP1s lab=VDD}
+C {lab_pin.sym} 2220 300 0 1 {name=kNCXP1b lab=VDD}
+T {3 fins: crossing group, a weaker first stage sets the extra delay} 2260 280 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 400 0 0 {name=NCXN1 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 2220 370 0 1 {name=kNCXN1d lab=CKXB}
+C {lab_pin.sym} 2180 400 0 0 {name=kNCXN1g lab=REF_B}
+C {lab_pin.sym} 2220 430 0 1 {name=kNCXN1s lab=VSS}
+C {lab_pin.sym} 2220 400 0 1 {name=kNCXN1b lab=VSS}
+C {pfet.sym} 2500 300 0 0 {name=NCXP2 model=pmos_lvt l=20n nfin=20}
+C {lab_pin.sym} 2520 270 0 1 {name=kNCXP2d lab=CKX}
+C {lab_pin.sym} 2480 300 0 0 {name=kNCXP2g lab=CKXB}
+C {lab_pin.sym} 2520 330 0 1 {name=kNCXP2s lab=VDD}
+C {lab_pin.sym} 2520 300 0 1 {name=kNCXP2b lab=VDD}
+T {20 fins: drives five sampler tails and precharges} 2560 280 0 0 0.2 0.2 {}
+C {nfet.sym} 2500 400 0 0 {name=NCXN2 model=nmos_lvt l=20n nfin=20}
+C {lab_pin.sym} 2520 370 0 1 {name=kNCXN2d lab=CKX}
+C {lab_pin.sym} 2480 400 0 0 {name=kNCXN2g lab=CKXB}
+C {lab_pin.sym} 2520 430 0 1 {name=kNCXN2s lab=VSS}
+C {lab_pin.sym} 2520 400 0 1 {name=kNCXN2b lab=VSS}
+C {capa.sym} 2800 750 0 0 {name=CCKTB value="\{cwire*cap_scale\}" m=1}
+C {lab_pin.sym} 2800 720 0 0 {name=kCCKTBa lab=CKTB}
+C {lab_pin.sym} 2800 780 0 0 {name=kCCKTBb lab=VSS}
+C {capa.sym} 2900 750 0 0 {name=CCKT value="\{cwire*cap_scale\}" m=1}
+C {lab_pin.sym} 2900 720 0 0 {name=kCCKTa lab=CKT}
+C {lab_pin.sym} 2900 780 0 0 {name=kCCKTb lab=VSS}
+C {capa.sym} 3000 750 0 0 {name=CCKXB value="\{cwire*cap_scale\}" m=1}
+C {lab_pin.sym} 3000 720 0 0 {name=kCCKXBa lab=CKXB}
+C {lab_pin.sym} 3000 780 0 0 {name=kCCKXBb lab=VSS}
+C {capa.sym} 3100 750 0 0 {name=CCKX value="\{cwire*cap_scale\}" m=1}
+C {lab_pin.sym} 3100 720 0 0 {name=kCCKXa lab=CKX}
+C {lab_pin.sym} 3100 780 0 0 {name=kCCKXb lab=VSS}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 60 0 0 {name=p3 lab=REF_B}

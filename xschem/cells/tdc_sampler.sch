@@ -130,6 +130,18 @@ C {lab_pin.sym} 880 150 0 0 {name=l94 lab=CK}
 C {lab_pin.sym} 920 180 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 920 150 0 1 {name=l96 lab=VDD}
 T {1 fin: matches NPRESP} 960 130 0 0 0.2 0.2 {}
+C {nfet.sym} -900 600 0 0 {name=NDUMP model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} -880 570 0 1 {name=l97 lab=TAIL}
+C {lab_pin.sym} -920 600 0 0 {name=l98 lab=INP}
+C {lab_pin.sym} -880 630 0 1 {name=l99 lab=TAIL}
+C {lab_pin.sym} -880 600 0 1 {name=l100 lab=VSS}
+T {1 fin rvt, drain and source on TAIL: its channel forms only while REF_B is high, which makes up for the pmos inputs' channel lost then, so the ring sees the same load in both halves of REF} -840 580 0 0 0.2 0.2 {}
+C {nfet.sym} 900 600 0 0 {name=NDUMN model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 920 570 0 1 {name=l101 lab=TAIL}
+C {lab_pin.sym} 880 600 0 0 {name=l102 lab=INN}
+C {lab_pin.sym} 920 630 0 1 {name=l103 lab=TAIL}
+C {lab_pin.sym} 920 600 0 1 {name=l104 lab=VSS}
+T {matches NDUMP} 960 580 0 0 0.2 0.2 {}
 C {capa.sym} 0 800 0 0 {name=C1 value="\{cwire*cap_scale\}" m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l77 lab=TAIL}
 C {lab_pin.sym} 0 830 0 1 {name=l78 lab=VSS}
