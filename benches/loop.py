@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from mystic_tick import dco_runs, figures, model, plant, spice  # noqa: E402
+from mystic_tick import blocks, dco_runs, figures, model, plant, spice  # noqa: E402
 from mystic_tick.trace import TraceError, read_trace  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 import behavioural_loop as behavioural  # noqa: E402
@@ -93,7 +93,14 @@ def context_frequency(band, folder):
     begin, end = CONTEXT_WINDOW
     deck = context_deck(band, end)
     announce(f"context run, band {band}", deck, end, MAX_STEP)
-    spice.run(deck, folder, "ring")
+    try:
+        spice.run(deck, folder, "ring")
+    except spice.SimulationError as error:
+        # At ff the step can collapse on the REF edge; a tight charge tolerance passes it
+        if "timestep too small" not in str(error).lower() and "singular" not in str(error).lower():
+            raise
+        print(f"context_run_tight = 1 (band {band})", flush=True)
+        spice.run(deck.replace(".options method=trap", blocks.TIGHT_OPTIONS), folder, "ring")
     time_s, data = spice.read_wrdata(Path(folder) / "ring.txt", 1)
     edges = behavioural.crossings(time_s, data[:, 0], spice.vdd() / 2, rising=True)
     inside = edges[(edges >= begin) & (edges <= end)]
@@ -399,8 +406,15 @@ def run_loop(op, law, edges, cycles, folder):
     t_end = (RESET_CYCLES + cycles + 0.5) / F_REF
     label = "whole loop" if cycles == CYCLES else "transistor cycles"
     announce(label, deck, t_end, MAX_STEP)
-    log = behavioural.run_with_progress(deck, folder, "loop", cycles, label,
-                                        timeout=240 * 60, every=1 if cycles < 20 else 10)
+    run = lambda text: behavioural.run_with_progress(text, folder, "loop", cycles, label,
+                                                     timeout=240 * 60, every=1 if cycles < 20 else 10)
+    try:
+        log = run(deck)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower() and "singular" not in str(error).lower():
+            raise
+        print(f"{'whole' if cycles == CYCLES else 'short'}_run_tight = 1", flush=True)
+        log = run(deck.replace(".options method=trap", blocks.TIGHT_OPTIONS))
     if "Cannot open" in log or "failed to load" in log:
         raise spice.SimulationError("the logic library did not load")
     for key, value in behavioural.run_cost(log).items():

@@ -89,15 +89,15 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - dco bench, schematic
    * - band_overlap (%)
      - at least 30
-     - 62.7
+     - 62.6
      - 65.1
-     - 58.8
+     - 60.0
      - dco bench, schematic
    * - band_spacing (fine codes)
      - at most 32
      - 24.0
      - 22.4
-     - 25.7
+     - 25.6
      - dco bench, schematic
    * - count_errors, both long carries included
      - 0
@@ -113,16 +113,16 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - buffer bench, schematic
    * - tdc_spacing (ps)
      - at most 3
-     - 6.2 over 4 of 20 seeds, not met
+     - 6.2 over 4 of 20 seeds with the earlier samplers, not met
      - not run
      - not run
      - tdc bench, schematic
    * - ten ring phases with no mismatch (ps)
      - -
-     - 0.51
-     - 0.81
-     - 1.66
-     - tdc bench, schematic
+     - 0.52 (all 20: 0.89)
+     - 1.18 (all 20: 2.99)
+     - 1.68 (all 20: 3.00)
+     - model bench's edge search, schematic
    * - lock_time (us)
      - at most 3
      - 1.11
@@ -131,15 +131,15 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench, model
    * - bandwidth (MHz)
      - 2 to 5
-     - 3.45
-     - 3.38
-     - 3.78
+     - 3.44
+     - 3.37
+     - 3.79
      - model bench, model
    * - peaking (dB)
      - at most 2
      - 1.33
      - 1.35
-     - 1.34
+     - 1.33
      - model bench, model
    * - lock_hold (loss-of-lock events)
      - 0
@@ -149,27 +149,27 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench, model
    * - jitter (ps, estimate)
      - at most 5
-     - 4.49
-     - 5.30, not met
-     - 4.24
-     - model bench, model (tt and ss from the clean-clone signoff run)
+     - 3.78
+     - 4.59
+     - 3.42
+     - model bench, model
    * - spur (dBc)
      - at most -35
-     - -36.1
-     - -32.8, not met
-     - -38.9
+     - -54.2
+     - -49.6
+     - -48.3
      - model bench, model
    * - lock_transistors_tt, lock_transistors (UI)
      - at most 0.05
+     - 0.0166
      - 0.0135
      - 0.0135
-     - 0.0104
      - loop bench, settling run with behavioural DCO, counter, samplers and tdc fitted at the corner
    * - model_agreement (%)
      - at most 20
-     - 9.4
-     - 6.1
-     - 4.8
+     - 5.1
+     - 8.6
+     - 5.8
      - loop bench, settling run against the model
    * - logic_bench (failures), logic_reset (unknown outputs)
      - 0, 0
@@ -184,9 +184,9 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
      - -
 
-The figures come from runs of each bench one corner at a time outside CI. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``, with the first logic and tdc) locked to 0.0010 UI.
+The figures come from the clean-clone signoff run of the commit that added the tdc samplers' load-evening devices and clock buffers, except the loop bench at ff (``python3 benches/loop.py --corner ff --workers 2``, schematic, where the context run was repeated with a tight charge tolerance). Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``, with the first logic and tdc) locked to 0.0010 UI.
 
 Not yet built or not met
 ------------------------
 
-signoff/pending lists every row, cell and fault of the specification that is not built or not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases only without mismatch, and its interpolated edges sit 4 to 6 ps late; at ss the REF edge pulls the ring through the tdc's samplers (spur), and the jitter estimate is 0.3 ps over its limit; the power bench and the logic's stock flow are not built; the benches' CPU time is over its budget.
+signoff/pending lists every row, cell and fault of the specification that is not built or not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases without mismatch and on all 20 phases at tt, with no margin at ss and ff, and not under mismatch; the power bench and the logic's stock flow are not built; the benches' CPU time is over its budget.

@@ -36,7 +36,10 @@ block runs at its corner:
    band nearest Nr is chosen with it. Without the counter and the counter samplers the run gave
    278.7530 ps against 278.7568 ps at tt, band 57, in 29 instead of 37 CPU seconds, but the
    model bench's pulled run stopped at ff without them (doc/model.rst), so this run keeps the
-   whole top as well.
+   whole top as well. At ff it can still stop on a collapsed time step at the REF edge (it did
+   in the clean-clone signoff run at band 72), so a stopped run is repeated with a charge
+   tolerance of 1e-17 C and the bench prints context_run_tight. The ten transistor cycles are
+   repeated the same way (short_run_tight).
 3. **Period law.** dco runs at fine codes 16, 32 and 48 of the band give a quadratic period law
    in the number of fine units, moved by the extra period. The preset is the fine code that the
    law's points at 16 and 48 interpolate for Nr, and G = 1 / abs(K_hat) with K_hat from the same

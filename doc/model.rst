@@ -73,7 +73,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 The DCO's phase noise follows the impulse sensitivity function (ISF) method of Hajimiri and Lee. ``mystic_tick.blocks`` runs the whole analog top (all leaf cells, 830 FinFETs) at the band and fine code that calibration reaches for Nr = 14 + 2/5, with REF held low through 50 Ω.
 
-We tried the ring runs without the counter and the counter samplers (560 FinFETs), which cost 22 to 28 % less a time point. On the netlists built at 16:48 UTC (tt, band 57, fine code 28) they gave the same ring frequency (3.6095 GHz), the same Γ_dc and Γ_rms to four digits and a rising pull of 7.066 against 7.052 ps. On the netlists built at 22:37 UTC, with the tdc's own sampler clock buffers, the pulled run without them stopped at ff on "timestep too small" at the REF rising edge, while the whole top ran. Without the counter samplers REF_B carries less load and switches faster into the tdc's clock buffers, and that edge is what pulls the ring, so the ring runs keep the whole top with every block loaded by its next stage.
+We tried the ring runs without the counter and the counter samplers (560 FinFETs), which cost 22 to 28 % less a time point. On the netlists built at 16:48 UTC (tt, band 57, fine code 28) they gave the same ring frequency (3.6095 GHz), the same Γ_dc and Γ_rms to four digits and a rising pull of 7.066 against 7.052 ps. On the netlists built at 22:37 UTC, with the tdc's own sampler clock buffers, the pulled run without them stopped at ff on "timestep too small" at the REF rising edge, while the whole top ran. Without the counter samplers REF_B carries less load and switches faster into the tdc's clock buffers, and that edge is what pulls the ring, so the ring runs keep the whole top with every block loaded by its next stage. If one of the three runs still stops on a collapsed time step, all three are repeated with a charge tolerance of 1e-17 C, because that tolerance moves the ring period by about 0.1 % and the figures compare the runs with each other. The bench prints ring_runs_tight; it was 0 at every corner in the clean-clone signoff run.
 
 Γ and the device noise come from three transients and a set of ``.noise`` points:
 

@@ -161,3 +161,37 @@ def test_band_sweep_guesses_from_the_corner_law(monkeypatch, tmp_path):
     assert op["band"] < min(c for c in range(128)
                             if plant.BandLaw.typical().frequency(c, 32) < 3.6e9)
     assert 8 <= op["fine"] <= 56
+
+
+def test_context_run_is_repeated_tight_after_a_collapse(monkeypatch, tmp_path):
+    from mystic_tick import blocks, spice
+    bench = loop_bench()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    decks = []
+    period = 1 / 3.6e9
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if blocks.TIGHT_OPTIONS not in deck:
+            raise spice.SimulationError(f"{folder}: ngspice failed: ['Timestep too small']")
+        return ""
+
+    time_s = np.arange(0, 2.5e-9, period / 100)
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "read_wrdata",
+                        lambda path, columns: (time_s, np.sin(2 * np.pi * time_s / period)[:, None]))
+    assert bench.context_frequency(72, tmp_path) == pytest.approx(3.6e9, rel=1e-3)
+    assert len(decks) == 2 and blocks.TIGHT_OPTIONS in decks[1]
+
+
+def test_context_run_other_failures_are_not_retried(monkeypatch, tmp_path):
+    from mystic_tick import spice
+    bench = loop_bench()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+
+    def run(deck, folder, name):
+        raise spice.SimulationError(f"{folder}: ngspice timed out after 3600 s")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="timed out"):
+        bench.context_frequency(72, tmp_path)

@@ -12,6 +12,15 @@ NF0 CF0 P[0] CF0 VSS nmos_lvt l=30n nfin=1
 """
 
 
+def fake_ring(monkeypatch, run):
+    """ngspice replaced by run, and every ring run read back as the same 3.6 GHz waves."""
+    period = 1 / 3.6e9
+    time_s = np.arange(0, 6e-9, period / 100)
+    waves = np.column_stack([np.sin(2 * np.pi * time_s / period) for _ in range(5)])
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, columns: (time_s, waves))
+
+
 def test_analog_top_is_flattened_with_plain_bus_names():
     body = blocks.analog_top()
     assert ".subckt" not in body.lower() and ".ends" not in body.lower()
@@ -27,11 +36,7 @@ def test_ring_runs_end_the_pulled_run_after_the_falling_edge(monkeypatch, tmp_pa
         decks[folder.name] = deck
         return ""
 
-    period = 1 / 3.6e9
-    time_s = np.arange(0, 6e-9, period / 100)
-    waves = np.column_stack([np.sin(2 * np.pi * time_s / period) for _ in range(5)])
-    monkeypatch.setattr(spice, "run", run)
-    monkeypatch.setattr(spice, "read_wrdata", lambda path, columns: (time_s, waves))
+    fake_ring(monkeypatch, run)
     runs = blocks.ring_runs(58, 32, 3.6e9, tmp_path, workers=1)
     rise, fall = runs["edge_times"] - blocks.REF_EDGE / 2
     assert fall - rise == pytest.approx(2e-9)
@@ -231,11 +236,7 @@ def test_ring_runs_repeat_all_three_tight_when_one_collapses(monkeypatch, tmp_pa
             raise spice.SimulationError(f"{folder}: ngspice failed: ['Timestep too small']")
         return ""
 
-    period = 1 / 3.6e9
-    time_s = np.arange(0, 6e-9, period / 100)
-    waves = np.column_stack([np.sin(2 * np.pi * time_s / period) for _ in range(5)])
-    monkeypatch.setattr(spice, "run", run)
-    monkeypatch.setattr(spice, "read_wrdata", lambda path, columns: (time_s, waves))
+    fake_ring(monkeypatch, run)
     runs = blocks.ring_runs(58, 32, 3.6e9, tmp_path, workers=1)
     assert runs["tight"]
     tight = {name for name, deck in decks if blocks.TIGHT_OPTIONS in deck}

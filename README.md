@@ -17,36 +17,38 @@ The variable phase is the count C of DCO edges plus the fraction xi from a ring-
 
 ## Results
 
-Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Each names the bench that made it and whether it comes from the schematic or the model; there is no layout yet. The model's figures take their parameters from schematic block runs made by the same bench at the same corner. Jitter is an estimate from simulated sensitivities and device noise. The figures come from runs of each bench one corner at a time outside CI (named in the notes under doc/), and CI's `signoff run` repeats every bench but the tdc bench. signoff/pending lists every row that is not built or not met.
+Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Each names the bench that made it and whether it comes from the schematic or the model; there is no layout yet. The model's figures take their parameters from schematic block runs made by the same bench at the same corner. Jitter is an estimate from simulated sensitivities and device noise. CI's `signoff run` runs every bench but the tdc bench, and the note under the table names the run behind each figure. signoff/pending lists every row that is not built or not met.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | band_low (GHz) | at most 3.2 | 2.14 | 1.80 | 2.38 | dco bench, schematic |
 | band_high (GHz) | at least 4.8 | 8.07 | 5.83 | 10.91 | dco bench, schematic |
-| band_overlap (%) | at least 30 | 62.7 | 65.1 | 58.8 | dco bench, schematic |
-| band_spacing (fine codes) | at most 32 | 24.0 | 22.4 | 25.7 | dco bench, schematic |
+| band_overlap (%) | at least 30 | 62.6 | 65.1 | 60.0 | dco bench, schematic |
+| band_spacing (fine codes) | at most 32 | 24.0 | 22.4 | 25.6 | dco bench, schematic |
 | count_errors (and both long carries) | 0 | 0 | 0 | 0 | sampler bench, schematic |
 | duty_cycle (%) | 45 to 55 | 51.1 | 50.9 | 51.3 | buffer bench, schematic |
-| tdc_spacing (ps) | at most 3 | 6.2 (4 of 20 seeds), not met | not run | not run | tdc bench, schematic |
-| ten ring phases, no mismatch (ps) | | 0.51 | 0.81 | 1.66 | tdc bench, schematic |
+| tdc_spacing (ps) | at most 3 | 6.2 (4 of 20 seeds, earlier samplers), not met | not run | not run | tdc bench, schematic |
+| ten ring phases / all 20 phases, no mismatch (ps) | | 0.52 / 0.89 | 1.18 / 2.99 | 1.68 / 3.00 | model bench's edge search, schematic |
 | lock_time (us) | at most 3 | 1.11 | 1.11 | 1.11 | model bench, model |
-| bandwidth (MHz) | 2 to 5 | 3.45 | 3.38 | 3.78 | model bench, model |
-| peaking (dB) | at most 2 | 1.33 | 1.35 | 1.34 | model bench, model |
+| bandwidth (MHz) | 2 to 5 | 3.44 | 3.37 | 3.79 | model bench, model |
+| peaking (dB) | at most 2 | 1.33 | 1.35 | 1.33 | model bench, model |
 | lock_hold (loss-of-lock events) | 0 | 0 | 0 | 0 | model bench, model |
-| jitter (ps, estimate) | at most 5 (stretch 4) | 4.49 | 5.30, not met | 4.24 | model bench, model (tt and ss from the clean-clone signoff run) |
-| spur (dBc) | at most -35 | -36.1 | -32.8, not met | -38.9 | model bench, model |
-| lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0166 | 0.0135 | 0.0103 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner), clean-clone signoff run |
-| model_agreement (%) | at most 20 | 9.4 | 6.1 | 4.8 | loop bench, settling run against the model, clean-clone signoff run |
-| ten transistor cycles: slips, sign (correction, model's) | 0, right | 0, right (0.050 UI, 0.200) | 0, right (0.0001 UI, 0.200) | 0, right (0.150 UI, 0.250) | loop bench, schematic; tt and ss from the clean-clone signoff run, ff from a run outside CI |
+| jitter (ps, estimate) | at most 5 (stretch 4) | 3.78 | 4.59 | 3.42 | model bench, model |
+| spur (dBc) | at most -35 | -54.2 | -49.6 | -48.3 | model bench, model |
+| lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0166 | 0.0135 | 0.0135 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner) |
+| model_agreement (%) | at most 20 | 5.1 | 8.6 | 5.8 | loop bench, settling run against the model |
+| ten transistor cycles: slips, sign (correction, model's) | 0, right | 0, right (0.250 UI, 0.250) | 0, right (0.200 UI, 0.200) | 0, right (0.200 UI, 0.200) | loop bench, schematic |
 | logic_bench (failures) | 0 | 0 | | | logic bench, RTL against the model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus |
 | power, setup_slack, hold_slack, route_violations | | not built | | | |
+
+All figures at every corner come from the clean-clone signoff run of the commit that added the tdc samplers' load-evening devices and clock buffers, except the loop bench at ff, which stopped in that run on a collapsed time step at its context run's REF edge and comes from a run of the bench outside CI after the fix (`python3 benches/loop.py --corner ff --workers 2`, schematic, where the context run was repeated with a tight charge tolerance).
 
 ![Lock from reset at tt, model bench, model](doc/img/lock_from_reset_tt.png)
 
 ![Phase noise by source at tt, model bench, model estimate](doc/img/phase_noise_tt.png)
 
-In the ten transistor cycles the loop corrects far less than the model at tt and ss. The ring on transistors runs about 0.03 UI a REF cycle slower than its fitted law at tt, which the REF edge's pull on the ring through the tdc samplers (the spur row's pulling pulse, +7 ps at tt and +10 ps at ss a REF cycle) accounts for. The behavioural settling run leaves that pull out.
+The ten transistor cycles now correct as far as the model does. Before the tdc samplers carried a device that gives the ring the same load in both halves of REF, the REF edge pulled the ring by 7 ps at tt and 10 ps at ss a REF cycle, and the loop corrected 0.05 UI against the model's 0.20 at tt.
 
 The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, with the first loop logic and tdc) locked to 0.0010 UI in 76.8 CPU minutes. It has not been rerun with the present logic and tdc. doc/loop.rst has the two-run method and its CPU cost.
 
