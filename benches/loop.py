@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from mystic_tick import blocks, dco_runs, figures, model, plant, spice  # noqa: E402
+from mystic_tick import dco_runs, figures, model, plant, spice  # noqa: E402
 from mystic_tick.trace import TraceError, read_trace  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 import behavioural_loop as behavioural  # noqa: E402
@@ -97,10 +97,10 @@ def context_frequency(band, folder):
         spice.run(deck, folder, "ring")
     except spice.SimulationError as error:
         # At ff the step can collapse on the REF edge; a tight charge tolerance passes it
-        if "timestep too small" not in str(error).lower() and "singular" not in str(error).lower():
+        if not spice.collapsed(error):
             raise
         print(f"context_run_tight = 1 (band {band})", flush=True)
-        spice.run(deck.replace(".options method=trap", blocks.TIGHT_OPTIONS), folder, "ring")
+        spice.run(spice.tightened(deck), folder, "ring")
     time_s, data = spice.read_wrdata(Path(folder) / "ring.txt", 1)
     edges = behavioural.crossings(time_s, data[:, 0], spice.vdd() / 2, rising=True)
     inside = edges[(edges >= begin) & (edges <= end)]
@@ -411,10 +411,10 @@ def run_loop(op, law, edges, cycles, folder):
     try:
         log = run(deck)
     except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower() and "singular" not in str(error).lower():
+        if not spice.collapsed(error):
             raise
         print(f"{'whole' if cycles == CYCLES else 'short'}_run_tight = 1", flush=True)
-        log = run(deck.replace(".options method=trap", blocks.TIGHT_OPTIONS))
+        log = run(spice.tightened(deck))
     if "Cannot open" in log or "failed to load" in log:
         raise spice.SimulationError("the logic library did not load")
     for key, value in behavioural.run_cost(log).items():

@@ -184,7 +184,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
      - -
 
-The figures come from the clean-clone signoff run of the commit that added the tdc samplers' load-evening devices and clock buffers, except the loop bench at ff (``python3 benches/loop.py --corner ff --workers 2``, schematic, where the context run was repeated with a tight charge tolerance). Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``, with the first logic and tdc) locked to 0.0010 UI.
+The figures come from the clean-clone signoff run of the commit that repeats a run stopped by a collapsed time step with a tight charge tolerance. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``, with the first logic and tdc) locked to 0.0010 UI.
 
 Not yet built or not met
 ------------------------

@@ -95,3 +95,6 @@ Continuous integration
 
 - **The first clean-clone run timed out the dco and sampler benches.** They run niced beside the typical loop, which holds one core for about 80 minutes, and with every corner's workers at once they did not finish inside their 15- and 20-minute limits. The limits are now 45 and 60 minutes, still well inside the loop's own span.
 - **The dco bench raised on the planted half-weight coarse bit at ss.** The folded band law put in-range bands far from the bisection's prediction, and the search that grew one band per round gave up. It now widens by doubling steps up to the whole coarse code, so a broken band law is reported by its figures rather than by a crash.
+- **A planted fault could catch nothing.** The circuit fault for the spur row ran against a row that failed at ss without it, so signoff refused it. The row is met now that the ring sees the same load in both halves of REF, and the fault moves it to -22.4 dBc at tt.
+- **The loop bench stopped at ff in its context run** on a collapsed time step at the REF edge, after the tdc's clock buffers sharpened the edges that REF_B drives. The run is repeated with a charge tolerance of 1e-17 C.
+- **The clean-clone CI took 60.4 minutes** on this machine, against 60: 33 minutes of bench runs, where the loop at ff waits for a slot behind the sampler bench's three corners (23 minutes each), and 26 minutes of faults, where the spur fault reruns the model bench and its TDC edge search at ff needs the tight tolerance in every run. Not mended yet.

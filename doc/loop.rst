@@ -116,15 +116,12 @@ transistor run's from the middle of the first sample's code.
 Results
 -------
 
-The figures below come from one run of the loop bench at each corner outside CI, on the
-schematic (``benches/loop.py --corner C --workers 1 --folder build/dev/loopcpu/C``, the tt run
-with two workers). The tt run used the netlists built at 21:55 UTC (the tdc samplers with the
-devices that give the ring the same load in both halves of REF, 822 FinFETs in the analog top),
-the ss and ff runs those built at 22:37 UTC (the tdc's own sampler clock buffers as well, 830
-FinFETs). These runs made their context run without the counter and the counter samplers, a
-variant that was dropped afterwards (see the operating point). lock_error_ui and
-step_mismatch_pct come from the settling run (behavioural blocks, the RTL and the model with the
-measured edges), the short figures from the ten transistor cycles.
+The figures below come from the loop bench in the clean-clone signoff run of the commit that
+repeats a collapsed run with a tight charge tolerance (schematic, 830 FinFETs in the analog top,
+with the tdc samplers' load-evening devices and clock buffers). At ff the context run needed the
+tight tolerance. lock_error_ui and step_mismatch_pct come from the settling run (behavioural
+blocks, the RTL and the model with the measured edges), the short figures from the ten
+transistor cycles.
 
 .. list-table::
    :header-rows: 1
@@ -134,17 +131,17 @@ measured edges), the short figures from the ten transistor cycles.
      - ss
      - ff
    * - lock_error_ui (limit 0.05)
-     - 0.0135
+     - 0.0166
      - 0.0135
      - 0.0135
    * - step_mismatch_pct (limit 20)
-     - 7.44
-     - 8.63
-     - 5.85
+     - 5.12
+     - 8.62
+     - 5.82
    * - model_lock_error_ui
-     - 0.0135
+     - 0.0103
      - 0.0104
-     - 0.0136
+     - 0.0135
    * - short_count_slips
      - 0
      - 0
@@ -155,35 +152,40 @@ measured edges), the short figures from the ten transistor cycles.
      - 1
    * - short_correction_ui (model)
      - 0.250 (0.250)
-     - 0.200 (0.250)
-     - 0.250 (0.200)
+     - 0.200 (0.200)
+     - 0.200 (0.200)
    * - short_rms_difference_ui
-     - 0.035
-     - 0.042
+     - 0.000
      - 0.039
-   * - band, fine preset, K_hat (MHz per code)
-     - 57, 23.68, -1.491
-     - 35, 26.37, -1.750
-     - 72, 26.81, -1.357
+     - 0.022
+   * - band, fine preset, fitted K (MHz per code)
+     - 57, 23.65, -1.504
+     - 35, 26.31, -1.760
+     - 72, 28.51, -1.370
    * - tdc aperture (UI, mean edge offset from k/20)
-     - -0.009
-     - -0.081
-     - -0.027
+     - -0.053
+     - -0.084
+     - -0.029
+   * - CPU minutes: without the transistor cycles, transistor cycles
+     - 6.98, 12.32
+     - 7.72, 11.44
+     - 15.00, 11.57
 
 The settling run locks to within one TDC step's dither at every corner and follows the model to
 within 9 % over the 64 cycles after the step. The ten transistor cycles count without a slip and
-correct in the model's direction, by the model's 0.25 UI at tt, one TDC step (0.05 UI) less at
-ss and one step more at ff. On the netlists before the tdc samplers' added devices they corrected 0.05 UI against
-the model's 0.20 at tt, because the REF edge pulled the ring. The preset is lower than before
-(23.7 against 41.9 at tt), because the added devices slow the ring in its context by about
-2.1 ps.
+correct exactly as far as the model at every corner. On the netlists before the tdc samplers'
+added devices they corrected 0.05 UI against the model's 0.20 at tt, because the REF edge pulled
+the ring. The preset is lower than before (23.7 against 41.9 at tt), because the added devices
+slow the ring in its context by about 2.1 ps. The TDC edge search is most of the cost beside the
+transistor cycles at ff, where its runs need the tight charge tolerance.
 
-At tt the same operating point and edges with RST_N released after four REF cycles, as before,
-gave 0 slips and a correction of 0.200 UI against the model's 0.200 (r.m.s. difference 0.022 UI)
-in 13.1 CPU minutes and 19,522 time points, against 10.9 minutes and 16,852 points with two.
-The first sample falls at another phase of the TDC step, which moves both corrections alike.
+In a run outside CI at tt, the same operating point and edges with RST_N released after four
+REF cycles, as before, gave 0 slips and a correction of 0.200 UI against the model's 0.200
+(r.m.s. difference 0.022 UI) in 13.1 CPU minutes and 19,522 time points, against 10.9 minutes
+and 16,852 points with two. The first sample falls at another phase of the TDC step, which
+moves both corrections alike.
 
-Fitted parameters of the settling run:
+Fitted parameters of the settling run (same signoff run):
 
 .. list-table::
    :header-rows: 1
@@ -193,9 +195,9 @@ Fitted parameters of the settling run:
      - ss
      - ff
    * - period law t0 (ps), tf (ps per unit), tf2 (fs per unit squared)
-     - 275.035, 0.11654, -0.0110
-     - 274.211, 0.13582, -0.0006
-     - 274.902, 0.11060, -0.0851
+     - 275.039, 0.11654, -0.0110
+     - 274.219, 0.13582, -0.0006
+     - 274.724, 0.11060, -0.0851
    * - P0 to CKV lag, rising and falling (ps), CKV edge (ps)
      - 22.4, 24.1, 12.5
      - 26.6, 29.2, 16.9

@@ -112,7 +112,7 @@ The model then gives:
 - bandwidth_mhz and peaking_db: ``model.bandwidth`` with the local gain K and the G = 1/K_hat that normalisation computes from the band's codes 16 and 48, worst over the three Nr. The worst bandwidth is the one nearest either end of 2 to 5 MHz.
 - jitter_ps, spur_dbc as above, and unlock_events from ``plant.unlock_events``.
 
-Results (model with parameters from schematic block runs; run: ``benches/model.py --corner <corner> --workers 1 --folder build/dev/modelcpu/<corner>``, two corners at a time side by side, on the netlists built at 22:37 UTC with the tdc's own sampler clock buffers and the tdc samplers' added devices, 830 FinFETs in the analog top). The ss run with these netlists stopped in the TDC edge search ("timing samples do not straddle the edges"), so the ss column comes from the run on the netlists built at 21:55 UTC, before the tdc's clock buffers, whose ring runs left out the counter and the counter samplers:
+Results (model with parameters from schematic block runs), from the model bench in the clean-clone signoff run of the commit that repeats a collapsed ring run with a tight charge tolerance (830 FinFETs in the analog top, with the tdc samplers' load-evening devices and clock buffers):
 
 .. list-table::
    :header-rows: 1
@@ -138,24 +138,24 @@ Results (model with parameters from schematic block runs; run: ``benches/model.p
      - 1.33
      - 2
    * - jitter_ps (model estimate)
-     - 3.67
-     - 5.38
+     - 3.78
+     - 4.59
      - 3.42
      - 5 (stretch 4)
    * - quantised loop part, DCO part (ps)
-     - 2.87, 2.27
-     - 4.19, 3.37
-     - 3.09, 1.48
+     - 3.02, 2.27
+     - 3.10, 3.37
+     - 3.08, 1.48
      - 
    * - spur_dbc
      - -54.2
-     - -49.2
+     - -49.6
      - -48.3
      - -35
    * - pulling tone at 250 MHz, quantised loop's worst tone (dBc)
-     - -54.2, -55.8
-     - -49.2, -57.4
-     - -48.3, -63.9
+     - -54.2, -62.2
+     - -49.6, -59.2
+     - -48.3, -62.5
      - 
    * - unlock_events
      - 0
@@ -163,12 +163,12 @@ Results (model with parameters from schematic block runs; run: ``benches/model.p
      - 0
      - 0
    * - cpu_minutes (band law, TDC edges, ring)
-     - 13.96 (1.53, 8.21, 4.22)
-     - 9.73 (1.55, 5.39, 2.79)
-     - 21.55 (1.45, 16.34, 3.76)
+     - 15.98 (1.71, 10.05, 4.22)
+     - 9.34 (1.51, 3.90, 3.93)
+     - 20.69 (1.20, 15.04, 4.45)
      -
 
-The plots below come from the earlier tt run on the netlists built at 16:48 UTC (``--plot --lock-plot doc/img/lock_from_reset_tt.png``) and have not been made again.
+The plots below come from a tt run of the bench outside CI on the same netlists (``--plot --lock-plot doc/img/lock_from_reset_tt.png``), which gave the signoff run's jitter and spur (3.782 ps, -54.2 dBc).
 
 Measured parameters:
 
@@ -192,9 +192,9 @@ Measured parameters:
      - +1529 ppm/mV, -1302 ppm/K
      - +860 ppm/mV, -975 ppm/K
    * - TDC spacing error, ten ring phases and all 20 (ps)
-     - 1.7, 1.5
-     - 0.9, 8.9
-     - 2.0, 3.3
+     - 0.52, 0.89
+     - 1.18, 2.99
+     - 1.68, 3.00
    * - Ring in the analog top at the preset
      - 3.595 GHz
      - 3.599 GHz
@@ -213,57 +213,20 @@ Measured parameters:
      - 28.6 kHz
    * - Phase left by the REF rising and falling edges
      - +0.22 ps, -0.31 ps
-     - +1.36 ps, +0.09 ps
+     - +1.48 ps, +0.26 ps
      - -1.05 ps, -0.42 ps
 
 .. image:: img/phase_noise_tt.png
 
 .. image:: img/lock_from_reset_tt.png
 
-lock_time_us                 
-bandwidth_mhz_nr12.8         
-bandwidth_mhz_nr14.4         
-bandwidth_mhz_nr19.2         
-bandwidth_mhz                
-peaking_db                   
-jitter_ps                    
-jitter_tdc_ps                
-jitter_dco_ps                
-spur_dbc                     
-pull_spur_250mhz_dbc         
-loop_spur_dbc                
-unlock_events                
-band_nr14.4                  
-fine_preset_nr14.4           
-k_real_mhz_nr14.4            
-k_hat_mhz_nr14.4             
-supply_ppm_per_mv            
-temp_ppm_per_k               
-tdc_spacing_error_ps         
-tdc_spacing_error_all_ps     
-ring_ghz                     
-isf_gamma_dc_rad_per_fc      
-isf_gamma_rms_rad_per_fc     
-dco_l_0.01mhz_dbc            
-dco_l_0.1mhz_dbc             
-dco_l_1mhz_dbc               
-dco_l_10mhz_dbc              
-dco_flicker_corner_khz       
-pull_rising_ps               
-pull_falling_ps              
-band_law_codes               
-cpu_minutes_band_law         
-cpu_minutes_tdc_edges        
-cpu_minutes_ring             
-model_cpu_minutes            
-cpu_minutes                  
-wall_s                       
 Findings:
 
-- jitter_ps is 3.67 ps at tt, 5.38 ps at ss and 3.42 ps at ff, against 5 ps (stretch 4 ps). The quantised loop part follows the TDC edges, which sit within 1.5, 8.9 and 3.3 ps of their places (all 20, at tt, ss and ff, the ss edges from the earlier tdc), and gives 2.87, 4.19 and 3.09 ps. The DCO part is 2.27, 3.37 and 1.48 ps, against a budget of 1.1 to 1.5 ps.
-- L(1 MHz) is -87.2 dBc/Hz at tt, -83.8 dBc/Hz at ss (125 °C, 0.665 V) and -90.5 dBc/Hz at ff, against -90 dBc/Hz in the dco budget. The 1/f² part dominates above a few kHz, because Γ_dc is about a tenth of Γ_rms or less.
-- The REF pulling tone at 250 MHz is -54.2, -49.2 and -48.3 dBc at tt, ss and ff, and spur_dbc is -54.2, -49.2 and -48.3 dBc. With the tdc samplers' added devices the ring carries the same load in both halves of REF, so the pull is a short pulse at each edge (+0.22 and -0.31 ps at tt) instead of a frequency step while REF_B is high (+7.05 and -0.04 ps at tt on the netlists built at 16:48 UTC, -36.1 dBc).
+- jitter_ps is 3.78 ps at tt, 4.59 ps at ss and 3.42 ps at ff, against 5 ps (stretch 4 ps, missed at ss). The quantised loop part follows the TDC edges. With the clock buffers that clock the crossing samplers about 5 ps after the threshold samplers, all 20 edges sit within 0.9, 3.0 and 3.0 ps of their places, and that part is 3.0 to 3.1 ps at every corner (4.2 ps at ss before, with the edges up to 8.7 ps off). The DCO part is 2.27, 3.37 and 1.48 ps, against a budget of 1.1 to 1.5 ps.
+- L(1 MHz) is -87.2 dBc/Hz at tt, -83.8 dBc/Hz at ss (125 °C, 0.665 V) and -90.5 dBc/Hz at ff, against -90 dBc/Hz in the dco budget. The 1/f² part dominates above a few kHz, because Γ_dc is about a tenth of Γ_rms or less. The ring was not resized, because the jitter row now has 0.4 ps of margin at ss.
+- The REF pulling tone at 250 MHz is -54.2, -49.6 and -48.3 dBc at tt, ss and ff, and it is the worst tone at every corner. With the tdc samplers' added devices the ring carries the same load in both halves of REF, so the pull is a short pulse at each edge instead of a frequency step while REF_B is high (+10.1 ps over the high half at ss before, -32.8 dBc).
 - unlock_events is 0 at every corner with the band-table learning of doc/logic.rst. At ss, Nr = 19.2 reaches band 0 in the case that warms from -40 to 125 °C and then drops the supply by 35 mV, so the coarse range has no band to spare there.
+- The TDC edge search is most of the bench's cost at tt and ff, where its runs need the tight charge tolerance (doc/tdc.rst).
 
 Lock hold margin
 ----------------

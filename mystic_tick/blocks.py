@@ -25,7 +25,6 @@ KICK_FLAT = 1.0e-12
 REF_EDGE = 25e-12
 REF_SOURCE_OHMS = 50
 PULL_LEAD = 1  # periods from SETTLE to the REF rising edge
-TIGHT_OPTIONS = ".options method=trap chgtol=1e-17"
 PULL_TAIL = 1e-9  # after the REF falling edge; the ring settles within 0.3 ns of it
 BIAS_POINTS = 40
 NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e10, 4
@@ -182,7 +181,7 @@ def ring_runs(band, fine_count, f_guess, folder, workers=2):
     }
 
     def run(name, tight=False):
-        deck = jobs[name].replace(".options method=trap", TIGHT_OPTIONS) if tight else jobs[name]
+        deck = spice.tightened(jobs[name]) if tight else jobs[name]
         spice.run(deck, folder / name, "ring")
         return spice.read_wrdata(folder / name / "ring.txt", RING)
 
@@ -194,7 +193,7 @@ def ring_runs(band, fine_count, f_guess, folder, workers=2):
         try:
             waves = dict(zip(jobs, pool.map(run, jobs)))
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() and "singular" not in str(error).lower():
+            if not spice.collapsed(error):
                 raise
             tight = True
             waves = dict(zip(jobs, pool.map(lambda name: run(name, tight=True), jobs)))

@@ -109,6 +109,25 @@ def run(deck, folder, name="run", timeout=3600):
     return log
 
 
+# A step that collapses on a sharp REF edge passes with a charge tolerance far below the
+# default 10 fC, which is more than the charge of a fF node.
+TIGHT_CHGTOL = 1e-17
+
+
+def tightened(deck):
+    """The deck with a charge tolerance of TIGHT_CHGTOL after its trap options line."""
+    match = re.search(r"(?im)^\.options method=trap\b.*$", deck)
+    if not match:
+        raise SimulationError("deck has no trap options line to tighten")
+    return deck[:match.end()] + f"\n.options chgtol={TIGHT_CHGTOL:.0e}" + deck[match.end():]
+
+
+def collapsed(error):
+    """True when a run stopped on a collapsed time step (or the singular matrix before it)."""
+    text = str(error).lower()
+    return "timestep too small" in text or "singular matrix" in text
+
+
 def read_wrdata(path, columns):
     """Read an ngspice wrdata file written with 'set wr_singlescale' into (time, columns...)."""
     path = Path(path)

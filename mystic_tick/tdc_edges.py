@@ -49,7 +49,6 @@ FIRST_STEP = 0.05e-12
 # converges. A run that collapses is repeated with this tolerance, which keeps the step
 # short there, and so are all later runs of the same measurement. Only then is trap held
 # at FALLBACK_STEP, which costs about four times as much.
-TIGHT_CHGTOL = 1e-17
 FALLBACK_STEP = 1e-12
 MISPLACED = 2  # samples an edge may have on its wrong side (metastable decisions)
 COMMON_SHIFT = 0.8  # share of edges with the same end still guessed that moves all of them
@@ -340,21 +339,13 @@ def worst(results, key):
 
 
 # BISECTION
-def tightened(text):
-    """The deck with the charge tolerance at TIGHT_CHGTOL."""
-    options = ".options method=trap noopiter\n"
-    if options not in text:
-        raise spice.SimulationError("deck has no trap options line to tighten")
-    return text.replace(options, options + f".options chgtol={TIGHT_CHGTOL:.0e}\n")
-
-
 def run_deck(text, folder, step, tight=False):
     """Run a deck; on a collapsed time step run it again tightened, then with the step held.
 
     A tight run starts tightened. The method that finished (trap, trap tight or trap held)
     is left in method.txt.
     """
-    tries = [("trap tight", tightened(text))]
+    tries = [("trap tight", spice.tightened(text))]
     if not tight:
         tries.insert(0, ("trap", text))
     if step > FALLBACK_STEP:

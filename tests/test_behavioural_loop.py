@@ -164,7 +164,7 @@ def test_band_sweep_guesses_from_the_corner_law(monkeypatch, tmp_path):
 
 
 def test_context_run_is_repeated_tight_after_a_collapse(monkeypatch, tmp_path):
-    from mystic_tick import blocks, spice
+    from mystic_tick import spice
     bench = loop_bench()
     monkeypatch.setenv("SIGNOFF_CORNER", "ff")
     decks = []
@@ -172,7 +172,7 @@ def test_context_run_is_repeated_tight_after_a_collapse(monkeypatch, tmp_path):
 
     def run(deck, folder, name):
         decks.append(deck)
-        if blocks.TIGHT_OPTIONS not in deck:
+        if ".options chgtol=1e-17" not in deck:
             raise spice.SimulationError(f"{folder}: ngspice failed: ['Timestep too small']")
         return ""
 
@@ -181,7 +181,7 @@ def test_context_run_is_repeated_tight_after_a_collapse(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "read_wrdata",
                         lambda path, columns: (time_s, np.sin(2 * np.pi * time_s / period)[:, None]))
     assert bench.context_frequency(72, tmp_path) == pytest.approx(3.6e9, rel=1e-3)
-    assert len(decks) == 2 and blocks.TIGHT_OPTIONS in decks[1]
+    assert len(decks) == 2 and ".options chgtol=1e-17" in decks[1]
 
 
 def test_context_run_other_failures_are_not_retried(monkeypatch, tmp_path):

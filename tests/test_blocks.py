@@ -239,7 +239,7 @@ def test_ring_runs_repeat_all_three_tight_when_one_collapses(monkeypatch, tmp_pa
     fake_ring(monkeypatch, run)
     runs = blocks.ring_runs(58, 32, 3.6e9, tmp_path, workers=1)
     assert runs["tight"]
-    tight = {name for name, deck in decks if blocks.TIGHT_OPTIONS in deck}
+    tight = {name for name, deck in decks if ".options chgtol=1e-17" in deck}
     assert tight == {"reference", "kicked", "pulled"}
 
 

@@ -311,7 +311,7 @@ def test_other_failures_are_not_retried(tmp_path, monkeypatch):
 
 def test_deck_without_trap_options_cannot_be_tightened():
     with pytest.raises(spice.SimulationError):
-        tdc_edges.tightened(".options method=gear\n.tran 5e-14 3e-09 0 4.63e-12 uic\n")
+        spice.tightened(".options method=gear\n.tran 5e-14 3e-09 0 4.63e-12 uic\n")
 
 
 def test_deck_starts_with_small_steps():

@@ -1,0 +1,26 @@
+import pytest
+
+from mystic_tick import spice
+
+
+def test_tightened_adds_the_charge_tolerance_after_the_trap_line():
+    deck = "* deck\n.options method=trap noopiter\n.tran 1p 1n 0 1p uic\n.end\n"
+    lines = spice.tightened(deck).splitlines()
+    assert lines[1] == ".options method=trap noopiter"
+    assert lines[2] == ".options chgtol=1e-17"
+    assert lines[3].startswith(".tran")
+
+
+def test_a_deck_without_trap_cannot_be_tightened():
+    with pytest.raises(spice.SimulationError):
+        spice.tightened(".options method=gear\n.tran 1p 1n\n")
+
+
+@pytest.mark.parametrize("message, expected", [
+    ("ngspice failed: ['doAnalyses: TRAN:  Timestep too small; time = 3e-10']", True),
+    ("ngspice failed: ['Warning: singular matrix:  check node n.xdco.nf55#di']", True),
+    ("ngspice timed out after 3600 s", False),
+    ("netlist has no tdc subckt", False),
+])
+def test_collapsed_reads_the_error(message, expected):
+    assert spice.collapsed(spice.SimulationError(message)) is expected

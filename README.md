@@ -42,11 +42,11 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus |
 | power, setup_slack, hold_slack, route_violations | | not built | | | |
 
-All figures at every corner come from the clean-clone signoff run of the commit that added the tdc samplers' load-evening devices and clock buffers, except the loop bench at ff, which stopped in that run on a collapsed time step at its context run's REF edge and comes from a run of the bench outside CI after the fix (`python3 benches/loop.py --corner ff --workers 2`, schematic, where the context run was repeated with a tight charge tolerance).
+All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone signoff run of the commit that repeats a run stopped by a collapsed time step with a tight charge tolerance (the loop bench's context run at ff needed it).
 
-![Lock from reset at tt, model bench, model](doc/img/lock_from_reset_tt.png)
+![Lock from reset at tt, model bench, model (`benches/model.py --corner tt --plot`, run outside CI on the same netlists, jitter and spur as in the signoff run)](doc/img/lock_from_reset_tt.png)
 
-![Phase noise by source at tt, model bench, model estimate](doc/img/phase_noise_tt.png)
+![Phase noise by source at tt, model bench, model estimate (`benches/model.py --corner tt --plot`, run outside CI on the same netlists, jitter and spur as in the signoff run)](doc/img/phase_noise_tt.png)
 
 The ten transistor cycles now correct as far as the model does. Before the tdc samplers carried a device that gives the ring the same load in both halves of REF, the REF edge pulled the ring by 7 ps at tt and 10 ps at ss a REF cycle, and the loop corrected 0.05 UI against the model's 0.20 at tt.
 
