@@ -46,7 +46,7 @@ FIRST_STEP = 0.05e-12
 # The default charge tolerance (10 fC) is far above the charge of a node of a few fF, so
 # the time step is held only by the largest step. At ff a step of about 3.7 ps then lands
 # in the middle of the REF_B edge as all ten sampler tails discharge, and no step after it
-# converges. A run that collapses is repeated with this tolerance, which keeps the step
+# converges. A run that collapses is repeated with spice.TIGHT_CHGTOL, which keeps the step
 # short there, and so are all later runs of the same measurement. Only then is trap held
 # at FALLBACK_STEP, which costs about four times as much.
 FALLBACK_STEP = 1e-12
