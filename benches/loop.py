@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from mystic_tick import dco_runs, figures, model, plant, spice  # noqa: E402
+from mystic_tick import blocks, dco_runs, figures, model, plant, spice  # noqa: E402
 from mystic_tick.trace import TraceError, read_trace  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 import behavioural_loop as behavioural  # noqa: E402
@@ -49,11 +49,13 @@ CELLS = ["dco", "ckv_buffer", "tspc_counter", "counter_sampler", "tdc", "ref_buf
 # the second REF edge, because a REF edge pulls the ring.
 CONTEXT_CODE = 32
 CONTEXT_WINDOW = (0.6e-9, 2.3e-9)
+CONTEXT_REF_RISE = 0.3e-9
 FIT_CODES = (16, 32, 48)
 
 
-def context_deck(band, t_end):
-    """The analog top with static codes and a running REF, so the ring carries its real loads."""
+def context_deck(band, t_end, breakpoints=False):
+    """The analog top with static codes and a running REF, so the ring carries its real loads.
+    breakpoints holds the step short through the REF edge."""
     period = 1 / F_REF
     codes = [f"vfc{i} FC{i} 0 {{vdd*{band >> i & 1}}}" for i in range(7)]
     codes += [f"vff{j} FF{j} 0 {{vdd*{int(j < CONTEXT_CODE)}}}" for j in range(64)]
@@ -64,8 +66,9 @@ def context_deck(band, t_end):
 {spice.netlist_text(CELLS)}
 .include "{ROOT}/spice/mystic_tick_analog.spice"
 vdd VDD 0 {{vdd}}
-vref ref_source 0 pulse(0 {{vdd}} 0.3n 25p 25p {period / 2 - 25e-12} {period})
+vref ref_source 0 pulse(0 {{vdd}} {CONTEXT_REF_RISE:.4g} 25p 25p {period / 2 - 25e-12} {period})
 rref ref_source REF_IN 50
+{chr(10).join(blocks.breakpoint_lines([CONTEXT_REF_RISE]) if breakpoints else [])}
 ven EN 0 0
 {chr(10).join(codes)}
 xanalog VDD 0 REF_IN REF_B EN CLK_OUT {bus("FC", 7)}
@@ -93,14 +96,23 @@ def context_frequency(band, folder):
     begin, end = CONTEXT_WINDOW
     deck = context_deck(band, end)
     announce(f"context run, band {band}", deck, end, MAX_STEP)
-    try:
-        spice.run(deck, folder, "ring")
-    except spice.SimulationError as error:
-        # At ff the step can collapse on the REF edge; a tight charge tolerance passes it
-        if not spice.collapsed(error):
-            raise
-        print(f"context_run_tight = 1 (band {band})", flush=True)
-        spice.run(spice.tightened(deck), folder, "ring")
+
+    # At ff the step collapses on the REF edge. The run is repeated with breakpoints through
+    # the edge, and with a tight charge tolerance only if it still collapses, because that
+    # tolerance moves the period by about 0.1 % against the dco runs. Breakpoints stay out of
+    # the first run: they move the period at tt by 0.011 ps, and the settling figures with it.
+    with_breakpoints = context_deck(band, end, breakpoints=True)
+    attempts = {"plain": deck, "breakpoints": with_breakpoints,
+                "tight": spice.tightened(with_breakpoints)}
+    for name, text in attempts.items():
+        try:
+            spice.run(text, folder, "ring")
+            break
+        except spice.SimulationError as error:
+            if not spice.collapsed(error) or name == "tight":
+                raise
+    print(f"context_run_breakpoints = {int(name != 'plain')} (band {band})", flush=True)
+    print(f"context_run_tight = {int(name == 'tight')} (band {band})", flush=True)
     time_s, data = spice.read_wrdata(Path(folder) / "ring.txt", 1)
     edges = behavioural.crossings(time_s, data[:, 0], spice.vdd() / 2, rising=True)
     inside = edges[(edges >= begin) & (edges <= end)]

@@ -164,7 +164,8 @@ def ring_figures(law, folder, workers):
     falling = spur.pulse_from_lead(times, lead, fall, runs["pull_end"])
     return dict(coarse=coarse, fine=fine_count, period=period, isf=coefficients,
                 kick_phases=phases, kick_gamma=gamma, bias_phases=bias_phases,
-                flicker=flicker, white=white, rising=rising, falling=falling, tight=runs["tight"])
+                flicker=flicker, white=white, rising=rising, falling=falling,
+                breakpoints=runs["breakpoints"], tight=runs["tight"])
 
 
 # MODEL
@@ -318,6 +319,7 @@ def main():
     for f, value in zip(offsets, l_ring["total"]):
         print(f"dco_l_{f / 1e6:g}mhz_dbc = {value:.1f}")
     print(f"dco_flicker_corner_khz = {noise.corner_offset(l_ring) / 1e3:.1f}")
+    print(f"ring_runs_breakpoints = {int(ring['breakpoints'])}")
     print(f"ring_runs_tight = {int(ring['tight'])}")
     print(f"pull_rising_ps = {ring['rising'][:, 2].sum() * period * 1e12:.3f}")
     print(f"pull_falling_ps = {ring['falling'][:, 2].sum() * period * 1e12:.3f}")

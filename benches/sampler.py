@@ -17,7 +17,6 @@ from mystic_tick import spice  # noqa: E402
 CELLS = ["ckv_buffer", "tspc_counter", "counter_sampler", "ref_buffer", "INVx1_ASAP7_75t_R"]
 SWEEP_GHZ = (3.2, 4.8)
 CARRIES = (4, 15, 31)
-SLICES = 2
 REF_STEP = 1e-12
 FIRST_EDGE = 30e-12
 REF_DELAY_GUESS = 8e-12
@@ -209,8 +208,18 @@ LEAD = 2e-12
 # From the preset alone the direct and gmin-stepping solutions report the thermal nodes
 # as singular, so the shared run goes straight to source stepping. A restart holds every
 # node, and its direct solution converges in a few iterations.
-SHUNT = ".options rshunt=1e10\n"
 OP_OPTIONS = ".options rshunt=1e10 gminsteps=0 noopiter\n"
+
+
+# RESTART STEP
+# A restart lets the truncation error set its step, up to 3 ps. With a charge tolerance of
+# 0.1 fC the error shortens the step at the P0 and REF_B edges. The default 10 fC is more
+# than the charge of a node, so the error never acted, the step had to be held to 2 ps, and
+# at ff 40 positions still collapsed at the end of a P0 edge and ran again at 1 ps. At
+# 0.3 fC some restarts at tt collapse again, and with a 4 ps step a position at ff that
+# resumed after its early check put a 3 V spike on REF_B.
+RESTART_STEP = 3e-12
+RESTART_OPTIONS = ".options rshunt=1e10 chgtol=1e-16\n"
 
 
 def shared_run(folder, period, carry, stop, step):
@@ -250,7 +259,7 @@ def restart_body(period, names, state, shift):
     # The devices' own nodes (drain, source and thermal) are left to the operating point
     held = [f"{name}={value:.6g}" for name, value in zip(names, state)
             if name.startswith("v(") and "#" not in name]
-    return body + SHUNT + "".join(
+    return body + RESTART_OPTIONS + "".join(
         ".ic " + " ".join(held[i:i + 8]) + "\n" for i in range(0, len(held), 8))
 
 
@@ -288,7 +297,7 @@ def sweep_run(folder, ghz, carry, indices):
 
 def group_run(folder, body, period, shift, indices, rises, read_after=None):
     try:
-        spice.run(deck(body, sweep_control(period, max_step(period), indices, shift, read_after)),
+        spice.run(deck(body, sweep_control(period, RESTART_STEP, indices, shift, read_after)),
                   folder, "sweep")
         done = indices
     except spice.SimulationError as err:
@@ -440,17 +449,15 @@ def main():
     timing_ghz = list(SWEEP_GHZ) + ([FMAX_GHZ[corner]] if corner in FMAX_GHZ else [])
     start, cpu = clock.time(), os.times()
     jobs = {}
+    # Longest first, so that no worker is left alone with a whole sweep at the end
     with ThreadPoolExecutor(args.workers) as pool:
-        for ghz in timing_ghz:
-            jobs[("timing", ghz)] = pool.submit(timing_run, root / f"timing_{tag(ghz)}", ghz)
         for ghz in SWEEP_GHZ:
             _, count = positions(ghz)
             for carry in CARRIES:
-                for part in range(SLICES):
-                    folder = root / f"sweep_{tag(ghz)}_carry{carry}_{part}"
-                    share = -(-count // SLICES)
-                    jobs[(ghz, carry, part)] = pool.submit(
-                        sweep_run, folder, ghz, carry, list(range(part * share, min(count, (part + 1) * share))))
+                folder = root / f"sweep_{tag(ghz)}_carry{carry}"
+                jobs[(ghz, carry)] = pool.submit(sweep_run, folder, ghz, carry, list(range(count)))
+        for ghz in timing_ghz:
+            jobs[("timing", ghz)] = pool.submit(timing_run, root / f"timing_{tag(ghz)}", ghz)
         results = {key: job.result() for key, job in jobs.items()}
 
     print("note: the TDC code k is taken from the REF_B phase measured against P0, "
@@ -459,7 +466,7 @@ def main():
     for ghz in SWEEP_GHZ:
         least = {}
         for carry in CARRIES:
-            rows = [row for part in range(SLICES) for row in results[(ghz, carry, part)]]
+            rows = results[(ghz, carry)]
             errors, margins = sweep_errors(rows, carry, root / f"sweep_{tag(ghz)}_carry{carry}.csv")
             total += errors
             print(f"count_errors_{tag(ghz)}_carry{carry} = {errors}")

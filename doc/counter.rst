@@ -169,9 +169,15 @@ The cost is set by the deck and the step. A sweep deck holds 292 FinFETs: 97 in 
 165 in counter_sampler, 4 each in ckv_buffer and ref_buffer, 20 in the logic-input inverters and
 2 in the TDC clock load. At tt a time point takes about 12 ms, 3.3 Newton iterations of about
 11 us a FinFET, and device evaluation is close to 90 % of the analysis time. Every restart
-also pays about 0.1 s for its operating point and first steps. Most time points are at the
-2 ps maximum step. With a 4 ps or longer step, restarts at tt already stop on a timestep too
-small at P0 (the same failure as at ff), so the step stays at 2 ps. Each corner also spends
+also pays about 0.1 s for its operating point and first steps, about 2 CPU minutes over the
+1560 positions. A restart runs with a charge tolerance of 0.1 fC and a largest step of 3 ps,
+so the truncation error shortens the step at the P0 and REF_B edges. With the default 10 fC,
+which is more than the charge of a node, the error never acted and the step had to be held to
+2 ps. That saved up to 23 % of the Newton iterations at ss and ff but hardly any at tt. At
+0.3 fC some tt restarts collapsed, and with a 4 ps step a resumed ff position put a 3 V spike
+on REF_B. Restarts driven by B sources, which place no breakpoints, took 27 % fewer points at tt
+but collapsed at the REF_B edge of many positions. Looser reltol, vntol and abstol saved at
+most 7 % of the iterations. Each corner also spends
 about 2 to 3 CPU minutes in its timing runs (4450 time points at 4.8 GHz, tt). The
 1560 positions therefore cost about 17 CPU minutes at tt with this deck, against a budget of
 about 4 a corner. Ideal sources or fewer loads would change what the sweep measures. We did
@@ -183,9 +189,9 @@ The least margin is 0.116 UI, at ss and 4.8 GHz, where CR settles late. The tdc 
 10 ps after REF_B at tt (TDC design note, Measured figures), which is 0.05 UI at 4.8 GHz. That
 offset is not in this bench and is covered by the margins above.
 
-At ff, 40 positions in 21 groups stopped on a timestep too small at the end of a P0 edge and
-ran again at a 1 ps step, and the figures combine both. The fixed-window ff run had 39 such
-positions.
+With the 2 ps step and the default charge tolerance, 40 ff positions in 21 groups stopped on a
+timestep too small at the end of a P0 edge and ran again at a 1 ps step. With the tighter
+tolerance none stops at any corner, and the 1 ps retry stays for a position that does.
 
 Simulation notes
 ----------------
@@ -197,6 +203,8 @@ Simulation notes
   point. With uic the first step disturbs the floating QB nodes through the device
   capacitances and the preset is lost.
 - At ff the transient stops on a timestep too small at the end of a P0 edge when the maximum
-  step is T/50. The step is held to 2 ps, and a position that still stops is run again at 1 ps.
+  step is T/50 and the charge tolerance is the default. The timing and shared runs hold the
+  step to 2 ps, the restarts set it by a 0.1 fC charge tolerance up to 3 ps, and a position that
+  still stops is run again at 1 ps.
 - A transient paused with stop when and resumed starts its step again small, which costs about
   four time points, so each position pauses only once, at its check time.

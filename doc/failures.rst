@@ -33,7 +33,10 @@ TDC
 - **Sampler memory between REF edges.** Without a precharge of the StrongARM's source nodes, an edge moved by up to 1.8 ps between REF edges one and three DCO periods apart. Two 1-fin pmos now precharge SP and SN.
 - **Edge measurement across a REF kick.** Phase measured across a REF edge put every later edge up to 3 ps off. The phase is now carried from a ring edge at least 10 ps before REF_B, with the period from kick-free intervals.
 - **Mismatch seeds ran on the wrong band.** A seed took the default band instead of the nominal run's, so the dco ran 2 % off. The seed now takes the nominal run's band.
-- **Edge search runs stopped at 1.46 ns at ff** on "timestep too small" at P1, in trap and in gear, so every run fell back to a 1 ps step. ngspice's default charge tolerance (10 fC) is far above the charge of fF nodes, so only the largest step limits the step, and it can land in the middle of REF_B's edge while all ten sampler tails discharge. A run that stops is repeated with chgtol 1e-17, and the rest of that measurement keeps it. KLU, rshunt, cshunt, itl4 and xmu did not help, and trtol 1 or chgtol 1e-16 only moved the stop later.
+- **Edge search runs stopped at 1.46 ns at ff** on "timestep too small" at P1, in trap and in gear, so every run fell back to a 1 ps step. ngspice's default charge tolerance (10 fC) is far above the charge of fF nodes, so only the largest step limits the step, and it can land in the middle of REF_B's edge while all ten sampler tails discharge. A run that stops was repeated with chgtol 1e-17, which shortens every step of the run and about doubles its cost. It is now repeated with step breakpoints every 5 ps from 10 ps before to 50 ps after each REF_B crossing, which hold the step below 2 ps only there, and the rest of that measurement starts with them. Breakpoints over 20 to 48 ps after the ramp were not enough, because plain ff runs stopped anywhere from 36 to 54 ps after it, until the sampler outputs settled. KLU, rshunt, cshunt, itl4 and xmu did not help, and trtol 1 or chgtol 1e-16 only moved the stop later.
+- **Band 71 at ff stopped about 89 ps into the plain start-up** of the edge search. The breakpoints also cover 40 to 160 ps of every start-up.
+- **The ten timing REF edges sat on one phase at ff.** At 1.105 periods apart, the ff period (0.43 % longer than the guess) put all ten within 0.004 UI of one phase, so the first aperture was 2 ps off and the loop bench's three rounds left five edges with 10 ps brackets. They are now 1.11 periods apart, which leaves no gap wider than 0.013 UI at any corner.
+- **A largest step of a thirtieth of a period (9.3 ps)** stopped the tt start-up of the edge search after 1.5 CPU seconds, so it stays at a sixtieth.
 - **First-round REF edges landed up to 15 ps off**, because the REF_B delay and the ring's kick at each REF edge were guessed. The timing run now ends with ten REF edges that measure both, and the aperture, which moved by 9 to 16 ps with the group clock buffers.
 
 DCO
@@ -78,6 +81,9 @@ Noise and spur model
 - **ISF kicks landed in pairs on the same phase** when the ring ran 0.4 % off its guessed period with kicks 1.15 periods apart. The kicks are now 1.382 periods apart (the golden ratio), which spreads them evenly.
 - **The model bench found no dco under signoff.** Its noise run expanded the cells' include lines only when the netlist text held no subckt, and signoff's netlist carries the kit inverter inline beside the includes, so the dco's ring stage was never read. The include lines are now always expanded. The bench had run only on its own before, never under signoff.
 - **Jitter read 5.60 ps at tt on the first tdc,** whose interpolated edges sat in pairs (R3-1). The redesigned tdc gives 4.47 ps.
+- **The ISF from 12 kicks depended on which phases the kicks hit.** At tt the first 12 kicks of a 20-kick run gave Γ_dc -0.0022 rad/fC and L(10 kHz) -44.8 dBc/Hz, the last 12 gave -0.0047 and -43.2. The kicked run now has 20 kicks, fitted with six harmonics.
+- **The ff reference ring period ripples by about ±30 fs** every 6.9 cycles, as the 2.78 ps largest step beats against the period. The reference run now stops with the pulled run and its crossings are continued by a line through them, which is off by up to 95 fs at ff (4 fs at tt). A crossing more than 0.1 ps off the line fails the run. At ff this moves L(10 kHz) by 0.23 dB and Γ_rms by 0.4 % against a reference run over the whole kicked run.
+- **Ring runs with a 5.6 ps largest step stopped at tt** on a singular matrix at the dco varactor nodes, in trap and gear, so the 3 ps cap stays.
 
 Closed loop on transistors
 --------------------------
@@ -96,5 +102,5 @@ Continuous integration
 - **The first clean-clone run timed out the dco and sampler benches.** They run niced beside the typical loop, which holds one core for about 80 minutes, and with every corner's workers at once they did not finish inside their 15- and 20-minute limits. The limits are now 45 and 60 minutes, still well inside the loop's own span.
 - **The dco bench raised on the planted half-weight coarse bit at ss.** The folded band law put in-range bands far from the bisection's prediction, and the search that grew one band per round gave up. It now widens by doubling steps up to the whole coarse code, so a broken band law is reported by its figures rather than by a crash.
 - **A planted fault could catch nothing.** The circuit fault for the spur row ran against a row that failed at ss without it, so signoff refused it. The row is met now that the ring sees the same load in both halves of REF, and the fault moves it to -22.4 dBc at tt.
-- **The loop bench stopped at ff in its context run** on a collapsed time step at the REF edge, after the tdc's clock buffers sharpened the edges that REF_B drives. The run is repeated with a charge tolerance of 1e-17 C.
+- **The loop bench stopped at ff in its context run** on a collapsed time step at the REF edge (REF_IN, 7.5 ps after the ramp), after the tdc's clock buffers sharpened the edges that REF_B drives. It was repeated with a charge tolerance of 1e-17 C, but that tolerance moved the context period by 0.064 % against the dco runs that it is compared with, so the extra period read 0.427 ps instead of 0.605 ps and the ff preset moved by 1.7 fine codes. The run is now repeated with breakpoints every 2 ps over 80 ps from the REF edge, and with the tight tolerance only if it still stops. Breakpoints are not in the first run, because they move the tt period by 0.011 ps and the preset by 0.09 fine codes.
 - **The clean-clone CI took 60.4 minutes** on this machine, against 60: 33 minutes of bench runs, where the loop at ff waits for a slot behind the sampler bench's three corners (23 minutes each), and 26 minutes of faults, where the spur fault reruns the model bench and its TDC edge search at ff needs the tight tolerance in every run. Not mended yet.

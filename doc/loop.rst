@@ -37,9 +37,12 @@ block runs at its corner:
    278.7530 ps against 278.7568 ps at tt, band 57, in 29 instead of 37 CPU seconds, but the
    model bench's pulled run stopped at ff without them (doc/model.rst), so this run keeps the
    whole top as well. At ff it can still stop on a collapsed time step at the REF edge (it did
-   in the clean-clone signoff run at band 72), so a stopped run is repeated with a charge
-   tolerance of 1e-17 C and the bench prints context_run_tight. The ten transistor cycles are
-   repeated the same way (short_run_tight).
+   in the clean-clone signoff run at band 72), so a stopped run is repeated with breakpoints
+   every 2 ps over 80 ps from the REF edge (a PWL source that drives only its own resistor),
+   and with a charge tolerance of 1e-17 C only if it stops again. That tolerance moved the ff
+   context period by 0.064 % against the dco runs and the preset by 1.7 fine codes. The bench
+   prints context_run_breakpoints and context_run_tight. The ten transistor cycles are repeated
+   with the tight tolerance (short_run_tight).
 3. **Period law.** dco runs at fine codes 16, 32 and 48 of the band give a quadratic period law
    in the number of fine units, moved by the extra period. The preset is the fine code that the
    law's points at 16 and 48 interpolate for Nr, and G = 1 / abs(K_hat) with K_hat from the same

@@ -73,12 +73,13 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 The DCO's phase noise follows the impulse sensitivity function (ISF) method of Hajimiri and Lee. ``mystic_tick.blocks`` runs the whole analog top (all leaf cells, 830 FinFETs) at the band and fine code that calibration reaches for Nr = 14 + 2/5, with REF held low through 50 Ω.
 
-We tried the ring runs without the counter and the counter samplers (560 FinFETs), which cost 22 to 28 % less a time point. On the netlists built at 16:48 UTC (tt, band 57, fine code 28) they gave the same ring frequency (3.6095 GHz), the same Γ_dc and Γ_rms to four digits and a rising pull of 7.066 against 7.052 ps. On the netlists built at 22:37 UTC, with the tdc's own sampler clock buffers, the pulled run without them stopped at ff on "timestep too small" at the REF rising edge, while the whole top ran. Without the counter samplers REF_B carries less load and switches faster into the tdc's clock buffers, and that edge is what pulls the ring, so the ring runs keep the whole top with every block loaded by its next stage. If one of the three runs still stops on a collapsed time step, all three are repeated with a charge tolerance of 1e-17 C, because that tolerance moves the ring period by about 0.1 % and the figures compare the runs with each other. The bench prints ring_runs_tight; it was 0 at every corner in the clean-clone signoff run.
+We tried the ring runs without the counter and the counter samplers (560 FinFETs), which cost 22 to 28 % less a time point. On the netlists built at 16:48 UTC (tt, band 57, fine code 28) they gave the same ring frequency (3.6095 GHz), the same Γ_dc and Γ_rms to four digits and a rising pull of 7.066 against 7.052 ps. On the netlists built at 22:37 UTC, with the tdc's own sampler clock buffers, the pulled run without them stopped at ff on "timestep too small" at the REF rising edge, while the whole top ran. Without the counter samplers REF_B carries less load and switches faster into the tdc's clock buffers, and that edge is what pulls the ring, so the ring runs keep the whole top with every block loaded by its next stage. A pulled run that stops on a collapsed time step is repeated alone with breakpoints every 2 ps over 80 ps after each REF edge (a PWL source that drives only its own resistor), which hold the step short there. Breakpoints are not in every pulled run, because they move the rising pull by 0.06 ps at tt. If a run still stops, all three are repeated with a charge tolerance of 1e-17 C, because that tolerance moves the ring period by about 0.1 % and the figures compare the runs with each other. The bench prints ring_runs_breakpoints and ring_runs_tight.
 
 Γ and the device noise come from three transients and a set of ``.noise`` points:
 
-- The reference run has no stimulus. The kicked run adds 12 charge kicks of 0.4 fC (about 5 % of the node's charge swing) into P0, 1.382 periods apart so that their phases spread evenly over the cycle. The advance of every ring edge over the reference run, averaged between kicks, gives the phase each kick leaves. Divided by the kick charge it is Γ(x)/q_max in rad per coulomb, so q_max never has to be estimated separately.
-- ``noise.fourier_fit`` fits four harmonics to the 12 samples. Γ_dc and Γ_rms are the mean and the r.m.s. of the fit. On the 20 kicks of an earlier tt run, six harmonics on all 20 and four on the first 12 gave the same Γ_rms within 0.5 % and Γ_dc within 0.0007 rad/fC, and the kicked and reference runs are 36 % shorter with 12 kicks.
+- The reference run has no stimulus and runs as long as the pulled run (3.7 ns). The kicked run adds 20 charge kicks of 0.4 fC (about 5 % of the node's charge swing) into P0, 1.382 periods apart so that their phases spread evenly over the cycle (8.1 ns). The advance of every ring edge over the reference, averaged between kicks, gives the phase each kick leaves. Divided by the kick charge it is Γ(x)/q_max in rad per coulomb, so q_max never has to be estimated separately.
+- Past its end the reference is continued: each node's crossings from the first kick on are fitted by a line, and a crossing more than 0.1 ps off it fails the run. The line holds the crossings within 3.4 fs at tt and 2.6 fs at ss. At ff the period ripples by about ±30 fs every 6.9 cycles (the 2.78 ps step beating against the period), and against a reference run over the whole kicked run the continuation moved L(10 kHz) by 0.23 dB and Γ_rms by 0.4 % (schematic ring runs outside signoff).
+- ``noise.fourier_fit`` fits six harmonics to the 20 samples. Γ_dc and Γ_rms are the mean and the r.m.s. of the fit. With 12 kicks and four harmonics, as before, Γ_dc and L(10 kHz) depended on which phases the kicks hit (at tt Γ_dc -0.0022 rad/fC on the first 12 kicks of a 20-kick run and -0.0047 on the last 12). Γ_rms moved by 1.2, 1.0 and 1.8 % at tt, ss and ff from 12 to 20 kicks, L(1 MHz) by at most 0.21 dB and L(10 kHz) by up to 1.1 dB.
 - The stage that drives P0 is copied from the dco netlist and frozen at 40 points of the reference run's cycle (P0 and P4 held by sources). ``.noise`` gives the current into P0 at each point, and ``noise.split_noise`` fits S(x, f) = F(x)/f + W(x) to it. The full analog top has no operating point with its ring nodes held (the varactors' internal nodes go singular), which is why the stage runs on its own. The loads on P0 add gate capacitance but no drain noise.
 - With Γ in rad per coulomb, the one-sided phase spectrum of one node is S_φ(f) = [mean(Γ√F)²/f + mean(Γ²W)] / (2πf)², and every one of the five nodes adds the same. L(f) is half of it. The first term is the 1/f³ part and the second the 1/f² part.
 
@@ -292,7 +293,7 @@ We weighed, and did not take:
 - One ring run that carries the kicks while REF is held and then the REF pulse, with the reference run shared. The kicks must wait until the pull has settled after the falling edge, and the reference must span the whole run, so two runs of 8.3 ns (16.6 ns) would replace three of 5.4, 5.4 and 3.7 ns (14.5 ns). With REF held high the pull is not flat (it drifts 0.1 ps/ns with a ripple of ±0.06 ps at tt), so the kicks cannot sit inside the pulse either.
 - A longer step. At 5.5 ps (50 a period) the reference run took 994 time points instead of 1,954, but the ring ran 0.2 % faster, Γ_dc halved (-0.0022 against -0.0043 rad/fC, netlists of 16:48 UTC) and the rising pull fell by 1.4 %. The 2.78 ps cap sets nearly every step, so the step, and not ngspice's truncation error control, sets the accuracy here. The dco runs likewise gave frequencies 1,200 ppm lower at their 4 ps cap than at 2 ps.
 - Kicks 0.618 periods apart, which spread the phases just as evenly in 2.6 ns: Γ_rms came out 6 % lower and Γ_dc -0.0038 against -0.0022 rad/fC, because the window after each kick is too short for the ring to settle.
-- Fewer kicks: four harmonics on the first 9 of the 12 kicks gave Γ_rms 0.0466 against 0.0401 rad/fC.
+- Fewer kicks: four harmonics on the first 9 of 12 kicks gave Γ_rms 0.0466 against 0.0401 rad/fC, and 12 kicks left Γ_dc to the phases they hit (above).
 
 The TDC edge search (``mystic_tick/tdc_edges.py``) is not changed here. Counted at 1.5 CPU minutes, the bench would take 7.3, 5.8 and 6.7 CPU minutes at tt, ss and ff (the ss run with the ring runs left without the counter and its samplers, which saves about 1.3 there), against a budget of about 4 a corner on this machine, so it stays over its limit. The ring runs are the largest part left, and their cost is set by the 2.78 ps step that their figures need. The same tt band law took 1.28 CPU minutes in an earlier run of the day, so a part's figure varies by about 20 % with the load on the machine.
 

@@ -154,12 +154,15 @@ its power is read separately.
 A timing run comes first. REF_B is held low for 1.5 ns, by which time the ring and the VM
 servo have settled, and for 4.5 periods more, over which the dco period, VM and the static
 power of the tdc are read. If the period is more than 0.6 % from 3.6 GHz, the band is stepped
-and the run repeated. Ten REF edges 1.105 periods apart end the run. They give the delay from
+and the run repeated. Ten REF edges 1.11 guessed periods apart end the run. They give the delay from
 the start of the REF_IN ramp to the REF_B crossing, and the phase by which every REF edge
 advances the ring (the kick, 0.0005 to 0.0034 UI). Before the timing run measured these, the
 REF edges of a first round landed up to 0.055 UI (15 ps) from their aim at ss, and that round
-was mostly lost. Now they land within 0.0042 UI (1.2 ps). The ten REF edges step through the
-phases 0.005 UI at a time against the 20 edges, and each of them counts for every edge within
+was mostly lost. Now they land within 0.0042 UI (1.2 ps). With the dco periods of the three
+corners (0.2 % short to 0.43 % long against the guess) the ten REF edges leave no gap wider than
+0.013 UI between their phases against the 20 edges. At 1.105 periods the ff period put all ten
+within 0.004 UI of one phase, the first aperture was 2 ps off, and the loop bench's three rounds
+left five edges with 10 ps brackets. Each REF edge counts for every edge within
 0.2 UI, as in the search. The one offset from k/20 that puts the fewest of those decisions on
 the wrong side is the first estimate of the aperture. Counting only the edges within 0.06 UI
 failed at ss once the aperture had grown to 0.086 UI.
@@ -171,6 +174,8 @@ the REF_B phase learns anything, so every edge is found by bisection. Each round
 edge at the middle of the bracket of every edge that is not yet known to 0.0028 UI (0.78 ps),
 the bracket being the last sample before the edge and the first after it. An edge whose
 bracket is that narrow takes no more REF edges, so the fifth and later rounds are short runs.
+A round with more than ten such edges is split between the two workers, and a smaller one runs
+as one deck, because every deck pays the 0.7 ns of settling.
 The first round aims by the P0 rising edges of the timing run, the REF_B delay and one kick for
 every REF edge before the slot. A later round moves each slot by the phase error measured in
 the same slot of the round before, so that each slot keeps the kicks before it.
@@ -218,15 +223,33 @@ damping option xmu = 0.45. trtol = 1, chgtol = 1e-16 C and gear each moved the c
 later REF edge. A largest step of 2 ps passed the first REF edge, at the cost of a fine step
 everywhere.
 
-A charge tolerance of 1e-17 C lets the truncation error set the step, which stays short on the
-REF_B edges and the sampler decisions. A run that collapses is repeated with it (trap tight),
-and so is every later run of the same measurement, including the rest of the search when the
-timing run collapsed. Only if a tight run collapses too is the run repeated at a fixed 1 ps
-step (trap held). A tight run costs about twice a default run and a held one about four
-times. At ff the timing run collapsed at its first REF edge, so every run of the search was
-tight. On the first ff run of the search, the tight run and the 1 ps run gave the same ten
-decisions and phases within 0.0006 UI (0.17 ps). The bench reports how many runs finished
-each way.
+A run that collapses is repeated with breakpoints (trap breakpoints). A PWL source that drives
+only its own 1 kOhm resistor has a corner every 5 ps from 10 ps before to 50 ps after each
+expected REF_B crossing, and from 40 to 160 ps into the start-up, where the plain run at band 71
+stopped at ff. ngspice cuts its step after every breakpoint, so the step stays below 2 ps through
+the REF_B edges and the sampler decisions and nowhere else. Breakpoints over 20 to 48 ps after
+the ramp were not enough: plain ff runs stopped anywhere from 36 to 54 ps after the ramp start,
+until the sampler outputs had settled. Every later run of the same measurement starts with the
+breakpoints. The timing run does not know the REF_B delay yet, so its windows cover delays of
+10 to 30 ps. Should a run with breakpoints collapse as well, it is repeated with a charge
+tolerance of 1e-17 C (trap tight), which lets the truncation error set the step everywhere, and
+then at a fixed 1 ps step (trap held). On the ff timing deck, gear, xmu = 0.4, itl4 = 100, the
+Sparse solver and pivtol or pivrel each stopped at the same 2.856 ns, chgtol = 1e-15 C one REF
+edge later, and chgtol = 1e-16 C finished at 89 % of the cost of a tight run. A run with
+breakpoints has about 50 % more time points than a plain one and 70 % of those of a tight one.
+The bench reports how many runs finished each way.
+
+The step sets the edges to within about 1 ps. On the first ff run of the search, a tight run and
+a 1 ps run gave the same ten decisions and phases within 0.0006 UI (0.17 ps). A plain run, with
+steps of up to 4.6 ps through a decision, moved decisions near an edge by up to 0.8 ps against a
+run with breakpoints (three of ten on the first tt round), and the ring period of a plain run is
+about 0.12 % longer than that of a tight one. Whole searches at tt came out as follows: the
+ten ring edges within 0.36 ps and all 20 within 0.50 ps with plain runs, 0.71 and 1.71 ps with
+breakpoints in every run, and 0.52 and 0.89 ps with mostly tight runs (build/dev runs of
+``measure_edges`` outside signoff, schematic, and the clean-clone signoff run of the earlier
+search). The spacing figures below therefore carry about 1 ps of numerical uncertainty, which
+matters against the 3 ps limit of row tdc_spacing but hardly for the model, where an edge is
+13.9 ps wide.
 
 Cost
 ~~~~

@@ -15,9 +15,10 @@ CELLS = ["dco", "ckv_buffer", "tspc_counter", "counter_sampler", "tdc", "ref_buf
 RING = 5
 
 # RUN SETTINGS
-STEPS_PER_PERIOD = 100  # the loop deck's 3 ps cap holds down to 3.3 GHz
+STEPS_PER_PERIOD = 100  # the 3 ps cap holds down to 3.3 GHz
+MAX_STEP = 3e-12  # at 5.6 ps the ring runs stopped at tt on a collapsed step, in trap and gear
 SETTLE = 0.4e-9
-KICKS = 12
+KICKS = 20
 KICK_SPACING = 1.382  # periods; a golden-ratio step spreads the kick phases evenly
 KICK_CHARGE = 0.4e-15  # about 5 % of the node charge swing
 KICK_RAMP = 0.5e-12
@@ -29,6 +30,8 @@ PULL_TAIL = 1e-9  # after the REF falling edge; the ring settles within 0.3 ns o
 BIAS_POINTS = 40
 NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e10, 4
 PIN_LOAD = "0.6f"  # logic input pin on every T, CR and CN line
+BREAK_SPACING = 2e-12
+BREAK_SPAN = 80e-12  # from the start of a REF edge, past the REF_B edge into the tdc
 
 
 # DECKS
@@ -68,9 +71,26 @@ def context_lines(band, fine_count, ref_source):
     return lines
 
 
-def ring_deck(band, fine_count, t_end, step, kicks=(), ref_edges=None):
+def breakpoint_lines(starts):
+    """A source on its own resistor with a corner every BREAK_SPACING for BREAK_SPAN after
+    each start time."""
+    starts = sorted(starts)
+    if not starts or starts[0] <= 0 or np.any(np.diff(starts) <= BREAK_SPAN):
+        raise ValueError("breakpoint windows must start after zero and must not overlap")
+    corners = round(BREAK_SPAN / BREAK_SPACING)
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start + k * BREAK_SPACING:.6e} {k % 2}" for k in range(corners + 1)]
+    # ngspice takes a first-order step of a tenth of the gap to the next breakpoint after every
+    # one, so these corners hold the step short where REF_B switches. The source only places
+    # breakpoints and drives nothing else.
+    return ["vbreak break 0 pwl(" + " ".join(points) + ")", "rbreak break 0 1k"]
+
+
+def ring_deck(band, fine_count, t_end, step, kicks=(), ref_edges=None, breakpoints=False):
     """Transient of the loaded ring. kicks are start times of charge kicks into P_0;
-    ref_edges is (rise, fall) of REF_IN, or None for REF held low."""
+    ref_edges is (rise, fall) of REF_IN, or None for REF held low. breakpoints holds the
+    step short through each REF edge."""
     if ref_edges is None:
         ref = "vref ref_source 0 0"
     else:
@@ -79,6 +99,8 @@ def ring_deck(band, fine_count, t_end, step, kicks=(), ref_edges=None):
                f"{fall:.6e} {{vdd}} {fall + REF_EDGE:.6e} 0)")
     lines = [f"* ring of the analog top, band {band}, {fine_count} fine units"]
     lines += context_lines(band, fine_count, ref)
+    if breakpoints and ref_edges is not None:
+        lines += breakpoint_lines(ref_edges)
 
     if kicks:
         current = KICK_CHARGE / (KICK_RAMP + KICK_FLAT)
@@ -162,44 +184,53 @@ def ring_runs(band, fine_count, f_guess, folder, workers=2):
 
     The kicked run holds REF low and puts KICKS charge kicks into P_0. The pulled run has no
     kicks and one REF pulse, rising edge first, and ends PULL_TAIL after its falling edge.
-    The reference run has neither.
+    The reference run has neither and ends with the pulled run. The kicked run is longer, and
+    kick_response continues the reference's settled crossings past its end.
     """
     folder = Path(folder)
     period = 1 / f_guess
-    step = min(3e-12, period / STEPS_PER_PERIOD)
+    step = min(MAX_STEP, period / STEPS_PER_PERIOD)
     kicks = [SETTLE + (n + 1) * KICK_SPACING * period for n in range(KICKS)]
     kicked_end = kicks[-1] + KICK_SPACING * period
     rise = SETTLE + PULL_LEAD * period
     fall = rise + 0.5 / F_REF
     pulled_end = fall + PULL_TAIL
-    reference_end = max(kicked_end, pulled_end)
 
-    jobs = {
-        "reference": ring_deck(band, fine_count, reference_end, step),
-        "kicked": ring_deck(band, fine_count, kicked_end, step, kicks=kicks),
-        "pulled": ring_deck(band, fine_count, pulled_end, step, ref_edges=(rise, fall)),
+    settings = {
+        "reference": dict(t_end=pulled_end),
+        "kicked": dict(t_end=kicked_end, kicks=kicks),
+        "pulled": dict(t_end=pulled_end, ref_edges=(rise, fall)),
     }
 
-    def run(name, tight=False):
-        deck = spice.tightened(jobs[name]) if tight else jobs[name]
-        spice.run(deck, folder / name, "ring")
+    def run(name, tight=False, breakpoints=False):
+        deck = ring_deck(band, fine_count, step=step, breakpoints=breakpoints, **settings[name])
+        spice.run(spice.tightened(deck) if tight else deck, folder / name, "ring")
         return spice.read_wrdata(folder / name / "ring.txt", RING)
 
-    # A run that stops on a collapsed step at a REF edge is repeated with a tight charge
-    # tolerance, and then all three are, because the tolerance moves the ring period by
-    # about 0.1 % and the figures compare the runs with each other.
-    tight = False
-    with ThreadPoolExecutor(max(1, workers)) as pool:
+    def attempt(name, **options):
         try:
-            waves = dict(zip(jobs, pool.map(run, jobs)))
+            return run(name, **options)
         except spice.SimulationError as error:
             if not spice.collapsed(error):
                 raise
-            tight = True
-            waves = dict(zip(jobs, pool.map(lambda name: run(name, tight=True), jobs)))
+            return error
+
+    # A pulled run that stops on a collapsed step at a REF edge is repeated alone with
+    # breakpoints through the edges. Should a run still collapse, all three are repeated with a
+    # tight charge tolerance, because it moves the ring period by about 0.1 % and the figures
+    # compare the runs with each other.
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        waves = dict(zip(settings, pool.map(attempt, settings)))
+        breakpoints = isinstance(waves["pulled"], spice.SimulationError)
+        if breakpoints:
+            waves["pulled"] = attempt("pulled", breakpoints=True)
+        tight = any(isinstance(result, spice.SimulationError) for result in waves.values())
+        if tight:
+            waves = dict(zip(settings, pool.map(
+                lambda name: run(name, tight=True, breakpoints=breakpoints), settings)))
     return dict(waves=waves, kick_times=np.array(kicks) + KICK_RAMP + KICK_FLAT / 2,
                 kick_charge=KICK_CHARGE, edge_times=np.array([rise, fall]) + REF_EDGE / 2,
-                pull_end=pulled_end, step=step, tight=tight)
+                pull_end=pulled_end, step=step, breakpoints=breakpoints, tight=tight)
 
 
 def bias_points(time_s, waves, level, count=BIAS_POINTS):

@@ -10,8 +10,12 @@ from scipy import signal
 from mystic_tick import model, plant
 
 F_REF = model.F_REF
-HARMONICS = 4  # Fourier terms kept in the fitted ISF
+HARMONICS = 6  # Fourier terms kept in the fitted ISF of 20 kicks
 SETTLE_FRACTION = 0.45  # of a period, from a kick to the first crossing that counts
+CONTINUE_CROSSINGS = 6
+# At ff the reference's crossings ripple about 40 fs around a line, with the beat of the time
+# step against the period, so the tolerance sits well above that and well below a kick's shift.
+CONTINUE_TOLERANCE = 0.1e-12
 JITTER_BAND = (10e3, 100e6)
 
 
@@ -53,8 +57,11 @@ def phase_lead(reference, other, level, period):
 
     Crossings are paired by nearest time, so the two runs must stay within a quarter period.
     """
-    ref_sets = all_crossings(*reference, level)
-    other_sets = all_crossings(*other, level)
+    return paired_lead(all_crossings(*reference, level), all_crossings(*other, level), period)
+
+
+def paired_lead(ref_sets, other_sets, period):
+    """phase_lead on crossings already found, one time array per (node, edge) in both."""
     times, leads = [], []
     for ref_times, other_times in zip(ref_sets, other_sets):
         if ref_times.size == 0 or other_times.size == 0:
@@ -78,11 +85,33 @@ def ring_period(time_s, wave, level):
     return float(np.median(np.diff(rising[len(rising) // 3:])))
 
 
+def continued_crossings(time_s, waves, level, start, stop):
+    """all_crossings of a settled, periodic run, continued past its end up to stop along the
+    line through each (node, edge)'s crossings from start on."""
+    extended = []
+    for times in all_crossings(time_s, waves, level):
+        settled = times[times >= start]
+        if settled.size < CONTINUE_CROSSINGS:
+            raise ValueError(f"the run has {settled.size} crossings of a node after "
+                             f"{start:.4g} s, {CONTINUE_CROSSINGS} are needed to continue it")
+        count = np.arange(settled.size)
+        period, origin = np.polyfit(count, settled, 1)
+        stray = np.max(np.abs(settled - (origin + period * count)))
+        if stray > CONTINUE_TOLERANCE:
+            raise ValueError(f"the run is not periodic after {start:.4g} s: a crossing strays "
+                             f"{stray * 1e15:.0f} fs from the line through them")
+        missing = int(np.ceil((stop - settled[-1]) / period)) + 1
+        more = np.arange(settled.size, settled.size + missing)
+        extended.append(np.concatenate([times, origin + period * more]))
+    return extended
+
+
 # IMPULSE SENSITIVITY FUNCTION
 def kick_response(reference, kicked, kick_times, charge, level):
     """Phase of each kick (UI after P_0's rising crossing) and the phase it leaves (rad per C).
 
-    reference and kicked are (time, waves) with P_0 in column 0, from the same start.
+    reference and kicked are (time, waves) with P_0 in column 0, from the same start. A
+    reference that ends first is continued as a periodic run from the first kick on.
     """
     kick_times = np.asarray(kick_times, dtype=float)
     if kick_times.size < 2 or np.any(np.diff(kick_times) <= 0):
@@ -90,7 +119,12 @@ def kick_response(reference, kicked, kick_times, charge, level):
     if not charge:
         raise ValueError("kick charge must not be zero")
     period = ring_period(reference[0], reference[1][:, 0], level)
-    times, lead = phase_lead(reference, kicked, level, period)
+    kicked_sets = all_crossings(*kicked, level)
+    if reference[0][-1] < kicked[0][-1]:
+        ref_sets = continued_crossings(*reference, level, kick_times[0], kicked[0][-1])
+    else:
+        ref_sets = all_crossings(*reference, level)
+    times, lead = paired_lead(ref_sets, kicked_sets, period)
 
     def mean_lead(start, stop):
         window = (times >= start) & (times < stop)
@@ -106,7 +140,7 @@ def kick_response(reference, kicked, kick_times, charge, level):
         shifts.append(2 * np.pi * (after - before))
         before = after
 
-    rising = crossings(reference[0], reference[1][:, 0], level)
+    rising = ref_sets[0]
     phases = []
     for kick in kick_times:
         last = rising[rising <= kick]

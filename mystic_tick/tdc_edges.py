@@ -26,10 +26,11 @@ SETTLE = 1.5e-9  # the ring and the VM servo settle from the initial conditions
 ROUND_SETTLE = 0.7e-9
 REF_RAMP = 25e-12
 QUIET_PERIODS = 4.5  # REF_B low after SETTLE, for the period, VM and the static power
-# REF edges at the end of the timing run, 1.105 periods apart so that they step through the
-# phases 0.005 UI at a time against the edges
+# REF edges at the end of the timing run, 1.11 guessed periods apart. With the dco periods
+# of the three corners (0.2 % short to 0.43 % long) their phases against the edges leave no
+# gap wider than 0.013 UI. At 1.105 the ff period left all ten within 0.004 UI of one phase.
 CAL_EDGES = 10
-CAL_SPACING = 1.105
+CAL_SPACING = 1.11
 CAL_REACH_UI = 0.2  # a timing sample counts for the edges this close to it, as in the search
 # First bracket, k/20 + aperture +- span, the aperture estimated from the timing samples.
 # The edges of the earlier nominal runs lay within 0.018 UI of their mean. An edge outside
@@ -44,12 +45,22 @@ STEPS_PER_PERIOD = 60
 # Without small first steps, trap collapses near 60 ps in the ff start-up.
 FIRST_STEP = 0.05e-12
 # The default charge tolerance (10 fC) is far above the charge of a node of a few fF, so
-# the time step is held only by the largest step. At ff a step of about 3.7 ps then lands
-# in the middle of the REF_B edge as all ten sampler tails discharge, and no step after it
-# converges. A run that collapses is repeated with spice.TIGHT_CHGTOL, which keeps the step
-# short there, and so are all later runs of the same measurement. Only then is trap held
-# at FALLBACK_STEP, which costs about four times as much.
+# the time step is held only by the largest step. At ff a step of 3.7 to 4.6 ps anywhere
+# from the REF_B edge until the sampler outputs settle leaves no later step that
+# converges. A run that collapses is repeated with breakpoints every BREAK_SPACING over
+# that window, which hold the step below 2 ps there and nowhere else, for about 50 % more
+# points than the plain run and 70 % of those of a tight one. All later runs of the same
+# measurement start with them.
+BREAK_SPACING = 5e-12
+BREAK_WINDOW = (-10e-12, 50e-12)  # around the REF_B crossing
+REF_DELAY_RANGE = (10e-12, 30e-12)  # REF_B delay of the timing run, ff to ss
+# At some bands (71 at ff) the plain run also stops about 90 ps into the start-up.
+START_BREAKS = (40e-12, 160e-12)
+# A run that still collapses is repeated with spice.TIGHT_CHGTOL, and then with trap held
+# at FALLBACK_STEP, which costs about four times as much as the plain run.
 FALLBACK_STEP = 1e-12
+# Every deck pays ROUND_SETTLE, so a round with no more edges than this runs as one deck
+DECK_SLOTS = 10
 MISPLACED = 2  # samples an edge may have on its wrong side (metastable decisions)
 COMMON_SHIFT = 0.8  # share of edges with the same end still guessed that moves all of them
 MIN_GAP_PERIODS = 0.8  # REF pulse and precharge between two REF edges
@@ -149,7 +160,26 @@ def ref_source(starts, high, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, vdd, band, starts, high, stop, step, vm_start):
+def break_times(starts, delays):
+    """Step breakpoints over the start-up and the sampler decisions of the REF pulses.
+
+    delays is the range of the REF_B delay the window after each REF start must cover.
+    """
+    if not delays[0] <= delays[1]:
+        raise ValueError(f"REF_B delay range {delays!r} is not in increasing order")
+
+    def train(first, last):
+        count = round((last - first) / BREAK_SPACING)
+        return {round(first + n * BREAK_SPACING, 15) for n in range(count + 1)}
+
+    times = train(*START_BREAKS)
+    for start in starts:
+        crossing = start + REF_RAMP / 2
+        times |= train(crossing + delays[0] + BREAK_WINDOW[0], crossing + delays[1] + BREAK_WINDOW[1])
+    return sorted(times)
+
+
+def deck(header, netlist, vdd, band, starts, high, stop, step, vm_start, delays):
     pins = ["hi" if band >> (6 - n) & 1 else "lo" for n in range(7)]
     pins += ["hi" if 63 - n < FINE_CODE else "lo" for n in range(64)]
     ring_loads = "\n".join(f"cw_p{i} P{i} 0 {{cwire*cap_scale}}" for i in range(5))
@@ -189,6 +219,12 @@ xref VDD 0 REF_IN REF_B ref_buffer
 cw_ref_b REF_B 0 {{cwire*cap_scale}}
 {counter_clocks}
 croot REF_B 0 {{5f*cap_scale}}
+
+* STEP BREAKPOINTS
+* vbreak only places time-step breakpoints and drives nothing but its resistor.
+vbreak breaks 0 pwl(0 0 {" ".join(f"{t:.6e} 0" for t in break_times(starts, delays))})
+rbreak breaks 0 1k
+cw_breaks breaks 0 {{cwire*cap_scale}}
 
 * TDC, on its own supply source for its power
 vtdc VTDC 0 {{vdd}}
@@ -339,15 +375,24 @@ def worst(results, key):
 
 
 # BISECTION
-def run_deck(text, folder, step, tight=False):
-    """Run a deck; on a collapsed time step run it again tightened, then with the step held.
+def without_breakpoints(text):
+    """The deck without its step breakpoint source."""
+    found = re.search(r"(?ms)^\* STEP BREAKPOINTS\n.*?\n\n", text)
+    if not found:
+        raise spice.SimulationError("deck has no step breakpoints to leave out")
+    return text[:found.start()] + text[found.end():]
 
-    A tight run starts tightened. The method that finished (trap, trap tight or trap held)
-    is left in method.txt.
+
+def run_deck(text, folder, step, collapsed=False):
+    """Run a deck; on a collapsed time step run it again with more care each time.
+
+    The first try leaves out the step breakpoints, unless a run of the same measurement
+    collapsed before. The method that finished (trap, trap breakpoints, trap tight or trap
+    held) is left in method.txt.
     """
-    tries = [("trap tight", spice.tightened(text))]
-    if not tight:
-        tries.insert(0, ("trap", text))
+    tries = [("trap breakpoints", text), ("trap tight", spice.tightened(text))]
+    if not collapsed:
+        tries.insert(0, ("trap", without_breakpoints(text)))
     if step > FALLBACK_STEP:
         tries.append(("trap held", text.replace(f" 0 {step:.4g} uic", f" 0 {FALLBACK_STEP:.4g} uic")))
     for n, (method, deck_text) in enumerate(tries):
@@ -370,8 +415,8 @@ def supply_power(time, data, vdd, start, stop):
     return -vdd * float(np.trapezoid(data[window, 17], time[window])) / (time[window][-1] - time[window][0])
 
 
-def run_samples(folder, text, vdd, count, step, tight=False):
-    method = run_deck(text, folder, step, tight)
+def run_samples(folder, text, vdd, count, step, collapsed=False):
+    method = run_deck(text, folder, step, collapsed)
     time, data = spice.read_wrdata(Path(folder) / "edges.dat", len(COLUMNS))
     theta, words, periods = samples_of(time, data, vdd, count)
     ref = crossings(time, data[:, 5], vdd / 2)
@@ -381,7 +426,7 @@ def run_samples(folder, text, vdd, count, step, tight=False):
                                    (ref[-1] - ref[0]) / (count - 1)), method
 
 
-def ring_timing(header, netlist, vdd, band, folder, tight=False):
+def ring_timing(header, netlist, vdd, band, folder, collapsed=False):
     """The loaded dco's period, VM, static tdc power and P0 rising edges, and the REF timing.
 
     REF_B is held low for SETTLE and QUIET_PERIODS more, and then CAL_EDGES REF edges give
@@ -392,7 +437,7 @@ def ring_timing(header, netlist, vdd, band, folder, tight=False):
     stop = starts[-1] + 2 * REF_RAMP + GUESS_PERIOD
     step = GUESS_PERIOD / STEPS_PER_PERIOD
     method = run_deck(deck(header, netlist, vdd, band, starts, GUESS_PERIOD / 2 - REF_RAMP, stop, step,
-                           VM_START * vdd), folder, step, tight)
+                           VM_START * vdd, REF_DELAY_RANGE), folder, step, collapsed)
     time, data = spice.read_wrdata(Path(folder) / "edges.dat", len(COLUMNS))
     static = supply_power(time, data, vdd, SETTLE, quiet_end)
     rises = crossings(time, data[:, 0], vdd / 2)
@@ -459,10 +504,10 @@ def first_times(timing, targets, slot_periods=SLOT_PERIODS):
 
 def find_band(header, netlist, vdd, band, folder):
     """The coarse code nearest 3.6 GHz at fine code 40, from a few timing runs."""
-    tried, tight = {}, False
+    tried, collapsed = {}, False
     for _ in range(BAND_TRIES):
-        tried[band] = ring_timing(header, netlist, vdd, band, Path(folder) / f"timing_band{band}", tight)
-        tight = tried[band]["method"] != "trap"
+        tried[band] = ring_timing(header, netlist, vdd, band, Path(folder) / f"timing_band{band}", collapsed)
+        collapsed = tried[band]["method"] != "trap"
         error = tried[band]["period"] * TARGET_HZ - 1
         step = int(np.clip(round(error / BAND_STEP), -20, 20))
         if abs(error) < BAND_TOLERANCE or step == 0 or not 0 <= band - step < 128 or band - step in tried:
@@ -489,6 +534,25 @@ def placements(times, phases, targets, period):
             moved += period
         placed.append(moved)
     return placed
+
+
+def slot_record(record, runs):
+    """REF times and phases (UI, unwrapped) by slot, each from the latest run that had it.
+
+    Every run starts from the same initial conditions, so slot n of any run serves to
+    place slot n of the next.
+    """
+    times, phases = (list(record[0]), list(record[1])) if record else ([], [])
+    for run_times, run_phases in runs:
+        if len(run_times) != len(run_phases):
+            raise ValueError(f"{len(run_times)} REF times but {len(run_phases)} phases")
+        for n, (time, phase) in enumerate(zip(run_times, run_phases)):
+            if n < len(times):
+                times[n], phases[n] = time, phase
+            else:
+                times.append(time)
+                phases.append(phase)
+    return times, phases
 
 
 def narrowed(low, high, theta, words, edges, span, guess):
@@ -564,9 +628,10 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
     """The 20 TDC edges at the environment's corner, with the dco near 3.6 GHz.
 
     Each round places one REF edge at the middle of the bracket of every edge that is not
-    yet known to RESOLUTION_UI, for at most rounds rounds. start is an earlier result on the
-    same band (the nominal run): its REF timing is reused, and the bisection begins at its
-    edges with a narrower span and fewer rounds.
+    yet known to RESOLUTION_UI, for at most rounds rounds. A round with more than DECK_SLOTS
+    such edges is shared among the workers. start is an earlier result on the same band
+    (the nominal run): its REF timing is reused, and the bisection begins at its edges with
+    a narrower span and fewer rounds.
     """
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     corner = spice.corner_name()
@@ -586,18 +651,20 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
     if start is None:
         band, timing = find_band(header, netlist, vdd, band, folder)
         period, vm, static = timing["period"], timing["vm"], timing["static"]
-        tight = timing["method"] != "trap"
+        collapsed = timing["method"] != "trap"
         x = {k: k / EDGES + timing["aperture"] for k in edges}
         span = SPAN_UI
         rounds = ROUNDS if rounds is None else rounds
-        previous = None
+        ref_delay = timing["ref_delay"]
+        reference = None
     else:
         band, period, vm, static = start["band"], start["period_s"], start["vm_v"], start["static_w"]
         x = {k: float(start["edges_ui"][k]) for k in edges}
         span = SEED_SPAN_UI
         rounds = SEED_ROUNDS if rounds is None else rounds
-        previous = start["timing"]
-        tight = any(method != "trap" for method in start["methods"])
+        ref_delay = start["ref_delay_s"]
+        reference = slot_record(None, start["timing"])
+        collapsed = any(method != "trap" for method in start["methods"])
     low = {k: x[k] - span for k in edges}
     high = {k: x[k] + span for k in edges}
     known = set()
@@ -608,31 +675,31 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
         todo = pending(edges, low, high, known)
         if not todo:
             break
-        groups = [todo[n::workers] for n in range(workers) if todo[n::workers]]
-        if previous is not None and len(previous) < len(groups):
-            raise ValueError(f"{len(groups)} groups but REF timing for {len(previous)}")
+        count = min(workers, -(-len(todo) // DECK_SLOTS))
+        groups = [todo[n::count] for n in range(count)]
         jobs, slots = [], []
         for g, group in enumerate(groups):
             targets = [(low[k] + high[k]) / 2 for k in group]
-            if previous is None:
+            if reference is None:
                 times = first_times(timing, targets, slot_periods)
             else:
-                times = placements(*previous[g], targets, period)
+                times = placements(*reference, targets, period)
             slots.append((times, targets))
             stop = times[-1] + 2 * REF_RAMP + period
             text = deck(header, netlist, vdd, band, times, period / 2 - REF_RAMP,
-                        stop, period / STEPS_PER_PERIOD, vm)
+                        stop, period / STEPS_PER_PERIOD, vm, (ref_delay, ref_delay))
             jobs.append((folder / f"round{round_index}_group{g}", text, vdd, len(group),
-                         period / STEPS_PER_PERIOD, tight))
+                         period / STEPS_PER_PERIOD, collapsed))
         with ThreadPoolExecutor(len(jobs)) as pool:
             results = list(pool.map(lambda job: run_samples(*job), jobs))
 
         # REF timing of this round, for the next and for the seeds
-        previous = [(times, [target + float(circular(phase - target))
-                             for target, phase in zip(targets, theta)])
-                    for (times, targets), (theta, _, _, _, _) in zip(slots, results)]
-        first = previous if first is None else first
-        tight = tight or any(method != "trap" for *_, method in results)
+        latest = [(times, [target + float(circular(phase - target))
+                           for target, phase in zip(targets, theta)])
+                  for (times, targets), (theta, _, _, _, _) in zip(slots, results)]
+        reference = slot_record(reference, latest)
+        first = latest if first is None else first
+        collapsed = collapsed or any(method != "trap" for *_, method in results)
         energies += [(power - static) * interval for _, _, _, (power, interval), _ in results
                      if np.isfinite(power)]
         with open(folder / "samples.txt", "a") as record:

@@ -163,16 +163,16 @@ def test_band_sweep_guesses_from_the_corner_law(monkeypatch, tmp_path):
     assert 8 <= op["fine"] <= 56
 
 
-def test_context_run_is_repeated_tight_after_a_collapse(monkeypatch, tmp_path):
+def fake_context(monkeypatch, collapses):
+    """ngspice replaced by a run that collapses on the decks collapses() picks, and every
+    context run read back as a 3.6 GHz ring."""
     from mystic_tick import spice
-    bench = loop_bench()
-    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
     decks = []
     period = 1 / 3.6e9
 
     def run(deck, folder, name):
         decks.append(deck)
-        if ".options chgtol=1e-17" not in deck:
+        if collapses(deck):
             raise spice.SimulationError(f"{folder}: ngspice failed: ['Timestep too small']")
         return ""
 
@@ -180,8 +180,46 @@ def test_context_run_is_repeated_tight_after_a_collapse(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice, "read_wrdata",
                         lambda path, columns: (time_s, np.sin(2 * np.pi * time_s / period)[:, None]))
+    return decks
+
+
+def test_context_run_is_repeated_with_breakpoints_after_a_collapse(monkeypatch, tmp_path, capsys):
+    bench = loop_bench()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    decks = fake_context(monkeypatch, lambda deck: "vbreak" not in deck)
     assert bench.context_frequency(72, tmp_path) == pytest.approx(3.6e9, rel=1e-3)
-    assert len(decks) == 2 and ".options chgtol=1e-17" in decks[1]
+    assert len(decks) == 2 and "vbreak" in decks[1] and "chgtol" not in decks[1]
+    out = capsys.readouterr().out
+    assert "context_run_breakpoints = 1" in out and "context_run_tight = 0" in out
+
+
+def test_context_run_is_repeated_tight_after_a_second_collapse(monkeypatch, tmp_path, capsys):
+    bench = loop_bench()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    decks = fake_context(monkeypatch, lambda deck: ".options chgtol=1e-17" not in deck)
+    assert bench.context_frequency(72, tmp_path) == pytest.approx(3.6e9, rel=1e-3)
+    assert len(decks) == 3 and ".options chgtol=1e-17" in decks[2] and "vbreak" in decks[2]
+    assert "context_run_tight = 1" in capsys.readouterr().out
+
+
+def test_context_run_that_keeps_collapsing_fails(monkeypatch, tmp_path):
+    from mystic_tick import spice
+    bench = loop_bench()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    decks = fake_context(monkeypatch, lambda deck: True)
+    with pytest.raises(spice.SimulationError, match="too small"):
+        bench.context_frequency(72, tmp_path)
+    assert len(decks) == 3
+
+
+def test_context_run_that_passes_runs_once_without_breakpoints(monkeypatch, tmp_path, capsys):
+    bench = loop_bench()
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    decks = fake_context(monkeypatch, lambda deck: False)
+    assert bench.context_frequency(57, tmp_path) == pytest.approx(3.6e9, rel=1e-3)
+    assert len(decks) == 1 and "vbreak" not in decks[0] and "chgtol" not in decks[0]
+    out = capsys.readouterr().out
+    assert "context_run_breakpoints = 0" in out and "context_run_tight = 0" in out
 
 
 def test_context_run_other_failures_are_not_retried(monkeypatch, tmp_path):
@@ -195,3 +233,24 @@ def test_context_run_other_failures_are_not_retried(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError, match="timed out"):
         bench.context_frequency(72, tmp_path)
+
+
+def breakpoint_times(text):
+    line = next(line for line in text.splitlines() if line.startswith("vbreak "))
+    return np.array(line[line.index("pwl(") + 4:line.rindex(")")].split()[0::2], dtype=float)
+
+
+def test_context_run_has_breakpoints_from_the_ref_edge(monkeypatch):
+    bench = loop_bench()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    assert "vbreak" not in bench.context_deck(72, 2.3e-9)
+    deck = bench.context_deck(72, 2.3e-9, breakpoints=True)
+    vref = next(line for line in deck.splitlines() if line.startswith("vref "))
+    assert float(vref.split()[5]) == pytest.approx(bench.CONTEXT_REF_RISE)
+    times = breakpoint_times(deck)
+    assert times[1] == pytest.approx(bench.CONTEXT_REF_RISE)
+    # The corners end before the measured window opens, so they never cut its steps
+    assert times[-1] < bench.CONTEXT_WINDOW[0]
+    assert "rbreak break 0 1k" in deck
+    # The source touches no node of the top
+    assert sum(" break " in f" {line} " for line in deck.splitlines()) == 2

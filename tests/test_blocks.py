@@ -43,9 +43,14 @@ def test_ring_runs_end_the_pulled_run_after_the_falling_edge(monkeypatch, tmp_pa
     assert runs["pull_end"] == pytest.approx(fall + blocks.PULL_TAIL)
     ends = {name: float(deck.split(".tran ")[1].split()[1]) for name, deck in decks.items()}
     assert ends["pulled"] == pytest.approx(runs["pull_end"], rel=1e-5)
-    # The reference spans the longer of the other two, here the kicked run
-    assert ends["reference"] == pytest.approx(max(ends["kicked"], ends["pulled"]), rel=1e-5)
-    assert ends["kicked"] > ends["pulled"]
+    # The reference stops with the pulled run and the kicked run goes on past both
+    assert ends["reference"] == pytest.approx(ends["pulled"], rel=1e-5)
+    assert ends["kicked"] > 2 * ends["pulled"]
+    assert len(runs["kick_times"]) == blocks.KICKS == 20
+    kick_points = decks["kicked"].split("ikick 0 P_0 pwl(")[1].split(")")[0].split()
+    assert len(kick_points) == 2 * (1 + 4 * blocks.KICKS)
+    spacing = np.diff(runs["kick_times"]) * 3.6e9
+    assert spacing == pytest.approx(np.full(blocks.KICKS - 1, blocks.KICK_SPACING))
     # The whole analog top: the counter samplers load REF_B, whose edge sets the pull
     assert "xsampler VDD VSS REF_B" in decks["pulled"] and "cpin_CR_0" in decks["pulled"]
 
@@ -85,6 +90,48 @@ def test_ring_deck_kicks_and_edges():
         blocks.ring_deck(128, 32, 2e-9, 2.7e-12)
     with pytest.raises(ValueError):
         blocks.ring_deck(58, 65, 2e-9, 2.7e-12)
+
+
+def breakpoint_times(text):
+    line = next(line for line in text.splitlines() if line.startswith("vbreak "))
+    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return np.array(values[0::2], dtype=float), np.array(values[1::2], dtype=float)
+
+
+def test_breakpoints_follow_each_edge_in_either_order():
+    corners = round(blocks.BREAK_SPAN / blocks.BREAK_SPACING) + 1
+    for starts in ([1e-9, 3e-9], [3e-9, 1e-9]):
+        lines = blocks.breakpoint_lines(starts)
+        assert lines[1] == "rbreak break 0 1k"
+        times, values = breakpoint_times("\n".join(lines))
+        assert times[0] == 0 and times.size == 1 + 2 * corners
+        first, second = times[1:1 + corners], times[1 + corners:]
+        assert first[0] == pytest.approx(1e-9) and second[0] == pytest.approx(3e-9)
+        assert np.diff(first) == pytest.approx(np.full(corners - 1, blocks.BREAK_SPACING))
+        assert first[-1] == pytest.approx(1e-9 + blocks.BREAK_SPAN)
+        # Every corner is a change of slope
+        assert np.all(np.diff(values[1:1 + corners]) != 0)
+
+
+def test_breakpoints_that_overlap_or_are_missing_fail():
+    with pytest.raises(ValueError):
+        blocks.breakpoint_lines([1e-9, 1e-9 + blocks.BREAK_SPAN / 2])
+    with pytest.raises(ValueError):
+        blocks.breakpoint_lines([])
+    with pytest.raises(ValueError):
+        blocks.breakpoint_lines([0.0])
+
+
+def test_ring_deck_breakpoints_sit_on_the_ref_edges():
+    edges = (0.7e-9, 2.7e-9)
+    assert "vbreak" not in blocks.ring_deck(58, 32, 4e-9, 2.7e-12, ref_edges=edges)
+    assert "vbreak" not in blocks.ring_deck(58, 32, 4e-9, 2.7e-12, breakpoints=True)
+    deck = blocks.ring_deck(58, 32, 4e-9, 2.7e-12, ref_edges=edges, breakpoints=True)
+    times, _ = breakpoint_times(deck)
+    corners = round(blocks.BREAK_SPAN / blocks.BREAK_SPACING) + 1
+    assert times[[1, 1 + corners]] == pytest.approx(edges)
+    # The source touches no node of the top
+    assert sum(" break " in f" {line} " for line in deck.splitlines()) == 2
 
 
 def test_bias_points_follow_the_cycle():
@@ -227,20 +274,48 @@ def test_band_law_guesses_from_the_corner_and_then_from_what_it_measured(monkeyp
     assert plant.BandLaw.typical().frequency(0, 16) < 0.8 * law.frequency(0, 16)
 
 
-def test_ring_runs_repeat_all_three_tight_when_one_collapses(monkeypatch, tmp_path):
+def ring_attempts(monkeypatch, tmp_path, collapses):
+    """ring_runs on a stand-in ngspice that collapses where collapses(name, deck) says,
+    and the decks it was given, by run name."""
     decks = []
 
     def run(deck, folder, name):
         decks.append((folder.name, deck))
-        if folder.name == "pulled" and "chgtol" not in deck:
+        if collapses(folder.name, deck):
             raise spice.SimulationError(f"{folder}: ngspice failed: ['Timestep too small']")
         return ""
 
     fake_ring(monkeypatch, run)
-    runs = blocks.ring_runs(58, 32, 3.6e9, tmp_path, workers=1)
-    assert runs["tight"]
+    return blocks.ring_runs(58, 32, 3.6e9, tmp_path, workers=1), decks
+
+
+def test_ring_runs_repeat_a_collapsed_pulled_run_alone_with_breakpoints(monkeypatch, tmp_path):
+    runs, decks = ring_attempts(monkeypatch, tmp_path,
+                                lambda name, deck: name == "pulled" and "vbreak" not in deck)
+    assert runs["breakpoints"] and not runs["tight"]
+    assert [name for name, _ in decks] == ["reference", "kicked", "pulled", "pulled"]
+    assert "vbreak" in decks[-1][1] and "chgtol" not in decks[-1][1]
+
+
+def test_ring_runs_repeat_all_three_tight_when_one_collapses(monkeypatch, tmp_path):
+    runs, decks = ring_attempts(monkeypatch, tmp_path,
+                                lambda name, deck: name == "pulled" and "chgtol" not in deck)
+    assert runs["tight"] and runs["breakpoints"]
     tight = {name for name, deck in decks if ".options chgtol=1e-17" in deck}
     assert tight == {"reference", "kicked", "pulled"}
+    assert all("vbreak" in deck for name, deck in decks[-3:] if name == "pulled")
+
+
+def test_ring_runs_collapse_away_from_ref_goes_straight_to_tight(monkeypatch, tmp_path):
+    runs, decks = ring_attempts(monkeypatch, tmp_path,
+                                lambda name, deck: name == "kicked" and "chgtol" not in deck)
+    assert runs["tight"] and not runs["breakpoints"]
+    assert len(decks) == 6 and not any("vbreak" in deck for _, deck in decks)
+
+
+def test_ring_runs_that_keep_collapsing_fail(monkeypatch, tmp_path):
+    with pytest.raises(spice.SimulationError, match="too small"):
+        ring_attempts(monkeypatch, tmp_path, lambda name, deck: name == "pulled")
 
 
 def test_ring_runs_other_failures_are_not_retried(monkeypatch, tmp_path):

@@ -67,6 +67,63 @@ def test_isf_garbled_input_fails():
         noise.kick_response(flat, flat, times, charge, LEVEL)
 
 
+def shortened(run, end):
+    keep = run[0] <= end
+    return run[0][keep], run[1][keep]
+
+
+def test_isf_from_a_short_reference_continued():
+    reference, kicked, times, charge, phases = isf_case(known_gamma)
+    short = shortened(reference, times[7])
+    found, gamma, period = noise.kick_response(short, kicked, times, charge, LEVEL)
+    assert found == pytest.approx(phases, abs=1e-3)
+    assert gamma == pytest.approx(known_gamma(phases), abs=0.01e13)
+    _, full, _ = noise.kick_response(reference, kicked, times, charge, LEVEL)
+    assert gamma == pytest.approx(full, abs=0.002e13)
+
+
+def test_continued_crossings_match_the_whole_run():
+    time_s = np.arange(0, 30 * PERIOD, PERIOD / 100)
+    waves = ring_waves(time_s, time_s / PERIOD + 0.37)
+    whole = noise.all_crossings(time_s, waves, LEVEL)
+    short = shortened((time_s, waves), 9.5 * PERIOD)
+    continued = noise.continued_crossings(*short, LEVEL, 2 * PERIOD, time_s[-1])
+    assert len(continued) == 10
+    for exact, found in zip(whole, continued):
+        found = found[found <= exact[-1] + PERIOD / 2]
+        assert found.size == exact.size
+        assert found == pytest.approx(exact, abs=1e-16)
+        assert found[-1] > 29 * PERIOD
+
+
+def drifting_run(stray_s, periods=12):
+    """A ring whose crossings after its first period stray about stray_s from a line."""
+    time_s = np.arange(0, periods * PERIOD, PERIOD / 100)
+    span = time_s[-1] - PERIOD
+    bend = np.clip((time_s - PERIOD) / span, 0, None) ** 2
+    # A parabola leaves its least-squares line by 1/6 at the ends. The crossings cover a little
+    # less than the whole bend, so a scale of 8 brings their largest stray to about stray_s.
+    phase = time_s / PERIOD + 8 * stray_s / PERIOD * bend
+    return time_s, ring_waves(time_s, phase)
+
+
+def test_continued_crossings_drifting_or_short_run_fails():
+    noise.continued_crossings(*drifting_run(0.6 * noise.CONTINUE_TOLERANCE), LEVEL, PERIOD,
+                              20 * PERIOD)
+    with pytest.raises(ValueError, match="not periodic"):
+        noise.continued_crossings(*drifting_run(1.6 * noise.CONTINUE_TOLERANCE), LEVEL, PERIOD,
+                                  20 * PERIOD)
+    with pytest.raises(ValueError, match="crossings"):
+        noise.continued_crossings(*drifting_run(0, periods=6), LEVEL, PERIOD, 20 * PERIOD)
+
+    reference, kicked, times, charge, _ = isf_case(known_gamma)
+    with pytest.raises(ValueError, match="crossings"):
+        noise.kick_response(shortened(reference, times[3]), kicked, times, charge, LEVEL)
+    # The kicked run stands in as a reference that drifts with every kick
+    with pytest.raises(ValueError, match="not periodic"):
+        noise.kick_response(shortened(kicked, times[9]), reference, times, charge, LEVEL)
+
+
 def test_split_noise_recovers_flicker_and_white():
     freq = np.geomspace(1e3, 1e10, 29)
     spectra = np.array([2e-17 / freq + 3e-23, 5e-18 / freq + 1e-23])

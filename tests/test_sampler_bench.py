@@ -43,3 +43,26 @@ def test_no_check_without_or_beyond_the_window(bench, monkeypatch):
         control = bench.sweep_control(period, 2e-12, [0, 1], 0.0, read_after)
         assert "resume" not in control
         assert stops(control) == pytest.approx([bench.full_stop(period, 0), bench.full_stop(period, 1)])
+
+
+def test_restart_holds_every_net_and_tightens_the_charge_tolerance(bench, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    names = ["time", "v(p0)", "v(xsmp.xcr0.qb)", "v(xcnt.nn1#thermal)", "i(vdd)"]
+    state = [1.2e-10, 0.35, 0.7, 0.01, -1e-4]
+    body = bench.restart_body(1e-9 / 4.8, names, state, 1.2e-10)
+    held = re.findall(r"^\.ic (.*)$", body, re.M)
+    assert held == ["v(p0)=0.35 v(xsmp.xcr0.qb)=0.7"]
+    assert re.findall(r"^\.options .*$", body, re.M)[-1] == ".options rshunt=1e10 chgtol=1e-16"
+    assert re.search(r"^vp0 p0_source 0 pwl\(0 ", body, re.M)
+
+
+def test_groups_run_at_the_restart_step(bench, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    decks = []
+    monkeypatch.setattr(bench, "deck", lambda body, control: "\n".join(control))
+    monkeypatch.setattr(bench.spice, "run", lambda deck, folder, name: decks.append(deck))
+    monkeypatch.setattr(bench, "read_positions", lambda *args: [])
+    bench.group_run(tmp_path, "", 1e-9 / 3.2, 0.0, [3, 4], [])
+    steps = re.findall(r"^tran \S+ \S+ 0 (\S+)$", decks[0], re.M)
+    assert steps == ["3e-12", "3e-12"]
+    assert bench.max_step(1e-9 / 3.2) != bench.RESTART_STEP

@@ -261,39 +261,49 @@ def collapsing_run(fails, calls):
     return run
 
 
-DECK = ".options method=trap noopiter\n.tran 5e-14 3e-09 0 4.63e-12 uic\n"
+DECK = (".options method=trap noopiter\n.tran 5e-14 3e-09 0 4.63e-12 uic\n"
+        "* STEP BREAKPOINTS\nvbreak breaks 0 pwl(0 0 1e-09 0)\nrbreak breaks 0 1k\n\n.end\n")
 
 
-@pytest.mark.parametrize("fails, method", [(0, "trap"), (1, "trap tight"), (2, "trap held")])
-def test_collapsed_run_is_tightened_then_held(tmp_path, monkeypatch, fails, method):
+@pytest.mark.parametrize("fails, method", [(0, "trap"), (1, "trap breakpoints"), (2, "trap tight"),
+                                           (3, "trap held")])
+def test_collapsed_run_gets_breakpoints_then_tightened_then_held(tmp_path, monkeypatch, fails, method):
     calls = []
     monkeypatch.setattr(spice, "run", collapsing_run(fails, calls))
     assert tdc_edges.run_deck(DECK, tmp_path, 4.63e-12) == method
     assert (tmp_path / "method.txt").read_text().strip() == method
     assert len(calls) == fails + 1
-    assert "chgtol" not in calls[0]
+    assert "vbreak" not in calls[0] and "chgtol" not in calls[0] and ".end" in calls[0]
     if fails >= 1:
-        assert ".options chgtol=1e-17\n" in calls[1] and " 0 4.63e-12 uic" in calls[1]
-    if fails == 2:
-        assert "chgtol" not in calls[2] and " 0 1e-12 uic" in calls[2]
+        assert "vbreak" in calls[1] and "chgtol" not in calls[1]
+    if fails >= 2:
+        assert "vbreak" in calls[2] and ".options chgtol=1e-17\n" in calls[2] and " 0 4.63e-12 uic" in calls[2]
+    if fails == 3:
+        assert "chgtol" not in calls[3] and " 0 1e-12 uic" in calls[3]
 
 
-@pytest.mark.parametrize("fails, method", [(0, "trap tight"), (1, "trap held")])
-def test_tight_run_starts_tightened(tmp_path, monkeypatch, fails, method):
+@pytest.mark.parametrize("fails, method", [(0, "trap breakpoints"), (1, "trap tight"), (2, "trap held")])
+def test_run_after_a_collapse_starts_with_breakpoints(tmp_path, monkeypatch, fails, method):
     calls = []
     monkeypatch.setattr(spice, "run", collapsing_run(fails, calls))
-    assert tdc_edges.run_deck(DECK, tmp_path, 4.63e-12, tight=True) == method
-    assert "chgtol=1e-17" in calls[0]
+    assert tdc_edges.run_deck(DECK, tmp_path, 4.63e-12, collapsed=True) == method
+    assert "vbreak" in calls[0] and "chgtol" not in calls[0]
     assert len(calls) == fails + 1
 
 
-def test_three_collapsed_runs_fail(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run", collapsing_run(3, []))
+def test_four_collapsed_runs_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", collapsing_run(4, []))
     with pytest.raises(spice.SimulationError):
         tdc_edges.run_deck(DECK, tmp_path, 4.63e-12)
-    monkeypatch.setattr(spice, "run", collapsing_run(2, []))
+    monkeypatch.setattr(spice, "run", collapsing_run(3, []))
     with pytest.raises(spice.SimulationError):
-        tdc_edges.run_deck(DECK, tmp_path, 4.63e-12, tight=True)
+        tdc_edges.run_deck(DECK, tmp_path, 4.63e-12, collapsed=True)
+
+
+def test_deck_without_breakpoints_cannot_run_plain(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", collapsing_run(0, []))
+    with pytest.raises(spice.SimulationError):
+        tdc_edges.run_deck(".options method=trap noopiter\n.tran 5e-14 3e-09 0 4.63e-12 uic\n", tmp_path, 4.63e-12)
 
 
 def test_other_failures_are_not_retried(tmp_path, monkeypatch):
@@ -315,5 +325,44 @@ def test_deck_without_trap_options_cannot_be_tightened():
 
 
 def test_deck_starts_with_small_steps():
-    text = tdc_edges.deck("* header", "* cells", 0.7, 56, [1e-9], 1e-10, 2e-9, 4.63e-12, 0.41)
+    text = tdc_edges.deck("* header", "* cells", 0.7, 56, [1e-9], 1e-10, 2e-9, 4.63e-12, 0.41, (20e-12, 20e-12))
     assert ".tran 5e-14 2e-09 0 4.63e-12 uic" in text
+
+
+# STEP BREAKPOINTS
+def test_breakpoints_cover_each_sampler_decision():
+    starts = [1e-9, 1.3e-9]
+    times = np.array(tdc_edges.break_times(starts, (20e-12, 20e-12)))
+    startup = times[times < 0.5e-9]
+    assert startup == pytest.approx(np.arange(40e-12, 161e-12, 5e-12), abs=1e-16)
+    # REF_B crosses 12.5 ps into the ramp and 20 ps later, at 1032.5 ps and 1332.5 ps
+    first = times[(times > 0.5e-9) & (times < 1.2e-9)]
+    assert first[0] == pytest.approx(1.0225e-9, abs=1e-16)
+    assert first[-1] == pytest.approx(1.0825e-9, abs=1e-16)
+    assert np.diff(first) == pytest.approx(np.full(12, 5e-12), abs=1e-16)
+    assert times[len(startup) + len(first)] == pytest.approx(1.3225e-9, abs=1e-16)
+    assert len(times) == 25 + 26
+
+
+def test_breakpoints_of_an_unknown_delay_span_its_range():
+    times = tdc_edges.break_times([1e-9], (10e-12, 30e-12))[25:]
+    assert times[0] == pytest.approx(1.0125e-9, abs=1e-16)
+    assert times[-1] == pytest.approx(1.0925e-9, abs=1e-16)
+    assert len(times) == 17
+    # windows that overlap give each breakpoint once, in order
+    close = tdc_edges.break_times([1e-9, 1.05e-9], (20e-12, 20e-12))
+    assert close == sorted(set(close))
+    assert len(close) == 25 + 23
+    with pytest.raises(ValueError):
+        tdc_edges.break_times([1e-9], (30e-12, 10e-12))
+
+
+def test_breakpoint_source_drives_only_its_resistor():
+    text = tdc_edges.deck("* header", "* cells", 0.7, 56, [1e-9], 1e-10, 2e-9, 4.63e-12, 0.41, (20e-12, 20e-12))
+    lines = [line for line in text.splitlines() if " breaks " in f" {line} "]
+    assert [line.split()[0] for line in lines] == ["vbreak", "rbreak", "cw_breaks"]
+    assert "1.022500e-09 0 " in lines[0] and "1.082500e-09 0)" in lines[0]
+    # the plain run is the same deck without them
+    plain = tdc_edges.without_breakpoints(text)
+    assert " breaks " not in plain and "STEP BREAKPOINTS" not in plain
+    assert len(plain.splitlines()) == len(text.splitlines()) - 6

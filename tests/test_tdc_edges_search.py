@@ -23,14 +23,14 @@ def synthetic(monkeypatch, edges, methods=None, timing_method="trap", aperture=N
     if aperture is None:
         aperture = float(np.mean(tdc_edges.circular(edges - IDEAL)))
 
-    def run_samples(folder, times, vdd, count, step, tight=False):
+    def run_samples(folder, times, vdd, count, step, collapsed=False):
         assert len(times) == count
         offset = REF_DELAY + tdc_edges.REF_RAMP / 2
         theta = np.array([((t + offset - ANCHOR) / PERIOD + KICK * n) % 1.0 for n, t in enumerate(times)])
-        method = "trap tight" if tight else "trap"
+        method = "trap breakpoints" if collapsed else "trap"
         if methods and len(runs) < len(methods):
             method = methods[len(runs)]
-        runs.append(dict(times=list(times), tight=tight))
+        runs.append(dict(times=list(times), collapsed=collapsed))
         return theta, words_for(theta, edges), np.full(count, PERIOD), (np.nan, np.nan), method
 
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
@@ -97,17 +97,17 @@ def test_an_edge_outside_the_first_bracket_is_followed(monkeypatch, tmp_path, sh
     assert result["resolution_ps"] < tdc_edges.RESOLUTION_UI * PERIOD * 1e12
 
 
-def test_a_collapse_makes_later_runs_tight(monkeypatch, tmp_path):
-    runs = synthetic(monkeypatch, spread(), methods=["trap", "trap tight"])
+def test_a_collapse_makes_later_runs_careful(monkeypatch, tmp_path):
+    runs = synthetic(monkeypatch, spread(), methods=["trap", "trap breakpoints"])
     result = tdc_edges.measure_edges(tmp_path, workers=2)
-    assert [run["tight"] for run in runs[:2]] == [False, False]
-    assert all(run["tight"] for run in runs[2:])
+    assert [run["collapsed"] for run in runs[:2]] == [False, False]
+    assert all(run["collapsed"] for run in runs[2:])
 
 
-def test_a_collapsed_timing_run_makes_every_run_tight(monkeypatch, tmp_path):
-    runs = synthetic(monkeypatch, spread(), timing_method="trap tight")
+def test_a_collapsed_timing_run_makes_every_run_careful(monkeypatch, tmp_path):
+    runs = synthetic(monkeypatch, spread(), timing_method="trap breakpoints")
     tdc_edges.measure_edges(tmp_path, workers=2)
-    assert all(run["tight"] for run in runs)
+    assert all(run["collapsed"] for run in runs)
 
 
 def test_round_limit_leaves_wide_brackets(monkeypatch, tmp_path):
@@ -135,13 +135,13 @@ def test_seed_reuses_the_nominal_timing(monkeypatch, tmp_path):
     assert np.abs(tdc_edges.circular(seed["edges_ui"] - moved)).max() <= 0.0015
 
 
-def test_a_seed_of_a_tight_nominal_starts_tight(monkeypatch, tmp_path):
-    synthetic(monkeypatch, spread(), timing_method="trap tight")
+def test_a_seed_of_a_collapsed_nominal_starts_careful(monkeypatch, tmp_path):
+    synthetic(monkeypatch, spread(), timing_method="trap breakpoints")
     nominal = tdc_edges.measure_edges(tmp_path / "nominal", workers=2)
-    nominal["methods"] = {"trap tight": 12}
+    nominal["methods"] = {"trap breakpoints": 12}
     runs = synthetic(monkeypatch, spread())
     tdc_edges.measure_edges(tmp_path / "seed", workers=2, start=nominal)
-    assert all(run["tight"] for run in runs)
+    assert all(run["collapsed"] for run in runs)
 
 
 def test_edges_out_of_order_are_refused(monkeypatch, tmp_path):
@@ -165,6 +165,28 @@ def test_a_slot_too_close_goes_a_period_later_with_the_rest():
     assert fewer == pytest.approx([0.05 * PERIOD])
     with pytest.raises(ValueError):
         tdc_edges.placements(times[:1], [0.5], [0.5, 0.6], PERIOD)
+
+
+def test_slots_come_from_the_latest_run_that_had_them():
+    times, phases = tdc_edges.slot_record(None, [([1.0, 2.0, 3.0], [0.1, 0.2, 0.3]), ([1.5], [0.15])])
+    assert (times, phases) == ([1.5, 2.0, 3.0], [0.15, 0.2, 0.3])
+    swapped = tdc_edges.slot_record(None, [([1.5], [0.15]), ([1.0, 2.0, 3.0], [0.1, 0.2, 0.3])])
+    assert swapped == ([1.0, 2.0, 3.0], [0.1, 0.2, 0.3])
+    times, phases = tdc_edges.slot_record((times, phases), [([4.0, 5.0, 6.0, 7.0], [0.4, 0.5, 0.6, 0.7])])
+    assert (times, phases) == ([4.0, 5.0, 6.0, 7.0], [0.4, 0.5, 0.6, 0.7])
+    with pytest.raises(ValueError):
+        tdc_edges.slot_record(None, [([1.0, 2.0], [0.1])])
+
+
+def test_a_small_round_runs_as_one_deck(monkeypatch, tmp_path):
+    runs = synthetic(monkeypatch, spread())
+    tdc_edges.measure_edges(tmp_path, workers=2)
+    rows = np.loadtxt(tmp_path / "samples.txt", ndmin=2)
+    per_round = [int(np.sum(rows[:, 0] == n)) for n in range(int(rows[:, 0].max()) + 1)]
+    decks = [-(-count // tdc_edges.DECK_SLOTS) for count in per_round]
+    assert [len(run["times"]) for run in runs[:2]] == [10, 10]
+    assert len(runs) == sum(decks)
+    assert per_round[-1] <= tdc_edges.DECK_SLOTS and decks[-1] == 1
 
 
 # BRACKETS
@@ -220,7 +242,7 @@ def test_pending_needs_both_ends_and_the_resolution():
 def test_timing_run_gives_the_ref_delay_the_kick_and_the_aperture(monkeypatch, tmp_path, aperture):
     delay, kick, vdd = 23e-12, 0.004, 0.7
 
-    def run_deck(text, folder, step, tight=False):
+    def run_deck(text, folder, step, collapsed=False):
         quiet_end = tdc_edges.SETTLE + tdc_edges.QUIET_PERIODS * tdc_edges.GUESS_PERIOD
         starts = [quiet_end + (n * tdc_edges.CAL_SPACING + 0.25) * tdc_edges.GUESS_PERIOD
                   for n in range(tdc_edges.CAL_EDGES)]
@@ -255,6 +277,16 @@ def test_timing_run_gives_the_ref_delay_the_kick_and_the_aperture(monkeypatch, t
     assert timing["static"] == pytest.approx(70e-6)
     assert timing["rises"][0] > tdc_edges.ROUND_SETTLE
     assert timing["method"] == "trap"
+
+
+@pytest.mark.parametrize("ratio", [0.9981, 0.9986, 1.0, 1.0043])
+@pytest.mark.parametrize("kick", [0.0005, 0.003])
+def test_timing_ref_edges_sweep_the_edges(ratio, kick):
+    # dco period over the guessed one at ss, tt and ff
+    count = np.arange(tdc_edges.CAL_EDGES)
+    phases = np.sort((count * tdc_edges.CAL_SPACING / ratio + kick * count) % 0.05)
+    gaps = np.diff(np.append(phases, phases[0] + 0.05))
+    assert gaps.max() < 0.013
 
 
 def test_first_round_aims_by_the_timing_run():
