@@ -72,19 +72,12 @@ def context_lines(band, fine_count, ref_source):
 
 
 def breakpoint_lines(starts):
-    """A source on its own resistor with a corner every BREAK_SPACING for BREAK_SPAN after
-    each start time."""
+    """Step breakpoints every BREAK_SPACING for BREAK_SPAN after each start time."""
     starts = sorted(starts)
     if not starts or starts[0] <= 0 or np.any(np.diff(starts) <= BREAK_SPAN):
         raise ValueError("breakpoint windows must start after zero and must not overlap")
     corners = round(BREAK_SPAN / BREAK_SPACING)
-    points = ["0 0"]
-    for start in starts:
-        points += [f"{start + k * BREAK_SPACING:.6e} {k % 2}" for k in range(corners + 1)]
-    # ngspice takes a first-order step of a tenth of the gap to the next breakpoint after every
-    # one, so these corners hold the step short where REF_B switches. The source only places
-    # breakpoints and drives nothing else.
-    return ["vbreak break 0 pwl(" + " ".join(points) + ")", "rbreak break 0 1k"]
+    return spice.breakpoint_lines(start + k * BREAK_SPACING for start in starts for k in range(corners + 1))
 
 
 def ring_deck(band, fine_count, t_end, step, kicks=(), ref_edges=None, breakpoints=False):

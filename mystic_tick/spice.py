@@ -122,6 +122,19 @@ def tightened(deck):
     return deck[:match.end()] + f"\n.options chgtol={TIGHT_CHGTOL:.0e}" + deck[match.end():]
 
 
+def breakpoint_lines(times):
+    """A PWL source with a corner at every time, on its own 1 kOhm resistor.
+
+    ngspice cuts its step after every breakpoint to a tenth of the gap to the next one, so
+    dense corners hold the step short there and nowhere else. The source drives nothing else.
+    """
+    times = sorted(set(float(time) for time in times))
+    if not times or times[0] <= 0:
+        raise ValueError("breakpoints must lie after zero")
+    corners = " ".join(f"{time:.6e} 0" for time in times)
+    return [f"vbreak breaks 0 pwl(0 0 {corners})", "rbreak breaks 0 1k"]
+
+
 def collapsed(error):
     """True when a run stopped on a collapsed time step (or the singular matrix before it)."""
     text = str(error).lower()

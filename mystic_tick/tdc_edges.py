@@ -221,10 +221,7 @@ cw_ref_b REF_B 0 {{cwire*cap_scale}}
 croot REF_B 0 {{5f*cap_scale}}
 
 * STEP BREAKPOINTS
-* vbreak only places time-step breakpoints and drives nothing but its resistor.
-vbreak breaks 0 pwl(0 0 {" ".join(f"{t:.6e} 0" for t in break_times(starts, delays))})
-rbreak breaks 0 1k
-cw_breaks breaks 0 {{cwire*cap_scale}}
+{chr(10).join(spice.breakpoint_lines(break_times(starts, delays)))}
 
 * TDC, on its own supply source for its power
 vtdc VTDC 0 {{vdd}}

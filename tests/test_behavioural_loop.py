@@ -251,6 +251,6 @@ def test_context_run_has_breakpoints_from_the_ref_edge(monkeypatch):
     assert times[1] == pytest.approx(bench.CONTEXT_REF_RISE)
     # The corners end before the measured window opens, so they never cut its steps
     assert times[-1] < bench.CONTEXT_WINDOW[0]
-    assert "rbreak break 0 1k" in deck
+    assert "rbreak breaks 0 1k" in deck
     # The source touches no node of the top
-    assert sum(" break " in f" {line} " for line in deck.splitlines()) == 2
+    assert sum(" breaks " in f" {line} " for line in deck.splitlines()) == 2

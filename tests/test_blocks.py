@@ -102,15 +102,14 @@ def test_breakpoints_follow_each_edge_in_either_order():
     corners = round(blocks.BREAK_SPAN / blocks.BREAK_SPACING) + 1
     for starts in ([1e-9, 3e-9], [3e-9, 1e-9]):
         lines = blocks.breakpoint_lines(starts)
-        assert lines[1] == "rbreak break 0 1k"
+        assert lines[1] == "rbreak breaks 0 1k"
         times, values = breakpoint_times("\n".join(lines))
         assert times[0] == 0 and times.size == 1 + 2 * corners
         first, second = times[1:1 + corners], times[1 + corners:]
         assert first[0] == pytest.approx(1e-9) and second[0] == pytest.approx(3e-9)
         assert np.diff(first) == pytest.approx(np.full(corners - 1, blocks.BREAK_SPACING))
         assert first[-1] == pytest.approx(1e-9 + blocks.BREAK_SPAN)
-        # Every corner is a change of slope
-        assert np.all(np.diff(values[1:1 + corners]) != 0)
+        assert np.all(values == 0)
 
 
 def test_breakpoints_that_overlap_or_are_missing_fail():
@@ -131,7 +130,7 @@ def test_ring_deck_breakpoints_sit_on_the_ref_edges():
     corners = round(blocks.BREAK_SPAN / blocks.BREAK_SPACING) + 1
     assert times[[1, 1 + corners]] == pytest.approx(edges)
     # The source touches no node of the top
-    assert sum(" break " in f" {line} " for line in deck.splitlines()) == 2
+    assert sum(" breaks " in f" {line} " for line in deck.splitlines()) == 2
 
 
 def test_bias_points_follow_the_cycle():

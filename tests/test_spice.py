@@ -24,3 +24,16 @@ def test_a_deck_without_trap_cannot_be_tightened():
 ])
 def test_collapsed_reads_the_error(message, expected):
     assert spice.collapsed(spice.SimulationError(message)) is expected
+
+
+def test_breakpoint_source_has_each_time_once_in_order():
+    for times in ([2e-9, 1e-9, 1.5e-9], [1e-9, 1.5e-9, 2e-9, 1.5e-9]):
+        vbreak, rbreak = spice.breakpoint_lines(times)
+        assert vbreak == "vbreak breaks 0 pwl(0 0 1.000000e-09 0 1.500000e-09 0 2.000000e-09 0)"
+        assert rbreak == "rbreak breaks 0 1k"
+
+
+def test_breakpoint_source_needs_times_after_zero():
+    for times in ([], [0.0, 1e-9], [-1e-12]):
+        with pytest.raises(ValueError):
+            spice.breakpoint_lines(times)

@@ -360,9 +360,9 @@ def test_breakpoints_of_an_unknown_delay_span_its_range():
 def test_breakpoint_source_drives_only_its_resistor():
     text = tdc_edges.deck("* header", "* cells", 0.7, 56, [1e-9], 1e-10, 2e-9, 4.63e-12, 0.41, (20e-12, 20e-12))
     lines = [line for line in text.splitlines() if " breaks " in f" {line} "]
-    assert [line.split()[0] for line in lines] == ["vbreak", "rbreak", "cw_breaks"]
+    assert [line.split()[0] for line in lines] == ["vbreak", "rbreak"]
     assert "1.022500e-09 0 " in lines[0] and "1.082500e-09 0)" in lines[0]
     # the plain run is the same deck without them
     plain = tdc_edges.without_breakpoints(text)
     assert " breaks " not in plain and "STEP BREAKPOINTS" not in plain
-    assert len(plain.splitlines()) == len(text.splitlines()) - 6
+    assert len(plain.splitlines()) == len(text.splitlines()) - 4
