@@ -141,29 +141,28 @@ three carries.
 Figure                                 tt           ss           ff
 =====================================  ===========  ===========  ===========
 count_errors, each of the six sweeps   0            0            0
-margin cr_settle, 3.2 / 4.8 GHz (UI)   0.248/0.188  0.197/0.116  0.281/0.232
-margin cn_valid, 3.2 / 4.8 GHz (UI)    0.254/0.197  0.210/0.130  0.287/0.245
-margin cr_hold, 3.2 / 4.8 GHz (UI)     0.184/0.212  0.197/0.231  0.171/0.196
+margin cr_settle, 3.2 / 4.8 GHz (UI)   0.249/0.188  0.197/0.111  0.281/0.232
+margin cn_valid, 3.2 / 4.8 GHz (UI)    0.255/0.197  0.210/0.130  0.287/0.245
+margin cr_hold, 3.2 / 4.8 GHz (UI)     0.184/0.211  0.197/0.232  0.174/0.201
 held_errors                            0            0            0
-Time points a position (mean)          51.2         57.9         46.5
-CPU minutes (ngspice and the bench)    19.4         20.8         20.3
+Positions that ran the whole window    132          158          109
+CPU minutes (ngspice and the bench)    22.4         23.2         23.2
 =====================================  ===========  ===========  ===========
 
-The figures come from ``benches/sampler.py --corner <corner> --workers 2`` on the schematic
-netlists, outside signoff, one corner at a time on the shared machine. The timing figures
-above come from the same runs. Every figure equals that of the bench with a fixed 78 ps window
-to the last digit shown, and so does every CR and CN value of the 1560 positions at each
-corner. The REF_B phase moved by up to 3.4e-4 UI at tt and ss, at the first position of a
-group, where the first steps of a restart differ. At tt, 3.2 GHz, a run of such a position with
-a 0.25 ps maximum step puts REF_B 0.15 ps before the new crossing and 0.25 ps before the old
-one. At ff the phase moved by up to 4.4e-4 UI at such positions and by up to 1.0e-3 UI
-(0.21 ps) at positions that ran at the 1 ps retry step in only one of the two runs. Every
-shift is well under one 1 ps position.
+The figures come from the sampler bench in the clean-clone signoff run of the commit that runs
+the restarts at a 0.1 fC charge tolerance (schematic). The timing figures above come from the
+same run. Runs of the bench outside signoff on a loaded machine took 45.6, 47.7 and 44.4 time
+points a position at tt, ss and ff, against 51.2, 57.9 and 46.5 with the 2 ps step and the
+default tolerance, and in side-by-side runs of single sweeps the new restarts took 1 % fewer
+Newton iterations at tt, 10 % fewer at ss and 23 % fewer at ff, where no position collapses
+any more. The margins moved by at most 0.005 UI against the earlier bench. With the earlier
+bench, every figure equalled that of a bench with a fixed 78 ps window to the last digit shown,
+and so did every CR and CN value of the 1560 positions at each corner.
 
 The fixed-window bench took 23.3, 23.6 and 26.7 CPU minutes at tt, ss and ff in a clean-clone
-signoff run, and 22.8, 22.8 and 26.2 in runs of the bench on this machine. The early read cuts
-the mean from 63 time points a position to the figures in the table, so ss, whose samples
-resolve last, gains least.
+signoff run, and 22.8, 22.8 and 26.2 in runs of the bench on this machine. The early read cut
+the mean from 63 time points a position to 51.2, 57.9 and 46.5 at tt, ss and ff, so ss, whose
+samples resolve last, gained least.
 
 The cost is set by the deck and the step. A sweep deck holds 292 FinFETs: 97 in the counter,
 165 in counter_sampler, 4 each in ckv_buffer and ref_buffer, 20 in the logic-input inverters and
@@ -185,7 +184,7 @@ not put several positions in one transient, because the REF flops would hold the
 position before and kick back onto the counter. Full copies of the circuit in one deck would
 cost as much per time point as separate runs, because device evaluation dominates.
 
-The least margin is 0.116 UI, at ss and 4.8 GHz, where CR settles late. The tdc samples about
+The least margin is 0.111 UI, at ss and 4.8 GHz, where CR settles late. The tdc samples about
 10 ps after REF_B at tt (TDC design note, Measured figures), which is 0.05 UI at 4.8 GHz. That
 offset is not in this bench and is covered by the margins above.
 

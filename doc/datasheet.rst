@@ -117,11 +117,11 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - not run
      - not run
      - tdc bench, schematic
-   * - ten ring phases with no mismatch (ps)
+   * - ten ring phases with no mismatch (ps, about 1 ps numerical uncertainty)
      - -
-     - 0.52 (all 20: 0.89)
-     - 1.18 (all 20: 2.99)
-     - 1.68 (all 20: 3.00)
+     - 0.36 (all 20: 0.50)
+     - 0.77 (all 20: 2.74)
+     - 2.32 (all 20: 3.54)
      - model bench's edge search, schematic
    * - lock_time (us)
      - at most 3
@@ -149,8 +149,8 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench, model
    * - jitter (ps, estimate)
      - at most 5
-     - 3.78
-     - 4.59
+     - 3.73
+     - 4.58
      - 3.42
      - model bench, model
    * - spur (dBc)
@@ -161,15 +161,15 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench, model
    * - lock_transistors_tt, lock_transistors (UI)
      - at most 0.05
-     - 0.0166
      - 0.0135
-     - 0.0135
+     - 0.0104
+     - 0.0073
      - loop bench, settling run with behavioural DCO, counter, samplers and tdc fitted at the corner
    * - model_agreement (%)
      - at most 20
-     - 5.1
-     - 8.6
-     - 5.8
+     - 7.2
+     - 7.0
+     - 4.8
      - loop bench, settling run against the model
    * - logic_bench (failures), logic_reset (unknown outputs)
      - 0, 0
@@ -184,9 +184,9 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
      - -
 
-The figures come from the clean-clone signoff run of the commit that repeats a run stopped by a collapsed time step with a tight charge tolerance. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``, with the first logic and tdc) locked to 0.0010 UI.
+The figures come from the clean-clone signoff run of the commit that repeats a collapsed run with step breakpoints and measures the ISF from 20 kicks. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``, with the first logic and tdc) locked to 0.0010 UI.
 
 Not yet built or not met
 ------------------------
 
-signoff/pending lists every row, cell and fault of the specification that is not built or not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases without mismatch and on all 20 phases at tt, with no margin at ss and ff, and not under mismatch; the power bench and the logic's stock flow are not built; the benches' CPU time is over its budget.
+signoff/pending lists every row, cell and fault of the specification that is not built or not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases without mismatch, on all 20 phases at tt and ss but not at ff (3.54 ps), and not under mismatch; the power bench and the logic's stock flow are not built; the benches' CPU time is over its budget.

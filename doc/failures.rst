@@ -103,4 +103,4 @@ Continuous integration
 - **The dco bench raised on the planted half-weight coarse bit at ss.** The folded band law put in-range bands far from the bisection's prediction, and the search that grew one band per round gave up. It now widens by doubling steps up to the whole coarse code, so a broken band law is reported by its figures rather than by a crash.
 - **A planted fault could catch nothing.** The circuit fault for the spur row ran against a row that failed at ss without it, so signoff refused it. The row is met now that the ring sees the same load in both halves of REF, and the fault moves it to -22.4 dBc at tt.
 - **The loop bench stopped at ff in its context run** on a collapsed time step at the REF edge (REF_IN, 7.5 ps after the ramp), after the tdc's clock buffers sharpened the edges that REF_B drives. It was repeated with a charge tolerance of 1e-17 C, but that tolerance moved the context period by 0.064 % against the dco runs that it is compared with, so the extra period read 0.427 ps instead of 0.605 ps and the ff preset moved by 1.7 fine codes. The run is now repeated with breakpoints every 2 ps over 80 ps from the REF edge, and with the tight tolerance only if it still stops. Breakpoints are not in the first run, because they move the tt period by 0.011 ps and the preset by 0.09 fine codes.
-- **The clean-clone CI took 60.4 minutes** on this machine, against 60: 33 minutes of bench runs, where the loop at ff waits for a slot behind the sampler bench's three corners (23 minutes each), and 26 minutes of faults, where the spur fault reruns the model bench and its TDC edge search at ff needs the tight tolerance in every run. Not mended yet.
+- **The clean-clone CI took 60.4 minutes** on this machine, against 60: 33 minutes of bench runs, where the loop at ff waits for a slot behind the sampler bench's three corners (23 minutes each), and 26 minutes of faults, where the spur fault reruns the model bench and its TDC edge search at ff needs the tight tolerance in every run. The edge search and the loop's context run now repeat a collapsed run with step breakpoints instead of the tight tolerance, which brought the next clean-clone CI to 57.9 minutes (32 minutes of bench runs, 24 of faults). The loop at ff still starts about 11 minutes in and takes about 20, and the spur fault's model bench at ff about 24, so the margin is small.

@@ -120,9 +120,9 @@ Results
 -------
 
 The figures below come from the loop bench in the clean-clone signoff run of the commit that
-repeats a collapsed run with a tight charge tolerance (schematic, 830 FinFETs in the analog top,
-with the tdc samplers' load-evening devices and clock buffers). At ff the context run needed the
-tight tolerance. lock_error_ui and step_mismatch_pct come from the settling run (behavioural
+repeats a collapsed run with step breakpoints (schematic, 830 FinFETs in the analog top, with the
+tdc samplers' load-evening devices and clock buffers). At ff the context run needed the
+breakpoints. lock_error_ui and step_mismatch_pct come from the settling run (behavioural
 blocks, the RTL and the model with the measured edges), the short figures from the ten
 transistor cycles.
 
@@ -134,17 +134,17 @@ transistor cycles.
      - ss
      - ff
    * - lock_error_ui (limit 0.05)
-     - 0.0166
      - 0.0135
-     - 0.0135
-   * - step_mismatch_pct (limit 20)
-     - 5.12
-     - 8.62
-     - 5.82
-   * - model_lock_error_ui
-     - 0.0103
      - 0.0104
+     - 0.0073
+   * - step_mismatch_pct (limit 20)
+     - 7.24
+     - 7.02
+     - 4.79
+   * - model_lock_error_ui
      - 0.0135
+     - 0.0104
+     - 0.0104
    * - short_count_slips
      - 0
      - 0
@@ -155,32 +155,34 @@ transistor cycles.
      - 1
    * - short_correction_ui (model)
      - 0.250 (0.250)
-     - 0.200 (0.200)
-     - 0.200 (0.200)
+     - 0.200 (0.250)
+     - 0.250 (0.200)
    * - short_rms_difference_ui
      - 0.000
      - 0.039
-     - 0.022
+     - 0.035
    * - band, fine preset, fitted K (MHz per code)
      - 57, 23.65, -1.504
      - 35, 26.31, -1.760
-     - 72, 28.51, -1.370
+     - 72, 26.81, -1.374
    * - tdc aperture (UI, mean edge offset from k/20)
-     - -0.053
-     - -0.084
-     - -0.029
+     - -0.054
+     - -0.083
+     - -0.031
    * - CPU minutes: without the transistor cycles, transistor cycles
-     - 6.98, 12.32
-     - 7.72, 11.44
-     - 15.00, 11.57
+     - 8.67, 13.26
+     - 8.63, 12.48
+     - 11.58, 12.54
 
 The settling run locks to within one TDC step's dither at every corner and follows the model to
-within 9 % over the 64 cycles after the step. The ten transistor cycles count without a slip and
-correct exactly as far as the model at every corner. On the netlists before the tdc samplers'
-added devices they corrected 0.05 UI against the model's 0.20 at tt, because the REF edge pulled
-the ring. The preset is lower than before (23.7 against 41.9 at tt), because the added devices
-slow the ring in its context by about 2.1 ps. The TDC edge search is most of the cost beside the
-transistor cycles at ff, where its runs need the tight charge tolerance.
+within 8 % over the 64 cycles after the step. The ten transistor cycles count without a slip and
+correct as far as the model at tt and within one TDC step (0.05 UI) of it at ss and ff, where the
+first sample falls next to a bin edge. On the netlists before the tdc samplers' added devices
+they corrected 0.05 UI against the model's 0.20 at tt, because the REF edge pulled the ring. The
+ff preset moved from 28.51 to 26.81 fine codes against the run that repeated the context run
+with the tight charge tolerance, because that tolerance had moved the context period by 0.064 %
+against the dco runs. The TDC edge search is most of the cost beside the transistor cycles
+(5.05, 4.87 and 7.57 CPU minutes at tt, ss and ff).
 
 In a run outside CI at tt, the same operating point and edges with RST_N released after four
 REF cycles, as before, gave 0 slips and a correction of 0.200 UI against the model's 0.200

@@ -113,7 +113,7 @@ The model then gives:
 - bandwidth_mhz and peaking_db: ``model.bandwidth`` with the local gain K and the G = 1/K_hat that normalisation computes from the band's codes 16 and 48, worst over the three Nr. The worst bandwidth is the one nearest either end of 2 to 5 MHz.
 - jitter_ps, spur_dbc as above, and unlock_events from ``plant.unlock_events``.
 
-Results (model with parameters from schematic block runs), from the model bench in the clean-clone signoff run of the commit that repeats a collapsed ring run with a tight charge tolerance (830 FinFETs in the analog top, with the tdc samplers' load-evening devices and clock buffers):
+Results (model with parameters from schematic block runs), from the model bench in the clean-clone signoff run of the commit that repeats a collapsed run with step breakpoints and measures the ISF from 20 kicks (830 FinFETs in the analog top, with the tdc samplers' load-evening devices and clock buffers):
 
 .. list-table::
    :header-rows: 1
@@ -139,14 +139,14 @@ Results (model with parameters from schematic block runs), from the model bench 
      - 1.33
      - 2
    * - jitter_ps (model estimate)
-     - 3.78
-     - 4.59
+     - 3.73
+     - 4.58
      - 3.42
      - 5 (stretch 4)
    * - quantised loop part, DCO part (ps)
-     - 3.02, 2.27
-     - 3.10, 3.37
-     - 3.08, 1.48
+     - 2.97, 2.24
+     - 3.16, 3.31
+     - 3.06, 1.51
      - 
    * - spur_dbc
      - -54.2
@@ -154,9 +154,9 @@ Results (model with parameters from schematic block runs), from the model bench 
      - -48.3
      - -35
    * - pulling tone at 250 MHz, quantised loop's worst tone (dBc)
-     - -54.2, -62.2
-     - -49.6, -59.2
-     - -48.3, -62.5
+     - -54.2, -59.5
+     - -49.6, -58.2
+     - -48.3, -61.2
      - 
    * - unlock_events
      - 0
@@ -164,12 +164,12 @@ Results (model with parameters from schematic block runs), from the model bench 
      - 0
      - 0
    * - cpu_minutes (band law, TDC edges, ring)
-     - 15.98 (1.71, 10.05, 4.22)
-     - 9.34 (1.51, 3.90, 3.93)
-     - 20.69 (1.20, 15.04, 4.45)
+     - 13.81 (1.56, 7.31, 4.94)
+     - 13.30 (2.02, 6.56, 4.73)
+     - 16.88 (1.74, 9.99, 5.15)
      -
 
-The plots below come from a tt run of the bench outside CI on the same netlists (``--plot --lock-plot doc/img/lock_from_reset_tt.png``), which gave the signoff run's jitter and spur (3.782 ps, -54.2 dBc).
+The plots below come from a tt run of the bench outside CI on the same netlists (``--plot --lock-plot doc/img/lock_from_reset_tt.png``), which gave the signoff run's jitter and spur (3.729 ps, -54.2 dBc).
 
 Measured parameters:
 
@@ -193,25 +193,25 @@ Measured parameters:
      - +1529 ppm/mV, -1302 ppm/K
      - +860 ppm/mV, -975 ppm/K
    * - TDC spacing error, ten ring phases and all 20 (ps)
-     - 0.52, 0.89
-     - 1.18, 2.99
-     - 1.68, 3.00
+     - 0.36, 0.50
+     - 0.77, 2.74
+     - 2.32, 3.54
    * - Ring in the analog top at the preset
      - 3.595 GHz
      - 3.599 GHz
      - 3.595 GHz
    * - Γ_dc/q_max, Γ_rms/q_max (rad/fC)
-     - -0.0022, 0.0408
-     - -0.0032, 0.0669
-     - -0.0019, 0.0245
+     - -0.0035, 0.0403
+     - -0.0015, 0.0662
+     - -0.0026, 0.0249
    * - L(f) at 10 kHz, 100 kHz, 1 MHz, 10 MHz (dBc/Hz)
-     - -44.8, -66.9, -87.2, -107.2
-     - -42.9, -63.7, -83.8, -103.8
-     - -44.7, -69.5, -90.5, -110.6
+     - -43.8, -66.8, -87.3, -107.3
+     - -43.3, -63.9, -83.9, -103.9
+     - -43.6, -69.0, -90.2, -110.4
    * - 1/f³ corner
-     - 7.4 kHz
-     - 2.3 kHz
-     - 28.6 kHz
+     - 12.2 kHz
+     - 1.4 kHz
+     - 38.1 kHz
    * - Phase left by the REF rising and falling edges
      - +0.22 ps, -0.31 ps
      - +1.48 ps, +0.26 ps
@@ -223,11 +223,11 @@ Measured parameters:
 
 Findings:
 
-- jitter_ps is 3.78 ps at tt, 4.59 ps at ss and 3.42 ps at ff, against 5 ps (stretch 4 ps, missed at ss). The quantised loop part follows the TDC edges. With the clock buffers that clock the crossing samplers about 5 ps after the threshold samplers, all 20 edges sit within 0.9, 3.0 and 3.0 ps of their places, and that part is 3.0 to 3.1 ps at every corner (4.2 ps at ss before, with the edges up to 8.7 ps off). The DCO part is 2.27, 3.37 and 1.48 ps, against a budget of 1.1 to 1.5 ps.
-- L(1 MHz) is -87.2 dBc/Hz at tt, -83.8 dBc/Hz at ss (125 °C, 0.665 V) and -90.5 dBc/Hz at ff, against -90 dBc/Hz in the dco budget. The 1/f² part dominates above a few kHz, because Γ_dc is about a tenth of Γ_rms or less. The ring was not resized, because the jitter row now has 0.4 ps of margin at ss.
+- jitter_ps is 3.73 ps at tt, 4.58 ps at ss and 3.42 ps at ff, against 5 ps (stretch 4 ps, missed at ss). The quantised loop part follows the TDC edges. With the clock buffers that clock the crossing samplers about 5 ps after the threshold samplers, all 20 edges sit within 0.5, 2.7 and 3.5 ps of their places, and that part is 3.0 to 3.2 ps at every corner (4.2 ps at ss before, with the edges up to 8.7 ps off). The DCO part is 2.24, 3.31 and 1.51 ps, against a budget of 1.1 to 1.5 ps.
+- L(1 MHz) is -87.3 dBc/Hz at tt, -83.9 dBc/Hz at ss (125 °C, 0.665 V) and -90.2 dBc/Hz at ff, against -90 dBc/Hz in the dco budget. The 1/f² part dominates above a few kHz, because Γ_dc is about a tenth of Γ_rms or less. The ring was not resized, because the jitter row now has 0.4 ps of margin at ss.
 - The REF pulling tone at 250 MHz is -54.2, -49.6 and -48.3 dBc at tt, ss and ff, and it is the worst tone at every corner. With the tdc samplers' added devices the ring carries the same load in both halves of REF, so the pull is a short pulse at each edge instead of a frequency step while REF_B is high (+10.1 ps over the high half at ss before, -32.8 dBc).
 - unlock_events is 0 at every corner with the band-table learning of doc/logic.rst. At ss, Nr = 19.2 reaches band 0 in the case that warms from -40 to 125 °C and then drops the supply by 35 mV, so the coarse range has no band to spare there.
-- The TDC edge search is most of the bench's cost at tt and ff, where its runs need the tight charge tolerance (doc/tdc.rst).
+- The TDC edge search is the largest part of the bench's cost at every corner (TDC design note, Time step).
 
 Lock hold margin
 ----------------
@@ -245,7 +245,7 @@ The logic now drops a learn that has not settled within four lock blocks of its 
 CPU cost
 --------
 
-The bench prints its CPU minutes (ngspice's user time) in total and for each part. The table gives the clean-clone signoff run of the bench before the changes below and the runs of the results table (``benches/model.py --corner <corner> --folder build/dev/modelcpu/<corner>``, on a machine shared with other runs):
+The bench prints its CPU minutes (ngspice's user time) in total and for each part. The table gives the clean-clone signoff runs of the bench before and after the changes below (the commit that repeated collapsed runs with a tight charge tolerance, and the one that repeats them with step breakpoints and measures the ISF from 20 kicks). Both ran on this machine with the other benches beside them.
 
 .. list-table::
    :header-rows: 1
@@ -257,35 +257,30 @@ The bench prints its CPU minutes (ngspice's user time) in total and for each par
      - ff
    * - Band law
      - 24 codes of the dco with its stand-in loads (8 on the grid, 12 on the preset bands, 4 supply and temperature runs), more where a preset band moves
-     - 1.45, 1.53
-     - 2.26, 1.55
-     - 3.06, 1.45
+     - 1.71, 1.56
+     - 1.51, 2.02
+     - 1.20, 1.74
    * - TDC edges
      - ``tdc_edges.measure_edges``, one nominal call
-     - 6.95, 8.21
-     - 7.48, 5.39
-     - 32.4, 16.34
+     - 10.05, 7.31
+     - 3.90, 6.56
+     - 15.04, 9.99
    * - Ring
-     - 3 transients of the analog top (reference and kicked runs 5.4 ns, pulled run 3.7 ns, at 2.78 ps) and the ``.noise`` points
-     - 4.52, 4.22
-     - 4.41, 2.79
-     - 4.09, 3.76
-   * - Model
-     - lock, jitter, spurs and the 21 lock hold cases (Python, not in the total)
-     - 0.4, 0.38
-     - 0.4, 0.43
-     - 0.4, 0.37
-   * - Total without the TDC edges
+     - 3 transients of the analog top (reference run 3.7 ns, kicked run 8.1 ns with 20 kicks, pulled run 3.7 ns, at 2.78 ps) and the ``.noise`` points
+     - 4.22, 4.94
+     - 3.93, 4.73
+     - 4.45, 5.15
+   * - Total
      -
-     - 5.97, 5.75
-     - 6.67, 4.34
-     - 7.15, 5.21
+     - 15.98, 13.81
+     - 9.34, 13.30
+     - 20.69, 16.88
 
-At tt the ring runs took 1,952, 2,166 and 1,348 time points (reference, kicked, pulled, with 1,708 for the pulled run before). The changes:
+At tt the ring runs took 1,336, 3,414 and 1,348 time points (reference, kicked, pulled), against 1,952, 2,166 and 1,348 with 12 kicks. The changes:
 
-- The pulled run ends 1 ns after the REF falling edge instead of 2 ns, which takes 1 ns off the 15.5 ns of the three runs.
-- The band law's grid has four coarse codes instead of five (see the band law above).
-- The windows of the grid's runs come from the dco bench's band law of the corner. Before, the typical law was scaled by a fixed speed at ss and ff, and the same scaling was applied again to the law the bench had already measured. At ff that guessed the slow bands over 20 % fast, so every ff code ran twice, and at ss every window after the grid was 39 % longer than needed.
+- A TDC edge run or a pulled ring run that stops on a collapsed step is repeated with step breakpoints through the REF edges, not with the tight charge tolerance (TDC design note, Time step). At tt no run collapsed this time, where 9 of 15 ran tight before, and at ff every run after the timing run had breakpoints instead of the tight tolerance. The ss search took 12 runs against 10, because its brackets closed along another path.
+- The kicked run has 20 kicks instead of 12, and the reference run stops with the pulled run, its crossings continued past its end. That costs about 0.4 to 0.5 CPU minutes a corner.
+- The band law did not change. Its spread of 1.2 to 2.0 CPU minutes comes from the load on the machine.
 
 We weighed, and did not take:
 
@@ -295,7 +290,7 @@ We weighed, and did not take:
 - Kicks 0.618 periods apart, which spread the phases just as evenly in 2.6 ns: Γ_rms came out 6 % lower and Γ_dc -0.0038 against -0.0022 rad/fC, because the window after each kick is too short for the ring to settle.
 - Fewer kicks: four harmonics on the first 9 of 12 kicks gave Γ_rms 0.0466 against 0.0401 rad/fC, and 12 kicks left Γ_dc to the phases they hit (above).
 
-The TDC edge search (``mystic_tick/tdc_edges.py``) is not changed here. Counted at 1.5 CPU minutes, the bench would take 7.3, 5.8 and 6.7 CPU minutes at tt, ss and ff (the ss run with the ring runs left without the counter and its samplers, which saves about 1.3 there), against a budget of about 4 a corner on this machine, so it stays over its limit. The ring runs are the largest part left, and their cost is set by the 2.78 ps step that their figures need. The same tt band law took 1.28 CPU minutes in an earlier run of the day, so a part's figure varies by about 20 % with the load on the machine.
+The bench stays over its budget of about 4 CPU minutes a corner on this machine. The TDC edge search is the largest part, at 4 to 5 DCO periods of the real dco and tdc for each of its 20 edges, and the ring runs follow, whose cost is set by the 2.78 ps step that their figures need.
 
 Behavioural blocks
 ------------------

@@ -254,13 +254,15 @@ matters against the 3 ps limit of row tdc_spacing but hardly for the model, wher
 Cost
 ~~~~
 
-The search was run four ways at each corner, always for the nominal case. The first is the
+The search was run five ways at each corner, always for the nominal case. The first is the
 TDC edges stage of the model bench in the clean-clone signoff run, with the six fixed rounds
 from +-0.03 UI used before. The others are ``measure_edges`` alone with two workers outside
 signoff. The second and third ran an earlier form of this search, with four REF edges in the
 timing run and a fixed aperture per corner, on the netlists of that signoff run and on later
 ones in which every sampler input also drives a 1-fin dummy on TAIL. The fourth is the search as
-described above, on netlists in which each sampler group also has its own clock buffer. CPU
+described above but with the tight tolerance after a collapse, on netlists in which each
+sampler group also has its own clock buffer. The fifth is the search as described above, on the
+same netlists, in the clean-clone signoff run. CPU
 minutes are those of the ngspice runs, and the widest brackets are from the present estimate.
 
 ==========================================  ========  ========  ========
@@ -290,6 +292,11 @@ REF edges                                   110       81        86
 Rounds                                      7         5         6
 Runs trap / tight / held                    6/9/0     10/0/0    0/12/0
 Widest final bracket                        0.75 ps   0.76 ps   0.76 ps
+**Step breakpoints, clean-clone signoff run**
+CPU minutes                                 7.31      6.56      9.99
+REF edges                                   101       92        92
+Rounds                                      7         7         6
+Runs trap / breakpoints / tight / held      13/0/0/0  12/0/0/0  0/11/0/0
 ==========================================  ========  ========  ========
 
 The edges of the same netlists agree with the six-round ones within the two final brackets. The
@@ -343,6 +350,14 @@ ss, the edges of one crossing sampler sit 1.5 to 1.9 ps early and the ring's ris
 1.4 to 1.6 ps late. The runs at tt and ff needed the tight charge tolerance in 9 and 12 of
 their runs, which is why they cost more than the ss run.
 
+The model bench's search in the clean-clone signoff run with step breakpoints, on the same
+netlists, gave 0.36, 0.77 and 2.32 ps over the ten ring phases and 0.50, 2.74 and 3.54 ps over
+all 20 at tt, ss and ff, with apertures of -0.053, -0.084 and -0.031 UI from k/20. Its tt and
+ss runs were all plain and its ff runs all had breakpoints, where the runs of the table above
+were mostly tight at tt and ff. The spacing figures of the two differ by up to 0.4, 0.4 and
+0.6 ps at tt, ss and ff, which is within the numerical uncertainty of the search (Time step above), so neither set
+shows ff to be inside 3 ps over all 20 phases.
+
 Under mismatch we have four of the 20 seeds, at tt only. They come from the samples of
 ``python3 benches/tdc.py --corner tt --seeds 10``, which stopped at seed 5: two of its edges (7
 and 8) came out at the same phase, and the spacing check refuses a missing code. The figure is
@@ -389,10 +404,11 @@ What is not met
 - The seed search. A seed starts from the nominal edges with a narrow bracket and few rounds,
   which does not follow an edge that moved further. The earlier seed runs had brackets 5 to 7
   ps wide, and seed 5 put two edges at the same phase.
-- The bench cost. A nominal call costs 4.7 to 15 CPU minutes (table above) against about 1 for
-  a bench of 4 CPU minutes a corner. Every REF edge teaches one bit about one edge, and some
-  80 to 110 REF edges of about one DCO period each set a floor near 5 CPU minutes, about twice
-  that where the runs need the tight charge tolerance.
+- The bench cost. A nominal call costs 6.6 to 10 CPU minutes in the signoff run with step
+  breakpoints (4.7 to 15 with the tight tolerance, table above) against about 1 for a bench of
+  4 CPU minutes a corner. Every REF edge teaches one bit about one edge, and some 80 to 110 REF
+  edges of about one DCO period each set a floor near 5 CPU minutes, more where the runs need
+  breakpoints or the tight charge tolerance.
 - The latch read. We tried placing each REF edge from the latch differential v(OUTP) - v(OUTN)
   of the deciding sampler, read at a fixed delay after REF_B's crossing. A REF phase scan at tt
   (17 REF edges about 0.2 ps apart across one edge) showed that its zero moves with the read
