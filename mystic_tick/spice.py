@@ -34,6 +34,17 @@ def vdd():
     return CORNERS[corner_name()]["vdd"]
 
 
+WIRE_LOADS = ("normal", "doubled")
+
+
+def wire_load():
+    """The wire-load choice outside signoff (WIRE_LOAD), as the [vars] entry sets it under it."""
+    choice = os.environ.get("WIRE_LOAD", "normal")
+    if choice not in WIRE_LOADS:
+        raise SimulationError(f"WIRE_LOAD={choice!r}: not one of {', '.join(WIRE_LOADS)}")
+    return choice
+
+
 def header_text(corner=None):
     """Model, temperature and parameters of the corner, as signoff gives them."""
     path = os.environ.get("SIGNOFF_HEADER")
@@ -46,7 +57,7 @@ def header_text(corner=None):
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
         f".param cap_scale={c['cap_scale']}",
-        f'.include "{ROOT}/spice/wire_load.spice"',
+        f'.include "{ROOT}/spice/wire_load_{wire_load()}.spice"',
         "",
     ])
 

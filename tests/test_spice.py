@@ -37,3 +37,24 @@ def test_breakpoint_source_needs_times_after_zero():
     for times in ([], [0.0, 1e-9], [-1e-12]):
         with pytest.raises(ValueError):
             spice.breakpoint_lines(times)
+
+
+def test_wire_load_choice_picks_its_own_file(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("WIRE_LOAD", raising=False)
+    assert "wire_load_normal.spice" in spice.header_text("tt")
+    monkeypatch.setenv("WIRE_LOAD", "doubled")
+    assert "wire_load_doubled.spice" in spice.header_text("tt")
+    loads = {}
+    for choice in spice.WIRE_LOADS:
+        text = (spice.ROOT / "spice" / f"wire_load_{choice}.spice").read_text()
+        loads[choice] = float(text.split("cwire=")[1].rstrip().rstrip("f"))
+    assert loads == {"normal": 0.15, "doubled": 0.30}
+
+
+def test_an_unknown_wire_load_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    for choice in ("double", "", "nokit"):
+        monkeypatch.setenv("WIRE_LOAD", choice)
+        with pytest.raises(spice.SimulationError):
+            spice.header_text("tt")
