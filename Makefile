@@ -5,7 +5,11 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS))) $(NETLIST_DIR)/INVx1_ASAP7_75t_R.spice
 KIT_NETLIST := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 
-.PHONY: all build netlists test model-lock tdc lock clean
+# normal or doubled, as the [vars] entry wire_load of signoff/mystic_tick.toml
+WIRE_LOAD ?= normal
+export WIRE_LOAD
+
+.PHONY: all build netlists test model-lock tdc lock wire-loads clean
 
 all: build model-lock
 
@@ -45,10 +49,23 @@ tdc: build
 
 # TYPICAL LOCK
 # The whole 180-cycle loop on transistors, over an hour of one core; CI judges lock by the
-# loop bench's two runs instead.
+# loop bench's two runs instead. Only the normal wire load redraws the plot.
 lock: build
-	$(PYTHON) benches/loop.py --whole --corner tt --folder build/lock_tt \
-	  --plot doc/img/lock_transient_tt.png
+	$(PYTHON) benches/loop.py --whole --corner tt --folder build/lock_tt_$(WIRE_LOAD) \
+	  $(if $(filter normal,$(WIRE_LOAD)),--plot doc/img/lock_transient_tt.png)
+
+# WIRE LOADS DOUBLED
+# The whole sign-off again with every wire load doubled, then the margin report against the
+# last normal run (make test). A doubled run that fails still writes its report.
+NORMAL_VALUES ?= build/signoff/mystic_tick-normal/spec/values.csv
+DOUBLED_VALUES ?= build/signoff/mystic_tick-doubled/spec/values.csv
+wire-loads: build
+	test -s $(NORMAL_VALUES)
+	signoff run signoff/mystic_tick.toml -D wire_load=doubled; echo $$? > build/wire_loads_status
+	$(PYTHON) scripts/wire_loads.py $(NORMAL_VALUES) $(DOUBLED_VALUES) \
+	  --limits signoff/mystic_tick.limits.toml --project signoff/mystic_tick.toml \
+	  --out doc/wire_loads.rst --margins doc/margins.rst
+	test "$$(cat build/wire_loads_status)" = 0
 
 clean:
 	rm -rf build
