@@ -84,6 +84,7 @@ Noise and spur model
 - **The ISF from 12 kicks depended on which phases the kicks hit.** At tt the first 12 kicks of a 20-kick run gave Γ_dc -0.0022 rad/fC and L(10 kHz) -44.8 dBc/Hz, the last 12 gave -0.0047 and -43.2. The kicked run now has 20 kicks, fitted with six harmonics.
 - **The ff reference ring period ripples by about ±30 fs** every 6.9 cycles, as the 2.78 ps largest step beats against the period. The reference run now stops with the pulled run and its crossings are continued by a line through them, which is off by up to 95 fs at ff (4 fs at tt). A crossing more than 0.1 ps off the line fails the run. At ff this moves L(10 kHz) by 0.23 dB and Γ_rms by 0.4 % against a reference run over the whole kicked run.
 - **Ring runs with a 5.6 ps largest step stopped at tt** on a singular matrix at the dco varactor nodes, in trap and gear, so the 3 ps cap stays.
+- **The hold cases left the temperature range.** They were centred on the corner's temperature, so the ss cases warmed to 207.5 °C and the ff cases cooled to -122.5 °C, past the -40 and 125 °C runs that measure the law's temperature coefficient. The doubled-load run lost lock at ss, Nr = 19.2, at the hot end that the specification never reaches. The cases now run from the corner's temperature to the ends of -40 to 125 °C.
 
 Closed loop on transistors
 --------------------------

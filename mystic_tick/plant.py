@@ -1,8 +1,11 @@
 """The DCO, counter and TDC per REF cycle around the logic model, and the lock figures."""
 
+import os
+
 import numpy as np
 
 from mystic_tick import logic as logic_model
+from mystic_tick import spice
 from mystic_tick import tdc_code
 
 F_REF = 250e6
@@ -243,17 +246,34 @@ HOLD_NR = (12.8, 14 + 2 / 5, 19.2)
 RAMP_CYCLES = 50_000  # 200 us
 SETTLE_CYCLES = 1000
 AFTER_CYCLES = 2000
+TEMP_RANGE_C = (-40.0, 125.0)
+RAMP_KELVIN = 60.0
 
 
-def hold_cases():
-    """The lock_hold cases as (name, starting temperature offset, events, cycles)."""
+def corner_temp_c():
+    """The run's temperature, as signoff sets it or as the corner has it."""
+    if "SIGNOFF_TEMP" in os.environ:
+        return float(os.environ["SIGNOFF_TEMP"])
+    return float(spice.CORNERS[spice.corner_name()]["temp"])
+
+
+def hold_cases(temp_c):
+    """The lock_hold cases as (name, starting temperature offset, events, cycles).
+
+    The law is measured at temp_c with a temperature chord across the whole range, so every
+    case stays inside -40 to 125 C. The 60 K ramp runs towards the farther end.
+    """
+    cold, hot = (limit - temp_c for limit in TEMP_RANGE_C)
+    if cold > 0 or hot < 0:
+        raise ValueError(f"{temp_c} C is outside {TEMP_RANGE_C[0]:g} to {TEMP_RANGE_C[1]:g} C")
+    ramp = RAMP_KELVIN if hot >= -cold else -RAMP_KELVIN
     begin = SETTLE_CYCLES
     cases = []
     for nr in HOLD_NR:
         label = f"Nr {nr:.4g}"
         end = begin + AFTER_CYCLES
-        cases.append((f"{label}: 60 K ramp over 200 us", nr, 0.0,
-                      [dict(kind="ramp", start=begin, cycles=RAMP_CYCLES, kelvin=60.0)],
+        cases.append((f"{label}: {ramp:+.0f} K ramp over 200 us", nr, 0.0,
+                      [dict(kind="ramp", start=begin, cycles=RAMP_CYCLES, kelvin=ramp)],
                       begin + RAMP_CYCLES + AFTER_CYCLES))
         for volts in (0.035, -0.035):
             cases.append((f"{label}: {volts * 1e3:+.0f} mV supply step", nr, 0.0,
@@ -263,31 +283,34 @@ def hold_cases():
                           [dict(kind="nr", cycle=begin, nr=nr + change)], end))
         # Warming slows the ring, and so does a supply drop.
         stop = begin + RAMP_CYCLES
-        cases.append((f"{label}: -40 to 125 C, then -35 mV", nr, -82.5,
-                      [dict(kind="ramp", start=begin, cycles=RAMP_CYCLES, kelvin=165.0),
+        cases.append((f"{label}: -40 to 125 C, then -35 mV", nr, cold,
+                      [dict(kind="ramp", start=begin, cycles=RAMP_CYCLES, kelvin=hot - cold),
                        dict(kind="supply", cycle=stop + AFTER_CYCLES, volts=-0.035)],
                       stop + 2 * AFTER_CYCLES))
-        cases.append((f"{label}: 125 to -40 C, then +35 mV", nr, 82.5,
-                      [dict(kind="ramp", start=begin, cycles=RAMP_CYCLES, kelvin=-165.0),
+        cases.append((f"{label}: 125 to -40 C, then +35 mV", nr, hot,
+                      [dict(kind="ramp", start=begin, cycles=RAMP_CYCLES, kelvin=cold - hot),
                        dict(kind="supply", cycle=stop + AFTER_CYCLES, volts=0.035)],
                       stop + 2 * AFTER_CYCLES))
     return cases
 
 
-def unlock_events(law, tdc_edges_ui=None):
+def unlock_events(law, tdc_edges_ui=None, temp_c=None):
     """Loss-of-lock events over the lock_hold cases, and a line for each case."""
     total = 0
     lines = []
-    for name, nr, d_temp, events, cycles in hold_cases():
+    for name, nr, d_temp, events, cycles in hold_cases(corner_temp_c() if temp_c is None else temp_c):
         record = simulate(law, nr, cycles, events, tdc_edges_ui=tdc_edges_ui, d_temp=d_temp)
         locked = np.nonzero(record["lock"])[0]
-        if record["cal_fail"][-1] or locked.size == 0 or locked[0] >= SETTLE_CYCLES:
+        bands = record["band"][SETTLE_CYCLES:]
+        if locked.size == 0 or locked[0] >= SETTLE_CYCLES:
             count = 1
             detail = "no lock before the events"
+        elif record["cal_fail"][-1]:
+            count = 1
+            detail = f"calibration failed during the events, bands {bands.min()} to {bands.max()}"
         else:
             count = int(record["lol"][-1])
             error = np.nanmax(np.abs(record["phi_e"][SETTLE_CYCLES:]))
-            bands = record["band"][SETTLE_CYCLES:]
             detail = (f"{count} loss-of-lock events, peak abs(phi_e) {error:.3f} UI, "
                       f"bands {bands.min()} to {bands.max()}, "
                       f"aid fired {int(record['aid'].sum())} times")

@@ -92,8 +92,38 @@ def test_lock_time_and_hold_cases():
     assert 0.8 < time < 3.0
     assert plant.lock_time_us(plant.BandLaw.read_csv(CASES / "logic_band_table_slow.csv"),
                               14.4) is None
-    names = [case[0] for case in plant.hold_cases()]
+    names = [case[0] for case in plant.hold_cases(25.0)]
     assert len(names) == 21 and len(set(names)) == 21
+
+
+def case_temperatures(temp_c):
+    """Lowest and highest temperature offset that each hold case reaches."""
+    spans = {}
+    for name, _, start, events, _ in plant.hold_cases(temp_c):
+        ramp = sum(event["kelvin"] for event in events if event["kind"] == "ramp")
+        spans[name] = (min(start, start + ramp), max(start, start + ramp))
+    return spans
+
+
+@pytest.mark.parametrize("temp_c, low, high, ramp", [
+    (125.0, -165.0, 0.0, "Nr 12.8: -60 K ramp over 200 us"),
+    (-40.0, 0.0, 165.0, "Nr 12.8: +60 K ramp over 200 us"),
+    (25.0, -65.0, 100.0, "Nr 12.8: +60 K ramp over 200 us"),
+])
+def test_hold_cases_stay_inside_the_temperature_range(temp_c, low, high, ramp):
+    spans = case_temperatures(temp_c)
+    assert spans["Nr 19.2: -40 to 125 C, then -35 mV"] == (low, high)
+    assert spans["Nr 19.2: 125 to -40 C, then +35 mV"] == (low, high)
+    assert all(low <= a and b <= high for a, b in spans.values())
+    assert ramp in spans
+    warming = next(case for case in plant.hold_cases(temp_c) if case[0].endswith("-35 mV"))
+    assert warming[2] == low and warming[3][0]["kelvin"] == 165.0
+
+
+def test_hold_cases_refuse_a_temperature_outside_the_range():
+    for temp_c in (-41.0, 126.0):
+        with pytest.raises(ValueError):
+            plant.hold_cases(temp_c)
 
 
 def test_supply_step_holds_lock_and_fires_the_aid():
