@@ -4,17 +4,20 @@ import os
 import re
 import sys
 import time as clock
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from mystic_tick import mismatch  # noqa: E402
 from mystic_tick import sampler_figures as figures  # noqa: E402
 from mystic_tick import spice  # noqa: E402
 
-CELLS = ["ckv_buffer", "tspc_counter", "counter_sampler", "ref_buffer", "INVx1_ASAP7_75t_R"]
+OWN_CELLS = ["ckv_buffer", "tspc_counter", "counter_sampler", "ref_buffer"]
+KIT_CELLS = ["INVx1_ASAP7_75t_R"]
+CELLS = OWN_CELLS + KIT_CELLS
 SWEEP_GHZ = (3.2, 4.8)
 CARRIES = (4, 15, 31)
 REF_STEP = 1e-12
@@ -85,11 +88,11 @@ def max_step(period):
 RETRY_STEP = 1e-12
 
 
-def deck(body, control):
+def deck(body, control, netlist=None):
     return "\n".join([
         "* counter sampler bench",
         spice.header_text(),
-        spice.netlist_text(CELLS),
+        netlist or spice.netlist_text(CELLS),
         body,
         ".control",
         "set wr_singlescale",
@@ -98,6 +101,11 @@ def deck(body, control):
         ".end",
         "",
     ])
+
+
+def seed_netlist(seed):
+    return mismatch.with_mismatch(spice.expand(spice.netlist_text(CELLS)), OWN_CELLS, seed,
+                                  keep=KIT_CELLS)
 
 
 def tag(ghz):
@@ -186,12 +194,16 @@ def positions(ghz):
 
 def preset(count):
     # Every node that floats with CKV and REF_B low is held for the operating point, which
-    # does not converge otherwise
+    # does not converge otherwise. The CN flop's first node floats when its D is high, and
+    # left to the operating point it came out high in a mismatch seed, which lost that bit
+    # of CN until the first CKV fall.
     vdd = spice.vdd()
     nodes = []
     for i in range(5):
-        nodes += [f"v(xcnt.qb{i})={0 if count >> i & 1 else vdd:g}",
-                  f"v(xsmp.xcr{i}.qb)={vdd:g}", f"v(xsmp.xrn{i}.qb)={vdd:g}", f"v(xsmp.xcn{i}.y)=0"]
+        high = count >> i & 1
+        nodes += [f"v(xcnt.qb{i})={0 if high else vdd:g}",
+                  f"v(xsmp.xcr{i}.qb)={vdd:g}", f"v(xsmp.xrn{i}.qb)={vdd:g}", f"v(xsmp.xcn{i}.y)=0",
+                  f"v(xsmp.xcn{i}.x)={0 if high else vdd:g}"]
     return ".ic " + " ".join(nodes)
 
 
@@ -222,10 +234,10 @@ RESTART_STEP = 3e-12
 RESTART_OPTIONS = ".options rshunt=1e10 chgtol=1e-16\n"
 
 
-def shared_run(folder, period, carry, stop, step):
+def shared_run(folder, period, carry, stop, step, netlist=None):
     body = circuit(period, 1.0, 1e-9, 10e-9) + OP_OPTIONS + preset((carry - 1) % 32) + "\n"
     control = ["set filetype=ascii", f"tran 0.5p {stop:.6g} 0 {step:.4g}", "write shared.raw"]
-    spice.run(deck(body, control), folder, "shared")
+    spice.run(deck(body, control, netlist), folder, "shared")
     try:
         names, rows = figures.read_state(Path(folder) / "shared.raw")
     except ValueError as err:
@@ -263,41 +275,50 @@ def restart_body(period, names, state, shift):
         ".ic " + " ".join(held[i:i + 8]) + "\n" for i in range(0, len(held), 8))
 
 
-def sweep_run(folder, ghz, carry, indices):
+def sweep_run(folder, ghz, carry, indices, netlist=None, read_after=None, shared=None):
+    """Rows of read_positions for the indices, the CKV lag of the shared run in UI, the early
+    check time and the shared run. Without read_after the first group runs the whole window
+    and sets it. A shared run passed in is used again when it reaches every group's start."""
     period, _ = positions(ghz)
     step = max_step(period)
     folder = Path(folder)
     for old in folder.glob("**/position*.txt"):
         old.unlink()
-    starts = [ref_delay(period, indices[i]) - LEAD for i in range(0, len(indices), GROUP)]
-    try:
-        names, rows = shared_run(folder, period, carry, max(starts) + 2 * step, step)
-    except spice.SimulationError as err:
-        if "timestep too small" not in str(err).lower():
-            raise
-        names, rows = shared_run(folder / "retry", period, carry, max(starts) + 2 * step, RETRY_STEP)
-    p0 = names.index("v(p0)")
+    groups = figures.runs_of(sorted(indices), GROUP)
+    starts = [ref_delay(period, group[0]) - LEAD for group in groups]
+    stop = max(starts) + 2 * step
+    if shared is not None and shared[1][-1, 0] >= max(starts):
+        names, rows = shared
+    else:
+        try:
+            names, rows = shared_run(folder, period, carry, stop, step, netlist)
+        except spice.SimulationError as err:
+            if "timestep too small" not in str(err).lower():
+                raise
+            names, rows = shared_run(folder / "retry", period, carry, stop, RETRY_STEP, netlist)
     vdd = spice.vdd()
-    shared_rises = figures.crossings(rows[:, 0], rows[:, p0], vdd / 2, True)
+    shared_rises = figures.crossings(rows[:, 0], rows[:, names.index("v(p0)")], vdd / 2, True)
+    ckv_rises = figures.crossings(rows[:, 0], rows[:, names.index("v(ckv)")], vdd / 2, True)
+    whole = shared_rises[shared_rises < rows[-1, 0] - period / 2]
+    lag = figures.first_delays(whole, ckv_rises, period / 2) / period
 
-    out, read_after = [], None
-    for number, start in enumerate(starts):
-        group = indices[number * GROUP:(number + 1) * GROUP]
+    out = []
+    for number, (group, start) in enumerate(zip(groups, starts)):
         row = np.nonzero(rows[:, 0] <= start)[0][-1]
         shift = rows[row, 0]
         body = restart_body(period, names, rows[row], shift)
         place = folder / f"group{number:02d}"
         rises = shared_rises[shared_rises <= shift]
-        read = group_run(place, body, period, shift, group, rises, read_after)
+        read = group_run(place, body, period, shift, group, rises, read_after, netlist)
         if read_after is None:
             read_after = figures.check_time([entry[5] for entry in read], READ_MARGIN)
         out += read
-    return sorted(out)
+    return dict(rows=sorted(out), lag=lag, read_after=read_after, shared=(names, rows))
 
 
-def group_run(folder, body, period, shift, indices, rises, read_after=None):
+def group_run(folder, body, period, shift, indices, rises, read_after=None, netlist=None):
     try:
-        spice.run(deck(body, sweep_control(period, RESTART_STEP, indices, shift, read_after)),
+        spice.run(deck(body, sweep_control(period, RESTART_STEP, indices, shift, read_after), netlist),
                   folder, "sweep")
         done = indices
     except spice.SimulationError as err:
@@ -308,7 +329,8 @@ def group_run(folder, body, period, shift, indices, rises, read_after=None):
         if not again:
             raise
         retry = Path(folder) / "retry"
-        spice.run(deck(body, sweep_control(period, RETRY_STEP, again, shift, read_after)), retry, "sweep")
+        spice.run(deck(body, sweep_control(period, RETRY_STEP, again, shift, read_after), netlist),
+                  retry, "sweep")
         return (read_positions(folder, period, done, shift, rises, read_after)
                 + read_positions(retry, period, again, shift, rises, read_after))
     return read_positions(folder, period, done, shift, rises, read_after)
@@ -435,38 +457,151 @@ def sweep_errors(rows, carry, record):
     return figures.count_errors(k, cr, cn), figures.switch_margins(theta, cr, cn)
 
 
+# SEED RUNS
+# Every FinFET of our own cells gets a fixed-seed threshold shift, and each seed runs REF
+# only through windows around the positions where CR or CN changes in the nominal sweep of
+# the same corner. A window end that differs from the nominal sweep widens its window
+# for another round, so every change of a seed lies inside the positions it ran.
+SEEDS = range(1, 11)
+SEED_SWEEPS = ((3.2, 15), (4.8, 15), (4.8, 31))
+SEED_WIDTH = 2
+WIDEN = 2
+WIDEN_ROUNDS = 4
+# Seed positions sit where a flop resolves late, and there a paused check that resumes
+# costs more than running the whole window, so they run it without a check.
+WHOLE_WINDOW = REF_DELAY_GUESS + SETTLE_TAIL
+
+
+def seed_sweep(folder, ghz, carry, seed, nominal):
+    nominal_cr = np.array([row[2] for row in nominal])
+    nominal_cn = np.array([row[3] for row in nominal])
+    if [row[0] for row in nominal] != list(range(len(nominal))):
+        raise spice.SimulationError(f"nominal sweep {tag(ghz)} carry {carry} is not complete")
+    netlist = seed_netlist(seed)
+    todo = figures.change_windows(nominal_cr, nominal_cn, SEED_WIDTH)
+    rows, shared, lag = [], None, None
+    for number in range(WIDEN_ROUNDS + 1):
+        result = sweep_run(Path(folder) / f"round{number}", ghz, carry, todo, netlist, WHOLE_WINDOW, shared)
+        rows = sorted(rows + result["rows"])
+        shared = result["shared"]
+        lag = result["lag"] if lag is None else lag
+        escaped = figures.escaped_ends([row[0] for row in rows], [row[2] for row in rows],
+                                       [row[3] for row in rows], nominal_cr, nominal_cn)
+        todo = figures.widen([row[0] for row in rows], escaped, WIDEN, len(nominal))
+        if not todo or number == WIDEN_ROUNDS:
+            break
+    return dict(rows=rows, lag=lag, escapes=len(escaped))
+
+
+def seed_figures(result, carry, record):
+    rows = result["rows"]
+    figures.write_sweep(record, [row[1] for row in rows], [row[2] for row in rows],
+                        [row[3] for row in rows])
+    theta, cr, cn = figures.load_sweep(record)
+    seen = set(figures.select_count(figures.tdc_codes(theta), cr, cn).tolist())
+    if not {carry, (carry + 1) % 32} <= seen:
+        raise spice.SimulationError(f"{record}: saw counts {sorted(seen)}")
+    return figures.gapped_count_errors(theta, cr, cn), figures.switch_margins(theta, cr, cn)
+
+
+def nominal_record(folder, ghz, carry):
+    """Nominal rows of an earlier run of the bench, for a run of the seeds alone."""
+    theta, cr, cn = figures.load_sweep(Path(folder) / f"sweep_{tag(ghz)}_carry{carry}.csv")
+    return dict(rows=[(index, *row) for index, row in enumerate(zip(theta, cr, cn))])
+
+
+def report_seeds(root, results, seeds):
+    total = escapes = count = 0
+    least, lags = {}, {}
+    for ghz, carry in SEED_SWEEPS:
+        errors = 0
+        for seed in seeds:
+            result = results[("seed", ghz, carry, seed)]
+            found, margins = seed_figures(result, carry, root / f"seed{seed}_{tag(ghz)}_carry{carry}.csv")
+            errors += found
+            escapes += result["escapes"]
+            count += len(result["rows"])
+            lags.setdefault(ghz, []).extend(result["lag"])
+            for name, value in margins.items():
+                key = (name, ghz)
+                least[key] = min(value, least.get(key, value))
+        total += errors
+        print(f"count_errors_seeds_{tag(ghz)}_carry{carry} = {errors}")
+    print(f"count_errors_seeds = {total}")
+    print(f"seeds = {len(seeds)}")
+    print(f"seed_positions = {count}")
+    print(f"seed_window_escapes = {escapes}")
+    for (name, ghz), value in sorted(least.items(), key=lambda item: (item[0][1], item[0][0])):
+        print(f"seed_margin_{name}_ui_{tag(ghz)} = {value:.4f}")
+    print(f"seed_margin_ui = {min(least.values()):.4f}")
+    for ghz, values in sorted(lags.items()):
+        print(f"seed_ckv_lag_min_ui_{tag(ghz)} = {min(values):.4f}")
+        print(f"seed_ckv_lag_max_ui_{tag(ghz)} = {max(values):.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--folder", default=None)
     parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    parser.add_argument("--seeds", type=int, default=len(SEEDS))
+    parser.add_argument("--nominal", default=None,
+                        help="run the seeds alone on the sweep records of an earlier run in this folder")
     args = parser.parse_args()
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
     corner = spice.corner_name()
     root = Path(args.folder or os.environ.get("SIGNOFF_DIR") or f"build/sampler/{corner}")
+    seeds = list(SEEDS)[:args.seeds]
 
     timing_ghz = list(SWEEP_GHZ) + ([FMAX_GHZ[corner]] if corner in FMAX_GHZ else [])
     start, cpu = clock.time(), os.times()
-    jobs = {}
-    # Longest first, so that no worker is left alone with a whole sweep at the end
-    with ThreadPoolExecutor(args.workers) as pool:
-        for ghz in SWEEP_GHZ:
-            _, count = positions(ghz)
-            for carry in CARRIES:
-                folder = root / f"sweep_{tag(ghz)}_carry{carry}"
-                jobs[(ghz, carry)] = pool.submit(sweep_run, folder, ghz, carry, list(range(count)))
-        for ghz in timing_ghz:
-            jobs[("timing", ghz)] = pool.submit(timing_run, root / f"timing_{tag(ghz)}", ghz)
-        results = {key: job.result() for key, job in jobs.items()}
+    jobs, seed_jobs = {}, {}
 
+    def queue_seeds(pool, ghz, carry, nominal):
+        for seed in seeds:
+            folder = root / f"seed{seed}_{tag(ghz)}_carry{carry}"
+            seed_jobs[("seed", ghz, carry, seed)] = pool.submit(
+                seed_sweep, folder, ghz, carry, seed, nominal["rows"])
+
+    # Longest first, so that no worker is left alone with a whole sweep at the end. The seeds
+    # of a sweep are queued once its nominal sweep has given their windows.
+    with ThreadPoolExecutor(args.workers) as pool:
+        if args.nominal:
+            for ghz, carry in SEED_SWEEPS:
+                queue_seeds(pool, ghz, carry, nominal_record(args.nominal, ghz, carry))
+        else:
+            for ghz in SWEEP_GHZ:
+                _, count = positions(ghz)
+                for carry in CARRIES:
+                    folder = root / f"sweep_{tag(ghz)}_carry{carry}"
+                    jobs[(ghz, carry)] = pool.submit(sweep_run, folder, ghz, carry, list(range(count)))
+            for ghz in timing_ghz:
+                jobs[("timing", ghz)] = pool.submit(timing_run, root / f"timing_{tag(ghz)}", ghz)
+            for done in as_completed(list(jobs.values())):
+                key = next(key for key, job in jobs.items() if job is done)
+                if key in SEED_SWEEPS:
+                    queue_seeds(pool, *key, done.result())
+        results = {key: job.result() for key, job in jobs.items()}
+        results.update({key: job.result() for key, job in seed_jobs.items()})
+
+    if not args.nominal:
+        report_nominal(root, results, timing_ghz)
+    if seeds:
+        report_seeds(root, results, seeds)
+    end = os.times()
+    print(f"wall_s = {clock.time() - start:.1f}")
+    print(f"cpu_minutes = {(end.children_user - cpu.children_user + end.user - cpu.user) / 60:.2f}")
+
+
+def report_nominal(root, results, timing_ghz):
     print("note: the TDC code k is taken from the REF_B phase measured against P0, "
           "and the tdc cell itself is not simulated")
     total = 0
     for ghz in SWEEP_GHZ:
         least = {}
         for carry in CARRIES:
-            rows = results[(ghz, carry)]
+            rows = results[(ghz, carry)]["rows"]
             errors, margins = sweep_errors(rows, carry, root / f"sweep_{tag(ghz)}_carry{carry}.csv")
             total += errors
             print(f"count_errors_{tag(ghz)}_carry{carry} = {errors}")
@@ -475,7 +610,8 @@ def main():
         for name, value in least.items():
             print(f"margin_{name}_ui_{tag(ghz)} = {value:.4f}")
     print(f"count_errors = {total}")
-    rows = [row for key, result in results.items() if key[0] != "timing" for row in result]
+    rows = [row for key, result in results.items() if key[0] not in ("timing", "seed")
+            for row in result["rows"]]
     print(f"sweep_positions = {len(rows)}")
     print(f"sweep_positions_full_window = {sum(row[4] == 'full' for row in rows)}")
     held = 0
@@ -489,9 +625,6 @@ def main():
         print(f"counter_errors_{name} = {timing['errors']}")
         held += timing["held_errors"]
     print(f"held_errors = {held}")
-    end = os.times()
-    print(f"wall_s = {clock.time() - start:.1f}")
-    print(f"cpu_minutes = {(end.children_user - cpu.children_user + end.user - cpu.user) / 60:.2f}")
 
 
 if __name__ == "__main__":

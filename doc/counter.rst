@@ -184,13 +184,79 @@ not put several positions in one transient, because the REF flops would hold the
 position before and kick back onto the counter. Full copies of the circuit in one deck would
 cost as much per time point as separate runs, because device evaluation dominates.
 
-The least margin is 0.111 UI, at ss and 4.8 GHz, where CR settles late. The tdc samples about
-10 ps after REF_B at tt (TDC design note, Measured figures), which is 0.05 UI at 4.8 GHz. That
-offset is not in this bench and is covered by the margins above.
+The least margin is 0.111 UI, at ss and 4.8 GHz, where CR settles late. The bench takes k from
+REF_B itself, but the tdc decides 14.5, 23.1 and 8.1 ps after REF_B's 50 % crossing at tt, ss
+and ff (TDC design note, Measured figures), which is 0.070, 0.111 and 0.039 UI at 4.8 GHz. In
+the product every code switch therefore falls that much earlier in REF than in this bench, so
+cr_settle and cn_valid shrink by the aperture and cr_hold grows by it. At ss and 4.8 GHz this
+leaves the nominal cr_settle with about 0.000 UI and cn_valid with about 0.018 UI, and in the
+worst mismatch seed (Mismatch seeds below) cr_settle falls 0.012 UI short. We have not simulated
+the sampler and the tdc together, and the margins of this bench do not cover the aperture at ss.
 
 With the 2 ps step and the default charge tolerance, 40 ff positions in 21 groups stopped on a
 timestep too small at the end of a P0 edge and ran again at a 1 ps step. With the tighter
 tolerance none stops at any corner, and the 1 ps retry stays for a position that does.
+
+Mismatch seeds
+--------------
+
+The sampler bench also runs ten fixed seeds (1 to 10) at every corner. In each seed every
+FinFET of ckv_buffer, tspc_counter, counter_sampler and ref_buffer has its own threshold shift
+(delvtrand), drawn with a sigma of 20 mV divided by the square root of its fin count. Each
+instance gets its own copy of its subckt, so the ten REF flops and the five CN flops all
+differ. The kit inverters of the logic inputs and the TDC clock load stay nominal.
+
+A whole sweep per seed would cost about 17 CPU minutes, so a seed runs REF only where a count
+can change. We take every position at which CR or CN changes in the nominal sweep of the same
+corner, and the seed runs the two positions on either side of each change in the same 1 ps
+steps, with the same shared start and restarts. A seed position runs the whole 78 ps window
+without an early check, because near a change the flops resolve late and a check that resumes
+costs more than it saves. When the first or last position of a window differs from the nominal
+sweep, the change has moved past it, and the window grows by two positions on that side and
+runs again, up to four times. A change still outside its window is counted in
+seed_window_escapes. Between the windows we take CR and CN to hold the values that the window
+ends share with the nominal sweep, so the count errors and switch margins of a seed come from its
+windows.
+Across a gap the count check compares C + xi less the TDC steps that REF has moved, which is the
+same at every position of a correct sweep and reduces to count_errors where there is no gap.
+
+Each seed runs three sweeps: carries 15 and 31 at 4.8 GHz (the project rows) and carry 15 at
+3.2 GHz. Carry 15 holds the three changes that set the switch margins: CR bit 4 rising first
+(cr_hold), CR bits 0 to 3 falling last (cr_settle) and CN bit 0 rising (cn_valid). Carry 31 adds
+every CR bit falling. A seed's CKV lag is measured at the first P0 edge of each of its shared
+runs.
+
+The window width only sets the cost, because a change that moves further is followed by the
+widening. Against the nominal sweep of the same run, the switch margins of the ten seeds moved
+with a standard deviation of 0.9 to 1.7 ps at tt, 1.2 to 2.2 ps at ss and 0.7 to 1.3 ps at ff,
+and by 2.3, 3.6 and 2.1 ps at most. Of the 30 seed sweeps, 21 widened once and one twice at tt,
+18 once and six twice at ss, and 15 once at ff. The least nominal margin is 0.111 UI (23 ps,
+cr_settle at ss and 4.8 GHz), several times the largest move.
+
+The seeds do not cover positions outside their windows, which are judged on the nominal sweep
+only, carry 4 at either frequency, carry 31 at 3.2 GHz, the held check over 4 ns, the counter
+settling and CN clock to output over 38 cycles, or the counter at its highest frequency.
+
+=====================================  =============  =============  =============
+Figure, ten seeds                      tt             ss             ff
+=====================================  =============  =============  =============
+count_errors_seeds, three sweeps       0              0              0
+seed_window_escapes                    0              0              0
+Least cr_settle, 3.2 / 4.8 GHz (UI)    0.242/0.177    0.189/0.099    0.277/0.226
+Least cn_valid, 3.2 / 4.8 GHz (UI)     0.249/0.189    0.198/0.112    0.282/0.237
+Least cr_hold, 3.2 / 4.8 GHz (UI)      0.177/0.206    0.190/0.221    0.167/0.191
+CKV lag, 3.2 GHz (UI)                  0.0711-0.0779  0.0849-0.0922  0.0601-0.0667
+CKV lag, 4.8 GHz (UI)                  0.0945-0.1026  0.1134-0.1225  0.0803-0.0875
+Seed positions run                     392            464            380
+CPU minutes, whole bench               29.7           29.8           28.6
+=====================================  =============  =============  =============
+
+The figures come from one run of the bench at each corner outside signoff, with three workers
+on a machine shared with other runs (schematic). Their nominal figures differ from the Sweep
+table by 0.001 UI at most, and their CPU minutes exceed those of the nominal bench in the Sweep
+table by about 5.4 to 7.3. A run of the seeds alone at tt, on the sweep records of an earlier
+run, took 6.91 CPU minutes. At ss and 4.8 GHz the CKV lag of seeds 2 and 5 reaches 0.1225 and
+0.1216 UI, beyond the 0.12 UI of the Timing table, while no seed shows a count error.
 
 Simulation notes
 ----------------
@@ -207,3 +273,6 @@ Simulation notes
   still stops is run again at 1 ps.
 - A transient paused with stop when and resumed starts its step again small, which costs about
   four time points, so each position pauses only once, at its check time.
+- The CN flop's first node (X) floats while CKV is low and its D is high, so the preset holds it
+  too. Left to the operating point it came out high in seed 1 at tt, and CN bit 3 then read 0
+  until the first CKV fall.

@@ -222,11 +222,17 @@ def load_sweep(path):
 
 # SWITCH MARGINS
 def unwrap(theta):
-    """Phases of a sweep that moves later each step, made continuous across P0's edge."""
+    """Phases of a sweep that moves later each step, made continuous across P0's edge.
+
+    A sweep passes one P0 edge at most, and with gaps between windows the phase can fall by
+    less than half a period there, so every fall counts as that edge.
+    """
     theta = np.asarray(theta, dtype=float)
     tdc_codes(theta)
-    jumps = np.concatenate([[0], np.cumsum(np.diff(theta) < -0.5)])
-    out = theta + jumps
+    falls = np.diff(theta) < 0
+    if np.count_nonzero(falls) > 1:
+        raise ValueError("theta falls more than once, so the sweep does not move later at every step")
+    out = theta + np.concatenate([[0], np.cumsum(falls)])
     if np.any(np.diff(out) <= 0):
         raise ValueError("theta does not move later at every step")
     return out
@@ -294,3 +300,93 @@ def continue_pwl(corners, shift):
     later = corners[corners[:, 0] > shift]
     points = [(0.0, float(np.interp(shift, corners[:, 0], corners[:, 1])))]
     return points + [(time - shift, level) for time, level in later]
+
+
+# SEED WINDOWS
+def runs_of(indices, size):
+    """Sorted position indices cut into runs of consecutive values, each at most size long."""
+    indices = [int(index) for index in indices]
+    if not indices or size < 1 or any(b <= a for a, b in zip(indices, indices[1:])):
+        raise ValueError("indices must be a non-empty increasing sequence and size at least 1")
+    runs = [[indices[0]]]
+    for index in indices[1:]:
+        if index == runs[-1][-1] + 1 and len(runs[-1]) < size:
+            runs[-1].append(index)
+        else:
+            runs.append([index])
+    return runs
+
+
+def change_windows(cr, cn, width):
+    """Indices within width positions of a change of CR or CN in a nominal sweep.
+
+    A change between positions i - 1 and i opens the window i - width .. i + width - 1, so
+    width positions on either side keep the nominal values. Overlapping windows merge.
+    """
+    cr = _codes(cr, "CR", MODULUS)
+    cn = _codes(cn, "CN", MODULUS)
+    if cr.size != cn.size or cr.size < 2 or width < 1:
+        raise ValueError("CR and CN must be equal sweeps of two or more positions, width at least 1")
+    changes = np.flatnonzero((cr[1:] != cr[:-1]) | (cn[1:] != cn[:-1])) + 1
+    if changes.size == 0:
+        raise ValueError("the sweep has no change of CR or CN")
+    chosen = set()
+    for change in changes:
+        chosen.update(range(max(change - width, 0), min(change + width, cr.size)))
+    return sorted(chosen)
+
+
+def escaped_ends(indices, cr, cn, nominal_cr, nominal_cn):
+    """Window ends whose CR or CN differ from the nominal sweep at the same index.
+
+    indices are the positions run with a seed, in order, and nominal_cr and nominal_cn cover
+    the whole nominal sweep. A differing end means a change left its window.
+    """
+    indices = np.asarray(indices)
+    cr, cn = _codes(cr, "CR", MODULUS), _codes(cn, "CN", MODULUS)
+    nominal_cr, nominal_cn = _codes(nominal_cr, "CR", MODULUS), _codes(nominal_cn, "CN", MODULUS)
+    if not indices.size == cr.size == cn.size or nominal_cr.size != nominal_cn.size:
+        raise ValueError("indices, CR and CN differ in length")
+    if indices.min() < 0 or indices.max() >= nominal_cr.size:
+        raise ValueError("an index lies outside the nominal sweep")
+    ends = set()
+    for run in runs_of(indices, indices.size):
+        ends.update((run[0], run[-1]))
+    where = {int(index): number for number, index in enumerate(indices)}
+    return [end for end in sorted(ends)
+            if cr[where[end]] != nominal_cr[end] or cn[where[end]] != nominal_cn[end]]
+
+
+def widen(indices, ends, width, count):
+    """Positions that extend each run of indices by width beyond its escaped ends, within 0..count - 1."""
+    runs = runs_of(indices, len(indices))
+    taken = set(int(index) for index in indices)
+    added = set()
+    for run in runs:
+        if run[0] in ends:
+            added.update(range(max(run[0] - width, 0), run[0]))
+        if run[-1] in ends:
+            added.update(range(run[-1] + 1, min(run[-1] + width + 1, count)))
+    return sorted(added - taken)
+
+
+def base_count(theta, cr, cn):
+    """C + xi less the TDC steps REF has moved since the sweep's first P0 edge, modulo 32.
+
+    It is the same at every position of a correct sweep, with or without gaps between the
+    positions, because C + xi moves by one TDC step exactly when REF crosses a code boundary.
+    """
+    periods = np.round(unwrap(theta) - np.asarray(theta, dtype=float))
+    k = tdc_codes(theta)
+    steps = k + periods * tdc_code.STEPS
+    return (variable_phase(k, cr, cn) - (steps + 0.5) / tdc_code.STEPS) % MODULUS
+
+
+def gapped_count_errors(theta, cr, cn):
+    """Neighbouring positions of a sweep with gaps whose base counts differ."""
+    base = base_count(theta, cr, cn)
+    if base.size < 2:
+        raise ValueError("a sweep needs at least two REF positions")
+    steps = np.abs(np.diff(base))
+    steps = np.minimum(steps, MODULUS - steps)
+    return int(np.count_nonzero(steps > TOLERANCE))

@@ -2,6 +2,7 @@ import importlib.util
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 PATH = Path(__file__).resolve().parent.parent / "benches" / "sampler.py"
@@ -59,10 +60,82 @@ def test_restart_holds_every_net_and_tightens_the_charge_tolerance(bench, monkey
 def test_groups_run_at_the_restart_step(bench, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     decks = []
-    monkeypatch.setattr(bench, "deck", lambda body, control: "\n".join(control))
+    monkeypatch.setattr(bench, "deck", lambda body, control, netlist=None: "\n".join(control))
     monkeypatch.setattr(bench.spice, "run", lambda deck, folder, name: decks.append(deck))
     monkeypatch.setattr(bench, "read_positions", lambda *args: [])
     bench.group_run(tmp_path, "", 1e-9 / 3.2, 0.0, [3, 4], [])
     steps = re.findall(r"^tran \S+ \S+ 0 (\S+)$", decks[0], re.M)
     assert steps == ["3e-12", "3e-12"]
     assert bench.max_step(1e-9 / 3.2) != bench.RESTART_STEP
+
+
+def fake_seed(bench, monkeypatch, change):
+    """A seed whose CR changes at index change, against a nominal change at 20."""
+    calls = []
+
+    def sweep_run(folder, ghz, carry, indices, netlist, read_after, shared):
+        calls.append(list(indices))
+        rows = [(index, 0.5 + index / 40, 5 if index < change else 6, 5, "full", None) for index in indices]
+        return dict(rows=rows, lag=np.array([0.1]), read_after=read_after, shared=shared)
+
+    monkeypatch.setattr(bench, "seed_netlist", lambda seed: "* seed netlist")
+    monkeypatch.setattr(bench, "sweep_run", sweep_run)
+    nominal = [(index, 0.5 + index / 40, 5 if index < 20 else 6, 5, "short", None) for index in range(40)]
+    return calls, nominal
+
+
+@pytest.mark.parametrize("change, widened", [(25, [[22, 23], [24, 25]]), (15, [[16, 17], [14, 15]]), (21, [])])
+def test_a_seed_window_widens_toward_its_change(bench, monkeypatch, tmp_path, change, widened):
+    calls, nominal = fake_seed(bench, monkeypatch, change)
+    result = bench.seed_sweep(tmp_path, 4.8, 15, 1, nominal)
+    assert calls == [[18, 19, 20, 21]] + widened
+    assert result["escapes"] == 0
+    assert [row[0] for row in result["rows"]] == sorted(sum(calls, []))
+
+
+def test_a_seed_change_beyond_every_round_is_an_escape(bench, monkeypatch, tmp_path):
+    calls, nominal = fake_seed(bench, monkeypatch, 39)
+    result = bench.seed_sweep(tmp_path, 4.8, 15, 1, nominal)
+    assert len(calls) == bench.WIDEN_ROUNDS + 1
+    assert result["escapes"] == 1
+
+
+def test_a_seed_needs_the_whole_nominal_sweep(bench, monkeypatch, tmp_path):
+    calls, nominal = fake_seed(bench, monkeypatch, 20)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.seed_sweep(tmp_path, 4.8, 15, 1, nominal[1:])
+
+
+def window_rows(bench, indices):
+    theta, cr, cn = bench.figures.load_sweep(Path(__file__).parent / "cases" / "sampler_sweep_carry15.csv")
+    return [(index, theta[index], cr[index], cn[index], "full", None) for index in indices]
+
+
+def test_seed_figures_of_windows(bench, tmp_path):
+    rows = window_rows(bench, [2, 3, 4, 5, 26, 27, 28, 29])
+    errors, margins = bench.seed_figures(dict(rows=rows), 15, tmp_path / "seed.csv")
+    assert errors == 0
+    assert margins["cr_settle"] == pytest.approx(1.4 - 1.1875)
+    assert margins["cn_valid"] == pytest.approx(0.9 - 0.5875)
+    rows[-1] = rows[-1][:3] + (16,) + rows[-1][4:]
+    assert bench.seed_figures(dict(rows=rows), 15, tmp_path / "seed.csv")[0] == 1
+
+
+def test_seed_figures_fail_without_the_carry(bench, tmp_path):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.seed_figures(dict(rows=window_rows(bench, [2, 3, 4, 5])), 15, tmp_path / "seed.csv")
+
+
+def test_seeds_follow_their_nominal_sweeps(bench, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    seeded = []
+    monkeypatch.setattr(bench, "sweep_run", lambda folder, ghz, carry, indices: dict(rows=[(ghz, carry)]))
+    monkeypatch.setattr(bench, "timing_run", lambda folder, ghz: {})
+    monkeypatch.setattr(bench, "seed_sweep", lambda folder, ghz, carry, seed, rows: seeded.append(
+        (ghz, carry, seed, rows[0])))
+    monkeypatch.setattr(bench, "report_nominal", lambda *args: None)
+    monkeypatch.setattr(bench, "report_seeds", lambda *args: None)
+    monkeypatch.setattr(bench.sys, "argv", ["sampler.py", "--folder", str(tmp_path), "--seeds", "2"])
+    bench.main()
+    expected = [(ghz, carry, seed, (ghz, carry)) for ghz, carry in bench.SEED_SWEEPS for seed in (1, 2)]
+    assert sorted(seeded) == sorted(expected)

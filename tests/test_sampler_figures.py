@@ -267,3 +267,99 @@ def test_check_time():
     assert figures.check_time([None, None], 4e-12) is None
     with pytest.raises(ValueError):
         figures.check_time([np.nan], 4e-12)
+
+
+# SEED WINDOWS
+def carry_record():
+    return figures.load_sweep(CASES / "sampler_sweep_carry15.csv")
+
+
+WINDOW = [2, 3, 4, 5, 26, 27, 28, 29]
+
+
+def test_runs_split_at_gaps_and_at_the_length():
+    assert figures.runs_of([1, 2, 3, 7, 8], 2) == [[1, 2], [3], [7, 8]]
+    assert figures.runs_of([5], 8) == [[5]]
+    for bad in ([], [3, 2], [1, 1]):
+        with pytest.raises(ValueError):
+            figures.runs_of(bad, 8)
+    with pytest.raises(ValueError):
+        figures.runs_of([1], 0)
+
+
+def test_change_windows_of_the_carry_sweep():
+    _, cr, cn = carry_record()
+    assert figures.change_windows(cr, cn, 2) == WINDOW
+    assert figures.change_windows([1, 2, 2, 3], [0, 0, 0, 0], 2) == [0, 1, 2, 3]
+    with pytest.raises(ValueError):
+        figures.change_windows([1, 1], [1, 1], 2)
+    with pytest.raises(ValueError):
+        figures.change_windows([1, 2], [1], 2)
+
+
+def test_windows_keep_the_count_errors_and_margins():
+    theta, cr, cn = carry_record()
+    assert figures.gapped_count_errors(theta[WINDOW], cr[WINDOW], cn[WINDOW]) == 0
+    assert figures.switch_margins(theta[WINDOW], cr[WINDOW], cn[WINDOW]) == pytest.approx(
+        figures.switch_margins(theta, cr, cn))
+
+
+def test_gapped_count_errors_equal_count_errors_on_a_whole_sweep():
+    theta, cr, cn = carry_record()
+    k = figures.tdc_codes(theta)
+    wrong = cr.copy()
+    wrong[12] += 1
+    for bus_r, bus_n in ((cr, cn), (wrong, cn), (cn, cr), (cr, cn - 1)):
+        assert figures.gapped_count_errors(theta, bus_r, bus_n) == figures.count_errors(k, bus_r, bus_n)
+    assert figures.gapped_count_errors(theta, wrong, cn) == 2
+
+
+def test_gapped_count_errors_across_a_gap():
+    theta, cr, cn = carry_record()
+    theta, cr, cn = theta[WINDOW], cr[WINDOW].copy(), cn[WINDOW].copy()
+    # one count lost between the windows
+    late = (cr + np.array([0, 0, 0, 0, 1, 1, 1, 1])) % 32, (cn + np.array([0, 0, 0, 0, 1, 1, 1, 1])) % 32
+    assert figures.gapped_count_errors(theta, *late) == 1
+    # a wrong count at either end counts once, and only on the bus the code selects
+    first, last = cr.copy(), cn.copy()
+    first[0] = 13
+    last[-1] = 16
+    assert figures.gapped_count_errors(theta, first, cn) == 1
+    assert figures.gapped_count_errors(theta, cr, last) == 1
+    assert figures.gapped_count_errors(theta, cr, np.where(np.arange(8) == 0, 13, cn)) == 0
+    assert figures.gapped_count_errors(theta, np.where(np.arange(8) == 7, 17, cr), cn) == 0
+
+
+def test_gapped_count_errors_need_an_ordered_sweep():
+    theta, cr, cn = carry_record()
+    with pytest.raises(ValueError):
+        figures.gapped_count_errors(theta[WINDOW][::-1], cr[WINDOW][::-1], cn[WINDOW][::-1])
+    with pytest.raises(ValueError):
+        figures.gapped_count_errors(theta[:1], cr[:1], cn[:1])
+    with pytest.raises(ValueError):
+        figures.gapped_count_errors(theta[:3], cr[:3], cn[:2])
+
+
+def test_escaped_ends_on_either_side():
+    _, cr, cn = carry_record()
+    seed_cr, seed_cn = cr[WINDOW].copy(), cn[WINDOW].copy()
+    assert figures.escaped_ends(WINDOW, seed_cr, seed_cn, cr, cn) == []
+    # CN two positions early, CR one position late
+    seed_cn[0] = 15
+    assert figures.escaped_ends(WINDOW, seed_cr, seed_cn, cr, cn) == [2]
+    seed_cr[-1] = 15
+    assert figures.escaped_ends(WINDOW, seed_cr, seed_cn, cr, cn) == [2, 29]
+    with pytest.raises(ValueError):
+        figures.escaped_ends([2, 40], seed_cr[:2], seed_cn[:2], cr, cn)
+    with pytest.raises(ValueError):
+        figures.escaped_ends(WINDOW, seed_cr[:3], seed_cn, cr, cn)
+
+
+def test_widen_on_either_side_within_the_sweep():
+    assert figures.widen(WINDOW, [2], 4, 40) == [0, 1]
+    assert figures.widen(WINDOW, [29], 4, 40) == [30, 31, 32, 33]
+    assert figures.widen(WINDOW, [5, 26], 4, 40) == [6, 7, 8, 9, 22, 23, 24, 25]
+    assert figures.widen([2, 3, 4, 5, 8, 9], [5], 4, 40) == [6, 7]
+    assert figures.widen([10], [10], 2, 40) == [8, 9, 11, 12]
+    assert figures.widen([0, 1], [0], 4, 40) == []
+    assert figures.widen(WINDOW, [], 4, 40) == []
