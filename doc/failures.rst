@@ -28,6 +28,9 @@ TDC
 - **Kickback moved the mid-rail reference** and skewed rising against falling ring edges by 11 ps. A 10 fF capacitor on VM brought that to 4.4 ps.
 - **The mid-rail reference could not follow the ring.** The dco's edges are uneven at mid-rail (P0 is high for 0.53 of a period at tt), and the level where the ring edges are evenly spaced is 0.41, 0.37 and 0.45 V at tt, ss and ff. A self-biased inverter moves only about 25 mV over the corners. VM is now set by five small OTAs, one per ring node, that hold VM where the nodes are high half the time.
 - **Wider input pairs pulled the ring.** Input pairs of 8 fins would cut the samplers' offset, but their kickback moved the ring by about 3 ps at every REF edge. The pairs stay at 2 fins, so the mismatch row is not met yet.
+- **Scaled dummies overcorrected the load.** With 8-fin input pairs and 4-fin rvt dummies the ring ran 0.55 to 0.60 % slower with REF_B high at every corner. Dummies of 2 and 3 fins, and a mixed rvt and sram pair, each balanced one corner only. The product keeps the 2-fin pairs.
+- **An 8-fin seed still read 3.78 ps.** The 2-fin latch and load pairs behind the larger inputs keep part of the offset (about 19 mV in seed 2 at tt).
+- **The tdc bench's seed search leaves 12 to 14 ps brackets.** It starts every seed from the nominal edges with a 0.012 UI span and three rounds, which does not follow an edge that moved further. A whole nominal search for each seed closes the brackets to 1 to 2 ps at 12 to 14 CPU minutes a seed, which is outside any CI budget.
 - **REF pulled the ring by 10 ps at ss.** The samplers' pmos inputs have a channel while REF_B is low and the nmos inputs while it is high, so the ring ran 0.49 % faster over each high half of REF (model bench at ss: pull_rising_ps 10.1, spur -32.8 dBc). The ring's phase advance ramped from the rising REF edge to the falling one, so this was a load change and not a kick. A 1-fin rvt nmos on each input, drain and source on TAIL, evens the load (model bench at ss, build/dev run: pull_rising_ps 1.39, spur -49.2 dBc).
 - **The crossing samplers decide 4 to 6 ps late.** A lean (VDD on the crossing samplers' bypass gate, NBYN at 25 nm) balances the two crossings against each other but does not remove their common lateness against the ring edges. Two-inverter clock buffers, one for each group of five samplers, now clock the crossing group 5.6 ps after the threshold group at tt (7.2 at ss, 4.6 at ff). A buffer on the crossing group alone could not be made shorter than 11 ps at tt, because of REF_B's own edge, and it overshot: the crossing edges then came 3 ps early, and the ring edges scattered over 5.4 ps.
 - **Sampler memory between REF edges.** Without a precharge of the StrongARM's source nodes, an edge moved by up to 1.8 ps between REF edges one and three DCO periods apart. Two 1-fin pmos now precharge SP and SN.

@@ -396,11 +396,22 @@ What is not met
   at tt, ss and ff, with no margin at ss and ff. The skew between the groups follows the
   corners only roughly (5.6, 7.2 and 4.6 ps), and the ring's rising and falling edges split by
   about 1.5 ps at ff.
-- The mismatch row: 6.2 ps worst over four seeds at tt for the ten ring phases, 12.8 ps for all
-  20, against 3 ps, with the samplers before the dummies and clock buffers. Meeting it needs
-  input pairs of 8 to 16 fins, and their dummies would have to grow with them so that the ring
-  load stays the same in both halves of REF. That was not done, and no seed has been run on the
-  present samplers.
+- The mismatch row. Three designs have been tried. The first-cut samplers read 12.0 ps with no
+  mismatch. The samplers with the servo-set mid-rail reference read 6.2 ps worst over four
+  seeds at tt, before the dummies and clock buffers. The present 2-fin samplers were run with
+  seeds 1 to 10 at tt (``benches/tdc.py --corner tt --seeds 10``, schematic, run outside CI), and
+  read 2.7 to 15.3 ps over the ten ring phases, but every seed ended with brackets 12 to 14 ps
+  wide, so these figures do not place single edges. The third design took the input pairs to 8
+  fins with the dummies, bypass pair and tail scaled with them (a patch in a separate tree, not
+  in the product). With no mismatch it put the ten ring phases within 1.50, 2.69 and 2.71 ps at
+  tt, ss and ff. Run through the whole nominal search for each seed (1 to 2 ps brackets,
+  12 to 14 CPU minutes a seed), seeds 1 and 2 read 2.36 and 3.78 ps at tt. In seed 2 the two
+  edges of one threshold sampler split by 2.7 ps, about 19 mV, which the 8-fin pairs alone do
+  not explain, so the unscaled 2-fin latch and load pairs carry part of the offset. The scaled
+  dummies also left the ring 0.55 to 0.60 % slower with REF_B high at every corner, and no rvt
+  dummy size balanced all three corners within the 0.07 % of the 2-fin samplers. With 8-fin
+  pairs the dco reaches 4.824 GHz at band 0, fine code 16, ss (5.782 GHz with the 2-fin pairs),
+  so larger pairs would also need a stronger ring.
 - The seed search. A seed starts from the nominal edges with a narrow bracket and few rounds,
   which does not follow an edge that moved further. The earlier seed runs had brackets 5 to 7
   ps wide, and seed 5 put two edges at the same phase.
