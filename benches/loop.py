@@ -6,7 +6,7 @@ import os
 import resource
 import sys
 import time
-from contextlib import contextmanager
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -267,24 +267,6 @@ def plot(model_phi, loop_phi, op, path, corner, measured_edges):
     fig.savefig(path)
 
 
-# COST
-class Cost:
-    """CPU minutes of the ngspice children, part by part."""
-
-    def __init__(self):
-        self.parts = {}
-
-    @contextmanager
-    def part(self, name):
-        start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        try:
-            yield
-        finally:
-            used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
-            self.parts[name] = self.parts.get(name, 0.0) + used / 60
-            print(f"cpu_minutes_{name} = {self.parts[name]:.2f}", flush=True)
-
-
 def announce(label, deck, t_end, max_step):
     """Devices and the least number of time points, printed before a run starts."""
     print(f"{label}: {behavioural.finfet_count(deck)} FinFETs, {behavioural.xspice_count(deck)}"
@@ -412,8 +394,9 @@ def preset_logic():
 
 
 # TRANSISTOR LOOP
-def run_loop(op, law, edges, cycles, folder):
-    """Transistor loop from the preset codes with the 0.5 UI step, for `cycles` REF cycles."""
+def run_loop(op, cycles, folder):
+    """Transistor loop from the preset codes with the 0.5 UI step, for `cycles` REF cycles.
+    Returns the phase error and the TDC code of the first sample."""
     deck = loop_deck(op, cycles)
     t_end = (RESET_CYCLES + cycles + 0.5) / F_REF
     label = "whole loop" if cycles == CYCLES else "transistor cycles"
@@ -430,16 +413,19 @@ def run_loop(op, law, edges, cycles, folder):
     if "Cannot open" in log or "failed to load" in log:
         raise spice.SimulationError("the logic library did not load")
     for key, value in behavioural.run_cost(log).items():
-        print(f"{'whole' if cycles == CYCLES else 'short'}_{key} = {value}")
+        print(f"{'whole' if cycles == CYCLES else 'short'}_{key} = {value}", flush=True)
     loop_phi = trace_phi(folder, cycles)
     _, rows = read_trace(Path(folder) / "logic_trace.txt")
+    return loop_phi, int(rows[0, 2])
 
+
+def loop_model(op, law, edges, cycles, first_code):
+    """The model's answer to the transistor loop's run."""
     # The model starts from the middle of the first sample's TDC bin.
-    model_phi = model.step_response(law["k_ui"], op["gain_q"] / 128, op["fine_q8"] / 256, NR,
-                                    step_ui=STEP_UI, cycles=max(cycles, figures.COMPARED),
-                                    ratios=law["ratios"], edges=edges, logic=preset_logic(),
-                                    start_phase=model.code_phase(int(rows[0, 2]), edges))
-    return loop_phi, model_phi
+    return model.step_response(law["k_ui"], op["gain_q"] / 128, op["fine_q8"] / 256, NR,
+                               step_ui=STEP_UI, cycles=max(cycles, figures.COMPARED),
+                               ratios=law["ratios"], edges=edges, logic=preset_logic(),
+                               start_phase=model.code_phase(first_code, edges))
 
 
 # BENCH
@@ -470,49 +456,68 @@ def main():
     corner = spice.corner_name()
     if not (ROOT / "build" / "cosim" / "adpll_cosim.so").exists():
         raise SystemExit("build/cosim/adpll_cosim.so missing: run make build")
-    cost = Cost()
     wall = time.time()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    if args.whole:
+        cycles, transistors, transistor_folder = CYCLES, "whole_loop", folder / "whole"
+    else:
+        cycles, transistors, transistor_folder = SHORT_CYCLES, "transistor_cycles", folder / "loop"
+    parts = spice.Parts()
+    parts.add("operating_point", folder / "dco")
+    parts.add("tdc_edges", folder / "tdc")
+    if not args.whole:
+        parts.add("counter_fit", folder / "counter")
+        parts.add("settling_run", folder / "settling")
+    parts.add(transistors, transistor_folder)
+    spent = lambda name: print(f"cpu_minutes_{name} = {parts.minutes(name):.2f}", flush=True)
 
-    with cost.part("operating_point"):
-        op = operating_point(folder / "dco", args.workers)
+    op = operating_point(folder / "dco", args.workers)
+    spent("operating_point")
     law = op["law"]
     print(f"dco_fit_period_ps = {law['t0'] * 1e12:.4f} + {law['tf'] * 1e12:.5f} n"
           f" + {law['tf2'] * 1e15:.4f}e-3 n^2 (fine units n, band {op['band']})")
     print(f"dco_fit_k_mhz = {law['k_ui'] * F_REF / 1e6:.4f}")
-    with cost.part("tdc_edges"):
+
+    # The transistor run needs the edges only for the model's answer, so it runs beside the
+    # edge search and the settling run. A failure of either part waits for the other to end.
+    with ThreadPoolExecutor(1) as side:
+        transistor_run = side.submit(run_loop, op, cycles, transistor_folder)
+
         measured = tdc_edges(op["band"], folder / "tdc", args.workers)
-    edges = None if measured is None else measured[0]
-    if edges is None:
-        print("tdc_edges = ideal k/20, mystic_tick/tdc_edges.py is not in the tree")
-    else:
-        print("tdc_edges_ui = " + " ".join(f"{e:.4f}" for e in edges))
-        print(f"tdc_aperture_ui = {measured[1]:.4f}")
+        spent("tdc_edges")
+        edges = None if measured is None else measured[0]
+        if edges is None:
+            print("tdc_edges = ideal k/20, mystic_tick/tdc_edges.py is not in the tree")
+        else:
+            print("tdc_edges_ui = " + " ".join(f"{e:.4f}" for e in edges))
+            print(f"tdc_aperture_ui = {measured[1]:.4f}")
+
+        if not args.whole:
+            counter = fit_counter(NR * F_REF, folder / "counter")
+            spent("counter_fit")
+            print("counter_fit_tclk_ps = " + " ".join(f"{t * 1e12:.2f}" for t in counter["tclk"]))
+            print(f"counter_fit_tedge_ps = {counter['tedge'] * 1e12:.2f}")
+
+            loop_phi, model_phi = settling_run(op, law, counter, edges, folder / "settling")
+            spent("settling_run")
+            print(f"lock_error_ui = {figures.lock_error_ui(loop_phi):.4f}")
+            print(f"step_mismatch_pct = {figures.step_mismatch_pct(model_phi, loop_phi):.2f}")
+            print(f"model_lock_error_ui = {figures.lock_error_ui(model_phi):.4f}")
+            save(folder / "settling_phase_error.csv", model_phi, loop_phi)
+
+        run_phi, first_code = transistor_run.result()
+    spent(transistors)
+    run_model = loop_model(op, law, edges, cycles, first_code)
 
     if args.whole:
-        with cost.part("whole_loop"):
-            loop_phi, model_phi = run_loop(op, law, edges, CYCLES, folder / "whole")
-        print(f"whole_lock_error_ui = {figures.lock_error_ui(loop_phi):.4f}")
-        print(f"whole_step_mismatch_pct = {figures.step_mismatch_pct(model_phi, loop_phi):.2f}")
-        print(f"model_lock_error_ui = {figures.lock_error_ui(model_phi):.4f}")
-        save(folder / "whole_phase_error.csv", model_phi[:CYCLES], loop_phi)
+        print(f"whole_lock_error_ui = {figures.lock_error_ui(run_phi):.4f}")
+        print(f"whole_step_mismatch_pct = {figures.step_mismatch_pct(run_model, run_phi):.2f}")
+        print(f"model_lock_error_ui = {figures.lock_error_ui(run_model):.4f}")
+        save(folder / "whole_phase_error.csv", run_model[:CYCLES], run_phi)
         if args.plot:
-            plot(model_phi[:CYCLES], loop_phi, op, args.plot, corner, edges is not None)
+            plot(run_model[:CYCLES], run_phi, op, args.plot, corner, edges is not None)
     else:
-        with cost.part("counter_fit"):
-            counter = fit_counter(NR * F_REF, folder / "counter")
-        print("counter_fit_tclk_ps = " + " ".join(f"{t * 1e12:.2f}" for t in counter["tclk"]))
-        print(f"counter_fit_tedge_ps = {counter['tedge'] * 1e12:.2f}")
-
-        with cost.part("settling_run"):
-            loop_phi, model_phi = settling_run(op, law, counter, edges, folder / "settling")
-        print(f"lock_error_ui = {figures.lock_error_ui(loop_phi):.4f}")
-        print(f"step_mismatch_pct = {figures.step_mismatch_pct(model_phi, loop_phi):.2f}")
-        print(f"model_lock_error_ui = {figures.lock_error_ui(model_phi):.4f}")
-        save(folder / "settling_phase_error.csv", model_phi, loop_phi)
-
-        with cost.part("transistor_cycles"):
-            short_phi, short_model = run_loop(op, law, edges, SHORT_CYCLES, folder / "loop")
-        short_model = short_model[:SHORT_CYCLES]
+        short_phi, short_model = run_phi, run_model[:SHORT_CYCLES]
         print(f"short_count_slips = {figures.count_slips(short_phi, SHORT_CYCLES)}")
         print(f"short_sign_ok = {figures.sign_ok(short_model, short_phi, SHORT_CYCLES)}")
         correction = figures.correction_ui(short_phi, SHORT_CYCLES)
@@ -523,11 +528,11 @@ def main():
         print(f"short_rms_difference_ui = "
               f"{figures.rms_difference_ui(short_model, short_phi, SHORT_CYCLES):.4f}")
         save(folder / "short_phase_error.csv", short_model, short_phi)
-
-    if not args.whole:
-        others = sum(v for k, v in cost.parts.items() if k != "transistor_cycles")
+        others = sum(parts.minutes(name) for name in parts.folders if name != transistors)
         print(f"cpu_minutes_without_transistor_cycles = {others:.2f}")
-    print(f"cpu_minutes = {sum(cost.parts.values()):.2f}")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - children
+    print(f"cpu_minutes = {used / 60:.2f}")
     print(f"wall_minutes = {(time.time() - wall) / 60:.1f}")
 
 
@@ -537,4 +542,5 @@ def save(path, model_phi, loop_phi):
 
 
 if __name__ == "__main__":
-    main()
+    with spice.whole_lines():
+        main()

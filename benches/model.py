@@ -263,22 +263,24 @@ def main():
     start = time.time()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
+    cost = spice.Parts()
+    cost.add("band law", folder / "bands")
+    cost.add("TDC edges", folder / "tdc")
+    cost.add("ring", folder / "ring", folder / "noise")
 
-    spent = {}
-
-    def stage(name, work):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        log(name)
-        result = work()
-        spent[name] = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
-        return result
-
+    # The edge search takes its band from the corner and not from the band law, so it runs
+    # beside the band law and the ring runs. A failure of either part waits for the other.
     log(f"corner {corner}")
-    bands = stage("band law", lambda: band_law(folder / "bands", args.workers))
-    law = bands["law"]
-    tdc = stage("TDC edges", lambda: tdc_edges.measure_edges(folder / "tdc", workers=args.workers))
+    with ThreadPoolExecutor(1) as side:
+        log("TDC edges")
+        search = side.submit(tdc_edges.measure_edges, folder / "tdc", workers=args.workers)
+        log("band law")
+        bands = band_law(folder / "bands", args.workers)
+        law = bands["law"]
+        log("ring")
+        ring = ring_figures(law, folder, args.workers)
+        tdc = search.result()
     edges = np.asarray(tdc["edges_ui"], dtype=float)
-    ring = stage("ring", lambda: ring_figures(law, folder, args.workers))
 
     log("model")
     lock = lock_figures(law, edges)
@@ -352,13 +354,14 @@ def main():
     mine = resource.getrusage(resource.RUSAGE_SELF)
     print(f"wall_s = {time.time() - start:.1f}")
     print(f"model_cpu_minutes = {(mine.ru_utime - own.ru_utime) / 60:.2f}")
-    for name, minutes in spent.items():
-        print(f"cpu_minutes_{name.lower().replace(' ', '_')} = {minutes:.2f}")
+    for name in ("band law", "TDC edges", "ring"):
+        print(f"cpu_minutes_{name.lower().replace(' ', '_')} = {cost.minutes(name):.2f}")
     print(f"cpu_minutes = {(end.ru_utime - cpu.ru_utime) / 60:.2f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        with spice.whole_lines():
+            main()
     except (spice.SimulationError, ValueError) as err:
         sys.exit(f"model bench failed: {err}")

@@ -1,8 +1,15 @@
 """Run ngspice decks for the benches, under signoff or on their own."""
 
+import io
 import os
 import re
+import select
+import signal
 import subprocess
+import sys
+import tempfile
+import threading
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -98,26 +105,159 @@ def run(deck, folder, name="run", timeout=3600):
     """Write deck to folder/name.sp, run ngspice in batch mode, and return its log.
 
     ngspice exits 0 after an aborted transient, so the log is read for errors and
-    for the end of the analysis.
+    for the end of the analysis. The run's user CPU goes to LEDGER under folder,
+    also when the run fails or times out.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
-    try:
-        proc = subprocess.run(
-            ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-            text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as err:
-        raise SimulationError(f"{folder / name}: ngspice timed out after {timeout} s") from err
-    log = proc.stdout + proc.stderr
+    returncode, log, seconds = child(["ngspice", "-b", f"{name}.sp"], folder, timeout)
+    LEDGER.add(folder, seconds)
+    if returncode is None:
+        raise SimulationError(f"{folder / name}: ngspice timed out after {timeout} s")
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|aborted|timestep too small|singular matrix", line, re.I)
            and "no error" not in line.lower()]
-    if proc.returncode != 0 or bad:
-        raise SimulationError(f"{folder / name}: ngspice failed: {bad[:3] or proc.returncode}")
+    if returncode != 0 or bad:
+        raise SimulationError(f"{folder / name}: ngspice failed: {bad[:3] or returncode}")
     return log
+
+
+# CPU ACCOUNTING
+def child(command, folder, timeout):
+    """Run command in folder and return its exit code (None on a time-out), its stdout and
+    stderr as one text, and its own user CPU seconds.
+
+    The child is reaped by wait4, because the children's rusage of the process mixes runs
+    that overlap in threads. Output goes to files, so a long log cannot fill a pipe.
+    """
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL,
+                                   stdout=out, stderr=err)
+        finished, status, usage = reap(process, timeout)
+        text = ""
+        for stream in (out, err):
+            stream.seek(0)
+            text += io.TextIOWrapper(io.BytesIO(stream.read())).read()
+    code = os.waitstatus_to_exitcode(status) if finished else None
+    return code, text, usage.ru_utime
+
+
+def reap(process, timeout):
+    """Wait for process for at most timeout seconds, kill it after that, and reap it."""
+    finished = False
+    try:
+        handle = os.pidfd_open(process.pid)
+        try:
+            poller = select.poll()
+            poller.register(handle, select.POLLIN)
+            finished = bool(poller.poll(timeout * 1000))
+        finally:
+            os.close(handle)
+    finally:
+        # Popen.kill would poll, and so reap, a child that has just ended
+        if not finished:
+            os.kill(process.pid, signal.SIGKILL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return finished, status, usage
+
+
+class Ledger:
+    """User CPU seconds of the finished ngspice runs, by run folder."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.runs = []
+
+    def add(self, folder, seconds):
+        with self.lock:
+            self.runs.append((Path(folder).resolve(), seconds))
+
+    def seconds(self, *folders):
+        """Seconds of the runs in any of folders or below them."""
+        roots = [Path(folder).resolve() for folder in folders]
+        with self.lock:
+            return sum(seconds for path, seconds in self.runs
+                       if any(path == root or root in path.parents for root in roots))
+
+
+LEDGER = Ledger()
+
+
+class Parts:
+    """CPU minutes of a bench's parts, each part the runs in its own folders.
+
+    Runs are counted by folder and not by thread, because the benches start their ngspice
+    runs from worker threads of their own. Two parts never share a folder.
+    """
+
+    def __init__(self, ledger=None):
+        self.ledger = LEDGER if ledger is None else ledger
+        self.folders = {}
+
+    def add(self, name, *folders):
+        if not folders:
+            raise ValueError(f"part {name} has no run folder")
+        folders = [Path(folder).resolve() for folder in folders]
+        for other, taken in self.folders.items():
+            for mine in folders:
+                for theirs in taken:
+                    if other != name and (mine == theirs or mine in theirs.parents
+                                          or theirs in mine.parents):
+                        raise ValueError(f"parts {name} and {other} share the folder {theirs}")
+        self.folders[name] = self.folders.get(name, []) + folders
+
+    def minutes(self, name):
+        return self.ledger.seconds(*self.folders[name]) / 60
+
+    def total(self):
+        return sum(self.minutes(name) for name in self.folders)
+
+
+class WholeLines(io.TextIOBase):
+    """A stream that passes on whole lines only, so lines printed by two threads never mix.
+
+    print writes its text and its line end in two calls, and another thread can write in
+    between. Each thread's text waits here until its line ends.
+    """
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.lock = threading.Lock()
+        self.pending = threading.local()
+
+    def write(self, text):
+        lines = getattr(self.pending, "text", "") + text
+        cut = lines.rfind("\n") + 1
+        self.pending.text = lines[cut:]
+        if cut:
+            with self.lock:
+                self.stream.write(lines[:cut])
+        return len(text)
+
+    def flush(self):
+        rest, self.pending.text = getattr(self.pending, "text", ""), ""
+        with self.lock:
+            self.stream.write(rest)
+            self.stream.flush()
+
+    def writable(self):
+        return True
+
+
+@contextmanager
+def whole_lines():
+    """Standard output in whole lines while the block runs."""
+    stream = sys.stdout
+    sys.stdout = WholeLines(stream)
+    try:
+        yield
+    finally:
+        sys.stdout.flush()
+        sys.stdout = stream
 
 
 # A step that collapses on a sharp REF edge passes with a charge tolerance far below the

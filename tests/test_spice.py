@@ -1,3 +1,12 @@
+import io
+import os
+import resource
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
 import pytest
 
 from mystic_tick import spice
@@ -58,3 +67,114 @@ def test_an_unknown_wire_load_fails(monkeypatch):
         monkeypatch.setenv("WIRE_LOAD", choice)
         with pytest.raises(spice.SimulationError):
             spice.header_text("tt")
+
+
+# CPU ACCOUNTING
+STUB = spice.ROOT / "tests" / "cases" / "ngspice_stub.py"
+
+
+@pytest.fixture
+def stub(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    path = folder / "ngspice"
+    path.write_text(STUB.read_text().replace("#!/usr/bin/env python3", f"#!{sys.executable}", 1))
+    path.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return tmp_path
+
+
+def test_run_records_its_own_child_cpu(stub):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log = spice.run("* busy 0.6\n.end\n", stub / "busy", "busy")
+    used = spice.LEDGER.seconds(stub / "busy")
+    assert 0.6 <= used < 0.75
+    assert resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before == pytest.approx(used, abs=0.02)
+    assert log == "stub stdout\nstub stderr\n"
+    assert (stub / "busy" / "busy.log").read_text() == log
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.9), (0.9, 0.3)])
+def test_two_parts_in_two_threads_are_summed_apart(stub, first, second):
+    parts = spice.Parts()
+    parts.add("first", stub / "first")
+    parts.add("second", stub / "second")
+    jobs = [("first", first), ("first", first / 2), ("second", second)]
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        list(pool.map(lambda job: spice.run(f"* busy {job[1]}\n", stub / job[0] / str(job[1])),
+                      jobs))
+    assert 1.5 * first <= parts.minutes("first") * 60 < 1.5 * first + 0.3
+    assert second <= parts.minutes("second") * 60 < second + 0.15
+    assert parts.total() == pytest.approx(parts.minutes("first") + parts.minutes("second"))
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("* exit 3\n", r"failed: 3"),
+    ("* error\n", r"Error: no such vector p0"),
+])
+def test_a_failing_child_raises_and_is_counted(stub, deck, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.run(deck, stub / "bad")
+    assert len([path for path, _ in spice.LEDGER.runs if path == (stub / "bad").resolve()]) == 1
+
+
+def test_a_child_past_its_time_is_killed_and_raises(stub):
+    start = time.time()
+    with pytest.raises(spice.SimulationError, match="timed out after 1 s"):
+        spice.run("* sleep 30\n", stub / "slow", timeout=1)
+    assert time.time() - start < 10
+    pid = int((stub / "slow" / "pid.txt").read_text())
+    with pytest.raises(ChildProcessError):
+        os.waitpid(pid, os.WNOHANG)
+    assert not Path(f"/proc/{pid}").exists()
+    assert [path for path, _ in spice.LEDGER.runs if path == (stub / "slow").resolve()]
+
+
+def test_parts_refuse_a_shared_or_nested_folder(tmp_path):
+    for first, second in ((tmp_path / "a", tmp_path / "a"), (tmp_path / "a", tmp_path / "a" / "b"),
+                          (tmp_path / "a" / "b", tmp_path / "a")):
+        parts = spice.Parts()
+        parts.add("one", first)
+        with pytest.raises(ValueError):
+            parts.add("two", tmp_path / "c", second)
+    with pytest.raises(ValueError):
+        spice.Parts().add("none")
+    with pytest.raises(KeyError):
+        spice.Parts().minutes("unknown")
+
+
+def test_ledger_sums_by_folder():
+    ledger = spice.Ledger()
+    for folder, seconds in (("/x/tdc/round0", 6.0), ("/x/tdc/round1", 3.0), ("/x/tdcx", 60.0),
+                            ("/x/ring", 12.0), ("/x/noise", 30.0)):
+        ledger.add(folder, seconds)
+    parts = spice.Parts(ledger)
+    parts.add("tdc", "/x/tdc")
+    parts.add("ring", "/x/ring", "/x/noise")
+    assert parts.minutes("tdc") == pytest.approx(0.15)
+    assert parts.minutes("ring") == pytest.approx(0.7)
+    assert ledger.seconds("/x") == pytest.approx(111.0)
+
+
+def test_lines_of_two_threads_stay_whole():
+    target = io.StringIO()
+    stream = spice.WholeLines(target)
+    half_written, other_done = threading.Event(), threading.Event()
+
+    def first():
+        print("alpha = 1", end="", file=stream)
+        half_written.set()
+        other_done.wait(5)
+        print(file=stream, flush=True)
+
+    def second():
+        half_written.wait(5)
+        print("beta = 2", file=stream, flush=True)
+        other_done.set()
+
+    threads = [threading.Thread(target=first), threading.Thread(target=second)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert target.getvalue() == "beta = 2\nalpha = 1\n"
