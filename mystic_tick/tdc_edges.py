@@ -1,7 +1,6 @@
 """Sampled TDC edges of the tdc on the real dco, found by bisection on the REF_B phase."""
 
 import re
-import resource
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -630,7 +629,7 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
     (the nominal run): its REF timing is reused, and the bisection begins at its edges with
     a narrower span and fewer rounds.
     """
-    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cpu_start = spice.LEDGER.seconds(folder)
     corner = spice.corner_name()
     header = spice.header_text()
     vdd = spice.vdd()
@@ -721,7 +720,7 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
                   kick_ui=timing["kick"] if start is None else start["kick_ui"],
                   aperture_guess_ui=timing["aperture"] if start is None else start["aperture_guess_ui"])
     result["edges_partial"] = found
-    result["cpu_minutes"] = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start) / 60
+    result["cpu_minutes"] = (spice.LEDGER.seconds(folder) - cpu_start) / 60
     result["methods"] = dict(Counter(path.read_text().strip() for path in folder.rglob("method.txt")))
     if len(edges) == EDGES:
         result["edges_ui"] = np.array([found[k] for k in range(EDGES)])
