@@ -2,17 +2,20 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mystic_tick import duty, spice  # noqa: E402
+from mystic_tick import duty, mismatch, spice  # noqa: E402
 
 DUTY_GHZ = 4.8
 POWER_GHZ = 3.6
 SETTLE = 1.5e-9
 EN_START = 4.5e-9
 EN_PHASES = 16
+SEEDS = range(1, 11)
+KIT_CELLS = ["INVx1_ASAP7_75t_R"]
 
 # Ring load per stage before cap_scale, first guesses
 RING_CAP = {
@@ -104,20 +107,23 @@ def cin_deck(period):
 # RUNS
 
 class Bench:
-    def __init__(self, corner, folder):
+    def __init__(self, corner, folder, workers):
         self.corner = corner
         self.folder = Path(folder)
+        self.workers = workers
         self.signoff = "SIGNOFF_HEADER" in os.environ
         if self.signoff:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         else:
             self.vdd = spice.CORNERS[corner]["vdd"]
-        self.prefix = (spice.header_text(None if self.signoff else corner)
-                       + spice.netlist_text(["out_buffer"] if self.signoff
-                                            else ["out_buffer", "INVx1_ASAP7_75t_R"]))
+        self.header = spice.header_text(None if self.signoff else corner)
+        self.netlist = spice.expand(spice.netlist_text(["out_buffer"] if self.signoff
+                                                       else ["out_buffer"] + KIT_CELLS))
+        self.ring_cap = {}
 
-    def simulate(self, body, name, columns):
-        spice.run(self.prefix + body, self.folder / name, name)
+    def simulate(self, body, name, columns, netlist=None):
+        deck = self.header + (netlist or self.netlist) + body
+        spice.run(deck, self.folder / name, name)
         return spice.read_wrdata(self.folder / name / "wave.txt", columns)
 
     def ring_period(self, ring_cap, frequency, name):
@@ -138,6 +144,7 @@ class Bench:
                 ring_cap = c1 + (target - t1) * (c1 - c0) / (t1 - t0)
             period = self.ring_period(ring_cap, frequency, f"ring_{frequency:g}ghz_{attempt}")
             if abs(period / target - 1) < 0.005:
+                self.ring_cap[frequency] = ring_cap, period
                 return ring_cap, period
             points.append((ring_cap, period))
         raise spice.SimulationError(f"ring did not reach {frequency} GHz: {points}")
@@ -167,6 +174,20 @@ class Bench:
                                   + abs(stops - EN_PHASES))
         return figures
 
+    def seed_duty(self, seed):
+        """CLK_OUT duty with out_buffer's FinFETs shifted by one seed, EN held high."""
+        ring_cap, period = self.ring_cap[DUTY_GHZ]
+        netlist = mismatch.with_mismatch(self.netlist, ["out_buffer"], seed, keep=KIT_CELLS)
+        deck = ring_deck(ring_cap, EN_START, period / 50, "0")
+        time, columns = self.simulate(deck, f"seed_{seed}", 4, netlist)
+        return duty.duty_pct(time, columns[:, 1], self.vdd / 2, start=SETTLE)
+
+    def seeds(self):
+        with ThreadPoolExecutor(self.workers) as pool:
+            values = list(pool.map(self.seed_duty, SEEDS))
+        low, high = duty.extremes(values, len(SEEDS))
+        return {"seeds": len(values), "duty_pct_seeds_min": low, "duty_pct_seeds_max": high}
+
     def power(self):
         ring_cap, period = self.tune_ring(POWER_GHZ)
         stop = SETTLE + 12 * period
@@ -195,12 +216,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--workers", type=int, default=3)
     args = parser.parse_args()
     folder = args.folder or os.environ.get("SIGNOFF_DIR") or f"build/buffer_{args.corner}"
 
     cpu = os.times()
-    bench = Bench(args.corner, folder)
+    bench = Bench(args.corner, folder, args.workers)
     figures = bench.duty_and_enable()
+    figures.update(bench.seeds())
     figures.update(bench.power())
     figures.update(bench.input_capacitance())
     for name, value in figures.items():

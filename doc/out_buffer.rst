@@ -81,11 +81,40 @@ Input capacitance (fF)    0.233    0.207    0.273
 
 These are the buffer bench runs at each corner, outside signoff
 (``benches/buffer.py --corner <corner>``, schematic). The bench prints its CPU
-minutes (ngspice and its own), 0.52, 0.48 and 0.43 at tt, ss and ff, because
-each of its five to seven runs is a few nanoseconds of a small circuit. A longer
+minutes (ngspice and its own), 0.63, 0.72 and 0.60 at tt, ss and ff with the
+mismatch seeds below, because each of its runs is a few nanoseconds of a small
+circuit. A longer
 run at ss with EN stepping through 40 phases also showed no glitch. Power includes the
 50 fF load. The input capacitance is the charge drawn by P0 over one rising edge
 at 3.6 GHz, divided by vdd.
+
+Under mismatch
+--------------
+
+The duty_cycle row is judged on the nominal buffer. The bench also runs ten fixed
+seeds (1 to 10) at every corner, in which each of the 30 FinFETs of out_buffer
+gets its own threshold shift drawn from delvtrand = N(0, 20 mV/sqrt(nfin)). The
+ring, its dummies and the kit inverter stay nominal. Each seed reuses the ring
+load tuned for the nominal run and takes the CLK_OUT duty cycle over the same
+window with EN high. Up to three seeds run at once. The bench prints the least
+and the greatest duty cycle over the seeds as duty_pct_seeds_min and
+duty_pct_seeds_max.
+
+=============================  =======  =======  =======
+Figure                         tt       ss       ff
+=============================  =======  =======  =======
+CLK_OUT duty, nominal (%)      51.05    50.89    51.27
+Least over 10 seeds (%)        48.97    48.29    49.12
+Greatest over 10 seeds (%)     51.67    51.77    51.70
+=============================  =======  =======  =======
+
+These come from the same runs as the table above. The tt run under
+``signoff sim`` gave the same figures. The kit's BSIM-CMG model takes delvtrand
+as an instance parameter and rejects an unknown one. At Vgs = 0.35 V and
+Vds = 0.7 V a one-fin nmos_lvt draws 6.6 uA nominal, 11.1 uA with delvtrand =
++50 mV and 3.1 uA with -50 mV, so a positive value lowers the threshold. With
+the sigma set to zero the seed run gives 51.06 % at tt, and with five times the
+sigma seeds 1 to 3 spread from 39.6 % to 51.9 %.
 
 Notes
 -----

@@ -160,3 +160,15 @@ def integral(time, value, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     samples = np.interp(points, time, value)
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2)
+
+
+# SEEDS
+
+def extremes(values, count):
+    """Least and greatest of exactly count finite values, one a seed."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size != count:
+        raise MeasurementError(f"{values.size} seed values, expected {count}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("seed values hold non-finite entries")
+    return float(values.min()), float(values.max())

@@ -121,6 +121,22 @@ def test_integral():
         duty.integral(time, time, 0.5e-9, 2e-9)
 
 
+# SEEDS
+
+def test_extremes_in_either_order():
+    assert duty.extremes([48.2, 51.7, 50.1], 3) == (48.2, 51.7)
+    assert duty.extremes([51.7, 50.1, 48.2], 3) == (48.2, 51.7)
+
+
+def test_extremes_missing_or_garbled_seed_fails():
+    with pytest.raises(duty.MeasurementError):
+        duty.extremes([48.2, 51.7], 3)
+    with pytest.raises(duty.MeasurementError):
+        duty.extremes([48.2, np.nan, 51.7], 3)
+    with pytest.raises(duty.MeasurementError):
+        duty.extremes([], 1)
+
+
 # BAD INPUT
 
 def test_flat_wave_fails():

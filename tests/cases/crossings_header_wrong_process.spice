@@ -1,0 +1,6 @@
+* ss cap_scale=1.15 temp=-40.0 vdd=0.665
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.option seed=1
+.temp -40.0
+.param vdd=0.665
+.param cap_scale=1.15

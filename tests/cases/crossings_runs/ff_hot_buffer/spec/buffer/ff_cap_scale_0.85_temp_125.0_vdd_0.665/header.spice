@@ -1,0 +1,6 @@
+* ff cap_scale=0.85 temp=125.0 vdd=0.665
+.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.option seed=1
+.temp 125.0
+.param vdd=0.665
+.param cap_scale=0.85
