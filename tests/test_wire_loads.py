@@ -67,3 +67,13 @@ def test_a_figure_in_one_run_only_fails_the_script(tmp_path):
                "--out", str(tmp_path / "a.rst"), "--margins", str(tmp_path / "b.rst")]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 1 and "band_high at ss" in result.stderr
+
+
+def test_a_later_doubled_run_replaces_the_first_ones_figures(tmp_path):
+    later = tmp_path / "later.csv"
+    later.write_text("row,where,value,unit,netlist\nband_high,ss,5.5,GHz,schematic\n")
+    out, margins = tmp_path / "a.rst", tmp_path / "b.rst"
+    lost, _, _ = wire_loads.write(CASES / "wire_loads_normal.csv", CASES / "wire_loads_doubled.csv", ROWS,
+                                  out, margins, "test runs", [("a later run", later)])
+    assert "band_high at ss" not in lost and "band_low at ff" in lost
+    assert "The 2x figures of band_high come from a later run." in out.read_text()
