@@ -510,7 +510,7 @@ def nominal_record(folder, ghz, carry):
     return dict(rows=[(index, *row) for index, row in enumerate(zip(theta, cr, cn))])
 
 
-def report_seeds(root, results, seeds):
+def report_seeds(root, results, seeds, delay_ps):
     total = escapes = count = 0
     least, lags = {}, {}
     for ghz, carry in SEED_SWEEPS:
@@ -534,6 +534,10 @@ def report_seeds(root, results, seeds):
     for (name, ghz), value in sorted(least.items(), key=lambda item: (item[0][1], item[0][0])):
         print(f"seed_margin_{name}_ui_{tag(ghz)} = {value:.4f}")
     print(f"seed_margin_ui = {min(least.values()):.4f}")
+    product, lowest = figures.least_product_margins(least, delay_ps)
+    for (name, ghz), value in sorted(product.items(), key=lambda item: (item[0][1], item[0][0])):
+        print(f"seed_margin_product_{name}_ui_{tag(ghz)} = {value:.4f}")
+    print(f"seed_product_margin_ui = {lowest:.4f}")
     for ghz, values in sorted(lags.items()):
         print(f"seed_ckv_lag_min_ui_{tag(ghz)} = {min(values):.4f}")
         print(f"seed_ckv_lag_max_ui_{tag(ghz)} = {max(values):.4f}")
@@ -551,6 +555,8 @@ def main():
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
     corner = spice.corner_name()
+    entry = figures.aperture_entry(corner, os.environ.get("SIGNOFF_PROCESS"))
+    delay_ps = figures.APERTURE_PS[entry]
     root = Path(args.folder or os.environ.get("SIGNOFF_DIR") or f"build/sampler/{corner}")
     seeds = list(SEEDS)[:args.seeds]
 
@@ -585,19 +591,25 @@ def main():
         results = {key: job.result() for key, job in jobs.items()}
         results.update({key: job.result() for key, job in seed_jobs.items()})
 
+    print(f"note: the tdc decision delay after REF_B is not simulated and comes from the {entry} "
+          "column of Ring-phase TDC and reference buffer, Measured figures")
+    print(f"tdc_delay_ps = {delay_ps:.1f}")
+    for ghz in SWEEP_GHZ:
+        print(f"tdc_delay_ui_{tag(ghz)} = {figures.aperture_ui(delay_ps, ghz):.4f}")
     if not args.nominal:
-        report_nominal(root, results, timing_ghz)
+        report_nominal(root, results, timing_ghz, delay_ps)
     if seeds:
-        report_seeds(root, results, seeds)
+        report_seeds(root, results, seeds, delay_ps)
     end = os.times()
     print(f"wall_s = {clock.time() - start:.1f}")
     print(f"cpu_minutes = {(end.children_user - cpu.children_user + end.user - cpu.user) / 60:.2f}")
 
 
-def report_nominal(root, results, timing_ghz):
+def report_nominal(root, results, timing_ghz, delay_ps):
     print("note: the TDC code k is taken from the REF_B phase measured against P0, "
           "and the tdc cell itself is not simulated")
     total = 0
+    everywhere = {}
     for ghz in SWEEP_GHZ:
         least = {}
         for carry in CARRIES:
@@ -609,6 +621,11 @@ def report_nominal(root, results, timing_ghz):
                 least[name] = min(value, least.get(name, value))
         for name, value in least.items():
             print(f"margin_{name}_ui_{tag(ghz)} = {value:.4f}")
+            everywhere[(name, ghz)] = value
+    product, lowest = figures.least_product_margins(everywhere, delay_ps)
+    for (name, ghz), value in product.items():
+        print(f"margin_product_{name}_ui_{tag(ghz)} = {value:.4f}")
+    print(f"product_margin_ui = {lowest:.4f}")
     print(f"count_errors = {total}")
     rows = [row for key, result in results.items() if key[0] not in ("timing", "seed")
             for row in result["rows"]]

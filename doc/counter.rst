@@ -16,9 +16,11 @@ The counter sampler holds two copies of the count for the loop logic:
 - CN is Q captured on CKV's falling edge by a falling-edge TSPC flop, then sampled at
   REF_B rising.
 
-The logic picks C = CN + 1 for TDC codes 0 to 7, C = CR for codes 8 to 17 and C = CN for
-codes 18 and 19. CR is then never read near the counter's own transition, which follows P0's
-rising edge by the CKV lag plus the settling time.
+The logic picks C = CN + 1 for TDC codes 0 to 8, C = CR for codes 9 to 18 and C = CN for
+code 19. CR is then never read near the counter's own transition, which follows P0's rising
+edge by the CKV lag plus the settling time. The two switches sit one code later than the
+sampler timing alone asks for, because the tdc decides after REF_B (Switch margins in the
+product, below).
 
 Every flop is a true single-phase (TSPC) flop of our own. The kit's DFFHQNx1 takes 47 ps and
 was not used. The REF_B flops keep their state on dynamic nodes through the 2 ns phases of
@@ -132,27 +134,31 @@ window, and fails otherwise. The 157 to 206 positions a corner that ran the whol
 printed as sweep_positions_full_window.
 
 The switch margins come from the same sweeps. cr_settle is the distance from the last
-position where CR still differs from CN + 1 to the k = 8 switch. cn_valid is the distance from
-the last position where CN differs from CR to the k = 18 switch. cr_hold is the time from the
-k = 18 switch until CR takes the new count after the next edge. Each is the least over the
-three carries.
+position where CR still differs from CN + 1 to the k = 9 switch (1.45 UI in the sweep).
+cn_valid is the distance from the last position where CN differs from CR to the k = 19 switch
+(0.95 UI). cr_hold is the time from the k = 19 switch until CR takes the new count after the
+next edge. Each is the least over the three carries.
 
 =====================================  ===========  ===========  ===========
 Figure                                 tt           ss           ff
 =====================================  ===========  ===========  ===========
 count_errors, each of the six sweeps   0            0            0
-margin cr_settle, 3.2 / 4.8 GHz (UI)   0.249/0.188  0.197/0.111  0.281/0.232
-margin cn_valid, 3.2 / 4.8 GHz (UI)    0.255/0.197  0.210/0.130  0.287/0.245
-margin cr_hold, 3.2 / 4.8 GHz (UI)     0.184/0.211  0.197/0.232  0.174/0.201
+margin cr_settle, 3.2 / 4.8 GHz (UI)   0.299/0.238  0.247/0.161  0.331/0.282
+margin cn_valid, 3.2 / 4.8 GHz (UI)    0.305/0.247  0.260/0.180  0.337/0.295
+margin cr_hold, 3.2 / 4.8 GHz (UI)     0.134/0.161  0.147/0.182  0.124/0.151
 held_errors                            0            0            0
 Positions that ran the whole window    132          158          109
 CPU minutes (ngspice and the bench)    22.4         23.2         23.2
 =====================================  ===========  ===========  ===========
 
 The figures come from the sampler bench in the clean-clone signoff run of the commit that runs
-the restarts at a 0.1 fC charge tolerance (schematic). The timing figures above come from the
-same run. Runs of the bench outside signoff on a loaded machine took 45.6, 47.7 and 44.4 time
-points a position at tt, ss and ff, against 51.2, 57.9 and 46.5 with the 2 ps step and the
+the restarts at a 0.1 fC charge tolerance (schematic). That run still switched at codes 8 and 18,
+and its margins and count errors were judged again at the present switch points from its sweep
+records, without new simulation. At the end of every position, each bus that the present
+selection reads had every bit within 20 % of vdd from a rail and gave the recorded count. The timing figures above come from the same run.
+
+Runs of the bench outside signoff on a loaded machine took 45.6, 47.7 and 44.4 time points a
+position at tt, ss and ff, against 51.2, 57.9 and 46.5 with the 2 ps step and the
 default tolerance, and in side-by-side runs of single sweeps the new restarts took 1 % fewer
 Newton iterations at tt, 10 % fewer at ss and 23 % fewer at ff, where no position collapses
 any more. The margins moved by at most 0.005 UI against the earlier bench. With the earlier
@@ -183,15 +189,6 @@ about 4 a corner. Ideal sources or fewer loads would change what the sweep measu
 not put several positions in one transient, because the REF flops would hold the count of the
 position before and kick back onto the counter. Full copies of the circuit in one deck would
 cost as much per time point as separate runs, because device evaluation dominates.
-
-The least margin is 0.111 UI, at ss and 4.8 GHz, where CR settles late. The bench takes k from
-REF_B itself, but the tdc decides 14.5, 23.1 and 8.1 ps after REF_B's 50 % crossing at tt, ss
-and ff (TDC design note, Measured figures), which is 0.070, 0.111 and 0.039 UI at 4.8 GHz. In
-the product every code switch therefore falls that much earlier in REF than in this bench, so
-cr_settle and cn_valid shrink by the aperture and cr_hold grows by it. At ss and 4.8 GHz this
-leaves the nominal cr_settle with about 0.000 UI and cn_valid with about 0.018 UI, and in the
-worst mismatch seed (Mismatch seeds below) cr_settle falls 0.012 UI short. We have not simulated
-the sampler and the tdc together, and the margins of this bench do not cover the aperture at ss.
 
 With the 2 ps step and the default charge tolerance, 40 ff positions in 21 groups stopped on a
 timestep too small at the end of a P0 edge and ran again at a 1 ps step. With the tighter
@@ -230,8 +227,8 @@ The window width only sets the cost, because a change that moves further is foll
 widening. Against the nominal sweep of the same run, the switch margins of the ten seeds moved
 with a standard deviation of 0.9 to 1.7 ps at tt, 1.2 to 2.2 ps at ss and 0.7 to 1.3 ps at ff,
 and by 2.3, 3.6 and 2.1 ps at most. Of the 30 seed sweeps, 21 widened once and one twice at tt,
-18 once and six twice at ss, and 15 once at ff. The least nominal margin is 0.111 UI (23 ps,
-cr_settle at ss and 4.8 GHz), several times the largest move.
+18 once and six twice at ss, and 15 once at ff. The least nominal margin is 0.124 UI (39 ps,
+cr_hold at ff and 3.2 GHz), several times the largest move.
 
 The seeds do not cover positions outside their windows, which are judged on the nominal sweep
 only, carry 4 at either frequency, carry 31 at 3.2 GHz, the held check over 4 ns, the counter
@@ -242,9 +239,9 @@ Figure, ten seeds                      tt             ss             ff
 =====================================  =============  =============  =============
 count_errors_seeds, three sweeps       0              0              0
 seed_window_escapes                    0              0              0
-Least cr_settle, 3.2 / 4.8 GHz (UI)    0.242/0.177    0.189/0.099    0.277/0.226
-Least cn_valid, 3.2 / 4.8 GHz (UI)     0.249/0.189    0.198/0.112    0.282/0.237
-Least cr_hold, 3.2 / 4.8 GHz (UI)      0.177/0.206    0.190/0.221    0.167/0.191
+Least cr_settle, 3.2 / 4.8 GHz (UI)    0.292/0.227    0.239/0.149    0.327/0.276
+Least cn_valid, 3.2 / 4.8 GHz (UI)     0.299/0.239    0.248/0.162    0.331/0.287
+Least cr_hold, 3.2 / 4.8 GHz (UI)      0.127/0.156    0.140/0.171    0.117/0.141
 CKV lag, 3.2 GHz (UI)                  0.0711-0.0779  0.0849-0.0922  0.0601-0.0667
 CKV lag, 4.8 GHz (UI)                  0.0945-0.1026  0.1134-0.1225  0.0803-0.0875
 Seed positions run                     392            464            380
@@ -252,11 +249,57 @@ CPU minutes, whole bench               29.7           29.8           28.6
 =====================================  =============  =============  =============
 
 The figures come from one run of the bench at each corner outside signoff, with three workers
-on a machine shared with other runs (schematic). Their nominal figures differ from the Sweep
+on a machine shared with other runs (schematic). These runs switched at codes 8 and 18, and the
+margins and count errors above were judged again at the present switch points from their
+records. A new run at ss with the present switch points (two workers, 32.7 CPU minutes) printed
+the same nominal and seed figures to the last digit shown. Their nominal figures differ from the Sweep
 table by 0.001 UI at most, and their CPU minutes exceed those of the nominal bench in the Sweep
 table by about 5.4 to 7.3. A run of the seeds alone at tt, on the sweep records of an earlier
 run, took 6.91 CPU minutes. At ss and 4.8 GHz the CKV lag of seeds 2 and 5 reaches 0.1225 and
 0.1216 UI, beyond the 0.12 UI of the Timing table, while no seed shows a count error.
+
+Switch margins in the product
+-----------------------------
+
+The bench takes k from REF_B itself, but the tdc decides 14.5, 23.1 and 8.1 ps after REF_B's
+50 % crossing at tt, ss and ff (Ring-phase TDC and reference buffer, Measured figures). In the
+product every code switch therefore falls that much earlier in REF than in this bench, so
+cr_settle and cn_valid shrink by the delay and cr_hold grows by it. The bench prints these
+product margins from a table of the three delays, converted to UI at each frequency, and names
+the entry it used (the process under a run at other conditions). The delays were measured with
+the dco near 3.6 GHz and are taken as the same in ps at 3.2 and 4.8 GHz. We have not simulated
+the sampler and the tdc together.
+
+With the earlier switches at codes 8 and 18, the product cr_settle at ss and 4.8 GHz came to
+a nominal -0.0003 UI and a least seed value of -0.012 UI, so both switches moved one code
+(0.05 UI) later. This takes 0.05 UI from cr_hold, and in the product the delay adds 0.026 to
+0.111 UI back.
+
+=====================================  ===========  ===========  ===========
+Product margin (UI)                    tt           ss           ff
+=====================================  ===========  ===========  ===========
+tdc delay, 3.2 / 4.8 GHz               0.046/0.070  0.074/0.111  0.026/0.039
+cr_settle, 3.2 / 4.8 GHz               0.253/0.169  0.173/0.050  0.305/0.243
+cn_valid, 3.2 / 4.8 GHz                0.258/0.178  0.186/0.069  0.311/0.257
+cr_hold, 3.2 / 4.8 GHz                 0.180/0.231  0.221/0.292  0.150/0.190
+Least                                  0.169        0.050        0.150
+Least, switches at codes 8 and 18      0.119        -0.0003      0.193
+Least, seeds                           0.158        0.039        0.143
+Least, seeds, codes 8 and 18           0.108        -0.012       0.187
+=====================================  ===========  ===========  ===========
+
+The nominal rows are judged from the records of the signoff run above and the seed rows from
+those of the runs in Mismatch seeds. The delay is the mean offset of the 20 tdc edges, while
+the margins depend on the edges of codes 9 and 19 alone. Neighbouring edges differ from their
+nominal spacing by up to 3 ps (0.014 UI at 4.8 GHz) at ss and ff, and the product margins do
+not include an offset of a single edge. The least product margin, 0.050 UI (10 ps) at ss and
+4.8 GHz, is about three times the largest move of a seed.
+
+The k = 9 switch also lies 0.05 UI closer to the next change of CN, after CKV's falling edge
+near 1.5 UI, which the sweep does not reach. CN changes at the same phase in every period, so
+that distance is 0.5 UI less the cn_valid of a sweep. It is 0.160 UI or more in the nominal
+sweeps and 0.155 UI or more in the seeds (ff, 3.2 GHz), and the tdc delay adds to it in the
+product.
 
 Simulation notes
 ----------------

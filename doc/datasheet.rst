@@ -10,7 +10,7 @@ Design rationale
 
 - **A banded ring instead of an LC tank.** An LC tank needs an inductor, which the ASAP7 kit does not model, and a tuning range of 3.2 to 4.8 GHz over every corner would need a large switched capacitor bank on it. A five-stage inverter ring covers 2.1 to 8.1 GHz at typical with a 7-bit coarse bank of varactor loads, so 37 to 43 bands overlap across the output range at every corner. Its phase noise is set by flicker noise, so the ring uses twice the minimum channel length and is not starved.
 - **A ring-phase TDC.** The TDC samples the ring's own ten edges and one interpolated edge between each neighbouring pair, so its step is exactly Tv/20 at every frequency and corner. No gain calibration of the TDC is needed, and xi comes from a 20-entry table. The step of Tv/20 (rather than Tv/10) and the sigma-delta on the fine code keep Nr = 14 + 2/5 from parking the samples in the same place in their bins.
-- **Synchronous reference timing.** The variable phase is the count of DCO edges sampled at REF plus xi. A metastability avoidance circuit samples the count on CKV's falling edge as well, and the logic takes that copy whenever REF lies within about a quarter of a DCO period of the counter's switching point.
+- **Synchronous reference timing.** The variable phase is the count of DCO edges sampled at REF plus xi. A metastability avoidance circuit samples the count on CKV's falling edge as well, and the logic takes that copy (plus one below code 9) wherever the count sampled at REF could still be settling, so the count sampled at REF is used only for TDC codes 9 to 18.
 
 Blocks
 ------
@@ -185,6 +185,18 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
 
 The figures come from the clean-clone signoff run of the commit that repeats a collapsed run with step breakpoints and measures the ISF from 20 kicks. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``, with the first logic and tdc) locked to 0.0010 UI.
+
+Margins
+-------
+
+The table gives, for every row of the specification that has a figure, its limit and the corner
+with the least margin, with the normal wire load (1x) and with every wire load doubled (2x).
+Margin is the distance to the nearer bound in the row's unit. The rows at every corner, the
+project's own rows and the runs behind each figure are in the wire-load note (doc/wire_loads.rst),
+which is written with this table by ``scripts/wire_loads.py``. The crossings of the
+specification's ranges are in doc/crossings.rst.
+
+.. include:: margins.rst
 
 Not yet built or not met
 ------------------------

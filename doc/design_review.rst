@@ -23,7 +23,7 @@ First review
    * - DR-2
      - The CN/CR switch points ignored the CKV delay. At ss and 4.8 GHz CN is unsafe until about 0.75 UI and CR until 0.31 UI, so the count reads one low (a 1 UI phase error).
      - serious
-     - With the TDC code counted from P0, C = CN + 1 below 0.40 UI, CR from 0.40 to 0.90 UI, CN above 0.90 UI. Counter and sampler flops are own TSPC cells.
+     - With the TDC code counted from P0, C = CN + 1 below 0.45 UI, CR from 0.45 to 0.95 UI, CN above 0.95 UI (first 0.40 and 0.90 UI, moved one code later because the tdc decides 8 to 23 ps after REF_B). Counter and sampler flops are own TSPC cells.
      - Sampler bench, row count_errors, every corner.
    * - DR-3
      - A 117-cycle transistor run gives lock_error_ui of 0.051 UI on a sound, noiseless loop, against 0.05 UI.

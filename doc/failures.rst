@@ -70,6 +70,7 @@ Counter and samplers
 Loop logic
 ----------
 
+- **The switch points did not allow for the tdc's decision delay.** The tdc decides 8 to 23 ps after REF_B's crossing, so in the product every code switch comes that much earlier in REF than in the sampler bench, and cr_settle at ss and 4.8 GHz came to -0.0003 UI (-0.012 UI in the worst mismatch seed). Both switches moved one code later (CR for codes 9 to 18, CN for code 19), and the sampler bench prints every margin with the delay taken off.
 - **Band steps lost codes at the integral clamp.** The frequency aid's largest correction (about 135 fine codes at Nr = 12.8) ran the integral path into its clamp in the middle of a chain of band steps. The integral path is now signed with a range of +/-128 fine codes, and the steps beyond four a cycle are taken in the next cycle.
 - **The frequency aid fired back at Nr = 19.2** on the PI loop's own pull-in after a 35 mV step (+0.15 UI after -0.95 UI). After it fires, the aid may not fire the other way for 15 cycles.
 - **Loss of lock counted every cycle above 8 UI** while unlocked (23 events for one slip). The count now rises only when lock was set.

@@ -26,10 +26,13 @@ taken close to a CKV edge:
 ============ =========================
 TDC code k   C
 ============ =========================
-0 to 7       CN + 1 (mod 32)
-8 to 17      CR
-18, 19       CN
+0 to 8       CN + 1 (mod 32)
+9 to 18      CR
+19           CN
 ============ =========================
+
+The switches lie one code later than the counter's timing alone needs, because the tdc
+decides 8 to 23 ps after REF_B (Counter and samplers, Switch margins in the product).
 
 T[i] (i = 0 to 4) switches at frac(0.6 i) UI and T[5+i] at frac(0.6 i + 0.05) UI, which
 gives the 20 valid patterns below. An invalid pattern (a bubble from a metastable sampler) is

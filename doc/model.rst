@@ -48,7 +48,7 @@ Quantised loop
 ``step_response`` follows the loop logic cycle for cycle and uses its integer formats:
 
 - Phases are unsigned Q5.16 and wrap at 32 UI. Nr is truncated to Q5.16.
-- The TDC code k gives xi = (k + 1/2)/20, rounded to Q0.16. C is CN + 1 for k below 8, CR for k from 8 to 17 and CN for k of 18 and 19.
+- The TDC code k gives xi = (k + 1/2)/20, rounded to Q0.16. C is CN + 1 for k below 9, CR for k from 9 to 18 and CN for k of 19.
 - The first sample places phi_r at phi_v plus the phase step, so phi_e of cycle 0 equals the step.
 - The integral path holds -G times the sum of phi_e in fine codes with 33 fractional bits, starts at the fine preset, and is clamped to 0 to 64 codes.
 - OTW is the integral minus 2^6 times G phi_e on the same scale, truncated to Q6.8 and clamped to 0 to 64 - 2^-8.

@@ -13,9 +13,12 @@ STEP = 1.0 / tdc_code.STEPS
 TOLERANCE = 1e-6
 
 # SELECTION
-# Codes 0..7 take CN + 1, codes 8..17 take CR, codes 18 and 19 take CN.
-LOW_CODES = 8
-HIGH_CODES = 18
+LOW_CODES = tdc_code.CR_FIRST
+HIGH_CODES = tdc_code.CN_FIRST
+
+# Switch phases in a sweep from 0.5 to 1.5 UI past P0's first edge
+CR_SWITCH_UI = 1 + LOW_CODES / tdc_code.STEPS
+CN_SWITCH_UI = HIGH_CODES / tdc_code.STEPS
 
 
 def _codes(values, name, limit):
@@ -250,9 +253,9 @@ def _first_bad_below(theta, good, top, bottom):
 def switch_margins(theta, cr, cn):
     """Margins in UI at the switch points of a sweep from 0.5 to 1.5 UI past P0's first edge.
 
-    cr_settle: CR equals CN + 1 from this far ahead of the switch to CR at 1.4 UI (k = 8).
-    cn_valid: CN equals CR from this far ahead of the switch to CN at 0.9 UI (k = 18).
-    cr_hold: CR keeps the count this long after 0.9 UI, until it changes after the edge.
+    cr_settle: CR equals CN + 1 from this far ahead of the switch to CR at CR_SWITCH_UI.
+    cn_valid: CN equals CR from this far ahead of the switch to CN at CN_SWITCH_UI.
+    cr_hold: CR keeps the count this long after CN_SWITCH_UI, until it changes after the edge.
     A margin that reaches the end of its search window is that window's length.
     """
     theta = unwrap(theta)
@@ -260,13 +263,58 @@ def switch_margins(theta, cr, cn):
     cn = _codes(cn, "CN", MODULUS)
     if not theta.size == cr.size == cn.size:
         raise ValueError("theta, CR and CN differ in length")
-    settle = _first_bad_below(theta, cr == (cn + 1) % MODULUS, 1.4, 1.0)
-    valid = _first_bad_below(theta, cn == cr, 0.9, 0.5)
-    after = (theta >= 0.9) & (cr != cn)
-    if not np.any(theta >= 0.9):
-        raise ValueError("no REF position after 0.9 UI")
-    hold = float(theta[after].min() - 0.9) if after.any() else float(theta.max() - 0.9)
+    settle = _first_bad_below(theta, cr == (cn + 1) % MODULUS, CR_SWITCH_UI, 1.0)
+    valid = _first_bad_below(theta, cn == cr, CN_SWITCH_UI, 0.5)
+    after = (theta >= CN_SWITCH_UI) & (cr != cn)
+    if not np.any(theta >= CN_SWITCH_UI):
+        raise ValueError(f"no REF position after {CN_SWITCH_UI} UI")
+    hold = float(theta[after].min() - CN_SWITCH_UI) if after.any() else float(theta.max() - CN_SWITCH_UI)
     return dict(cr_settle=settle, cn_valid=valid, cr_hold=hold)
+
+
+# TDC APERTURE
+# Decision delay of the tdc after REF_B's 50 % crossing in ps, from Ring-phase TDC and
+# reference buffer, Measured figures. The sampler bench does not simulate the tdc.
+APERTURE_PS = {"tt": 14.5, "ss": 23.1, "ff": 8.1}
+
+# In REF every code switch falls the aperture earlier than in the bench
+APERTURE_SIGN = dict(cr_settle=-1, cn_valid=-1, cr_hold=1)
+
+
+def aperture_entry(corner, process=None):
+    """Key of APERTURE_PS for a corner: the process when given, else the corner's name."""
+    key = (process or corner or "").strip().lower()
+    if key not in APERTURE_PS:
+        raise ValueError(f"no tdc aperture for process {process!r}, corner {corner!r}")
+    return key
+
+
+def aperture_ui(picoseconds, ghz):
+    """A delay in ps as a fraction of the DCO period at ghz."""
+    if not np.isfinite(picoseconds) or not picoseconds >= 0 or not ghz > 0:
+        raise ValueError(f"aperture {picoseconds!r} ps or frequency {ghz!r} GHz is not usable")
+    return picoseconds * ghz * 1e-3
+
+
+def product_margins(margins, aperture):
+    """Switch margins as the product sees them, with the tdc deciding aperture UI after REF_B."""
+    if set(margins) != set(APERTURE_SIGN):
+        raise ValueError(f"expected margins {sorted(APERTURE_SIGN)}, got {sorted(margins)}")
+    if not np.isfinite(aperture) or aperture < 0:
+        raise ValueError(f"aperture {aperture!r} UI is not usable")
+    return {name: value + APERTURE_SIGN[name] * aperture for name, value in margins.items()}
+
+
+def least_product_margins(least, picoseconds):
+    """Product margins of least margins keyed (name, ghz), and the least of them."""
+    if not least:
+        raise ValueError("no margins")
+    product = {}
+    for ghz in sorted({ghz for _, ghz in least}):
+        margins = {name: value for (name, at), value in least.items() if at == ghz}
+        for name, value in product_margins(margins, aperture_ui(picoseconds, ghz)).items():
+            product[(name, ghz)] = value
+    return product, min(product.values())
 
 
 # SHARED START

@@ -5,6 +5,13 @@ import numpy as np
 STEPS = 20
 BITS = 10
 
+# COUNT SELECTION
+# Codes below CR_FIRST take CN + 1, codes from CN_FIRST on take CN, and CR lies between.
+# The switches sit one code later than the sampler timing alone asks for. The tdc decides
+# 8 to 23 ps after REF_B, so in REF every switch falls that much earlier than its code.
+CR_FIRST = 9
+CN_FIRST = 19
+
 # SAMPLER PHASES
 # T[i] looks at ring node P(i), T[5+i] at the crossing of P(i) and P(i+1).
 PHASES = np.array([(0.6 * i) % 1.0 for i in range(5)]
@@ -62,8 +69,8 @@ def xi_q16(k):
 
 def select_count(k, cr, cn):
     """Count C of the DCO edges at the sample, from CR, CN and the TDC code."""
-    if k < 8:
+    if k < CR_FIRST:
         return (cn + 1) % 32
-    if k < 18:
+    if k < CN_FIRST:
         return cr % 32
     return cn % 32

@@ -208,11 +208,12 @@ module adpll_core (
 
   assign tdc_code = TdcDecode[5*tdc_i +: 5];
 
-  // CR is not used near a CKV edge, where the counter may still be settling.
+  // CR is not used near a CKV edge, where the counter may still be settling. The switches
+  // sit one code late because the tdc decides up to 23 ps after REF_B.
   always_comb begin
-    if (tdc_code < 5'd8) begin
+    if (tdc_code < 5'd9) begin
       count_sel = count_neg_i + 5'd1;
-    end else if (tdc_code < 5'd18) begin
+    end else if (tdc_code < 5'd19) begin
       count_sel = count_ref_i;
     end else begin
       count_sel = count_neg_i;

@@ -44,9 +44,9 @@ def tdc_decode(sample):
 
 
 def select_count(code, count_ref, count_neg):
-    if code < 8:
+    if code < 9:
         return (count_neg + 1) % 32
-    if code < 18:
+    if code < 19:
         return count_ref
     return count_neg
 
@@ -205,8 +205,8 @@ def test_reference_patterns():
         assert PATTERNS[code] == ideal
     assert tdc_decode(PATTERNS[5] ^ (1 << 9)) == 5
     assert tdc_decode(0) == 3 and tdc_decode(0b1111111111) == 1
-    assert select_count(7, 3, 31) == 0 and select_count(8, 3, 31) == 3
-    assert select_count(18, 3, 31) == 31 and select_count(17, 3, 31) == 3
+    assert select_count(8, 3, 31) == 0 and select_count(9, 3, 31) == 3
+    assert select_count(19, 3, 31) == 31 and select_count(18, 3, 31) == 3
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

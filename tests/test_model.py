@@ -103,7 +103,7 @@ def test_sigma_delta_carries():
     logic = model.Logic(G=200, fine_preset=32 + 200 / 256, Nr=14.4, phase_offset=0)
     row = logic.cycle(k=10, cr=5, cn=4)
     assert (row["phi_e"], row["otw"], row["fine"]) == (0, 8392, 32)
-    row = logic.cycle(k=18, cr=20, cn=19)
+    row = logic.cycle(k=18, cr=19, cn=18)
     assert (row["phi_e"], row["otw"], row["fine"]) == (-1 / 65536, 8392, 33)
 
 

@@ -115,8 +115,8 @@ def test_seed_figures_of_windows(bench, tmp_path):
     rows = window_rows(bench, [2, 3, 4, 5, 26, 27, 28, 29])
     errors, margins = bench.seed_figures(dict(rows=rows), 15, tmp_path / "seed.csv")
     assert errors == 0
-    assert margins["cr_settle"] == pytest.approx(1.4 - 1.1875)
-    assert margins["cn_valid"] == pytest.approx(0.9 - 0.5875)
+    assert margins["cr_settle"] == pytest.approx(1.45 - 1.1875)
+    assert margins["cn_valid"] == pytest.approx(0.95 - 0.5875)
     rows[-1] = rows[-1][:3] + (16,) + rows[-1][4:]
     assert bench.seed_figures(dict(rows=rows), 15, tmp_path / "seed.csv")[0] == 1
 

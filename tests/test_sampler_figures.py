@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from mystic_tick import sampler_figures as figures
+from mystic_tick import tdc_code
 
 CASES = Path(__file__).parent / "cases"
 
@@ -15,10 +16,17 @@ def carry_sweep():
 
 # SELECTION
 def test_selection_by_code():
-    k = np.array([0, 7, 8, 17, 18, 19])
+    k = np.array([0, 8, 9, 18, 19, 19])
     cr = np.array([20, 20, 20, 20, 20, 20])
     cn = np.array([9, 9, 9, 9, 9, 31])
     assert figures.select_count(k, cr, cn).tolist() == [10, 10, 20, 20, 9, 31]
+
+
+def test_selection_follows_the_logic():
+    k = np.arange(20)
+    expected = [tdc_code.select_count(code, 20, 9) for code in k]
+    assert figures.select_count(k, np.full(20, 20), np.full(20, 9)).tolist() == expected
+    assert (figures.CR_SWITCH_UI, figures.CN_SWITCH_UI) == pytest.approx((1.45, 0.95))
 
 
 def test_cn_plus_one_wraps():
@@ -158,9 +166,9 @@ def test_sequence_errors():
 def test_switch_margins_of_the_carry_sweep():
     theta, cr, cn = figures.load_sweep(CASES / "sampler_sweep_carry15.csv")
     margins = figures.switch_margins(theta, cr, cn)
-    assert margins["cr_settle"] == pytest.approx(1.4 - 1.1875)
-    assert margins["cn_valid"] == pytest.approx(0.9 - 0.5875)
-    assert margins["cr_hold"] == pytest.approx(1.2125 - 0.9)
+    assert margins["cr_settle"] == pytest.approx(1.45 - 1.1875)
+    assert margins["cn_valid"] == pytest.approx(0.95 - 0.5875)
+    assert margins["cr_hold"] == pytest.approx(1.2125 - 0.95)
 
 
 def test_switch_margins_shrink_with_a_late_bus():
@@ -169,8 +177,8 @@ def test_switch_margins_shrink_with_a_late_bus():
     late_cr[(np.arange(cr.size) >= 28) & (np.arange(cr.size) < 32)] = 15
     late_cn = cn.copy()
     late_cn[:12] = 14
-    assert figures.switch_margins(theta, late_cr, cn)["cr_settle"] == pytest.approx(1.4 - 1.2875)
-    assert figures.switch_margins(theta, cr, late_cn)["cn_valid"] == pytest.approx(0.9 - 0.7875)
+    assert figures.switch_margins(theta, late_cr, cn)["cr_settle"] == pytest.approx(1.45 - 1.2875)
+    assert figures.switch_margins(theta, cr, late_cn)["cn_valid"] == pytest.approx(0.95 - 0.7875)
 
 
 def test_switch_margins_need_an_ordered_sweep():
@@ -179,6 +187,53 @@ def test_switch_margins_need_an_ordered_sweep():
         figures.switch_margins(theta[::-1], cr[::-1], cn[::-1])
     with pytest.raises(ValueError):
         figures.switch_margins(theta[:4], cr[:4], cn[:4])
+
+
+# TDC APERTURE
+def test_aperture_in_ui():
+    assert figures.aperture_ui(23.1, 4.8) == pytest.approx(0.11088)
+    assert figures.aperture_ui(14.5, 3.2) == pytest.approx(0.0464)
+    for picoseconds, ghz in ((-1.0, 4.8), (float("nan"), 4.8), (8.1, 0.0)):
+        with pytest.raises(ValueError):
+            figures.aperture_ui(picoseconds, ghz)
+
+
+def test_aperture_entry():
+    assert figures.aperture_entry("ss") == "ss"
+    assert figures.aperture_entry("ss_cold", "FF") == "ff"
+    assert figures.APERTURE_PS["tt"] == 14.5
+    for corner, process in (("ss_cold", None), ("tt", "nokit"), (None, None)):
+        with pytest.raises(ValueError):
+            figures.aperture_entry(corner, process)
+
+
+def test_product_margins_move_each_way():
+    margins = dict(cr_settle=0.11, cn_valid=0.13, cr_hold=0.23)
+    product = figures.product_margins(margins, 0.02)
+    assert product == pytest.approx(dict(cr_settle=0.09, cn_valid=0.11, cr_hold=0.25))
+    with pytest.raises(ValueError):
+        figures.product_margins(dict(cr_settle=0.11, cn_valid=0.13), 0.02)
+    with pytest.raises(ValueError):
+        figures.product_margins(margins, -0.02)
+
+
+def test_least_product_margin_in_both_orders():
+    # 10 ps is 0.032 UI at 3.2 GHz and 0.048 UI at 4.8 GHz
+    least = {("cr_settle", 3.2): 0.20, ("cn_valid", 3.2): 0.21, ("cr_hold", 3.2): 0.18,
+             ("cr_settle", 4.8): 0.11, ("cn_valid", 4.8): 0.13, ("cr_hold", 4.8): 0.03}
+    for items in (list(least.items()), list(least.items())[::-1]):
+        product, lowest = figures.least_product_margins(dict(items), 10.0)
+        assert product[("cr_settle", 4.8)] == pytest.approx(0.062)
+        assert product[("cr_hold", 4.8)] == pytest.approx(0.078)
+        assert product[("cn_valid", 3.2)] == pytest.approx(0.178)
+        assert lowest == pytest.approx(0.062)
+    least[("cr_hold", 4.8)] = -0.05
+    assert figures.least_product_margins(least, 10.0)[1] == pytest.approx(-0.002)
+    del least[("cn_valid", 3.2)]
+    with pytest.raises(ValueError):
+        figures.least_product_margins(least, 10.0)
+    with pytest.raises(ValueError):
+        figures.least_product_margins({}, 10.0)
 
 
 # SHARED START

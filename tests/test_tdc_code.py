@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -78,7 +81,13 @@ def test_xi():
 
 def test_count_selection():
     assert tdc_code.select_count(0, cr=9, cn=31) == 0
-    assert tdc_code.select_count(7, cr=9, cn=4) == 5
-    assert tdc_code.select_count(8, cr=9, cn=4) == 9
-    assert tdc_code.select_count(17, cr=9, cn=4) == 9
-    assert tdc_code.select_count(18, cr=9, cn=4) == 4
+    assert tdc_code.select_count(8, cr=9, cn=4) == 5
+    assert tdc_code.select_count(9, cr=9, cn=4) == 9
+    assert tdc_code.select_count(18, cr=9, cn=4) == 9
+    assert tdc_code.select_count(19, cr=9, cn=4) == 4
+
+
+def test_rtl_compares_at_the_same_codes():
+    source = (Path(__file__).parent.parent / "rtl" / "adpll_core.sv").read_text()
+    compares = [int(value) for value in re.findall(r"tdc_code < 5'd(\d+)", source)]
+    assert compares == [tdc_code.CR_FIRST, tdc_code.CN_FIRST]
