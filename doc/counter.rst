@@ -54,16 +54,21 @@ Sizes
 Device group                           Fins   Reason
 =====================================  =====  ===================================================
 ckv_buffer input inverter              2      fixed, the dco copies it as dummy loads on P1..P4
-ckv_buffer output inverter             14     drives about 90 clock fins; larger only moves the
-                                              delay into the first stage
+ckv_buffer output pmos                 10     rising CKV clocks the counter
+ckv_buffer output nmos                 8      falling CKV only clocks the CN flops, and a smaller
+                                              gate on B shortens the first stage
 TSPC stage 1 data devices              1      half a period to settle, small load on Q
 tspc_tff clock device of stage 1       2      three pmos in series
 TSPC stage 2 and 3, counter            4      on the clock-to-output path
 counter output inverter                4      Q drives own stage 1, carry gates, both samplers
 carry gates                            1 / 2  a whole period to settle (pmos 1, series nmos 2)
-CN flop Y pull-up and its clock        4      the slow (rising) case of the CN flop
-CN flop QB pull-down                   3      same
-REF sampler flops                      1      a REF period to resolve, small load on REF_B
+CN flop Y pull-up, data device         5      the slow (rising) case of the CN flop
+CN flop Y pull-up, clock device        4      same, kept small for CKV
+CN flop QB pull-down                   5      falling QB, on the clock-to-output path
+REF sampler stage 1 pull-up            2      X must rise before REF_B when D falls
+REF sampler Y discharge                2      Y must fall before QB is pulled far down
+REF sampler QB pull-up                 2      restores QB after that dip
+REF sampler, other devices             1      a REF period to resolve, small load on REF_B
 REF sampler output inverter            2      drives a logic input or the CN inverter
 =====================================  =====  ===================================================
 
@@ -87,16 +92,17 @@ largest value of the run.
 =====================================  ==========  ===========  ===========  ===========
 Figure (UI)                            Budget      tt           ss           ff
 =====================================  ==========  ===========  ===========  ===========
-CKV lag, 3.2 GHz                       0.03-0.12   0.074-0.075  0.087-0.089  0.063-0.064
-CKV lag, 4.8 GHz                       0.03-0.12   0.097-0.100  0.116-0.119  0.083-0.085
-Counter settled after CKV, 3.2 GHz     0.10        0.046        0.062        0.035
-Counter settled after CKV, 4.8 GHz     0.10        0.068        0.092        0.053
-CN flop clock to output, 4.8 GHz       0.08        0.047        0.063        0.035
+CKV lag, 3.2 GHz                       0.03-0.12   0.065-0.067  0.079-0.081  0.054-0.056
+CKV lag, 4.8 GHz                       0.03-0.12   0.087-0.089  0.105-0.109  0.072-0.075
+Counter settled after CKV, 3.2 GHz     0.10        0.046        0.063        0.036
+Counter settled after CKV, 4.8 GHz     0.10        0.070        0.094        0.053
+CN flop clock to output, 4.8 GHz       0.08        0.047        0.062        0.036
 =====================================  ==========  ===========  ===========  ===========
 
-At ss and 4.8 GHz the lag is within 0.001 UI of its limit, and any added load on CKV must be
-taken out of the counter or the CN flops. The counter counts correctly at ss up to 5.5 GHz
-(settled 0.105 UI after CKV) and at ff up to 7.75 GHz (0.084 UI).
+At ss and 4.8 GHz the lag is 0.011 UI inside its limit, and 0.002 UI with the doubled wire load
+(Doubled wire load below). Any added load on CKV must be taken out of the counter or the CN
+flops. The counter counts correctly at ss up to 5.5 GHz (settled 0.107 UI after CKV) and at ff
+up to 7.75 GHz (0.086 UI).
 
 Sweep
 -----
@@ -300,6 +306,58 @@ near 1.5 UI, which the sweep does not reach. CN changes at the same phase in eve
 that distance is 0.5 UI less the cn_valid of a sweep. It is 0.160 UI or more in the nominal
 sweeps and 0.155 UI or more in the seeds (ff, 3.2 GHz), and the tdc delay adds to it in the
 product.
+
+Doubled wire load
+-----------------
+
+The wire loads are pre-layout estimates, so the sampler bench also runs with every cwire
+doubled to 0.30 fF (wire-load note). With the earlier sizes it failed at ss. In the 4.8 GHz
+sweep through the 15 to 16 carry, the REF flop of CR bit 0 was still between logic levels at
+the end of the window for five positions at k = 8, where the logic then read CR. The CKV lag and
+the counter settling had grown by only 0.008 and 0.022 UI. Most of the loss was in the REF
+flop. When D falls, X is charged through two 1-fin pmos in series, and with 0.3 fF on A and X
+this took about 20 ps at ss. REF_B then cut X off at about 0.5 V, and Y kept discharging
+through the 1-fin stack for the rest of the window.
+
+The REF flop's stage 1 pull-up, its Y discharge and its QB pull-up are now 2 fins each. The
+faster Y also shortens the dip on QB while the clocked pull-down and the falling Y overlap,
+and it closes the flop sooner against a rising D, so cr_hold grew as well. REF_B carries 60 fins
+of the ten flops instead of 40. Most of the CKV lag is the first stage of ckv_buffer, whose
+2-fin nmos pulls B down against the gates of the output stage, while the rising CKV edge that
+clocks the counter comes from the output pmos. The output stage went from 14 fins each to a
+10-fin pmos and an 8-fin nmos, and the slower falling CKV edge is made up in the CN flop, whose
+Y pull-up data device and QB pull-down went to 5 fins. A 6-fin counter output inverter gained
+only 0.001 UI of settling and was not kept.
+
+The supply power of the timing run at ss and 4.8 GHz, over 16 periods between the REF edges,
+went from 38.5 to 37.5 uW with the normal load and from 49.7 to 48.6 uW with the doubled load.
+This is the whole supply of the bench with REF_B quiet, mostly ckv_buffer, the counter and the
+CN flops, and it does not include the REF flops' switching at 250 MHz.
+
+=====================================  ===========  ===========  ===========  ===========
+Figure at 4.8 GHz (UI)                 ss, doubled  ss, doubled  ss           ss
+                                       earlier      now          earlier      now
+=====================================  ===========  ===========  ===========  ===========
+count_errors                           failed       0            0            0
+margin cr_settle                       0.005        0.095        0.111        0.151
+margin cn_valid                        0.038        0.109        0.130        0.166
+margin cr_hold                         0.216        0.262        0.232        0.253
+CKV lag                                0.125-0.127  0.115-0.118  0.116-0.119  0.105-0.109
+Counter settled after CKV              0.114        0.116        0.092        0.094
+CN flop clock to output                0.082        0.078        0.063        0.062
+held_errors                            0            0            0            0
+=====================================  ===========  ===========  ===========  ===========
+
+These margins are judged at the earlier switches (codes 8 and 18) and without the tdc's
+decision delay. The earlier normal-load figures are those of the clean-clone signoff run of
+the Sweep section's first table, and the others come from runs of the sampler bench outside
+signoff (schematic). The earlier doubled-load margins come from the carry-15 sweep alone, with
+the unresolved bits split at vdd/2, because the whole bench stops at the first unresolved bit.
+At ss with the doubled load the counter settles 0.016 UI past its budget of 0.10 UI. Every
+position also runs the whole window, because QB of a REF flop falls through the 1-fin clocked
+stack, and the CR bits came within 10 % of vdd of their rail only about 75 ps after the REF
+source edge. The figures of the present switches, with the delay taken off, are those of the
+signoff runs in the wire-load note.
 
 Simulation notes
 ----------------

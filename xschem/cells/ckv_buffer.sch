@@ -16,14 +16,14 @@ C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=B}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=P0}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VSS}
-C {pfet.sym} 520 0 0 0 {name=NP2 model=pmos_lvt l=20n nfin=14}
-T {14 fins: drives the counter and CN flop clocks} 550 -50 0 0 0.15 0.15 {}
+C {pfet.sym} 520 0 0 0 {name=NP2 model=pmos_lvt l=20n nfin=10}
+T {10 fins: rising CKV, which clocks the counter} 550 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=CKV}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=B}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VDD}
-C {nfet.sym} 780 0 0 0 {name=NN2 model=nmos_lvt l=20n nfin=14}
-T {14 fins: same as NP2} 810 -50 0 0 0.15 0.15 {}
+C {nfet.sym} 780 0 0 0 {name=NN2 model=nmos_lvt l=20n nfin=8}
+T {8 fins: falling CKV only clocks the CN flops, and a small gate eases the first stage} 810 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=CKV}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=B}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=VSS}

@@ -28,20 +28,20 @@ C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=Y}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=CK}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=VSS}
-C {pfet.sym} 1040 0 0 0 {name=NP2 model=pmos_lvt l=20n nfin=4}
-T {4 fins: rising Y, on the clock-to-output path} 1070 -50 0 0 0.15 0.15 {}
+C {pfet.sym} 1040 0 0 0 {name=NP2 model=pmos_lvt l=20n nfin=5}
+T {5 fins: rising Y, on the clock-to-output path} 1070 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=Y}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=X}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=M2}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=VDD}
 C {pfet.sym} 1300 0 0 0 {name=NP3 model=pmos_lvt l=20n nfin=4}
-T {4 fins: same as NP2} 1330 -50 0 0 0.15 0.15 {}
+T {4 fins: clock device of the Y pull-up, kept small for CKV} 1330 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=M2}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=CK}
 C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VDD}
-C {nfet.sym} 0 160 0 0 {name=NN4 model=nmos_lvt l=20n nfin=3}
-T {3 fins: falling QB, on the clock-to-output path} 30 110 0 0 0.15 0.15 {}
+C {nfet.sym} 0 160 0 0 {name=NN4 model=nmos_lvt l=20n nfin=5}
+T {5 fins: falling QB, on the clock-to-output path} 30 110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 130 0 0 {name=l25 lab=QB}
 C {lab_pin.sym} -20 160 0 0 {name=l26 lab=Y}
 C {lab_pin.sym} 20 190 0 0 {name=l27 lab=VSS}

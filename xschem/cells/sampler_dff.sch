@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {pfet.sym} 0 0 0 0 {name=NP1 model=pmos_lvt l=20n nfin=1}
-T {1 fin: input load on the counter} 30 -50 0 0 0.15 0.15 {}
+C {pfet.sym} 0 0 0 0 {name=NP1 model=pmos_lvt l=20n nfin=2}
+T {2 fins: X must rise before REF_B when D falls} 30 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=A}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=D}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {pfet.sym} 260 0 0 0 {name=NP2 model=pmos_lvt l=20n nfin=1}
-T {1 fin: small load on REF_B} 290 -50 0 0 0.15 0.15 {}
+C {pfet.sym} 260 0 0 0 {name=NP2 model=pmos_lvt l=20n nfin=2}
+T {2 fins: same as NP1} 290 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=X}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=CK}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=A}
@@ -28,20 +28,20 @@ C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=Y}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=CK}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=VDD}
-C {nfet.sym} 1040 0 0 0 {name=NN3 model=nmos_lvt l=20n nfin=1}
-T {1 fin: a REF period to resolve} 1070 -50 0 0 0.15 0.15 {}
+C {nfet.sym} 1040 0 0 0 {name=NN3 model=nmos_lvt l=20n nfin=2}
+T {2 fins: Y must fall before QB is pulled down} 1070 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=Y}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=X}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=M2}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=VSS}
-C {nfet.sym} 1300 0 0 0 {name=NN4 model=nmos_lvt l=20n nfin=1}
-T {1 fin: small load on REF_B} 1330 -50 0 0 0.15 0.15 {}
+C {nfet.sym} 1300 0 0 0 {name=NN4 model=nmos_lvt l=20n nfin=2}
+T {2 fins: same as NN3} 1330 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=M2}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=CK}
 C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VSS}
-C {pfet.sym} 0 160 0 0 {name=NP4 model=pmos_lvt l=20n nfin=1}
-T {1 fin: a REF period to resolve} 30 110 0 0 0.15 0.15 {}
+C {pfet.sym} 0 160 0 0 {name=NP4 model=pmos_lvt l=20n nfin=2}
+T {2 fins: restores QB after the dip while Y falls} 30 110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 130 0 0 {name=l25 lab=QB}
 C {lab_pin.sym} -20 160 0 0 {name=l26 lab=Y}
 C {lab_pin.sym} 20 190 0 0 {name=l27 lab=VDD}
