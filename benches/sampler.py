@@ -127,7 +127,15 @@ def timing_run(folder, ghz):
     step = max_step(period)
     control = [f"tran 0.5p {stop:.4g} 0 {step:.4g} uic",
                "wrdata timing.txt " + " ".join(TIMING_VECTORS)]
-    spice.run(deck(body, control), folder, "timing")
+    try:
+        spice.run(deck(body, control), folder, "timing")
+    except spice.SimulationError as err:
+        # a step that collapses at a P0 edge passes at the sweeps' retry step
+        if not spice.collapsed(err):
+            raise
+        folder = Path(folder) / "retry"
+        control[0] = f"tran 0.5p {stop:.4g} 0 {RETRY_STEP:.4g} uic"
+        spice.run(deck(body, control), folder, "timing")
     time, data = spice.read_wrdata(Path(folder) / "timing.txt", len(TIMING_VECTORS))
     return timing_figures(time, data, period)
 
