@@ -106,6 +106,7 @@ Closed loop on transistors
 Continuous integration
 ----------------------
 
+- **The ff transistor cycles slowed by a factor of four after the counter path was resized.** With the new ckv_buffer output stage, REF flops and CN flops, the loop bench's ten transistor cycles at ff took about 94,000 time points and 57 CPU minutes with the doubled load, against about 16,800 points and 13 CPU minutes at tt and ss, and the sampler's ff timing run with the doubled load stopped on a collapsed step at P0 (it now repeats at the sweeps' 1 ps step). The cause was not traced, and the ff loop run set the length of the clean-clone CI run that followed.
 - **The first clean-clone run timed out the dco and sampler benches.** They run niced beside the typical loop, which holds one core for about 80 minutes, and with every corner's workers at once they did not finish inside their 15- and 20-minute limits. The limits are now 45 and 60 minutes, still well inside the loop's own span.
 - **The dco bench raised on the planted half-weight coarse bit at ss.** The folded band law put in-range bands far from the bisection's prediction, and the search that grew one band per round gave up. It now widens by doubling steps up to the whole coarse code, so a broken band law is reported by its figures rather than by a crash.
 - **A planted fault could catch nothing.** The circuit fault for the spur row ran against a row that failed at ss without it, so signoff refused it. The row is met now that the ring sees the same load in both halves of REF, and the fault moves it to -22.4 dBc at tt.

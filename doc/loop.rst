@@ -285,6 +285,12 @@ preset 41.74, K_hat -1.505 MHz per code) and the model on the ideal tdc. It gave
 loop held at 0.15 UI for eight cycles where the ideal-tdc model moved on. The cells and the logic
 have changed since, and the whole run has not been repeated.
 
+``make lock WIRE_LOAD=doubled`` runs the same bench with every wire load doubled and keeps its
+own folder (build/lock_tt_doubled), and only the normal run redraws the plot. Both were started
+on the commit before the counter path was resized and the count switches moved, on a machine
+shared with other runs, and both were stopped unfinished (the normal run at REF cycle 30 and the
+doubled run at REF cycle 70 of 180, after about 1.1 and 3.7 hours). Neither gave a figure.
+
 .. image:: img/lock_transient_tt.png
 
 Time step cap
