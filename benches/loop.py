@@ -403,17 +403,23 @@ def run_loop(op, cycles, folder):
     announce(label, deck, t_end, MAX_STEP)
     run = lambda text: behavioural.run_with_progress(text, folder, "loop", cycles, label,
                                                      timeout=240 * 60, every=1 if cycles < 20 else 10)
-    try:
-        log = run(deck)
-    except spice.SimulationError as error:
-        if not spice.collapsed(error):
-            raise
-        print(f"{'whole' if cycles == CYCLES else 'short'}_run_tight = 1", flush=True)
-        log = run(spice.tightened(deck))
+    # A collapsed step is run again with node shunts, and then with the tight charge
+    # tolerance, which costs about four times the time points.
+    kind = "whole" if cycles == CYCLES else "short"
+    attempts = [("plain", deck), ("shunted", spice.shunted(deck)), ("tight", spice.tightened(deck))]
+    for name, text in attempts:
+        try:
+            log = run(text)
+            break
+        except spice.SimulationError as error:
+            if not spice.collapsed(error) or name == "tight":
+                raise
+    print(f"{kind}_run_shunted = {int(name == 'shunted')}", flush=True)
+    print(f"{kind}_run_tight = {int(name == 'tight')}", flush=True)
     if "Cannot open" in log or "failed to load" in log:
         raise spice.SimulationError("the logic library did not load")
     for key, value in behavioural.run_cost(log).items():
-        print(f"{'whole' if cycles == CYCLES else 'short'}_{key} = {value}", flush=True)
+        print(f"{kind}_{key} = {value}", flush=True)
     loop_phi = trace_phi(folder, cycles)
     _, rows = read_trace(Path(folder) / "logic_trace.txt")
     return loop_phi, int(rows[0, 2])

@@ -273,6 +273,19 @@ def tightened(deck):
     return deck[:match.end()] + f"\n.options chgtol={TIGHT_CHGTOL:.0e}" + deck[match.end():]
 
 
+# A step that collapses where a clocked dynamic node floats (the CN flops' QB at ff) passes
+# with 1 TOhm from every node to ground. Its 0.7 pA is far below any fin's leakage.
+SHUNT_OHMS = 1e12
+
+
+def shunted(deck):
+    """The deck with a shunt of SHUNT_OHMS on every node after its trap options line."""
+    match = re.search(r"(?im)^\.options method=trap\b.*$", deck)
+    if not match:
+        raise SimulationError("deck has no trap options line to add the shunt to")
+    return deck[:match.end()] + f"\n.options rshunt={SHUNT_OHMS:.0e}" + deck[match.end():]
+
+
 def breakpoint_lines(times):
     """A PWL source with a corner at every time, on its own 1 kOhm resistor.
 

@@ -25,6 +25,19 @@ def test_a_deck_without_trap_cannot_be_tightened():
         spice.tightened(".options method=gear\n.tran 1p 1n\n")
 
 
+def test_shunted_adds_the_node_shunt_after_the_trap_line():
+    deck = "* deck\n.options method=trap noopiter\n.tran 1p 1n 0 1p uic\n.end\n"
+    lines = spice.shunted(deck).splitlines()
+    assert lines[1] == ".options method=trap noopiter"
+    assert lines[2] == ".options rshunt=1e+12"
+    assert lines[3].startswith(".tran")
+
+
+def test_a_deck_without_trap_gets_no_shunt():
+    with pytest.raises(spice.SimulationError):
+        spice.shunted(".options method=gear\n.tran 1p 1n\n")
+
+
 @pytest.mark.parametrize("message, expected", [
     ("ngspice failed: ['doAnalyses: TRAN:  Timestep too small; time = 3e-10']", True),
     ("ngspice failed: ['Warning: singular matrix:  check node n.xdco.nf55#di']", True),

@@ -10,8 +10,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=B}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=P0}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {nfet.sym} 260 0 0 0 {name=NN1 model=nmos_lvt l=20n nfin=2}
-T {2 fins: fixed, the dco copies it as dummy loads} 290 -50 0 0 0.15 0.15 {}
+C {nfet.sym} 260 0 0 0 {name=NN1 model=nmos_lvt l=20n nfin=3}
+T {3 fins: rising CKV lag at ss with doubled wires, the dco copies it as dummy loads} 290 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=B}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=P0}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=VSS}
