@@ -28,6 +28,8 @@ SHORT_CYCLES = 10
 RESET_CYCLES = 2  # ring start and sampler fill before the step
 # Steps above 3 ps stall ngspice on the TSPC counter's edges (timestep too small).
 MAX_STEP = 3e-12
+# At ff the CN flops' fast QB fall stops the 3 ps run, and 2 ps passes it.
+RETRY_STEP = 2e-12
 SETTLING_STEP = 10e-12
 COUNTER_STEPS = (2e-12, 1e-12, 0.5e-12)
 # Bit 4 toggles on the 16th edge. One more cycle settles it, and a run of 18 cycles
@@ -102,15 +104,9 @@ def context_frequency(band, folder):
     # tolerance moves the period by about 0.1 % against the dco runs. Breakpoints stay out of
     # the first run: they move the period at tt by 0.011 ps, and the settling figures with it.
     with_breakpoints = context_deck(band, end, breakpoints=True)
-    attempts = {"plain": deck, "breakpoints": with_breakpoints,
-                "tight": spice.tightened(with_breakpoints)}
-    for name, text in attempts.items():
-        try:
-            spice.run(text, folder, "ring")
-            break
-        except spice.SimulationError as error:
-            if not spice.collapsed(error) or name == "tight":
-                raise
+    attempts = [("plain", deck), ("breakpoints", with_breakpoints),
+                ("tight", spice.tightened(with_breakpoints))]
+    name, _ = spice.first_finished(attempts, lambda text: spice.run(text, folder, "ring"))
     print(f"context_run_breakpoints = {int(name != 'plain')} (band {band})", flush=True)
     print(f"context_run_tight = {int(name == 'tight')} (band {band})", flush=True)
     time_s, data = spice.read_wrdata(Path(folder) / "ring.txt", 1)
@@ -202,10 +198,10 @@ RING_START = """.ic v(xanalog.P[0])=0 v(xanalog.P[1])={vdd} v(xanalog.P[2])=0 v(
 + v(xanalog.P[4])={vdd/2}"""
 
 
-def loop_deck(op, cycles):
+def loop_deck(op, cycles, step=MAX_STEP):
     period = 1 / F_REF
     t_end = (RESET_CYCLES + cycles + 0.5) * period
-    t_step = min(MAX_STEP, 1 / (50 * NR * F_REF))
+    t_step = min(step, 1 / (50 * NR * F_REF))
     return f"""* mystic-tick closed loop on transistors
 {spice.header_text()}
 {spice.netlist_text(CELLS)}
@@ -403,18 +399,13 @@ def run_loop(op, cycles, folder):
     announce(label, deck, t_end, MAX_STEP)
     run = lambda text: behavioural.run_with_progress(text, folder, "loop", cycles, label,
                                                      timeout=240 * 60, every=1 if cycles < 20 else 10)
-    # A collapsed step is run again with node shunts, and then with the tight charge
+    # A collapsed step is run again at the shorter step, and then with the tight charge
     # tolerance, which costs about four times the time points.
     kind = "whole" if cycles == CYCLES else "short"
-    attempts = [("plain", deck), ("shunted", spice.shunted(deck)), ("tight", spice.tightened(deck))]
-    for name, text in attempts:
-        try:
-            log = run(text)
-            break
-        except spice.SimulationError as error:
-            if not spice.collapsed(error) or name == "tight":
-                raise
-    print(f"{kind}_run_shunted = {int(name == 'shunted')}", flush=True)
+    attempts = [("plain", deck), ("short_step", loop_deck(op, cycles, RETRY_STEP)),
+                ("tight", spice.tightened(deck))]
+    name, log = spice.first_finished(attempts, run)
+    print(f"{kind}_run_short_step = {int(name == 'short_step')}", flush=True)
     print(f"{kind}_run_tight = {int(name == 'tight')}", flush=True)
     if "Cannot open" in log or "failed to load" in log:
         raise spice.SimulationError("the logic library did not load")

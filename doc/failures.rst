@@ -68,6 +68,7 @@ Counter and samplers
 - **A restart cannot skip its operating point.** ngspice's .ic refuses the OSDI devices' internal nodes, so each restart keeps the operating point of its shared state.
 - **A REF flop stayed between levels with the wire loads doubled.** At ss and 4.8 GHz the REF flop of CR bit 0 charged X through two 1-fin pmos in series for about 20 ps, REF_B cut it off near 0.5 V, and CR bit 0 was unresolved at the end of the window where the logic read CR. The flop's stage 1 pull-up, Y discharge and QB pull-up went to 2 fins.
 - **The CKV lag left its budget with the wire loads doubled** (0.127 UI at ss and 4.8 GHz). The 2-fin first stage of ckv_buffer drove 28 fins of output gates. The output stage went to 10 p and 8 n fins, and the CN flop's Y pull-up data device and QB pull-down to 5 fins for the slower falling CKV. This replaces the 14-fin output stage of the entry above.
+- **The CKV lag over the mismatch seeds still left its budget with the wire loads doubled** (0.1210 UI at ss and 4.8 GHz after the mend above). The 2-fin pull-down of the buffer's first stage, which sets the rising CKV, drove the 18 fins of the output stage. It went to 3 fins, and the dco's copies of it on the other ring nodes with it, which took the nominal lag at ss doubled from 0.1176 to 0.0994 UI and at ff and 3.2 GHz (the lower bound) from 0.0537 to 0.0439 UI (sampler timing runs outside CI).
 
 Loop logic
 ----------
@@ -106,7 +107,7 @@ Closed loop on transistors
 Continuous integration
 ----------------------
 
-- **The ff transistor cycles slowed by a factor of four after the counter path was resized.** With the new ckv_buffer output stage, REF flops and CN flops, the loop bench's ten transistor cycles at ff took about 94,000 time points and 57 CPU minutes with the doubled load, against about 16,800 points and 13 CPU minutes at tt and ss, and the sampler's ff timing run with the doubled load stopped on a collapsed step at P0 (it now repeats at the sweeps' 1 ps step). The cause was not traced, and the ff loop run set the length of the clean-clone CI run that followed.
+- **The ff transistor cycles slowed by a factor of four after the counter path was resized.** With the new ckv_buffer output stage, REF flops and CN flops, the loop bench's ten transistor cycles at ff took about 94,000 time points and 57 CPU minutes with the doubled load, against about 16,800 points and 13 CPU minutes at tt and ss. The plain 3 ps run stopped on "timestep too small" 3.25 ns in (3.54 ns after the CKV buffer change below, and after five REF cycles with the doubled load), each time in the step where a CN flop's QB fell through its 5-fin pull-down, and the run was then repeated with the tight charge tolerance. A 1 TOhm or 10 GOhm shunt on every node, gear integration, itl4 100, abstol 1e-14 with vntol 1e-7 and chgtol 1e-15 each stopped it again, on a collapsed step or a singular matrix, between 3.5 and 32 ns, while a 2 ps step ran the ten cycles in 25,354 time points, with or without the 1 TOhm shunt (runs outside CI at ff with the normal load and the operating point found before the buffer change). A collapsed run is now repeated at 2 ps before the tight tolerance.
 - **The first clean-clone run timed out the dco and sampler benches.** They run niced beside the typical loop, which holds one core for about 80 minutes, and with every corner's workers at once they did not finish inside their 15- and 20-minute limits. The limits are now 45 and 60 minutes, still well inside the loop's own span.
 - **The dco bench raised on the planted half-weight coarse bit at ss.** The folded band law put in-range bands far from the bisection's prediction, and the search that grew one band per round gave up. It now widens by doubling steps up to the whole coarse code, so a broken band law is reported by its figures rather than by a crash.
 - **A planted fault could catch nothing.** The circuit fault for the spur row ran against a row that failed at ss without it, so signoff refused it. The row is met now that the ring sees the same load in both halves of REF, and the fault moves it to -22.4 dBc at tt.

@@ -42,10 +42,8 @@ block runs at its corner:
    and with a charge tolerance of 1e-17 C only if it stops again. That tolerance moved the ff
    context period by 0.064 % against the dco runs and the preset by 1.7 fine codes. The bench
    prints context_run_breakpoints and context_run_tight. Ten transistor cycles that stop on a
-   collapsed step are repeated with a 1 TOhm shunt from every node to ground (short_run_shunted),
-   and with the tight tolerance only if they stop again (short_run_tight). At ff the plain run
-   stops 3.25 ns in, where a CN flop's floating QB node switches, and the tight tolerance took
-   about 94,000 time points for the ten cycles against about 16,800 at tt.
+   collapsed step are repeated at a 2 ps step (short_run_short_step), and with the tight
+   tolerance only if they stop again (short_run_tight).
 3. **Period law.** dco runs at fine codes 16, 32 and 48 of the band give a quadratic period law
    in the number of fine units, moved by the extra period. The preset is the fine code that the
    law's points at 16 and 48 interpolate for Nr, and G = 1 / abs(K_hat) with K_hat from the same

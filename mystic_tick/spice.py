@@ -273,19 +273,6 @@ def tightened(deck):
     return deck[:match.end()] + f"\n.options chgtol={TIGHT_CHGTOL:.0e}" + deck[match.end():]
 
 
-# A step that collapses where a clocked dynamic node floats (the CN flops' QB at ff) passes
-# with 1 TOhm from every node to ground. Its 0.7 pA is far below any fin's leakage.
-SHUNT_OHMS = 1e12
-
-
-def shunted(deck):
-    """The deck with a shunt of SHUNT_OHMS on every node after its trap options line."""
-    match = re.search(r"(?im)^\.options method=trap\b.*$", deck)
-    if not match:
-        raise SimulationError("deck has no trap options line to add the shunt to")
-    return deck[:match.end()] + f"\n.options rshunt={SHUNT_OHMS:.0e}" + deck[match.end():]
-
-
 def breakpoint_lines(times):
     """A PWL source with a corner at every time, on its own 1 kOhm resistor.
 
@@ -303,6 +290,21 @@ def collapsed(error):
     """True when a run stopped on a collapsed time step (or the singular matrix before it)."""
     text = str(error).lower()
     return "timestep too small" in text or "singular matrix" in text
+
+
+def first_finished(attempts, run):
+    """(name, result) of the first (name, deck) attempt that run finishes.
+
+    A run that stops on a collapsed step moves on to the next attempt. Any other failure, and
+    the last attempt's, is raised.
+    """
+    for number, (name, deck) in enumerate(attempts):
+        try:
+            return name, run(deck)
+        except SimulationError as error:
+            if not collapsed(error) or number == len(attempts) - 1:
+                raise
+    raise SimulationError("no attempt to run")
 
 
 def read_wrdata(path, columns):

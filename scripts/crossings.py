@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import math
 import os
 import re
@@ -16,6 +15,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/mystic_tick.toml"
 VENV = ROOT / "build" / "venv" / "bin"
+sys.path.insert(0, str(ROOT))
+
+from mystic_tick import values_csv  # noqa: E402
 
 # CROSSINGS
 CROSSINGS = {
@@ -29,8 +31,7 @@ CROSSINGS = {
 BENCHES = ("sampler", "model", "dco", "buffer")
 
 
-class ReportError(RuntimeError):
-    pass
+ReportError = values_csv.ValuesError
 
 
 def run_name(crossing, bench):
@@ -87,7 +88,6 @@ def run_all(tree, folder, jobs, cpus, crossings, benches):
 # RUN FOLDERS
 
 FINDINGS = "Findings\n--------\n"
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE = re.compile(r"^([A-Za-z_][\w.+-]*) = (.*)$")
 PROCESS = re.compile(r"(?im)^\.include\s+\S*7nm_(\w+)\.pm\b")
 SETTINGS = {
@@ -126,26 +126,11 @@ def read_record(path):
 
 def read_values(path):
     """Rows of signoff's values.csv as name: (where, value, unit, netlist)."""
-    if not path.is_file():
-        raise ReportError(f"{path}: missing")
-    with open(path, newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise ReportError(f"{path}: header is not {','.join(VALUES_HEADER)}")
     rows = {}
-    for line in lines[1:]:
-        if len(line) != len(VALUES_HEADER):
-            raise ReportError(f"{path}: line {','.join(line)!r} has {len(line)} fields")
-        name, where, value, unit, netlist = line
-        try:
-            number = float(value)
-        except ValueError:
-            raise ReportError(f"{path}: row {name} has value {value!r}") from None
-        if not math.isfinite(number) or not netlist or name in rows:
-            raise ReportError(f"{path}: row {name} is garbled or repeated")
-        rows[name] = (where, number, unit, netlist)
-    if not rows:
-        raise ReportError(f"{path}: no rows")
+    for name, where, value, unit, netlist in values_csv.read(path):
+        if name in rows:
+            raise ReportError(f"{path}: row {name} is repeated")
+        rows[name] = (where, value, unit, netlist)
     return rows
 
 

@@ -2,45 +2,28 @@
 """Write the wire-load margin report and the datasheet's margin table from two sign-off runs."""
 
 import argparse
-import csv
-import math
 import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mystic_tick import values_csv  # noqa: E402
+
 CORNERS = ("tt", "ss", "ff")
-FIELDS = ["row", "where", "value", "unit", "netlist"]
 
 
-class ReportError(RuntimeError):
-    pass
+ReportError = values_csv.ValuesError
 
 
 # INPUTS
 def read_values(path):
     """{(row, where): (value, unit)} from a run's spec/values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path}: missing")
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != FIELDS:
-            raise ReportError(f"{path}: header {header} is not {FIELDS}")
-        values = {}
-        for number, fields in enumerate(reader, start=2):
-            if len(fields) != len(FIELDS):
-                raise ReportError(f"{path}:{number}: {len(fields)} fields")
-            row, where, value, unit, _ = fields
-            try:
-                number_value = float(value)
-            except ValueError:
-                raise ReportError(f"{path}:{number}: value {value!r} is not a number") from None
-            if not math.isfinite(number_value) or not row or not where:
-                raise ReportError(f"{path}:{number}: garbled line {fields}")
-            values[(row, where)] = (number_value, unit)
-    if not values:
-        raise ReportError(f"{path}: no figures")
+    values = {}
+    for row, where, value, unit, _ in values_csv.read(path):
+        if (row, where) in values:
+            raise ReportError(f"{path}: row {row} at {where} is repeated")
+        values[(row, where)] = (value, unit)
     return values
 
 

@@ -25,19 +25,6 @@ def test_a_deck_without_trap_cannot_be_tightened():
         spice.tightened(".options method=gear\n.tran 1p 1n\n")
 
 
-def test_shunted_adds_the_node_shunt_after_the_trap_line():
-    deck = "* deck\n.options method=trap noopiter\n.tran 1p 1n 0 1p uic\n.end\n"
-    lines = spice.shunted(deck).splitlines()
-    assert lines[1] == ".options method=trap noopiter"
-    assert lines[2] == ".options rshunt=1e+12"
-    assert lines[3].startswith(".tran")
-
-
-def test_a_deck_without_trap_gets_no_shunt():
-    with pytest.raises(spice.SimulationError):
-        spice.shunted(".options method=gear\n.tran 1p 1n\n")
-
-
 @pytest.mark.parametrize("message, expected", [
     ("ngspice failed: ['doAnalyses: TRAN:  Timestep too small; time = 3e-10']", True),
     ("ngspice failed: ['Warning: singular matrix:  check node n.xdco.nf55#di']", True),
@@ -191,3 +178,32 @@ def test_lines_of_two_threads_stay_whole():
     for thread in threads:
         thread.join()
     assert target.getvalue() == "beta = 2\nalpha = 1\n"
+
+
+def test_first_finished_moves_past_collapsed_runs_only():
+    tried = []
+
+    def run(deck):
+        tried.append(deck)
+        if deck != "third":
+            raise spice.SimulationError(f"{deck}: ['Timestep too small; time = 3e-10']")
+        return "log"
+
+    attempts = [("plain", "first"), ("short_step", "second"), ("tight", "third")]
+    assert spice.first_finished(attempts, run) == ("tight", "log")
+    assert tried == ["first", "second", "third"]
+
+
+def test_first_finished_raises_other_failures_and_the_last_collapse():
+    def crash(deck):
+        raise spice.SimulationError("ngspice timed out after 3600 s")
+
+    def collapse(deck):
+        raise spice.SimulationError("Timestep too small")
+
+    with pytest.raises(spice.SimulationError, match="timed out"):
+        spice.first_finished([("plain", "a"), ("tight", "b")], crash)
+    with pytest.raises(spice.SimulationError, match="Timestep"):
+        spice.first_finished([("plain", "a"), ("tight", "b")], collapse)
+    with pytest.raises(spice.SimulationError):
+        spice.first_finished([], collapse)
