@@ -65,6 +65,7 @@ Counter and samplers
 - **Transients stopped on "timestep too small" at the end of a P0 edge at ff.** Neither gear integration nor the tolerance options helped. The sampler bench holds the maximum step to 2 ps and reruns a position that still stops at 1 ps.
 - **Sampler restarts read the wrong node voltages.** The sweep positions restart from one shared run's saved state, and the ``.ic`` values were first shifted by one column (the time column), which gave wrong counts. The columns were fixed and the restarts checked against the earlier runs from time zero.
 - **Sweep restarts stopped on "timestep too small" at P0 with a 4 ps largest step**, even at tt, in trap, in gear at 3 ps and with xmu 0.3 or 0.4. The step stays at 2 ps.
+- **A seed's shared run failed at the ss_cold crossing** (ss, 0.665 V, -40 C, cap_scale 1.15, seed 4, 3.2 GHz). Source stepping met a singular matrix at a REF flop's QB on its way and then completed, and the run finished, but the bench read the warning as a failed run. A singular matrix inside a source or gmin stepping that completes is no longer read as a failure.
 - **A restart cannot skip its operating point.** ngspice's .ic refuses the OSDI devices' internal nodes, so each restart keeps the operating point of its shared state.
 - **A REF flop stayed between levels with the wire loads doubled.** At ss and 4.8 GHz the REF flop of CR bit 0 charged X through two 1-fin pmos in series for about 20 ps, REF_B cut it off near 0.5 V, and CR bit 0 was unresolved at the end of the window where the logic read CR. The flop's stage 1 pull-up, Y discharge and QB pull-up went to 2 fins.
 - **The CKV lag left its budget with the wire loads doubled** (0.127 UI at ss and 4.8 GHz). The 2-fin first stage of ckv_buffer drove 28 fins of output gates. The output stage went to 10 p and 8 n fins, and the CN flop's Y pull-up data device and QB pull-down to 5 fins for the slower falling CKV. This replaces the 14-fin output stage of the entry above.

@@ -117,7 +117,7 @@ def run(deck, folder, name="run", timeout=3600):
     if returncode is None:
         raise SimulationError(f"{folder / name}: ngspice timed out after {timeout} s")
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
+    bad = [line for line in without_finished_stepping(log).splitlines()
            if re.search(r"\berror\b|aborted|timestep too small|singular matrix", line, re.I)
            and "no error" not in line.lower()]
     if returncode != 0 or bad:
@@ -126,6 +126,19 @@ def run(deck, folder, name="run", timeout=3600):
 
 
 # CPU ACCOUNTING
+# A singular matrix met on the way through source or gmin stepping is part of the search,
+# and only a stepping that does not complete fails the operating point.
+FINISHED_STEPPING = re.compile(
+    r"^Note: Starting (?:dynamic |true )?(source|gmin) stepping\s*$"
+    r"(?:(?!stepping failed|Note: Starting).)*?"
+    r"^Note: (?:dynamic |true )?\1 stepping completed\s*$", re.I | re.M | re.S)
+
+
+def without_finished_stepping(log):
+    """The log less the lines of every source or gmin stepping that completed."""
+    return FINISHED_STEPPING.sub("", log)
+
+
 def child(command, folder, timeout):
     """Run command in folder and return its exit code (None on a time-out), its stdout and
     stderr as one text, and its own user CPU seconds.

@@ -207,3 +207,32 @@ def test_first_finished_raises_other_failures_and_the_last_collapse():
         spice.first_finished([("plain", "a"), ("tight", "b")], collapse)
     with pytest.raises(spice.SimulationError):
         spice.first_finished([], collapse)
+
+
+STEPPING_DONE = """Initial Transient Solution
+Note: Starting source stepping
+Warning: singular matrix:  check nodes n.xsmp.xrn0.np4#t and xsmp.xrn0.qb
+
+Note: Source stepping completed
+"""
+STEPPING_FAILED = """Note: Starting source stepping
+Warning: singular matrix:  check nodes n.xsmp.xrn0.np4#t and xsmp.xrn0.qb
+Warning: source stepping failed
+"""
+GMIN_DONE = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.x1.nn1#di
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_a_completed_stepping_keeps_no_singular_matrix():
+    assert "singular" not in spice.without_finished_stepping(STEPPING_DONE)
+    assert "singular" not in spice.without_finished_stepping(GMIN_DONE)
+    kept = spice.without_finished_stepping(STEPPING_DONE + "Warning: singular matrix: check node a\n")
+    assert kept.count("singular") == 1
+
+
+def test_a_stepping_that_does_not_complete_keeps_its_warning():
+    assert "singular" in spice.without_finished_stepping(STEPPING_FAILED)
+    mixed = STEPPING_FAILED + "Note: Starting gmin stepping\nNote: Source stepping completed\n"
+    assert "singular" in spice.without_finished_stepping(mixed)
