@@ -53,7 +53,10 @@ Sizes
 =====================================  =====  ===================================================
 Device group                           Fins   Reason
 =====================================  =====  ===================================================
-ckv_buffer input inverter              2      fixed, the dco copies it as dummy loads on P1..P4
+ckv_buffer input pmos                  2      the dco copies the input stage as dummy loads on
+                                              P1..P4
+ckv_buffer input nmos                  3      pulls B down for the rising CKV, which sets the
+                                              CKV lag at ss with the doubled wire load
 ckv_buffer output pmos                 10     rising CKV clocks the counter
 ckv_buffer output nmos                 8      falling CKV only clocks the CN flops, and a smaller
                                               gate on B shortens the first stage
@@ -92,15 +95,17 @@ largest value of the run.
 =====================================  ==========  ===========  ===========  ===========
 Figure (UI)                            Budget      tt           ss           ff
 =====================================  ==========  ===========  ===========  ===========
-CKV lag, 3.2 GHz                       0.03-0.12   0.065-0.067  0.079-0.081  0.054-0.056
-CKV lag, 4.8 GHz                       0.03-0.12   0.087-0.089  0.105-0.109  0.072-0.075
-Counter settled after CKV, 3.2 GHz     0.10        0.046        0.063        0.036
-Counter settled after CKV, 4.8 GHz     0.10        0.070        0.094        0.053
+CKV lag, 3.2 GHz                       0.03-0.12   0.054-0.055  0.066-0.068  0.044-0.046
+CKV lag, 4.8 GHz                       0.03-0.12   0.073-0.075  0.089-0.092  0.060-0.062
+Counter settled after CKV, 3.2 GHz     0.10        0.046        0.063        0.035
+Counter settled after CKV, 4.8 GHz     0.10        0.069        0.093        0.053
 CN flop clock to output, 4.8 GHz       0.08        0.047        0.062        0.036
 =====================================  ==========  ===========  ===========  ===========
 
-At ss and 4.8 GHz the lag is 0.011 UI inside its limit, and 0.002 UI with the doubled wire load
-(Doubled wire load below). Any added load on CKV must be taken out of the counter or the CN
+These come from the sampler bench in the clean-clone CI signoff run of commit 863cf47
+(schematic). At ss and 4.8 GHz the lag is 0.028 UI inside its limit, and 0.021 UI with the
+doubled wire load (Doubled wire load below). The lower end of the budget is nearest at ff and
+3.2 GHz (0.014 UI). Any added load on CKV must be taken out of the counter or the CN
 flops. The counter counts correctly at ss up to 5.5 GHz (settled 0.107 UI after CKV) and at ff
 up to 7.75 GHz (0.086 UI).
 
@@ -149,19 +154,18 @@ next edge. Each is the least over the three carries.
 Figure                                 tt           ss           ff
 =====================================  ===========  ===========  ===========
 count_errors, each of the six sweeps   0            0            0
-margin cr_settle, 3.2 / 4.8 GHz (UI)   0.299/0.238  0.247/0.161  0.331/0.282
-margin cn_valid, 3.2 / 4.8 GHz (UI)    0.305/0.247  0.260/0.180  0.337/0.295
-margin cr_hold, 3.2 / 4.8 GHz (UI)     0.134/0.161  0.147/0.182  0.124/0.151
+margin cr_settle, 3.2 / 4.8 GHz (UI)   0.327/0.275  0.287/0.221  0.357/0.315
+margin cn_valid, 3.2 / 4.8 GHz (UI)    0.319/0.269  0.284/0.216  0.346/0.304
+margin cr_hold, 3.2 / 4.8 GHz (UI)     0.125/0.158  0.146/0.184  0.112/0.138
 held_errors                            0            0            0
-Positions that ran the whole window    132          158          109
-CPU minutes (ngspice and the bench)    22.4         23.2         23.2
+Positions that ran the whole window    127          151          112
+CPU minutes, whole bench with seeds    18.1         18.2         19.3
 =====================================  ===========  ===========  ===========
 
-The figures come from the sampler bench in the clean-clone signoff run of the commit that runs
-the restarts at a 0.1 fC charge tolerance (schematic). That run still switched at codes 8 and 18,
-and its margins and count errors were judged again at the present switch points from its sweep
-records, without new simulation. At the end of every position, each bus that the present
-selection reads had every bit within 20 % of vdd from a rail and gave the recorded count. The timing figures above come from the same run.
+The figures come from the sampler bench in the clean-clone CI signoff run of commit 863cf47
+(schematic), with the present switch points and the 3-fin input pull-down of ckv_buffer. The
+CPU minutes include the ten mismatch seeds and the timing runs. The Timing table above comes
+from the same run.
 
 Runs of the bench outside signoff on a loaded machine took 45.6, 47.7 and 44.4 time points a
 position at tt, ss and ff, against 51.2, 57.9 and 46.5 with the 2 ps step and the
@@ -245,24 +249,18 @@ Figure, ten seeds                      tt             ss             ff
 =====================================  =============  =============  =============
 count_errors_seeds, three sweeps       0              0              0
 seed_window_escapes                    0              0              0
-Least cr_settle, 3.2 / 4.8 GHz (UI)    0.292/0.227    0.239/0.149    0.327/0.276
-Least cn_valid, 3.2 / 4.8 GHz (UI)     0.299/0.239    0.248/0.162    0.331/0.287
-Least cr_hold, 3.2 / 4.8 GHz (UI)      0.127/0.156    0.140/0.171    0.117/0.141
-CKV lag, 3.2 GHz (UI)                  0.0711-0.0779  0.0849-0.0922  0.0601-0.0667
-CKV lag, 4.8 GHz (UI)                  0.0945-0.1026  0.1134-0.1225  0.0803-0.0875
-Seed positions run                     392            464            380
-CPU minutes, whole bench               29.7           29.8           28.6
+Least cr_settle, 3.2 / 4.8 GHz (UI)    0.322/0.264    0.283/0.205    0.352/0.308
+Least cn_valid, 3.2 / 4.8 GHz (UI)     0.317/0.261    0.278/0.207    0.343/0.300
+Least cr_hold, 3.2 / 4.8 GHz (UI)      0.122/0.151    0.139/0.177    0.109/0.132
+CKV lag, 3.2 GHz (UI)                  0.0518-0.0573  0.0639-0.0698  0.0420-0.0473
+CKV lag, 4.8 GHz (UI)                  0.0707-0.0771  0.0870-0.0941  0.0582-0.0641
+Seed positions run                     378            410            358
 =====================================  =============  =============  =============
 
-The figures come from one run of the bench at each corner outside signoff, with three workers
-on a machine shared with other runs (schematic). These runs switched at codes 8 and 18, and the
-margins and count errors above were judged again at the present switch points from their
-records. A new run at ss with the present switch points (two workers, 32.7 CPU minutes) printed
-the same nominal and seed figures to the last digit shown. Their nominal figures differ from the Sweep
-table by 0.001 UI at most, and their CPU minutes exceed those of the nominal bench in the Sweep
-table by about 5.4 to 7.3. A run of the seeds alone at tt, on the sweep records of an earlier
-run, took 6.91 CPU minutes. At ss and 4.8 GHz the CKV lag of seeds 2 and 5 reaches 0.1225 and
-0.1216 UI, beyond the 0.12 UI of the Timing table, while no seed shows a count error.
+The figures come from the clean-clone CI signoff run of commit 863cf47 (schematic), whose CPU
+minutes are in the Sweep table. With the 2-fin input pull-down of ckv_buffer, earlier runs put
+the CKV lag of seeds 2 and 5 at ss and 4.8 GHz at 0.1225 and 0.1216 UI, beyond the 0.12 UI of
+the Timing table, and the spread of the switch margins given above comes from those runs.
 
 Switch margins in the product
 -----------------------------
@@ -285,27 +283,29 @@ a nominal -0.0003 UI and a least seed value of -0.012 UI, so both switches moved
 Product margin (UI)                    tt           ss           ff
 =====================================  ===========  ===========  ===========
 tdc delay, 3.2 / 4.8 GHz               0.046/0.070  0.074/0.111  0.026/0.039
-cr_settle, 3.2 / 4.8 GHz               0.253/0.169  0.173/0.050  0.305/0.243
-cn_valid, 3.2 / 4.8 GHz                0.258/0.178  0.186/0.069  0.311/0.257
-cr_hold, 3.2 / 4.8 GHz                 0.180/0.231  0.221/0.292  0.150/0.190
-Least                                  0.169        0.050        0.150
+cr_settle, 3.2 / 4.8 GHz               0.280/0.206  0.214/0.110  0.331/0.276
+cn_valid, 3.2 / 4.8 GHz                0.273/0.200  0.210/0.105  0.320/0.265
+cr_hold, 3.2 / 4.8 GHz                 0.172/0.228  0.220/0.295  0.138/0.176
+Least                                  0.172        0.105        0.138
+Least, seeds                           0.168        0.094        0.135
+Least, 2-fin ckv_buffer pull-down      0.169        0.050        0.150
+Least, seeds, same                     0.158        0.039        0.143
 Least, switches at codes 8 and 18      0.119        -0.0003      0.193
-Least, seeds                           0.158        0.039        0.143
 Least, seeds, codes 8 and 18           0.108        -0.012       0.187
 =====================================  ===========  ===========  ===========
 
-The nominal rows are judged from the records of the signoff run above and the seed rows from
-those of the runs in Mismatch seeds. The delay is the mean offset of the 20 tdc edges, while
+The first six rows come from the clean-clone CI signoff run of commit 863cf47 and the others
+from the earlier runs named above, judged from their records. The delay is the mean offset of the 20 tdc edges, while
 the margins depend on the edges of codes 9 and 19 alone. Neighbouring edges differ from their
 nominal spacing by up to 3 ps (0.014 UI at 4.8 GHz) at ss and ff, and the product margins do
-not include an offset of a single edge. The least product margin, 0.050 UI (10 ps) at ss and
-4.8 GHz, is about three times the largest move of a seed.
+not include an offset of a single edge. The least product margin, 0.105 UI (22 ps) at ss and
+4.8 GHz, is about six times the largest move of a seed in the earlier runs.
 
 The k = 9 switch also lies 0.05 UI closer to the next change of CN, after CKV's falling edge
 near 1.5 UI, which the sweep does not reach. CN changes at the same phase in every period, so
-that distance is 0.5 UI less the cn_valid of a sweep. It is 0.160 UI or more in the nominal
-sweeps and 0.155 UI or more in the seeds (ff, 3.2 GHz), and the tdc delay adds to it in the
-product.
+that distance is 0.5 UI less the cn_valid of a sweep. It is 0.154 UI or more in the nominal
+sweeps of the clean-clone CI run of commit 863cf47 (ff, 3.2 GHz), and it was 0.155 UI or more
+in the seeds of the earlier runs. The tdc delay adds to it in the product.
 
 Doubled wire load
 -----------------
@@ -358,6 +358,30 @@ position also runs the whole window, because QB of a REF flop falls through the 
 stack, and the CR bits came within 10 % of vdd of their rail only about 75 ps after the REF
 source edge. The figures of the present switches, with the delay taken off, are those of the
 signoff runs in the wire-load note.
+
+With these sizes the doubled-load sampler runs of commit 48bd36a still put the CKV lag of the
+ten mismatch seeds at ss and 4.8 GHz at 0.1210 UI, over the 0.12 UI budget, while every count
+and margin held. The input pull-down of ckv_buffer, which drives the 18 fins of the output
+stage, then went from 2 to 3 fins, and the dco's copies of it on the other ring nodes with it.
+Timing runs of the sampler bench outside signoff put the nominal lag at ss doubled at 0.0994
+UI (0.1176 with 2 fins, and 0.0889 with 4), and at ff with the normal load and 3.2 GHz, the
+lower end of the budget, at 0.0439 UI (0.0537 with 2 fins). The doubled-load signoff run of
+commit 7710852, which has these sizes, gives the following (schematic).
+
+=====================================  ===========  ===========  ===========
+Figure, doubled load (UI)              tt           ss           ff
+=====================================  ===========  ===========  ===========
+CKV lag at 4.8 GHz, nominal            0.078-0.080  0.097-0.099  0.063-0.066
+CKV lag at 4.8 GHz, ten seeds          0.076-0.082  0.095-0.102  0.061-0.068
+Counter settled at 4.8 GHz             0.083        0.116        0.060
+CN flop clock to output at 4.8 GHz     0.056        0.078        0.040
+Least product switch margin, nominal   0.168        0.048        0.142
+Least product switch margin, seeds     0.160        0.037        0.139
+Count errors, nominal and seeds        0            0            0
+=====================================  ===========  ===========  ===========
+
+The counter still settles 0.016 UI past its 0.10 UI budget at ss with the doubled load, and
+the count errors and switch margins, which that budget serves, hold.
 
 Simulation notes
 ----------------

@@ -78,26 +78,26 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
    * - band_low (GHz)
      - at most 3.2
      - 2.14
-     - 1.80
+     - 1.79
      - 2.38
      - dco bench, schematic
    * - band_high (GHz)
      - at least 4.8
-     - 8.07
-     - 5.83
-     - 10.91
+     - 8.02
+     - 5.80
+     - 10.83
      - dco bench, schematic
    * - band_overlap (%)
      - at least 30
-     - 62.6
+     - 62.7
      - 65.1
-     - 60.0
+     - 60.2
      - dco bench, schematic
    * - band_spacing (fine codes)
      - at most 32
-     - 24.0
+     - 23.9
      - 22.4
-     - 25.6
+     - 25.4
      - dco bench, schematic
    * - count_errors, both long carries included
      - 0
@@ -105,23 +105,47 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - 0
      - 0
      - sampler bench, schematic
+   * - count errors over ten mismatch seeds
+     - 0
+     - 0
+     - 0
+     - 0
+     - sampler bench, schematic
+   * - switch margin less the tdc's delay, nominal / worst seed (UI)
+     - at least 0
+     - 0.172 / 0.168
+     - 0.105 / 0.094
+     - 0.138 / 0.135
+     - sampler bench, schematic
+   * - CKV lag over the seeds, 4.8 GHz largest / 3.2 GHz least (UI)
+     - 0.03 to 0.12
+     - 0.077 / 0.052
+     - 0.094 / 0.064
+     - 0.064 / 0.042
+     - sampler bench, schematic
    * - duty_cycle (%)
      - 45 to 55
-     - 51.1
+     - 51.0
      - 50.9
      - 51.3
      - buffer bench, schematic
+   * - duty_cycle over ten mismatch seeds, least / largest (%)
+     - 45 to 55
+     - 49.0 / 51.7
+     - 48.3 / 51.8
+     - 49.1 / 51.7
+     - buffer bench, schematic
    * - tdc_spacing (ps)
      - at most 3
-     - 6.2 over 4 of 20 seeds with the earlier samplers, not met
+     - not met: 2.36 and 3.78 over seeds 1 and 2 with 8-fin trial samplers
      - not run
      - not run
      - tdc bench, schematic
    * - ten ring phases with no mismatch (ps, about 1 ps numerical uncertainty)
      - -
-     - 0.36 (all 20: 0.50)
-     - 0.77 (all 20: 2.74)
-     - 2.32 (all 20: 3.54)
+     - 1.53 (all 20: 1.87)
+     - 1.13 (all 20: 3.03)
+     - 2.08 (all 20: 2.99)
      - model bench's edge search, schematic
    * - lock_time (us)
      - at most 3
@@ -131,15 +155,15 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench, model
    * - bandwidth (MHz)
      - 2 to 5
-     - 3.44
-     - 3.37
-     - 3.79
+     - 3.45
+     - 3.40
+     - 3.66
      - model bench, model
    * - peaking (dB)
      - at most 2
-     - 1.33
-     - 1.35
-     - 1.33
+     - 1.32
+     - 1.34
+     - 1.32
      - model bench, model
    * - lock_hold (loss-of-lock events)
      - 0
@@ -149,28 +173,34 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench, model
    * - jitter (ps, estimate)
      - at most 5
-     - 3.73
-     - 4.58
+     - 3.66
+     - 4.50
      - 3.42
      - model bench, model
    * - spur (dBc)
      - at most -35
-     - -54.2
+     - -54.0
      - -49.6
-     - -48.3
+     - -48.5
      - model bench, model
    * - lock_transistors_tt, lock_transistors (UI)
      - at most 0.05
-     - 0.0135
      - 0.0104
-     - 0.0073
+     - 0.0135
+     - 0.0135
      - loop bench, settling run with behavioural DCO, counter, samplers and tdc fitted at the corner
    * - model_agreement (%)
      - at most 20
+     - 6.3
      - 7.2
-     - 7.0
      - 4.8
      - loop bench, settling run against the model
+   * - ten transistor cycles: slips, correction against the model's (UI)
+     - 0 slips, right sign
+     - 0, 0.250 / 0.250
+     - 0, 0.200 / 0.200
+     - 0, 0.300 / 0.200
+     - loop bench, schematic
    * - logic_bench (failures), logic_reset (unknown outputs)
      - 0, 0
      - 0, 0
@@ -184,7 +214,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
      - -
 
-The figures come from the clean-clone signoff run of the commit that repeats a collapsed run with step breakpoints and measures the ISF from 20 kicks. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``, with the first logic and tdc) locked to 0.0010 UI.
+The figures come from the clean-clone CI signoff run of commit 863cf47, except tdc_spacing (tdc bench, outside CI). Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note.
 
 Margins
 -------

@@ -108,7 +108,7 @@ Closed loop on transistors
 Continuous integration
 ----------------------
 
-- **The ff transistor cycles slowed by a factor of four after the counter path was resized.** With the new ckv_buffer output stage, REF flops and CN flops, the loop bench's ten transistor cycles at ff took about 94,000 time points and 57 CPU minutes with the doubled load, against about 16,800 points and 13 CPU minutes at tt and ss. The plain 3 ps run stopped on "timestep too small" 3.25 ns in (3.54 ns after the CKV buffer change below, and after five REF cycles with the doubled load), each time in the step where a CN flop's QB fell through its 5-fin pull-down, and the run was then repeated with the tight charge tolerance. A 1 TOhm or 10 GOhm shunt on every node, gear integration, itl4 100, abstol 1e-14 with vntol 1e-7 and chgtol 1e-15 each stopped it again, on a collapsed step or a singular matrix, between 3.5 and 32 ns, while a 2 ps step ran the ten cycles in 25,354 time points, with or without the 1 TOhm shunt (runs outside CI at ff with the normal load and the operating point found before the buffer change). A collapsed run is now repeated at 2 ps before the tight tolerance.
+- **The ff transistor cycles slowed by a factor of four after the counter path was resized.** With the new ckv_buffer output stage, REF flops and CN flops, the loop bench's ten transistor cycles at ff took about 94,000 time points and 57 CPU minutes with the doubled load, against about 16,800 points and 13 CPU minutes at tt and ss. The plain 3 ps run stopped on "timestep too small" 3.25 ns in (3.54 ns after the CKV buffer change below, and after five REF cycles with the doubled load), each time in the step where a CN flop's QB fell through its 5-fin pull-down, and the run was then repeated with the tight charge tolerance. A 1 TOhm or 10 GOhm shunt on every node, gear integration, itl4 100, abstol 1e-14 with vntol 1e-7 and chgtol 1e-15 each stopped it again, on a collapsed step or a singular matrix, between 3.5 and 32 ns, while a 2 ps step ran the ten cycles in 25,354 time points, with or without the 1 TOhm shunt (runs outside CI at ff with the normal load and the operating point found before the buffer change). A collapsed run is now repeated at 2 ps before the tight tolerance. In the clean-clone CI run of commit 863cf47 the plain run stopped in the first REF cycle and the 2 ps run took 25,342 time points, and the ff transistor cycles 13.6 CPU minutes in all. That CI run took 39.9 minutes.
 - **The first clean-clone run timed out the dco and sampler benches.** They run niced beside the typical loop, which holds one core for about 80 minutes, and with every corner's workers at once they did not finish inside their 15- and 20-minute limits. The limits are now 45 and 60 minutes, still well inside the loop's own span.
 - **The dco bench raised on the planted half-weight coarse bit at ss.** The folded band law put in-range bands far from the bisection's prediction, and the search that grew one band per round gave up. It now widens by doubling steps up to the whole coarse code, so a broken band law is reported by its figures rather than by a crash.
 - **A planted fault could catch nothing.** The circuit fault for the spur row ran against a row that failed at ss without it, so signoff refused it. The row is met now that the ring sees the same load in both halves of REF, and the fault moves it to -22.4 dBc at tt.

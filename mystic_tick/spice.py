@@ -125,7 +125,6 @@ def run(deck, folder, name="run", timeout=3600):
     return log
 
 
-# CPU ACCOUNTING
 # A singular matrix met on the way through source or gmin stepping is part of the search,
 # and only a stepping that does not complete fails the operating point.
 FINISHED_STEPPING = re.compile(
@@ -139,6 +138,7 @@ def without_finished_stepping(log):
     return FINISHED_STEPPING.sub("", log)
 
 
+# CPU ACCOUNTING
 def child(command, folder, timeout):
     """Run command in folder and return its exit code (None on a time-out), its stdout and
     stderr as one text, and its own user CPU seconds.

@@ -21,32 +21,32 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.2 | 2.14 | 1.80 | 2.38 | dco bench, schematic |
-| band_high (GHz) | at least 4.8 | 8.07 | 5.83 | 10.91 | dco bench, schematic |
-| band_overlap (%) | at least 30 | 62.6 | 65.1 | 60.0 | dco bench, schematic |
-| band_spacing (fine codes) | at most 32 | 24.0 | 22.4 | 25.6 | dco bench, schematic |
+| band_low (GHz) | at most 3.2 | 2.14 | 1.79 | 2.38 | dco bench, schematic |
+| band_high (GHz) | at least 4.8 | 8.02 | 5.80 | 10.83 | dco bench, schematic |
+| band_overlap (%) | at least 30 | 62.7 | 65.1 | 60.2 | dco bench, schematic |
+| band_spacing (fine codes) | at most 32 | 23.9 | 22.4 | 25.4 | dco bench, schematic |
 | count_errors (and both long carries) | 0 | 0 | 0 | 0 | sampler bench, schematic |
 | duty_cycle (%) | 45 to 55 | 51.0 | 50.9 | 51.3 | buffer bench, schematic |
 | count errors over ten mismatch seeds (3.2 GHz carry 15, 4.8 GHz carries 15 and 31) | 0 | 0 | 0 | 0 | sampler bench, schematic |
-| switch margin less the tdc's delay, nominal / worst seed (UI) | at least 0 | 0.185 / 0.178 | 0.090 / 0.079 | 0.148 / 0.144 | sampler bench, schematic |
-| CKV lag over the seeds, 4.8 GHz largest / 3.2 GHz least (UI) | 0.03 to 0.12 | 0.092 / 0.062 | 0.111 / 0.076 | 0.077 / 0.052 | sampler bench, schematic |
+| switch margin less the tdc's delay, nominal / worst seed (UI) | at least 0 | 0.172 / 0.168 | 0.105 / 0.094 | 0.138 / 0.135 | sampler bench, schematic |
+| CKV lag over the seeds, 4.8 GHz largest / 3.2 GHz least (UI) | 0.03 to 0.12 | 0.077 / 0.052 | 0.094 / 0.064 | 0.064 / 0.042 | sampler bench, schematic |
 | duty_cycle over ten mismatch seeds, least / largest (%) | 45 to 55 | 49.0 / 51.7 | 48.3 / 51.8 | 49.1 / 51.7 | buffer bench, schematic |
 | tdc_spacing (ps) | at most 3 | not met: 2.36 and 3.78 over seeds 1 and 2 with 8-fin trial samplers; the present samplers' seeds unresolved | not run | not run | tdc bench, schematic |
-| ten ring phases / all 20 phases, no mismatch (ps, about 1 ps numerical uncertainty) | | 0.36 / 0.50 | 0.77 / 2.74 | 2.32 / 3.54 | model bench's edge search, schematic |
+| ten ring phases / all 20 phases, no mismatch (ps, about 1 ps numerical uncertainty) | | 1.53 / 1.87 | 1.13 / 3.03 | 2.08 / 2.99 | model bench's edge search, schematic |
 | lock_time (us) | at most 3 | 1.11 | 1.11 | 1.11 | model bench, model |
-| bandwidth (MHz) | 2 to 5 | 3.44 | 3.37 | 3.79 | model bench, model |
-| peaking (dB) | at most 2 | 1.33 | 1.35 | 1.33 | model bench, model |
+| bandwidth (MHz) | 2 to 5 | 3.45 | 3.40 | 3.66 | model bench, model |
+| peaking (dB) | at most 2 | 1.32 | 1.34 | 1.32 | model bench, model |
 | lock_hold (loss-of-lock events) | 0 | 0 | 0 | 0 | model bench, model |
-| jitter (ps, estimate) | at most 5 (stretch 4) | 3.73 | 4.57 | 3.41 | model bench, model |
-| spur (dBc) | at most -35 | -54.7 | -49.7 | -47.8 | model bench, model |
+| jitter (ps, estimate) | at most 5 (stretch 4) | 3.66 | 4.50 | 3.42 | model bench, model |
+| spur (dBc) | at most -35 | -54.0 | -49.6 | -48.5 | model bench, model |
 | lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0104 | 0.0135 | 0.0135 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner) |
-| model_agreement (%) | at most 20 | 5.1 | 7.7 | 4.8 | loop bench, settling run against the model |
-| ten transistor cycles: slips, sign (correction, model's) | 0, right | 0, right (0.250 UI, 0.250) | 0, right (0.150 UI, 0.200) | 0, right (0.400 UI, 0.200) | loop bench, schematic |
+| model_agreement (%) | at most 20 | 6.3 | 7.2 | 4.8 | loop bench, settling run against the model |
+| ten transistor cycles: slips, sign (correction, model's) | 0, right | 0, right (0.250 UI, 0.250) | 0, right (0.200 UI, 0.200) | 0, right (0.300 UI, 0.200) | loop bench, schematic |
 | logic_bench (failures) | 0 | 0 | | | logic bench, RTL against the model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus |
 | power, setup_slack, hold_slack, route_violations | | not built | | | |
 
-All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone CI signoff run of commit 7196aee, with the resized counter path and the count switches one TDC code later. The TDC edges of runs with short and with long steps through the sampler decisions differ by up to about 1 ps (TDC design note, Time step), so the no-mismatch spacing figures move by that much from one way of running the search to another.
+All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone CI signoff run of commit 863cf47. The TDC edges of runs with short and with long steps through the sampler decisions differ by up to about 1 ps (TDC design note, Time step), so the no-mismatch spacing figures move by that much from one way of running the search to another.
 
 The margins of every row with the normal and with every wire load doubled are in the datasheet's margin table ([doc/datasheet.rst](doc/datasheet.rst), Margins) and, row by row and corner by corner, in [doc/wire_loads.rst](doc/wire_loads.rst). The block benches were also run at the four crossings of the specification's ranges (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and passives against transistors), where every gating row was met ([doc/crossings.rst](doc/crossings.rst)). The sampler and buffer benches run ten fixed mismatch seeds at every corner.
 
@@ -54,7 +54,7 @@ The margins of every row with the normal and with every wire load doubled are in
 
 ![Phase noise by source at tt, model bench, model estimate (`benches/model.py --corner tt --plot`, run outside CI on the same netlists, jitter and spur as in the signoff run)](doc/img/phase_noise_tt.png)
 
-The ten transistor cycles correct exactly as far as the model at tt, one TDC step (0.05 UI) less at ss and four steps (0.200 UI) more at ff. Before the tdc samplers carried a device that gives the ring the same load in both halves of REF, the REF edge pulled the ring by 7 ps at tt and 10 ps at ss a REF cycle, and the loop corrected 0.05 UI against the model's 0.20 at tt.
+The ten transistor cycles correct exactly as far as the model at tt and ss, and two TDC steps (0.10 UI) more at ff. Before the tdc samplers carried a device that gives the ring the same load in both halves of REF, the REF edge pulled the ring by 7 ps at tt and 10 ps at ss a REF cycle, and the loop corrected 0.05 UI against the model's 0.20 at tt.
 
 The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, with the first loop logic and tdc) locked to 0.0010 UI in 76.8 CPU minutes. It has not been rerun with the present logic and tdc. doc/loop.rst has the two-run method and its CPU cost.
 
