@@ -48,7 +48,7 @@ tdc: build
 	done
 
 # TYPICAL LOCK
-# The whole 180-cycle loop on transistors, over an hour of one core; CI judges lock by the
+# The whole 180-cycle loop on transistors, about 140 minutes of one core; CI judges lock by the
 # loop bench's two runs instead. Only the normal wire load redraws the plot.
 lock: build
 	$(PYTHON) benches/loop.py --whole --corner tt --folder build/lock_tt_$(WIRE_LOAD) \

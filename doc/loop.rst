@@ -278,19 +278,29 @@ The whole loop on transistors
 loop on transistors for 180 REF cycles at 3 ps, printing its progress, the figures and the plot
 below.
 
-The last whole run was made at typical before the two-run method, on the schematic, with
-the operating point taken from two runs of the analog top at fine codes 16 and 48 (band 58,
-preset 41.74, K_hat -1.505 MHz per code) and the model on the ideal tdc. It gave lock_error_ui =
-0.0010 and step_mismatch_pct = 25.5 % (model_lock_error_ui 0.0104). It took 76.8 CPU minutes,
-248,210 time points and 975,674 Newton iterations, keeping every node in memory. The transistor
-loop held at 0.15 UI for eight cycles where the ideal-tdc model moved on. The cells and the logic
-have changed since, and the whole run has not been repeated.
+Both wire loads were run from commit 7710852, whose circuits and logic are those of the
+present tree (the CKV buffer's 3-fin input pull-down, the count switches at codes 9 and 19), at
+tt on a machine shared with other runs, schematic, from the same operating-point search as the
+loop bench:
 
-``make lock WIRE_LOAD=doubled`` runs the same bench with every wire load doubled and keeps its
-own folder (build/lock_tt_doubled), and only the normal run redraws the plot. Both were started
-on the commit before the counter path was resized and the count switches moved, on a machine
-shared with other runs, and both were stopped unfinished (the normal run at REF cycle 30 and the
-doubled run at REF cycle 70 of 180, after about 1.1 and 3.7 hours). Neither gave a figure.
+=============================  ==============  ==============
+Figure                         normal          doubled
+=============================  ==============  ==============
+band, preset (fine codes)      56, 37.60       55, 40.13
+lock_error_ui                  0.0104          0.0104
+step_mismatch_pct              18.52           17.20
+model_lock_error_ui            0.0104          0.0135
+time points                    249,813         249,898
+CPU minutes, whole loop        143.5           140.0
+=============================  ==============  ==============
+
+Neither run repeated its step. In the normal run the loop falls from the 0.5 UI step in TDC
+steps of 0.05 UI to 0 by REF cycle 26, overshoots to -0.10 UI, where it holds from about cycle
+43 to 75 while the model on the measured tdc edges mostly sits at -0.05 UI, stays at -0.05 UI
+from about cycle 93, and moves between 0 and -0.05 UI from about cycle 135. lock_error_ui is the
+largest 16-cycle mean of the error's magnitude over the last 32 cycles, against the 0.05 UI of
+the lock rows. The plot below is the normal run. The earlier whole run, with the first logic
+and tdc, locked to 0.0010 UI in 76.8 CPU minutes.
 
 .. image:: img/lock_transient_tt.png
 

@@ -56,9 +56,9 @@ The margins of every row with the normal and with every wire load doubled are in
 
 The ten transistor cycles correct exactly as far as the model at tt and ss, and two TDC steps (0.10 UI) more at ff. Before the tdc samplers carried a device that gives the ring the same load in both halves of REF, the REF edge pulled the ring by 7 ps at tt and 10 ps at ss a REF cycle, and the loop corrected 0.05 UI against the model's 0.20 at tt.
 
-The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, with the first loop logic and tdc) locked to 0.0010 UI in 76.8 CPU minutes. It has not been rerun with the present logic and tdc. doc/loop.rst has the two-run method and its CPU cost.
+The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, present circuits and logic) locked to 0.0104 UI with the normal and with every wire load doubled (step mismatch against the model 18.5 and 17.2 %, about 140 CPU minutes each). doc/loop.rst has the two-run method, these runs and the CPU cost.
 
-![Lock transient at tt, whole loop on transistors, schematic](doc/img/lock_transient_tt.png)
+![Lock transient at tt, whole loop on transistors (`make lock`, normal wire load, commit 7710852), schematic](doc/img/lock_transient_tt.png)
 
 ## Building and testing
 
@@ -66,7 +66,7 @@ The project needs ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Ver
 
 ```
 make          # netlists, co-simulation libraries, and the model's lock from reset at tt with its plot
-make lock     # the whole loop on transistors at tt, 180 REF cycles (over an hour); WIRE_LOAD=doubled for the doubled wire load
+make lock     # the whole loop on transistors at tt, 180 REF cycles (about 140 CPU minutes); WIRE_LOAD=doubled for the doubled wire load
 make tdc      # the tdc under mismatch, 20 seeds at every corner (about 80 CPU minutes a corner)
 make test     # pytest, then signoff run signoff/mystic_tick.toml
 make crossings   # the block benches at the four crossings of the specification's ranges, doc/crossings.rst
