@@ -169,7 +169,7 @@ Results (model with parameters from schematic block runs), from the model bench 
      - 16.88 (1.74, 9.99, 5.15)
      -
 
-The plots below come from a tt run of the bench outside CI on the same netlists (``--plot --lock-plot doc/img/lock_from_reset_tt.png``), which gave the signoff run's jitter and spur (3.729 ps, -54.2 dBc).
+The plots below come from a tt run of the bench outside CI on commit 6e6cd21 (``--plot --lock-plot doc/img/lock_from_reset_tt.png``), after the CKV buffer change, so they belong to the present circuits rather than to the table above. It gave 3.657 ps and -54.0 dBc, the jitter and spur of the clean-clone CI run of the same commit (3.66 ps, -54.0 dBc).
 
 Measured parameters:
 

@@ -46,13 +46,13 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus |
 | power, setup_slack, hold_slack, route_violations | | not built | | | |
 
-All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone CI signoff run of commit 863cf47. The TDC edges of runs with short and with long steps through the sampler decisions differ by up to about 1 ps (TDC design note, Time step), so the no-mismatch spacing figures move by that much from one way of running the search to another.
+All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone CI signoff run of commit 863cf47, and the clean-clone CI run of 6e6cd21, whose code differs only by one function moved within mystic_tick/spice.py, gave the same figures to the last digit of spec/values.csv. The TDC edges of runs with short and with long steps through the sampler decisions differ by up to about 1 ps (TDC design note, Time step), so the no-mismatch spacing figures move by that much from one way of running the search to another.
 
 The margins of every row with the normal and with every wire load doubled are in the datasheet's margin table ([doc/datasheet.rst](doc/datasheet.rst), Margins) and, row by row and corner by corner, in [doc/wire_loads.rst](doc/wire_loads.rst). The block benches were also run at the four crossings of the specification's ranges (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and passives against transistors), where every gating row was met ([doc/crossings.rst](doc/crossings.rst)). The sampler and buffer benches run ten fixed mismatch seeds at every corner.
 
-![Lock from reset at tt, model bench, model (`benches/model.py --corner tt --plot`, run outside CI on the same netlists, jitter and spur as in the signoff run)](doc/img/lock_from_reset_tt.png)
+![Lock from reset at tt, model bench, model (`benches/model.py --corner tt --plot` on commit 6e6cd21, run outside CI on the netlists of the signoff run, jitter 3.66 ps and spur -54.0 dBc as there)](doc/img/lock_from_reset_tt.png)
 
-![Phase noise by source at tt, model bench, model estimate (`benches/model.py --corner tt --plot`, run outside CI on the same netlists, jitter and spur as in the signoff run)](doc/img/phase_noise_tt.png)
+![Phase noise by source at tt, model bench, model estimate (`benches/model.py --corner tt --plot` on commit 6e6cd21, run outside CI on the netlists of the signoff run, jitter 3.66 ps and spur -54.0 dBc as there)](doc/img/phase_noise_tt.png)
 
 The ten transistor cycles correct exactly as far as the model at tt and ss, and two TDC steps (0.10 UI) more at ff. Before the tdc samplers carried a device that gives the ring the same load in both halves of REF, the REF edge pulled the ring by 7 ps at tt and 10 ps at ss a REF cycle, and the loop corrected 0.05 UI against the model's 0.20 at tt.
 
