@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEM ?= xschem
 NETLIST_DIR := build/netlist
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
@@ -9,7 +10,7 @@ KIT_NETLIST := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 WIRE_LOAD ?= normal
 export WIRE_LOAD
 
-.PHONY: all build netlists test model-lock tdc lock wire-loads clean
+.PHONY: all build netlists test model-lock tdc lock wire-loads flow routed-png clean
 
 all: build model-lock
 
@@ -53,6 +54,16 @@ tdc: build
 lock: build
 	$(PYTHON) benches/loop.py --whole --corner tt --folder build/lock_tt_$(WIRE_LOAD) \
 	  $(if $(filter normal,$(WIRE_LOAD)),--plot doc/img/lock_transient_tt.png)
+
+# STOCK FLOW OF THE LOGIC
+# The flow bench on its own, then the picture of the routed logic for the docs.
+FLOW_FOLDER ?= build/flow
+flow:
+	$(PYTHON) benches/flow.py --folder $(FLOW_FOLDER)
+
+routed-png:
+	$(PYTHON_EXE) scripts/routed_png.py \
+	  $(FLOW_FOLDER)/flow/results/asap7/adpll_core/base/6_final.gds doc/img/routed_logic.png
 
 # WIRE LOADS DOUBLED
 # The whole sign-off again with every wire load doubled, then the margin report against the

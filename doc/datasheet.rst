@@ -61,6 +61,67 @@ Blocks
 
 The tdc resolves its 20 phases with 10 samplers. Each sampled wave has both of its edges in the period, so T[9:0] carries 20 states.
 
+Pins
+----
+
+The IP is the analog top (``spice/mystic_tick_analog.spice``) and the loop logic
+(``rtl/adpll_core.sv``), joined by the nets in the second table. The logic runs on REF_B, the
+buffered reference.
+
+============== ====== ======= =====================================================
+Pin            Dir    Width   Meaning
+============== ====== ======= =====================================================
+VDD, VSS       supply 1 each  0.7 V +/- 5 %
+REF_IN         in     1       250 MHz reference
+CLK_OUT        out    1       3.2 to 4.8 GHz, drives a 50 fF clock-tree root
+RST_N          in     1       asynchronous reset of the logic, active low
+reg_addr       in     4       register address
+reg_wdata      in     32      register write data
+reg_we         in     1       register write, taken at a rising edge of REF_B
+reg_rdata      out    32      register read data, follows reg_addr
+lock           out    1       phase lock
+cal_fail       out    1       calibration failed
+============== ====== ======= =====================================================
+
+========= ======= ===================== =============================================
+Net       Width   From, to              Meaning
+========= ======= ===================== =============================================
+REF_B     1       ref_buffer, all       buffered REF, the logic's clock
+FC        7       logic, dco            coarse code, binary
+FF        64      logic, dco            fine code, thermometer from FF[0]
+EN        1       logic, out_buffer     CLK_OUT enable, high in lock
+T         10      tdc, logic            sampled ring phases
+CR, CN    5 each  counter_sampler,      DCO edge count sampled at REF and on CKV's
+                  logic                 falling edge
+========= ======= ===================== =============================================
+
+Registers
+---------
+
+The register bus runs on REF_B. A write takes reg_addr and reg_wdata at a rising edge with
+reg_we high, and reg_rdata follows reg_addr without a register.
+
+======= ========= ====== ========= ==========================================================
+Address Name      Access Reset     Meaning
+======= ========= ====== ========= ==========================================================
+0       NR        rw     943718    Nr, Q5.16 in bits 20:0, through the shadow register
+1       LOOP      rw     0xA4      alpha exponent in bits 3:0, rho exponent in bits 7:4
+2       REACH     rw     3         R in bits 2:0, a write of 0 gives 1
+3       LOCK_THR  rw     3277      lock threshold on the mean abs(phi_e), Q0.16 (0.05 UI)
+4       SLIP_THR  rw     524288    cycle-slip threshold on abs(phi_e), Q5.16 (8 UI)
+5       AID_THR   rw     9830      aid threshold, Q0.16 UI per cycle (0.15)
+6       CTRL      rw     1         bit 0 restart on loss of lock, and a 1 written to bit 1
+                                   restarts the sequence (reads 0)
+7       KNOM      rw     7767      nominal ``D / Nr^2`` as Q8.8 of ``(Nr^2 Q10.6)``, from the
+                                   typical DCO (K_hat = 2.89e-5 Nr^2 UI per cycle per code)
+8       STATUS    ro               bit 0 lock, 1 cal_fail, 2 EN, 7:4 state, 14:8 coarse code
+9       FINE      ro               6:0 fine code, 23:8 integral path, signed Q8.8
+10      KHAT      ro               D = F16 - F48 over 32 cycles, LSB 2^-16 UI, so
+                                   ``K_hat = D / 2^26`` UI per cycle per fine code
+11      GAIN      ro               G, Q9.7
+12      LOL       ro     0         loss-of-lock count, held at 65535
+======= ========= ====== ========= ==========================================================
+
 Results
 -------
 

@@ -114,3 +114,12 @@ Continuous integration
 - **A planted fault could catch nothing.** The circuit fault for the spur row ran against a row that failed at ss without it, so signoff refused it. The row is met now that the ring sees the same load in both halves of REF, and the fault moves it to -22.4 dBc at tt.
 - **The loop bench stopped at ff in its context run** on a collapsed time step at the REF edge (REF_IN, 7.5 ps after the ramp), after the tdc's clock buffers sharpened the edges that REF_B drives. It was repeated with a charge tolerance of 1e-17 C, but that tolerance moved the context period by 0.064 % against the dco runs that it is compared with, so the extra period read 0.427 ps instead of 0.605 ps and the ff preset moved by 1.7 fine codes. The run is now repeated with breakpoints every 2 ps over 80 ps from the REF edge, and with the tight tolerance only if it still stops. Breakpoints are not in the first run, because they move the tt period by 0.011 ps and the preset by 0.09 fine codes.
 - **The clean-clone CI took 60.4 minutes** on this machine, against 60: 33 minutes of bench runs, where the loop at ff waits for a slot behind the sampler bench's three corners (23 minutes each), and 26 minutes of faults, where the spur fault reruns the model bench and its TDC edge search at ff needs the tight tolerance in every run. The edge search and the loop's context run now repeat a collapsed run with step breakpoints instead of the tight tolerance, which brought the next clean-clone CI to 57.9 minutes (32 minutes of bench runs, 24 of faults). The loop at ff still starts about 11 minutes in and takes about 20, and the spur fault's model bench at ff about 24, so the margin is small.
+
+Logic flow
+----------
+
+- **The TDC decode table stopped synthesis.** Yosys turns the 1024-entry table of 5-bit codes into a ROM of 5120 bits, over the flow's 4096-bit limit for memories. The ROM maps to gates, so the limit is raised to 8192.
+- **ABC stalled on the Kogge-Stone adder map.** With the flow's default map of carry lookahead units, the fast ABC pass inside Yosys's synth ran for over 6 CPU minutes on one call and was stopped. The map is left out (``SYNTH_OPERATIONS_ARGS = -booth``), and synthesis takes about 4 minutes.
+- **Full-adder cells chained into ripple carries.** With the flow's adder map on the kit's full-adder cells, the worst path (from the tdc samples to the fine code) ran through three carry chains of 25 to 40 full adders each. At the slow corner the synthesised netlist missed timing by 4.32 ns with RVT cells and by 1.26 ns with SLVT cells. Without the map, ABC builds the adders itself: -0.50 ns with RVT and +0.45 ns with SLVT before placement, so the flow uses SLVT cells and no adder map.
+- **A constraint meant for the register bus caught an output.** ``get_ports reg_*`` took ``reg_rdata_o`` as an input with a delay. The register bus inputs are now named one by one.
+- **A second detailed route would not fit beside the first.** The detailed router took 14 GB for the logic, so the power bench, which runs its own flow beside the flow bench, stops after global routing and estimates the wires from the global routes.

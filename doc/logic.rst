@@ -216,26 +216,7 @@ Registers
 The register bus runs on REF_B. A write takes reg_addr_i and reg_wdata_i at a rising edge
 with reg_we_i high. reg_rdata_o follows reg_addr_i without a register.
 
-======= ========= ====== ========= ==========================================================
-Address Name      Access Reset     Meaning
-======= ========= ====== ========= ==========================================================
-0       NR        rw     943718    Nr, Q5.16 in bits 20:0, through the shadow register
-1       LOOP      rw     0xA4      alpha exponent in bits 3:0, rho exponent in bits 7:4
-2       REACH     rw     3         R in bits 2:0, a write of 0 gives 1
-3       LOCK_THR  rw     3277      lock threshold on the mean abs(phi_e), Q0.16 (0.05 UI)
-4       SLIP_THR  rw     524288    cycle-slip threshold on abs(phi_e), Q5.16 (8 UI)
-5       AID_THR   rw     9830      aid threshold, Q0.16 UI per cycle (0.15)
-6       CTRL      rw     1         bit 0 restart on loss of lock, and a 1 written to bit 1
-                                   restarts the sequence (reads 0)
-7       KNOM      rw     7767      nominal ``D / Nr^2`` as Q8.8 of ``(Nr^2 Q10.6)``, from the
-                                   typical DCO (K_hat = 2.89e-5 Nr^2 UI per cycle per code)
-8       STATUS    ro               bit 0 lock, 1 cal_fail, 2 EN, 7:4 state, 14:8 coarse code
-9       FINE      ro               6:0 fine code, 23:8 integral path, signed Q8.8
-10      KHAT      ro               D = F16 - F48 over 32 cycles, LSB 2^-16 UI, so
-                                   ``K_hat = D / 2^26`` UI per cycle per fine code
-11      GAIN      ro               G, Q9.7
-12      LOL       ro     0         loss-of-lock count, held at 65535
-======= ========= ====== ========= ==========================================================
+The register map is in the datasheet (Registers).
 
 The state field counts 0 reset, 1 search, 2 table, 3 choice, 4 and 5 normalisation at
 fine codes 16 and 48, 6 divide, 7 preset, 8 table fill, 9 track and 10 failed.

@@ -1,0 +1,46 @@
+Power
+=====
+
+The power row adds the analog blocks on transistors and the logic from its stock flow, both
+at the typical corner with the loop locked at Nr = 14 + 2/5 (3.6 GHz). ``benches/power.py``
+makes both parts in one run.
+
+Analog blocks
+-------------
+
+The bench finds the band and fine code of 3.6 GHz at the corner as the loop bench does (dco
+runs of the bands near the target, then the ring in its loop context), and runs the analog
+top at those codes with REF running through its 50 Ohm source and EN high, so CLK_OUT drives
+its 50 fF root. Each block has a supply of its own, and the charge each one draws is taken
+over two whole REF cycles after the first. The fine code is the preset rounded to a whole
+code, so the ring runs within half a fine step (about 0.8 MHz at typical) of 3.6 GHz, and the bench fails
+when it is more than 1 % away. The two cycles must agree within 5 %, which shows the run has
+settled.
+
+The fine code's sigma-delta toggles one control line at REF rate in lock. Its driver is one
+kit inverter into the line, which the static codes of this run leave out.
+
+Logic
+-----
+
+The logic's part comes from the stock flow's own design after global routing, with the wires
+estimated from the global routes. The power bench runs the flow to that point beside the flow
+bench, because a second detailed route needs another 14 GB. The switching activity comes from
+a lock run, not a default toggle rate:
+
+- The RTL harness of the logic bench locks from reset at Nr = 14 + 2/5 against the model's
+  DCO on the typical band law, for 700 REF cycles. Its inputs are kept for every cycle.
+- Icarus runs the flow's netlist on those inputs (the kit's cell models, with flip-flops that
+  update on the clock edge, so the clock tree's buffers cannot race the data). Its outputs
+  must equal the RTL's in every cycle, or the bench fails.
+- The last 256 cycles, all in lock, are dumped to a VCD, and OpenROAD reads it onto the routed
+  design at the kit's typical libraries of the flow's cells and reports the power.
+
+With OpenROAD's default activity in place of the VCD, the same design after global routing
+read 287 mW, almost all of it in the combinational cells (one run outside CI, while the flow
+was set up), so the activity of a real run is what makes the figure.
+
+Results
+-------
+
+RESULTS
