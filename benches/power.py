@@ -28,7 +28,6 @@ T_END = WINDOWS[-1][1] + 0.05e-9
 MAX_STEP = 3e-12
 # The two windows must agree far inside the limit's margin, so the run is settled.
 MAX_SPREAD = 0.05
-CELLS = loop.CELLS
 
 # The logic's lock run: lock comes near cycle 420, and the activity is taken over the last
 # LOCKED_CYCLES, all in lock.
@@ -49,10 +48,10 @@ def analog_deck(band, fine_count):
     ref = (f"vref ref_source 0 pulse(0 {{vdd}} {REF_RISE:.4g} {blocks.REF_EDGE:.4g} "
            f"{blocks.REF_EDGE:.4g} {period / 2 - blocks.REF_EDGE:.6g} {period:.6g})")
     lines = blocks.context_lines(band, fine_count, ref)
-    top, split = power.split_supplies(lines[2])
-    lines[2] = top
-    lines = [line for line in lines if line != "vdd VDD 0 {vdd}"]
-    lines[3:3] = [f"v{instance} VDD_{instance} 0 {{vdd}}" for instance in split]
+    top, split = power.split_supplies(blocks.analog_top())
+    lines = [top if line == blocks.analog_top() else line for line in lines
+             if line != "vdd VDD 0 {vdd}"]
+    lines += [f"v{instance} VDD_{instance} 0 {{vdd}}" for instance in split]
     vdd = spice.vdd()
     lines += [
         f".ic v(P_0)=0 v(P_1)={vdd} v(P_2)=0 v(P_3)={vdd} v(P_4)={vdd / 2}",
@@ -192,8 +191,7 @@ def gate_run(folder, netlist, rows):
 
 
 # The design after the flow's global route, with its parasitics estimated from the routes.
-# Detailed routing needs 12 GB and about 15 minutes beside the flow bench's own, and moves
-# the wire loads little against these estimates.
+# Detailed routing would need another 13 GB and 14 minutes beside the flow bench's own.
 DESIGN_TCL = """foreach lib {{{libraries}}} {{ read_liberty $lib }}
 read_db {results}/5_1_grt.odb
 read_sdc {results}/5_1_grt.sdc
@@ -288,17 +286,19 @@ def main():
         print(f"cpu_minutes_analog = {parts.minutes('analog'):.2f}", flush=True)
         logic_mw, logic_cpu = logic.result()
     print(f"cpu_minutes_logic = {logic_cpu / 60:.2f}", flush=True)
+    # OpenROAD reports three significant figures, so the logic's part is known to 0.01 mW, and
+    # the analog blocks to the spread of their two windows.
     for part in ("internal", "switching", "leakage"):
-        print(f"logic_{part}_mw = {logic_mw[part]:.4f}")
+        print(f"logic_{part}_mw = {logic_mw[part]:.2f}")
 
     shares = dict(analog, logic=logic_mw["total"])
     total = sum(shares.values())
     for name, value in shares.items():
-        print(f"{name}_mw = {value:.4f}")
+        print(f"{name}_mw = {value:.3f}")
     for name, value in shares.items():
-        print(f"share_{name}_pct = {100 * value / total:.2f}")
-    print(f"analog_mw = {sum(analog.values()):.4f}")
-    print(f"total_mw = {total:.4f}")
+        print(f"share_{name}_pct = {100 * value / total:.1f}")
+    print(f"analog_mw = {sum(analog.values()):.3f}")
+    print(f"total_mw = {total:.2f}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_minutes = {used / 60:.2f}")

@@ -3,7 +3,7 @@ mystic-tick datasheet
 
 mystic-tick is a phase-domain all-digital PLL for the network-on-chip clock of a switch ASIC. It multiplies a 250 MHz reference by Nr = 12.8 to 19.2 to give 3.2 to 4.8 GHz, on ASAP7 FinFETs at 0.7 V. All loop logic runs on the uniform reference, and nothing is clocked by a retimed reference, so the retimed loop's side spurs cannot arise (Mendel, Vogel and Da Dalt, "A Phase-Domain All-Digital Phase-Locked Loop Architecture Without Reference Clock Retiming", Sections II and III).
 
-This is a pre-layout design. Every figure below names the run that made it and says whether it comes from the model or the schematic. No layout exists yet.
+The analog blocks are pre-layout. The loop logic is laid out by the stock OpenROAD flow. Every figure below names the run that made it and says whether it comes from the model, the schematic or the logic's layout.
 
 Design rationale
 ----------------
@@ -56,7 +56,7 @@ Blocks
      - the blocks above
    * - adpll_core
      - SystemVerilog
-     - about 34,000 ASAP7 cells (synthesis outside the flow)
+     - 43,697 ASAP7 SLVT cells, 4615 um2, after the stock flow (flow bench)
      - clk rst_n T CR CN Nr presets; FC FF EN
 
 The tdc resolves its 20 phases with 10 samplers. Each sampled wave has both of its edges in the period, so T[9:0] carries 20 states.
@@ -268,14 +268,32 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
      - -
      - logic bench, RTL against the model, Icarus
-   * - power, setup_slack, hold_slack, route_violations
+   * - power (mW at 3.6 GHz)
+     - at most 30 (stretch 20)
+     - 4.94
      - -
-     - not built
+     - -
+     - power bench, analog blocks on the schematic in lock, logic from its stock flow after global routing with the activity of a gate-level lock run
+   * - setup_slack (ns), slow and fast corners of the flow, 5 % derate
+     - at least 0
+     - 0.208
      - -
      - -
+     - flow bench, routed logic with extracted parasitics
+   * - hold_slack (ns), same corners
+     - at least 0
+     - 0.018
      - -
+     - -
+     - flow bench, routed logic with extracted parasitics
+   * - route_violations
+     - 0
+     - 0
+     - -
+     - -
+     - flow bench, the flow's detailed router
 
-The figures come from the clean-clone CI signoff run of commit 863cf47, except tdc_spacing (tdc bench, outside CI). Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note.
+The figures come from the clean-clone CI signoff run of commit 0c03420, except tdc_spacing (tdc bench, outside CI). The analog figures equal those of the earlier CI run of 863cf47, whose circuits are the same. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note.
 
 Margins
 -------
@@ -289,7 +307,38 @@ specification's ranges are in doc/crossings.rst.
 
 .. include:: margins.rst
 
+The rows that this table predates, at the normal wire load in the clean-clone CI run of
+commit 0c03420: power 4.94 mW against 30 mW (25.06 mW of margin), setup slack 0.208 ns and
+hold slack 0.018 ns against 0, and no routing violation. The flow extracts the logic's own
+wires, and the power bench has not been run with the wire loads doubled.
+
+Power by block
+--------------
+
+Power bench at tt, 3.6 GHz in lock, in the clean-clone CI run of commit 0c03420. The analog
+blocks are the schematic with each block on a supply of its own, the logic is the stock flow's
+design after global routing with the activity of a gate-level lock run (power note).
+
+================= ========= ======= =========
+Block             Power, mW Share   Plan, mW
+================= ========= ======= =========
+dco               0.151     3.1 %   3.0
+ckv_buffer        0.011     0.2 %   0.3
+tspc_counter      0.012     0.2 %   0.3
+counter_sampler   0.009     0.2 %   0.2
+tdc               0.075     1.5 %   0.3
+ref_buffer        0.001     0.0 %   0.1
+out_buffer        0.109     2.2 %   0.6
+logic             4.570     92.6 %  1.5
+Total             4.938             6.3
+================= ========= ======= =========
+
+The logic's 4.57 mW splits into 2.58 mW internal, 1.49 mW switching and 0.50 mW leakage.
+It is three times its plan because the loop update closes in one REF cycle at the slow corner
+only with SLVT cells, whose leakage alone is a third of the plan. The ring draws a twentieth
+of its plan.
+
 Not yet built or not met
 ------------------------
 
-signoff/pending lists every row, cell and fault of the specification that is not built or not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases without mismatch, on all 20 phases at tt and ss but not at ff (3.54 ps), and not under mismatch; the power bench and the logic's stock flow are not built; the benches' CPU time is over its budget.
+signoff/pending lists every row, cell and fault of the specification that is not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases without mismatch, on all 20 phases at tt but not at ss and ff (3.03 and 2.99 ps against a numerical uncertainty of about 1 ps), and not under mismatch; two benches load the ring and REF_B with stand-ins of an earlier tdc; the benches' CPU time is over its budget.

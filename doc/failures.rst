@@ -122,4 +122,4 @@ Logic flow
 - **ABC stalled on the Kogge-Stone adder map.** With the flow's default map of carry lookahead units, the fast ABC pass inside Yosys's synth ran for over 6 CPU minutes on one call and was stopped. The map is left out (``SYNTH_OPERATIONS_ARGS = -booth``), and synthesis takes about 4 minutes.
 - **Full-adder cells chained into ripple carries.** With the flow's adder map on the kit's full-adder cells, the worst path (from the tdc samples to the fine code) ran through three carry chains of 25 to 40 full adders each. At the slow corner the synthesised netlist missed timing by 4.32 ns with RVT cells and by 1.26 ns with SLVT cells. Without the map, ABC builds the adders itself: -0.50 ns with RVT and +0.45 ns with SLVT before placement, so the flow uses SLVT cells and no adder map.
 - **A constraint meant for the register bus caught an output.** ``get_ports reg_*`` took ``reg_rdata_o`` as an input with a delay. The register bus inputs are now named one by one.
-- **A second detailed route would not fit beside the first.** The detailed router took 14 GB for the logic, so the power bench, which runs its own flow beside the flow bench, stops after global routing and estimates the wires from the global routes.
+- **A second detailed route would not fit beside the first.** The detailed router took 13 to 15 GB for the logic, so the power bench, which runs its own flow beside the flow bench, stops after global routing and estimates the wires from the global routes.

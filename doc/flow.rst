@@ -14,8 +14,8 @@ Constraints
 - REF is a 4000 ps clock on ``clk_i`` with 20 ps of uncertainty.
 - Every delay is derated by 5 % both ways (``set_timing_derate -early 0.95`` and
   ``-late 1.05``), in the flow's repair and in its reports alike.
-- The tdc and counter samples arrive 500 ps after REF, which leaves them four times the
-  samplers' decision time. The register bus and the preset pins arrive at 800 ps, as from
+- The tdc and counter samples arrive 500 ps after REF, far more than the 23 ps within which
+  the tdc decides after REF_B. The register bus and the preset pins arrive at 800 ps, as from
   the host's own flops on REF.
 - FC, FF and EN must settle 2000 ps before the next edge, so the DCO code moves in the first
   half of the cycle, as the loop model assumes. The read-back and status outputs get 800 ps.
@@ -64,7 +64,27 @@ template for another block would, and row unclocked_registers catches it after s
 Results
 -------
 
-RESULTS
+Flow bench in the clean-clone CI run of commit 0c03420, routed logic with parasitics extracted
+by the flow (OpenRCX):
+
+============================== ========== ==========
+Figure                         slow       fast
+============================== ========== ==========
+worst setup slack              0.208 ns   0.787 ns
+worst hold slack               0.044 ns   0.018 ns
+============================== ========== ==========
+
+- REF's period in the final SDC is 4.000 ns, and all 1717 registers are clocked by it.
+- Detailed routing leaves no violation.
+- 43,697 cells with 4615 um2 in all (41 % of the core after the flow's repairs), on a
+  108 um square die.
+- The bench took 29.0 minutes and 128.6 CPU minutes there, 14.3 minutes of it in detailed
+  routing (the detailed router's log of that run).
+
+The worst setup path of REF at the slow corner runs from a tdc sample (tdc_i[5]) through the
+phase error, the filter's sums, the band-step choice and the integral clamp to the settled code
+that table learning registers (settled_q). With the speed script of ABC the same flow left
+0.275 ns of setup slack in 40 minutes (a run outside CI).
 
 .. image:: img/routed_logic.png
    :width: 60 %

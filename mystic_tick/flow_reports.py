@@ -69,9 +69,9 @@ def route_violations(metrics, drc_report):
 
 
 def read_registers(text):
-    """(registers, unclocked registers) from the register report of the final design."""
-    registers = re.findall(rf"^registers\s+(\d+)\s*$", text, re.M)
-    unclocked = re.findall(rf"^unclocked_registers\s+(\d+)\s*$", text, re.M)
+    """(registers, unclocked registers) from the clock report of the synthesised design."""
+    registers = re.findall(r"^registers\s+(\d+)\s*$", text, re.M)
+    unclocked = re.findall(r"^unclocked_registers\s+(\d+)\s*$", text, re.M)
     if len(registers) != 1 or len(unclocked) != 1:
         raise ReportError("register report: no single count of registers and unclocked ones")
     return int(registers[0]), int(unclocked[0])

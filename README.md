@@ -17,7 +17,7 @@ The variable phase is the count C of DCO edges plus the fraction xi from a ring-
 
 ## Results
 
-Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Each names the bench that made it and whether it comes from the schematic or the model; there is no layout yet. The model's figures take their parameters from schematic block runs made by the same bench at the same corner. Jitter is an estimate from simulated sensitivities and device noise. CI's `signoff run` runs every bench but the tdc bench, and the note under the table names the run behind each figure. signoff/pending lists every row that is not built or not met.
+Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Each names the bench that made it and whether it comes from the schematic, the model or a layout. The analog blocks are schematic. The loop logic is laid out by the stock OpenROAD flow, and its slack comes from that layout with parasitics extracted by the flow (OpenRCX). The model's figures take their parameters from schematic block runs made by the same bench at the same corner. Jitter is an estimate from simulated sensitivities and device noise. CI's `signoff run` runs every bench but the tdc bench, and the note under the table names the run behind each figure. signoff/pending lists every row that is not met yet.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -42,13 +42,46 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0104 | 0.0135 | 0.0135 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner) |
 | model_agreement (%) | at most 20 | 6.3 | 7.2 | 4.8 | loop bench, settling run against the model |
 | ten transistor cycles: slips, sign (correction, model's) | 0, right | 0, right (0.250 UI, 0.250) | 0, right (0.200 UI, 0.200) | 0, right (0.300 UI, 0.200) | loop bench, schematic |
+| power (mW at 3.6 GHz) | at most 30 (stretch 20) | 4.94 | | | power bench, analog blocks on the schematic in lock, logic from its stock flow after global routing with a gate-level lock run's activity |
 | logic_bench (failures) | 0 | 0 | | | logic bench, RTL against the model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus |
-| power, setup_slack, hold_slack, route_violations | | not built | | | |
+| setup_slack (ns, worst of the flow's slow and fast corners, 5 % derate) | at least 0 | 0.208 | | | flow bench, routed logic with extracted parasitics |
+| hold_slack (ns, same corners) | at least 0 | 0.018 | | | flow bench, routed logic with extracted parasitics |
+| route_violations | 0 | 0 | | | flow bench, the flow's detailed router |
 
-All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone CI signoff run of commit 863cf47, and the clean-clone CI run of 6e6cd21, whose code differs only by one function moved within mystic_tick/spice.py, gave the same figures to the last digit of spec/values.csv. The TDC edges of runs with short and with long steps through the sampler decisions differ by up to about 1 ps (TDC design note, Time step), so the no-mismatch spacing figures move by that much from one way of running the search to another.
+All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone CI signoff run of commit 0c03420 (SIGNOFF OPEN, 39 of 40 spec items met, tdc_spacing open). The analog figures equal those of the earlier clean-clone CI run of 863cf47, whose circuits are the same. The TDC edges of runs with short and with long steps through the sampler decisions differ by up to about 1 ps (TDC design note, Time step), so the no-mismatch spacing figures move by that much from one way of running the search to another.
+
+Power is 4.94 mW at tt, 0.37 mW of it in the analog blocks and 4.57 mW in the logic (its leakage 0.50 mW), against 30 mW and the stretch row's 20 mW ([power note](doc/power.rst)). The logic's share is three times the plan's 1.5 mW, because the flow needs SLVT cells to close the loop update in one REF cycle at the slow corner. The logic has 43,697 cells after the stock flow, and the routed block holds setup and hold at both of the flow's corners with no routing violation ([flow note](doc/flow.rst)).
 
 The margins of every row with the normal and with every wire load doubled are in the datasheet's margin table ([doc/datasheet.rst](doc/datasheet.rst), Margins) and, row by row and corner by corner, in [doc/wire_loads.rst](doc/wire_loads.rst). The block benches were also run at the four crossings of the specification's ranges (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and passives against transistors), where every gating row was met ([doc/crossings.rst](doc/crossings.rst)). The sampler and buffer benches run ten fixed mismatch seeds at every corner.
+
+The margin table, as the datasheet gives it: the corner with the least margin and the margin to the nearer bound, with the normal wire load (1x) and with every wire load doubled (2x). The 1x and 2x columns of the rows above power come from scripts/wire_loads.py on the runs it names (normal: clean-clone CI of 863cf47; doubled: signoff run -D wire_load=doubled of 7710852). The power and flow rows are from the CI run of 0c03420 at the normal wire load only. The flow extracts the logic's own wires, and no doubled run of the power bench was made.
+
+| Row | Limit | Worst 1x | Figure 1x | Margin 1x | Worst 2x | Figure 2x | Margin 2x |
+|---|---|---|---|---|---|---|---|
+| band_low | at most 3.2 GHz | ff | 2.379 | 0.8215 | ff | 2.371 | 0.8288 |
+| band_high | at least 4.8 GHz | ss | 5.797 | 0.9969 | ss | 5.668 | 0.8679 |
+| band_overlap | at least 30 % | ff | 60.2 | 30.2 | ff | 60.11 | 30.11 |
+| band_spacing | at most 32 | ff | 25.44 | 6.563 | ff | 25.5 | 6.503 |
+| count_errors | at most 0 | tt | 0 | 0 | tt | 0 | 0 |
+| duty_cycle | 45 to 55 % | ff | 51.27 | 3.73 | ff | 51.11 | 3.89 |
+| lock_time | at most 3 us | tt | 1.108 | 1.892 | tt | 1.108 | 1.892 |
+| bandwidth | 2 to 5 MHz | ff | 3.657 | 1.343 | ff | 3.637 | 1.363 |
+| peaking | at most 2 dB | ss | 1.34 | 0.66 | ss | 1.331 | 0.669 |
+| lock_hold | at most 0 | tt | 0 | 0 | tt | 0 | 0 |
+| jitter | at most 5 ps | ss | 4.503 | 0.497 | ss | 4.37 | 0.63 |
+| spur | at most -35 dBc | ff | -48.5 | 13.5 | ff | -48.2 | 13.2 |
+| lock_transistors_tt | at most 0.05 UI | tt | 0.0104 | 0.0396 | tt | 0.0103 | 0.0397 |
+| lock_transistors | at most 0.05 UI | ss | 0.0135 | 0.0365 | ff | 0.0135 | 0.0365 |
+| model_agreement | at most 20 % | ss | 7.17 | 12.83 | tt | 8.09 | 11.91 |
+| logic_bench | at most 0 | tt | 0 | 0 | tt | 0 | 0 |
+| logic_reset | at most 0 | tt | 0 | 0 | tt | 0 | 0 |
+| power | at most 30 mW | tt | 4.938 | 25.06 | | | |
+| setup_slack | at least 0 ns | tt | 0.2077 | 0.2077 | | | |
+| hold_slack | at least 0 ns | tt | 0.0176 | 0.0176 | | | |
+| route_violations | at most 0 | tt | 0 | 0 | | | |
+
+![DCO tuning curves at tt, dco bench, schematic (`benches/dco.py --corner tt --plot` on commit 0c03420, run outside CI on the circuits of the signoff run)](doc/img/dco_tuning_tt.png)
 
 ![Lock from reset at tt, model bench, model (`benches/model.py --corner tt --plot` on commit 6e6cd21, run outside CI on the netlists of the signoff run, jitter 3.66 ps and spur -54.0 dBc as there)](doc/img/lock_from_reset_tt.png)
 
@@ -60,9 +93,15 @@ The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, pre
 
 ![Lock transient at tt, whole loop on transistors (`make lock`, normal wire load, commit 7710852), schematic](doc/img/lock_transient_tt.png)
 
+![The loop logic routed by the stock OpenROAD flow, metals M3 to M7, 108 um square (flow bench in the clean-clone CI run of commit 0c03420, drawn from its GDS by scripts/routed_png.py)](doc/img/routed_logic.png)
+
+## Release
+
+`signoff run signoff/mystic_tick.toml --release` was run once on commit 0c03420: RELEASE_VERDICT
+
 ## Building and testing
 
-The project needs ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Verilog, a C++ compiler, Python 3 with NumPy, SciPy, Matplotlib and pytest (installed by .ci/run into a venv from requirements.txt), the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending, which CI prints.
+The project needs ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Verilog, a C++ compiler, Python 3 with NumPy, SciPy, Matplotlib and pytest (installed by .ci/run into a venv from requirements.txt), the ASAP7 kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in), KLayout's Python module for the picture of the routed logic, and the sign-off command `signoff`, which judges every figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending, which CI prints.
 
 ```
 make          # netlists, co-simulation libraries, and the model's lock from reset at tt with its plot
@@ -71,4 +110,6 @@ make tdc      # the tdc under mismatch, 20 seeds at every corner (about 80 CPU m
 make test     # pytest, then signoff run signoff/mystic_tick.toml
 make crossings   # the block benches at the four crossings of the specification's ranges, doc/crossings.rst
 make wire-loads  # the whole signoff run again with every wire load doubled, doc/wire_loads.rst and the datasheet's margin table
+make flow        # the logic through the stock OpenROAD flow alone, about 30 minutes on 8 cores
+make routed-png  # the picture of the routed logic from make flow, with PYTHON_EXE set to a Python with klayout
 ```
