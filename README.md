@@ -97,7 +97,7 @@ The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, pre
 
 ## Release
 
-`signoff run signoff/mystic_tick.toml --release` was run once on commit 0c03420: RELEASE_VERDICT
+`signoff run signoff/mystic_tick.toml --release` was run once on commit 0c03420, in the clean clone of its CI run. Its last line was `SIGNOFF FAIL mystic_tick-normal (not signed off): 1 passed; failed: spec`, exit code 1, after 50 minutes. The spec check met 39 of its 40 items and failed tdc_spacing, which is open on signoff/pending and may not stand at a release. The four faults were caught. The IP is not released: the TDC's mismatch row, the benches' stand-in loads of the tdc and their CPU time stay open (signoff/pending).
 
 ## Building and testing
 
