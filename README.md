@@ -93,7 +93,7 @@ The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, pre
 
 ![Lock transient at tt, whole loop on transistors (`make lock`, normal wire load, commit 7710852), schematic](doc/img/lock_transient_tt.png)
 
-![The loop logic routed by the stock OpenROAD flow, metals M3 to M7, 108 um square (flow bench in the clean-clone CI run of commit 0c03420, drawn from its GDS by scripts/routed_png.py)](doc/img/routed_logic.png)
+![The loop logic routed by the stock OpenROAD flow, metals M3 to M7, 108 um square (flow bench of commit 0c03420 in its release run, drawn from its GDS by scripts/routed_png.py, whose flow figures equal the CI run's)](doc/img/routed_logic.png)
 
 ## Release
 
