@@ -171,8 +171,7 @@ def expected_outputs(seen):
 
 
 def gate_run(folder, netlist, rows):
-    """The routed netlist through the lock run in Icarus, compared with the RTL each cycle."""
-    vt = flow_vt(netlist)
+    """Outputs of the routed netlist in Icarus through the lock run, by cycle."""
     (folder / "netlist.v").write_text(re.sub(r"_ASAP7_75t_(SL|L)\b", "_ASAP7_75t_R", netlist))
     (folder / "stimulus.hex").write_text("".join(f"{row:040x}\n" for row in rows))
     sources = [ROOT / "benches" / "power" / "gate_tb.sv", folder / "netlist.v",
@@ -187,7 +186,7 @@ def gate_run(folder, netlist, rows):
     (folder / "vvp.log").write_text(log)
     if code != 0 or not (folder / "activity.vcd").exists():
         raise spice.SimulationError(f"gate-level run failed:\n{log[-3000:]}")
-    return vt, gate_outputs((folder / "outputs.txt").read_text()), compile_cpu + run_cpu
+    return gate_outputs((folder / "outputs.txt").read_text()), compile_cpu + run_cpu
 
 
 # The design after the flow's global route, with its parasitics estimated from the routes.
@@ -240,7 +239,7 @@ def logic_power(folder):
                   libraries=" ".join(libraries(flow_vt(netlist))))
 
     rows, seen = lock_run(LOGIC_CYCLES)
-    _, gate, seconds = gate_run(folder, netlist, rows)
+    gate, seconds = gate_run(folder, netlist, rows)
     cpu += seconds
     expected = expected_outputs(seen)
     wrong = [n for n in expected if gate.get(n) != expected[n]]
