@@ -1,5 +1,9 @@
-PYTHON ?= python3
+VENV ?= build/venv
+REQUIREMENTS ?= requirements.txt
+VENV_STAMP := $(VENV)/requirements.txt
+PYTHON ?= $(abspath $(VENV))/bin/python
 PYTHON_EXE ?= python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 XSCHEM ?= xschem
 NETLIST_DIR := build/netlist
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
@@ -10,11 +14,27 @@ KIT_NETLIST := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 WIRE_LOAD ?= normal
 export WIRE_LOAD
 
-.PHONY: all build netlists test model-lock tdc lock wire-loads flow routed-png clean
+.PHONY: all build netlists venv test model-lock tdc lock wire-loads flow routed-png clean
+
+# Targets that run Python
+all build test model-lock tdc lock flow wire-loads: $(VENV_STAMP)
 
 all: build model-lock
 
 build: netlists
+
+# PYTHON VENV
+# The stamp is a copy of the requirements, so a changed list makes the venv afresh.
+# The old venv goes first, so the python3 found on PATH is the system's and not the venv's.
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): $(REQUIREMENTS)
+	rm -rf $(VENV)
+	@python3 -c 'import venv, ensurepip' 2>/dev/null || { \
+	  echo "venv: python3 has no ensurepip. Install the Debian package python3-venv."; exit 1; }
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r $(REQUIREMENTS)
+	cp $(REQUIREMENTS) $@
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -25,7 +45,7 @@ $(NETLIST_DIR)/%.spice: xschem/cells/%.sch $(wildcard xschem/cells/*.sch xschem/
 	  -o $(NETLIST_DIR) -N $*.spice $<
 	@test -s $@
 
-$(NETLIST_DIR)/INVx1_ASAP7_75t_R.spice: scripts/kit_cell.py
+$(NETLIST_DIR)/INVx1_ASAP7_75t_R.spice: scripts/kit_cell.py | $(VENV_STAMP)
 	@mkdir -p $(NETLIST_DIR)
 	$(PYTHON) scripts/kit_cell.py $(KIT_NETLIST) INVx1_ASAP7_75t_R $@
 

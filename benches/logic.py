@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from mystic_tick import logic as model  # noqa: E402
+from mystic_tick import model as first_loop  # noqa: E402
 from mystic_tick import plant  # noqa: E402
 
 LIBRARY = ROOT / "build" / "logic" / "liblogic_harness.so"
@@ -30,7 +31,8 @@ INPUTS = ["rst_n", "preset", "nr", "gain", "offset", "coarse", "fine", "tdc", "c
 OUTPUTS = ["rdata", "coarse", "fine", "thermometer", "en", "lock", "cal_fail", "state",
            "count", "integ_lo", "integ_hi", "phi_r", "phi_e", "sd", "otw", "gain", "nr",
            "nr_shadow", "lol", "aid_blocked", "learn", "centre", "sar", "block_sum",
-           "difference", "preset_lo", "preset_hi", "spacing_hash", "freq_hash"]
+           "difference", "preset_lo", "preset_hi", "spacing_hash", "freq_hash", "nr_fed",
+           "mean", "job"]
 
 
 class BuildError(RuntimeError):
@@ -102,7 +104,8 @@ def model_state(logic):
         block_sum=logic.block_sum, difference=logic.difference & ((1 << 28) - 1),
         preset_lo=preset & 0xFFFFFFFF, preset_hi=preset >> 32,
         spacing_hash=sum(s * (j + 1) for j, s in enumerate(logic.spacings)) & 0xFFFFFFFF,
-        freq_hash=sum(f * (j + 1) for j, f in enumerate(logic.frequencies)) & 0xFFFFFFFF)
+        freq_hash=sum(f * (j + 1) for j, f in enumerate(logic.frequencies)) & 0xFFFFFFFF,
+        nr_fed=logic.nr_fed, mean=logic.mean, job=logic.job)
 
 
 # CLOSED LOOP, RTL AND MODEL SIDE BY SIDE
@@ -111,7 +114,7 @@ def signed21(value):
 
 
 def closed_loop(rtl, law, nr, cycles, events=(), d_temp=0.0, preset=None, registers=(),
-                snapshot=None):
+                snapshot=None, writer=None):
     """The RTL drives the model's DCO, and its state is compared with the model every cycle.
 
     The register read address walks through every register, so each read-back is compared
@@ -130,7 +133,7 @@ def closed_loop(rtl, law, nr, cycles, events=(), d_temp=0.0, preset=None, regist
         if n < 0:
             out = rtl.reset(logic.preset)
         else:
-            address = n % 13
+            address = n % model.REGISTERS
             out = rtl.cycle(word, count_ref, count_neg, write, address)
             expected = model_state(logic)
             expected["rdata"] = logic.read(address) if write is None else out["rdata"]
@@ -148,7 +151,7 @@ def closed_loop(rtl, law, nr, cycles, events=(), d_temp=0.0, preset=None, regist
         return out["coarse"], out["fine"]
 
     record = plant.simulate(law, nr, cycles, events, preset=preset, d_temp=d_temp,
-                            registers=registers, drive=drive)
+                            registers=registers, drive=drive, writer=writer)
     record["rtl"] = seen
     record["mismatches"] = mismatches
     record["spacings_at_snapshot"] = tables.get("spacings")
@@ -238,6 +241,7 @@ def aid_checks(record, start, expect_fire, window=32):
 
 # CASES
 HOLD_NR = plant.HOLD_NR
+NR_ENDS = plant.NR_ENDS
 SETTLE = 1000
 
 
@@ -320,6 +324,7 @@ def run_cases(rtl, checks):
             items.append(("band steps across the drift", moved >= 5, f"{moved} bands"))
             items.append(("settled spacings written to the table", learned >= 3,
                           f"{learned} entries"))
+            items += learned_table_checks(record, law)
             checks.case(f"drift_165k_{name}_nr_{nr_label(nr)}", record, items)
 
     # A faster cooling ramp on the slow law keeps phi_e above the lock threshold, so a learn
@@ -396,16 +401,234 @@ def run_cases(rtl, checks):
     rtl_seen = record["rtl"]
     items, _ = lock_checks(record)
     restarted = bool((rtl_seen["state"][900:] == model.SEARCH).any())
-    items += [("table of 11 bands measured", record["logic"].reach == 5, "reach not 5"),
+    items += [("table of 11 bands measured", record["logic"].reach_used == 5, "reach not 5"),
               ("restart command runs the sequence again", restarted, "no restart"),
               ("no loss of lock counted", rtl_seen["lol"][-1] == 0, f"{rtl_seen['lol'][-1]}")]
     checks.case("registers_reach5_restart", record, items)
 
+    carry_cases(rtl, checks)
+    nr_state_cases(rtl, checks, law)
+    nr_write_cases(rtl, checks, law)
+    walk_cases(rtl, checks, law)
+    seeded_write_cases(rtl, checks, law)
+
+
+# CARRY STEPS IN THE COARSE BANK
+def carry_law(bit, short=1.1):
+    """The typical law with every code that has `bit` set faster by `short` band steps, so the
+    pair across the carry measures 1 - short steps (R4-1's bank for short = 1.1)."""
+    law = plant.BandLaw.typical()
+    step = 1 / law.f48[64] - 1 / law.f48[63]
+    bands = {}
+    for code in range(128):
+        shift = short * step if code >> bit & 1 else 0.0
+        bands[code] = (1 / (1 / law.f16[code] - shift), 1 / (1 / law.f48[code] - shift))
+    return plant.BandLaw(bands, law.temp_coeff, law.supply_coeff)
+
+
+def band_nr(law, band):
+    return round(law.frequency(band, 32) / law.f_ref, 4)
+
+
+# Calibrated bands that put the carry pair inside the table, at its outermost pair and just
+# beyond it. Bit 5's carry sits near 4.8 GHz, so its table cannot reach past it upwards.
+CARRY_CENTRES = {5: (31, 34, 35), 6: (61, 64, 66)}
+
+
+def carry_cases(rtl, checks):
+    """Lock from reset and every hold case with a carry step in and next to the table."""
+    for bit, centres in CARRY_CENTRES.items():
+        law = carry_law(bit)
+        for centre in centres:
+            nr = band_nr(law, centre)
+            record = closed_loop(rtl, law, nr, 900)
+            items, _ = lock_checks(record)
+            checks.case(f"carry_bit{bit}_lock_nr_{nr_label(nr)}", record, items)
+            for name, start, d_temp, events, cycles in plant.hold_cases(25.0, (nr,), walks=False):
+                record = closed_loop(rtl, law, start, cycles, events, d_temp=d_temp)
+                items, _ = hold_checks(record, plant.SETTLE_CYCLES)
+                label = name.split(": ", 1)[1].replace(" ", "_")
+                checks.case(f"carry_bit{bit}_nr_{nr_label(nr)}_{label}", record, items)
+
+
+# NR WRITES
+STATE_WRITES = [model.RESET, model.SEARCH, model.TABLE, model.CHOOSE, model.NORM16,
+                model.NORM48, model.DIVIDE, model.PRESET, model.FILL, model.TRACK]
+
+
+def relock_checks(record, write, new_nr):
+    """After a write: no loss of lock counted, EN only with lock, lock again within 3 us."""
+    rtl = record["rtl"]
+    after = rtl["lock"][write + 1:]
+    relock = np.nonzero(after)[0]
+    relock_cycle = int(relock[0]) if relock.size else None
+    early_en = int(np.sum(rtl["en"] & ~rtl["lock"].astype(bool)))
+    means = means16(rtl["phi_e"])
+    return [
+        ("Nr register holds the write", record["logic"].nr == plant.nr_code(new_nr),
+         f"Nr {record['logic'].nr / 65536:.4f}"),
+        ("no cal_fail at the end", not rtl["cal_fail"][-1], "cal_fail raised"),
+        ("no loss of lock counted", rtl["lol"][-1] == 0, f"{rtl['lol'][-1]} events"),
+        ("EN only in lock", early_en == 0, f"{early_en} cycles"),
+        ("lock within 3 us of the write", relock_cycle is not None and relock_cycle < 750,
+         f"lock {relock_cycle} cycles after"),
+        ("EN high at the end", bool(rtl["en"][-1]), "EN low"),
+        ("settled at the end", means[-1] < 0.05, f"{means[-1]:.4f} UI"),
+    ]
+
+
+def nr_state_cases(rtl, checks, law):
+    """A write of either end of Nr in every state of the sequence, and in the failed state."""
+    reference = closed_loop(rtl, law, 14.4, 400)
+    states = reference["rtl"]["state"]
+    for state in STATE_WRITES:
+        cycles = np.nonzero(states == state)[0]
+        if state == model.TRACK:
+            cycles = cycles[1:]
+        write = int(cycles[len(cycles) // 2])
+        for new_nr in NR_ENDS:
+            events = [dict(kind="nr", cycle=write, nr=new_nr)]
+            record = closed_loop(rtl, law, 14.4, write + 1200, events)
+            name = model.STATE_NAMES[state]
+            checks.case(f"nr_write_in_{name}_to_{nr_label(new_nr)}", record,
+                        relock_checks(record, write, new_nr))
+    # Nr 8 is below every band, so calibration fails and waits for a write.
+    for new_nr in NR_ENDS:
+        events = [dict(kind="nr", cycle=600, nr=new_nr)]
+        record = closed_loop(rtl, law, 8.0, 1800, events)
+        failed = bool(record["rtl"]["cal_fail"][599])
+        items = [("failed before the write", failed, "no cal_fail at the write")]
+        checks.case(f"nr_write_in_fail_to_{nr_label(new_nr)}", record,
+                    items + relock_checks(record, 600, new_nr))
+
+
+def nr_write_cases(rtl, checks, law):
+    """Writes on consecutive edges, a ramp of one write a cycle, and hops across Nr."""
+    for nr in HOLD_NR:
+        events = [dict(kind="nr", cycle=SETTLE, nr=nr + 0.05),
+                  dict(kind="nr", cycle=SETTLE + 1, nr=nr + 0.10)]
+        record = closed_loop(rtl, law, nr, SETTLE + 1000, events)
+        items, _ = hold_checks(record, SETTLE, peak_limit=0.1)
+        checks.case(f"nr_writes_consecutive_nr_{nr_label(nr)}", record,
+                    items + aid_checks(record, SETTLE, False))
+        events = [dict(kind="nr", cycle=SETTLE + n, nr=nr + 0.005 * (n + 1)) for n in range(20)]
+        record = closed_loop(rtl, law, nr, SETTLE + 1000, events)
+        items, _ = hold_checks(record, SETTLE, peak_limit=0.25)
+        checks.case(f"nr_write_ramp_nr_{nr_label(nr)}", record,
+                    items + aid_checks(record, SETTLE, False))
+    for start, stop in ((12.8, 19.2), (19.2, 12.8), (14.4, 12.8), (14.4, 19.2)):
+        events = [dict(kind="nr", cycle=SETTLE, nr=stop)]
+        record = closed_loop(rtl, law, start, SETTLE + 1200, events)
+        rtl_seen = record["rtl"]
+        en_high = rtl_seen["en"][SETTLE:].astype(bool)
+        excursion = float(np.nanmax(np.abs(rtl_seen["phi_e"][SETTLE:][en_high]), initial=0.0))
+        items = relock_checks(record, SETTLE, stop)
+        items.append(("abs(phi_e) below 1 UI while EN is high", excursion < 1.0,
+                      f"{excursion:.3f} UI"))
+        checks.case(f"nr_hop_{nr_label(start)}_to_{nr_label(stop)}", record, items)
+
+
+def walk_cases(rtl, checks, law):
+    """Walks across Nr in writes of 0.5, then the loop's bandwidth and peaking from its G."""
+    for start, stop in (NR_ENDS, NR_ENDS[::-1]):
+        events = plant.walk_events(start, stop)
+        cycles = events[-1]["cycle"] + plant.AFTER_CYCLES
+        record = closed_loop(rtl, law, start, cycles, events)
+        items, _ = hold_checks(record, plant.SETTLE_CYCLES, peak_limit=1.0)
+        logic = record["logic"]
+        band = logic.coarse
+        k = (law.f48[band] - law.f16[band]) / 32 / law.f_ref
+        bandwidth, peaking = first_loop.bandwidth(k, logic.gain / 128)
+        items += [("bandwidth 2 to 5 MHz after the walk", 2e6 <= bandwidth <= 5e6,
+                   f"{bandwidth / 1e6:.3f} MHz"),
+                  ("peaking at most 2 dB after the walk", peaking <= 2.0, f"{peaking:.3f} dB")]
+        print(f"walk {start:g} to {stop:g}: K*G {k * logic.gain / 128:.4f}, "
+              f"bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB")
+        checks.case(f"nr_walk_{nr_label(start)}_to_{nr_label(stop)}", record, items)
+
+
+# SEEDED REGISTER WRITES
+WRITE_SEEDS = range(1, 11)
+SEED_CYCLES = 6000
+
+
+def seeded_writer(rng, covered):
+    """Writes that reach every register in every state: an uncovered pair is written at once
+    with probability 0.3, any register now and then. Half the data are near the reset values."""
+    reset_values = {model.REG_NR: model.NR_RESET, model.REG_LOOP: 4 | 10 << 4,
+                    model.REG_REACH: model.REACH_RESET, model.REG_LOCK: model.LOCK_RESET,
+                    model.REG_SLIP: model.SLIP_RESET, model.REG_AID: model.AID_RESET,
+                    model.REG_CTRL: 1, model.REG_KNOM: model.KNOM_RESET,
+                    model.REG_BOOST: model.BOOST_RESET}
+
+    def writer(n, logic):
+        if n == 0:
+            return (model.REG_NR, plant.nr_code(14.4))
+        open_ = [a for a in range(model.REGISTERS) if (a, logic.state) not in covered]
+        if open_ and rng.random() < 0.6:
+            address = int(rng.choice(open_))
+        elif rng.random() < 0.01:
+            address = int(rng.integers(model.REGISTERS))
+        else:
+            return None
+        covered.add((address, logic.state))
+        if address == model.REG_NR:
+            data = plant.nr_code(rng.uniform(12.8, 19.2)) if rng.random() < 0.8 else rng.integers(1 << 32)
+        elif address in reset_values and rng.random() < 0.5:
+            base = reset_values[address]
+            data = max(0, base + int(rng.integers(-base // 4 - 1, base // 4 + 2)))
+        else:
+            data = int(rng.integers(1 << 32))
+        return (address, int(data))
+
+    return writer
+
+
+def seeded_write_cases(rtl, checks, law):
+    covered = set()
+    for seed in WRITE_SEEDS:
+        rng = np.random.default_rng(SEED + seed)
+        try:
+            record = closed_loop(rtl, law, 14.4, SEED_CYCLES, writer=seeded_writer(rng, covered))
+            error = None
+        except Exception as err:  # noqa: BLE001 - any exception of the model is a failure here
+            record, error = dict(mismatches=[]), f"{type(err).__name__}: {err}"
+        checks.case(f"seeded_writes_{seed}", record,
+                    [("model raises no exception", error is None, str(error))])
+    pairs = model.REGISTERS * len(model.STATE_NAMES)
+    missing = sorted(set((a, s) for a in range(model.REGISTERS)
+                         for s in range(len(model.STATE_NAMES))) - covered)
+    if missing:
+        print("register and state pairs not written: "
+              + ", ".join(f"{a} in {model.STATE_NAMES[s]}" for a, s in missing))
+    checks.case("seeded_writes_coverage", dict(mismatches=[]), [
+        ("every register written in every state", len(covered) == pairs,
+         f"{len(covered)} of {pairs} register and state pairs")])
+
+
+def learned_table_checks(record, law, tolerance=0.2):
+    """Every learned entry within 20 % of the law's spacing, none below half the mean."""
+    logic = record["logic"]
+    before = record["spacings_at_snapshot"]
+    worst, worst_band = 0.0, None
+    for index, (old, new) in enumerate(zip(before, logic.spacings)):
+        band = logic.centre - model.TABLE_HALF + index
+        if old == new or not 0 <= band < 127:
+            continue
+        per_code = (law.f16[band] - law.f48[band]) / 32
+        true = (law.frequency(band, 32) - law.frequency(band + 1, 32)) / per_code
+        error = abs(new / 256 / true - 1)
+        if error > worst:
+            worst, worst_band = error, band
+    low = min(logic.spacings)
+    return [("learned spacings within 20 % of the band law", worst <= tolerance,
+             f"{worst * 100:.1f} % at band {worst_band}"),
+            ("no spacing below half the start-up mean", low >= logic.mean >> 1,
+             f"{low / 256:.2f} codes against {logic.mean / 512:.2f}")]
+
 
 def preset_step(rtl, law):
     """Preset start at 14 + 2/5 with a 0.5 UI offset, compared with the first loop's arithmetic."""
-    from mystic_tick import model as first_loop
-
     nr = 14.4
     band = int(np.argmin(np.abs((law.f16 + law.f48) / 2 - nr * law.f_ref)))
     ratios = np.array([law.ratio(band, fine) for fine in range(65)])
@@ -431,9 +654,9 @@ def reset_test(folder):
             raise BuildError(f"{tool} is not installed")
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "reset_tb.vvp"
-    build_run = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RESET_TB),
-                                str(ROOT / "rtl" / "adpll_core.sv")], capture_output=True,
-                               text=True)
+    sources = [str(ROOT / name) for name in (ROOT / "rtl" / "adpll.f").read_text().split()]
+    build_run = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RESET_TB), *sources],
+                               capture_output=True, text=True)
     if build_run.returncode != 0 or not image.exists():
         raise BuildError("iverilog failed:\n" + build_run.stderr[-3000:])
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)

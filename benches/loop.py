@@ -202,6 +202,9 @@ def loop_deck(op, cycles, step=MAX_STEP):
     period = 1 / F_REF
     t_end = (RESET_CYCLES + cycles + 0.5) * period
     t_step = min(step, 1 / (50 * NR * F_REF))
+    # RST_N rises before the first REF edge, so the logic's reset synchroniser lets the core
+    # take its first sample at edge RESET_CYCLES.
+    release = (RESET_CYCLES - behavioural.SYNC_EDGES) * period + 0.5e-9
     return f"""* mystic-tick closed loop on transistors
 {spice.header_text()}
 {spice.netlist_text(CELLS)}
@@ -212,7 +215,7 @@ def loop_deck(op, cycles, step=MAX_STEP):
 vdd VDD 0 {{vdd}}
 vref ref_source 0 pulse(0 {{vdd}} 1n 25p 25p {period / 2 - 25e-12} {period})
 rref ref_source REF_IN 50
-vrst rst_source 0 pulse(0 {{vdd}} {RESET_CYCLES * period - 1e-9} 25p 25p 1 2)
+vrst rst_source 0 pulse(0 {{vdd}} {release} 25p 25p 1 2)
 rrst rst_source RST_N 1k
 
 * ANALOG TOP AND LOGIC

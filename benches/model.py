@@ -169,11 +169,17 @@ def ring_figures(law, folder, workers):
 
 
 # MODEL
-def bandwidth_figures(gains):
+def bandwidth_figures(gains, law, edges):
+    """Bandwidth and peaking at each calibration and after each walk across Nr, whose G the
+    logic rescales on every write, against K of the band law where the walk ends."""
     rows = {}
     for nr, gain in gains.items():
         bandwidth, peaking = model.bandwidth(gain["k_real"], 1 / abs(gain["k_hat"]))
         rows[nr] = (bandwidth / 1e6, peaking)
+    for start, stop in (plant.NR_ENDS, plant.NR_ENDS[::-1]):
+        k, g = plant.walk_gain(law, start, stop, edges)
+        bandwidth, peaking = model.bandwidth(k, g)
+        rows[f"walk_{start:.4g}_to_{stop:.4g}"] = (bandwidth / 1e6, peaking)
     # The worst bandwidth is the one nearest either end of 2 to 5 MHz
     worst_bw = min((row[0] for row in rows.values()), key=lambda bw: min(bw - 2, 5 - bw))
     return rows, worst_bw, max(row[1] for row in rows.values())
@@ -284,13 +290,13 @@ def main():
 
     log("model")
     lock = lock_figures(law, edges)
-    rows, bandwidth_mhz, peaking_db = bandwidth_figures(bands["gains"])
+    rows, bandwidth_mhz, peaking_db = bandwidth_figures(bands["gains"], law, edges)
     freq, parts, dco, y, jitter = jitter_figures(law, ring, edges, bands["gains"])
     pull_freq, pull_dbc = spur.pulling_tones(ring["rising"], ring["falling"])
     loop_freq, loop_dbc = spur.loop_tones(y)
     spur_dbc, spur_at = spur.worst(np.concatenate([pull_freq, loop_freq]),
                                    np.concatenate([pull_dbc, loop_dbc]))
-    unlock_count, unlock_lines = plant.unlock_events(law, edges)
+    unlock_count, unlock_lines, (hold_peak, hold_case) = plant.unlock_events(law, edges)
 
     # MEASURED PARAMETERS
     gamma_dc, gamma_rms = noise.isf_summary(ring["isf"])
@@ -307,6 +313,10 @@ def main():
         print(f"bandwidth_mhz_nr{nr:.4g} = {rows[nr][0]:.3f}")
         print(f"peaking_db_nr{nr:.4g} = {rows[nr][1]:.3f}")
         print(f"lock_time_us_nr{nr:.4g} = {lock[nr]:.3f}")
+    for name, (bandwidth, peaking) in rows.items():
+        if isinstance(name, str):
+            print(f"bandwidth_mhz_{name} = {bandwidth:.3f}")
+            print(f"peaking_db_{name} = {peaking:.3f}")
     print(f"supply_ppm_per_mv = {bands['supply_coeff'] * 1e3:.1f}")
     print(f"temp_ppm_per_k = {bands['temp_coeff'] * 1e6:.1f}")
     print(f"tdc_spacing_error_ps = {tdc['spacing_error_ps']:.3f}")
@@ -333,6 +343,9 @@ def main():
     print(f"jitter_dco_ps = {jitter['dco']:.3f}")
     for line in unlock_lines:
         log(line)
+    print(f"unlock_cases = {len(unlock_lines)}")
+    print(f"hold_peak_ui = {hold_peak:.3f}")
+    log(f"largest abs(phi_e) of the hold cases: {hold_case}")
 
     # FIGURES
     log("jitter_ps is a model estimate from simulated sensitivities and device noise, "

@@ -65,7 +65,7 @@ Pins
 ----
 
 The IP is the analog top (``spice/mystic_tick_analog.spice``) and the loop logic
-(``rtl/adpll_core.sv``), joined by the nets in the second table. The logic runs on REF_B, the
+(``rtl/adpll.f``, top ``adpll_core``), joined by the nets in the second table. The logic runs on REF_B, the
 buffered reference.
 
 ============== ====== ======= =====================================================
@@ -74,7 +74,8 @@ Pin            Dir    Width   Meaning
 VDD, VSS       supply 1 each  0.7 V +/- 5 %
 REF_IN         in     1       250 MHz reference
 CLK_OUT        out    1       3.2 to 4.8 GHz, drives a 50 fF clock-tree root
-RST_N          in     1       asynchronous reset of the logic, active low
+RST_N          in     1       reset of the logic, active low, asserted at once and released
+                              on the second REF_B edge after it rises
 reg_addr       in     4       register address
 reg_wdata      in     32      register write data
 reg_we         in     1       register write, taken at a rising edge of REF_B
@@ -104,9 +105,13 @@ reg_we high, and reg_rdata follows reg_addr without a register.
 ======= ========= ====== ========= ==========================================================
 Address Name      Access Reset     Meaning
 ======= ========= ====== ========= ==========================================================
-0       NR        rw     943718    Nr, Q5.16 in bits 20:0, through the shadow register
+0       NR        rw     943718    Nr, Q5.16 in bits 20:0. In track it is fed forward at the
+                                   next edge and G is rescaled 20 cycles later; a change that
+                                   four band steps cannot absorb, or any write outside track,
+                                   runs the sequence again on the new Nr
 1       LOOP      rw     0xA4      alpha exponent in bits 3:0, rho exponent in bits 7:4
-2       REACH     rw     3         R in bits 2:0, a write of 0 gives 1
+2       REACH     rw     3         R in bits 2:0, a write of 0 gives 1, taken when the band
+                                   search starts
 3       LOCK_THR  rw     3277      lock threshold on the mean abs(phi_e), Q0.16 (0.05 UI)
 4       SLIP_THR  rw     524288    cycle-slip threshold on abs(phi_e), Q5.16 (8 UI)
 5       AID_THR   rw     9830      aid threshold, Q0.16 UI per cycle (0.15)
@@ -120,6 +125,8 @@ Address Name      Access Reset     Meaning
                                    ``K_hat = D / 2^26`` UI per cycle per fine code
 11      GAIN      ro               G, Q9.7
 12      LOL       ro     0         loss-of-lock count, held at 65535
+13      BOOST     rw     98304     abs(phi_e) above which the integral gain is 8 times rho,
+                                   Q5.16 (1.5 UI)
 ======= ========= ====== ========= ==========================================================
 
 Results

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through three design reviews: one before any circuit was designed, one while the first loop was built, and one after the first loop locked on transistors. Each finding is a failing case worked through the plan. The second review's cases came from reading the plan and the specification, and each is checked here by the shortest run or test that shows it where the part exists. The table keeps the case, its severity, the fix, and the test or run that covers it now. Cases whose part is not built yet are listed in signoff/pending, and the rule that the part must follow is written here.
+The plan went through four design reviews: one before any circuit was designed, one while the first loop was built, one after the first loop locked on transistors, and one of the calibrating loop. Each finding is a failing case worked through the plan. The second review's cases came from reading the plan and the specification, and each is checked here by the shortest run or test that shows it where the part exists. The table keeps the case, its severity, the fix, and the test or run that covers it now. Cases whose part is not built yet are listed in signoff/pending, and the rule that the part must follow is written here.
 
 First review
 ------------
@@ -138,3 +138,99 @@ R3-1 to R3-5 came from reading the netlists, benches, waveforms and notes of the
      - serious
      - The two-run method in CI (R3-3). The cause of the 3 ps cap was searched and is recorded.
      - doc/failures.rst (the clocked TSPC stages' stack node). The loop bench prints its devices, points and CPU minutes.
+
+Review of the calibrating loop
+------------------------------
+
+Three reviewers read the logic, the model and noise, and the circuits, and ran their cases on the logic bench's own machinery, the model and small ngspice decks. R4-12 to R4-16 came from a reviewer with only the specification and the changed plan. The logic cases below are run by the logic bench (``benches/logic.py``), which compares the RTL with the model every cycle, and by the model bench's row lock_hold at every corner. Cases that belong to the oscillator and TDC work stay open, and signoff/pending lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - A binary coarse bank whose bit 6 is 1.1 band steps fast makes the pair (63, 64) measure -2.3 codes. Clamped to 0 and copied into the extrapolated entries, it lets a 35 mV step run the coarse code from 61 to 97 and lose lock.
+     - serious
+     - The table fill extrapolates with the mean spacing measured at start-up, and no measured, filled or learned entry is taken below half that mean. Bands outside the 32 entries step by the mean.
+     - Logic bench, cases carry_bit5 and carry_bit6: bit 5 or bit 6 of the coarse code 1.1 steps fast, with the carry inside the table, at its outermost pair and just beyond it, lock from reset and every lock_hold case (steps, ramps, warm-ups). tests/test_logic_model.py checks the fill and the floor on a crafted table.
+   * - R4-2
+     - An Nr write during start-up left calibration failed for good.
+     - serious
+     - A write outside track, or in the failed state, runs the sequence again on the new Nr.
+     - Logic bench, cases nr_write_in_STATE_to_12.8 and _19.2 for every state of the sequence and for the failed state (Nr 8, below every band, then a write).
+   * - R4-3
+     - Writes on consecutive edges were fed forward twice, and a ramp of one write a cycle reached 2.75 to 3.5 UI.
+     - serious
+     - The feed-forward is G times the difference from the Nr already fed, held in its own register, and a write that lands on the feed edge is fed at the next one.
+     - Logic bench, cases nr_writes_consecutive (+0.05 then +0.10 one edge apart, below 0.1 UI) and nr_write_ramp (twenty writes of +0.005, below 0.25 UI, no aid) at Nr 12.8, 14 + 2/5 and 19.2.
+   * - R4-4
+     - A REACH write during calibration mixed the old and the new reach, wrapped the entry counter and made the model raise IndexError.
+     - serious
+     - REACH is copied when the band search starts, and only the copy is used until the next start.
+     - Logic bench, seeded_writes_1 to 10: random writes to every register in every state, RTL and model in step, no exception in the model, every register and state pair written. The Icarus reset test runs 2000 cycles of random samples and writes with no unknown output.
+   * - R4-5
+     - At Nr 19.2 a write of 12.8 asked for +601 codes of feed-forward against the +/-128 clamp, and lock was lost.
+     - serious
+     - A write whose feed-forward exceeds four mean band spacings plus 20 codes (what four band steps bring back to the middle of the fine range) starts a new calibration with EN low and no loss-of-lock count.
+     - Logic bench, cases nr_hop 12.8 to 19.2, 19.2 to 12.8, 14 + 2/5 to 12.8 and to 19.2: no loss of lock counted, EN only in lock, relock within 3 us, abs(phi_e) below 1 UI while EN is high.
+   * - R4-6
+     - The DCO noise estimate leaves out the control lines' noise through the banks' tuning gain, and its FOM beats the ring's commonly cited 7.33 kT/P.
+     - serious
+     - Every device on a ring node and the control-line path go into the estimate, with the FOM printed beside the limit.
+     - Open. The oscillator work (junction areas, the whole noise estimate and the ring's size) covers it, and signoff/pending lists it (dco-noise-paths).
+   * - R4-7
+     - A 35 mV supply ramp over 400 ns peaked at 8.1 UI at ss and lost lock. A ramp changes phi_e by less than the aid's threshold each cycle.
+     - serious
+     - The integral gain rises eightfold while the last phase error is above 1.5 UI (the BOOST register), so the type-II loop follows the ramp. The model's worst ramp then peaks at 4.0 UI against the 8 UI slip threshold, where it reached 12.2 UI without it.
+     - Row lock_hold at every corner: 35 mV ramps of either sign over 100 ns, 200 to 500 ns in 20 ns steps and 1 us at Nr 12.8, 14 + 2/5 and 19.2 (108 cases). The logic bench runs the same ramps on the carry laws.
+   * - R4-8
+     - The threshold samplers' bypass pair and small input pairs put the TDC spacing near 2.5 ps sigma a gap.
+     - serious
+     - Samplers sized for offset, servo mirrors sized for matching, a stronger ring and isolating inverters.
+     - Open. The TDC work covers it, with row tdc_spacing in signoff/pending.
+   * - R4-9
+     - The tdc bench's brackets end 12 to 14 ps wide, so its figure carries no information.
+     - serious
+     - Brackets of 0.5 ps or the seed fails, mismatch on the ring too, phase from P0, and the bench in CI.
+     - Open. The TDC work covers it, with row tdc_spacing in signoff/pending.
+   * - R4-10
+     - The loop update did not fit one REF cycle at the slow corner with RVT cells.
+     - serious
+     - The stock flow closes the update in one cycle with SLVT cells, so no register stage is added.
+     - Rows setup_slack and hold_slack (flow bench, slow and fast corners with a 5 % derate).
+   * - R4-11
+     - The kit's cards default the junction areas and perimeters to zero, so no drain or source junction is simulated.
+     - serious
+     - One stated rule gives every FinFET its junction areas and perimeters, and every row is rerun.
+     - Open. The oscillator work covers it, and signoff/pending lists it (junction-areas).
+   * - R4-12
+     - With an extra register stage the aid's one-cycle block would let it fire back.
+     - serious
+     - No stage was added (R4-10), so the aid's block of one cycle still matches the loop delay.
+     - Logic bench supply-step, ramp and Nr-write cases on the RTL as it is.
+   * - R4-13
+     - A walk of Nr in writes of 0.5 left G at the calibration frequency, giving 1.74 MHz and 2.37 dB after a walk to 12.8.
+     - serious
+     - G follows Nr on every fed write as ``G_cal (Nr_cal / Nr)^2``, from three products on the start-up multiplier and a 17-bit divide over 20 cycles.
+     - Logic bench, cases nr_walk 12.8 to 19.2 and back: no loss of lock, bandwidth and peaking from the final G and the law's K (3.42 and 3.43 MHz, 1.33 dB). Model bench, rows bandwidth and peaking include both walks at every corner, and lock_hold counts them.
+   * - R4-14
+     - Under one-way drift a learn taken where the loop settles reads near zero.
+     - serious
+     - A learn measures the step just taken (the total code before the step against the settled integral path after it), and the floor's mean comes from start-up only.
+     - Logic bench, drift_165k warm and cool at three Nr, then a 35 mV step: every learned entry within 20 % of the band law (6 % at worst) and none below half the mean.
+   * - R4-15
+     - Ramps just longer than the aid acts on peak worst (9.5 UI at 340 ns at Nr 19.2, ss), and three ramp lengths miss them.
+     - serious
+     - The hold cases sweep 200 to 500 ns in 20 ns steps beside 100 ns and 1 us.
+     - Row lock_hold at every corner (R4-7).
+   * - R4-16
+     - An isolating inverter on P0 would move the TDC's zero against CKV and eat the switch margins.
+     - serious
+     - The timing table budgets CKV's lag behind the edge the TDC sees, and the sampler bench runs count_errors through the real tdc.
+     - Open until the TDC work adds the isolating inverters. Rows count_errors and switch_margin run the present tdc.
+

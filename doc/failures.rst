@@ -15,6 +15,18 @@ Loop and co-simulation
 - **The closed loop's operating point was singular at the varactor nodes.** A FinFET with drain, source and bulk on one node leaves its thermal node without a DC path. The loop and block benches start the transient with ``uic`` from set ring-node voltages.
 - **The behavioural counter never counted.** ngspice node names are case-insensitive, so the internal ``q0`` and the port ``Q0`` were one net. The internal nets were renamed.
 
+Start-up and tracking logic
+---------------------------
+
+- **A carry step ran the band stepper away.** The table fill took a measured spacing below zero as 0 and copied the outermost measured pair into every entry beyond it, so with a coarse bit 1.1 steps fast a supply step stepped the coarse code by 36 bands. The fill now takes the mean of the measured spacings beyond the measured bands and holds every entry, measured, filled or learned, at half that mean or more.
+- **A learn could not replace an entry far from it.** The learn refused a spacing outside half to twice the entry, which also kept a zero entry for good. The floor at half the mean keeps the integral path's drift out of the table instead, and a learn now replaces any entry.
+- **An Nr write during start-up failed the calibration for good.** The new Nr reached the band search or the preset halfway. A write outside track now restarts the sequence on the new Nr.
+- **Writes on consecutive edges were fed forward twice.** The feed-forward took the change from the Nr of the reference phase, which a second write reached before the first had moved it. It now takes the change from the Nr already fed, held in its own register.
+- **A large Nr hop lost its feed-forward at the integral clamp.** A write that four band steps cannot absorb now starts a calibration with EN low, and no loss of lock is counted.
+- **An Nr walk kept the calibration's gain.** The ring's gain per fine code goes as f^2, so a walk from 19.2 to 12.8 left the loop gain at 0.44. G is now rescaled by ``(Nr_cal / Nr)^2`` after every fed write.
+- **Supply ramps of 200 to 500 ns lost lock.** The aid acts only on changes above 0.15 UI a cycle, and the type-II loop's error under a frequency ramp reached 12.2 UI at ff and Nr 19.2 over 200 ns in the model. A boost of the integral gain above 1.5 UI of phase error brings the worst ramp under 4 UI.
+- **A REACH write mixed two reaches in one calibration** and ran the entry counter past the table. The reach is copied when the band search starts.
+
 Output buffer
 -------------
 
@@ -78,7 +90,7 @@ Loop logic
 - **Band steps lost codes at the integral clamp.** The frequency aid's largest correction (about 135 fine codes at Nr = 12.8) ran the integral path into its clamp in the middle of a chain of band steps. The integral path is now signed with a range of +/-128 fine codes, and the steps beyond four a cycle are taken in the next cycle.
 - **The frequency aid fired back at Nr = 19.2** on the PI loop's own pull-in after a 35 mV step (+0.15 UI after -0.95 UI). After it fires, the aid may not fire the other way for 15 cycles.
 - **Loss of lock counted every cycle above 8 UI** while unlocked (23 events for one slip). The count now rises only when lock was set.
-- **A band-table learn recorded a drift.** In the model bench's lock-hold case of the whole 165 K range followed by +35 mV at Nr = 14 + 2/5, the ramp holds phi_e near -0.06 UI, above the lock threshold, so the last band step's learn completed only after the ramp, when the integral path had drifted 17 codes. It wrote 4.5 fine codes (6.3 at ss) into the table's last entry in place of about 22, and at the supply step the aid's band steps fell short and phi_e passed 8 UI at ss. A learn must now settle within four 16-cycle blocks, on a block that passes the lock test or whose phi_e sum has stopped moving, or it is dropped, and a spacing outside half to twice the entry it would replace is refused. A logic bench case holds the slip.
+- **A band-table learn recorded a drift.** In the model bench's lock-hold case of the whole 165 K range followed by +35 mV at Nr = 14 + 2/5, the ramp holds phi_e near -0.06 UI, above the lock threshold, so the last band step's learn completed only after the ramp, when the integral path had drifted 17 codes. It wrote 4.5 fine codes (6.3 at ss) into the table's last entry in place of about 22, and at the supply step the aid's band steps fell short and phi_e passed 8 UI at ss. A learn must now settle within four 16-cycle blocks, on a block that passes the lock test or whose phi_e sum has stopped moving, or it is dropped, and no learned spacing is taken below half the mean measured at start-up. A logic bench case holds the slip.
 - **The aid's path and the TDC decode were too slow for 250 MHz.** A synthesis outside the flow put the worst path at 13.1 ns at SS. The nearest-pattern decode became a table built at elaboration, terms that do not depend on the cycle's sample are registered a cycle ahead, the filter product stays in carry-save form, and the band-step outcomes are summed in parallel, which gives 8.63 ns unsized. Timing is still open.
 - **A serial chain of band steps gave a 515-cell path, and seven multipliers 46,000 cells.** The steps are worked out in parallel, and one multiplier is shared.
 

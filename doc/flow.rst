@@ -1,7 +1,7 @@
 Logic through the stock flow
 ============================
 
-The loop logic (``rtl/adpll_core.sv`` with its register block) goes through the stock
+The loop logic (the files of ``rtl/adpll.f``, top ``adpll_core``) goes through the stock
 OpenROAD flow scripts on the asap7 platform. ``scripts/flow.sh`` runs the flow's own Makefile
 on ``flow/config.mk``, and Yosys reads the SystemVerilog through its built-in read_slang.
 Nothing in the flow is changed. The settings below are the flow's own variables.
@@ -17,6 +17,8 @@ Constraints
 - The tdc and counter samples arrive 500 ps after REF, far more than the 23 ps within which
   the tdc decides after REF_B. The register bus and the preset pins arrive at 800 ps, as from
   the host's own flops on REF.
+- RST_N is a false path. Its rise passes the core's two-flop synchroniser on REF, and the
+  reset from there to every other flop is timed as usual (recovery and removal).
 - FC, FF and EN must settle 2000 ps before the next edge, so the DCO code moves in the first
   half of the cycle, as the loop model assumes. The read-back and status outputs get 800 ps.
 

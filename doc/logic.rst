@@ -10,6 +10,27 @@ Nr writes and watches lock. A preset mode starts the core in track from preset c
 the transistor loop bench needs. In simulation the RTL runs inside ngspice through the
 ``d_cosim`` code model (Verilator), and the logic bench drives it from Python.
 
+Structure
+---------
+
+The RTL is one module a file, listed in compile order in ``rtl/adpll.f``, which every
+tool reads (Verilator, Icarus, the co-simulation build and the stock flow):
+
+========================= ===================================================================
+File                      Contents
+========================= ===================================================================
+adpll_pkg.sv              number formats, the integral clamp and the sequencer states
+adpll_reset_sync.sv       RST_N through two flops on REF_B
+adpll_phase_detect.sv     TDC decode table, count selection and phi_v
+adpll_registers.sv        register block: Nr with its shadow and fed registers, settings,
+                          read-back
+adpll_band_table.sv       band frequencies and the 32 band spacings
+adpll_sequencer.sv        start-up sequence, start-up multiplier, gain updates, restarts
+adpll_loop_filter.sv      phase error, PI filter with the aid and the boost, Nr feed-forward,
+                          band steps, sigma-delta, lock detector, table learning
+adpll_core.sv             the top, which joins them and drives FC, FF and EN
+========================= ===================================================================
+
 Phase detector
 --------------
 
@@ -118,13 +139,17 @@ Band table          (2R+1) x 10  Frequency at fine code 32 of bands b-R to b+R a
 Band choice         1            The band whose frequency is nearest Nr (R3-6)
 Gain normalisation  2 x 34       Frequency at fine codes 16 and 48, 32 cycles each
 Divide              16           ``G = floor(2^33 / (F16 - F48))``, one quotient bit a
-                                 cycle
+                                 cycle, and the mean measured spacing
+                                 ``M = (F[b-R] - F[b+R]) / 2R`` on the multiplier
 Preset              1            ``I = 16 + 32 (F16 - 32 Nr) / (F16 - F48)`` fine codes
-Table fill          32           Band spacings in fine codes, ``(F[c] - F[c+1]) G / 8``
-Track               from 262     phi_r aligned to phi_v, loop closed, lock and EN
+Table fill          33           Band spacings in fine codes, ``(F[c] - F[c+1]) G / 8``,
+                                 then M in fine codes
+Track               from 263     phi_r aligned to phi_v, loop closed, lock and EN
 =================== ============ ======================================================
 
-With R = 3 the core enters track 262 cycles (1.05 us) after reset. The trial codes of the
+With R = 3 the core enters track 263 cycles (1.05 us) after reset. R is copied from the
+REACH register when the band search starts and the copy is used until the next start, so a
+write of REACH during a calibration takes effect at the next one. The trial codes of the
 search never pass below a band already found too slow, so a count that comes out lower
 than that slow band's count can only be an alias of a frequency above 31 cycles per REF
 cycle (7.75 GHz). Such a trial is taken as too fast. This holds for any frequency below 32
@@ -139,7 +164,7 @@ low, in these cases:
   the units of D, see the KNOM register), or D is at most 2^17, where G would not fit Q9.7.
 - The preset lies outside fine codes 8 to 56.
 
-A failed calibration stays failed until the restart bit is written or RST_N falls.
+A failed calibration stays failed until the restart bit or NR is written, or RST_N falls.
 
 Tracking
 --------
@@ -157,31 +182,32 @@ the table, and the total code is summed for all nine outcomes (stay, one to four
 to four down) in parallel, as described under Timing.
 
 The spacing table holds 32 entries, for the band pairs from 16 below to 15 above the
-chosen band. The table fill writes every entry from the measured bands. Pairs beyond the
-2R measured pairs take the outermost measured spacing on their side, and bands beyond the
-32 entries use the end entries. After a single band step the entry of the pair crossed is
-overwritten once the loop has settled (R3-9). The learn ends at the first 16-cycle block,
-among the four that follow the block of the step, that is settled in one of two ways:
+chosen band. The table fill writes the 2R measured pairs from their frequencies, and every
+other entry takes the mean measured spacing M. No entry is written below M / 2, because a
+binary coarse bank can have a carry step whose pair measures near zero or below (R4-1).
+Bands beyond the 32 entries step by M. After a single band step the entry of the pair
+crossed is overwritten once the loop has settled (R3-9). The learn ends at the first
+16-cycle block, among the four that follow the block of the step, that is settled in one
+of two ways:
 
 - it passes the lock test, or
 - its sum of phi_e differs from the previous block's by less than 16 times LOCK_THR, so
   phi_e has stopped moving.
 
 The distance between the total code before the step and the integral path at the end of
-that block is the new spacing. It is written only if it lies within half to twice the
-entry it replaces, and a learn with no settled block in those four is dropped. Any further
-band step also drops it. The entry is written one edge after the block ends. A band step
+that block is the new spacing, so the learn measures the step just taken and not where
+the loop happens to settle under drift (R4-14). It replaces the entry whatever the entry
+held, but never with less than M / 2. A learn with no settled block in those four is
+dropped, and so is one across the ends of the table. Any further band step also drops
+it. The entry is written one edge after the block ends. A band step
 in that cycle reads the new value through a bypass, so the table behaves as if it were
 written at once.
 
-These limits keep the integral path's drift out of the table. A fast temperature ramp
-holds phi_e just above the lock threshold, so blocks seldom pass while it lasts. Without
-the limits a learn opened late in a 165 K ramp ended about 2000 cycles later, after the
-ramp had stopped and the integral path had drifted 17 codes, and the table's last entry,
-which every band past it uses, took 4.5 codes (6.3 at ss) instead of about 22. This is
-the plant model with the band laws the model bench measured on the schematic. At the
-following supply step each band step then removed too little, the fine code ran to 0 and
-phi_e passed 8 UI at ss. The logic bench case
+The four-block limit and the floor keep the integral path's drift out of the table. A
+fast temperature ramp holds phi_e just above the lock threshold, so blocks seldom pass
+while it lasts. Without a limit a learn opened late in a 165 K ramp ended about 2000
+cycles later, after the ramp had stopped and the integral path had drifted 17 codes, and
+the table's last entry took 4.5 codes instead of about 22. The logic bench case
 drift_165k_fast_cool_slow_law reproduces this on the slow law. In a steady ramp phi_e is
 constant, so the steady-block test still lets the table learn during the ramp, with at
 most 80 cycles of drift in the learned spacing (under a tenth of a band at 3.6 GHz).
@@ -200,9 +226,38 @@ The frequency aid tells a frequency step from a phase step by the change of phi_
 A phase step changes phi_e once and the next change has the other sign, so 0.5 and 1 UI
 steps never fire it.
 
-A write of NR goes to a shadow register. At the next edge G times the change of Nr is fed
-into the integral path, and one edge later the reference phase takes the new Nr, which is
-when the fed-forward code first reaches the samples.
+A supply ramp changes phi_e by less than AID_THR each cycle, so the aid stays silent, and
+the type-II loop's error under a frequency ramp, ``(df/dt) / wn^2``, reached 12.2 UI for
+35 mV over 200 ns at Nr 19.2 in the model at ff (R4-7, R4-15). While abs(phi_e) of the last
+cycle is above the BOOST register (1.5 UI), the integral path takes P shifted by
+``rho_exp - 3`` in place of ``rho_exp``, eight times the integral gain, which is a
+damping of 0.35 and still a stable loop. Lock, the aid and the proportional path are
+unchanged, and in lock phi_e never comes near 1.5 UI, so the bandwidth, peaking, jitter
+and spur figures are those of the plain loop. The decision comes from the phi_e register,
+so it adds nothing to the path from the samples. With the boost the worst of the 108
+ramps of the model's hold cases peaks at 3.49 UI at ss (model bench at ss, run of this
+change, measured band law), against the 8 UI slip threshold.
+
+A write of NR goes to the shadow register. What follows depends on the state:
+
+- Outside track, and in the failed state, the sequence restarts from reset on the new Nr
+  (R4-2).
+- In track, at the next edge ``G (Nr_fed - Nr_shadow)`` is added to the integral path and
+  Nr_fed takes the shadow, and one edge later the reference phase takes Nr_fed, which is
+  when the fed-forward code first reaches the samples. Nr_fed is the Nr whose
+  feed-forward is in the integral path, so writes on consecutive edges are each fed once,
+  and a write that lands on a feed edge is fed at the next (R4-3).
+- A feed-forward larger than ``4 M + 20`` fine codes, what four band steps bring back to
+  the middle of the fine range, is not fed. The sequence restarts on the new Nr instead,
+  with EN low and no loss of lock counted, so CLK_OUT never carries the excursion (R4-5).
+  With the typical law a write of 0.5 at Nr 12.8 asks for about 105 codes against 114 and
+  is fed, and a hop between the ends of Nr restarts.
+- After every fed write G is rescaled to ``G_cal (Nr_cal / Nr_fed)^2``, because the gain
+  per fine code of a load-tuned ring goes as f^2 (R4-13). The start-up multiplier forms
+  ``Nr_cal^2 G_cal`` and ``Nr_fed^2`` from the upper 13 bits of each Nr, and a 17-bit
+  restoring divide gives the new G, held at 65535. G changes 20 edges after the feed, and
+  a later feed restarts the update. Until then the feed-forward uses the G before it, which
+  is about 4 % off for a write of 0.5 at Nr 12.8.
 
 Lock is set at the end of a 16-cycle block whose sum of abs(phi_e) is below 16 times
 LOCK_THR, and EN follows lock in track. A loss of lock is declared when abs(phi_e) exceeds
@@ -225,7 +280,9 @@ Timing
 ------
 
 The loop has one register stage, and its whole update is combinational between REF_B
-rising edges:
+rising edges. The stock flow closes it in one 4 ns cycle at the slow corner with SLVT cells
+(Logic flow note), so no register stage was added and the aid's one-cycle block still
+matches the loop delay (R4-10, R4-12):
 
 - At REF_B rising edge n the samplers capture T, CR and CN and hold them until edge n+1.
 - At edge n+1 the core registers ``phi_r[n]``, ``I[n]``, ``S[n]`` and ``fine[n]``, all
@@ -269,21 +326,23 @@ unchanged model every cycle. The datapath is arranged as follows:
   are summed once, and the high bits, the threshold tests and the fine code are summed
   for all nine band-step outcomes and both clamps before the step count is known. The
   sigma-delta sum ``OTW + S`` is formed with every candidate too.
-- The Nr feed-forward product comes from the NR, shadow and G flip-flops, and the
-  nearest-band choice is a tree of pairwise compares.
+- The Nr feed-forward product and its limit come from the fed, shadow, G and mean
+  flip-flops, the boost decision from the phi_e register, and the nearest-band choice is a
+  tree of pairwise compares.
 
 Reset and preset
 ----------------
 
-RST_N is active low and asynchronous. It is not synchronised inside the core, so it must
-be released away from a REF_B rising edge. Every flip-flop has a reset value, and the
-reset test checks that no output or register read-back is unknown after it.
+RST_N is active low. It resets the core at once, and its rising edge passes two flops on
+REF_B (``adpll_reset_sync``) before it releases the core, so RST_N may rise at any time
+against REF_B. Every flip-flop has a reset value, and the reset test checks that no output
+or register read-back is unknown after it.
 
 With preset_i low the core runs the start-up sequence. With preset_i high it starts in
 track once after reset, with the preset pins in place of the sequence's results: while
 RST_N is low, FC is preset_coarse and FF is the thermometer code of the integer part of
-preset_fine. Cycle 0 is the first REF_B rising edge with RST_N high, and it registers the
-samples taken one edge earlier. In that cycle ``phi_r[0] = phi_v[0] + phase_offset``, so
+preset_fine. Cycle 0 is the third REF_B rising edge after RST_N rises, the first after the
+synchroniser releases the core, and it registers the samples taken one edge earlier. In that cycle ``phi_r[0] = phi_v[0] + phase_offset``, so
 ``phi_e[0] = phase_offset`` (wrapped), the integral starts from
 ``I[-1] = preset_fine * 2^25``, S starts from 0, and nr_i and gain_i are taken into the
 Nr and G registers. Cycle 0 is otherwise a normal cycle, so ``phi_e[0]`` enters both paths
@@ -327,7 +386,7 @@ Co-simulation
 -------------
 
 ``make cosim`` builds ``build/cosim/adpll_cosim.so`` from ``benches/cosim/adpll_cosim.v``
-and ``rtl/adpll_core.sv`` with the ngspice ``vlnggen`` script and Verilator. The wrapper
+and the files of ``rtl/adpll.f`` with the ngspice ``vlnggen`` script and Verilator. The wrapper
 ties preset_i high and leaves the register bus idle, so the core starts in track from the
 settings and keeps its register defaults. The rule
 fails when the library is missing or when the generated port order differs from the node
@@ -371,7 +430,7 @@ reference cycle from cycle 0 on, as seven integers:
 ============ ================================================
 Column       Content
 ============ ================================================
-cycle        edge that registers the line, 0 at the first with RST_N high
+cycle        edge that registers the line, 0 at the first after the synchroniser
 phi_e        signed, LSB 2^-16 UI
 k            TDC code after decoding
 c            selected count C
@@ -395,17 +454,31 @@ measured ones extrapolated from the outermost measured spacing in period, and re
 temperature and supply coefficients. ``BandLaw.typical()``, ``slow()`` and ``fast()`` fit a
 period law to the tt, ss and ff figures of the dco bench (reach, fine step), with the
 plan's drift coefficients until the model bench measures them. ``simulate()`` runs the
-DCO, counter and TDC (ideal or measured edges) with temperature ramps, supply steps, Nr
-writes and phase steps, ``lock_time_us()`` gives the time from reset until the 16-cycle
-mean of abs(phi_e) stays below 0.05 UI, and ``unlock_events()`` counts loss-of-lock
-events over the lock_hold cases (Nr 12.8, 14 + 2/5 and 19.2; a 60 K ramp over 200 us,
-35 mV steps both ways, Nr writes of +/-0.05, and 165 K from either end over 200 us
-followed by a 35 mV step the same way).
+DCO, counter and TDC (ideal or measured edges) with temperature ramps, supply steps and
+ramps, Nr writes (scheduled, or from a ``writer`` that sees the logic's state) and phase
+steps, ``lock_time_us()`` gives the time from reset until the 16-cycle mean of abs(phi_e)
+stays below 0.05 UI, and ``unlock_events()`` counts the events that take EN down over the
+lock_hold cases. A loss of lock and a recalibration after an Nr write both count. The
+cases, 131 at each corner, are at Nr 12.8, 14 + 2/5 and 19.2:
 
-With the typical, ss and ff laws the model locks in 1.108 us at all three Nr and counts no
-loss-of-lock event (model run of this change, ideal TDC edges, 31 CPU seconds for the
-three laws). The largest transient is 3.1 UI, at Nr = 19.2 after the 165 K warm-up and a
--35 mV step with the ss law, so the 8 UI slip limit keeps a margin of 4.9 UI.
+- a 60 K ramp over 200 us toward the farther end of -40 to 125 C,
+- 35 mV supply steps both ways, and Nr writes of +/-0.05,
+- 35 mV supply ramps of either sign over 100 ns, 200 to 500 ns in 20 ns steps and 1 us,
+- 165 K from either end over 200 us, then a 35 mV step the same way,
+- and, once at each corner, a walk of Nr from 12.8 to 19.2 and one back, in writes of 0.5
+  held 400 cycles each (``walk_events()``).
+
+``walk_gain()`` returns the band law's K where a walk ends and the G the logic holds then,
+from which the model bench prints the bandwidth and peaking after each walk.
+
+The model bench at ss (run of this change, measured band law and TDC edges) counts no
+event in the 131 cases. The largest transient is 3.49 UI, a -35 mV ramp over 200 ns at
+Nr 12.8, against the 8 UI slip threshold, and the walks peak at 0.16 and 0.26 UI and end
+at 3.45 and 3.46 MHz with 1.33 and 1.32 dB. A run of the plant model outside the benches,
+on period laws fitted to the dco bench's figures at tt, ss and ff with the supply
+coefficients of the model bench's clean-clone CI run of 0c03420, peaks at 3.30, 4.00 and
+2.65 UI with the boost and at 9.9, 9.6 and 12.2 UI without it, the ramps always the worst
+cases.
 
 Logic bench
 -----------
@@ -447,28 +520,63 @@ drift_165k_fast_cool_slow_law      slow law, 165 K cooling over 120 us from 125 
 run_off_top, run_off_bottom        preset start at band 124 or 3 and a 165 K ramp toward
                                    the end: one event at band 127 or 0, restart, EN low
 registers_reach5_restart           REACH 5 and other thresholds written, restart command
+carry_bit5, carry_bit6             every code with bit 5 (or 6) set 1.1 band steps fast, so
+                                   the pair across the carry measures -0.1 steps (R4-1).
+                                   Calibrated bands 31, 34 and 35 (61, 64 and 66) put the
+                                   carry inside the table, at its outermost pair and just
+                                   beyond it. Lock from reset, and every lock_hold case
+                                   of the model (steps, writes, 36 ramps, warm-ups) at
+                                   that Nr: no loss of lock, below 4 UI, EN held, settled
+nr_write_in_STATE, 2 Nr            a write of 12.8 or 19.2 in each of the ten states of the
+                                   sequence from reset at 14 + 2/5, and in the failed state
+                                   after a start at Nr 8 (below every band): Nr taken, no
+                                   cal_fail, no loss of lock counted, EN only in lock, lock
+                                   within 3 us of the write, settled (R4-2)
+nr_writes_consecutive, 3 Nr        +0.05 then +0.10 one edge apart: below 0.1 UI, no aid
+                                   (R4-3)
+nr_write_ramp, 3 Nr                twenty writes of +0.005, one a cycle: below 0.25 UI, no
+                                   aid (R4-3)
+nr_hop, 4 hops                     12.8 to 19.2, 19.2 to 12.8, 14 + 2/5 to either end: as
+                                   nr_write_in_STATE, and abs(phi_e) below 1 UI while EN is
+                                   high (R4-5)
+nr_walk, 2 walks                   12.8 to 19.2 and back in writes of 0.5, 400 cycles apart:
+                                   no loss of lock, below 1 UI, EN held, and bandwidth 2 to
+                                   5 MHz and peaking under 2 dB from the final G and the
+                                   law's K (R4-13)
+drift_165k (added checks)          every learned entry within 20 % of the band law's
+                                   spacing, none below half the start-up mean (R4-14)
+seeded_writes, 10 seeds            6000 cycles from reset with writes of random data to
+                                   random registers, an unwritten register and state pair
+                                   taken at once with probability 0.6: no exception in the
+                                   model (R4-4)
+seeded_writes_coverage             every one of the 14 registers written in every one of
+                                   the 11 states over the ten seeds
 ================================== =======================================================
 
-The same bench compiles ``benches/logic/reset_tb.sv`` with ``iverilog -g2012`` and counts
-unknown bits on every output and every register read-back after reset, in both starts.
+The same bench compiles ``benches/logic/reset_tb.sv`` with ``iverilog -g2012``. It
+releases RST_N 1000, 100, 10 and 1 ps before and after a REF_B edge, in both starts, then
+runs 2000 cycles of random samples and register writes, and counts unknown bits on every
+output and every register read-back after each step.
 
-Run of the learning limits (``python3 benches/logic.py --folder build/dev/learn/bench``,
-RTL and plant model): 37 cases, 372 checks, failures = 0, no listed miss,
-unknown_outputs = 0, 0.60 CPU minutes. Listed misses go in ``tests/cases/logic_misses.txt``.
-The deliberate fault ``tests/faults/logic_band_step_wrong_way.patch`` makes the upward band
-step go the wrong way, and the bench then reports 41 failures (same run on a patched copy).
+Run of this change (``python3 benches/logic.py --folder /tmp/x/logic``, RTL and plant
+model): 346 cases, 2002 checks, failures = 0, no listed miss, unknown_outputs = 0 over
+2085 reset checks, 1.75 CPU minutes. The walks end at 3.42 and 3.43 MHz with 1.33 dB on
+the typical law, and the drift cases' learned entries lie within 6 % of the law. Listed
+misses go in ``tests/cases/logic_misses.txt``. The deliberate fault
+``tests/faults/logic_band_step_wrong_way.patch`` makes the upward band step go the wrong
+way.
 
 Synthesis
 ---------
 
-``make logic-synth`` runs ``yosys -p 'read_slang rtl/adpll_core.sv; synth -top
-adpll_core'`` with ``check -assert``, ``stat`` and ``ltp -noff``, and fails on a latch.
-On this change it maps the core to 42,340 generic cells without a latch, and the longest
-topological path is 209 cells deep (417 before). With the learning limits it maps to
-43,498 cells without a latch, 207 deep. The ASAP7 mapping and OpenSTA run below were not
-repeated for the learning limits.
+``make logic-synth`` runs ``yosys -p 'read_slang $(RTL_SOURCES); synth -top
+adpll_core'`` on the files of ``rtl/adpll.f`` with ``check -assert``, ``stat`` and
+``ltp -noff``, and fails on a latch. On the split RTL with the changes above it maps the
+core to 38,889 generic cells without a latch, and the longest topological path is 241
+cells deep. Timing is judged by the stock flow (flow note), not by these figures.
 
-For timing we map the core to the ASAP7 RVT standard cells at the SS corner with yosys
+The paragraphs below record an earlier timing study, before the stock flow ran. For timing
+we map the core to the ASAP7 RVT standard cells at the SS corner with yosys
 (``synth -flatten``, ``dfflibmap``, ``abc -D 4000``) and run OpenSTA on the netlist as
 mapped, with a 4 ns REF_B clock and no sizing, buffering or derate. The table gives the
 same script on the RTL before this change and on this change (run ``r9_final`` under
@@ -514,6 +622,11 @@ the logic model in preset mode.
 
 A deck with a missing library and a garbled trace file must both fail.
 ``tests/test_logic_model.py`` checks the model against ``model.Logic``, the aid's estimate,
-blocking and hold, phase steps, the Nr feed-forward, the registers, the nearest-band choice
-in both orders, the three calibration failures and an aliasing band search.
-``tests/test_plant.py`` checks the band law, the samplers, the lock time and the hold cases.
+blocking and hold, phase steps, the Nr feed-forward, writes on consecutive edges, the
+recalibration limit both ways, restarts on writes outside track, the copy of REACH, the
+gain update after a write against ``G_cal (Nr_cal / Nr)^2``, the boost at and below its
+threshold, the table fill's mean and floor on a table with a negative pair, the learn's
+floor, the registers, the nearest-band choice in both orders, the three calibration
+failures and an aliasing band search. ``tests/test_plant.py`` checks the band law, the
+samplers, the lock time, the hold cases and their count, the walk's writes, and that a
+supply ramp over one cycle equals a step one cycle later and moves phi_e the right way.

@@ -99,9 +99,11 @@ fine units in proportion to their voltage, so a code step follows the logic's ou
 Ten transistor cycles
 ---------------------
 
-The analog top (822 FinFETs in the runs below) and the logic start from the preset codes. RST_N
-is released after two REF cycles, in which the ring starts and the samplers fill, and the loop
-runs ten REF cycles after the step, at the 3 ps maximum step. The bench prints short_count_slips (cycles whose phi_e jumps by more than 0.5 UI,
+The analog top (822 FinFETs in the runs below) and the logic start from the preset codes. The
+logic takes its first sample after two REF cycles, in which the ring starts and the samplers
+fill: RST_N rises half a nanosecond before the first REF edge, so that the logic's reset
+synchroniser releases the core after the second. The loop runs ten REF cycles after the step,
+at the 3 ps maximum step. The bench prints short_count_slips (cycles whose phi_e jumps by more than 0.5 UI,
 0 expected), short_sign_ok (1 when the fall of phi_e over the ten cycles has the model's sign),
 short_correction_ui and short_model_correction_ui (that fall in the loop and in the model), and
 short_correction_difference_ui and short_rms_difference_ui (the loop against the model's first

@@ -110,8 +110,8 @@ Model bench
 The model then gives:
 
 - lock_time_us: ``plant.lock_time_us`` from reset, worst over the three Nr.
-- bandwidth_mhz and peaking_db: ``model.bandwidth`` with the local gain K and the G = 1/K_hat that normalisation computes from the band's codes 16 and 48, worst over the three Nr. The worst bandwidth is the one nearest either end of 2 to 5 MHz.
-- jitter_ps, spur_dbc as above, and unlock_events from ``plant.unlock_events``.
+- bandwidth_mhz and peaking_db: ``model.bandwidth`` with the local gain K and the G = 1/K_hat that normalisation computes from the band's codes 16 and 48 at each of the three Nr, and after a walk of Nr from 12.8 to 19.2 and one back in writes of 0.5, with the G that the logic holds at the end of the walk and the band law's K there (``plant.walk_gain``), worst over the five. The worst bandwidth is the one nearest either end of 2 to 5 MHz.
+- jitter_ps, spur_dbc as above, and unlock_events from ``plant.unlock_events``: the events that take EN down (a loss of lock, or a recalibration after an Nr write) over the 131 hold cases of doc/logic.rst (Models), with the largest abs(phi_e) over them as hold_peak_ui.
 
 Results (model with parameters from schematic block runs), from the model bench in the clean-clone signoff run of the commit that repeats a collapsed run with step breakpoints and measures the ISF from 20 kicks (830 FinFETs in the analog top, with the tdc samplers' load-evening devices and clock buffers):
 
@@ -226,7 +226,7 @@ Findings:
 - jitter_ps is 3.73 ps at tt, 4.58 ps at ss and 3.42 ps at ff, against 5 ps (stretch 4 ps, missed at ss). The quantised loop part follows the TDC edges. With the clock buffers that clock the crossing samplers about 5 ps after the threshold samplers, all 20 edges sit within 0.5, 2.7 and 3.5 ps of their places, and that part is 3.0 to 3.2 ps at every corner (4.2 ps at ss before, with the edges up to 8.7 ps off). The DCO part is 2.24, 3.31 and 1.51 ps, against a budget of 1.1 to 1.5 ps.
 - L(1 MHz) is -87.3 dBc/Hz at tt, -83.9 dBc/Hz at ss (125 °C, 0.665 V) and -90.2 dBc/Hz at ff, against -90 dBc/Hz in the dco budget. The 1/f² part dominates above a few kHz, because Γ_dc is about a tenth of Γ_rms or less. The ring was not resized, because the jitter row now has 0.4 ps of margin at ss.
 - The REF pulling tone at 250 MHz is -54.2, -49.6 and -48.3 dBc at tt, ss and ff, and it is the worst tone at every corner. With the tdc samplers' added devices the ring carries the same load in both halves of REF, so the pull is a short pulse at each edge instead of a frequency step while REF_B is high (+10.1 ps over the high half at ss before, -32.8 dBc).
-- unlock_events is 0 at every corner with the band-table learning of doc/logic.rst. The hold cases stay inside -40 to 125 °C, counted from the corner's own temperature (-65 to +100 K at tt, -165 to 0 K at ss, 0 to +165 K at ff), because the law's temperature coefficient is the chord between the bench's runs at -40 and 125 °C. The 60 K ramp runs towards the farther end of the range.
+- unlock_events is 0 at every corner with the band-table learning of doc/logic.rst. The hold cases now include 35 mV supply ramps of 100 ns to 1 us and the walks across Nr, and the model bench at ss (run of the start-up and tracking changes, outside CI) counts 0 events with a largest abs(phi_e) of 3.49 UI, a -35 mV ramp over 200 ns at Nr 12.8, and ends the walks at 3.45 and 3.46 MHz with 1.33 and 1.32 dB. The hold cases stay inside -40 to 125 °C, counted from the corner's own temperature (-65 to +100 K at tt, -165 to 0 K at ss, 0 to +165 K at ff), because the law's temperature coefficient is the chord between the bench's runs at -40 and 125 °C. The 60 K ramp runs towards the farther end of the range.
 - The hold cases were first centred on the corner's temperature (+-82.5 K), which took ss to 207.5 °C and ff to -122.5 °C, outside the range and beyond the runs that give the coefficient. At ss, Nr = 19.2 then reached band 0 when warming and dropping the supply, and with the wire loads doubled the coarse range ran out (one event, a separate model bench run at ss with the doubled load). With the cases inside the range, the same warm-up uses bands 7 to 26 at ss, and 6 to 25 with the doubled load (model part rerun outside CI, with a band law measured again on the same netlists and the TDC edges of the signoff runs).
 - The TDC edge search is the largest part of the bench's cost at every corner (TDC design note, Time step).
 
@@ -241,7 +241,7 @@ The one loss of lock at ss, and one in an earlier tt run on the previous tdc, ar
 - At the supply step the frequency aid fires (-0.50 UI a cycle at tt), and because each band step now takes only a few codes off the total code, the stepper takes its 4 steps a cycle on 3 or 4 cycles in a row (bands 66 to 82 at tt, 44 to 57 at ss) where about 4.5 bands were needed. The ring then runs slow with the fine code at 0 until phi_e passes the 8 UI slip threshold.
 - With the last entry set back to its neighbour's value just after that learn, the same runs peak at 2.32 UI (tt, old edges) and 3.07 UI (ss) and keep lock.
 
-The logic now drops a learn that has not settled within four lock blocks of its band step and refuses a spacing outside half to twice the entry it would replace (doc/logic.rst), and the later ss run keeps lock in every case. The case follows the plan's row: the whole 165 K from either end, then a 35 mV supply step that moves the frequency the same way as the ramp. The plan gives no ramp rate for it, and the model uses 200 us, as for the 60 K ramp.
+The logic now drops a learn that has not settled within four lock blocks of its band step, and no learned spacing is taken below half the start-up mean (doc/logic.rst), and the later ss runs keep lock in every case. The case follows the plan's row: the whole 165 K from either end, then a 35 mV supply step that moves the frequency the same way as the ramp. The plan gives no ramp rate for it, and the model uses 200 us, as for the 60 K ramp.
 
 CPU cost
 --------

@@ -15,8 +15,10 @@ set host_inputs [get_ports {reg_addr_i[*] reg_wdata_i[*] reg_we_i preset_*
   nr_i[*] gain_i[*] phase_offset_i[*]}]
 set_input_delay 500 -clock ref $analog_inputs
 set_input_delay 800 -clock ref $host_inputs
-set_input_delay 800 -clock ref [get_ports rst_ni]
 set_input_transition 30 [all_inputs]
+
+# RST_N is released through the core's own synchroniser, so it is timed only from there
+set_false_path -from [get_ports rst_ni]
 
 # The control lines must settle in the first half of the cycle, so the DCO code moves right
 # after the edge as the loop model assumes.

@@ -1,7 +1,7 @@
 export PLATFORM    = asap7
 export DESIGN_NAME = adpll_core
 
-export VERILOG_FILES      = $(DESIGN_DIR)/../rtl/adpll_core.sv
+export VERILOG_FILES      = $(addprefix $(DESIGN_DIR)/../,$(shell cat $(DESIGN_DIR)/../rtl/adpll.f))
 export SDC_FILE           = $(DESIGN_DIR)/adpll_core.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -4,7 +4,7 @@
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/adpll_cosim.so
 COSIM_TOP := benches/cosim/adpll_cosim.v
-COSIM_RTL := rtl/adpll_core.sv
+COSIM_RTL := $(shell cat rtl/adpll.f)
 COSIM_FLAGS := -Wall -O2 -j 2
 COSIM_INPUTS := in_gain in_ctrl in_nr in_offset in_preset
 COSIM_OUTPUTS := out_code out_ff_hi out_ff_lo
@@ -16,7 +16,7 @@ cosim: $(COSIM_LIB)
 build: cosim
 
 # ngspice exits 0 when vlnggen fails, so the library and the port order are checked.
-$(COSIM_LIB): $(COSIM_TOP) $(COSIM_RTL) mk/cosim.mk
+$(COSIM_LIB): $(COSIM_TOP) $(COSIM_RTL) rtl/adpll.f mk/cosim.mk
 	@mkdir -p $(COSIM_DIR)
 	rm -rf $@ $(COSIM_DIR)/adpll_cosim_obj_dir
 	cd $(COSIM_DIR) && ngspice -- vlnggen $(abspath $(COSIM_TOP)) $(abspath $(COSIM_RTL)) \

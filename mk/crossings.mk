@@ -7,11 +7,14 @@ CROSSINGS_TREE := $(CROSSINGS_DIR)/tree
 
 .PHONY: crossings crossings-report
 
-crossings:
+# The clone's netlists are made with this tree's venv and requirements, as scripts/crossings.py
+# runs the benches, so the clone makes no venv of its own.
+crossings: $(VENV_STAMP)
 	rm -rf $(CROSSINGS_TREE)
 	git clone -q . $(CROSSINGS_TREE)
-	$(MAKE) -C $(CROSSINGS_TREE) netlists
+	$(MAKE) -C $(CROSSINGS_TREE) netlists VENV=$(abspath $(VENV)) \
+	  REQUIREMENTS=$(abspath $(REQUIREMENTS))
 	$(PYTHON) scripts/crossings.py --tree $(CROSSINGS_TREE) --folder $(CROSSINGS_DIR)
 
-crossings-report:
+crossings-report: $(VENV_STAMP)
 	$(PYTHON) scripts/crossings.py --report-only --tree $(CROSSINGS_TREE) --folder $(CROSSINGS_DIR)

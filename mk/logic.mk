@@ -4,7 +4,8 @@
 LOGIC_DIR := build/logic
 LOGIC_LIB := $(LOGIC_DIR)/liblogic_harness.so
 LOGIC_OBJ := $(LOGIC_DIR)/obj
-LOGIC_SOURCES := benches/logic/logic_harness.sv rtl/adpll_core.sv
+RTL_SOURCES := $(shell cat rtl/adpll.f)
+LOGIC_SOURCES := $(RTL_SOURCES) benches/logic/logic_harness.sv
 LOGIC_SHIM := benches/logic/logic_shim.cpp
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
 
@@ -12,7 +13,7 @@ VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
 
 logic: $(LOGIC_LIB)
 
-$(LOGIC_LIB): $(LOGIC_SOURCES) $(LOGIC_SHIM) mk/logic.mk
+$(LOGIC_LIB): $(LOGIC_SOURCES) $(LOGIC_SHIM) rtl/adpll.f mk/logic.mk
 	@mkdir -p $(LOGIC_DIR)
 	rm -rf $(LOGIC_OBJ)
 	verilator --cc -Wall --top-module logic_harness -Mdir $(LOGIC_OBJ) --build -j 2 \
@@ -28,7 +29,7 @@ $(LOGIC_LIB): $(LOGIC_SOURCES) $(LOGIC_SHIM) mk/logic.mk
 logic-synth:
 	@mkdir -p $(LOGIC_DIR)
 	yosys -q -l $(LOGIC_DIR)/synth.log \
-	  -p 'read_slang rtl/adpll_core.sv; synth -top adpll_core; check -assert; stat; ltp -noff' \
+	  -p 'read_slang $(RTL_SOURCES); synth -top adpll_core; check -assert; stat; ltp -noff' \
 	  > /dev/null
 	@! grep -q '\$$_DLATCH' $(LOGIC_DIR)/synth.log || { echo "logic-synth: latch found"; exit 1; }
 	@grep -E '^ +[0-9]+ +cells$$|Longest topological path' $(LOGIC_DIR)/synth.log | tail -2

@@ -21,6 +21,9 @@ MAX_STEPS = 4  # band steps in one cycle
 AID_HOLD = 15  # cycles after a firing in which the aid may not fire the other way
 SPACING_RESET = 24 << OTW_FRAC
 LEARN_BLOCKS = 4  # lock blocks after a band step's own block in which its learn may complete
+BOOST_SHIFT = 3  # integral gain times 8 while abs(phi_e) is above the boost threshold
+FEED_MARGIN = 20 << OTW_FRAC  # fine codes from the middle of the fine range to either threshold
+GAIN_JOB_END = 20  # cycles of the gain update after a fed Nr write
 
 # STATES
 RESET, SEARCH, TABLE, CHOOSE, NORM16, NORM48, DIVIDE, PRESET, FILL, TRACK, FAIL = range(11)
@@ -38,13 +41,15 @@ PRESET_MAX = 56 << INTEGRAL_FRAC
 
 # REGISTERS
 REG_NR, REG_LOOP, REG_REACH, REG_LOCK, REG_SLIP, REG_AID, REG_CTRL, REG_KNOM = range(8)
-REG_STATUS, REG_FINE, REG_KHAT, REG_GAIN, REG_LOL = range(8, 13)
+REG_STATUS, REG_FINE, REG_KHAT, REG_GAIN, REG_LOL, REG_BOOST = range(8, 14)
+REGISTERS = 14
 NR_RESET = 943718  # 14 + 2/5
 ALPHA_RESET, RHO_RESET = 4, 10
 REACH_RESET = 3
 LOCK_RESET = 3277  # 0.05 UI
 SLIP_RESET = 8 << PHASE_BITS
 AID_RESET = 9830  # 0.15 UI per cycle
+BOOST_RESET = 3 << (PHASE_BITS - 1)  # 1.5 UI
 # Nominal K_hat over Nr^2 in the DCO measurement's units (Q8.8), from the typical band law
 KNOM_RESET = 7767
 LOL_MAX = (1 << 16) - 1
@@ -64,6 +69,11 @@ def clamp(value, low, high):
     return low if value < low else high if value > high else value
 
 
+def reciprocal(reach):
+    """2^16 / (2 reach) rounded up, so a span times it gives the mean of 2 reach spacings."""
+    return -(-(1 << 16) // (2 * reach))
+
+
 class Logic:
     """adpll_core, one call of cycle() per REF_B rising edge.
 
@@ -76,11 +86,12 @@ class Logic:
         # registers
         self.nr = NR_RESET
         self.nr_shadow = NR_RESET
-        self.nr_next = NR_RESET
-        self.nr_pending = 0
+        self.nr_fed = NR_RESET
         self.alpha = ALPHA_RESET
         self.rho = RHO_RESET
         self.reach = REACH_RESET
+        self.reach_used = REACH_RESET
+        self.boost_threshold = BOOST_RESET
         self.lock_threshold = LOCK_RESET
         self.slip_threshold = SLIP_RESET
         self.aid_threshold = AID_RESET
@@ -111,7 +122,16 @@ class Logic:
         self.divisor = 0
         self.integral_preset = 0
         self.spacings = [SPACING_RESET] * TABLE_SIZE
+        self.mean_raw = 0
+        self.mean = SPACING_RESET
         self.cal_fail = 0
+        # gain update after fed Nr writes
+        self.gain_cal = 0
+        self.nr_cal = 0
+        self.job = 0
+        self.job_remainder = 0
+        self.job_divisor = 0
+        self.job_quotient = 0
         # track
         self.first = 0
         self.phi_r = 0
@@ -138,6 +158,8 @@ class Logic:
         self.learn_up = 0
         self.learn_start = 0
         self.lol_event = 0
+        self.boost = 0
+        self.recalibrated = 0
 
     # REGISTER BUS
     def read(self, address):
@@ -168,6 +190,8 @@ class Logic:
             return self.gain
         if address == REG_LOL:
             return self.lol_count
+        if address == REG_BOOST:
+            return self.boost_threshold
         return 0
 
     @property
@@ -191,15 +215,18 @@ class Logic:
         self.aid_estimate = 0
         self.steps = 0
         self.lol_event = 0
+        self.recalibrated = 0
         restart = False
 
-        # Nr shadow: feed-forward at one edge, the reference phase takes the new Nr at the next
-        feed_forward = 0
-        tracking = self.state == TRACK and not self.first
-        if self.nr_pending == 1 and tracking:
-            feed_forward = -((self.nr_shadow - self.nr) * self.gain) << 10
-
+        # Nr feed-forward: G times the change from the Nr already fed, the reference phase
+        # takes the fed Nr one edge later. A change that the bands cannot absorb recalibrates.
         state = self.state
+        tracking = state == TRACK and not self.first
+        feed = (self.nr_fed - self.nr_shadow) * self.gain if tracking else 0
+        recalibrate = abs(feed) > ((self.mean << 2) + FEED_MARGIN) << 15
+        fed = tracking and self.nr_fed != self.nr_shadow and not recalibrate
+        feed_forward = 0 if recalibrate else feed << 10
+        preset_start = state == RESET and self.preset is not None and not self.preset_used
         if state == RESET:
             self._reset_state(phi_v)
         elif state == SEARCH:
@@ -218,24 +245,25 @@ class Logic:
             self._fill()
         elif state == TRACK:
             restart = self._track(phi_v, feed_forward)
+        if recalibrate:
+            restart = True
+            self.recalibrated = 1
 
-        if self.nr_pending == 2:
-            self.nr = self.nr_next
-            self.nr_pending = 0
-        elif self.nr_pending == 1:
-            if tracking:
-                self.nr_next = self.nr_shadow
-                self.nr_pending = 2
-            else:
-                self.nr = self.nr_shadow
-                self.nr_pending = 0
+        if self.job:
+            self._gain_step()
+        if state == TRACK:
+            self.nr = self.nr_fed
+            if fed:
+                self.nr_fed = self.nr_shadow
+                self.job = 1
 
         # register writes after the cycle's own update, as the flip-flops take them
         if write is not None:
             address, data = write
             if address == REG_NR:
                 self.nr_shadow = data & (PHASE_WRAP - 1)
-                self.nr_pending = 1
+                if state != TRACK and not preset_start:
+                    restart = True
             elif address == REG_LOOP:
                 self.alpha = data & 15
                 self.rho = data >> 4 & 15
@@ -253,11 +281,14 @@ class Logic:
                     restart = True
             elif address == REG_KNOM:
                 self.knom = data & 0xFFFF
+            elif address == REG_BOOST:
+                self.boost_threshold = data & (PHASE_WRAP - 1)
         if restart:
             self._restart()
         return self.state
 
     def _restart(self):
+        """The sequence from reset on the latest Nr written."""
         self.state = RESET
         self.count = 0
         self.coarse = 64
@@ -265,6 +296,33 @@ class Logic:
         self.lock = 0
         self.cal_fail = 0
         self.preset_used = 1
+        self.nr = self.nr_shadow
+        self.nr_fed = self.nr_shadow
+        self.job = 0
+
+    # GAIN UPDATE
+    # G follows Nr as (Nr_cal / Nr)^2, because a load-tuned ring's gain per fine code goes
+    # as f^2. Three products on the start-up multiplier, then a 17-bit restoring divide.
+    def _gain_step(self):
+        job = self.job
+        if job == 1:
+            self.job_remainder = self.nr_cal * self.nr_cal
+        elif job == 2:
+            self.job_remainder *= self.gain_cal
+        elif job == 3:
+            nr = self.nr_fed >> 8
+            self.job_divisor = (nr * nr) << 16
+            self.job_quotient = 0
+        else:
+            if self.job_remainder >= self.job_divisor:
+                self.job_remainder -= self.job_divisor
+                self.job_quotient |= 1 << (GAIN_JOB_END - job)
+            self.job_divisor >>= 1
+        if job == GAIN_JOB_END:
+            self.gain = min(self.job_quotient, 0xFFFF)
+            self.job = 0
+        else:
+            self.job += 1
 
     # START-UP
     def _reset_state(self, phi_v):
@@ -273,6 +331,7 @@ class Logic:
             self.preset_used = 1
             self.nr = nr
             self.nr_shadow = nr
+            self.nr_fed = nr
             self.gain = gain
             self.centre = coarse
             self.coarse = coarse
@@ -284,6 +343,7 @@ class Logic:
             self.count += 1
             return
         self.state = SEARCH
+        self.reach_used = self.reach
         self.bit = 6
         self.sar = 0
         self.floor = 0
@@ -318,7 +378,7 @@ class Logic:
             self.bit -= 1
             self._trial(self.sar | 1 << self.bit)
             return
-        self.base = clamp(self.sar - self.reach, 0, 127 - 2 * self.reach)
+        self.base = clamp(self.sar - self.reach_used, 0, 127 - 2 * self.reach_used)
         self.entry = 0
         self.state = TABLE
         self._trial(self.base)
@@ -327,7 +387,7 @@ class Logic:
         if not self._measure(step, BAND_MEASURE):
             return
         self.frequencies[self.entry] = self.accumulator
-        if self.entry == 2 * self.reach:
+        if self.entry == 2 * self.reach_used:
             self.state = CHOOSE
             self.count = 0
             return
@@ -336,7 +396,7 @@ class Logic:
 
     def _choose(self):
         target = self.nr << 3
-        last = 2 * self.reach
+        last = 2 * self.reach_used
         best, best_error = 0, abs(self.frequencies[0] - target)
         for entry in range(1, last + 1):
             error = abs(self.frequencies[entry] - target)
@@ -381,6 +441,9 @@ class Logic:
         self.divisor = self.difference << 15
 
     def _divide(self):
+        if self.count == 0:
+            span = self.frequencies[0] - self.frequencies[2 * self.reach_used]
+            self.mean_raw = (span * reciprocal(self.reach_used)) >> 16
         bit = DIVIDE_CYCLES - 1 - self.count
         if self.remainder >= self.divisor:
             self.remainder -= self.divisor
@@ -403,14 +466,22 @@ class Logic:
         self.count = 0
         self.fine = preset >> INTEGRAL_FRAC
 
+    def _fill_difference(self, entry):
+        """Measured spacing of an entry's band pair, the mean beyond them, at least half the mean."""
+        pair = self.centre - TABLE_HALF + entry - self.base
+        if 0 <= pair < 2 * self.reach_used:
+            difference = self.frequencies[pair] - self.frequencies[pair + 1]
+        else:
+            difference = self.mean_raw
+        return max(difference, self.mean_raw >> 1)
+
     def _fill(self):
-        pair = self.centre - TABLE_HALF + self.count
-        pair = clamp(pair, self.base, self.base + 2 * self.reach - 1) - self.base
-        difference = self.frequencies[pair] - self.frequencies[pair + 1]
-        self.spacings[self.count] = clamp((difference * self.gain) >> 18, 0, SPACING_MAX)
-        if self.count < TABLE_SIZE - 1:
+        if self.count < TABLE_SIZE:
+            difference = self._fill_difference(self.count)
+            self.spacings[self.count] = clamp((difference * self.gain) >> 18, 0, SPACING_MAX)
             self.count += 1
             return
+        self.mean = clamp((self.mean_raw * self.gain) >> 18, 0, SPACING_MAX)
         self.count = 0
         self._enter_track(self.integral_preset, 0)
 
@@ -436,9 +507,17 @@ class Logic:
         self.block_signed = 0
         self.block_previous = 0
         self.learn = 0
+        self.gain_cal = self.gain
+        self.nr_cal = self.nr >> 8
+        self.job = 0
 
     def _index(self, coarse):
-        return clamp(coarse - self.centre + TABLE_HALF, 0, TABLE_SIZE - 1)
+        return coarse - self.centre + TABLE_HALF
+
+    def _spacing(self, coarse):
+        """Spacing from band coarse to coarse + 1, the start-up mean beyond the table."""
+        index = self._index(coarse)
+        return self.spacings[index] if 0 <= index < TABLE_SIZE else self.mean
 
     def _track(self, phi_v, feed_forward):
         self.locked_before = self.lock
@@ -450,7 +529,9 @@ class Logic:
 
         # filter paths, in integral LSBs
         product = -(phi_e * self.gain)
-        integral_term = (product << 10) >> self.rho
+        self.boost = int(not self.first and abs(self.phi_e) > self.boost_threshold)
+        rho = max(self.rho - BOOST_SHIFT, 0) if self.boost else self.rho
+        integral_term = (product << 10) >> rho
         proportional = (product << 10) >> self.alpha
 
         # frequency aid on two consecutive same-sign changes of phi_e
@@ -487,7 +568,7 @@ class Logic:
                 if coarse == 127:
                     run_off = 1
                     break
-                total -= self.spacings[self._index(coarse)] << shift
+                total -= self._spacing(coarse) << shift
                 coarse += 1
                 self.steps += 1
         elif total < LOW_STEP:
@@ -498,7 +579,7 @@ class Logic:
                     run_off = 1
                     break
                 coarse -= 1
-                total += self.spacings[self._index(coarse)] << shift
+                total += self._spacing(coarse) << shift
                 self.steps += 1
         integral = clamp(total, INTEGRAL_MIN, INTEGRAL_MAX)
 
@@ -519,10 +600,11 @@ class Logic:
         steady = block_end and abs(signed_sum - self.block_previous) < self.lock_threshold << 4
 
         # table learning once settled after a single band step
-        if self.steps == 1 and not self.aid_fired:
+        index = self._index(min(coarse, self.coarse))
+        if self.steps == 1 and not self.aid_fired and 0 <= index < TABLE_SIZE:
             self.learn = 1
             self.learn_up = int(coarse > self.coarse)
-            self.learn_index = self._index(min(coarse, self.coarse))
+            self.learn_index = index
             self.learn_start = start >> (INTEGRAL_FRAC - OTW_FRAC)
         elif self.steps:
             self.learn = 0
@@ -531,10 +613,7 @@ class Logic:
         elif (passed or steady) and self.learn >= 2:
             settled = integral >> (INTEGRAL_FRAC - OTW_FRAC)
             spacing = self.learn_start - settled if self.learn_up else settled - self.learn_start
-            spacing = clamp(spacing, 0, SPACING_MAX)
-            held = self.spacings[self.learn_index]
-            if 2 * spacing >= held and spacing <= 2 * held:
-                self.spacings[self.learn_index] = spacing
+            self.spacings[self.learn_index] = clamp(spacing, self.mean >> 1, SPACING_MAX)
             self.learn = 0
         elif block_end and self.learn >= 2:
             self.learn = 0 if self.learn == LEARN_BLOCKS + 1 else self.learn + 1

@@ -133,16 +133,19 @@ def nr_code(nr):
 
 # CLOSED LOOP
 def simulate(law, nr, cycles, events=(), tdc_edges_ui=None, preset=None, start_phase=0.3,
-             d_temp=0.0, registers=(), drive=None):
+             d_temp=0.0, registers=(), drive=None, writer=None):
     """Close the loop around the logic model for a number of REF cycles.
 
     events is a list of dicts: {"kind": "ramp", "start", "cycles", "kelvin"} (temperature),
-    {"kind": "supply", "cycle", "volts"}, {"kind": "nr", "cycle", "nr"} (a register write)
-    and {"kind": "phase", "cycle", "ui"} (phi_e steps by ui). preset is (coarse, fine code,
+    {"kind": "supply", "cycle", "volts"}, {"kind": "supply_ramp", "start", "cycles", "volts"},
+    {"kind": "nr", "cycle", "nr"} (a register write) and {"kind": "phase", "cycle", "ui"}
+    (phi_e steps by ui). preset is (coarse, fine code,
     G, phase offset UI) to start in track, or None to start from reset. d_temp is the
     starting temperature offset in K. registers lists (cycle, address, data) bus writes.
     drive(n, word, count_ref, count_neg, write, logic), when given, is called after the
     model's cycle and returns the (coarse, fine) that drive the DCO, for example from the RTL.
+    writer(n, logic), when given, returns the bus write of cycle n (address, data) or None, in
+    place of the scheduled writes of that cycle.
     """
     edges = None if tdc_edges_ui is None else np.asarray(tdc_edges_ui, dtype=float)
     if edges is not None and (edges.shape != (STEPS,) or np.any(np.diff(edges) <= 0)):
@@ -169,6 +172,9 @@ def simulate(law, nr, cycles, events=(), tdc_edges_ui=None, preset=None, start_p
             temperature += ramp
         elif kind == "supply":
             supply[event["cycle"]:] += event["volts"]
+        elif kind == "supply_ramp":
+            start, length = event["start"], event["cycles"]
+            supply += np.clip((np.arange(cycles) - start) / length, 0, 1) * event["volts"]
         elif kind == "nr":
             writes[event["cycle"]] = (logic_model.REG_NR, nr_code(event["nr"]))
         elif kind == "phase":
@@ -191,7 +197,8 @@ def simulate(law, nr, cycles, events=(), tdc_edges_ui=None, preset=None, start_p
     for n in range(cycles):
         phase -= kicks[n]
         word, count, count_neg = sampler(phase, edges)
-        logic.cycle(word, count, count_neg, writes.get(n))
+        write = writes.get(n) if writer is None else writer(n, logic)
+        logic.cycle(word, count, count_neg, write)
         if logic.state == logic_model.TRACK or logic.lol_event:
             phi_e[n] = logic.phi_e / 65536
         record["band"][n] = logic.coarse
@@ -211,7 +218,7 @@ def simulate(law, nr, cycles, events=(), tdc_edges_ui=None, preset=None, start_p
         if drive is None:
             coarse, fine = logic.outputs()
         else:
-            coarse, fine = drive(n, word, count, count_neg, writes.get(n), logic)
+            coarse, fine = drive(n, word, count, count_neg, write, logic)
     record["phi_e"] = phi_e
     record["aid_ui"] = aid_ui
     record["logic"] = logic
@@ -243,7 +250,12 @@ def lock_time_us(law, nr, tdc_edges_ui=None, cycles=1500):
 
 
 HOLD_NR = (12.8, 14 + 2 / 5, 19.2)
+NR_ENDS = (12.8, 19.2)
 RAMP_CYCLES = 50_000  # 200 us
+# 35 mV supply ramps of 100 ns, 200 to 500 ns in 20 ns steps and 1 us, in REF cycles
+SUPPLY_RAMP_CYCLES = (25, *range(50, 126, 5), 250)
+WALK_STEP = 0.5
+WALK_DWELL = 400  # REF cycles between the writes of a walk
 SETTLE_CYCLES = 1000
 AFTER_CYCLES = 2000
 TEMP_RANGE_C = (-40.0, 125.0)
@@ -257,7 +269,7 @@ def corner_temp_c():
     return float(spice.CORNERS[spice.corner_name()]["temp"])
 
 
-def hold_cases(temp_c):
+def hold_cases(temp_c, nrs=HOLD_NR, walks=True):
     """The lock_hold cases as (name, starting temperature offset, events, cycles).
 
     The law is measured at temp_c with a temperature chord across the whole range, so every
@@ -269,7 +281,7 @@ def hold_cases(temp_c):
     ramp = RAMP_KELVIN if hot >= -cold else -RAMP_KELVIN
     begin = SETTLE_CYCLES
     cases = []
-    for nr in HOLD_NR:
+    for nr in nrs:
         label = f"Nr {nr:.4g}"
         end = begin + AFTER_CYCLES
         cases.append((f"{label}: {ramp:+.0f} K ramp over 200 us", nr, 0.0,
@@ -281,6 +293,11 @@ def hold_cases(temp_c):
         for change in (0.05, -0.05):
             cases.append((f"{label}: Nr write {change:+.2f}", nr, 0.0,
                           [dict(kind="nr", cycle=begin, nr=nr + change)], end))
+        for length in SUPPLY_RAMP_CYCLES:
+            for volts in (0.035, -0.035):
+                cases.append((f"{label}: {volts * 1e3:+.0f} mV ramp over {length * 4} ns", nr, 0.0,
+                              [dict(kind="supply_ramp", start=begin, cycles=length, volts=volts)],
+                              begin + length + AFTER_CYCLES))
         # Warming slows the ring, and so does a supply drop.
         stop = begin + RAMP_CYCLES
         cases.append((f"{label}: -40 to 125 C, then -35 mV", nr, cold,
@@ -291,13 +308,43 @@ def hold_cases(temp_c):
                       [dict(kind="ramp", start=begin, cycles=RAMP_CYCLES, kelvin=cold - hot),
                        dict(kind="supply", cycle=stop + AFTER_CYCLES, volts=0.035)],
                       stop + 2 * AFTER_CYCLES))
+    for start, stop in (NR_ENDS, NR_ENDS[::-1]) if walks else ():
+        events = walk_events(start, stop, begin)
+        cases.append((f"Nr walk {start:.4g} to {stop:.4g} in writes of {WALK_STEP}", start, 0.0,
+                      events, events[-1]["cycle"] + AFTER_CYCLES))
     return cases
 
 
+def walk_events(start, stop, begin=SETTLE_CYCLES):
+    """Nr writes of WALK_STEP from start to stop, the last one shorter, WALK_DWELL apart."""
+    count = int(np.ceil(abs(stop - start) / WALK_STEP - 1e-9))
+    step = np.sign(stop - start) * WALK_STEP
+    values = [start + step * (n + 1) for n in range(count - 1)] + [stop]
+    return [dict(kind="nr", cycle=begin + n * WALK_DWELL, nr=value) for n, value in enumerate(values)]
+
+
+def walk_gain(law, start, stop, tdc_edges_ui=None):
+    """K of the band law where a walk ends and the logic's G then, as (K, G) per UI."""
+    events = walk_events(start, stop)
+    record = simulate(law, start, events[-1]["cycle"] + AFTER_CYCLES, events,
+                      tdc_edges_ui=tdc_edges_ui)
+    logic = record["logic"]
+    if logic.state != logic_model.TRACK or not logic.lock or record["lol"][-1]:
+        raise ValueError(f"the walk from Nr {start:g} to {stop:g} did not end in lock")
+    band = logic.coarse
+    k = (law.f48[band] - law.f16[band]) / 32 / law.f_ref
+    return k, logic.gain / 128
+
+
 def unlock_events(law, tdc_edges_ui=None, temp_c=None):
-    """Loss-of-lock events over the lock_hold cases, and a line for each case."""
+    """Events that drop EN over the lock_hold cases, a line for each case, and the largest
+    abs(phi_e) with its case.
+
+    A loss of lock and a recalibration after an Nr write both take EN down, so both count.
+    """
     total = 0
     lines = []
+    peak, peak_case = 0.0, None
     for name, nr, d_temp, events, cycles in hold_cases(corner_temp_c() if temp_c is None else temp_c):
         record = simulate(law, nr, cycles, events, tdc_edges_ui=tdc_edges_ui, d_temp=d_temp)
         locked = np.nonzero(record["lock"])[0]
@@ -309,11 +356,14 @@ def unlock_events(law, tdc_edges_ui=None, temp_c=None):
             count = 1
             detail = f"calibration failed during the events, bands {bands.min()} to {bands.max()}"
         else:
-            count = int(record["lol"][-1])
-            error = np.nanmax(np.abs(record["phi_e"][SETTLE_CYCLES:]))
-            detail = (f"{count} loss-of-lock events, peak abs(phi_e) {error:.3f} UI, "
-                      f"bands {bands.min()} to {bands.max()}, "
+            en = record["en"][SETTLE_CYCLES - 1:]
+            count = int(np.sum((en[:-1] == 1) & (en[1:] == 0)))
+            error = float(np.nanmax(np.abs(record["phi_e"][SETTLE_CYCLES:])))
+            if error > peak:
+                peak, peak_case = error, name
+            detail = (f"{count} EN drops, {int(record['lol'][-1])} loss-of-lock events, "
+                      f"peak abs(phi_e) {error:.3f} UI, bands {bands.min()} to {bands.max()}, "
                       f"aid fired {int(record['aid'].sum())} times")
         total += count
         lines.append(f"{name}: {detail}")
-    return total, lines
+    return total, lines, (peak, peak_case)

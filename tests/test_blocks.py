@@ -162,11 +162,16 @@ def test_bench_picks_the_worst_bandwidth_and_peaking_in_both_orders():
     k = -0.006
     low = dict(k_real=k * 0.8, k_hat=k)  # gain 20 % low: narrower, less peaking
     high = dict(k_real=k * 1.2, k_hat=k)
+    law = model_bench.plant.BandLaw.typical()
     for gains in ({12.8: low, 19.2: high}, {12.8: high, 19.2: low}):
-        rows, bandwidth, peaking = model_bench.bandwidth_figures(gains)
+        rows, bandwidth, peaking = model_bench.bandwidth_figures(gains, law, None)
         assert bandwidth == pytest.approx(min(row[0] for row in rows.values()))
         assert peaking == pytest.approx(max(row[1] for row in rows.values()))
     assert rows[12.8][0] != pytest.approx(rows[19.2][0], rel=0.01)
+    # G follows Nr on the walks, so the loop gain ends near 1 and the bandwidth near the
+    # calibrated loop's 3.4 MHz
+    for name in ("walk_12.8_to_19.2", "walk_19.2_to_12.8"):
+        assert rows[name][0] == pytest.approx(3.4, rel=0.05) and rows[name][1] < 1.5
 
 
 def test_interpolated_law_keeps_measured_bands():

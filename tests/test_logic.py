@@ -15,6 +15,7 @@ CASES = Path(__file__).parent / "cases"
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
 RESET_EDGES = 2
+SYNC_EDGES = 2
 HOLD_DELAY = 50e-12
 
 TDC_BITS = [f"T{i}" for i in range(9, -1, -1)]
@@ -110,7 +111,8 @@ def write_deck(settings, samples, corner, library):
     lines.append(f"vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE - 10e-12:.4e} 20p 20p "
                  f"{PERIOD / 2 - 20e-12:.4e} {PERIOD:.4e})")
     lines.append("rref ref_src REF_B 200")
-    release = edge(RESET_EDGES - 1) + PERIOD / 2
+    # RST_N rises half a nanosecond before the edge that the reset synchroniser needs
+    release = edge(RESET_EDGES - SYNC_EDGES) - 0.5e-9
     lines.append(f"vrst rst_src 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})")
     lines.append("rrst rst_src RST_N 1k")
 

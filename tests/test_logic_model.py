@@ -65,11 +65,11 @@ def test_nr_write_feeds_forward():
     for n, c in enumerate(run_phases(core, [7.625] * 8, {3: (logic.REG_NR, 1 << 12)})):
         if n == 3:
             before = c.integral
-            assert c.nr == 0 and c.nr_pending == 1
+            assert c.nr == 0 and c.nr_fed == 0 and c.nr_shadow == 1 << 12
         if n == 4:
             # fed forward at the edge after the write: G * 1/16 UI less fine code
             assert c.integral - before == -(128 << 7) * (1 << 12) << 10
-            assert c.nr == 0
+            assert c.nr == 0 and c.nr_fed == 1 << 12
         if n == 5:
             assert c.nr == 1 << 12
     assert core.read(logic.REG_NR) == 1 << 12
@@ -93,7 +93,7 @@ def test_registers_and_restart():
 @pytest.mark.parametrize("order", [1, -1])
 def test_band_choice_picks_nearest(order):
     core = logic.Logic()
-    core.reach = 2
+    core.reach_used = 2
     core.nr = 15 << 16
     target = core.nr << 3
     # nearest lies above the target in one order and below it in the other
@@ -214,11 +214,12 @@ def block_end_core(learned, held, learn=2, block_sum=0, previous=0, threshold=lo
 @pytest.mark.parametrize("learned, held, kept", [
     (22 << 8, 24 << 8, 22 << 8),
     (12 << 8, 24 << 8, 12 << 8),
-    (1152, 24 << 8, 24 << 8),  # the 4.5 codes of a learn that settled after a ramp
-    (49 << 8, 24 << 8, 24 << 8),
-    (24 << 8, 1152, 1152),
+    (1152, 24 << 8, 12 << 8),  # 4.5 codes, held at half the mean of 24
+    (-3 << 8, 24 << 8, 12 << 8),
+    (49 << 8, 24 << 8, 49 << 8),
+    (24 << 8, 0, 24 << 8),  # a zero entry is replaced
 ])
-def test_learn_refuses_spacing_far_from_held(learned, held, kept):
+def test_learn_replaces_entry_above_half_the_mean(learned, held, kept):
     core = block_end_core(learned, held)
     assert core.spacings[16] == kept
     assert core.learn == 0
@@ -249,3 +250,107 @@ def test_learn_after_fast_ramp_holds_lock():
                             d_temp=82.5)
     assert record["lol"][-1] == 0
     assert np.nanmax(np.abs(record["phi_e"][settle:])) < 4.0
+
+
+# NR WRITES, GAIN UPDATE AND RECALIBRATION
+def test_consecutive_nr_writes_are_fed_once_each():
+    core = logic.Logic(preset=(70, 40 << 8, 128 << 7, 0, 0))
+    writes = {3: (logic.REG_NR, 1 << 12), 4: (logic.REG_NR, 3 << 12)}
+    integrals = [c.integral for c in run_phases(core, [7.625] * 8, writes)]
+    # the second write lands on the feed edge of the first and is fed at the next edge
+    assert integrals[4] - integrals[3] == -(128 << 7) * (1 << 12) << 10
+    assert integrals[5] - integrals[4] == -(128 << 7) * (2 << 12) << 10
+    assert (core.nr, core.nr_fed) == (3 << 12, 3 << 12)
+
+
+@pytest.mark.parametrize("change, recalibrates", [(1.0, False), (1.2, True), (-1.2, True)])
+def test_nr_write_beyond_the_bands_recalibrates(change, recalibrates):
+    # G of 100 codes a UI and a mean spacing of 24 codes absorb 4 * 24 + 20 = 116 codes
+    start = 2 << 16
+    core = logic.Logic(preset=(64, 32 << 8, 100 << 7, start, 0))
+    core.lock = 1
+    nr = start + int(change * 65536)
+    phases = [7.625 + 2 * n for n in range(6)]
+    states = [c.state for c in run_phases(core, phases, {2: (logic.REG_NR, nr)})]
+    if recalibrates:
+        assert states[3] == logic.RESET and core.lol_count == 0 and not core.lock
+        assert (core.nr, core.nr_fed) == (nr, nr)
+    else:
+        assert logic.RESET not in states and core.nr == nr
+
+
+def test_nr_write_outside_track_restarts_on_the_new_nr():
+    core = logic.Logic()
+    for _ in range(6):
+        core.cycle(tdc_code.TABLE[12], 7, 7)
+    assert core.state == logic.SEARCH
+    core.cycle(tdc_code.TABLE[12], 7, 7, (logic.REG_NR, 13 << 16))
+    assert (core.state, core.count, core.nr) == (logic.RESET, 0, 13 << 16)
+    core._fail()
+    core.cycle(tdc_code.TABLE[12], 7, 7, (logic.REG_NR, 12 << 16))
+    assert (core.state, core.cal_fail, core.nr) == (logic.RESET, 0, 12 << 16)
+
+
+def test_reach_is_copied_when_the_search_starts():
+    core = logic.Logic()
+    for _ in range(6):
+        core.cycle(tdc_code.TABLE[12], 7, 7)
+    core.cycle(tdc_code.TABLE[12], 7, 7, (logic.REG_REACH, 7))
+    assert (core.reach, core.reach_used) == (7, logic.REACH_RESET)
+    core.cycle(tdc_code.TABLE[12], 7, 7, (logic.REG_CTRL, 3))
+    for _ in range(4):
+        core.cycle(tdc_code.TABLE[12], 7, 7)
+    assert core.state == logic.SEARCH and core.reach_used == 7
+
+
+def test_gain_follows_nr_after_a_fed_write():
+    gain = 100 << 7
+    core = logic.Logic(preset=(64, 32 << 8, gain, 16 << 16, 0))
+    nr = int(16.5 * 65536)
+    phases = 7.625 + np.cumsum([0] + [16] * 4 + [16.5] * 25)
+    gains = [c.gain for c in run_phases(core, phases, {2: (logic.REG_NR, nr)})]
+    # fed at cycle 3, the divide ends GAIN_JOB_END cycles later
+    expected = (4096 ** 2 * gain) // (nr >> 8) ** 2
+    assert gains[3 + logic.GAIN_JOB_END - 1] == gain
+    assert gains[3 + logic.GAIN_JOB_END] == expected
+    assert expected == pytest.approx(gain * (16 / 16.5) ** 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("threshold, shift", [(logic.BOOST_RESET, 7), (3 << 16, 10)])
+def test_boost_raises_the_integral_gain_above_its_threshold(threshold, shift):
+    # phi_e holds at 2 UI with Nr 0 and the DCO phase fixed
+    core = logic.Logic(preset=(64, 32 << 8, 128 << 7, 0, 2 << 16))
+    core.boost_threshold = threshold
+    integrals = [c.integral for c in run_phases(core, [7.625] * 4)]
+    product = -(2 << 16) * (128 << 7)
+    assert integrals[2] - integrals[1] == (product << 10) >> shift
+
+
+def test_fill_takes_the_mean_beyond_the_measured_bands_and_floors_at_half():
+    core = logic.Logic()
+    step = 24 << 16  # 24 fine codes with G = 2^10, as spacing = difference * G >> 18
+    core.frequencies = [100 * step - n * step for n in range(7)] + [0] * 8
+    core.frequencies[3] = core.frequencies[2] + (2 << 16)  # pair (2, 3) measures -2 codes
+    core.frequencies[4:7] = [core.frequencies[3] - step * n for n in (1, 2, 3)]
+    core.reach_used, core.base, core.centre = 3, 60, 61
+    core.state, core.count = logic.DIVIDE, 0
+    core._divide()
+    core.gain = 1 << 10
+    span = core.frequencies[0] - core.frequencies[6]
+    assert core.mean_raw == span * logic.reciprocal(3) >> 16
+    core.state, core.count = logic.FILL, 0
+    for _ in range(logic.TABLE_SIZE + 1):
+        core._fill()
+    floor = (core.mean_raw >> 1) * core.gain >> 18
+    mean = core.mean_raw * core.gain >> 18
+    index = 60 - 61 + logic.TABLE_HALF  # entry of pair (base, base + 1)
+    assert core.spacings[index] == 24 << 8
+    assert core.spacings[index + 2] == floor
+    assert core.spacings[index - 1] == mean and core.spacings[index + 6] == mean
+    assert core.mean == mean and core.state == logic.TRACK
+    assert core._spacing(61 + 40) == mean and core._spacing(61 - 40) == mean
+
+
+def test_reciprocal_gives_the_mean_of_two_reach_spacings():
+    assert [logic.reciprocal(r) for r in range(1, 8)] == [32768, 16384, 10923, 8192, 6554,
+                                                          5462, 4682]

@@ -93,7 +93,35 @@ def test_lock_time_and_hold_cases():
     assert plant.lock_time_us(plant.BandLaw.read_csv(CASES / "logic_band_table_slow.csv"),
                               14.4) is None
     names = [case[0] for case in plant.hold_cases(25.0)]
-    assert len(names) == 21 and len(set(names)) == 21
+    # 7 cases and 36 supply ramps at each of three Nr, and two walks
+    assert len(names) == 131 and len(set(names)) == 131
+    assert sum("ramp over" in name and "mV" in name for name in names) == 108
+    assert "Nr 12.8: -35 mV ramp over 340 ns" in names
+    assert "Nr walk 19.2 to 12.8 in writes of 0.5" in names
+
+
+def test_walk_events_step_by_half_and_end_on_the_far_end():
+    events = plant.walk_events(12.8, 19.2, begin=100)
+    values = [event["nr"] for event in events]
+    assert len(values) == 13 and values[0] == pytest.approx(13.3) and values[-1] == 19.2
+    assert np.allclose(np.diff(values)[:-1], 0.5) and values[-1] - values[-2] == pytest.approx(0.4)
+    assert [event["cycle"] for event in events[:2]] == [100, 100 + plant.WALK_DWELL]
+    down = [event["nr"] for event in plant.walk_events(19.2, 12.8)]
+    assert down[0] == pytest.approx(18.7) and down[-1] == 12.8
+
+
+def test_supply_ramp_of_one_cycle_is_a_step_a_cycle_later():
+    law = plant.BandLaw.typical()
+    ramp = plant.simulate(law, 14.4, 1400, [dict(kind="supply_ramp", start=1000, cycles=1,
+                                                 volts=0.035)])
+    step = plant.simulate(law, 14.4, 1400, [dict(kind="supply", cycle=1001, volts=0.035)])
+    early = plant.simulate(law, 14.4, 1400, [dict(kind="supply", cycle=1000, volts=0.035)])
+    assert np.array_equal(ramp["phi_e"], step["phi_e"], equal_nan=True)
+    assert not np.array_equal(ramp["phi_e"], early["phi_e"], equal_nan=True)
+    down = plant.simulate(law, 14.4, 1400, [dict(kind="supply_ramp", start=1000, cycles=1,
+                                                 volts=-0.035)])
+    # a higher supply speeds the ring up, so phi_e goes negative
+    assert np.nanmin(ramp["phi_e"][1000:]) < -0.5 and np.nanmax(down["phi_e"][1000:]) > 0.5
 
 
 def case_temperatures(temp_c):

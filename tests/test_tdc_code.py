@@ -88,6 +88,6 @@ def test_count_selection():
 
 
 def test_rtl_compares_at_the_same_codes():
-    source = (Path(__file__).parent.parent / "rtl" / "adpll_core.sv").read_text()
-    compares = [int(value) for value in re.findall(r"tdc_code < 5'd(\d+)", source)]
+    source = (Path(__file__).parent.parent / "rtl" / "adpll_phase_detect.sv").read_text()
+    compares = [int(value) for value in re.findall(r"tdc_code_o < 5'd(\d+)", source)]
     assert compares == [tdc_code.CR_FIRST, tdc_code.CN_FIRST]

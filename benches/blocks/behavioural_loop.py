@@ -19,6 +19,7 @@ from mystic_tick import figures, model, spice, tdc_code  # noqa: E402
 F_REF = 250e6
 CYCLES = 180
 RESET_CYCLES = 3
+SYNC_EDGES = 2  # REF edges of the logic's reset synchroniser after RST_N rises
 STEP_UI = 0.5
 START_PHASE = 0.3
 
@@ -82,6 +83,7 @@ def deck_text(settings, corner, max_step, dco=DCO, counter=COUNTER, edges=None, 
 
     stop = (RESET_CYCLES + cycles + 1.5) / F_REF
     release = (RESET_CYCLES - 0.5) / F_REF
+    pin = release - SYNC_EDGES / F_REF
     nr_q = int(np.floor(settings["Nr"] * 65536))
     gain_q = model.to_fixed(settings["G"], model.GAIN_BITS)
     fine_q = model.to_fixed(settings["fine_preset"], model.OTW_BITS)
@@ -107,7 +109,7 @@ def deck_text(settings, corner, max_step, dco=DCO, counter=COUNTER, edges=None, 
         "Vdd VDD 0 {vdd}",
         f"Vref ref_source 0 PULSE(0 {{vdd}} 1n 20p 20p {0.5 / F_REF - 20e-12:.4e} {1 / F_REF:.4e})",
         "Rref ref_source REF_IN 50",
-        f"Vrst rst_source 0 PWL(0 0 {release:.4e} 0 {release + 50e-12:.4e} {{vdd}})",
+        f"Vrst rst_source 0 PWL(0 0 {pin:.4e} 0 {pin + 50e-12:.4e} {{vdd}})",
         "Rrst rst_source RST_N 1k",
         *ref_lines,
         "",

@@ -69,9 +69,10 @@ module adpll_cosim (
 
   /* verilator lint_off SYNCASYNCNET */
   always @(posedge clk) begin
-    if (rst_n) begin
-      $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d\n", cycle, u_core.phi_e,
-              u_core.tdc_code, u_core.count_sel, coarse, u_core.fine_code_d, u_core.otw);
+    if (u_core.rst_n) begin
+      $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d\n", cycle, u_core.u_loop_filter.phi_e,
+              u_core.tdc_code, u_core.count_sel, coarse, u_core.u_sequencer.fine_code_d,
+              u_core.u_loop_filter.otw);
       $fflush(trace);
       cycle <= cycle + 1;
     end

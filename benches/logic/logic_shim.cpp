@@ -14,7 +14,7 @@ enum Output {
   OUT_COUNT, OUT_INTEG_LO, OUT_INTEG_HI, OUT_PHI_R, OUT_PHI_E, OUT_SD, OUT_OTW, OUT_GAIN,
   OUT_NR, OUT_NR_SHADOW, OUT_LOL, OUT_AID_BLOCKED, OUT_LEARN, OUT_CENTRE, OUT_SAR,
   OUT_BLOCK_SUM, OUT_DIFFERENCE, OUT_PRESET_LO, OUT_PRESET_HI, OUT_SPACING_HASH,
-  OUT_FREQ_HASH, OUT_TOTAL
+  OUT_FREQ_HASH, OUT_NR_FED, OUT_MEAN, OUT_JOB, OUT_TOTAL
 };
 
 struct Harness {
@@ -72,6 +72,9 @@ static void collect(Vlogic_harness* top, uint32_t* out) {
   out[OUT_PRESET_HI] = static_cast<uint32_t>(top->preset_o >> 32);
   out[OUT_SPACING_HASH] = top->spacing_hash_o;
   out[OUT_FREQ_HASH] = top->freq_hash_o;
+  out[OUT_NR_FED] = top->nr_fed_o;
+  out[OUT_MEAN] = top->mean_o;
+  out[OUT_JOB] = top->job_o;
 }
 
 extern "C" {
@@ -91,7 +94,8 @@ void logic_delete(void* handle) {
   delete harness;
 }
 
-// A falling reset edge with the clock low, then release between clock edges.
+// A falling reset edge with the clock low, then release between clock edges and the two
+// edges of the reset synchroniser, after which the core takes its first sample.
 void logic_reset(void* handle, const uint32_t* in, uint32_t* out) {
   Vlogic_harness* top = static_cast<Harness*>(handle)->top;
   apply(top, in);
@@ -102,6 +106,12 @@ void logic_reset(void* handle, const uint32_t* in, uint32_t* out) {
   top->eval();
   top->rst_ni = 1;
   top->eval();
+  for (int edge = 0; edge < 2; edge++) {
+    top->clk_i = 1;
+    top->eval();
+    top->clk_i = 0;
+    top->eval();
+  }
   collect(top, out);
 }
 

@@ -66,6 +66,12 @@ module gate_tb;
     #1 rst_ni = 1'b1;
     #2;
 
+    // The two edges of the reset synchroniser, as the RTL harness gives them
+    repeat (2) begin
+      #2 clk_i = 1'b1;
+      #2 clk_i = 1'b0;
+    end
+
     // CYCLES
     for (int n = 1; n <= cycles; n++) begin
       if (n == dump_from) begin

@@ -101,7 +101,9 @@ The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, pre
 
 ## Building and testing
 
-The project needs ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Verilog, a C++ compiler, Python 3 with NumPy, SciPy, Matplotlib and pytest (installed by .ci/run into a venv from requirements.txt), the ASAP7 kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in), KLayout's Python module for the picture of the routed logic, and the sign-off command `signoff`, which judges every figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending, which CI prints.
+The project needs ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Verilog, a C++ compiler, Python 3 with its venv module (the Debian package python3-venv), the ASAP7 kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in), KLayout's Python module for the picture of the routed logic, and the sign-off command `signoff`, which judges every figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending, which CI prints.
+
+`make` and `make test` set up Python themselves. They first make a venv in build/venv with NumPy, SciPy, Matplotlib and pytest from requirements.txt, and make it again whenever that file changes (`make venv` does only this step). Every Python step and every signoff run of the Makefile finds the venv's python3 first on its PATH.
 
 ```
 make          # netlists, co-simulation libraries, and the model's lock from reset at tt with its plot
