@@ -50,9 +50,13 @@ $(NETLIST_DIR)/INVx1_ASAP7_75t_R.spice: scripts/kit_cell.py | $(VENV_STAMP)
 	$(PYTHON) scripts/kit_cell.py $(KIT_NETLIST) INVx1_ASAP7_75t_R $@
 
 # TESTS
+# signoff starts the bench runs in the order of the specification's rows, the flow last, so
+# the job count lets all of them start at once. The benches' priorities share the cores.
+SIGNOFF_JOBS ?= 24
+
 test:
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/mystic_tick.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/mystic_tick.toml
 
 # MODEL LOCK FROM RESET
 # The model bench at tt: block runs, then the model's lock from reset with its plot.

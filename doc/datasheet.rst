@@ -56,7 +56,7 @@ Blocks
      - the blocks above
    * - adpll_core
      - SystemVerilog
-     - 43,697 ASAP7 SLVT cells, 4615 um2, after the stock flow (flow bench)
+     - 44,584 ASAP7 SLVT cells, 4699 um2, after the stock flow (flow bench)
      - clk rst_n T CR CN Nr presets; FC FF EN
 
 The tdc resolves its 20 phases with 10 samplers. Each sampled wave has both of its edges in the period, so T[9:0] carries 20 states.
@@ -217,23 +217,23 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench's edge search, schematic
    * - lock_time (us)
      - at most 3
-     - 1.11
-     - 1.11
-     - 1.11
+     - 1.12
+     - 1.12
+     - 1.12
      - model bench, model
-   * - bandwidth (MHz)
+   * - bandwidth (MHz), worst of three calibrations and two walks across Nr
      - 2 to 5
-     - 3.45
+     - 3.44
      - 3.40
      - 3.66
      - model bench, model
-   * - peaking (dB)
+   * - peaking (dB), same cases
      - at most 2
-     - 1.32
+     - 1.33
      - 1.34
-     - 1.32
+     - 1.33
      - model bench, model
-   * - lock_hold (loss-of-lock events)
+   * - lock_hold (events that take EN down in 131 hold cases, ramps and walks included)
      - 0
      - 0
      - 0
@@ -277,19 +277,19 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - logic bench, RTL against the model, Icarus
    * - power (mW at 3.6 GHz)
      - at most 30 (stretch 20)
-     - 4.94
+     - 5.09
      - -
      - -
      - power bench, analog blocks on the schematic in lock, logic from its stock flow after global routing with the activity of a gate-level lock run
    * - setup_slack (ns), slow and fast corners of the flow, 5 % derate
      - at least 0
-     - 0.208
+     - 0.130
      - -
      - -
      - flow bench, routed logic with extracted parasitics
    * - hold_slack (ns), same corners
      - at least 0
-     - 0.018
+     - 0.015
      - -
      - -
      - flow bench, routed logic with extracted parasitics
@@ -300,7 +300,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
      - flow bench, the flow's detailed router
 
-The figures come from the clean-clone CI signoff run of commit 0c03420, except tdc_spacing (tdc bench, outside CI). The analog figures equal those of the earlier CI run of 863cf47, whose circuits are the same. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note.
+The figures come from the clean-clone CI signoff run of commit 8509f11, except tdc_spacing (tdc bench, outside CI). The analog figures equal those of the earlier CI runs of 863cf47 and 0c03420, whose circuits are the same. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note.
 
 Margins
 -------
@@ -315,32 +315,35 @@ specification's ranges are in doc/crossings.rst.
 .. include:: margins.rst
 
 The rows that this table predates, at the normal wire load in the clean-clone CI run of
-commit 0c03420: power 4.94 mW against 30 mW (25.06 mW of margin), setup slack 0.208 ns and
-hold slack 0.018 ns against 0, and no routing violation. The flow extracts the logic's own
-wires, and the power bench has not been run with the wire loads doubled.
+commit 8509f11: power 5.09 mW against 30 mW (24.91 mW of margin), setup slack 0.130 ns and
+hold slack 0.015 ns against 0, and no routing violation. The flow extracts the logic's own
+wires, and the power bench has not been run with the wire loads doubled. The start-up and
+tracking logic of that commit takes one cycle longer to lock (1.116 us at every corner,
+1.884 us of margin) and adds the walks across Nr to bandwidth and peaking, which leave the
+worst figures as the table gives them. The table was not written again for it.
 
 Power by block
 --------------
 
-Power bench at tt, 3.6 GHz in lock, in the clean-clone CI run of commit 0c03420. The analog
+Power bench at tt, 3.6 GHz in lock, in the clean-clone CI run of commit 8509f11. The analog
 blocks are the schematic with each block on a supply of its own, the logic is the stock flow's
 design after global routing with the activity of a gate-level lock run (power note).
 
 ================= ========= ======= =========
 Block             Power, mW Share   Plan, mW
 ================= ========= ======= =========
-dco               0.151     3.1 %   3.0
+dco               0.151     3.0 %   3.0
 ckv_buffer        0.011     0.2 %   0.3
 tspc_counter      0.012     0.2 %   0.3
 counter_sampler   0.009     0.2 %   0.2
 tdc               0.075     1.5 %   0.3
 ref_buffer        0.001     0.0 %   0.1
-out_buffer        0.109     2.2 %   0.6
-logic             4.570     92.6 %  1.5
-Total             4.938             6.3
+out_buffer        0.109     2.1 %   0.6
+logic             4.720     92.8 %  1.5
+Total             5.09              6.3
 ================= ========= ======= =========
 
-The logic's 4.57 mW splits into 2.58 mW internal, 1.49 mW switching and 0.50 mW leakage.
+The logic's 4.72 mW splits into 2.69 mW internal, 1.51 mW switching and 0.52 mW leakage.
 It is three times its plan because the loop update closes in one REF cycle at the slow corner
 only with SLVT cells, whose leakage alone is a third of the plan. The ring draws a twentieth
 of its plan.

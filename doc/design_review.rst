@@ -186,7 +186,7 @@ Three reviewers read the logic, the model and noise, and the circuits, and ran t
    * - R4-7
      - A 35 mV supply ramp over 400 ns peaked at 8.1 UI at ss and lost lock. A ramp changes phi_e by less than the aid's threshold each cycle.
      - serious
-     - The integral gain rises eightfold while the last phase error is above 1.5 UI (the BOOST register), so the type-II loop follows the ramp. The model's worst ramp then peaks at 4.0 UI against the 8 UI slip threshold, where it reached 12.2 UI without it.
+     - The integral gain rises eightfold while the last phase error is above 1.5 UI (the BOOST register), so the type-II loop follows the ramp. The largest abs(phi_e) of all hold cases, a ramp at every corner, is then 3.25, 3.49 and 3.39 UI at tt, ss and ff against the 8 UI slip threshold (model bench, clean-clone CI run of 8509f11), where the ramps reached up to 12.2 UI without the boost (plant model on fitted laws, a run outside the benches).
      - Row lock_hold at every corner: 35 mV ramps of either sign over 100 ns, 200 to 500 ns in 20 ns steps and 1 us at Nr 12.8, 14 + 2/5 and 19.2 (108 cases). The logic bench runs the same ramps on the carry laws.
    * - R4-8
      - The threshold samplers' bypass pair and small input pairs put the TDC spacing near 2.5 ps sigma a gap.

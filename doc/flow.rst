@@ -66,27 +66,30 @@ template for another block would, and row unclocked_registers catches it after s
 Results
 -------
 
-Flow bench in the clean-clone CI run of commit 0c03420, routed logic with parasitics extracted
+Flow bench in the clean-clone CI run of commit 8509f11, routed logic with parasitics extracted
 by the flow (OpenRCX):
 
 ============================== ========== ==========
 Figure                         slow       fast
 ============================== ========== ==========
-worst setup slack              0.208 ns   0.787 ns
-worst hold slack               0.044 ns   0.018 ns
+worst setup slack              0.130 ns   0.883 ns
+worst hold slack               0.043 ns   0.015 ns
 ============================== ========== ==========
 
-- REF's period in the final SDC is 4.000 ns, and all 1717 registers are clocked by it.
+- REF's period in the final SDC is 4.000 ns, and all 1913 registers are clocked by it.
 - Detailed routing leaves no violation.
-- 43,697 cells with 4615 um2 in all (41 % of the core after the flow's repairs), on a
-  108 um square die.
-- The bench took 29.0 minutes and 128.6 CPU minutes there, 14.3 minutes of it in detailed
+- 44,584 cells with 4699 um2 in all, on a 107 um square die.
+- The bench took 32.0 minutes and 126.1 CPU minutes there, 12.9 minutes of it in detailed
   routing (the detailed router's log of that run).
+- The synchronised reset meets recovery with 3.41 ns to spare and removal with 24 ps.
 
-The worst setup path of REF at the slow corner runs from a tdc sample (tdc_i[5]) through the
-phase error, the filter's sums, the band-step choice and the integral clamp to the settled code
-that table learning registers (settled_q). With the speed script of ABC the same flow left
-0.275 ns of setup slack in 40 minutes (a run outside CI).
+The worst setup path of REF at the slow corner runs from the preset pin (preset_i, 800 ps
+after REF) through the preset start's selects of the gain, band and integral path, the
+filter's sums and the phase error to the reference phase register (ref_q). Before the start-up
+and tracking changes (CI run of 0c03420, 1717 registers) the worst path ran from a tdc sample
+to the settled code that table learning registers, with 0.208 ns of slack. With the speed
+script of ABC the flow of that earlier logic left 0.275 ns of setup slack in 40 minutes (a
+run outside CI).
 
 .. image:: img/routed_logic.png
    :width: 60 %

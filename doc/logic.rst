@@ -234,9 +234,10 @@ cycle is above the BOOST register (1.5 UI), the integral path takes P shifted by
 damping of 0.35 and still a stable loop. Lock, the aid and the proportional path are
 unchanged, and in lock phi_e never comes near 1.5 UI, so the bandwidth, peaking, jitter
 and spur figures are those of the plain loop. The decision comes from the phi_e register,
-so it adds nothing to the path from the samples. With the boost the worst of the 108
-ramps of the model's hold cases peaks at 3.49 UI at ss (model bench at ss, run of this
-change, measured band law), against the 8 UI slip threshold.
+so it adds nothing to the path from the samples. With the boost the largest abs(phi_e)
+of the model's hold cases, a ramp at every corner, is 3.25, 3.49 and 3.39 UI at tt, ss and
+ff (model bench, clean-clone CI run of 8509f11, measured band laws), against the 8 UI slip
+threshold.
 
 A write of NR goes to the shadow register. What follows depends on the state:
 
@@ -471,10 +472,10 @@ cases, 131 at each corner, are at Nr 12.8, 14 + 2/5 and 19.2:
 ``walk_gain()`` returns the band law's K where a walk ends and the G the logic holds then,
 from which the model bench prints the bandwidth and peaking after each walk.
 
-The model bench at ss (run of this change, measured band law and TDC edges) counts no
-event in the 131 cases. The largest transient is 3.49 UI, a -35 mV ramp over 200 ns at
-Nr 12.8, against the 8 UI slip threshold, and the walks peak at 0.16 and 0.26 UI and end
-at 3.45 and 3.46 MHz with 1.33 and 1.32 dB. A run of the plant model outside the benches,
+The model bench (clean-clone CI run of 8509f11, measured band laws and TDC edges) counts
+no event in the 131 cases at any corner. The largest transients are 3.25, 3.49 and 3.39 UI
+at tt, ss and ff, each a -35 mV ramp over 100 or 200 ns, against the 8 UI slip threshold.
+After the walks the bandwidth is 3.42 to 3.48 MHz and the peaking 1.31 to 1.33 dB. A run of the plant model outside the benches,
 on period laws fitted to the dco bench's figures at tt, ss and ff with the supply
 coefficients of the model bench's clean-clone CI run of 0c03420, peaks at 3.30, 4.00 and
 2.65 UI with the boost and at 9.9, 9.6 and 12.2 UI without it, the ramps always the worst

@@ -226,7 +226,7 @@ Findings:
 - jitter_ps is 3.73 ps at tt, 4.58 ps at ss and 3.42 ps at ff, against 5 ps (stretch 4 ps, missed at ss). The quantised loop part follows the TDC edges. With the clock buffers that clock the crossing samplers about 5 ps after the threshold samplers, all 20 edges sit within 0.5, 2.7 and 3.5 ps of their places, and that part is 3.0 to 3.2 ps at every corner (4.2 ps at ss before, with the edges up to 8.7 ps off). The DCO part is 2.24, 3.31 and 1.51 ps, against a budget of 1.1 to 1.5 ps.
 - L(1 MHz) is -87.3 dBc/Hz at tt, -83.9 dBc/Hz at ss (125 °C, 0.665 V) and -90.2 dBc/Hz at ff, against -90 dBc/Hz in the dco budget. The 1/f² part dominates above a few kHz, because Γ_dc is about a tenth of Γ_rms or less. The ring was not resized, because the jitter row now has 0.4 ps of margin at ss.
 - The REF pulling tone at 250 MHz is -54.2, -49.6 and -48.3 dBc at tt, ss and ff, and it is the worst tone at every corner. With the tdc samplers' added devices the ring carries the same load in both halves of REF, so the pull is a short pulse at each edge instead of a frequency step while REF_B is high (+10.1 ps over the high half at ss before, -32.8 dBc).
-- unlock_events is 0 at every corner with the band-table learning of doc/logic.rst. The hold cases now include 35 mV supply ramps of 100 ns to 1 us and the walks across Nr, and the model bench at ss (run of the start-up and tracking changes, outside CI) counts 0 events with a largest abs(phi_e) of 3.49 UI, a -35 mV ramp over 200 ns at Nr 12.8, and ends the walks at 3.45 and 3.46 MHz with 1.33 and 1.32 dB. The hold cases stay inside -40 to 125 °C, counted from the corner's own temperature (-65 to +100 K at tt, -165 to 0 K at ss, 0 to +165 K at ff), because the law's temperature coefficient is the chord between the bench's runs at -40 and 125 °C. The 60 K ramp runs towards the farther end of the range.
+- unlock_events is 0 at every corner with the band-table learning of doc/logic.rst. The hold cases now include 35 mV supply ramps of 100 ns to 1 us and the walks across Nr, and the clean-clone CI run of 8509f11 counts 0 events at every corner, with a largest abs(phi_e) of 3.25, 3.49 and 3.39 UI at tt, ss and ff (each a -35 mV ramp), and ends the walks at 3.42 to 3.48 MHz with 1.31 to 1.33 dB. The hold cases stay inside -40 to 125 °C, counted from the corner's own temperature (-65 to +100 K at tt, -165 to 0 K at ss, 0 to +165 K at ff), because the law's temperature coefficient is the chord between the bench's runs at -40 and 125 °C. The 60 K ramp runs towards the farther end of the range.
 - The hold cases were first centred on the corner's temperature (+-82.5 K), which took ss to 207.5 °C and ff to -122.5 °C, outside the range and beyond the runs that give the coefficient. At ss, Nr = 19.2 then reached band 0 when warming and dropping the supply, and with the wire loads doubled the coarse range ran out (one event, a separate model bench run at ss with the doubled load). With the cases inside the range, the same warm-up uses bands 7 to 26 at ss, and 6 to 25 with the doubled load (model part rerun outside CI, with a band law measured again on the same netlists and the TDC edges of the signoff runs).
 - The TDC edge search is the largest part of the bench's cost at every corner (TDC design note, Time step).
 

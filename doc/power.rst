@@ -44,7 +44,7 @@ figure.
 Results
 -------
 
-Power bench at tt in the clean-clone CI run of commit 0c03420:
+Power bench at tt in the clean-clone CI run of commit 8509f11:
 
 ================= =========
 Part              mW
@@ -56,17 +56,18 @@ counter_sampler   0.009
 tdc               0.075
 ref_buffer        0.001
 out_buffer        0.109
-logic             4.570
-Total             4.938
+logic             4.720
+Total             5.09
 ================= =========
 
 - The ring ran at 3.5997 GHz (band 56, fine code 38), and the two REF cycles' charges agreed
   within 1.5 %.
-- The routed logic equalled the RTL in all 700 cycles, and the VCD annotated all 140,857 pins
+- The routed logic equalled the RTL in all 700 cycles, and the VCD annotated all 140,051 pins
   of the design, with none left to a default activity.
-- The logic's part is 2.58 mW internal, 1.49 mW switching and 0.50 mW leakage, from the
-  kit's typical SLVT libraries.
-- The bench took 18.0 minutes and 32.6 CPU minutes, 30.7 of them in the logic's part.
+- The logic's part is 2.69 mW internal, 1.51 mW switching and 0.52 mW leakage, from the
+  kit's typical SLVT libraries. The start-up and tracking changes of that commit added
+  0.15 mW to the 4.57 mW of the CI run of 0c03420.
+- The bench took 25.7 minutes and 41.8 CPU minutes.
 
 Against the 30 mW limit and the 20 mW stretch row the margin is wide. The logic takes 93 %
 of the total, three times its plan, because only SLVT cells close its update in one REF cycle

@@ -33,29 +33,32 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | duty_cycle over ten mismatch seeds, least / largest (%) | 45 to 55 | 49.0 / 51.7 | 48.3 / 51.8 | 49.1 / 51.7 | buffer bench, schematic |
 | tdc_spacing (ps) | at most 3 | not met: 2.36 and 3.78 over seeds 1 and 2 with 8-fin trial samplers; the present samplers' seeds unresolved | not run | not run | tdc bench, schematic |
 | ten ring phases / all 20 phases, no mismatch (ps, about 1 ps numerical uncertainty) | | 1.53 / 1.87 | 1.13 / 3.03 | 2.08 / 2.99 | model bench's edge search, schematic |
-| lock_time (us) | at most 3 | 1.11 | 1.11 | 1.11 | model bench, model |
-| bandwidth (MHz) | 2 to 5 | 3.45 | 3.40 | 3.66 | model bench, model |
-| peaking (dB) | at most 2 | 1.32 | 1.34 | 1.32 | model bench, model |
-| lock_hold (loss-of-lock events) | 0 | 0 | 0 | 0 | model bench, model |
+| lock_time (us) | at most 3 | 1.12 | 1.12 | 1.12 | model bench, model |
+| bandwidth (MHz, worst of three calibrations and two walks across Nr) | 2 to 5 | 3.44 | 3.40 | 3.66 | model bench, model |
+| peaking (dB, same cases) | at most 2 | 1.33 | 1.34 | 1.33 | model bench, model |
+| lock_hold (events that take EN down in 131 hold cases: drift, steps, 108 supply ramps, Nr writes and walks) | 0 | 0 | 0 | 0 | model bench, model |
+| largest abs(phi_e) of the hold cases (UI, against the 8 UI slip threshold) | | 3.25 | 3.49 | 3.39 | model bench, model |
 | jitter (ps, estimate) | at most 5 (stretch 4) | 3.66 | 4.50 | 3.42 | model bench, model |
 | spur (dBc) | at most -35 | -54.0 | -49.6 | -48.5 | model bench, model |
 | lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0104 | 0.0135 | 0.0135 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner) |
 | model_agreement (%) | at most 20 | 6.3 | 7.2 | 4.8 | loop bench, settling run against the model |
 | ten transistor cycles: slips, sign (correction, model's) | 0, right | 0, right (0.250 UI, 0.250) | 0, right (0.200 UI, 0.200) | 0, right (0.300 UI, 0.200) | loop bench, schematic |
-| power (mW at 3.6 GHz) | at most 30 (stretch 20) | 4.94 | | | power bench, analog blocks on the schematic in lock, logic from its stock flow after global routing with a gate-level lock run's activity |
-| logic_bench (failures) | 0 | 0 | | | logic bench, RTL against the model |
+| power (mW at 3.6 GHz) | at most 30 (stretch 20) | 5.09 | | | power bench, analog blocks on the schematic in lock, logic from its stock flow after global routing with a gate-level lock run's activity |
+| logic_bench (failures, 346 cases) | 0 | 0 | | | logic bench, RTL against the model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus |
-| setup_slack (ns, worst of the flow's slow and fast corners, 5 % derate) | at least 0 | 0.208 | | | flow bench, routed logic with extracted parasitics |
-| hold_slack (ns, same corners) | at least 0 | 0.018 | | | flow bench, routed logic with extracted parasitics |
+| setup_slack (ns, worst of the flow's slow and fast corners, 5 % derate) | at least 0 | 0.130 | | | flow bench, routed logic with extracted parasitics |
+| hold_slack (ns, same corners) | at least 0 | 0.015 | | | flow bench, routed logic with extracted parasitics |
 | route_violations | 0 | 0 | | | flow bench, the flow's detailed router |
 
-All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone CI signoff run of commit 0c03420 (SIGNOFF OPEN, 39 of 40 spec items met, tdc_spacing open). The analog figures equal those of the earlier clean-clone CI run of 863cf47, whose circuits are the same. The TDC edges of runs with short and with long steps through the sampler decisions differ by up to about 1 ps (TDC design note, Time step), so the no-mismatch spacing figures move by that much from one way of running the search to another.
+All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone CI signoff run of commit 8509f11 (SIGNOFF OPEN, 39 of 40 spec items met, tdc_spacing open, faults 4 of 4). The analog figures equal those of the earlier clean-clone CI runs of 863cf47 and 0c03420, whose circuits are the same. The TDC edges of runs with short and with long steps through the sampler decisions differ by up to about 1 ps (TDC design note, Time step), so the no-mismatch spacing figures move by that much from one way of running the search to another.
 
-Power is 4.94 mW at tt, 0.37 mW of it in the analog blocks and 4.57 mW in the logic (its leakage 0.50 mW), against 30 mW and the stretch row's 20 mW ([power note](doc/power.rst)). The logic's share is three times the plan's 1.5 mW, because the flow needs SLVT cells to close the loop update in one REF cycle at the slow corner. The logic has 43,697 cells after the stock flow, and the routed block holds setup and hold at both of the flow's corners with no routing violation ([flow note](doc/flow.rst)).
+Power is 5.09 mW at tt, 0.37 mW of it in the analog blocks and 4.72 mW in the logic (its leakage 0.52 mW), against 30 mW and the stretch row's 20 mW ([power note](doc/power.rst)). The logic's share is three times the plan's 1.5 mW, because the flow needs SLVT cells to close the loop update in one REF cycle at the slow corner. The logic has 44,584 cells after the stock flow, and the routed block holds setup and hold at both of the flow's corners with no routing violation ([flow note](doc/flow.rst)).
+
+The loop logic holds lock through register writes in every state of its sequence, Nr written on consecutive edges, hops and walks across Nr, carry steps in the binary coarse bank and 35 mV supply ramps of 100 ns to 1 us at every corner ([logic note](doc/logic.rst), Tracking and Logic bench). Supply ramps too slow for the frequency aid are followed by an eightfold integral gain above 1.5 UI of phase error, which brings their worst peak from about 12 UI to 3.5 UI in the model.
 
 The margins of every row with the normal and with every wire load doubled are in the datasheet's margin table ([doc/datasheet.rst](doc/datasheet.rst), Margins) and, row by row and corner by corner, in [doc/wire_loads.rst](doc/wire_loads.rst). The block benches were also run at the four crossings of the specification's ranges (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and passives against transistors), where every gating row was met ([doc/crossings.rst](doc/crossings.rst)). The sampler and buffer benches run ten fixed mismatch seeds at every corner.
 
-The margin table, as the datasheet gives it: the corner with the least margin and the margin to the nearer bound, with the normal wire load (1x) and with every wire load doubled (2x). The 1x and 2x columns of the rows above power come from scripts/wire_loads.py on the runs it names (normal: clean-clone CI of 863cf47; doubled: signoff run -D wire_load=doubled of 7710852). The power and flow rows are from the CI run of 0c03420 at the normal wire load only. The flow extracts the logic's own wires, and no doubled run of the power bench was made.
+The margin table, as the datasheet gives it: the corner with the least margin and the margin to the nearer bound, with the normal wire load (1x) and with every wire load doubled (2x). The 1x and 2x columns of the rows above power come from scripts/wire_loads.py on the runs it names (normal: clean-clone CI of 863cf47; doubled: signoff run -D wire_load=doubled of 7710852). The power and flow rows are from the CI run of 8509f11 at the normal wire load only. The flow extracts the logic's own wires, and no doubled run of the power bench was made. The logic of 8509f11 locks one cycle later (1.116 us, 1.884 us of margin); the table was not written again for it.
 
 | Row | Limit | Worst 1x | Figure 1x | Margin 1x | Worst 2x | Figure 2x | Margin 2x |
 |---|---|---|---|---|---|---|---|
@@ -76,9 +79,9 @@ The margin table, as the datasheet gives it: the corner with the least margin an
 | model_agreement | at most 20 % | ss | 7.17 | 12.83 | tt | 8.09 | 11.91 |
 | logic_bench | at most 0 | tt | 0 | 0 | tt | 0 | 0 |
 | logic_reset | at most 0 | tt | 0 | 0 | tt | 0 | 0 |
-| power | at most 30 mW | tt | 4.938 | 25.06 | | | |
-| setup_slack | at least 0 ns | tt | 0.2077 | 0.2077 | | | |
-| hold_slack | at least 0 ns | tt | 0.0176 | 0.0176 | | | |
+| power | at most 30 mW | tt | 5.09 | 24.91 | | | |
+| setup_slack | at least 0 ns | tt | 0.1295 | 0.1295 | | | |
+| hold_slack | at least 0 ns | tt | 0.0149 | 0.0149 | | | |
 | route_violations | at most 0 | tt | 0 | 0 | | | |
 
 ![DCO tuning curves at tt, dco bench, schematic (`benches/dco.py --corner tt --plot` on commit 0c03420, run outside CI on the circuits of the signoff run)](doc/img/dco_tuning_tt.png)
@@ -89,21 +92,21 @@ The margin table, as the datasheet gives it: the corner with the least margin an
 
 The ten transistor cycles correct exactly as far as the model at tt and ss, and two TDC steps (0.10 UI) more at ff. Before the tdc samplers carried a device that gives the ring the same load in both halves of REF, the REF edge pulled the ring by 7 ps at tt and 10 ps at ss a REF cycle, and the loop corrected 0.05 UI against the model's 0.20 at tt.
 
-The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, present circuits and logic) locked to 0.0104 UI with the normal and with every wire load doubled (step mismatch against the model 18.5 and 17.2 %, about 140 CPU minutes each). doc/loop.rst has the two-run method, these runs and the CPU cost.
+The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, present circuits, logic before the start-up and tracking changes of 8509f11, which do not act in its preset-mode cycles and leave the settling run's figures unchanged) locked to 0.0104 UI with the normal and with every wire load doubled (step mismatch against the model 18.5 and 17.2 %, about 140 CPU minutes each). doc/loop.rst has the two-run method, these runs and the CPU cost.
 
 ![Lock transient at tt, whole loop on transistors (`make lock`, normal wire load, commit 7710852), schematic](doc/img/lock_transient_tt.png)
 
-![The loop logic routed by the stock OpenROAD flow, metals M3 to M7, 108 um square (flow bench of commit 0c03420 in its release run, drawn from its GDS by scripts/routed_png.py, whose flow figures equal the CI run's)](doc/img/routed_logic.png)
+![The loop logic routed by the stock OpenROAD flow, metals M3 to M7, 107 um square (flow bench in the clean-clone CI run of commit 8509f11, drawn from its GDS by scripts/routed_png.py)](doc/img/routed_logic.png)
 
 ## Release
 
-`signoff run signoff/mystic_tick.toml --release` was run once on commit 0c03420, in the clean clone of its CI run. Its last line was `SIGNOFF FAIL mystic_tick-normal (not signed off): 1 passed; failed: spec`, exit code 1, after 50 minutes. The spec check met 39 of its 40 items and failed tdc_spacing, which is open on signoff/pending and may not stand at a release. The four faults were caught. The IP is not released: the TDC's mismatch row, the benches' stand-in loads of the tdc and their CPU time stay open (signoff/pending).
+`signoff run signoff/mystic_tick.toml --release` was run once on commit 0c03420, in the clean clone of its CI run. Its last line was `SIGNOFF FAIL mystic_tick-normal (not signed off): 1 passed; failed: spec`, exit code 1, after 50 minutes. The spec check met 39 of its 40 items and failed tdc_spacing, which is open on signoff/pending and may not stand at a release. The four faults were caught. The IP is not released: the TDC's mismatch row, the benches' stand-in loads of the tdc, the junction areas of the schematics and the control lines' noise path into the DCO estimate stay open (signoff/pending). No release run was made on the later logic.
 
 ## Building and testing
 
 The project needs ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Verilog, a C++ compiler, Python 3 with its venv module (the Debian package python3-venv), the ASAP7 kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in), KLayout's Python module for the picture of the routed logic, and the sign-off command `signoff`, which judges every figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending, which CI prints.
 
-`make` and `make test` set up Python themselves. They first make a venv in build/venv with NumPy, SciPy, Matplotlib and pytest from requirements.txt, and make it again whenever that file changes (`make venv` does only this step). Every Python step and every signoff run of the Makefile finds the venv's python3 first on its PATH.
+`make test` starts every bench run of the sign-off at once (`signoff run -j 24`). Every bench but the logic's stock flow runs niced, so the flow, whose stages follow one another for about half an hour, takes the cores first. `make` and `make test` set up Python themselves. They first make a venv in build/venv with NumPy, SciPy, Matplotlib and pytest from requirements.txt, and make it again whenever that file changes (`make venv` does only this step). Every Python step and every signoff run of the Makefile finds the venv's python3 first on its PATH.
 
 ```
 make          # netlists, co-simulation libraries, and the model's lock from reset at tt with its plot
