@@ -300,7 +300,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
      - flow bench, the flow's detailed router
 
-The figures come from the clean-clone CI signoff run of commit 8509f11, except tdc_spacing (tdc bench, outside CI). The analog figures equal those of the earlier CI runs of 863cf47 and 0c03420, whose circuits are the same. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note.
+The figures come from the clean-clone CI signoff run of commit 8509f11, except tdc_spacing (tdc bench, outside CI), and the CI run of 28c8571 gave every one of them again. The analog figures equal those of the earlier CI runs of 863cf47 and 0c03420, whose circuits are the same. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note.
 
 Margins
 -------

@@ -228,7 +228,8 @@ steps never fire it.
 
 A supply ramp changes phi_e by less than AID_THR each cycle, so the aid stays silent, and
 the type-II loop's error under a frequency ramp, ``(df/dt) / wn^2``, reached 12.2 UI for
-35 mV over 200 ns at Nr 19.2 in the model at ff (R4-7, R4-15). While abs(phi_e) of the last
+35 mV over 200 ns at Nr 19.2 in the plant model on the ff law fitted to the dco bench's
+figures, a run outside the benches (Models below, R4-7, R4-15). While abs(phi_e) of the last
 cycle is above the BOOST register (1.5 UI), the integral path takes P shifted by
 ``rho_exp - 3`` in place of ``rho_exp``, eight times the integral gain, which is a
 damping of 0.35 and still a stable loop. Lock, the aid and the proportional path are

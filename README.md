@@ -50,7 +50,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | hold_slack (ns, same corners) | at least 0 | 0.015 | | | flow bench, routed logic with extracted parasitics |
 | route_violations | 0 | 0 | | | flow bench, the flow's detailed router |
 
-All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone CI signoff run of commit 8509f11 (SIGNOFF OPEN, 39 of 40 spec items met, tdc_spacing open, faults 4 of 4). The analog figures equal those of the earlier clean-clone CI runs of 863cf47 and 0c03420, whose circuits are the same. The TDC edges of runs with short and with long steps through the sampler decisions differ by up to about 1 ps (TDC design note, Time step), so the no-mismatch spacing figures move by that much from one way of running the search to another.
+All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone CI signoff run of commit 8509f11 (SIGNOFF OPEN, 39 of 40 spec items met, tdc_spacing open, faults 4 of 4). The clean-clone CI run of 28c8571, which changes only the benches' priorities and job count, gave every figure again and took 53.2 minutes on 8 cores (bench runs 43.2, faults 9.1). The analog figures equal those of the earlier clean-clone CI runs of 863cf47 and 0c03420, whose circuits are the same. The TDC edges of runs with short and with long steps through the sampler decisions differ by up to about 1 ps (TDC design note, Time step), so the no-mismatch spacing figures move by that much from one way of running the search to another.
 
 Power is 5.09 mW at tt, 0.37 mW of it in the analog blocks and 4.72 mW in the logic (its leakage 0.52 mW), against 30 mW and the stretch row's 20 mW ([power note](doc/power.rst)). The logic's share is three times the plan's 1.5 mW, because the flow needs SLVT cells to close the loop update in one REF cycle at the slow corner. The logic has 44,584 cells after the stock flow, and the routed block holds setup and hold at both of the flow's corners with no routing violation ([flow note](doc/flow.rst)).
 
