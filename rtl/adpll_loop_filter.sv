@@ -1,5 +1,4 @@
-// Loop filter in track: phase error, PI filter with the frequency aid and the boost, band
-// steps, sigma-delta, lock detector and the band-table learn.
+// Loop filter of the track state, from the phase error to the DCO codes and lock.
 
 module adpll_loop_filter
   import adpll_pkg::*;

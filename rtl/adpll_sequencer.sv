@@ -1,5 +1,4 @@
-// Start-up sequencer: band search, band table, gain normalisation, preset and table fill,
-// then the gain updates of track and the restarts.
+// Start-up sequence of the loop, with the gain updates and restarts of track.
 
 module adpll_sequencer
   import adpll_pkg::*;
