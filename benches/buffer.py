@@ -31,13 +31,13 @@ RING_CAP = {
 # the transient stopped on a too small timestep at ff.
 PARTS = """
 .subckt ring_stage a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=4
-Np y a vdd vdd pmos_lvt l=20n nfin=4
+Nn y a vss vss nmos_lvt l=20n nfin=4 {j4}
+Np y a vdd vdd pmos_lvt l=20n nfin=4 {j4}
 Cload y vss {ring_cap*cap_scale}
 .ends
 .subckt dummy_input a vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=2
-Np y a vdd vdd pmos_lvt l=20n nfin=2
+Nn y a vss vss nmos_lvt l=20n nfin=2 {j2}
+Np y a vdd vdd pmos_lvt l=20n nfin=2 {j2}
 Cnext y vss {1f*cap_scale}
 .ends
 """
@@ -45,7 +45,8 @@ Cnext y vss {1f*cap_scale}
 
 def ring_deck(ring_cap, stop, step, enable_source):
     nodes = ["p0", "p1", "p2", "p3", "p4"]
-    lines = [PARTS, f".param ring_cap={ring_cap:.5g}", "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}"]
+    parts = PARTS.replace("{j4}", spice.junctions(4)).replace("{j2}", spice.junctions(2))
+    lines = [parts, f".param ring_cap={ring_cap:.5g}", "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}"]
     for index, node in enumerate(nodes):
         lines.append(f"xring{index} {node} {nodes[(index + 1) % 5]} vdd 0 ring_stage")
         lines.append(f"cwire_{node} {node} 0 {{cwire*cap_scale}}")

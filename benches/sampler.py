@@ -49,8 +49,8 @@ rref ref_source ref_in 1k
 cw_ref_in ref_in 0 {{cwire*cap_scale}}
 xref vdd 0 ref_in refb ref_buffer
 cw_refb refb 0 {{cwire*cap_scale}}
-Ntdc_n tdc_load refb 0 0 nmos_lvt l=20n nfin=40
-Ntdc_p tdc_load refb vdd vdd pmos_lvt l=20n nfin=20
+Ntdc_n tdc_load refb 0 0 nmos_lvt l=20n nfin=40 {junctions_40}
+Ntdc_p tdc_load refb vdd vdd pmos_lvt l=20n nfin=20 {junctions_20}
 cw_tdc_load tdc_load 0 {{cwire*cap_scale}}
 .options method=trap
 """
@@ -75,7 +75,7 @@ def loads():
 
 def circuit(period, ref_delay, ref_high, ref_period):
     edge = 0.15 * period
-    return CIRCUIT.format(first=FIRST_EDGE, edge=edge, high=period / 2 - edge, period=period,
+    return CIRCUIT.format(junctions_40=spice.junctions(40), junctions_20=spice.junctions(20), first=FIRST_EDGE, edge=edge, high=period / 2 - edge, period=period,
                           loads=loads(), ref_delay=ref_delay, ref_high=ref_high,
                           ref_period=ref_period)
 

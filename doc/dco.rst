@@ -52,6 +52,12 @@ The cell holds 125 FinFETs of its own and 71 kit inverters (142 FinFETs). The
 ring is not starved, because the supply power at 3.6 GHz is about 0.15 mW
 against a 3 mW budget.
 
+Every FinFET carries source and drain junctions by the rule of spice/junctions.spice
+(each side an unshared diffusion nfin x 27 nm wide and 34 nm long). The measured band
+figures below were made before the rule. A signoff run of the dco bench at ss with the
+rule (``signoff sim signoff/mystic_tick.toml dco --corner ss``, schematic) gave 1.742 and
+5.252 GHz of reach, 65.64 % least overlap and 22.05 codes of spacing.
+
 Every internal net (control lines and dummy outputs) carries one
 {cwire*cap_scale} wire load. The ring nodes and inputs are ports and take their
 wire load from the level above.

@@ -207,7 +207,7 @@ Three reviewers read the logic, the model and noise, and the circuits, and ran t
      - The kit's cards default the junction areas and perimeters to zero, so no drain or source junction is simulated.
      - serious
      - One stated rule gives every FinFET its junction areas and perimeters, and every row is rerun.
-     - Open. The oscillator work covers it, and signoff/pending lists it (junction-areas).
+     - Every FinFET of the cells, of the kit inverter's copy and of the benches' own devices carries the rule of spice/junctions.spice. A test deck reads one ring device's and one kit device's drain capacitance against the rule (tests/test_junctions.py), and every row is rerun by CI.
    * - R4-12
      - With an extra register stage the aid's one-cycle block would let it fire back.
      - serious

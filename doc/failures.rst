@@ -66,6 +66,11 @@ DCO
 - **Codes with FC[6] set still run 100 to 540 ppm slow after 1.5 laps at ff,** which moved the ff overlap from 60.7 to 58.8 %. With 2.5 laps the worst ff pair reads 60.6 % again, at a third more CPU time. The bench keeps 1.5 laps and the figure stays far inside its limit.
 - **The ff overlap read 1.2 % low.** On a 4 ps step the lap period of a 3.4 GHz band wobbles by about 200 ppm with the time grid's phase, half a fine code. The dco bench runs codes in range on a 3 ps step (about 40 ppm).
 
+Junctions
+---------
+
+- **No drain or source junction was simulated.** The kit's BSIM-CMG cards give no junction geometry and the model's instance defaults are zero, so every FinFET ran without its junction capacitance (a 4-fin drain at 0.7 V read 0.045 fF). One rule now gives every device its areas and perimeters from the kit's 27 nm fin pitch and 54 nm gate pitch (spice/junctions.spice), and the same 4-fin drain reads 0.166 fF. At ss the top band fell from 5.83 to 5.25 GHz.
+
 Counter and samplers
 --------------------
 

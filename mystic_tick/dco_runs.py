@@ -108,8 +108,8 @@ def deck(header, netlist, codes, windows, names):
         lines.append(f"xtdc{node} 0 vddl p{node} t{node} INVx1_ASAP7_75t_R")
         lines.append(f"ct{node} t{node} 0 {{cwire*cap_scale}}")
     for name in ("ckv", "out"):
-        lines.append(f"N{name}p {name} p0 vddl vddl pmos_lvt l=20n nfin=2")
-        lines.append(f"N{name}n {name} p0 0 0 nmos_lvt l=20n nfin=2")
+        lines.append(f"N{name}p {name} p0 vddl vddl pmos_lvt l=20n nfin=2 {spice.junctions(2)}")
+        lines.append(f"N{name}n {name} p0 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}")
         lines.append(f"c{name} {name} 0 {{cwire*cap_scale}}")
 
     lines += [

@@ -65,8 +65,15 @@ def header_text(corner=None):
         f".param vdd={c['vdd']}",
         f".param cap_scale={c['cap_scale']}",
         f'.include "{ROOT}/spice/wire_load_{wire_load()}.spice"',
+        f'.include "{ROOT}/spice/junctions.spice"',
         "",
     ])
+
+
+def junctions(fins):
+    """Source and drain junction parameters of a FinFET, by the rule of spice/junctions.spice."""
+    return (f"asej='junction_area({fins} )' adej='junction_area({fins} )' "
+            f"psej='junction_perimeter({fins} )' pdej='junction_perimeter({fins} )'")
 
 
 def netlist_text(cells):

@@ -184,8 +184,8 @@ def deck(header, netlist, vdd, band, starts, high, stop, step, vm_start, delays)
     ring_loads = "\n".join(f"cw_p{i} P{i} 0 {{cwire*cap_scale}}" for i in range(5))
     # P0 also drives the ckv_buffer and out_buffer inputs; P1 to P4 carry dummies inside the dco
     p0_loads = "\n".join(
-        f"N{name}p {name} P0 VDD VDD pmos_lvt l=20n nfin=2\n"
-        f"N{name}n {name} P0 0 0 nmos_lvt l=20n nfin=2\n"
+        f"N{name}p {name} P0 VDD VDD pmos_lvt l=20n nfin=2 {spice.junctions(2)}\n"
+        f"N{name}n {name} P0 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}\n"
         f"cw_{name} {name} 0 {{cwire*cap_scale}}" for name in ("ckv", "out"))
     logic_inputs = "\n".join(
         f"xlt{i} 0 VDD T{i} TL{i} INVx1_ASAP7_75t_R\n"

@@ -14,7 +14,15 @@ def extract(netlist, cell):
     block = text[start:end if end > 0 else None]
     # OSDI devices must start with N, and BSIM-CMG takes nfin, not W
     block = re.sub(r"^M(\S+)", r"NM\1", block, flags=re.M)
-    return re.sub(r" W=\S+", "", block) + "\n"
+    block = re.sub(r" W=\S+", "", block)
+    # the junction rule of spice/junctions.spice, as the project's symbols write it
+    return re.sub(r"(?m)^(NM\S+ .*?\bnfin=(\d+))", junctions, block) + "\n"
+
+
+def junctions(match):
+    fins = match.group(2)
+    return (f"{match.group(1)} asej='junction_area({fins} )' adej='junction_area({fins} )' "
+            f"psej='junction_perimeter({fins} )' pdej='junction_perimeter({fins} )'")
 
 
 if __name__ == "__main__":

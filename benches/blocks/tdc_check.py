@@ -30,8 +30,8 @@ def deck(corner, ref_period, samples, seed=None):
     # At ff and -40 C the step collapses on REF_IN after its edge unless it is held at 2 ps.
     step = 2e-12 if corner == "ff" else 1 / 3.6e9 / 60
     ring = "\n".join(
-        f"nrn{i} P{(i + 1) % 5} P{i} 0 0 nmos_lvt l=20n nfin=4\n"
-        f"nrp{i} P{(i + 1) % 5} P{i} VDD VDD pmos_lvt l=20n nfin=4\n"
+        f"nrn{i} P{(i + 1) % 5} P{i} 0 0 nmos_lvt l=20n nfin=4 {spice.junctions(4)}\n"
+        f"nrp{i} P{(i + 1) % 5} P{i} VDD VDD pmos_lvt l=20n nfin=4 {spice.junctions(4)}\n"
         f"cring{i} P{i} 0 {{{RING_LOAD}*cap_scale}}" for i in range(5))
     counter_clocks = "\n".join(
         f"xcs{i} 0 VDD REF_B CSK{i} INVx1_ASAP7_75t_R\ncw_csk{i} CSK{i} 0 {{cwire*cap_scale}}"

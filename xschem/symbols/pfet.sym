@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=pmos
-format="@spiceprefix@name @pinlist @model l=@l nfin=@nfin @extra"
+format="@spiceprefix@name @pinlist @model l=@l nfin=@nfin asej='junction_area(@nfin )' adej='junction_area(@nfin )' psej='junction_perimeter(@nfin )' pdej='junction_perimeter(@nfin )' @extra"
 template="name=N1 model=pmos_lvt l=20n nfin=1 extra=\"\""}
 V {}
 S {}
