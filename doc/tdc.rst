@@ -78,7 +78,7 @@ OUTP.
 ===================  ===========  ===========  ====================================================
 Device               Flavour      Fins, L      Reason
 ===================  ===========  ===========  ====================================================
-NTAIL                nmos lvt     4, 20 nm     fast tail turn-on for a narrow aperture
+NTAIL                nmos lvt     8, 20 nm     fast tail turn-on, an early aperture after REF_B
 NINP, NINN           nmos lvt     2, 20 nm     gm above mid-rail
 NPINN, NPINP         pmos slvt    2, 20 nm     gm for crossings near ground
 NBYP                 nmos lvt     1, 20 nm     discharge path when both inputs are off
@@ -97,9 +97,9 @@ NDUMP, NDUMN         nmos rvt     1, 20 nm     drain and source on TAIL, the sam
 ==================  ===========  ===========  =====================================================
 Clock buffers (tdc) Flavour      Fins, L      Reason
 ==================  ===========  ===========  =====================================================
-NCTP1, NCTN1        lvt          6, 20 nm     threshold group, fast first stage
+NCTP1, NCTN1        lvt          24, 20 nm    threshold group, first stage large for an early aperture
 NCTP2, NCTN2        lvt          16, 20 nm    drives five tails and precharge devices (CKT)
-NCXP1, NCXN1        lvt          3, 20 nm     crossing group, weaker first stage for the skew
+NCXP1, NCXN1        lvt          5, 20 nm     crossing group, weaker first stage for the skew
 NCXP2, NCXN2        lvt          20, 20 nm    drives five tails and precharge devices (CKX)
 ==================  ===========  ===========  =====================================================
 

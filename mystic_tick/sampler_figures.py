@@ -274,8 +274,9 @@ def switch_margins(theta, cr, cn):
 
 # TDC APERTURE
 # Decision delay of the tdc after REF_B's 50 % crossing in ps, from Ring-phase TDC and
-# reference buffer, Measured figures. The sampler bench does not simulate the tdc.
-APERTURE_PS = {"tt": 14.5, "ss": 23.1, "ff": 8.1}
+# reference buffer, Measured figures (the mean aperture of the model bench's edge search).
+# The sampler bench does not simulate the tdc, so these follow every change of its timing.
+APERTURE_PS = {"tt": 15.7, "ss": 25.6, "ff": 10.1}
 
 # In REF every code switch falls the aperture earlier than in the bench
 APERTURE_SIGN = dict(cr_settle=-1, cn_valid=-1, cr_hold=1)

@@ -259,13 +259,13 @@ C {lab_pin.sym} 1600 1170 0 1 {name=m123 lab=VMT4}
 C {lab_pin.sym} 1600 1230 0 1 {name=m124 lab=VSS}
 T {SAMPLER CLOCKS} 2200 -120 0 0 0.3 0.3 {}
 T {The crossing samplers decide about 5 ps later than the threshold samplers, because their inputs cross near a rail. Each group gets its own clock buffer, and the crossing group's is slower by about that much.} 2200 -90 0 0 0.2 0.2 {}
-C {pfet.sym} 2200 0 0 0 {name=NCTP1 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 2200 0 0 0 {name=NCTP1 model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2220 -30 0 1 {name=kNCTP1d lab=CKTB}
 C {lab_pin.sym} 2180 0 0 0 {name=kNCTP1g lab=REF_B}
 C {lab_pin.sym} 2220 30 0 1 {name=kNCTP1s lab=VDD}
 C {lab_pin.sym} 2220 0 0 1 {name=kNCTP1b lab=VDD}
-T {6 fins: threshold group, fast first stage} 2260 -20 0 0 0.2 0.2 {}
-C {nfet.sym} 2200 100 0 0 {name=NCTN1 model=nmos_lvt l=20n nfin=6}
+T {32 fins: threshold group first stage, large so that the samplers decide soon after REF_B and the switch margins keep the TDC delay} 2260 -20 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 100 0 0 {name=NCTN1 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2220 70 0 1 {name=kNCTN1d lab=CKTB}
 C {lab_pin.sym} 2180 100 0 0 {name=kNCTN1g lab=REF_B}
 C {lab_pin.sym} 2220 130 0 1 {name=kNCTN1s lab=VSS}
@@ -281,13 +281,13 @@ C {lab_pin.sym} 2520 70 0 1 {name=kNCTN2d lab=CKT}
 C {lab_pin.sym} 2480 100 0 0 {name=kNCTN2g lab=CKTB}
 C {lab_pin.sym} 2520 130 0 1 {name=kNCTN2s lab=VSS}
 C {lab_pin.sym} 2520 100 0 1 {name=kNCTN2b lab=VSS}
-C {pfet.sym} 2200 300 0 0 {name=NCXP1 model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 2200 300 0 0 {name=NCXP1 model=pmos_lvt l=20n nfin=7}
 C {lab_pin.sym} 2220 270 0 1 {name=kNCXP1d lab=CKXB}
 C {lab_pin.sym} 2180 300 0 0 {name=kNCXP1g lab=REF_B}
 C {lab_pin.sym} 2220 330 0 1 {name=kNCXP1s lab=VDD}
 C {lab_pin.sym} 2220 300 0 1 {name=kNCXP1b lab=VDD}
-T {3 fins: crossing group, a weaker first stage sets the extra delay} 2260 280 0 0 0.2 0.2 {}
-C {nfet.sym} 2200 400 0 0 {name=NCXN1 model=nmos_lvt l=20n nfin=3}
+T {7 fins: crossing group, a weaker first stage sets the extra delay} 2260 280 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 400 0 0 {name=NCXN1 model=nmos_lvt l=20n nfin=7}
 C {lab_pin.sym} 2220 370 0 1 {name=kNCXN1d lab=CKXB}
 C {lab_pin.sym} 2180 400 0 0 {name=kNCXN1g lab=REF_B}
 C {lab_pin.sym} 2220 430 0 1 {name=kNCXN1s lab=VSS}

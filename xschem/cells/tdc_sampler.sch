@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {nfet.sym} 0 600 0 0 {name=NTAIL model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 0 600 0 0 {name=NTAIL model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 20 570 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 600 0 0 {name=l2 lab=CK}
 C {lab_pin.sym} 20 630 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l4 lab=VSS}
-T {4 fins: fast tail turn-on for a narrow aperture} 60 580 0 0 0.2 0.2 {}
+T {8 fins: fast tail turn-on, so the samplers decide soon after REF_B} 60 580 0 0 0.2 0.2 {}
 C {nfet.sym} -300 450 0 0 {name=NINP model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -280 420 0 1 {name=l5 lab=SP}
 C {lab_pin.sym} -320 450 0 0 {name=l6 lab=INP}
