@@ -52,6 +52,7 @@ TDC
 - **Band 71 at ff stopped about 89 ps into the plain start-up** of the edge search. The breakpoints also cover 40 to 160 ps of every start-up.
 - **The ten timing REF edges sat on one phase at ff.** At 1.105 periods apart, the ff period (0.43 % longer than the guess) put all ten within 0.004 UI of one phase, so the first aperture was 2 ps off and the loop bench's three rounds left five edges with 10 ps brackets. They are now 1.11 periods apart, which leaves no gap wider than 0.013 UI at any corner.
 - **A largest step of a thirtieth of a period (9.3 ps)** stopped the tt start-up of the edge search after 1.5 CPU seconds, so it stays at a sixtieth.
+- **With junctions the TDC decided 35 ps after REF_B at ss.** Every edge of the model bench's search sat 0.07 to 0.13 UI early (edge 12 at -0.126 UI), past the model's check of 1/8 UI, and the loop bench stopped at ss. The clock buffers took 17 ps of it and the StrongARM's integration the rest. The sampler bench still subtracted the 23.1 ps measured before the junctions, so it printed a switch margin of 0.027 UI at ss where the true delay gave about -0.004 UI over the seeds. The threshold group's first stage grew from 6 to 32 fins, the crossing group's from 3 to 7, and the sampler tails from 4 to 8 fins, which brings the aperture to 15.7, 25.6 and 10.1 ps at tt, ss and ff (edge searches outside CI on commit 0e726fe, schematic). The sampler bench's table of delays now holds these figures.
 - **First-round REF edges landed up to 15 ps off**, because the REF_B delay and the ring's kick at each REF edge were guessed. The timing run now ends with ten REF edges that measure both, and the aperture, which moved by 9 to 16 ps with the group clock buffers.
 
 DCO
