@@ -7,7 +7,10 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 XSCHEM ?= xschem
 NETLIST_DIR := build/netlist
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
-NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS))) $(NETLIST_DIR)/INVx1_ASAP7_75t_R.spice
+# kit cells copied from the kit's netlist, as the benches and the dco instantiate them
+KIT_CELLS := INVx1_ASAP7_75t_R INVx4_ASAP7_75t_R
+KIT_NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(KIT_CELLS)))
+NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS))) $(KIT_NETLISTS)
 KIT_NETLIST := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 
 # normal or doubled, as the [vars] entry wire_load of signoff/mystic_tick.toml
@@ -45,9 +48,9 @@ $(NETLIST_DIR)/%.spice: xschem/cells/%.sch $(wildcard xschem/cells/*.sch xschem/
 	  -o $(NETLIST_DIR) -N $*.spice $<
 	@test -s $@
 
-$(NETLIST_DIR)/INVx1_ASAP7_75t_R.spice: scripts/kit_cell.py | $(VENV_STAMP)
+$(KIT_NETLISTS): $(NETLIST_DIR)/%.spice: scripts/kit_cell.py | $(VENV_STAMP)
 	@mkdir -p $(NETLIST_DIR)
-	$(PYTHON) scripts/kit_cell.py $(KIT_NETLIST) INVx1_ASAP7_75t_R $@
+	$(PYTHON) scripts/kit_cell.py $(KIT_NETLIST) $* $@
 
 # TESTS
 # signoff starts the bench runs in the order of the specification's rows, the flow last, so

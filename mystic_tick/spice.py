@@ -77,17 +77,28 @@ def junctions(fins):
 
 
 def netlist_text(cells):
-    """The cells' netlists: signoff's under a run, else the built ones and the kit inverter."""
+    """The cells' netlists: signoff's under a run, else the built ones.
+
+    Outside signoff the kit cells that a listed cell places come along, so a bench that names
+    the dco need not know which kit drivers it holds.
+    """
     path = os.environ.get("SIGNOFF_NETLIST")
     if path:
         return Path(path).read_text() + "\n"
-    lines = []
-    for cell in cells:
+    wanted, lines = list(cells), []
+    for cell in wanted:
         built = ROOT / "build" / "netlist" / f"{cell}.spice"
         if not built.exists():
             raise SimulationError(f"no netlist for cell {cell}: run make netlists")
         lines.append(f'.include "{built}"')
+        wanted += [kit for kit in kit_cells(built.read_text()) if kit not in wanted]
     return "\n".join(lines) + "\n"
+
+
+def kit_cells(text):
+    """Names of the kit cells that the subcircuit instances of a netlist place, in order."""
+    names = re.findall(r"(?im)^x\S*\s.*?\s(\w+_ASAP7_75t_[RLS]+)\s*$", text)
+    return list(dict.fromkeys(names))
 
 
 def expand(netlist):

@@ -48,6 +48,47 @@ def test_breakpoint_source_needs_times_after_zero():
             spice.breakpoint_lines(times)
 
 
+# KIT CELLS OF A CELL
+def test_kit_cells_are_read_from_instances_in_order():
+    text = ("* XC9 VSS VDD A Y INVx8_ASAP7_75t_R\n"
+            "XF0 VSS VDD FF[0] CF0 INVx4_ASAP7_75t_R\n"
+            "NNF0 CF0 P[0] CF0 VSS nmos_lvt l=30n nfin=4\n"
+            "xtdc0 0 vddl p0 t0 INVx1_ASAP7_75t_R\n"
+            "XF1 VSS VDD FF[1] CF1 INVx4_ASAP7_75t_R  \n"
+            "xsmp vdd 0 refb ckv counter_sampler\n")
+    assert spice.kit_cells(text) == ["INVx4_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
+    assert spice.kit_cells("NM0 d g VSS VSS nmos_rvt nfin=3\n") == []
+
+
+def place_netlists(root, files):
+    folder = root / "build" / "netlist"
+    folder.mkdir(parents=True)
+    for name, text in files.items():
+        (folder / f"{name}.spice").write_text(text)
+    return folder
+
+
+def test_a_cell_brings_its_kit_drivers_once(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    folder = place_netlists(tmp_path, {
+        "dco": ".subckt dco a y\nXC0 0 1 a m INVx4_ASAP7_75t_R\nXC1 0 1 m y INVx4_ASAP7_75t_R\n.ends\n",
+        "INVx4_ASAP7_75t_R": ".subckt INVx4_ASAP7_75t_R VSS VDD A Y\n.ends\n",
+        "INVx1_ASAP7_75t_R": ".subckt INVx1_ASAP7_75t_R VSS VDD A Y\n.ends\n"})
+    for cells in (["dco", "INVx1_ASAP7_75t_R"], ["INVx1_ASAP7_75t_R", "dco", "INVx4_ASAP7_75t_R"]):
+        included = [line.split('"')[1] for line in spice.netlist_text(cells).splitlines()]
+        assert sorted(included) == sorted(str(folder / f"{name}.spice") for name in
+                                          ("dco", "INVx1_ASAP7_75t_R", "INVx4_ASAP7_75t_R"))
+
+
+def test_a_missing_kit_driver_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    place_netlists(tmp_path, {"dco": ".subckt dco a y\nXC0 0 1 a y INVx4_ASAP7_75t_R\n.ends\n"})
+    with pytest.raises(spice.SimulationError, match="INVx4_ASAP7_75t_R"):
+        spice.netlist_text(["dco"])
+
+
 def test_wire_load_choice_picks_its_own_file(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("WIRE_LOAD", raising=False)
