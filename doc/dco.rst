@@ -7,7 +7,7 @@ Design
 The DCO is a five-stage ring of plain lvt inverters. Every ring node carries
 the same coarse load bank and one fifth of the fine bank, and every bank bit is
 an nmos_lvt varactor whose gate sits on a ring node and whose source and drain
-are tied to a control line. A kit inverter (INVx1_ASAP7_75t_R) turns each FC or
+are tied to a control line. A kit inverter (INVx4_ASAP7_75t_R) turns each FC or
 FF bit into its control line, so a 1 on the input pulls the control line low.
 The varactor channel then inverts while the ring node is high and adds its gate
 capacitance. With the control line at VDD the channel never forms and only the
@@ -18,6 +18,14 @@ capacitance of a 20 nm device, so a short varactor only swings its load by a
 factor of two. The coarse varactors are drawn with a 140 nm channel, which
 raises the inversion part against the fixed fringe part and gives the 3.8 to 1
 band range. The fine varactors are short (30 nm) to keep the fine step small.
+
+The ring, both banks and the drivers are four times the first sizing (a 12-fin
+ring, 1-fin units and INVx1 drivers). Current and capacitance grew together on
+every node, so the ring's noise fell by about 6 dB at the same frequency, and
+the band law kept its spacing and fine step. Only the loads that the cell does
+not own stayed as they were (the tdc on every node, the buffers on P0, the
+dummies and the wire loads). They are now a smaller share of each node, so the
+bands moved up, by about 4 % at the slow end and 14 % at the fast end.
 
 A series switch with a floating mid node was tried first and dropped. Every
 internal net carries a wire load, and on the small bits that load sits in
@@ -38,25 +46,32 @@ P[4:0]                inout  ring nodes, P(i+1) is the inverse of P(i) one stage
 Sizes
 -----
 
-==================  ===============  =====  ===================================================
-Devices             Model            L      Fins and reason
-==================  ===============  =====  ===================================================
-ring, 5 x 2         nmos/pmos_lvt    40 nm  12 per side, reaches the 7.5 GHz top band with all loads
-coarse bit b, 5 x   nmos_lvt         140 nm 2^b per node, binary weight
-fine bit j          nmos_lvt         30 nm  1, sets the fine step near 1.5 MHz at 3.6 GHz
-dummy inputs, 8 x 2 nmos/pmos_lvt    20 nm  2, copies of the ckv_buffer and out_buffer inputs on P1 to P4
-control drivers     INVx1_ASAP7_75t_R kit   one per FC and FF bit, 71 in all
-==================  ===============  =====  ===================================================
+===================  =================  ======  ==============================================================
+Devices              Model              L       Fins and reason
+===================  =================  ======  ==============================================================
+ring, 5 x 2          nmos/pmos_lvt      40 nm   48 per side, four times the first ring for 6 dB less phase
+                                                noise. Twice the minimum length against flicker noise
+coarse bit b, 5 x    nmos_lvt           140 nm  4 x 2^b per node, binary weight. Four times the first bank, so
+                                                the band spacing in fine codes holds
+fine bit j           nmos_lvt           30 nm   4, four times the first unit, so the fine step stays near
+                                                1.5 MHz at 3.6 GHz
+dummy inputs, 8 x 2  nmos/pmos_lvt      20 nm   2 (3 on the ckv copy's nmos), copies of the ckv_buffer and
+                                                out_buffer inputs on P1 to P4, unchanged
+control drivers      INVx4_ASAP7_75t_R  kit     one per FC and FF bit, 71 in all. Four times INVx1, so a
+                                                line's bounce and noise voltage fall as its bank grows
+===================  =================  ======  ==============================================================
 
-The cell holds 125 FinFETs of its own and 71 kit inverters (142 FinFETs). The
-ring is not starved, because the supply power at 3.6 GHz is about 0.15 mW
-against a 3 mW budget.
+A control line tunes the ring by the share of the node that its varactors hold,
+which the common factor leaves unchanged. Its driver's output conductance grew by
+four, so the thermal noise that the driver puts on the line, and the frequency
+noise that the line passes to the ring, fell by 6 dB with the ring's own.
+
+The cell holds 125 FinFETs of its own and 71 kit inverters (568 FinFETs). The
+ring is not starved. Its supply power at 3.6 GHz is 0.59 mW at tt (0.35 mW at
+ss and 1.01 mW at ff) against a 3 mW budget, where the first ring drew 0.15 mW.
 
 Every FinFET carries source and drain junctions by the rule of spice/junctions.spice
-(each side an unshared diffusion nfin x 27 nm wide and 34 nm long). The measured band
-figures below were made before the rule. A signoff run of the dco bench at ss with the
-rule (``signoff sim signoff/mystic_tick.toml dco --corner ss``, schematic) gave 1.742 and
-5.252 GHz of reach, 65.64 % least overlap and 22.05 codes of spacing.
+(each side an unshared diffusion nfin x 27 nm wide and 34 nm long).
 
 Every internal net (control lines and dummy outputs) carries one
 {cwire*cap_scale} wire load. The ring nodes and inputs are ports and take their
@@ -74,12 +89,105 @@ neighbouring bands overlap by about two thirds.
 Measured band figures
 ---------------------
 
+The figures below come from ``signoff sim signoff/mystic_tick.toml dco --corner
+<corner>`` on the schematic netlists with the junction rule, with the tdc load
+on each node stood in by the input of one kit inverter. The first ring is the
+run of commit 33f4f2c and the four-times ring the run of commit 68cbf98, both
+on this machine with the bench's four workers held to two cores.
+
+=============================  ===============  ===============  ===============  =========
+Figure (first / four times)    tt               ss               ff               Limit
+=============================  ===============  ===============  ===============  =========
+reach_low_ghz                  2.092 / 2.174    1.742 / 1.825    2.342 / 2.414    <= 3.2
+reach_high_ghz                 7.333 / 8.371    5.252 / 6.031    10.005 / 11.373  >= 4.8
+overlap_min_pct                63.86 / 63.50    65.64 / 65.53    62.02 / 61.64    >= 30
+center_spacing_codes           23.13 / 23.31    22.05 / 22.11    24.30 / 24.49    <= 32
+fine step at 3.6 GHz (MHz)     1.516 / 1.501    1.780 / 1.753    1.382 / 1.374    < 2
+bands reaching 3.2 to 4.8 GHz  42 / 42          38 / 38          44 / 43
+DCO supply power (mW)          0.152 / 0.590    0.094 / 0.354    0.257 / 1.009
+law_residual_codes             0.09 / 0.17      0.23 / 0.11      0.09 / 0.31
+codes run                      37 / 28          29 / 27          28 / 32
+CPU minutes                    1.29 / 3.28      0.89 / 3.28      0.95 / 3.91
+=============================  ===============  ===============  ===============  =========
+
+Every row keeps its limit with a wide margin at every corner. The fine step,
+the least overlap and the spacing move by less than the scatter of one pair
+(about 0.4 codes and 1 %), as the common factor intends. The power grew by 3.8
+to 3.9 times.
+
+The fast end gained 1.04, 0.78 and 1.37 GHz of margin, and the slow end lost
+0.08, 0.08 and 0.07 GHz of its 1.1, 1.46 and 0.86 GHz. Keeping the fine step
+and the spacing fixes the fine unit, the coarse unit and the ring current, so
+the slow end can only come back by a constant load on every node (an always-on
+varactor, for instance). That load lowers the fast end by the same share or
+more. With the period linear in load, a constant load of about nine coarse LSBs
+(the need at ss) would bring reach_low back to the first ring's at every corner
+and take reach_high to about 7.0, 5.21 and 9.1 GHz, below the first ring's at
+every corner. This was not run. The four-times ring keeps the larger margin at
+the tight end (ss, 4.8 GHz).
+
+The fastest band at tt now lies at 8.37 GHz, above the 7.5 GHz of the first
+ring and above the 7.75 GHz up to which the 5-bit count is unambiguous. The
+band search takes a trial count below that of a band already found too slow as
+too fast, and its trials stay near Nr, as at ff, where the first ring already
+reached 10 GHz.
+
+The power is taken from the DCO supply at the measured code nearest 3.6 GHz.
+
+.. image:: img/dco_tuning_tt.png
+
+The plot comes from ``python3 benches/dco.py --corner tt --folder
+build/dev/dco/tt --workers 2 --plot doc/img/dco_tuning_tt.png`` at commit
+68cbf98, outside signoff.
+
+Phase noise
+-----------
+
+The model bench estimates the ring's phase noise from the impulse sensitivity
+function of charge kicks and the ``.noise`` of the stage that drives P0, in
+block runs of the schematic analog top. These are estimates from simulated
+sensitivities and device noise, not measurements. The runs are ``signoff sim
+signoff/mystic_tick.toml model --corner tt`` at commits 33f4f2c and 68cbf98.
+The kick charge grew with the ring (0.4 to 1.6 fC), so it stays the same share of
+the node's charge swing.
+
+=============================  ===============  ===============
+Model bench at tt              first ring       four times
+=============================  ===============  ===============
+ring band, fine code, GHz      52, 38, 3.592    59, 30, 3.600
+isf_gamma_rms_rad_per_fc       0.0397           0.0099
+dco_l_1mhz_dbc                 -87.4            -93.3
+dco_l_10mhz_dbc                -107.4           -113.4
+dco_flicker_corner_khz         15.4             16.5
+jitter_dco_ps                  2.24             1.11
+jitter_tdc_ps                  3.02             2.97
+jitter_ps                      3.77             3.18
+FOM at 1 MHz (dB)              -166.7           -166.7
+=============================  ===============  ===============
+
+L(1 MHz) fell by 5.9 dB and the FOM stayed where it was, as a pure scaling should.
+The plan's -90 dBc/Hz is now met at tt. The FOM takes the power from the dco
+bench at 3.6 GHz. The model bench was not run at ss or ff for the four-times
+ring.
+
+The same runs measure the tdc's edges on the ring. The nominal spacing error
+of the ten ring phases rose from 0.34 to 1.71 ps and that of all 20 phases from
+2.60 to 3.36 ps. The samplers now place the ring's rising edges about 1.1 ps
+earlier than its falling edges, where on the first ring the two means sat 0.1 ps
+apart. P0's edges themselves did not change (20 to 80 %
+rise 31.5 and 31.6 ps, fall 23.9 and 24.2 ps at 3.6 GHz in the reference ring
+runs). The tdc bench under mismatch (row tdc_spacing) was not run.
+
+Bench method (first ring, before the junction rule)
+----------------------------------------------------
+
 The figures below come from ``python3 benches/dco.py --corner <corner>
---folder build/dev/dco/<corner> --workers 2`` on the schematic netlist,
+--folder build/dev/dco/<corner> --workers 2`` on the schematic netlist of the
+12-fin ring before the junction rule,
 outside signoff, with the tdc load on each node stood in by the input of one
 kit inverter. The earlier column is the earlier bench, which measured every
 band reaching the range at fine codes 0, 16, 48 and 63 on a 4 ps step, also
-run outside signoff. The plot comes from a signoff run of that earlier bench at tt.
+run outside signoff.
 
 =============================  ===============  ===============  ===============  =========
 Figure (earlier / now)         tt               ss               ff               Limit
@@ -112,11 +220,8 @@ also took bands 79 and 80 and gave them 59.9 % and 25.65 codes. The ff band coun
 on 4 ps, +460 ppm on 3 ps, +200 ppm on 2.5 ps), which lifts fine code 0 of band
 87 from 3.1986 GHz to just above 3.2 GHz.
 
-The power is taken from the DCO supply at the measured code nearest 3.6 GHz.
-The ss corner is about 1.39 times slower than typical and the ff corner about
-1.35 times faster, so both reach figures keep a wide margin.
-
-.. image:: img/dco_tuning_tt.png
+The ss corner was about 1.39 times slower than typical and the ff corner about
+1.35 times faster.
 
 Bench
 -----
@@ -158,45 +263,49 @@ fine codes r.m.s. at tt. The band centre is the mean of codes 16 and 48 as befor
 If a measured centre lies more than one fine code off the law, the law is not
 trusted, and every band of the span runs at fine codes 0 and 63 with every
 neighbour pair counted. The largest offset is printed as
-``law_residual_codes``. It was 0.30, 0.26 and 0.24 fine codes at tt, ss and
-ff, about the code-to-code scatter of the runs. On the earlier
+``law_residual_codes``. It was 0.17, 0.11 and 0.31 fine codes at tt, ss and
+ff in the four-times ring's runs, about the code-to-code scatter of the runs. On the earlier
 bench's tables the spacing within a group rises smoothly with the band at tt
 and ss (the carries into bit 2 at tt from 23.28 codes at band 43 to 23.87 at
 band 67), so the ends of a group hold its worst pair. At ff the same tables
 scatter by about 0.5 codes from pair to pair, which is the 4 ps grid's wobble.
 
 ==================================  ======  ======  ======
-Counts of the runs above            tt      ss      ff
+Counts of the four-times ring runs  tt      ss      ff
 ==================================  ======  ======  ======
-codes run                           26      35      29
-bands run at fine codes 0 and 63    5       10      5
-pairs in the figures                3       7       2
-ngspice batches                     6       8       8
+codes run                           28      27      32
+bands run at fine codes 0 and 63    6       6       6
+pairs in the figures                2       3       2
+ngspice batches                     6       6       9
 ==================================  ======  ======  ======
 
 Each code takes 2.8 laps on a 3 ps step, about 260 time points at 3.6 GHz,
-with 281 FinFETs in the deck (125 in the cell, 142 in its 71 kit drivers, 10
-in the tdc stand-ins and 4 in the buffer inputs). That is 4 to 5 CPU seconds a
-code on this machine, retries and the bench included.
+with 707 FinFETs in the deck (125 in the cell, 568 in its 71 kit drivers, 10
+in the tdc stand-ins and 4 in the buffer inputs). That is about 7 CPU seconds a
+code on this machine, retries and the bench included, against 2 to 3 with the
+first ring's INVx1 drivers.
 
 The measured bands are written to ``band_table.csv`` in the run folder, at
 fine codes 0 and 63 only.
 
 The planted half-weight FC[5] (the dco_fc5_half_weight fault) was run in a
-copy of the tree with the patch applied and the netlists rebuilt, the same way
-as above.
+copy of the tree with the patch applied and the netlists rebuilt. The first
+ring's columns come from the bench outside signoff before the junction rule,
+and the four-times ring's column (64 fins on bit 5 in place of 128) from
+``signoff sim signoff/mystic_tick.toml dco --corner tt`` in a copy of commit
+68cbf98. The four-times ring was not run at ss or ff with the fault.
 
-=============================  ===============  ===============  ===============
-Half-weight FC[5]              tt               ss               ff
-=============================  ===============  ===============  ===============
-center_spacing_codes           385.8            22.39            400.9
-overlap_min_pct                -619             65.12            -663
-codes run                      21               32               28
-CPU minutes                    1.70             2.42             1.87
-=============================  ===============  ===============  ===============
+=============================  ===============  ===============  ===============  ===============
+Half-weight FC[5]              tt, four times   tt, first ring   ss, first ring   ff, first ring
+=============================  ===============  ===============  ===============  ===============
+center_spacing_codes           381.4            385.8            22.39            400.9
+overlap_min_pct                -610             -619             65.12            -663
+codes run                      22               21               32               28
+CPU minutes                    2.96             1.70             2.42             1.87
+=============================  ===============  ===============  ===============  ===============
 
 At tt and ff the gap between bands 63 and 64 lies in the range and fails both
-rows. At ss bands 32 to 47 fall back onto bands 16 to 31 and no gap reaches the
+rows. At ss bands 32 to 47 fell back onto bands 16 to 31 and no gap reached the
 range, as with the earlier bench (22.39 codes).
 
 Frequency runs
@@ -220,7 +329,7 @@ over the workers.
   2.5 ps. The other benches keep the default, the smaller of 4 ps and a
   fiftieth of the guessed period.
 
-A cold ring does not settle at once. The lap period decays to its own with a
+A cold ring does not settle at once. On the first ring the lap period decayed to its own with a
 time constant of about 0.3 laps on band 40 at tt and about 0.45 laps on
 band 70 at tt and band 80 at ff, both with FC[6] set. The FC[6] bands
 therefore still run about 100 to 540 ppm slow after 1.5 laps,

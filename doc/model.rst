@@ -77,7 +77,7 @@ We tried the ring runs without the counter and the counter samplers (560 FinFETs
 
 Γ and the device noise come from three transients and a set of ``.noise`` points:
 
-- The reference run has no stimulus and runs as long as the pulled run (3.7 ns). The kicked run adds 20 charge kicks of 0.4 fC (about 5 % of the node's charge swing) into P0, 1.382 periods apart so that their phases spread evenly over the cycle (8.1 ns). The advance of every ring edge over the reference, averaged between kicks, gives the phase each kick leaves. Divided by the kick charge it is Γ(x)/q_max in rad per coulomb, so q_max never has to be estimated separately.
+- The reference run has no stimulus and runs as long as the pulled run (3.7 ns). The kicked run adds 20 charge kicks of 1.6 fC (about 5 % of the node's charge swing, 0.4 fC on the 12-fin ring of the results below) into P0, 1.382 periods apart so that their phases spread evenly over the cycle (8.1 ns). The advance of every ring edge over the reference, averaged between kicks, gives the phase each kick leaves. Divided by the kick charge it is Γ(x)/q_max in rad per coulomb, so q_max never has to be estimated separately.
 - Past its end the reference is continued: each node's crossings from the first kick on are fitted by a line, and a crossing more than 0.1 ps off it fails the run. The line holds the crossings within 3.4 fs at tt and 2.6 fs at ss. At ff the period ripples by about ±30 fs every 6.9 cycles (the 2.78 ps step beating against the period), and against a reference run over the whole kicked run the continuation moved L(10 kHz) by 0.23 dB and Γ_rms by 0.4 % (schematic ring runs outside signoff).
 - ``noise.fourier_fit`` fits six harmonics to the 20 samples. Γ_dc and Γ_rms are the mean and the r.m.s. of the fit. With 12 kicks and four harmonics, as before, Γ_dc and L(10 kHz) depended on which phases the kicks hit (at tt Γ_dc -0.0022 rad/fC on the first 12 kicks of a 20-kick run and -0.0047 on the last 12). Γ_rms moved by 1.2, 1.0 and 1.8 % at tt, ss and ff from 12 to 20 kicks, L(1 MHz) by at most 0.21 dB and L(10 kHz) by up to 1.1 dB.
 - The stage that drives P0 is copied from the dco netlist and frozen at 40 points of the reference run's cycle (P0 and P4 held by sources). ``.noise`` gives the current into P0 at each point, and ``noise.split_noise`` fits S(x, f) = F(x)/f + W(x) to it. The full analog top has no operating point with its ring nodes held (the varactors' internal nodes go singular), which is why the stage runs on its own. The loads on P0 add gate capacitance but no drain noise.
