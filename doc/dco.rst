@@ -25,7 +25,7 @@ every node, so the ring's noise fell by about 6 dB at the same frequency, and
 the band law kept its spacing and fine step. Only the loads that the cell does
 not own stayed as they were (the tdc on every node, the buffers on P0, the
 dummies and the wire loads). They are now a smaller share of each node, so the
-bands moved up, by about 4 % at the slow end and 14 % at the fast end.
+bands moved up, by 3 to 5 % at the slow end and about 14 % at the fast end.
 
 A series switch with a floating mid node was tried first and dropped. Every
 internal net carries a wire load, and on the small bits that load sits in
@@ -146,37 +146,65 @@ Phase noise
 The model bench estimates the ring's phase noise from the impulse sensitivity
 function of charge kicks and the ``.noise`` of the stage that drives P0, in
 block runs of the schematic analog top. These are estimates from simulated
-sensitivities and device noise, not measurements. The runs are ``signoff sim
-signoff/mystic_tick.toml model --corner tt`` at commits 33f4f2c and 68cbf98.
-The kick charge grew with the ring (0.4 to 1.6 fC), so it stays the same share of
+sensitivities and device noise, not measurements. Every column is a run of
+``signoff sim signoff/mystic_tick.toml model --corner <corner>``. At tt the
+rings were compared at commits 33f4f2c and 68cbf98 and the larger ring run again
+after the tdc's clock buffers and sampler tails were resized for the junction
+rule (commit 2c3a7fc). At ss the bench stopped on its TDC edge check before that
+change, so the rings were compared with it, at commits 0e726fe and 2c3a7fc. The
+kick charge grew with the ring (0.4 to 1.6 fC), so it stays the same share of
 the node's charge swing.
 
-=============================  ===============  ===============
-Model bench at tt              first ring       four times
-=============================  ===============  ===============
-ring band, fine code, GHz      52, 38, 3.592    59, 30, 3.600
-isf_gamma_rms_rad_per_fc       0.0397           0.0099
-dco_l_1mhz_dbc                 -87.4            -93.3
-dco_l_10mhz_dbc                -107.4           -113.4
-dco_flicker_corner_khz         15.4             16.5
-jitter_dco_ps                  2.24             1.11
-jitter_tdc_ps                  3.02             2.97
-jitter_ps                      3.77             3.18
-FOM at 1 MHz (dB)              -166.7           -166.7
-=============================  ===============  ===============
+=============================  ==========  ==========  ==========  ==========  ==========
+Model bench                    tt, first   tt, four    tt, four    ss, first   ss, four
+                               33f4f2c     68cbf98     2c3a7fc     0e726fe     2c3a7fc
+=============================  ==========  ==========  ==========  ==========  ==========
+ring band, fine code           52, 38      59, 30      59, 30      28, 38      37, 28
+ring frequency (GHz)           3.592       3.600       3.600       3.595       3.601
+isf_gamma_rms_rad_per_fc       0.0397      0.0099      0.0099      0.0651      0.0163
+dco_l_1mhz_dbc                 -87.4       -93.3       -93.3       -84.1       -90.0
+dco_l_10mhz_dbc                -107.4      -113.4      -113.4      -104.1      -110.0
+dco_flicker_corner_khz         15.4        16.5        16.5        0.5         2.4
+FOM at 1 MHz (dB)              -166.7      -166.7      -166.7      -165.5      -165.6
+jitter_dco_ps                  2.24        1.11        1.11        3.27        1.64
+jitter_tdc_ps                  3.02        2.97        2.95        3.01        2.94
+jitter_ps                      3.77        3.18        3.16        4.45        3.36
+spur_dbc                       -51.9       -53.8       -52.7       -51.0       -54.6
+pull_spur_250mhz_dbc           -51.9       -63.0       -63.1       -51.0       -61.7
+lock_time_us                   1.116       1.116       1.116       1.116       1.116
+bandwidth_mhz                  3.388       3.412       3.412       3.366       3.381
+peaking_db                     1.344       1.336       1.336       1.350       1.346
+unlock_events                  0           0           0           0           0
+CPU minutes                    5.75        13.98       14.49       7.06        17.20
+=============================  ==========  ==========  ==========  ==========  ==========
 
-L(1 MHz) fell by 5.9 dB and the FOM stayed where it was, as a pure scaling should.
-The plan's -90 dBc/Hz is now met at tt. The FOM takes the power from the dco
-bench at 3.6 GHz. The model bench was not run at ss or ff for the four-times
-ring.
+L(1 MHz) fell by 5.9 dB at both corners and the FOM stayed where it was, as a
+pure scaling should. The FOM takes the power from the dco bench at 3.6 GHz. The
+plan's -90 dBc/Hz is now met at tt and reached without margin at ss. The
+jitter estimate falls from 4.45 to 3.36 ps at ss, inside the 4 ps stretch row, and the quantised loop
+is now its larger part. The pulling tone at 250 MHz fell by about 11 dB, because
+the same tdc kick moves a four times larger node, so the worst spur is now a
+loop tone (36.6, 13.4 and 46.2 MHz in the three runs of the larger ring). The
+model bench was not run at ff.
 
-The same runs measure the tdc's edges on the ring. The nominal spacing error
-of the ten ring phases rose from 0.34 to 1.71 ps and that of all 20 phases from
-2.60 to 3.36 ps. The samplers now place the ring's rising edges about 1.1 ps
-earlier than its falling edges, where on the first ring the two means sat 0.1 ps
-apart. P0's edges themselves did not change (20 to 80 %
-rise 31.5 and 31.6 ps, fall 23.9 and 24.2 ps at 3.6 GHz in the reference ring
-runs). The tdc bench under mismatch (row tdc_spacing) was not run.
+The same runs measure the tdc's edges on the ring (nominal, no mismatch).
+
+=============================  ==========  ==========  ==========  ==========  ==========
+TDC edges on the ring          tt, first   tt, four    tt, four    ss, first   ss, four
+                               33f4f2c     68cbf98     2c3a7fc     0e726fe     2c3a7fc
+=============================  ==========  ==========  ==========  ==========  ==========
+tdc_spacing_error_ps           0.34        1.71        1.06        1.63        1.09
+tdc_spacing_error_all_ps       2.60        3.36        2.62        2.07        2.16
+=============================  ==========  ==========  ==========  ==========  ==========
+
+With the first tdc the larger ring split the ten ring phases by polarity at tt,
+its rising edges sampled about 1.1 ps earlier than its falling edges where the
+first ring's two means sat 0.1 ps apart. With the resized tdc the split at tt is
+0.5 ps, and at ss the larger ring's ring phases lie closer than the first
+ring's. P0's edges themselves did not change (20 to 80 % rise 31.5 and 31.6 ps,
+fall 23.9 and 24.2 ps at 3.6 GHz in the tt reference ring runs), so the change
+lies in how the samplers meet the stiffer node, which was not looked into
+further. The tdc bench under mismatch (row tdc_spacing) was not run.
 
 Bench method (first ring, before the junction rule)
 ----------------------------------------------------
