@@ -8,7 +8,7 @@ XSCHEM ?= xschem
 NETLIST_DIR := build/netlist
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 # kit cells copied from the kit's netlist, as the benches and the dco instantiate them
-KIT_CELLS := INVx1_ASAP7_75t_R INVx4_ASAP7_75t_R
+KIT_CELLS := INVx1_ASAP7_75t_R
 KIT_NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(KIT_CELLS)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS))) $(KIT_NETLISTS)
 KIT_NETLIST := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
