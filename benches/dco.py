@@ -35,8 +35,8 @@ NEAR_HZ = 3.6e9
 class Runner:
     """Measured codes, run through dco_runs several to one ngspice run."""
 
-    def __init__(self, header, netlist, folder, workers):
-        self.header, self.netlist = header, netlist
+    def __init__(self, header, netlist, folder, workers, product=None):
+        self.header, self.netlist, self.product = header, netlist, product
         self.folder = Path(folder)
         self.workers = workers
         self.results = {}
@@ -51,7 +51,7 @@ class Runner:
         self.batches += 1
         frequency, power = dco_runs.measure(
             self.header, self.netlist, codes, folder, [guess(code) for code in codes],
-            step, self.workers)
+            step, self.workers, self.product)
         for code, value, watts in zip(codes, frequency, power):
             self.results[code], self.power[code] = float(value), float(watts)
 
@@ -229,7 +229,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=sorted(spice.CORNERS))
     parser.add_argument("--folder")
-    parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    parser.add_argument("--workers", type=int, default=min(4, len(os.sched_getaffinity(0))))
     parser.add_argument("--plot", help="write the tuning curve PNG from this run")
     args = parser.parse_args()
 
@@ -237,10 +237,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"] if signoff and not args.folder else args.folder or ".")
     corner = None if signoff and not args.corner else (args.corner or spice.corner_name())
     header = spice.header_text(corner)
-    netlist = spice.netlist_text(["dco", "INVx1_ASAP7_75t_R"])
+    netlist = spice.netlist_text(dco_runs.PRODUCT_CELLS)
 
     start, cpu = time.time(), os.times()
-    runner = Runner(header, netlist, folder, args.workers)
+    # REF held low, the half of its cycle with the slower ring
+    runner = Runner(header, netlist, folder, args.workers, dco_runs.Product(ref_high=False))
     law, pairs, span, residual = survey(runner)
     edge_bands(runner, law, span)
     dco_table.write_table(runner.rows(), folder / "band_table.csv")

@@ -6,9 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from mystic_tick import spice
+from mystic_tick import blocks, sampler_figures, spice
 
 CELLS = ["dco", "INVx1_ASAP7_75t_R"]
+PRODUCT_CELLS = ["dco", "ckv_buffer", "tspc_counter", "counter_sampler", "tdc", "ref_buffer",
+                 "out_buffer", "INVx1_ASAP7_75t_R"]
 RING = 5
 FINE_UNITS = 64
 MAX_STEP = 4e-12
@@ -49,6 +51,8 @@ def pin_levels(code, vdd):
 
 
 PIN_NAMES = [f"fc{bit}" for bit in range(6, -1, -1)] + [f"ff{unit}" for unit in range(FINE_UNITS - 1, -1, -1)]
+PIN_NETS = [f"FC_{bit}" for bit in range(6, -1, -1)] + [f"FF_{unit}" for unit in range(FINE_UNITS - 1, -1, -1)]
+RING_NETS = [f"P_{node}" for node in range(RING - 1, -1, -1)]
 
 
 def corner_header(vdd=None, temp=None):
@@ -85,41 +89,161 @@ def window(frequency, step=None):
     return settled, settled + MEASURE_LAPS * period, step
 
 
-def deck(header, netlist, codes, windows, names):
-    vdd = header_vdd(header)
-    levels = [pin_levels(code, vdd) for code in codes]
+# PRODUCT LOADS
+# With the analog top's blocks on the ring, the operating point fails in every stepping
+# method (floating TSPC nodes, and the tdc's dummies with drain and source on one node),
+# and a start from uic runs 7 % fast over the first lap and is still 400 ppm off after 1.5.
+# A warm-up run from uic therefore takes the state of every load node at a time point where
+# the ring passes its own .ic pattern, and every code's operating point holds the loads there.
+WARM_CODE = (64, 32)
+WARM_STOP = 1.5e-9
+WARM_STEP = 3e-12
+WARM_SETTLED = 1e-9  # VM settles within about 0.5 ns of the warm-up's start
+
+
+class Product:
+    """The analog top around the dco, as the product loads it, with REF held in one half.
+
+    REF_IN comes from a held source behind the reference's source resistance, so REF_B, the
+    samplers and the counter sampler sit still while the counter follows CKV.
+    """
+
+    def __init__(self, ref_high=False):
+        self.ref_high = bool(ref_high)
+        self.held = {}
+
+    def lines(self):
+        top = blocks.analog_top()
+        top, count = re.subn(r"^xdco VDD ", "xdco VDCO ", top, flags=re.M)
+        if count != 1:
+            raise spice.SimulationError("the analog top has no dco on VDD")
+        pins = [f"T_{i}" for i in range(10)] + [f"CR_{i}" for i in range(5)] + [f"CN_{i}" for i in range(5)]
+        lines = [
+            "vdco VDCO 0 {vdd}",
+            "vdd VDD 0 {vdd}",
+            "vss VSS 0 0",
+            top,
+            f"vref ref_source 0 {'{vdd}' if self.ref_high else 0}",
+            f"rref ref_source REF_IN {blocks.REF_SOURCE_OHMS}",
+            "ven EN 0 {vdd}",
+            "cclk CLK_OUT 0 {50f*cap_scale}",
+            # the logic's REF_B pin, its clock root
+            f"croot REF_B 0 {{{blocks.PIN_LOAD}*cap_scale}}",
+        ]
+        lines += [f"cpin_{net} {net} 0 {{{blocks.PIN_LOAD}*cap_scale}}" for net in pins]
+        lines += [f"cw_{net} {net} 0 {{cwire*cap_scale}}" for net in ["REF_IN", "REF_B", "EN"] + pins]
+        return lines
+
+    def start(self, header, netlist, folder):
+        """.ic lines holding every load node, from one warm-up run for each header."""
+        if header not in self.held:
+            text = warm_deck(header, netlist, self)
+            spice.run(text, folder, "warm")
+            try:
+                names, rows = sampler_figures.read_state(Path(folder) / "warm.raw")
+            except ValueError as err:
+                raise RunError(str(err)) from err
+            (Path(folder) / "warm.raw").unlink()
+            row = snapshot(names, rows, header_vdd(header))
+            driven = driven_nets(self.lines()) | {net.lower() for net in PIN_NETS}
+            self.held[header] = held_lines(names, rows[row], driven)
+        return self.held[header]
+
+
+def snapshot(names, rows, vdd):
+    """Row of the first time point after the last fall of P_4 through mid-rail past WARM_SETTLED."""
+    lower = [name.lower() for name in names]
+    if "v(p_4)" not in lower or lower[0] != "time":
+        raise RunError("warm-up record has no time or no P_4")
+    time, p4 = rows[:, 0], rows[:, lower.index("v(p_4)")]
+    falls = np.nonzero((p4[:-1] > vdd / 2) & (p4[1:] <= vdd / 2) & (time[1:] > WARM_SETTLED))[0]
+    if not len(falls):
+        raise RunError(f"the ring did not pass its start pattern after {WARM_SETTLED:g} s of warm-up")
+    return int(falls[-1] + 1)
+
+
+def driven_nets(lines):
+    """Nets that a voltage source to ground among lines drives."""
+    return {fields[1].lower() for fields in (line.split() for text in lines for line in text.splitlines())
+            if len(fields) > 3 and fields[0][0] in "vV" and fields[2] == "0"}
+
+
+def held_lines(names, values, driven):
+    """.ic lines for the load nodes of a snapshot, eight to a line.
+
+    Left out are device-internal nodes, the ring, the dco's own nodes (its control lines
+    follow the code) and nets that a source drives.
+    """
+    held = []
+    for name, value in zip(names, values):
+        match = re.fullmatch(r"v\((.+)\)", name.lower())
+        if not match or "#" in match.group(1):
+            continue
+        node = match.group(1)
+        if re.fullmatch(r"p_\d", node) or node.startswith("xdco.") or node in driven:
+            continue
+        if not np.isfinite(value):
+            raise RunError(f"warm-up state of {node} is not finite")
+        held.append(f"v({node})={value:.6g}")
+    if not held:
+        raise RunError("warm-up record holds no load node")
+    return [".ic " + " ".join(held[i:i + 8]) for i in range(0, len(held), 8)]
+
+
+def stand_in_lines():
     lines = [
-        f"* dco frequencies, {len(codes)} codes",
+        "vdco vdd 0 {vdd}",
+        "vload vddl 0 {vdd}",
+        "xdco vdd 0 " + " ".join(PIN_NETS + RING_NETS) + " dco",
+    ]
+    for node in range(RING):
+        lines.append(f"cw{node} P_{node} 0 {{cwire*cap_scale}}")
+        # one kit inverter input stands in for the tdc
+        lines.append(f"xtdc{node} 0 vddl P_{node} t{node} INVx1_ASAP7_75t_R")
+        lines.append(f"ct{node} t{node} 0 {{cwire*cap_scale}}")
+    for name in ("ckv", "out"):
+        lines.append(f"N{name}p {name} P_0 vddl vddl pmos_lvt l=20n nfin=2 {spice.junctions(2)}")
+        lines.append(f"N{name}n {name} P_0 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}")
+        lines.append(f"c{name} {name} 0 {{cwire*cap_scale}}")
+    return lines
+
+
+def circuit(header, netlist, levels, product=None):
+    vdd = header_vdd(header)
+    lines = [
         header,
         netlist,
         # The first direct operating point iteration can meet a singular matrix at the
         # varactors' internal nodes, so gmin stepping is used from the start.
         ".options method=trap noopiter",
-        "vdco vdd 0 {vdd}",
-        "vload vddl 0 {vdd}",
     ]
-    lines += [f"v{name} {name} 0 {level:g}" for name, level in zip(PIN_NAMES, levels[0])]
-    lines.append("xdco vdd 0 " + " ".join(PIN_NAMES) + " p4 p3 p2 p1 p0 dco")
+    lines += [f"v{name} {net} 0 {level:g}" for name, net, level in zip(PIN_NAMES, PIN_NETS, levels)]
+    lines += stand_in_lines() if product is None else product.lines()
+    # Every ring node is set, one at mid-rail, because a start from P_0 alone
+    # leaves the operating point singular at the varactor nodes.
+    lines.append(f".ic v(P_0)=0 v(P_1)={vdd} v(P_2)=0 v(P_3)={vdd} v(P_4)={vdd / 2}")
+    return lines
 
-    # ring node loads
-    for node in range(RING):
-        lines.append(f"cw{node} p{node} 0 {{cwire*cap_scale}}")
-        # one kit inverter input stands in for the tdc
-        lines.append(f"xtdc{node} 0 vddl p{node} t{node} INVx1_ASAP7_75t_R")
-        lines.append(f"ct{node} t{node} 0 {{cwire*cap_scale}}")
-    for name in ("ckv", "out"):
-        lines.append(f"N{name}p {name} p0 vddl vddl pmos_lvt l=20n nfin=2 {spice.junctions(2)}")
-        lines.append(f"N{name}n {name} p0 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}")
-        lines.append(f"c{name} {name} 0 {{cwire*cap_scale}}")
 
-    lines += [
-        # Every ring node is set, one at mid-rail, because a start from p0 alone
-        # leaves the operating point singular at the varactor nodes.
-        f".ic v(p0)=0 v(p1)={vdd} v(p2)=0 v(p3)={vdd} v(p4)={vdd / 2}",
-        ".control",
-        "set wr_singlescale",
-    ]
-    vectors = " ".join(f"v(p{node})" for node in range(RING)) + " i(vdco)"
+def warm_deck(header, netlist, product):
+    vdd = header_vdd(header)
+    lines = [f"* dco in the analog top, warm-up at code {WARM_CODE}"]
+    lines += circuit(header, netlist, pin_levels(WARM_CODE, vdd), product)
+    lines += [".control", "set filetype=ascii",
+              f"tran {WARM_STEP:.3g} {WARM_STOP:.3g} {WARM_SETTLED:.3g} {WARM_STEP:.3g} uic",
+              "write warm.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def deck(header, netlist, codes, windows, names, product=None, held=()):
+    """Transients of the codes in one run, on the stand-in loads or on a Product whose load
+    nodes the held .ic lines set."""
+    vdd = header_vdd(header)
+    levels = [pin_levels(code, vdd) for code in codes]
+    lines = [f"* dco frequencies, {len(codes)} codes"] + circuit(header, netlist, levels[0], product)
+    lines += list(held)
+    lines += [".control", "set wr_singlescale"]
+    vectors = " ".join(f"v(P_{node})" for node in range(RING)) + " i(vdco)"
     previous = levels[0]
     for name, current, (_, stop, step) in zip(names, levels, windows):
         lines += [f"alter v{pin} dc = {level:g}"
@@ -207,11 +331,11 @@ def read_code(time, data, settled, stop, vdd):
 
 # RUNS
 
-def chain(header, netlist, codes, guess_hz, folder, step=None):
+def chain(header, netlist, codes, guess_hz, folder, step=None, product=None, held=()):
     """One ngspice run through codes in order; returns frequency, power and seen arrays."""
     windows = [window(frequency, step) for frequency in guess_hz]
     names = [f"code{index}.txt" for index in range(len(codes))]
-    spice.run(deck(header, netlist, codes, windows, names), folder, "ring")
+    spice.run(deck(header, netlist, codes, windows, names, product, held), folder, "ring")
     vdd = header_vdd(header)
     out = np.full((3, len(codes)), np.nan)
     for index, (name, (settled, stop, _)) in enumerate(zip(names, windows)):
@@ -220,11 +344,12 @@ def chain(header, netlist, codes, guess_hz, folder, step=None):
     return out
 
 
-def measure(header, netlist, codes, folder, guess_hz=None, step=None, workers=1):
+def measure(header, netlist, codes, folder, guess_hz=None, step=None, workers=1, product=None):
     """Frequencies (Hz) and DCO supply powers (W) at codes, from a given header and netlist.
 
     The codes are split in order into `workers` ngspice runs. A code whose transient held
-    too few settled laps (its guess was too fast) runs again with a longer one.
+    too few settled laps (its guess was too fast) runs again with a longer one. With a
+    Product the dco carries the analog top, and the netlist must hold PRODUCT_CELLS.
     """
     codes = check_codes(codes)
     guess = np.full(len(codes), GUESS_HZ) if guess_hz is None else np.asarray(guess_hz, dtype=float)
@@ -232,13 +357,14 @@ def measure(header, netlist, codes, folder, guess_hz=None, step=None, workers=1)
         raise ValueError("guess_hz needs one positive frequency a code")
     result = np.full((3, len(codes)), np.nan)
     folder = Path(folder)
+    held = () if product is None else product.start(header, netlist, folder / "warm")
 
     todo = list(range(len(codes)))
     for attempt in range(RETRIES + 1):
         parts = [list(part) for part in np.array_split(todo, max(1, min(workers, len(todo))))]
         with ThreadPoolExecutor(len(parts)) as pool:
             jobs = [pool.submit(chain, header, netlist, [codes[i] for i in part], guess[part],
-                                folder / f"run{attempt}_{number}", step)
+                                folder / f"run{attempt}_{number}", step, product, held)
                     for number, part in enumerate(parts)]
             for part, job in zip(parts, jobs):
                 result[:, part] = job.result()

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mystic_tick import dco_runs, spice
+from mystic_tick import blocks, dco_runs, sampler_figures, spice
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
@@ -130,7 +130,7 @@ def test_deck_alters_only_changed_pins():
     alters = [line for line in text.splitlines() if line.startswith("alter")]
     assert alters == ["alter vff10 dc = 0.7", "alter vfc0 dc = 0"]
     assert text.count("tran ") == 3 and text.count("destroy all") == 3
-    assert "vfc2 fc2 0 0.7" in text and "vff9 ff9 0 0.7" in text and "vff10 ff10 0 0" in text
+    assert "vfc2 FC_2 0 0.7" in text and "vff9 FF_9 0 0.7" in text and "vff10 FF_10 0 0" in text
 
 
 def test_corner_header_overrides(monkeypatch):
@@ -148,3 +148,103 @@ def test_guess_must_match_codes():
         dco_runs.measure("", "", [(1, 1), (2, 2)], "unused", guess_hz=[4e9])
     with pytest.raises(ValueError):
         dco_runs.measure("", "", [(1, 1)], "unused", guess_hz=[-4e9])
+
+
+# PRODUCT LOADS
+
+HEADER = "* corner\n.param vdd=0.7\n"
+
+
+def product_deck(product, held=()):
+    codes = [(5, 10), (4, 11)]
+    return dco_runs.deck(HEADER, "* cells\n", codes, [dco_runs.window(4e9) for _ in codes],
+                         ["a.txt", "b.txt"], product, held)
+
+
+def test_product_deck_holds_the_analog_top():
+    text = product_deck(dco_runs.Product(), [".ic v(xtdc.vm)=0.37"])
+    lines = text.splitlines()
+    for block in ("xckv", "xcounter", "xsampler", "xtdc", "xref", "xout"):
+        line = next(line for line in blocks.analog_top().splitlines() if line.startswith(block + " "))
+        assert line in lines
+    assert any(line.startswith("xdco VDCO VSS FC_6 ") for line in lines)
+    assert "vdco VDCO 0 {vdd}" in lines and "vdd VDD 0 {vdd}" in lines
+    assert "vref ref_source 0 0" in lines and "rref ref_source REF_IN 50" in lines
+    assert "croot REF_B 0 {0.6f*cap_scale}" in lines and "cclk CLK_OUT 0 {50f*cap_scale}" in lines
+    assert "INVx1_ASAP7_75t_R" not in text and "vddl" not in text
+    # the loads are held ahead of the control block, the ring as before
+    assert lines.index(".ic v(xtdc.vm)=0.37") < lines.index(".control")
+    assert ".ic v(P_0)=0 v(P_1)=0.7 v(P_2)=0 v(P_3)=0.7 v(P_4)=0.35" in lines
+    assert "vref ref_source 0 {vdd}" in product_deck(dco_runs.Product(ref_high=True)).splitlines()
+
+
+def test_stand_in_deck_keeps_its_inverters():
+    text = product_deck(None)
+    assert text.count("INVx1_ASAP7_75t_R") == 5 and "xdco vdd 0 FC_6" in text
+    assert "xckv" not in text and "REF_B" not in text
+
+
+def test_product_needs_the_dco_on_vdd(monkeypatch):
+    monkeypatch.setattr(blocks, "analog_top", lambda: "xdco VDDA VSS P_0 dco\n")
+    with pytest.raises(spice.SimulationError):
+        dco_runs.Product().lines()
+
+
+def test_snapshot_takes_the_last_fall_after_settling():
+    names, rows = sampler_figures.read_state(CASES / "dco_warm_state.txt")
+    # falls at 0.95 ns (before settling) and 1.20 ns, and the last crossing is a rise
+    assert dco_runs.snapshot(names, rows, VDD) == 6
+    assert rows[6, 0] == pytest.approx(1.2e-9)
+    with pytest.raises(dco_runs.RunError):
+        dco_runs.snapshot(names, rows[:6], VDD)
+    with pytest.raises(dco_runs.RunError):
+        dco_runs.snapshot(["time", "v(p_3)"], rows[:, :2], VDD)
+
+
+def test_held_lines_leave_out_the_ring_the_dco_and_driven_nets():
+    names, rows = sampler_figures.read_state(CASES / "dco_warm_state.txt")
+    driven = dco_runs.driven_nets(["vfc0 FC_0 0 0.7", "rref ref_source REF_IN 50"])
+    assert driven == {"fc_0"}
+    held = dco_runs.held_lines(names, rows[6], driven)
+    assert held == [".ic v(xtdc.vm)=0.366545 v(ckv)=0.7"]
+
+
+def test_held_lines_garbled_or_empty_fail():
+    with pytest.raises(dco_runs.RunError):
+        dco_runs.held_lines(["time", "v(ckv)"], [1e-9, np.nan], set())
+    with pytest.raises(dco_runs.RunError):
+        dco_runs.held_lines(["time", "v(p_0)", "v(xdco.cc0)"], [1e-9, 0.1, 0.7], set())
+
+
+def test_warm_up_runs_once_and_holds_every_code(monkeypatch, tmp_path):
+    runs, chains = [], []
+
+    def run(text, folder, name):
+        runs.append(name)
+        assert " uic" in text and f" {dco_runs.WARM_SETTLED:.3g} " in text
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "warm.raw").write_text((CASES / "dco_warm_state.txt").read_text())
+
+    def chain(header, netlist, codes, guess, folder, step, product, held):
+        chains.append(held)
+        return np.array([[4e9] * len(codes), [1e-4] * len(codes), [4e9] * len(codes)])
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(dco_runs, "chain", chain)
+    product = dco_runs.Product()
+    for batch in range(2):
+        dco_runs.measure(HEADER, "", [(1, 1), (2, 2)], tmp_path / f"batch{batch}", [4e9, 4e9],
+                         workers=2, product=product)
+    assert runs == ["warm"]
+    assert chains == [[".ic v(xtdc.vm)=0.366545 v(ckv)=0.7"]] * 4
+    assert not (tmp_path / "batch0" / "warm" / "warm.raw").exists()
+
+
+def test_warm_up_garbled_record_fails(monkeypatch, tmp_path):
+    def run(text, folder, name):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "warm.raw").write_text((CASES / "sampler_state_ascii_garbled.txt").read_text())
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(dco_runs.RunError):
+        dco_runs.Product().start(HEADER, "", tmp_path)
