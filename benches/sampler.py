@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mystic_tick import mismatch  # noqa: E402
+from mystic_tick import blocks, mismatch  # noqa: E402
 from mystic_tick import sampler_figures as figures  # noqa: E402
 from mystic_tick import spice  # noqa: E402
 
@@ -30,10 +30,10 @@ FMAX_GHZ = {"ss": 5.5, "ff": 7.75}
 
 # BENCH CIRCUIT
 # P0 comes from a pulse source with ring-like edges (0.15 of a period, about one and a half
-# stage delays) behind 1 kOhm. REF_IN goes through the real ref_buffer. The tdc's clock
-# input is stood in for by an inverter with its gate load (ten samplers, 4 n fins and 2 p
-# fins each), because a device with drain, source and bulk on one node leaves its
-# thermal node singular.
+# stage delays) behind 1 kOhm. REF_IN goes through the real ref_buffer. REF_B drives the
+# counter sampler, the logic's clock root pin and the tdc's two group clock buffers, copied
+# from the tdc netlist. The ten samplers on the group clocks are left off: the whole tdc
+# costs 2.6 times the CPU of a timing run and moves the REF_B edge by under 0.1 ps.
 CIRCUIT = """
 vdd vdd 0 {{vdd}}
 vp0 p0_source 0 pulse(0 {{vdd}} {first:.6g} {edge:.6g} {edge:.6g} {high:.6g} {period:.6g})
@@ -49,9 +49,8 @@ rref ref_source ref_in 1k
 cw_ref_in ref_in 0 {{cwire*cap_scale}}
 xref vdd 0 ref_in refb ref_buffer
 cw_refb refb 0 {{cwire*cap_scale}}
-Ntdc_n tdc_load refb 0 0 nmos_lvt l=20n nfin=40 {junctions_40}
-Ntdc_p tdc_load refb vdd vdd pmos_lvt l=20n nfin=20 {junctions_20}
-cw_tdc_load tdc_load 0 {{cwire*cap_scale}}
+croot refb 0 {{{pin_load}*cap_scale}}
+{tdc_clocks}
 .options method=trap
 """
 
@@ -73,11 +72,40 @@ def loads():
     return "\n".join(lines)
 
 
+def tdc_clocks(netlist):
+    """The tdc's devices from REF_B down to its sampler instances, with the wire loads of their
+    nets, as top-level lines on the bench's nets (REF_B is refb, tdc nets get a tdc_ prefix)."""
+    match = re.search(r"(?ims)^\.subckt\s+tdc\b.*?^\.ends", spice.expand(netlist))
+    if not match:
+        raise spice.SimulationError("netlist has no tdc subckt")
+    lines = [line for line in re.sub(r"\n\+", " ", match.group(0)).splitlines()[1:]
+             if line.strip() and line[0] in "NnCc"]
+    devices = [line.split() for line in lines if line[0] in "Nn"]
+    nets, taken = {"REF_B"}, []
+    while True:
+        stage = [fields for fields in devices if fields[2] in nets and fields not in taken]
+        if not stage:
+            break
+        taken += stage
+        nets |= {fields[1] for fields in stage}
+    if not taken:
+        raise spice.SimulationError("the tdc has no device on REF_B")
+    caps = [line.split() for line in lines if line[0] in "Cc" and line.split()[1] in nets]
+    names = {"REF_B": "refb", "VDD": "vdd", "VSS": "0"}
+    rename = lambda node: names.get(node, f"tdc_{node}")
+    out = [" ".join([f"Ntdc_{fields[0][1:]}"] + [rename(node) for node in fields[1:5]] + fields[5:])
+           for fields in taken]
+    out += [" ".join([f"Ctdc_{fields[0][1:]}"] + [rename(node) for node in fields[1:3]] + fields[3:])
+            for fields in caps]
+    return "\n".join(out)
+
+
 def circuit(period, ref_delay, ref_high, ref_period):
     edge = 0.15 * period
-    return CIRCUIT.format(junctions_40=spice.junctions(40), junctions_20=spice.junctions(20), first=FIRST_EDGE, edge=edge, high=period / 2 - edge, period=period,
+    return CIRCUIT.format(first=FIRST_EDGE, edge=edge, high=period / 2 - edge, period=period,
                           loads=loads(), ref_delay=ref_delay, ref_high=ref_high,
-                          ref_period=ref_period)
+                          ref_period=ref_period, pin_load=blocks.PIN_LOAD,
+                          tdc_clocks=tdc_clocks(spice.netlist_text(["tdc"])))
 
 
 def max_step(period):
@@ -555,7 +583,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    parser.add_argument("--workers", type=int, default=min(4, len(os.sched_getaffinity(0))))
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
     parser.add_argument("--nominal", default=None,
                         help="run the seeds alone on the sweep records of an earlier run in this folder")
@@ -615,7 +643,7 @@ def main():
 
 def report_nominal(root, results, timing_ghz, delay_ps):
     print("note: the TDC code k is taken from the REF_B phase measured against P0, "
-          "and the tdc cell itself is not simulated")
+          "and the tdc's samplers are not simulated")
     total = 0
     everywhere = {}
     for ghz in SWEEP_GHZ:

@@ -139,3 +139,46 @@ def test_seeds_follow_their_nominal_sweeps(bench, monkeypatch, tmp_path):
     bench.main()
     expected = [(ghz, carry, seed, (ghz, carry)) for ghz, carry in bench.SEED_SWEEPS for seed in (1, 2)]
     assert sorted(seeded) == sorted(expected)
+
+
+TDC = """.subckt tdc VDD VSS REF_B P[1] P[0] T[1] T[0]
+x0 VDD VSS CKT P[0] VM VM T[0] tdc_sampler
+NMIP0 VMD0 P[0] VMT0 VSS nmos_lvt l=20n nfin=4
+C1 VM VSS {cwire*cap_scale} m=1
+NCTP1 CKTB REF_B VDD VDD pmos_lvt l=20n nfin=6
++ asej='junction_area(6 )'
+NCTN1 CKTB REF_B VSS VSS nmos_lvt l=20n nfin=6
+NCTP2 CKT CKTB VDD VDD pmos_lvt l=20n nfin=16
+NCTN2 CKT CKTB VSS VSS nmos_lvt l=20n nfin=16
+CCKTB CKTB VSS {cwire*cap_scale} m=1
+CCKT CKT VSS {cwire*cap_scale} m=1
+.ends
+"""
+
+
+def test_tdc_clocks_follow_ref_b_down_to_the_samplers(bench, tmp_path):
+    lines = bench.tdc_clocks(TDC).splitlines()
+    assert lines == [
+        "Ntdc_CTP1 tdc_CKTB refb vdd vdd pmos_lvt l=20n nfin=6 asej='junction_area(6 )'",
+        "Ntdc_CTN1 tdc_CKTB refb 0 0 nmos_lvt l=20n nfin=6",
+        "Ntdc_CTP2 tdc_CKT tdc_CKTB vdd vdd pmos_lvt l=20n nfin=16",
+        "Ntdc_CTN2 tdc_CKT tdc_CKTB 0 0 nmos_lvt l=20n nfin=16",
+        "Ctdc_CKTB tdc_CKTB 0 {cwire*cap_scale} m=1",
+        "Ctdc_CKT tdc_CKT 0 {cwire*cap_scale} m=1",
+    ]
+
+
+def test_tdc_clocks_missing_or_without_ref_b_fail(bench):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.tdc_clocks(TDC.replace(".subckt tdc ", ".subckt tdc_other "))
+    with pytest.raises(bench.spice.SimulationError):
+        bench.tdc_clocks(TDC.replace("REF_B VDD VDD", "P[1] VDD VDD").replace("REF_B VSS VSS", "P[1] VSS VSS"))
+
+
+def test_bench_circuit_loads_ref_b_with_the_tdc_clocks_and_the_clock_root(bench, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(bench.spice, "netlist_text", lambda cells: TDC)
+    body = bench.circuit(1e-9 / 4.8, 1e-9, 2e-9, 4e-9)
+    assert "croot refb 0 {0.6f*cap_scale}" in body.splitlines()
+    assert "Ntdc_CTN1 tdc_CKTB refb 0 0 nmos_lvt l=20n nfin=6" in body.splitlines()
+    assert "tdc_load" not in body and "nfin=40" not in body
