@@ -113,10 +113,11 @@ Sweep
 -----
 
 The sampler bench drives P0 from a pulse source with edges of 0.15 of a period behind
-1 kOhm, and REF_IN through the ref_buffer cell. REF_B also carries an inverter with the tdc's
-clock load (ten samplers, 4 n fins and 2 p fins each), and every CR and CN bit drives a kit
-inverter as its logic input. The TDC code is taken from the REF_B 50 % crossing against P0's
-last rising edge, and the tdc cell itself is not simulated.
+1 kOhm, and REF_IN through the ref_buffer cell. REF_B drives the counter sampler, the logic's
+clock root pin (0.6 fF, as the logic's netlist in the loop bench has it) and the tdc's two
+group clock buffers (REF_B load, below). Every CR and CN bit drives a kit inverter as its
+logic input. The TDC code is taken from the REF_B 50 % crossing against P0's last rising
+edge, and the tdc's samplers are not simulated.
 
 Each REF position is its own short transient. The counter is preset through .ic so that the
 second P0 edge makes the chosen carry (4 to 5, 15 to 16 or 31 to 0), and REF_B is swept in 1 ps
@@ -180,9 +181,9 @@ signoff run, and 22.8, 22.8 and 26.2 in runs of the bench on this machine. The e
 the mean from 63 time points a position to 51.2, 57.9 and 46.5 at tt, ss and ff, so ss, whose
 samples resolve last, gained least.
 
-The cost is set by the deck and the step. A sweep deck holds 292 FinFETs: 97 in the counter,
+The cost is set by the deck and the step. A sweep deck holds 298 FinFETs: 97 in the counter,
 165 in counter_sampler, 4 each in ckv_buffer and ref_buffer, 20 in the logic-input inverters and
-2 in the TDC clock load. At tt a time point takes about 12 ms, 3.3 Newton iterations of about
+8 in the tdc's clock buffers. At tt a time point takes about 12 ms, 3.3 Newton iterations of about
 11 us a FinFET, and device evaluation is close to 90 % of the analysis time. Every restart
 also pays about 0.1 s for its operating point and first steps, about 2 CPU minutes over the
 1560 positions. A restart runs with a charge tolerance of 0.1 fC and a largest step of 3 ps,
@@ -204,6 +205,51 @@ With the 2 ps step and the default charge tolerance, 40 ff positions in 21 group
 timestep too small at the end of a P0 edge and ran again at a 1 ps step. With the tighter
 tolerance none stops at any corner, and the 1 ps retry stays for a position that does.
 
+REF_B load
+----------
+
+REF_B carries what it drives in the analog top, less the tdc's ten samplers. The bench
+copies from the tdc netlist every device from REF_B down to the sampler instances, with the
+wire loads of their nets: the first stages of the two group clock buffers (6 and 3 fins a
+side), the second stages (16 and 20 fins a side) and the group clocks CKT and CKX. Beside
+them REF_B drives the ten REF flops of counter_sampler and the logic's clock root pin. The
+earlier bench stood one inverter of 40 n and 20 p fins in for the tdc, the gate load of ten
+samplers that REF_B no longer drives, and had no clock root pin.
+
+The whole tdc, its P0 on the bench's P0 and P1 to P4 from four more pulse sources at the
+ring's phases, cost 2.6 CPU minutes in the ss timing runs at 3.2 and 4.8 GHz, against 0.8
+with the clock buffers alone and 1.0 with the stand-in, so a whole bench would take more
+than 30 CPU minutes a corner.
+In those runs the samplers on CKT and CKX moved REF_B's 50 % crossing by 0.04 ps and its
+20 to 80 % rise by 0.1 ps (29.97 against 30.00 ps after the REF source edge, rise about
+8.7 ps in both). The stand-in put the crossing at 30.77 ps and the rise at 11.7 ps (ss,
+timing runs outside CI, schematic).
+
+=====================================  ===============  ===============
+Figure (stand-in / present)            tt               ss
+=====================================  ===============  ===============
+count_errors, six sweeps               0 / 0            0 / 0
+count_errors_seeds, three sweeps       0 / 0            0 / 0
+seed_window_escapes                    0 / 0            0 / 0
+switch_margin, product (UI)            0.1544 / 0.1531  0.0428 / 0.0418
+seed_switch_margin, product (UI)       0.1463 / 0.1500  0.0274 / 0.0307
+CKV lag, 3.2 GHz (UI)                  0.0596-0.0612    0.0734-0.0754
+CKV lag, 4.8 GHz (UI)                  0.0809-0.0834    0.0995-0.1025
+CKV lag over the seeds, 3.2 GHz (UI)   0.0579-0.0635    0.0719-0.0778
+CKV lag over the seeds, 4.8 GHz (UI)   0.0788-0.0854    0.0979-0.1049
+held_errors                            0 / 0            0 / 0
+Positions that ran the whole window    127 / 125        1560 / 1560
+Seed positions run                     384 / 384        440 / 448
+CPU minutes, whole bench with seeds    13.05 / 12.43    12.12 / 12.68
+=====================================  ===============  ===============
+
+The present column comes from ``signoff sim signoff/mystic_tick.toml sampler --corner
+<corner>`` at commit 13bc987 and the stand-in column from ``python3 benches/sampler.py
+--corner <corner> --workers 1`` at commit 33f4f2c outside CI, both on the schematic with the
+junction rule. The CKV lags are the same in both to the last digit shown, because REF_B
+does not reach CKV. The margins move by at most 0.004 UI, inside the spread of the seeds,
+and every project row is met. ff was not run.
+
 Mismatch seeds
 --------------
 
@@ -211,7 +257,7 @@ The sampler bench also runs ten fixed seeds (1 to 10) at every corner. In each s
 FinFET of ckv_buffer, tspc_counter, counter_sampler and ref_buffer has its own threshold shift
 (delvtrand), drawn with a sigma of 20 mV divided by the square root of its fin count. Each
 instance gets its own copy of its subckt, so the ten REF flops and the five CN flops all
-differ. The kit inverters of the logic inputs and the TDC clock load stay nominal.
+differ. The kit inverters of the logic inputs and the tdc's clock buffers stay nominal.
 
 A whole sweep per seed would cost about 17 CPU minutes, so a seed runs REF only where a count
 can change. We take every position at which CR or CN changes in the nominal sweep of the same

@@ -351,4 +351,4 @@ of its plan.
 Not yet built or not met
 ------------------------
 
-signoff/pending lists every row, cell and fault of the specification that is not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases without mismatch, on all 20 phases at tt but not at ss and ff (3.03 and 2.99 ps against a numerical uncertainty of about 1 ps), and not under mismatch; two benches load the ring and REF_B with stand-ins of an earlier tdc; the benches' CPU time is over its budget.
+signoff/pending lists every row, cell and fault of the specification that is not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases without mismatch, on all 20 phases at tt but not at ss and ff (3.03 and 2.99 ps against a numerical uncertainty of about 1 ps), and not under mismatch; the model and loop benches still run the dco's frequency runs on stand-in loads for the tdc and the buffers; the benches' CPU time is over its budget.

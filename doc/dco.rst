@@ -53,10 +53,9 @@ ring is not starved, because the supply power at 3.6 GHz is about 0.15 mW
 against a 3 mW budget.
 
 Every FinFET carries source and drain junctions by the rule of spice/junctions.spice
-(each side an unshared diffusion nfin x 27 nm wide and 34 nm long). The measured band
-figures below were made before the rule. A signoff run of the dco bench at ss with the
-rule (``signoff sim signoff/mystic_tick.toml dco --corner ss``, schematic) gave 1.742 and
-5.252 GHz of reach, 65.64 % least overlap and 22.05 codes of spacing.
+(each side an unshared diffusion nfin x 27 nm wide and 34 nm long). The figures of the
+present bench (Loads and Measured band figures below) are made with the rule, and the
+earlier tables further down were made before it.
 
 Every internal net (control lines and dummy outputs) carries one
 {cwire*cap_scale} wire load. The ring nodes and inputs are ports and take their
@@ -71,13 +70,80 @@ near constant across the band. One coarse LSB on five nodes is 20 to 24 fine
 codes at typical, so the 63 fine codes span about three coarse steps and
 neighbouring bands overlap by about two thirds.
 
+Loads
+-----
+
+The dco bench loads the ring as the analog top does. Its deck places the analog top's
+netlist around the dco, so every ring node carries the tdc (three sampler inputs and one VM
+servo input), and P0 also carries the ckv_buffer and out_buffer inputs, whose copies on P1
+to P4 sit inside the dco cell. CKV drives the tspc_counter and the five CN flops of
+counter_sampler, and CLK_OUT drives 50 fF with EN high. REF_IN comes from a source behind
+50 ohm through the ref_buffer, and REF_B also drives the counter sampler and the logic's
+clock root pin. Every T, CR and CN output carries a 0.6 fF logic pin, and every net of the
+top its wire load, as in the loop bench. The ring nodes keep the one wire load each that
+the analog top gives them. The dco has a supply source of its own, so the power figure is
+the dco's alone.
+
+REF is held low. A code's transient lasts 0.3 to 1.6 ns, well inside one 2 ns half of the
+250 MHz REF, and a REF edge inside it would kick the ring in the middle of the laps being
+measured. The samplers load the ring differently in the two halves. With REF_B high the ring
+ran 390 ppm faster at code (0, 16) and 550 ppm faster at code (127, 48) than with REF_B low
+(ss, single transients outside CI, schematic). Held low, the bench measures the slower half,
+so band_high is judged on the slower ring. The product runs on the mean of the two halves,
+about 200 to 280 ppm (half a fine code) above the bench, so band_low reads that much low,
+against a margin of 0.86 GHz or more. The phase kick of each REF edge (Ring-phase TDC and
+reference buffer, Measuring the edges) is not in these figures.
+
+With these loads the operating point of a code cannot be relied on. The TSPC flops leave
+nodes floating, and the tdc's dummy devices have drain and source on one node. At tt code
+(127, 48) failed with gmin stepping, with source stepping and with both, where other codes
+converged by source stepping alone. A start from uic instead ran 7 % fast over the first
+lap at ss and was still about 400 ppm off after 1.5 laps. The bench therefore makes one warm-up run from uic at code
+(64, 32) and takes the state of every load node at the last time point after 1 ns where P4
+falls through mid-rail, which is the phase of the ring's own .ic pattern. Every code's
+operating point holds the loads at that state and converges by gmin stepping, as the dco's
+alone does. The dco's own nodes and the ring are left to the operating point. At ss the
+codes (0, 16), (127, 48) and (40, 32) also found an operating point by source stepping
+alone, and against those runs the held start moved their frequencies by +5.9, -0.2 and
++0.5 ppm (single transients outside CI, schematic). The warm-up run costs about 10 CPU
+seconds.
+
 Measured band figures
 ---------------------
 
-The figures below come from ``python3 benches/dco.py --corner <corner>
---folder build/dev/dco/<corner> --workers 2`` on the schematic netlist,
-outside signoff, with the tdc load on each node stood in by the input of one
-kit inverter. The earlier column is the earlier bench, which measured every
+The present figures come from ``signoff sim signoff/mystic_tick.toml dco --corner <corner>``
+at commit 5342822 (schematic), run with two workers. The stand-in column is the bench of
+commit 33f4f2c, whose ring nodes each carried one kit inverter input for the tdc and whose
+P0 carried two 2-fin inverter inputs for the buffers, run outside CI with ``python3
+benches/dco.py --corner <corner> --folder build/dev/dco/<corner> --workers 2`` (schematic,
+junction rule in both).
+
+=============================  ================  ================  ================  =========
+Figure (stand-in / present)    tt                ss                ff                Limit
+=============================  ================  ================  ================  =========
+reach_low_ghz                  2.093 / 2.089     1.743 / 1.741     2.343 / 2.337     <= 3.2
+reach_high_ghz                 7.349 / 7.270     5.265 / 5.226     10.027 / 9.895    >= 4.8
+overlap_min_pct                63.89 / 63.93     65.65 / 65.66     62.01 / 62.24     >= 30
+center_spacing_codes           23.11 / 23.08     22.04 / 22.03     24.29 / 24.15     <= 32
+fine step at 3.6 GHz (MHz)     1.519 / 1.507     1.787 / 1.769     1.385 / 1.375     < 2
+bands reaching 3.2 to 4.8 GHz  42 / 42           38 / 38           44 / 43
+DCO supply power (mW)          0.152 / 0.152     0.094 / 0.093     0.256 / 0.258
+codes run                      29 / 28           29 / 28           35 / 29
+CPU minutes                    0.82 / 4.73       0.96 / 4.65       0.97 / 4.75
+=============================  ================  ================  ================  =========
+
+Every row keeps its limit with a wide margin at every corner. The real loads slow the ring
+by 0.1 to 0.2 % at the slow end of the range and by 0.7 to 1.3 % at the fast end, where the
+added load is a larger share of the node. The overlap and spacing move by less than the
+scatter of one pair (about 0.4 codes and 1 %). At ff one band fewer reaches the range.
+
+Earlier stand-in figures
+------------------------
+
+The figures below were made before the junction rule and before the real loads, with
+``python3 benches/dco.py --corner <corner> --folder build/dev/dco/<corner> --workers 2``
+on the schematic netlist, outside signoff, with the tdc load on each node stood in by the
+input of one kit inverter. The earlier column is the earlier bench, which measured every
 band reaching the range at fine codes 0, 16, 48 and 63 on a 4 ps step, also
 run outside signoff. The plot comes from a signoff run of that earlier bench at tt.
 
@@ -121,9 +187,8 @@ The ss corner is about 1.39 times slower than typical and the ff corner about
 Bench
 -----
 
-The bench drives the codes from DC rails through the kit inverters, loads P0
-with the ckv_buffer and out_buffer input stages and every node with a kit
-inverter input and a wire load. Every figure comes from transistor runs of
+The bench drives the codes from DC rails through the kit inverters, and the ring
+carries the analog top (Loads). Every figure comes from transistor runs of
 these codes. A band law only chooses which bands to run.
 
 1. Codes (0, 16) and (127, 48) give the reach figures, on a 2.5 ps step.
@@ -158,26 +223,28 @@ fine codes r.m.s. at tt. The band centre is the mean of codes 16 and 48 as befor
 If a measured centre lies more than one fine code off the law, the law is not
 trusted, and every band of the span runs at fine codes 0 and 63 with every
 neighbour pair counted. The largest offset is printed as
-``law_residual_codes``. It was 0.30, 0.26 and 0.24 fine codes at tt, ss and
-ff, about the code-to-code scatter of the runs. On the earlier
+``law_residual_codes``. It was 0.09, 0.10 and 0.15 fine codes at tt, ss and
+ff in the present runs, about the code-to-code scatter of the runs. On the earlier
 bench's tables the spacing within a group rises smoothly with the band at tt
 and ss (the carries into bit 2 at tt from 23.28 codes at band 43 to 23.87 at
 band 67), so the ends of a group hold its worst pair. At ff the same tables
 scatter by about 0.5 codes from pair to pair, which is the 4 ps grid's wobble.
 
 ==================================  ======  ======  ======
-Counts of the runs above            tt      ss      ff
+Counts of the present runs          tt      ss      ff
 ==================================  ======  ======  ======
-codes run                           26      35      29
-bands run at fine codes 0 and 63    5       10      5
-pairs in the figures                3       7       2
-ngspice batches                     6       8       8
+codes run                           28      28      29
+bands run at fine codes 0 and 63    6       6       6
+pairs in the figures                2       3       3
+ngspice batches                     6       7       7
 ==================================  ======  ======  ======
 
 Each code takes 2.8 laps on a 3 ps step, about 260 time points at 3.6 GHz,
-with 281 FinFETs in the deck (125 in the cell, 142 in its 71 kit drivers, 10
-in the tdc stand-ins and 4 in the buffer inputs). That is 4 to 5 CPU seconds a
-code on this machine, retries and the bench included.
+with 830 FinFETs in the deck (267 in the dco and its kit drivers, 263 in the
+tdc, 97 in the counter, 165 in the counter sampler, 30 in out_buffer and 4 each
+in ckv_buffer and ref_buffer). That is about 10 CPU seconds a code on this
+machine, retries, the warm-up run and the bench included, against 2 seconds
+with the 281 FinFETs of the stand-in deck.
 
 The measured bands are written to ``band_table.csv`` in the run folder, at
 fine codes 0 and 63 only.
@@ -202,8 +269,10 @@ range, as with the earlier bench (22.39 codes).
 Frequency runs
 --------------
 
-Every frequency comes from ``mystic_tick/dco_runs.py``, which other benches
-use as well. Each code is its own transient from the same ``.ic`` start, and
+Every frequency comes from ``mystic_tick/dco_runs.py``, which the loop and model
+benches use as well. Those two still run the stand-in deck (one kit inverter input on
+every node and two 2-fin inverter inputs on P0), and the dco bench runs the analog top
+(``Product``). Each code is its own transient from the same ``.ic`` start, and
 the codes of a batch run one after another in one ngspice run, the code
 sources changed with ``alter`` between transients. The batch is split in order
 over the workers.
@@ -259,8 +328,13 @@ Call                                                Returns
 ``frequencies(codes, folder, vdd=None, temp=None,   frequencies in Hz, one a code
 workers=1, guess_hz=None, step=None)``
 ``measure(header, netlist, codes, folder,           frequencies in Hz and DCO supply power in W
-guess_hz=None, step=None, workers=1)``
+guess_hz=None, step=None, workers=1,
+product=None)``
 ==================================================  ==========================================
+
+With ``product=Product()`` the deck carries the analog top with REF held low, and the
+netlist must hold ``PRODUCT_CELLS``. The warm-up run is made once for each header and
+kept in the ``Product``.
 
 A code is ``(coarse_code, fine_count)`` with a fine count of 0 to 64
 thermometer units. ``frequencies`` takes the header and the cell netlists from
@@ -271,3 +345,4 @@ transient is sized for 4 GHz and slower codes run again.
 Note that the first direct operating-point iteration can meet a singular
 matrix at the varactors' internal nodes. The bench sets every ring node with
 ``.ic`` and uses ``noopiter`` so the operating point is found by gmin stepping.
+With the analog top the load nodes are held as well (Loads).

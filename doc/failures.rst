@@ -65,6 +65,7 @@ DCO
 - **A code changed inside a running ring settled slowly** (a coarse step over a lap, a fine step most of a lap). Each code in a batched dco run has its own transient, set by ``alter`` between runs.
 - **Codes with FC[6] set still run 100 to 540 ppm slow after 1.5 laps at ff,** which moved the ff overlap from 60.7 to 58.8 %. With 2.5 laps the worst ff pair reads 60.6 % again, at a third more CPU time. The bench keeps 1.5 laps and the figure stays far inside its limit.
 - **The ff overlap read 1.2 % low.** On a 4 ps step the lap period of a 3.4 GHz band wobbles by about 200 ppm with the time grid's phase, half a fine code. The dco bench runs codes in range on a 3 ps step (about 40 ppm).
+- **The dco bench's operating point failed with the analog top on the ring.** The TSPC flops leave nodes floating and the tdc's dummy devices have drain and source on one node, and with gmin stepping, source stepping or both the first or a later code failed. A start from ``uic`` ran 7 % fast over the first lap. A warm-up run from ``uic`` now gives the state of every load node where the ring passes its ``.ic`` pattern, and every code's operating point holds the loads there.
 
 Junctions
 ---------
@@ -120,7 +121,7 @@ Closed loop on transistors
 - **The behavioural DCO's port PHASE merged with its internal node phase,** because ngspice names are case-insensitive, which left the matrix singular. The port is RING_PHASE.
 - **The counter fit run stopped on "timestep too small" at 2 ps at ff.** It retries at 1 ps and then 0.5 ps.
 - **A coincident pair of TDC edges threw away the whole edge measurement.** At ff the first tdc put edges 3 and 4, and 7 and 8, on the same place, and the spacing check raised inside the measurement.
-- **The preset from the dco bench was 53 MHz off in the loop.** The dco bench loads each ring node with a kit inverter input as a stand-in for the tdc, which loads it less. The loop bench now measures the gain and the preset on the whole analog top with static codes and a running REF, and moves one band when the preset falls outside fine codes 8 to 56.
+- **The preset from the dco bench was 53 MHz off in the loop.** The dco bench then loaded each ring node with a kit inverter input as a stand-in for the tdc, which loads it less. The loop bench now measures the gain and the preset on the whole analog top with static codes and a running REF, and moves one band when the preset falls outside fine codes 8 to 56.
 
 Continuous integration
 ----------------------

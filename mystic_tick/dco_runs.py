@@ -90,9 +90,9 @@ def window(frequency, step=None):
 
 
 # PRODUCT LOADS
-# With the analog top's blocks on the ring, the operating point fails in every stepping
-# method (floating TSPC nodes, and the tdc's dummies with drain and source on one node),
-# and a start from uic runs 7 % fast over the first lap and is still 400 ppm off after 1.5.
+# With the analog top's blocks on the ring, the operating point fails at some codes in every
+# stepping method (floating TSPC nodes, and the tdc's dummies with drain and source on one
+# node), and a start from uic runs 7 % fast over the first lap and is 400 ppm off after 1.5.
 # A warm-up run from uic therefore takes the state of every load node at a time point where
 # the ring passes its own .ic pattern, and every code's operating point holds the loads there.
 WARM_CODE = (64, 32)
