@@ -98,15 +98,15 @@ With these loads the operating point of a code cannot be relied on. The TSPC flo
 nodes floating, and the tdc's dummy devices have drain and source on one node. At tt code
 (127, 48) failed with gmin stepping, with source stepping and with both, where other codes
 converged by source stepping alone. A start from uic instead ran 7 % fast over the first
-lap at ss and was still about 400 ppm off after 1.5 laps. The bench therefore makes one warm-up run from uic at code
-(64, 32) and takes the state of every load node at the last time point after 1 ns where P4
-falls through mid-rail, which is the phase of the ring's own .ic pattern. Every code's
-operating point holds the loads at that state and converges by gmin stepping, as the dco's
-alone does. The dco's own nodes and the ring are left to the operating point. At ss the
-codes (0, 16), (127, 48) and (40, 32) also found an operating point by source stepping
-alone, and against those runs the held start moved their frequencies by +5.9, -0.2 and
-+0.5 ppm (single transients outside CI, schematic). The warm-up run costs about 10 CPU
-seconds.
+lap at ss and was still about 400 ppm off after 1.5 laps. The bench therefore makes one
+warm-up run from uic at code (64, 32) and takes the state of every load node at the last
+time point after 1 ns where P4 falls through mid-rail, which is the phase of the ring's own
+.ic pattern. Every code's operating point holds the loads at that state and converges by
+gmin stepping, as the dco's alone does. The dco's own nodes and the ring are left to the
+operating point. At ss the codes (0, 16), (127, 48) and (40, 32) also found an operating
+point by source stepping alone, and against those runs the held start moved their
+frequencies by +5.9, -0.2 and +0.5 ppm (single transients outside CI, schematic). The
+warm-up run costs about 10 CPU seconds.
 
 Measured band figures
 ---------------------
