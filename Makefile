@@ -8,10 +8,14 @@ XSCHEM ?= xschem
 NETLIST_DIR := build/netlist
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 # kit cells copied from the kit's netlist, as the benches and the dco instantiate them
-KIT_CELLS := INVx1_ASAP7_75t_R
+KIT_CELLS := INVx1_ASAP7_75t_R INVx4_ASAP7_75t_R
 KIT_NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(KIT_CELLS)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS))) $(KIT_NETLISTS)
 KIT_NETLIST := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
+# The dco's 71 drivers come from the kit's schematic netlist. The extracted one draws every
+# finger of INVx4 with its own parasitic network, which cost 2.5 times the CPU of a dco run.
+KIT_SCHEMATIC_CELLS := INVx4_ASAP7_75t_R
+KIT_SCHEMATIC := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.cdl
 
 # normal or doubled, as the [vars] entry wire_load of signoff/mystic_tick.toml
 WIRE_LOAD ?= normal
@@ -50,7 +54,8 @@ $(NETLIST_DIR)/%.spice: xschem/cells/%.sch $(wildcard xschem/cells/*.sch xschem/
 
 $(KIT_NETLISTS): $(NETLIST_DIR)/%.spice: scripts/kit_cell.py | $(VENV_STAMP)
 	@mkdir -p $(NETLIST_DIR)
-	$(PYTHON) scripts/kit_cell.py $(KIT_NETLIST) $* $@
+	$(PYTHON) scripts/kit_cell.py \
+	  $(if $(filter $*,$(KIT_SCHEMATIC_CELLS)),$(KIT_SCHEMATIC),$(KIT_NETLIST)) $* $@
 
 # TESTS
 # signoff starts the bench runs in the order of the specification's rows, the flow last, so

@@ -52,7 +52,8 @@ def drain_capacitance(line, folder):
 
 
 @pytest.mark.parametrize("path, model", [("dco.spice", "nmos_lvt"),
-                                         ("INVx1_ASAP7_75t_R.spice", "nmos_rvt")])
+                                         ("INVx1_ASAP7_75t_R.spice", "nmos_rvt"),
+                                         ("INVx4_ASAP7_75t_R.spice", "nmos_rvt")])
 def test_a_drain_carries_the_junction_of_the_rule(path, model, tmp_path):
     line = first_device(path, model)
     fins = int(re.search(r"nfin=(\d+)", line).group(1))
