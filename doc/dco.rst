@@ -66,8 +66,15 @@ which the common factor leaves unchanged. Its driver's output conductance grew b
 four, so the thermal noise that the driver puts on the line, and the frequency
 noise that the line passes to the ring, fell by 6 dB with the ring's own.
 
-The cell holds 125 FinFETs of its own and 71 kit inverters (568 FinFETs). The
-ring is not starved. Its supply power at 3.6 GHz is 0.59 mW at tt (0.35 mW at
+With INVx1 drivers on the larger banks the RF current of the varactors bounced the
+lines, and the band spacing at ss read 25.6 codes against 22.0 with INVx4 (dco bench at ss,
+``signoff sim`` on commits d71d40c and 5ee1721, schematic, outside CI).
+
+The cell holds 125 FinFETs of its own and 71 kit inverters (142 FinFETs). The drivers are
+copied from the kit's schematic netlist, two 12-fin devices each. The kit's extracted
+netlist draws every finger of INVx4 with its own parasitic network, and with it every dco
+run cost 2.5 times the CPU. The wire load of each control line stands in for the driver's
+own wiring, as for the cells of the project. The ring is not starved. Its supply power at 3.6 GHz is 0.59 mW at tt (0.35 mW at
 ss and 1.01 mW at ff) against a 3 mW budget, where the first ring drew 0.15 mW.
 
 Every FinFET carries source and drain junctions by the rule of spice/junctions.spice
