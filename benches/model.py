@@ -143,7 +143,8 @@ def band_law(folder, workers):
 
 # RING
 def ring_figures(law, folder, workers):
-    """ISF, device noise and pulling pulses of the loaded ring at the 3.6 GHz preset."""
+    """ISF, device noise, control-line noise and pulling pulses of the loaded ring at the
+    3.6 GHz preset, and the dco's supply power there."""
     coarse, fine, _, _ = noise.lock_preset(law, NR_JITTER)
     fine_count = int(round(fine))
     runs = blocks.ring_runs(coarse, fine_count, law.frequency(coarse, fine_count), folder / "ring",
@@ -154,9 +155,30 @@ def ring_figures(law, folder, workers):
                                                 runs["kick_times"], runs["kick_charge"], level)
     coefficients = noise.fourier_fit(phases, gamma)
 
+    # Every device on P_0, frozen at points of the cycle
     bias_phases, volts = blocks.bias_points(*reference, level)
-    device = blocks.noise_run(bias_phases, volts, folder / "noise")
-    flicker, white = noise.split_noise(device["freq"], device["spectra"])
+    device = blocks.noise_run(coarse, fine_count, bias_phases, volts, folder / "noise")
+    low = device["freq"] <= noise.WHITE_FIT_STOP
+    flicker, white = noise.split_noise(device["freq"][low], device["spectra"][:, low])
+    weighed = noise.harmonic_white(device["freq"], device["spectra"], flicker, white,
+                                   coefficients, 1 / period)
+
+    # Control lines: gains from the tuned run, driver noise with each line's load
+    groups = runs["groups"]
+    start = runs["tune_steps"][0][1]
+    gains, _ = noise.line_gains(reference, runs["waves"]["tuned"], runs["tune_windows"],
+                                [blocks.rail_step(group) for group in groups], start, level)
+    line_names = [driver["line"] for group in groups for driver in group["drivers"]]
+    line_noise = blocks.line_noise_run(coarse, fine_count, volts, line_names, folder / "lines")
+    for group, gain in zip(groups, gains):
+        # Lines of one group need not tune the ring alike, so the group's gain counts as one
+        # line at the group's worst density: a bound, exact for a group of one line
+        group.update(gain=gain, density=np.max([line_noise["spectra"][driver["line"]]
+                                                for driver in group["drivers"]], axis=0))
+    shifts = line_shifts(runs, groups)
+
+    supply_time, current = runs["supply"]
+    power = noise.supply_power(supply_time, current, spice.vdd(), runs["kick_times"][0], period)
 
     times, lead = noise.phase_lead(reference, runs["waves"]["pulled"], level, period)
     rise, fall = runs["edge_times"]
@@ -164,8 +186,34 @@ def ring_figures(law, folder, workers):
     falling = spur.pulse_from_lead(times, lead, fall, runs["pull_end"])
     return dict(coarse=coarse, fine=fine_count, period=period, isf=coefficients,
                 kick_phases=phases, kick_gamma=gamma, bias_phases=bias_phases,
-                flicker=flicker, white=white, rising=rising, falling=falling,
-                breakpoints=runs["breakpoints"], tight=runs["tight"])
+                flicker=flicker, white=white, weighed=weighed, groups=groups,
+                line_freq=line_noise["freq"], line_shifts=shifts, power=power,
+                driver_cells=sorted({driver["cell"] for group in groups for driver in group["drivers"]}),
+                rising=rising, falling=falling, breakpoints=runs["breakpoints"], tight=runs["tight"])
+
+
+def line_shifts(runs, groups):
+    """Each group's mean line voltage in its own window against the other windows, as a
+    fraction of its rail step: a check that the rail moved the lines and nothing else."""
+    time_s, lines = runs["lines"]
+    windows = runs["tune_windows"]
+    shifts = {}
+    for n, group in enumerate(groups):
+        volts = np.mean([lines[driver["line"]] for driver in group["drivers"]], axis=0)
+        means = [volts[(time_s >= begin) & (time_s <= end)].mean() for begin, end in windows]
+        others = np.delete(means, n).mean() if len(means) > 1 else np.nan
+        shifts[group["name"]] = (means[n] - others) / blocks.rail_step(group)
+    return shifts
+
+
+def dco_noise(offsets, ring):
+    """L(f) of the free-running dco at offsets: the ring nodes' device noise through the ISF,
+    the control lines' noise through the banks' tuning gain, and their sum, in dBc/Hz."""
+    nodes = noise.phase_noise(offsets, ring["isf"], ring["bias_phases"], ring["flicker"],
+                              ring["weighed"])
+    lines, s_f = noise.line_phase_noise(
+        offsets, [(group["gain"], ring["line_freq"], group["density"]) for group in ring["groups"]])
+    return dict(nodes=nodes, lines=lines, s_f=s_f, total=noise.power_sum_db(nodes["total"], lines))
 
 
 # MODEL
@@ -188,12 +236,15 @@ def bandwidth_figures(gains, law, edges):
 def jitter_figures(law, ring, edges, gains):
     y = noise.quantised_frequency(law, NR_JITTER, edges, JITTER_CYCLES, SETTLE_CYCLES)
     freq, s_tdc = noise.loop_phase_spectrum(y)
-    dco = noise.phase_noise(freq, ring["isf"], ring["bias_phases"], ring["flicker"], ring["white"])
+    dco = dco_noise(freq, ring)
     gain = gains[NR_JITTER]
     h = model.closed_loop(freq, gain["k_real"], 1 / abs(gain["k_hat"]))
-    s_dco = noise.l_to_s_phi(dco["total"]) * np.abs(1 - h) ** 2
+    shaping = np.abs(1 - h) ** 2
+    s_nodes = noise.l_to_s_phi(dco["nodes"]["total"]) * shaping
+    s_lines = noise.l_to_s_phi(dco["lines"]) * shaping
     carrier = NR_JITTER * F_REF
-    parts = dict(tdc=s_tdc, dco=s_dco, total=s_tdc + s_dco)
+    parts = dict(tdc=s_tdc, dco=s_nodes + s_lines, dco_nodes=s_nodes, dco_lines=s_lines,
+                 total=s_tdc + s_nodes + s_lines)
     jitter = {name: noise.jitter_seconds(freq, s, carrier) * 1e12 for name, s in parts.items()}
     return freq, parts, dco, y, jitter
 
@@ -215,6 +266,7 @@ def phase_noise_plot(path, freq, parts, dco, corner, band, fine):
     fig, ax = plt.subplots(figsize=(7, 4.5))
     to_l = lambda s: 10 * np.log10(s / 2)
     ax.semilogx(freq, dco["total"], ":", color="0.5", label="DCO alone (free-running)")
+    ax.semilogx(freq, dco["lines"], "--", color="0.5", label="control lines alone (free-running)")
     ax.semilogx(freq, to_l(parts["dco"]), label="DCO through 1 - H")
     ax.semilogx(freq, to_l(parts["tdc"]), label="quantised loop (TDC, sigma-delta)")
     ax.semilogx(freq, to_l(parts["total"]), "k", label="total")
@@ -272,7 +324,10 @@ def main():
     cost = spice.Parts()
     cost.add("band law", folder / "bands")
     cost.add("TDC edges", folder / "tdc")
-    cost.add("ring", folder / "ring", folder / "noise")
+    ring_folder = folder / "ring"
+    cost.add("ring", *(ring_folder / name for name in ("reference", "kicked", "pulled")))
+    cost.add("node noise", folder / "noise")
+    cost.add("lines", ring_folder / "tuned", folder / "lines")
 
     # The edge search takes its band from the corner and not from the band law, so it runs
     # beside the band law and the ring runs. A failure of either part waits for the other.
@@ -301,8 +356,10 @@ def main():
     # MEASURED PARAMETERS
     gamma_dc, gamma_rms = noise.isf_summary(ring["isf"])
     offsets = np.array([1e4, 1e5, 1e6, 1e7])
-    l_ring = noise.phase_noise(offsets, ring["isf"], ring["bias_phases"], ring["flicker"], ring["white"])
+    l_dco = dco_noise(offsets, ring)
     period = ring["period"]
+    f0 = 1 / period
+    temp_c = spice.temperature()
     print(f"band_law_measured_bands = {len(bands['measured'])}")
     print(f"band_law_codes = {bands['codes']}")
     for nr, gain in bands["gains"].items():
@@ -325,12 +382,32 @@ def main():
     print("tdc_edges_ui = " + " ".join(f"{e:.4f}" for e in edges))
     print(f"ring_band = {ring['coarse']}")
     print(f"ring_fine = {ring['fine']}")
-    print(f"ring_ghz = {1 / period / 1e9:.4f}")
+    print(f"ring_ghz = {f0 / 1e9:.4f}")
     print(f"isf_gamma_dc_rad_per_fc = {gamma_dc * 1e-15:.5f}")
     print(f"isf_gamma_rms_rad_per_fc = {gamma_rms * 1e-15:.5f}")
-    for f, value in zip(offsets, l_ring["total"]):
+    print(f"node_white_weighed_pct = {100 * (np.mean(ring['weighed']) / np.mean(ring['white']) - 1):.2f}")
+    for f, value, nodes, lines in zip(offsets, l_dco["total"], l_dco["nodes"]["total"], l_dco["lines"]):
         print(f"dco_l_{f / 1e6:g}mhz_dbc = {value:.1f}")
-    print(f"dco_flicker_corner_khz = {noise.corner_offset(l_ring) / 1e3:.1f}")
+        print(f"dco_l_{f / 1e6:g}mhz_isf_dbc = {nodes:.1f}")
+        print(f"dco_l_{f / 1e6:g}mhz_lines_dbc = {lines:.1f}")
+    print(f"dco_flicker_corner_khz = {noise.corner_offset(l_dco['nodes']) / 1e3:.1f}")
+    log("control-line drivers: " + ", ".join(ring["driver_cells"]))
+    for group in ring["groups"]:
+        name = group["name"]
+        print(f"line_gain_mhz_per_v_{name} = {group['gain'] / 1e6:.2f}")
+        print(f"line_noise_nv_{name} = {np.sqrt(group['density'][0]) * 1e9:.3f}")
+        log(f"{name}: {len(group['drivers'])} lines {'low' if group['on'] else 'high'}, mean line "
+            f"shift {ring['line_shifts'][name]:.3f} of the rail step")
+    at_1mhz = list(offsets).index(1e6)
+    _, s_fine = noise.line_phase_noise([1e6], [(group["gain"], ring["line_freq"], group["density"])
+                                               for group in ring["groups"] if group["name"].startswith("ff")])
+    print(f"lines_fine_share_pct = {100 * s_fine[0] / l_dco['s_f'][at_1mhz]:.3f}")
+    l_1mhz = l_dco["total"][at_1mhz]
+    print(f"dco_power_mw = {ring['power'] * 1e3:.4f}")
+    print(f"dco_fom_db = {noise.fom_db(l_1mhz, f0, ring['power'], 1e6):.1f}")
+    print(f"dco_fom_isf_db = {noise.fom_db(l_dco['nodes']['total'][at_1mhz], f0, ring['power'], 1e6):.1f}")
+    print(f"dco_fom_line_db = {noise.ring_limit_fom_db(temp_c):.1f}")
+    print(f"dco_fom_kt_multiple = {noise.kt_multiple(l_1mhz, f0, ring['power'], 1e6, temp_c):.2f}")
     print(f"ring_runs_breakpoints = {int(ring['breakpoints'])}")
     print(f"ring_runs_tight = {int(ring['tight'])}")
     print(f"pull_rising_ps = {ring['rising'][:, 2].sum() * period * 1e12:.3f}")
@@ -341,6 +418,8 @@ def main():
     print(f"spur_at_mhz = {spur_at / 1e6:.2f}")
     print(f"jitter_tdc_ps = {jitter['tdc']:.3f}")
     print(f"jitter_dco_ps = {jitter['dco']:.3f}")
+    print(f"jitter_dco_isf_ps = {jitter['dco_nodes']:.3f}")
+    print(f"jitter_dco_lines_ps = {jitter['dco_lines']:.3f}")
     for line in unlock_lines:
         log(line)
     print(f"unlock_cases = {len(unlock_lines)}")
@@ -367,7 +446,7 @@ def main():
     mine = resource.getrusage(resource.RUSAGE_SELF)
     print(f"wall_s = {time.time() - start:.1f}")
     print(f"model_cpu_minutes = {(mine.ru_utime - own.ru_utime) / 60:.2f}")
-    for name in ("band law", "TDC edges", "ring"):
+    for name in ("band law", "TDC edges", "ring", "node noise", "lines"):
         print(f"cpu_minutes_{name.lower().replace(' ', '_')} = {cost.minutes(name):.2f}")
     print(f"cpu_minutes = {(end.ru_utime - cpu.ru_utime) / 60:.2f}")
 

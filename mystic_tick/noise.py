@@ -17,6 +17,11 @@ CONTINUE_CROSSINGS = 6
 # step against the period, so the tolerance sits well above that and well below a kick's shift.
 CONTINUE_TOLERANCE = 0.1e-12
 JITTER_BAND = (10e3, 100e6)
+WHITE_FIT_STOP = 4e8  # Hz; above it the loads' share of the node noise grows with frequency
+TUNE_MIN_CROSSINGS = 8
+BOLTZMANN = 1.380649e-23
+# The least L(f) commonly cited for a CMOS inverter ring, in units of kT/P (f0/f)^2
+RING_LIMIT = 7.33
 
 
 # CROSSINGS
@@ -223,6 +228,143 @@ def corner_offset(result):
     if result["white_gain"] <= 0:
         raise ValueError("no white part")
     return result["flicker_gain"] / result["white_gain"]
+
+
+def harmonic_white(freq, spectra, flicker, white, isf_coefficients, f0):
+    """White density (A^2/Hz) of each bias point as the ISF sees it: W for the ISF's mean and
+    the density at n f0 (less its flicker part) for its harmonic n, weighed by the ISF's power
+    in each harmonic.
+
+    This gives W back for a white spectrum, and the ISF's harmonic sum for a spectrum that is
+    the same at every bias point; in between it assumes that the two can be separated.
+    """
+    freq = np.asarray(freq, dtype=float)
+    spectra = np.atleast_2d(np.asarray(spectra, dtype=float))
+    coefficients = np.asarray(isf_coefficients, dtype=float)
+    harmonics = (len(coefficients) - 1) // 2
+    if spectra.shape != (len(flicker), freq.size) or len(white) != len(flicker):
+        raise ValueError("one spectrum, flicker and white value a bias point")
+    if not f0 > 0 or freq[0] > f0 or freq[-1] < harmonics * f0:
+        raise ValueError(f"the spectra must reach harmonic {harmonics} of {f0:g} Hz")
+    if np.any(~np.isfinite(spectra)) or np.any(spectra <= 0):
+        raise ValueError("noise spectra must be positive and finite")
+    weights = np.array([coefficients[0] ** 2] + [
+        (coefficients[2 * n - 1] ** 2 + coefficients[2 * n] ** 2) / 2 for n in range(1, harmonics + 1)])
+    if not weights.sum() > 0:
+        raise ValueError("the ISF is zero")
+    at = np.arange(1, harmonics + 1) * f0
+    result = []
+    for row, f_coef, w_coef in zip(spectra, flicker, white):
+        density = np.exp(np.interp(np.log(at), np.log(freq), np.log(row))) - f_coef / at
+        result.append((weights[0] * w_coef + weights[1:] @ density) / weights.sum())
+    return np.array(result)
+
+
+# CONTROL LINES
+def line_gains(reference, tuned, windows, steps_v, start, level):
+    """Tuning gain (Hz per V) of each control-line group and the ring period.
+
+    In the tuned run each group's rail sits steps_v (signed volts) off from its window's start
+    to its end (begin, end), and the slope of the tuned run's advance over the reference
+    through the window gives the frequency shift. A reference that ends first is continued
+    from start on, as in kick_response.
+    """
+    if len(windows) != len(steps_v) or not len(windows):
+        raise ValueError("one rail step a window, one window at least")
+    period = ring_period(reference[0], reference[1][:, 0], level)
+    if reference[0][-1] < tuned[0][-1]:
+        ref_sets = continued_crossings(*reference, level, start, tuned[0][-1])
+    else:
+        ref_sets = all_crossings(*reference, level)
+    times, lead = paired_lead(ref_sets, all_crossings(*tuned, level), period)
+    f0 = 1 / period
+    gains = []
+    for (begin, end), step in zip(windows, steps_v):
+        if not (np.isfinite(step) and step):
+            raise ValueError("a rail step must be finite and not zero")
+        inside = (times >= begin) & (times <= end)
+        if inside.sum() < TUNE_MIN_CROSSINGS:
+            raise ValueError(f"{inside.sum()} crossings between {begin:.4g} s and {end:.4g} s, "
+                             f"{TUNE_MIN_CROSSINGS} are needed")
+        slope = np.polyfit(times[inside], lead[inside], 1)[0]
+        # A ring at f0 + df leads the reference by f0 df / (f0 + df) UI a second
+        gains.append(slope * f0 / (f0 - slope) / step)
+    return np.array(gains), period
+
+
+def line_phase_noise(offsets, terms):
+    """L(f) in dBc/Hz that the control lines' noise leaves on the ring by frequency modulation,
+    and its frequency noise density S_f (Hz^2/Hz), at offsets.
+
+    terms holds (gain in Hz/V, frequencies, noise density in V^2/Hz) for each line or group of
+    lines, all uncorrelated. The densities are interpolated in log-log.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if not len(terms):
+        raise ValueError("no control lines")
+    s_f = np.zeros_like(offsets)
+    for gain, freq, density in terms:
+        freq = np.asarray(freq, dtype=float)
+        density = np.asarray(density, dtype=float)
+        if not np.isfinite(gain):
+            raise ValueError("a tuning gain is not finite")
+        if freq.shape != density.shape or freq.size < 2 or np.any(np.diff(freq) <= 0):
+            raise ValueError("each line needs rising frequencies, one density value each")
+        if np.any(~np.isfinite(density)) or np.any(density <= 0):
+            raise ValueError("line noise densities must be positive and finite")
+        if offsets.min() < freq[0] or offsets.max() > freq[-1]:
+            raise ValueError("the offsets lie outside a line's noise spectrum")
+        s_f += gain ** 2 * np.exp(np.interp(np.log(offsets), np.log(freq), np.log(density)))
+    return 10 * np.log10(s_f / (2 * offsets ** 2)), s_f
+
+
+def power_sum_db(*levels):
+    """Uncorrelated levels in dB added as powers."""
+    return 10 * np.log10(sum(10 ** (np.asarray(level, dtype=float) / 10) for level in levels))
+
+
+# FIGURE OF MERIT
+def supply_power(time_s, current, vdd, start, period):
+    """Mean power (W) that a supply delivers over the whole periods from start to the run's
+    end. ngspice counts a supply's current into its positive node, so it reads negative."""
+    time_s = np.asarray(time_s, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time_s.shape != current.shape or np.any(~np.isfinite(current)):
+        raise ValueError("supply current needs one finite value per time point")
+    cycles = int((time_s[-1] - start) // period)
+    if cycles < 1 or start < time_s[0]:
+        raise ValueError("no whole period of supply current after the start")
+    grid = np.linspace(start, start + cycles * period, 200 * cycles + 1)
+    power = -vdd * np.trapezoid(np.interp(grid, time_s, current), grid) / (cycles * period)
+    if not power > 0:
+        raise ValueError(f"the supply delivers {power:.3g} W")
+    return power
+
+
+def kelvin(temp_c):
+    if not temp_c > -273.15:
+        raise ValueError(f"{temp_c} C is below absolute zero")
+    return temp_c + 273.15
+
+
+def fom_db(l_dbc, f0, power_w, offset):
+    """FOM = L(offset) - 20 log10(f0 / offset) + 10 log10(P / 1 mW)."""
+    if not (f0 > 0 and power_w > 0 and offset > 0):
+        raise ValueError("frequency, power and offset must be positive")
+    return l_dbc - 20 * np.log10(f0 / offset) + 10 * np.log10(power_w / 1e-3)
+
+
+def ring_limit_fom_db(temp_c):
+    """FOM of the ring limit RING_LIMIT kT/P (f0/f)^2, the same at any f0, P and offset."""
+    return 10 * np.log10(RING_LIMIT * BOLTZMANN * kelvin(temp_c) / 1e-3)
+
+
+def kt_multiple(l_dbc, f0, power_w, offset, temp_c):
+    """L(offset) as a multiple of kT/P (f0/offset)^2."""
+    if not (f0 > 0 and power_w > 0 and offset > 0):
+        raise ValueError("frequency, power and offset must be positive")
+    floor = BOLTZMANN * kelvin(temp_c) / power_w * (f0 / offset) ** 2
+    return 10 ** (l_dbc / 10) / floor
 
 
 # INTEGRATION

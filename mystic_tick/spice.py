@@ -70,6 +70,14 @@ def header_text(corner=None):
     ])
 
 
+def temperature():
+    """The temperature (C) of the header that the runs use."""
+    match = re.findall(r"(?im)^\.temp\s+([-+0-9.eE]+)\s*$", header_text())
+    if len(match) != 1:
+        raise SimulationError(f"the header sets the temperature {len(match)} times, once expected")
+    return float(match[0])
+
+
 def junctions(fins):
     """Source and drain junction parameters of a FinFET, by the rule of spice/junctions.spice."""
     return (f"asej='junction_area({fins} )' adej='junction_area({fins} )' "

@@ -214,3 +214,153 @@ def test_lock_preset_and_garbled_edges():
     assert law.frequency(coarse, fine) == pytest.approx(3.6e9, rel=1e-9)
     with pytest.raises(ValueError):
         noise.quantised_frequency(law, 14.4, np.arange(19) / 19, cycles=256, settle=64)
+
+
+# CONTROL LINES
+FREQ = np.geomspace(1e3, 1e9, 49)
+
+
+def test_line_phase_noise_of_a_thermal_and_a_flicker_line():
+    # 2 GHz/V on 4e-17 V^2/Hz gives S_f = 160 Hz^2/Hz and L = S_f / (2 f^2)
+    l_dbc, s_f = noise.line_phase_noise([1e5, 1e6], [(2e9, FREQ, np.full_like(FREQ, 4e-17))])
+    assert s_f == pytest.approx([160, 160])
+    assert l_dbc == pytest.approx([-80.969, -100.969], abs=0.005)
+    # 1 GHz/V on 1e-12/f V^2/Hz: S_f = 1e6/f, so L falls 30 dB a decade
+    l_dbc, _ = noise.line_phase_noise([1e4, 1e6], [(1e9, FREQ, 1e-12 / FREQ)])
+    assert l_dbc == pytest.approx([-63.010, -123.010], abs=0.005)
+    # The gain's sign does not matter
+    assert noise.line_phase_noise([1e6], [(-2e9, FREQ, np.full_like(FREQ, 4e-17))])[0] == \
+        pytest.approx(-100.969, abs=0.005)
+
+
+def test_lines_add_as_uncorrelated_powers_in_either_order():
+    strong = (3e9, FREQ, np.full_like(FREQ, 3.4e-17))
+    weak = (0.8e9, FREQ, np.full_like(FREQ, 4.4e-17))
+    for terms in ([strong, weak], [weak, strong]):
+        l_dbc, s_f = noise.line_phase_noise([1e6], terms)
+        assert s_f[0] == pytest.approx(9e18 * 3.4e-17 + 0.64e18 * 4.4e-17)
+        assert l_dbc[0] == pytest.approx(-97.771, abs=0.005)
+    alone = noise.line_phase_noise([1e6], [strong])[0][0]
+    assert alone < l_dbc[0] < alone + 0.5
+    assert noise.power_sum_db(-90.0, -90.0) == pytest.approx(-86.990, abs=0.001)
+
+
+def test_line_phase_noise_missing_or_garbled_input_fails():
+    flat = np.full_like(FREQ, 4e-17)
+    with pytest.raises(ValueError):
+        noise.line_phase_noise([1e6], [])
+    for density in (np.where(FREQ > 1e5, np.nan, flat), -flat, flat[:-1], np.zeros_like(flat)):
+        with pytest.raises(ValueError):
+            noise.line_phase_noise([1e6], [(2e9, FREQ, density)])
+    with pytest.raises(ValueError):
+        noise.line_phase_noise([1e6], [(np.nan, FREQ, flat)])
+    with pytest.raises(ValueError):
+        noise.line_phase_noise([1e6], [(2e9, FREQ[::-1], flat)])
+    with pytest.raises(ValueError):
+        noise.line_phase_noise([1e10], [(2e9, FREQ, flat)])
+
+
+def tuned_case(shifts, steps, start=4 * PERIOD, settle=1.5, measure=2.0):
+    """A reference ring and a tuned ring whose frequency moves by each shift (Hz) in turn, one
+    window after another from start, with the rail steps that caused them."""
+    length = (settle + measure) * PERIOD
+    time_s = np.arange(0, start + len(shifts) * length + PERIOD, PERIOD / 200)
+    lead = np.zeros_like(time_s)
+    windows = []
+    for n, shift in enumerate(shifts):
+        begin = start + n * length
+        lead += shift * np.clip(time_s - begin, 0, length)
+        windows.append((begin + settle * PERIOD, begin + length))
+    reference = (time_s, ring_waves(time_s, time_s / PERIOD))
+    tuned = (time_s, ring_waves(time_s, time_s / PERIOD + lead))
+    return reference, tuned, windows, list(steps), start
+
+
+def test_line_gains_known_shifts_in_either_order():
+    # 2 GHz/V on a line held low (+5 mV) and 0.1 GHz/V on one held high (-5 mV)
+    cases = {"strong first": ([10e6, -0.5e6], [5e-3, -5e-3]),
+             "weak first": ([-0.5e6, 10e6], [-5e-3, 5e-3])}
+    for shifts, steps in cases.values():
+        reference, tuned, windows, steps, start = tuned_case(shifts, steps)
+        short = shortened(reference, start + 7 * PERIOD)
+        gains, period = noise.line_gains(short, tuned, windows, steps, start, LEVEL)
+        assert period == pytest.approx(PERIOD, rel=1e-6)
+        expected = np.array(shifts) / np.array(steps)
+        assert gains == pytest.approx(expected, rel=2e-3)
+    # A rail step of the other sign turns the gain over
+    flipped, _ = noise.line_gains(reference, tuned, windows, [-step for step in steps], start, LEVEL)
+    assert flipped == pytest.approx(-gains, rel=1e-5)
+
+
+def test_line_gains_missing_or_garbled_input_fails():
+    reference, tuned, windows, steps, start = tuned_case([10e6, -0.5e6], [5e-3, -5e-3])
+    with pytest.raises(ValueError):
+        noise.line_gains(reference, tuned, windows, [5e-3, 0.0], start, LEVEL)
+    with pytest.raises(ValueError):
+        noise.line_gains(reference, tuned, windows, [5e-3], start, LEVEL)
+    with pytest.raises(ValueError, match="crossings"):
+        noise.line_gains(reference, tuned, [(w[0], w[0] + 0.2 * PERIOD) for w in windows], steps,
+                         start, LEVEL)
+    broken = (tuned[0], tuned[1].copy())
+    broken[1][500, 2] = np.nan
+    with pytest.raises(ValueError):
+        noise.line_gains(reference, broken, windows, steps, start, LEVEL)
+
+
+def test_harmonic_white_weighs_the_density_at_each_harmonic():
+    coefficients = np.zeros(13)
+    coefficients[[0, 1, 4]] = [0.2, 1.0, 0.5]  # mean, cos 1st, sin 2nd harmonic
+    freq = np.geomspace(1e3, 4e10, 300)
+    f0 = 3.6e9
+    white = noise.harmonic_white(freq, [3e-17 / freq + 2e-23], [3e-17], [2e-23], coefficients, f0)
+    assert white == pytest.approx([2e-23], rel=1e-6)
+    # A density that rises as f^2 above the flicker: W at the mean, W + k (n f0)^2 at harmonic n
+    k = 1e-43
+    rising = 2e-23 + k * freq ** 2
+    found = noise.harmonic_white(freq, [rising], [0.0], [2e-23], coefficients, f0)
+    weights = np.array([0.04, 0.5, 0.125])
+    values = 2e-23 + k * (np.array([0, 1, 2]) * f0) ** 2
+    assert found[0] == pytest.approx(weights @ values / weights.sum(), rel=1e-3)
+    with pytest.raises(ValueError):
+        noise.harmonic_white(freq[freq < 1e10], [rising[freq < 1e10]], [0.0], [2e-23],
+                             coefficients, f0)
+    with pytest.raises(ValueError):
+        noise.harmonic_white(freq, [-rising], [0.0], [2e-23], coefficients, f0)
+
+
+# FIGURE OF MERIT
+def test_fom_and_ring_limit_on_known_numbers():
+    # -90 dBc/Hz at 1 MHz from 3.6 GHz on 0.15 mW
+    assert noise.fom_db(-90.0, 3.6e9, 0.15e-3, 1e6) == pytest.approx(-169.365, abs=0.001)
+    assert noise.ring_limit_fom_db(25) == pytest.approx(-165.204, abs=0.001)
+    assert noise.ring_limit_fom_db(125) == pytest.approx(-163.948, abs=0.001)
+    assert noise.ring_limit_fom_db(-40) == pytest.approx(-166.272, abs=0.001)
+    # -87.3 dBc/Hz at 3.595 GHz on 0.15 mW at 25 C, where kT/P (f0/df)^2 is -94.502 dB
+    assert noise.kt_multiple(-87.3, 3.595e9, 0.15e-3, 1e6, 25) == pytest.approx(5.2502, rel=1e-4)
+    # A ring exactly on the line has its FOM and 7.33 kT/P at any power and frequency
+    for f0, power in ((3.6e9, 0.15e-3), (2e9, 3e-3)):
+        floor = 10 * np.log10(noise.BOLTZMANN * 298.15 / power * (f0 / 1e6) ** 2)
+        on_line = floor + 10 * np.log10(7.33)
+        assert noise.fom_db(on_line, f0, power, 1e6) == pytest.approx(noise.ring_limit_fom_db(25))
+        assert noise.kt_multiple(on_line, f0, power, 1e6, 25) == pytest.approx(7.33)
+    with pytest.raises(ValueError):
+        noise.fom_db(-90.0, 3.6e9, 0.0, 1e6)
+    with pytest.raises(ValueError):
+        noise.kt_multiple(-90.0, 3.6e9, 0.15e-3, 1e6, -300)
+    with pytest.raises(ValueError):
+        noise.ring_limit_fom_db(float("nan"))
+
+
+def test_supply_power_over_whole_periods():
+    time_s = np.linspace(0, 10 * PERIOD, 4001)
+    current = -2e-4 * (1 + 0.9 * np.sin(2 * np.pi * time_s / PERIOD + 0.3))
+    assert noise.supply_power(time_s, current, 0.7, 1.37 * PERIOD, PERIOD) == \
+        pytest.approx(1.4e-4, rel=1e-4)
+    with pytest.raises(ValueError):
+        noise.supply_power(time_s, -current, 0.7, PERIOD, PERIOD)
+    with pytest.raises(ValueError):
+        noise.supply_power(time_s, current, 0.7, 9.5 * PERIOD, PERIOD)
+    broken = current.copy()
+    broken[7] = np.nan
+    with pytest.raises(ValueError):
+        noise.supply_power(time_s, broken, 0.7, PERIOD, PERIOD)
