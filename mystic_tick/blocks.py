@@ -293,12 +293,13 @@ def hold_lines(bias, sense):
 
 
 # The counter and its samplers hang from CKV, two stages behind the ckv_buffer. Left out, they
-# moved the noise into P_0 by less than 1e-5 and the operating point took 1.4 s a point
-# instead of 3.9 s.
+# moved the noise into P_0 by less than 1e-5, and gmin stepping then finds the operating point
+# in about 2 s a point, where with them it failed after about 15 s.
 NOISE_LEFT_OUT = ("tspc_counter", "counter_sampler")
-# With the ring held, gmin stepping fails at the varactors' internal nodes after about 15 s a
-# point, and source stepping alone finds the operating point. ngspice's KLU breaks .noise.
-NOISE_OPTIONS = ".options sparse noopiter gminsteps=0"
+# With the ring held, the first operating-point iteration meets a singular matrix at the
+# varactors' internal nodes, so gmin stepping starts at once. Source stepping alone was faster
+# at tt and ss but ran on for over half an hour at ff. ngspice's KLU breaks .noise.
+NOISE_OPTIONS = ".options sparse noopiter"
 
 
 def check_bias(bias):
