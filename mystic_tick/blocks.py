@@ -300,6 +300,11 @@ NOISE_LEFT_OUT = ("tspc_counter", "counter_sampler")
 # varactors' internal nodes, so gmin stepping starts at once. Source stepping alone was faster
 # at tt and ss but ran on for over half an hour at ff. ngspice's KLU breaks .noise.
 NOISE_OPTIONS = ".options sparse noopiter"
+# Gmin and source stepping both failed at 2 of the 40 points at ff. A 5 ns transient of the
+# held circuit in 10 ps steps found them, and matched the stepped points' spectra within 0.2 %,
+# but it takes 4.5 s a point, so it serves only the points that stepping misses.
+OPTRAN = "optran 0 0 0 10p 5n 0"
+NOISE_TIMEOUT = 900
 
 
 def check_bias(bias):
@@ -338,9 +343,22 @@ def is_load_on(line, nets):
     return len(fields) >= 3 and fields[0][0] in "cC" and fields[1] in nets
 
 
-def noise_deck(band, fine_count, bias):
+def noise_control(points, optran=False):
+    """Control section of a noise deck. Each point is (the hold sources' volts, output, file):
+    one .noise with its spectrum written to file. Every plot goes after each point, so a point
+    whose operating point fails writes no file. With optran the operating point comes from a
+    transient of the held circuit instead (OPTRAN)."""
+    lines = [".control", "set wr_singlescale"] + ([OPTRAN] if optran else [])
+    for volts, output, name in points:
+        lines += [f"alter vhold{i} dc = {value:.5f}" for i, value in enumerate(volts)]
+        lines += [f"noise {output} vhold0 dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
+                  "setplot previous", f"wrdata {name} onoise_spectrum", "destroy all"]
+    return lines + [".endc", ".end", ""]
+
+
+def noise_deck(band, fine_count, bias, rows=None, optran=False):
     """The analog top at the code, its ring nodes frozen at each row of bias (P_0 to P_4,
-    volts): the noise current into P_0, one-sided.
+    volts), or at the rows listed: the noise current into P_0, one-sided, in noise_<row>.txt.
 
     Every device on P_0 is in: the ring stages, the banks with their lines and drivers, the
     tdc samplers and servo inputs, the buffer inputs, and what lies behind them. A device that
@@ -348,26 +366,25 @@ def noise_deck(band, fine_count, bias):
     it is counted.
     """
     bias = check_bias(bias)
+    rows = range(len(bias)) if rows is None else rows
     lines = context_lines(band, fine_count, "vref ref_source 0 0")
     top, orphans = noise_top(analog_top())
     lines[lines.index(analog_top())] = top
     lines = [line for line in lines if not is_load_on(line, orphans)]
     lines = ["* analog top frozen at points of the ring's cycle, noise into P_0"] + lines
-    lines += hold_lines(bias, "P_0")
-    lines += [NOISE_OPTIONS, ".control", "set wr_singlescale"]
-    for n, row in enumerate(bias):
-        lines += [f"alter vhold{i} dc = {volts:.5f}" for i, volts in enumerate(row)]
-        lines += [f"noise v(sense) vhold0 dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
-                  "setplot previous", f"wrdata noise_{n}.txt onoise_spectrum"]
-    lines += [".endc", ".end", ""]
+    lines += hold_lines(bias, "P_0") + [NOISE_OPTIONS]
+    lines += noise_control([(bias[n], "v(sense)", f"noise_{n}.txt") for n in rows], optran)
     return "\n".join(lines)
 
 
-def line_noise_deck(netlist, band, fine_count, bias, lines_to_sense):
+def line_noise_deck(netlist, band, fine_count, bias, lines_to_sense, jobs=None, optran=False):
     """The dco alone at the code, its ring nodes held at each row of bias: the noise voltage
-    on each control line in lines_to_sense, one-sided. The held ring nodes end every line's
-    load, so nothing outside the dco reaches the lines."""
+    on each control line in lines_to_sense, one-sided, in line_<row>_<line>.txt. jobs lists
+    the (row, line) numbers to run, all by default. The held ring nodes end every line's load,
+    so nothing outside the dco reaches the lines."""
     bias = check_bias(bias)
+    if jobs is None:
+        jobs = [(n, k) for n in range(len(bias)) for k in range(len(lines_to_sense))]
     ports = subckt_lines(netlist, "dco")[0].split()[2:]
     nodes = []
     for port in ports:
@@ -383,14 +400,9 @@ def line_noise_deck(netlist, band, fine_count, bias, lines_to_sense):
     lines += [f"vfc{i} FC_{i} 0 {{vdd*{band >> i & 1}}}" for i in range(7)]
     lines += [f"vff{j} FF_{j} 0 {{vdd*{int(j < fine_count)}}}" for j in range(64)]
     lines += ["xdco " + " ".join(nodes) + " dco"]
-    lines += hold_lines(bias, "P_0")[:-1]
-    lines += [NOISE_OPTIONS, ".control", "set wr_singlescale"]
-    for n, row in enumerate(bias):
-        lines += [f"alter vhold{i} dc = {volts:.5f}" for i, volts in enumerate(row)]
-        for k, line in enumerate(lines_to_sense):
-            lines += [f"noise v(xdco.{line}) vhold0 dec {NOISE_PER_DECADE} {NOISE_START:g} "
-                      f"{NOISE_STOP:g}", "setplot previous", f"wrdata line_{n}_{k}.txt onoise_spectrum"]
-    lines += [".endc", ".end", ""]
+    lines += hold_lines(bias, "P_0")[:-1] + [NOISE_OPTIONS]
+    lines += noise_control([(bias[n], f"v(xdco.{lines_to_sense[k]})", f"line_{n}_{k}.txt")
+                            for n, k in jobs], optran)
     return "\n".join(lines)
 
 
@@ -488,20 +500,52 @@ def bias_points(time_s, waves, level, count=BIAS_POINTS):
     return phases, volts
 
 
-def read_spectra(folder, names):
+def read_spectra(paths):
     """Frequencies and one-sided densities (squared units per Hz) from onoise wrdata files."""
     spectra = []
-    for name in names:
-        freq, data = spice.read_wrdata(Path(folder) / name, 1)
+    for path in paths:
+        freq, data = spice.read_wrdata(path, 1)
         spectra.append(data[:, 0] ** 2)
     return freq, np.array(spectra)
 
 
+def noise_points(make_deck, jobs, name, folder):
+    """Run make_deck(jobs, optran=False) in folder, and the jobs whose file (name(job)) is
+    missing once more in folder/optran through make_deck(missing, optran=True).
+
+    A file is written only where the operating point was found, so a job with a file stands
+    whatever else the log holds. Returns each job's file and the jobs that needed optran.
+    """
+    folder = Path(folder)
+    files, failure, retried = {}, None, []
+    for where, optran in ((folder, False), (folder / "optran", True)):
+        todo = [job for job in jobs if job not in files]
+        if not todo:
+            break
+        if optran:
+            retried = todo
+        for stale in where.glob("*.txt"):
+            stale.unlink()
+        try:
+            spice.run(make_deck(todo, optran=optran), where, "noise", timeout=NOISE_TIMEOUT)
+        except spice.SimulationError as error:
+            failure = failure or error
+        files.update({job: where / name(job) for job in todo if (where / name(job)).exists()})
+    missing = [job for job in jobs if job not in files]
+    if missing:
+        raise spice.SimulationError(f"{folder}: {len(missing)} noise points found no operating "
+                                    f"point, with optran too: {failure}")
+    return files, retried
+
+
 def noise_run(band, fine_count, phases, volts, folder):
     """Noise current density into P_0 (A^2/Hz, one-sided) at each bias point."""
-    spice.run(noise_deck(band, fine_count, volts), folder, "noise")
-    freq, spectra = read_spectra(folder, [f"noise_{n}.txt" for n in range(len(phases))])
-    return dict(freq=freq, phases=np.asarray(phases), spectra=spectra)
+    volts = check_bias(volts)
+    files, retried = noise_points(
+        lambda rows, optran: noise_deck(band, fine_count, volts, rows, optran),
+        list(range(len(volts))), lambda row: f"noise_{row}.txt", folder)
+    freq, spectra = read_spectra([files[n] for n in range(len(volts))])
+    return dict(freq=freq, phases=np.asarray(phases), spectra=spectra, optran=len(retried))
 
 
 def line_noise_run(band, fine_count, volts, lines, folder, count=LINE_BIAS_POINTS):
@@ -510,12 +554,15 @@ def line_noise_run(band, fine_count, volts, lines, folder, count=LINE_BIAS_POINT
     volts = check_bias(volts)
     rows = volts[np.arange(count) * len(volts) // count]
     netlist = spice.expand(spice.netlist_text(["dco"] + sorted(set(driver_cells()))))
-    spice.run(line_noise_deck(netlist, band, fine_count, rows, lines), folder, "lines")
+    jobs = [(n, k) for n in range(count) for k in range(len(lines))]
+    files, retried = noise_points(
+        lambda todo, optran: line_noise_deck(netlist, band, fine_count, rows, lines, todo, optran),
+        jobs, lambda job: f"line_{job[0]}_{job[1]}.txt", folder)
     spectra = {}
     for k, line in enumerate(lines):
-        freq, each = read_spectra(folder, [f"line_{n}_{k}.txt" for n in range(count)])
+        freq, each = read_spectra([files[(n, k)] for n in range(count)])
         spectra[line] = each.mean(axis=0)
-    return dict(freq=freq, spectra=spectra)
+    return dict(freq=freq, spectra=spectra, optran=len(retried))
 
 
 def driver_cells():

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -151,18 +153,63 @@ def test_noise_deck_holds_every_ring_node_and_leaves_out_the_counter():
     deck = blocks.noise_deck(58, 32, bias)
     assert "vhold0 P_0 0 dc 0.35000 ac 1" in deck and "vhold4 P_4 0 dc 0.02000" in deck
     assert "hsense sense 0 vhold0 1" in deck
-    assert deck.count("noise v(sense) vhold0") == 2
-    assert "alter vhold3 dc = 0.05000" in deck
+    assert deck.count("noise v(sense) vhold0") == 2 and deck.count("destroy all") == 2
+    assert "alter vhold3 dc = 0.05000" in deck and "wrdata noise_1.txt" in deck
     # ngspice's KLU breaks .noise
-    assert ".options sparse" in deck
+    assert ".options sparse" in deck and "optran" not in deck
     # Every block on a ring node stays, the counter and its samplers and their loads go
     assert "xtdc VDD VSS REF_B P_4" in deck and "xckv VDD VSS P_0" in deck and "xout " in deck
     assert "xcounter" not in deck and "xsampler" not in deck
     assert "cw_q0" not in deck and "cpin_CR_0" not in deck and "cpin_T_0" in deck
+    retry = blocks.noise_deck(58, 32, bias, rows=[1], optran=True)
+    assert retry.count("noise v(sense)") == 1 and "wrdata noise_1.txt" in retry
+    assert blocks.OPTRAN in retry.split(".control")[1]
     with pytest.raises(ValueError):
         blocks.noise_deck(58, 32, bias[:, :4])
     with pytest.raises(ValueError):
         blocks.noise_deck(58, 32, np.full((2, 5), np.nan))
+
+
+def stepping_fails_at(failing, retry_fails=()):
+    """A stand-in ngspice that writes the file of every noise point of a deck but those in
+    failing (or, with optran, those in retry_fails), and the decks it was given."""
+    decks = []
+
+    def run(deck, folder, name, timeout=None):
+        decks.append(deck)
+        folder.mkdir(parents=True, exist_ok=True)
+        skip = retry_fails if blocks.OPTRAN in deck else failing
+        for file in re.findall(r"wrdata (\S+) onoise_spectrum", deck):
+            if file not in skip:
+                (folder / file).write_text("1e3 1e-12\n1e4 1e-12\n")
+        if any(file in skip for file in re.findall(r"wrdata (\S+) onoise_spectrum", deck)):
+            raise spice.SimulationError(f"{folder}: ngspice failed: ['NOISE operating point failed']")
+        return ""
+    return run, decks
+
+
+def test_noise_points_run_the_failed_points_again_with_optran(monkeypatch, tmp_path):
+    run, decks = stepping_fails_at({"noise_1.txt", "noise_3.txt"})
+    monkeypatch.setattr(spice, "run", run)
+    bias = np.full((4, 5), 0.35)
+    # A file left by an earlier run must not stand in for a failed point
+    tmp_path.mkdir(exist_ok=True)
+    (tmp_path / "noise_1.txt").write_text("1e3 5e-12\n1e4 5e-12\n")
+    files, retried = blocks.noise_points(
+        lambda rows, optran: blocks.noise_deck(58, 32, bias, rows, optran), [0, 1, 2, 3],
+        lambda row: f"noise_{row}.txt", tmp_path)
+    assert retried == [1, 3] and len(decks) == 2
+    assert files[1] == tmp_path / "optran" / "noise_1.txt" and files[2] == tmp_path / "noise_2.txt"
+    assert decks[1].count("noise v(sense)") == 2 and blocks.OPTRAN in decks[1]
+
+
+def test_noise_points_that_fail_twice_fail(monkeypatch, tmp_path):
+    run, _ = stepping_fails_at({"noise_1.txt"}, retry_fails={"noise_1.txt"})
+    monkeypatch.setattr(spice, "run", run)
+    bias = np.full((2, 5), 0.35)
+    with pytest.raises(spice.SimulationError, match="1 noise points"):
+        blocks.noise_points(lambda rows, optran: blocks.noise_deck(58, 32, bias, rows, optran),
+                            [0, 1], lambda row: f"noise_{row}.txt", tmp_path)
 
 
 def test_noise_top_fails_when_a_left_out_block_sits_on_a_ring_node():
@@ -183,6 +230,8 @@ def test_line_noise_deck_senses_every_line_at_every_point():
     assert "vff0 FF_0 0 {vdd*1}" in deck and "vff1 FF_1 0 {vdd*0}" in deck
     assert deck.count("noise v(xdco.CC0) vhold0") == 2 and "wrdata line_1_1.txt" in deck
     assert "hsense" not in deck
+    retry = blocks.line_noise_deck(DCO, 0b10, 1, bias, ["CC0", "CF1"], jobs=[(1, 0)], optran=True)
+    assert retry.count("noise v(") == 1 and "wrdata line_1_0.txt" in retry and blocks.OPTRAN in retry
     with pytest.raises(spice.SimulationError):
         blocks.line_noise_deck(DCO.replace("FF[0]\n", "FF[0] BIAS\n"), 0b10, 1, bias, ["CC0"])
 
