@@ -185,7 +185,7 @@ def ring_figures(law, folder, workers):
     rising = spur.pulse_from_lead(times, lead, rise, fall)
     falling = spur.pulse_from_lead(times, lead, fall, runs["pull_end"])
     return dict(coarse=coarse, fine=fine_count, period=period, isf=coefficients,
-                optran=(device["optran"], line_noise["optran"]),
+                retried=(device["retried"], line_noise["retried"]),
                 kick_phases=phases, kick_gamma=gamma, bias_phases=bias_phases,
                 flicker=flicker, white=white, weighed=weighed, groups=groups,
                 line_freq=line_noise["freq"], line_shifts=shifts, power=power,
@@ -386,8 +386,8 @@ def main():
     print(f"ring_ghz = {f0 / 1e9:.4f}")
     print(f"isf_gamma_dc_rad_per_fc = {gamma_dc * 1e-15:.5f}")
     print(f"isf_gamma_rms_rad_per_fc = {gamma_rms * 1e-15:.5f}")
-    print(f"noise_points_optran = {ring['optran'][0]}")
-    print(f"line_points_optran = {ring['optran'][1]}")
+    print(f"noise_points_retried = {ring['retried'][0]}")
+    print(f"line_points_retried = {ring['retried'][1]}")
     print(f"node_white_weighed_pct = {100 * (np.mean(ring['weighed']) / np.mean(ring['white']) - 1):.2f}")
     for f, value, nodes, lines in zip(offsets, l_dco["total"], l_dco["nodes"]["total"], l_dco["lines"]):
         print(f"dco_l_{f / 1e6:g}mhz_dbc = {value:.1f}")

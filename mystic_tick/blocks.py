@@ -293,17 +293,16 @@ def hold_lines(bias, sense):
 
 
 # The counter and its samplers hang from CKV, two stages behind the ckv_buffer. Left out, they
-# moved the noise into P_0 by less than 1e-5, and gmin stepping then finds the operating point
-# in about 2 s a point, where with them it failed after about 15 s.
+# moved the noise into P_0 by less than 1e-5.
 NOISE_LEFT_OUT = ("tspc_counter", "counter_sampler")
 # With the ring held, the first operating-point iteration meets a singular matrix at the
-# varactors' internal nodes, so gmin stepping starts at once. Source stepping alone was faster
-# at tt and ss but ran on for over half an hour at ff. ngspice's KLU breaks .noise.
+# varactors' internal nodes, so stepping starts at once. ngspice's KLU breaks .noise.
 NOISE_OPTIONS = ".options sparse noopiter"
-# Gmin and source stepping both failed at 2 of the 40 points at ff. A 5 ns transient of the
-# held circuit in 10 ps steps found them, and matched the stepped points' spectra within 0.2 %,
-# but it takes 4.5 s a point, so it serves only the points that stepping misses.
-OPTRAN = "optran 0 0 0 10p 5n 0"
+# An operating point from a 1 ns transient of the held circuit in 10 ps steps. In the analog
+# top it took about 1 s a point and matched stepped points within 0.1 % up to 10 GHz, where
+# gmin stepping took about 2 s and failed at 2 of 40 points at ff after 130 s each, and
+# source stepping alone ran on for half an hour at ff.
+OPTRAN = "optran 0 0 0 10p 1n 0"
 NOISE_TIMEOUT = 900
 
 
@@ -347,7 +346,7 @@ def noise_control(points, optran=False):
     """Control section of a noise deck. Each point is (the hold sources' volts, output, file):
     one .noise with its spectrum written to file. Every plot goes after each point, so a point
     whose operating point fails writes no file. With optran the operating point comes from a
-    transient of the held circuit instead (OPTRAN)."""
+    transient of the held circuit (OPTRAN), else from gmin and then source stepping."""
     lines = [".control", "set wr_singlescale"] + ([OPTRAN] if optran else [])
     for volts, output, name in points:
         lines += [f"alter vhold{i} dc = {value:.5f}" for i, value in enumerate(volts)]
@@ -509,20 +508,20 @@ def read_spectra(paths):
     return freq, np.array(spectra)
 
 
-def noise_points(make_deck, jobs, name, folder):
-    """Run make_deck(jobs, optran=False) in folder, and the jobs whose file (name(job)) is
-    missing once more in folder/optran through make_deck(missing, optran=True).
+def noise_points(make_deck, jobs, name, folder, optran_first=False):
+    """Run make_deck(jobs, optran) in folder, and the jobs whose file (name(job)) is missing
+    once more in folder/retry with the other way to the operating point.
 
     A file is written only where the operating point was found, so a job with a file stands
-    whatever else the log holds. Returns each job's file and the jobs that needed optran.
+    whatever else the log holds. Returns each job's file and the jobs that needed the retry.
     """
     folder = Path(folder)
     files, failure, retried = {}, None, []
-    for where, optran in ((folder, False), (folder / "optran", True)):
+    for where, optran in ((folder, optran_first), (folder / "retry", not optran_first)):
         todo = [job for job in jobs if job not in files]
         if not todo:
             break
-        if optran:
+        if where != folder:
             retried = todo
         for stale in where.glob("*.txt"):
             stale.unlink()
@@ -534,7 +533,7 @@ def noise_points(make_deck, jobs, name, folder):
     missing = [job for job in jobs if job not in files]
     if missing:
         raise spice.SimulationError(f"{folder}: {len(missing)} noise points found no operating "
-                                    f"point, with optran too: {failure}")
+                                    f"point either way: {failure}")
     return files, retried
 
 
@@ -543,9 +542,9 @@ def noise_run(band, fine_count, phases, volts, folder):
     volts = check_bias(volts)
     files, retried = noise_points(
         lambda rows, optran: noise_deck(band, fine_count, volts, rows, optran),
-        list(range(len(volts))), lambda row: f"noise_{row}.txt", folder)
+        list(range(len(volts))), lambda row: f"noise_{row}.txt", folder, optran_first=True)
     freq, spectra = read_spectra([files[n] for n in range(len(volts))])
-    return dict(freq=freq, phases=np.asarray(phases), spectra=spectra, optran=len(retried))
+    return dict(freq=freq, phases=np.asarray(phases), spectra=spectra, retried=len(retried))
 
 
 def line_noise_run(band, fine_count, volts, lines, folder, count=LINE_BIAS_POINTS):
@@ -562,7 +561,7 @@ def line_noise_run(band, fine_count, volts, lines, folder, count=LINE_BIAS_POINT
     for k, line in enumerate(lines):
         freq, each = read_spectra([files[(n, k)] for n in range(count)])
         spectra[line] = each.mean(axis=0)
-    return dict(freq=freq, spectra=spectra, optran=len(retried))
+    return dict(freq=freq, spectra=spectra, retried=len(retried))
 
 
 def driver_cells():

@@ -170,41 +170,46 @@ def test_noise_deck_holds_every_ring_node_and_leaves_out_the_counter():
         blocks.noise_deck(58, 32, np.full((2, 5), np.nan))
 
 
-def stepping_fails_at(failing, retry_fails=()):
+def operating_point_fails_at(failing, retry_fails=()):
     """A stand-in ngspice that writes the file of every noise point of a deck but those in
-    failing (or, with optran, those in retry_fails), and the decks it was given."""
+    failing (in the first run) or retry_fails (in the retry), and the decks it was given."""
     decks = []
 
     def run(deck, folder, name, timeout=None):
         decks.append(deck)
         folder.mkdir(parents=True, exist_ok=True)
-        skip = retry_fails if blocks.OPTRAN in deck else failing
-        for file in re.findall(r"wrdata (\S+) onoise_spectrum", deck):
+        skip = retry_fails if folder.name == "retry" else failing
+        files = re.findall(r"wrdata (\S+) onoise_spectrum", deck)
+        for file in files:
             if file not in skip:
                 (folder / file).write_text("1e3 1e-12\n1e4 1e-12\n")
-        if any(file in skip for file in re.findall(r"wrdata (\S+) onoise_spectrum", deck)):
+        if set(files) & set(skip):
             raise spice.SimulationError(f"{folder}: ngspice failed: ['NOISE operating point failed']")
         return ""
     return run, decks
 
 
-def test_noise_points_run_the_failed_points_again_with_optran(monkeypatch, tmp_path):
-    run, decks = stepping_fails_at({"noise_1.txt", "noise_3.txt"})
+def test_noise_points_run_the_failed_points_again_the_other_way(monkeypatch, tmp_path):
+    run, decks = operating_point_fails_at({"noise_1.txt", "noise_3.txt"})
     monkeypatch.setattr(spice, "run", run)
     bias = np.full((4, 5), 0.35)
     # A file left by an earlier run must not stand in for a failed point
-    tmp_path.mkdir(exist_ok=True)
     (tmp_path / "noise_1.txt").write_text("1e3 5e-12\n1e4 5e-12\n")
-    files, retried = blocks.noise_points(
-        lambda rows, optran: blocks.noise_deck(58, 32, bias, rows, optran), [0, 1, 2, 3],
-        lambda row: f"noise_{row}.txt", tmp_path)
-    assert retried == [1, 3] and len(decks) == 2
-    assert files[1] == tmp_path / "optran" / "noise_1.txt" and files[2] == tmp_path / "noise_2.txt"
-    assert decks[1].count("noise v(sense)") == 2 and blocks.OPTRAN in decks[1]
+    for optran_first in (True, False):
+        decks.clear()
+        files, retried = blocks.noise_points(
+            lambda rows, optran: blocks.noise_deck(58, 32, bias, rows, optran), [0, 1, 2, 3],
+            lambda row: f"noise_{row}.txt", tmp_path, optran_first=optran_first)
+        assert retried == [1, 3] and len(decks) == 2
+        assert files[1] == tmp_path / "retry" / "noise_1.txt"
+        assert files[2] == tmp_path / "noise_2.txt"
+        assert decks[1].count("noise v(sense)") == 2
+        assert (blocks.OPTRAN in decks[0]) == optran_first
+        assert (blocks.OPTRAN in decks[1]) != optran_first
 
 
-def test_noise_points_that_fail_twice_fail(monkeypatch, tmp_path):
-    run, _ = stepping_fails_at({"noise_1.txt"}, retry_fails={"noise_1.txt"})
+def test_noise_points_that_fail_both_ways_fail(monkeypatch, tmp_path):
+    run, _ = operating_point_fails_at({"noise_1.txt"}, retry_fails={"noise_1.txt"})
     monkeypatch.setattr(spice, "run", run)
     bias = np.full((2, 5), 0.35)
     with pytest.raises(spice.SimulationError, match="1 noise points"):
