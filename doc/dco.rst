@@ -52,6 +52,14 @@ The cell holds 125 FinFETs of its own and 71 kit inverters (142 FinFETs). The
 ring is not starved, because the supply power at 3.6 GHz is about 0.15 mW
 against a 3 mW budget.
 
+The kit inverters hold each control line at a rail with no DC current, so their
+noise on a line is thermal only (5.8 nV/√Hz on a line held low and 6.6 nV/√Hz on
+one held high at tt). Through the coarse bits that are set it frequency-modulates
+the ring: at the 3.6 GHz preset FC[5] tunes the ring by 3.46 GHz/V at tt, and
+FC[6] by 6.23 GHz/V at ff, where the lines add 1.4 dB to L(1 MHz). The model
+bench measures these gains and adds the term to the DCO's phase noise (Loop
+model, Control lines), from the runs on commit 1cf8f98 (schematic, outside CI).
+
 Every FinFET carries source and drain junctions by the rule of spice/junctions.spice
 (each side an unshared diffusion nfin x 27 nm wide and 34 nm long). The measured band
 figures below were made before the rule. A signoff run of the dco bench at ss with the

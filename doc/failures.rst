@@ -102,7 +102,8 @@ Loop logic
 Noise and spur model
 --------------------
 
-- **.noise of the whole analog top had no operating point** with the ring nodes held, because the varactors' internal nodes go singular. The noise deck runs only the stage that drives P0. The other loads on P0 add capacitance but no drain noise.
+- **.noise of the whole analog top had no operating point** with the ring nodes held. The first iteration meets a singular matrix at the varactors' internal nodes, gmin stepping failed after about 15 s a point, and the noise deck ran only the stage that drives P0. Without the counter and its samplers, which sit on no ring node, gmin stepping completes in about 2 s a point, but it failed at 2 of 40 points at ff after about 130 s each, and source stepping alone ran for 37 CPU minutes at ff without finding the first point. Each point now takes its operating point from a 1 ns transient of the held circuit (``optran``), about 1 s a point at every corner, and runs again with stepping if that fails.
+- **The DCO estimate left out a noise path and most devices on the ring nodes.** The kit inverters that drive the coarse and fine lines put 5.8 nV/√Hz (line held low) and 6.6 nV/√Hz (line held high) of thermal noise on their lines at tt, and a coarse line held low tunes the ring by 3.5 GHz/V (FC[5] at tt) to 6.2 GHz/V (FC[6] at ff). That frequency modulation is invisible to a frozen ``.noise`` point, which sees a varactor only as a capacitance, and it reads -95.9, -97.8 and -94.2 dBc/Hz at 1 MHz at tt, ss and ff, 0.5, 0.2 and 1.4 dB on the total (model bench at each corner on commit 1cf8f98, outside CI). The frozen deck also held only the stage that drives P0, so the varactors, the line drivers, the tdc and servo inputs, the buffer inputs and the wire load added capacitance but no noise. The estimate beat the commonly cited ring limit of 7.33 kT/P by 1.0 to 1.5 dB (design review, R4-6). The model bench now measures each driver group's tuning gain in a transient of the ring by moving the group's own rail by 5 mV, takes each line's noise from ``.noise`` of the dco with its ring nodes held, and adds the frequency-modulation term. The frozen deck is now the analog top with every device on P0. With both in, the estimate sits 0.8 and 1.3 dB beyond the line at tt and ss and 0.8 dB above it at ff (Loop model, Noise paths and figure of merit).
 - **ISF kicks landed in pairs on the same phase** when the ring ran 0.4 % off its guessed period with kicks 1.15 periods apart. The kicks are now 1.382 periods apart (the golden ratio), which spreads them evenly.
 - **The model bench found no dco under signoff.** Its noise run expanded the cells' include lines only when the netlist text held no subckt, and signoff's netlist carries the kit inverter inline beside the includes, so the dco's ring stage was never read. The include lines are now always expanded. The bench had run only on its own before, never under signoff.
 - **Jitter read 5.60 ps at tt on the first tdc,** whose interpolated edges sat in pairs (R3-1). The redesigned tdc gives 4.47 ps.

@@ -73,22 +73,45 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 The DCO's phase noise follows the impulse sensitivity function (ISF) method of Hajimiri and Lee. ``mystic_tick.blocks`` runs the whole analog top (all leaf cells, 830 FinFETs) at the band and fine code that calibration reaches for Nr = 14 + 2/5, with REF held low through 50 Ω.
 
-We tried the ring runs without the counter and the counter samplers (560 FinFETs), which cost 22 to 28 % less a time point. On the netlists built at 16:48 UTC (tt, band 57, fine code 28) they gave the same ring frequency (3.6095 GHz), the same Γ_dc and Γ_rms to four digits and a rising pull of 7.066 against 7.052 ps. On the netlists built at 22:37 UTC, with the tdc's own sampler clock buffers, the pulled run without them stopped at ff on "timestep too small" at the REF rising edge, while the whole top ran. Without the counter samplers REF_B carries less load and switches faster into the tdc's clock buffers, and that edge is what pulls the ring, so the ring runs keep the whole top with every block loaded by its next stage. A pulled run that stops on a collapsed time step is repeated alone with breakpoints every 2 ps over 80 ps after each REF edge (a PWL source that drives only its own resistor), which hold the step short there. Breakpoints are not in every pulled run, because they move the rising pull by 0.06 ps at tt. If a run still stops, all three are repeated with a charge tolerance of 1e-17 C, because that tolerance moves the ring period by about 0.1 % and the figures compare the runs with each other. The bench prints ring_runs_breakpoints and ring_runs_tight.
+We tried the ring runs without the counter and the counter samplers (560 FinFETs), which cost 22 to 28 % less a time point. On the netlists built at 16:48 UTC (tt, band 57, fine code 28) they gave the same ring frequency (3.6095 GHz), the same Γ_dc and Γ_rms to four digits and a rising pull of 7.066 against 7.052 ps. On the netlists built at 22:37 UTC, with the tdc's own sampler clock buffers, the pulled run without them stopped at ff on "timestep too small" at the REF rising edge, while the whole top ran. Without the counter samplers REF_B carries less load and switches faster into the tdc's clock buffers, and that edge is what pulls the ring, so the ring runs keep the whole top with every block loaded by its next stage. A pulled run that stops on a collapsed time step is repeated alone with breakpoints every 2 ps over 80 ps after each REF edge (a PWL source that drives only its own resistor), which hold the step short there. Breakpoints are not in every pulled run, because they move the rising pull by 0.06 ps at tt. If a run still stops, all four are repeated with a charge tolerance of 1e-17 C, because that tolerance moves the ring period by about 0.1 % and the figures compare the runs with each other. The bench prints ring_runs_breakpoints and ring_runs_tight.
 
-Γ and the device noise come from three transients and a set of ``.noise`` points:
+Γ and the device noise come from three transients and a set of ``.noise`` points (a fourth transient measures the control lines, below):
 
 - The reference run has no stimulus and runs as long as the pulled run (3.7 ns). The kicked run adds 20 charge kicks of 0.4 fC (about 5 % of the node's charge swing) into P0, 1.382 periods apart so that their phases spread evenly over the cycle (8.1 ns). The advance of every ring edge over the reference, averaged between kicks, gives the phase each kick leaves. Divided by the kick charge it is Γ(x)/q_max in rad per coulomb, so q_max never has to be estimated separately.
 - Past its end the reference is continued: each node's crossings from the first kick on are fitted by a line, and a crossing more than 0.1 ps off it fails the run. The line holds the crossings within 3.4 fs at tt and 2.6 fs at ss. At ff the period ripples by about ±30 fs every 6.9 cycles (the 2.78 ps step beating against the period), and against a reference run over the whole kicked run the continuation moved L(10 kHz) by 0.23 dB and Γ_rms by 0.4 % (schematic ring runs outside signoff).
 - ``noise.fourier_fit`` fits six harmonics to the 20 samples. Γ_dc and Γ_rms are the mean and the r.m.s. of the fit. With 12 kicks and four harmonics, as before, Γ_dc and L(10 kHz) depended on which phases the kicks hit (at tt Γ_dc -0.0022 rad/fC on the first 12 kicks of a 20-kick run and -0.0047 on the last 12). Γ_rms moved by 1.2, 1.0 and 1.8 % at tt, ss and ff from 12 to 20 kicks, L(1 MHz) by at most 0.21 dB and L(10 kHz) by up to 1.1 dB.
-- The stage that drives P0 is copied from the dco netlist and frozen at 40 points of the reference run's cycle (P0 and P4 held by sources). ``.noise`` gives the current into P0 at each point, and ``noise.split_noise`` fits S(x, f) = F(x)/f + W(x) to it. The full analog top has no operating point with its ring nodes held (the varactors' internal nodes go singular), which is why the stage runs on its own. The loads on P0 add gate capacitance but no drain noise.
-- With Γ in rad per coulomb, the one-sided phase spectrum of one node is S_φ(f) = [mean(Γ√F)²/f + mean(Γ²W)] / (2πf)², and every one of the five nodes adds the same. L(f) is half of it. The first term is the 1/f³ part and the second the 1/f² part.
+- The analog top is frozen at 40 points of the reference run's cycle, its five ring nodes held by sources at their voltages there, and ``.noise`` gives the current into P0 at each point. Every device with a terminal on P0 is in the deck, each with its own load behind it: the stage that drives P0 and the one that P0 drives, the coarse and fine varactors on P0 with their lines, line drivers and line wire loads, the tdc's three sampler inputs and servo input on P0, the ckv_buffer and out_buffer inputs, and P0's wire load. A device that drives another ring node sends its noise into that node's source, and P0's own copy of it is counted at P0. The counter and the counter samplers hang from CKV behind the ckv_buffer and are left out, which moved the current into P0 by less than 1e-5 (tt, band 57, fine code 28, 8 points, outside CI). With the ring held, the first operating-point iteration meets a singular matrix at the varactors' internal nodes. Each point therefore takes its operating point from a 1 ns transient of the held circuit in 10 ps steps (``optran``), at about 1 s a point, and a point where that fails runs again with gmin and then source stepping. Outside CI the transient's points matched stepped points within 0.1 % up to 10 GHz at tt, ss and ff, and a 5 ns transient within 1.5e-5. Gmin stepping took about 2 s a point and failed at 2 of 40 points at ff after about 130 s each, and source stepping alone ran for 37 CPU minutes at ff without finding the first point. The bench prints the retried points as noise_points_retried.
+- ``noise.split_noise`` fits S(x, f) = F(x)/f + W(x) to each point up to 400 MHz. The loads' share of the current grows above that: against the driving stage alone, the whole top gave the same density within 0.1 % up to 316 MHz, 2.4 to 3.9 % more at 3.2 GHz and 4.8 to 8.1 % more at 10 GHz (tt, band 57, fine code 28, four bias points, outside CI). ``noise.harmonic_white`` therefore replaces W by a weighed density: W for the ISF's mean and the density at n f0 (less its 1/f part) for the ISF's harmonic n, weighed by the ISF's power in each harmonic. This gives W back for a white spectrum and the ISF's harmonic sum for one that is the same at every point, and it assumes that the two can be separated in between. The weighed density is 1.9 % (tt), 1.3 % (ss) and 1.5 % (ff) above W, that is 0.06 to 0.08 dB of L(f).
+- With Γ in rad per coulomb, the one-sided phase spectrum of one node is S_φ(f) = [mean(Γ√F)²/f + mean(Γ²W)] / (2πf)², and every one of the five nodes adds the same. L(f) is half of it. The first term is the 1/f³ part and the second the 1/f² part. P0 carries the buffers' inputs where P1 to P4 carry the dco's dummy copies of them, and P0 carries as many fine varactors as its neighbours give or take one, so the nodes differ only by their fine loads.
+
+Control lines
+~~~~~~~~~~~~~
+
+Every FC and FF bit drives its control line through a kit inverter inside the dco, whose cell the bench reads from the dco netlist (INVx1_ASAP7_75t_R now). The driver's channel noise moves its line, the line tunes the ring through its varactors, and so the ring is frequency modulated. A frozen ``.noise`` point sees a varactor only as a capacitance and misses this path. The bench measures it in three steps:
+
+- Tuning gain. A fourth ring run, the tuned run, holds a copy of the dco (``dco_tuned``) in which every driver group has a rail of its own, its VSS pin for a group whose lines are low (input high, varactor on) and its VDD pin for one whose lines are high. From the first kick's time on, one group after another has its rail moved 5 mV towards mid-rail for 3.5 periods. A line through the advance over the reference over the last 2 periods of each window gives the frequency shift, and K = Δf / Δrail in Hz/V. Each coarse bit is a group of its own because the weights differ, and the fine lines form two groups, the lines held low and the lines held high. The rail step is what the driver's channel noise amounts to at low offsets: the line has no DC load, so the driver's noise acts as a voltage in series with its channel, as a move of its rail does. In the corner runs below the lines' mean voltage followed the rail step within 3 % in every window but one (FC[6] held low at ff, 0.94 of the step). The gain is fitted only after 1.5 periods, because the large FC[6] bank, held high, shifts the ring's phase for about that long after its rail moves (tt, band 57, outside CI).
+- Line noise. The dco alone, its ring nodes held at two points of the cycle (phases 0 and 0.5) and its inputs at the code, gives the noise voltage on every line from ``.noise``, each line with its own load (its varactors, its wire load and the driver). Nothing outside the dco reaches a line while the ring nodes are held. The bench takes the mean of the two points, and the densities below 130 MHz differ between points by less than 0.3 %.
+- FM term. The lines are uncorrelated, so S_f(f) = Σ K² S_v(f) over the groups, and L(f) = S_f / (2f²), which is added to the ISF's L(f) as a power. A group of several lines counts as one line with the group's gain at its lines' worst density. Lines of one group tune the ring the same way, so this bounds the sum of their squares, and for a coarse bit it is exact. The fine groups carry 0.1 to 0.9 % of the lines' S_f (lines_fine_share_pct).
+
+A driver holds its line at a rail with no DC current through its channel, so ``.noise`` shows no flicker noise on the lines: the density is flat from 1 kHz, 5.80 nV/√Hz on a line held low and 6.60 nV/√Hz on one held high at tt (8.05 and 9.49 nV/√Hz at ss, 4.40 and 4.89 nV/√Hz at ff). The lines' term therefore falls as 1/f² at every offset, and the coarse bits that are set carry nearly all of it.
 
 The loop's jitter is the sum of two parts, integrated from 10 kHz to 100 MHz at 3.6 GHz:
 
 - The quantised loop: ``plant.simulate`` runs the logic model with the measured TDC edges and the measured band law, noiseless and in lock, for 2^17 REF cycles after 4096 cycles of settling. The DCO holds its frequency through each REF cycle, so the phase spectrum is the Welch spectrum of the cycle-by-cycle frequency times sinc²(f/f_ref)/(f/f_ref)². This part holds the TDC steps, the sigma-delta dither and any limit cycle.
-- The DCO: L(f) from the ISF, shaped by |1 - H|² of the z-domain loop with the local fine gain and the G that normalisation computes.
+- The DCO: L(f) from the ISF and from the control lines, shaped by |1 - H|² of the z-domain loop with the local fine gain and the G that normalisation computes. The bench prints the two DCO terms apart (jitter_dco_isf_ps, jitter_dco_lines_ps), and jitter_dco_ps is their sum of squares.
 
 The reference buffer and the samplers' own noise (shaped by H) are not in the figure yet. Their budget is 0.3 ps, which would add about 0.02 ps to the sum of squares.
+
+Figure of merit
+~~~~~~~~~~~~~~~
+
+The bench prints the DCO's figure of merit at 1 MHz, FOM = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), with the control lines (dco_fom_db) and without them (dco_fom_isf_db). P is the dco's own supply power at the preset (dco_power_mw). In every ring run the dco cell sits on a supply source of its own, and the reference run's current is averaged over the whole periods from the first kick's time to its end. That power holds the ring, the banks, the 71 static line drivers and the charge that the ring gives to its loads.
+
+Beside it stand dco_fom_line_db, the FOM of the least L(f) commonly cited for a CMOS inverter ring, 7.33 kT/P (f0/Δf)², which is 10 log10(7.33 kT / 1 mW) at the corner's temperature, and dco_fom_kt_multiple, the estimate's L(1 MHz) in units of kT/P (f0/Δf)².
+
+That line rests on long-channel assumptions: a channel noise factor of 2/3 and a square-law device, whose transconductance at a given current follows VDD against VDD - Vt. A 0.7 V FinFET ring need not meet them, and its drain noise for a given supply current comes from the kit's BSIM-CMG noise model. An estimate beyond the line is therefore a warning to look for a noise path that the estimate leaves out, not a proof that one is missing, and an estimate above the line is no proof that none is.
+
+The estimate still leaves out the supplies' own noise (ideal sources), the noise of the logic that drives the FC and FF inputs (ideal sources here, and a driver held at a rail passes little of it) and the noise of the reference buffer and the samplers.
 
 Spurs
 -----
@@ -113,7 +136,7 @@ The model then gives:
 - bandwidth_mhz and peaking_db: ``model.bandwidth`` with the local gain K and the G = 1/K_hat that normalisation computes from the band's codes 16 and 48 at each of the three Nr, and after a walk of Nr from 12.8 to 19.2 and one back in writes of 0.5, with the G that the logic holds at the end of the walk and the band law's K there (``plant.walk_gain``), worst over the five. The worst bandwidth is the one nearest either end of 2 to 5 MHz.
 - jitter_ps, spur_dbc as above, and unlock_events from ``plant.unlock_events``: the events that take EN down (a loss of lock, or a recalibration after an Nr write) over the 131 hold cases of doc/logic.rst (Models), with the largest abs(phi_e) over them as hold_peak_ui.
 
-Results (model with parameters from schematic block runs), from the model bench in the clean-clone signoff run of the commit that repeats a collapsed run with step breakpoints and measures the ISF from 20 kicks (830 FinFETs in the analog top, with the tdc samplers' load-evening devices and clock buffers):
+The results in this section, up to the noise paths below, predate the junction rule, the control lines' term and the frozen top, and are kept as the record of that run. Results (model with parameters from schematic block runs), from the model bench in the clean-clone signoff run of the commit that repeats a collapsed run with step breakpoints and measures the ISF from 20 kicks (830 FinFETs in the analog top, with the tdc samplers' load-evening devices and clock buffers):
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +252,96 @@ Findings:
 - unlock_events is 0 at every corner with the band-table learning of doc/logic.rst. The hold cases now include 35 mV supply ramps of 100 ns to 1 us and the walks across Nr, and the clean-clone CI run of 8509f11 counts 0 events at every corner, with a largest abs(phi_e) of 3.25, 3.49 and 3.39 UI at tt, ss and ff (each a -35 mV ramp), and ends the walks at 3.42 to 3.48 MHz with 1.31 to 1.33 dB. The hold cases stay inside -40 to 125 °C, counted from the corner's own temperature (-65 to +100 K at tt, -165 to 0 K at ss, 0 to +165 K at ff), because the law's temperature coefficient is the chord between the bench's runs at -40 and 125 °C. The 60 K ramp runs towards the farther end of the range.
 - The hold cases were first centred on the corner's temperature (+-82.5 K), which took ss to 207.5 °C and ff to -122.5 °C, outside the range and beyond the runs that give the coefficient. At ss, Nr = 19.2 then reached band 0 when warming and dropping the supply, and with the wire loads doubled the coarse range ran out (one event, a separate model bench run at ss with the doubled load). With the cases inside the range, the same warm-up uses bands 7 to 26 at ss, and 6 to 25 with the doubled load (model part rerun outside CI, with a band law measured again on the same netlists and the TDC edges of the signoff runs).
 - The TDC edge search is the largest part of the bench's cost at every corner (TDC design note, Time step).
+
+Noise paths and figure of merit
+-------------------------------
+
+The runs below are the model bench at each corner on commit 1cf8f98 (``signoff sim signoff/mystic_tick.toml model --corner <corner>``, outside the clean-clone CI), with schematic netlists carrying the junction rule and the tdc of the merged main branch. Every figure is a model estimate from simulated sensitivities and device noise. The ring runs sit at the preset that the bench finds for Nr = 14 + 2/5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band and fine code of the ring runs
+     - 52, 38
+     - 28, 38
+     - 69, 32
+   * - Ring in the analog top (GHz)
+     - 3.5917
+     - 3.5951
+     - 3.5932
+   * - dco supply power P (mW)
+     - 0.1530
+     - 0.0938
+     - 0.2564
+   * - Coarse lines held low and their gains (GHz/V)
+     - FC[2] 0.44, FC[4] 1.72, FC[5] 3.46
+     - FC[2] 0.49, FC[3] 0.98, FC[4] 1.97
+     - FC[0] 0.11, FC[2] 0.42, FC[6] 6.23
+   * - Coarse lines held high, largest gain (MHz/V)
+     - 5.7
+     - 7.6
+     - 29.4
+   * - Fine lines held low, their group's gain (MHz/V)
+     - 38, 177
+     - 38, 212
+     - 32, 210
+   * - Line noise, held low and held high (nV/√Hz)
+     - 5.80, 6.60
+     - 8.05, 9.49
+     - 4.40, 4.89
+   * - L(1 MHz): ISF, lines, both (dBc/Hz)
+     - -87.2, -95.9, -86.7
+     - -84.0, -97.8, -83.8
+     - -89.9, -94.2, -88.5
+   * - L(10 MHz) with the lines (dBc/Hz)
+     - -106.7
+     - -103.8
+     - -108.6
+   * - dco_fom_db, dco_fom_isf_db (dB)
+     - -166.0, -166.5
+     - -165.2, -165.4
+     - -165.5, -166.9
+   * - dco_fom_line_db, 7.33 kT/P (dB)
+     - -165.2
+     - -163.9
+     - -166.3
+   * - dco_fom_kt_multiple (ISF alone)
+     - 6.17 (about 5.4)
+     - 5.45 (about 5.2)
+     - 8.71 (about 6.4)
+   * - jitter_ps
+     - 3.845
+     - 4.521
+     - 3.683
+   * - jitter_tdc_ps, jitter_dco_ps
+     - 2.983, 2.418
+     - 3.014, 3.361
+     - 3.160, 1.885
+   * - jitter_dco_isf_ps, jitter_dco_lines_ps
+     - 2.268, 0.837
+     - 3.293, 0.675
+     - 1.607, 0.985
+   * - spur_dbc, bandwidth_mhz, peaking_db
+     - -52.1, 3.388, 1.344
+     - -51.0, 3.366, 1.350
+     - -47.6, 3.637, 1.321
+   * - Retried noise points (frozen top, lines)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+The multiples without the lines are worked back from the rounded FOMs. Findings:
+
+- jitter_ps meets its 5 ps row at every corner (3.85, 4.52 and 3.68 ps). The 4 ps stretch row is missed at ss. The lines raise jitter_ps by 0.09 ps at tt, 0.05 ps at ss and 0.13 ps at ff.
+- The lines' term follows the coarse bits that the preset sets. FC[5] held low gives 3.46 GHz/V at tt, FC[6] 6.23 GHz/V at ff, and a line held high tunes the ring by less than 30 MHz/V. The lines add 0.5 dB to L(1 MHz) at tt, 0.2 dB at ss and 1.4 dB at ff.
+- L(1 MHz) with the lines is -86.7, -83.8 and -88.5 dBc/Hz, above the -90 dBc/Hz of the dco's budget at every corner. The ring has not been resized here.
+- Against the 7.33 kT/P line, the estimate sits 0.8 dB beyond it at tt (6.17 kT/P) and 1.3 dB beyond it at ss (5.45 kT/P), and 0.8 dB above it at ff (8.71 kT/P). Without the lines it sat beyond the line at every corner, by 1.3, 1.5 and 0.6 dB. With the lines and every device on P0 in, we know of no noise path on the ring nodes or their lines that the estimate leaves out, and what remains beyond the line at tt and ss is the ring's own device noise from the kit's model. The line assumes long-channel devices (a noise factor of 2/3 and a square-law current set by VDD against VDD - Vt), which a 0.7 V FinFET ring need not meet, so we read it as a warning, not as a bound that the estimate fails. The gap is largest at ss (0.665 V, 125 °C). The paths still left out are listed under Figure of merit above.
+
+The CPU minutes of the new parts were 0.79, 0.88 and 0.83 for the frozen top (40 points of about 1 s each), which replaces the deck of the stage alone, and 1.54, 1.50 and 1.36 for the lines (the tuned run, about 1.2 CPU minutes, and 142 line points), at tt, ss and ff. That adds at most about 2.4 CPU minutes to a corner, whose total was 8.23, 7.64 and 8.18 CPU minutes in these runs.
 
 Lock hold margin
 ----------------
