@@ -182,7 +182,7 @@ Three reviewers read the logic, the model and noise, and the circuits, and ran t
      - The DCO noise estimate leaves out the control lines' noise through the banks' tuning gain, and its FOM beats the ring's commonly cited 7.33 kT/P.
      - serious
      - Every device on a ring node and the control-line path go into the estimate, with the FOM printed beside the limit.
-     - Open. The oscillator work (junction areas, the whole noise estimate and the ring's size) covers it, and signoff/pending lists it (dco-noise-paths).
+     - The model bench measures each control line's tuning gain on the ring and its driver's noise by .noise, adds the lines' FM noise to the ring's, and holds every device on a ring node in the frozen-stage deck (Loop model note). It prints dco_fom_db beside dco_fom_line_db and the multiple of kT/P. With the ring, banks and drivers four times larger, L(1 MHz) is -92.7, -89.5 and -94.5 dBc/Hz at tt, ss and ff, the lines alone -101.8, -99.1 and -100.4, and the FOM -166.1, -165.1 and -165.6 dB against the line's -165.2, -163.9 and -166.3 dB (6.0, 5.6 and 8.6 kT/P), model bench on commit c3ac61f outside CI, model estimate from schematic block runs. Tests of the line path on a known gain and driver noise are in tests/test_noise.py.
    * - R4-7
      - A 35 mV supply ramp over 400 ns peaked at 8.1 UI at ss and lost lock. A ramp changes phi_e by less than the aid's threshold each cycle.
      - serious
@@ -232,5 +232,5 @@ Three reviewers read the logic, the model and noise, and the circuits, and ran t
      - An isolating inverter on P0 would move the TDC's zero against CKV and eat the switch margins.
      - serious
      - The timing table budgets CKV's lag behind the edge the TDC sees, and the sampler bench runs count_errors through the real tdc.
-     - Open until the TDC work adds the isolating inverters. Rows count_errors and switch_margin run the present tdc.
+     - Open until the TDC work adds the isolating inverters. Rows count_errors and switch_margin run the present tdc. With junctions the tdc decided 35 ps after REF_B at ss and its edges left the model's 1/8 UI check, so its clock buffers' first stages and sampler tails were enlarged (Design failures, TDC), and the sampler bench's table of tdc delays was measured again (15.7, 25.6 and 10.1 ps at tt, ss and ff).
 
