@@ -311,7 +311,7 @@ the Timing table, and the spread of the switch margins given above comes from th
 Switch margins in the product
 -----------------------------
 
-The bench takes k from REF_B itself, but the tdc decides 14.5, 23.1 and 8.1 ps after REF_B's
+The bench takes k from REF_B itself, but the tdc decides 15.7, 25.6 and 10.1 ps after REF_B's
 50 % crossing at tt, ss and ff (Ring-phase TDC and reference buffer, Measured figures). In the
 product every code switch therefore falls that much earlier in REF than in this bench, so
 cr_settle and cn_valid shrink by the delay and cr_hold grows by it. The bench prints these
@@ -319,6 +319,24 @@ product margins from a table of the three delays, converted to UI at each freque
 the entry it used (the process under a run at other conditions). The delays were measured with
 the dco near 3.6 GHz and are taken as the same in ps at 3.2 and 4.8 GHz. We have not simulated
 the sampler and the tdc together.
+
+With the junction rule the counter path slowed (counter settling 0.125 UI at ss and 4.8 GHz,
+over the 0.10 UI of the timing table) and the tdc's delay grew, so the least margin at ss fell
+to a nominal 0.025 UI and 0.014 UI over the seeds, both at cr_settle and 4.8 GHz (clean-clone
+CI run of commit d2b2d49, schematic). The margins of that run:
+
+=====================================  ===========  ===========  ===========
+Product margin (UI), CI of d2b2d49     tt           ss           ff
+=====================================  ===========  ===========  ===========
+tdc delay, 3.2 / 4.8 GHz               0.050/0.075  0.082/0.123  0.032/0.049
+cr_settle, 3.2 / 4.8 GHz               0.247/0.155  0.160/0.025  0.302/0.234
+cn_valid, 3.2 / 4.8 GHz                0.236/0.149  0.156/0.029  0.292/0.228
+cr_hold, 3.2 / 4.8 GHz                 0.187/0.245  0.241/0.327  0.153/0.199
+Least                                  0.149        0.025        0.153
+Least, seeds                           0.141        0.014        0.150
+=====================================  ===========  ===========  ===========
+
+The tables below predate the junction rule.
 
 With the earlier switches at codes 8 and 18, the product cr_settle at ss and 4.8 GHz came to
 a nominal -0.0003 UI and a least seed value of -0.012 UI, so both switches moved one code

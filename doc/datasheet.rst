@@ -145,27 +145,27 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - Run
    * - band_low (GHz)
      - at most 3.2
-     - 2.14
-     - 1.79
-     - 2.38
+     - 2.17 (2.14)
+     - 1.82 (1.79)
+     - 2.41 (2.38)
      - dco bench, schematic
    * - band_high (GHz)
      - at least 4.8
-     - 8.02
-     - 5.80
-     - 10.83
+     - 8.35 (8.02)
+     - 6.02 (5.80)
+     - 11.33 (10.83)
      - dco bench, schematic
    * - band_overlap (%)
      - at least 30
-     - 62.7
-     - 65.1
-     - 60.2
+     - 63.7 (62.7)
+     - 65.6 (65.1)
+     - 61.3 (60.2)
      - dco bench, schematic
    * - band_spacing (fine codes)
      - at most 32
-     - 23.9
-     - 22.4
-     - 25.4
+     - 23.3 (23.9)
+     - 22.0 (22.4)
+     - 24.6 (25.4)
      - dco bench, schematic
    * - count_errors, both long carries included
      - 0
@@ -181,27 +181,27 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - sampler bench, schematic
    * - switch margin less the tdc's delay, nominal / worst seed (UI)
      - at least 0
-     - 0.172 / 0.168
-     - 0.105 / 0.094
-     - 0.138 / 0.135
+     - 0.149 / 0.141 (0.172 / 0.168)
+     - 0.025 / 0.014 (0.105 / 0.094)
+     - 0.153 / 0.150 (0.138 / 0.135)
      - sampler bench, schematic
    * - CKV lag over the seeds, 4.8 GHz largest / 3.2 GHz least (UI)
      - 0.03 to 0.12
-     - 0.077 / 0.052
-     - 0.094 / 0.064
-     - 0.064 / 0.042
+     - 0.085 / 0.058 (0.077 / 0.052)
+     - 0.105 / 0.072 (0.094 / 0.064)
+     - 0.070 / 0.047 (0.064 / 0.042)
      - sampler bench, schematic
    * - duty_cycle (%)
      - 45 to 55
-     - 51.0
-     - 50.9
-     - 51.3
+     - 51.2 (51.0)
+     - 51.0 (50.9)
+     - 51.0 (51.3)
      - buffer bench, schematic
    * - duty_cycle over ten mismatch seeds, least / largest (%)
      - 45 to 55
-     - 49.0 / 51.7
-     - 48.3 / 51.8
-     - 49.1 / 51.7
+     - 48.9 / 51.8 (49.0 / 51.7)
+     - 48.2 / 52.0 (48.3 / 51.8)
+     - 49.4 / 51.6 (49.1 / 51.7)
      - buffer bench, schematic
    * - tdc_spacing (ps)
      - at most 3
@@ -211,9 +211,9 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - tdc bench, schematic
    * - ten ring phases with no mismatch (ps, about 1 ps numerical uncertainty)
      - -
-     - 1.53 (all 20: 1.87)
-     - 1.13 (all 20: 3.03)
-     - 2.08 (all 20: 2.99)
+     - 1.06, all 20: 2.62 (1.53, 1.87)
+     - 1.09, all 20: 2.16 (1.13, 3.03)
+     - 2.49, all 20: 4.75 (2.08, 2.99)
      - model bench's edge search, schematic
    * - lock_time (us)
      - at most 3
@@ -223,15 +223,15 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench, model
    * - bandwidth (MHz), worst of three calibrations and two walks across Nr
      - 2 to 5
-     - 3.44
-     - 3.40
-     - 3.66
+     - 3.41 (3.44)
+     - 3.38 (3.40)
+     - 3.74 (3.66)
      - model bench, model
    * - peaking (dB), same cases
      - at most 2
-     - 1.33
-     - 1.34
-     - 1.33
+     - 1.34 (1.33)
+     - 1.35 (1.34)
+     - 1.34 (1.33)
      - model bench, model
    * - lock_hold (events that take EN down in 131 hold cases, ramps and walks included)
      - 0
@@ -241,33 +241,33 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench, model
    * - jitter (ps, estimate)
      - at most 5
-     - 3.66
-     - 4.50
-     - 3.42
+     - 3.19 (3.66)
+     - 3.42 (4.50)
+     - 3.28 (3.42)
      - model bench, model
    * - spur (dBc)
      - at most -35
-     - -54.0
-     - -49.6
-     - -48.5
+     - -52.5 (-54.0)
+     - -54.9 (-49.6)
+     - -51.8 (-48.5)
      - model bench, model
    * - lock_transistors_tt, lock_transistors (UI)
      - at most 0.05
-     - 0.0104
-     - 0.0135
-     - 0.0135
+     - 0.0103 (0.0104)
+     - 0.0135 (0.0135)
+     - 0.0104 (0.0135)
      - loop bench, settling run with behavioural DCO, counter, samplers and tdc fitted at the corner
    * - model_agreement (%)
      - at most 20
-     - 6.3
-     - 7.2
-     - 4.8
+     - 13.1 (6.3)
+     - 6.3 (7.2)
+     - 5.8 (4.8)
      - loop bench, settling run against the model
    * - ten transistor cycles: slips, correction against the model's (UI)
      - 0 slips, right sign
-     - 0, 0.250 / 0.250
-     - 0, 0.200 / 0.200
-     - 0, 0.300 / 0.200
+     - 0, 0.250 / 0.250 (0, 0.250 / 0.250)
+     - 0, 0.250 / 0.200 (0, 0.200 / 0.200)
+     - 0, 0.300 / 0.200 (0, 0.300 / 0.200)
      - loop bench, schematic
    * - logic_bench (failures), logic_reset (unknown outputs)
      - 0, 0
@@ -277,7 +277,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - logic bench, RTL against the model, Icarus
    * - power (mW at 3.6 GHz)
      - at most 30 (stretch 20)
-     - 5.09
+     - 5.55 (5.09)
      - -
      - -
      - power bench, analog blocks on the schematic in lock, logic from its stock flow after global routing with the activity of a gate-level lock run
@@ -300,7 +300,9 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
      - flow bench, the flow's detailed router
 
-The figures come from the clean-clone CI signoff run of commit 8509f11, except tdc_spacing (tdc bench, outside CI), and the CI run of 28c8571 gave every one of them again. The analog figures equal those of the earlier CI runs of 863cf47 and 0c03420, whose circuits are the same. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note.
+Each cell gives the figure of the clean-clone CI signoff run of commit d2b2d49 and, in parentheses, that of the CI runs of 8509f11 and 28c8571 before the junction rule, the four-times ring, the faster tdc clocking, the real loads of the dco and sampler benches and the control lines' noise term. The logic and flow figures did not change. tdc_spacing comes from the tdc bench, outside CI. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note and was not run again on the present circuits.
+
+The DCO's figure of merit at 1 MHz is -166.0, -165.1 and -165.5 dB at tt, ss and ff with the control lines' term (6.1, 5.7 and 8.8 kT/P), beside -165.2, -163.9 and -166.3 dB for the commonly cited ring line of 7.33 kT/P, with L(1 MHz) of -92.6, -89.4 and -94.3 dBc/Hz at 0.59, 0.35 and 1.00 mW (model bench, same CI run, model estimate). The Loop model note says why the estimate may sit beyond that line.
 
 Margins
 -------
@@ -325,30 +327,29 @@ worst figures as the table gives them. The table was not written again for it.
 Power by block
 --------------
 
-Power bench at tt, 3.6 GHz in lock, in the clean-clone CI run of commit 8509f11. The analog
-blocks are the schematic with each block on a supply of its own, the logic is the stock flow's
-design after global routing with the activity of a gate-level lock run (power note).
+Power bench at tt, 3.6 GHz in lock, in the clean-clone CI run of commit d2b2d49, with the
+figure of the CI run of 8509f11 (first ring, no junctions) beside it. The analog blocks are the
+schematic with each block on a supply of its own, the logic is the stock flow's design after
+global routing with the activity of a gate-level lock run (power note).
 
-================= ========= ======= =========
-Block             Power, mW Share   Plan, mW
-================= ========= ======= =========
-dco               0.151     3.0 %   3.0
-ckv_buffer        0.011     0.2 %   0.3
-tspc_counter      0.012     0.2 %   0.3
-counter_sampler   0.009     0.2 %   0.2
-tdc               0.075     1.5 %   0.3
-ref_buffer        0.001     0.0 %   0.1
-out_buffer        0.109     2.1 %   0.6
-logic             4.720     92.8 %  1.5
-Total             5.09              6.3
-================= ========= ======= =========
+================= ========= ========= ======= =========
+Block             Power, mW Before    Share   Plan, mW
+================= ========= ========= ======= =========
+dco               0.591     0.151     10.6 %  3.0
+ckv_buffer        0.012     0.011     0.2 %   0.3
+tspc_counter      0.017     0.012     0.3 %   0.3
+counter_sampler   0.014     0.009     0.3 %   0.2
+tdc               0.079     0.075     1.4 %   0.3
+ref_buffer        0.002     0.001     0.0 %   0.1
+out_buffer        0.115     0.109     2.1 %   0.6
+logic             4.720     4.720     85.0 %  1.5
+Total             5.55      5.09              6.3
+================= ========= ========= ======= =========
 
-The logic's 4.72 mW splits into 2.69 mW internal, 1.51 mW switching and 0.52 mW leakage.
-It is three times its plan because the loop update closes in one REF cycle at the slow corner
-only with SLVT cells, whose leakage alone is a third of the plan. The ring draws a twentieth
-of its plan.
+The logic's 4.72 mW splits into 2.69 mW internal, 1.51 mW switching and 0.52 mW leakage, and
+is three times its plan. The ring draws a fifth of its plan after the fourfold resize.
 
 Not yet built or not met
 ------------------------
 
-signoff/pending lists every row, cell and fault of the specification that is not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases without mismatch, on all 20 phases at tt but not at ss and ff (3.03 and 2.99 ps against a numerical uncertainty of about 1 ps), and not under mismatch; the model and loop benches still run the dco's frequency runs on stand-in loads for the tdc and the buffers; the benches' CPU time is over its budget.
+signoff/pending lists every row, cell and fault of the specification that is not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases without mismatch at every corner, on all 20 phases at tt and ss but not at ff (4.75 ps), and is not measured under mismatch in CI; the model and loop benches still run the dco's frequency runs on stand-in loads for the tdc and the buffers.

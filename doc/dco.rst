@@ -78,12 +78,14 @@ own wiring, as for the cells of the project. The ring is not starved. Its supply
 ss and 1.01 mW at ff) against a 3 mW budget, where the first ring drew 0.15 mW.
 
 The kit inverters hold each control line at a rail with no DC current, so their
-noise on a line is thermal only (5.8 nV/√Hz on a line held low and 6.6 nV/√Hz on
-one held high at tt). Through the coarse bits that are set it frequency-modulates
-the ring: at the 3.6 GHz preset FC[5] tunes the ring by 3.46 GHz/V at tt, and
-FC[6] by 6.23 GHz/V at ff, where the lines add 1.4 dB to L(1 MHz). The model
-bench measures these gains and adds the term to the DCO's phase noise (Loop
-model, Control lines), from the runs on commit 1cf8f98 (schematic, outside CI).
+noise on a line is thermal only. With the first ring and its INVx1 drivers that was
+5.8 nV/√Hz on a line held low and 6.6 nV/√Hz on one held high at tt, and through the
+coarse bits that are set it frequency-modulated the ring: at the 3.6 GHz preset FC[5]
+tuned the ring by 3.46 GHz/V at tt, and FC[6] by 6.23 GHz/V at ff, where the lines added
+1.4 dB to L(1 MHz) (runs on commit 1cf8f98, schematic, outside CI). The model bench
+measures these gains and the drivers' noise at every corner and adds the term to the
+DCO's phase noise (Loop model, Control lines). The figures of the present ring and
+drivers are in the Loop model note, Noise paths and figure of merit.
 
 Every FinFET carries source and drain junctions by the rule of spice/junctions.spice
 (each side an unshared diffusion nfin x 27 nm wide and 34 nm long). The figures of the
@@ -143,6 +145,28 @@ warm-up run costs about 10 CPU seconds.
 
 Measured band figures
 ---------------------
+
+The present dco (the four-times ring and banks, INVx4 drivers from the kit's schematic
+netlist, junctions) with the real loads of the Loads section, in the clean-clone CI run of
+commit d2b2d49 (dco bench, schematic):
+
+=============================  ========  ========  ========  =========
+Figure                         tt        ss        ff        Limit
+=============================  ========  ========  ========  =========
+reach_low_ghz                  2.173     1.824     2.413     <= 3.2
+reach_high_ghz                 8.349     6.021     11.328    >= 4.8
+overlap_min_pct                63.65     65.63     61.32     >= 30
+center_spacing_codes           23.25     22.04     24.63     <= 32
+fine step at 3.6 GHz (MHz)     1.498     1.751     1.374     < 2
+DCO supply power (mW)          0.590     0.357     1.008
+CPU minutes                    9.07      8.61      9.05
+=============================  ========  ========  ========  =========
+
+Against the first ring with junctions and the same real loads (2.089, 1.741 and 2.337 GHz of
+reach_low, 7.270, 5.226 and 9.895 GHz of reach_high, from the Loads runs below) the slow end
+lost 0.08 GHz of its margin at every corner and the fast end gained 0.8 to 1.4 GHz. The slow
+end still keeps 0.79 GHz or more, and the fast end at ss, the tightest figure, gained most of
+all. The tables that follow record the earlier runs.
 
 The figures below come from ``signoff sim signoff/mystic_tick.toml dco --corner
 <corner>`` on the schematic netlists with the junction rule, with the tdc load

@@ -68,6 +68,9 @@ DCO
 - **The ff overlap read 1.2 % low.** On a 4 ps step the lap period of a 3.4 GHz band wobbles by about 200 ppm with the time grid's phase, half a fine code. The dco bench runs codes in range on a 3 ps step (about 40 ppm).
 - **The dco bench's operating point failed with the analog top on the ring.** The TSPC flops leave nodes floating and the tdc's dummy devices have drain and source on one node, and with gmin stepping, source stepping or both the first or a later code failed. A start from ``uic`` ran 7 % fast over the first lap. A warm-up run from ``uic`` now gives the state of every load node where the ring passes its ``.ic`` pattern, and every code's operating point holds the loads there.
 
+- **INVx1 drivers bounced the four-times banks.** With the ring and banks four times larger and the drivers left at INVx1, the varactors' RF current moved their lines, and the band spacing at ss read 25.6 codes against 22.0 with INVx4 drivers (dco bench at ss, outside CI). The drivers are INVx4.
+- **The kit's extracted INVx4 cost 2.5 times the CPU of a dco run.** Its netlist draws each finger with its own parasitic network. The drivers are copied from the kit's schematic netlist instead, two devices each, and the dco bench went back to the cost of the INVx1 drivers.
+
 Junctions
 ---------
 

@@ -87,7 +87,7 @@ We tried the ring runs without the counter and the counter samplers (560 FinFETs
 Control lines
 ~~~~~~~~~~~~~
 
-Every FC and FF bit drives its control line through a kit inverter inside the dco, whose cell the bench reads from the dco netlist (INVx1_ASAP7_75t_R now). The driver's channel noise moves its line, the line tunes the ring through its varactors, and so the ring is frequency modulated. A frozen ``.noise`` point sees a varactor only as a capacitance and misses this path. The bench measures it in three steps:
+Every FC and FF bit drives its control line through a kit inverter inside the dco, whose cell the bench reads from the dco netlist (INVx4_ASAP7_75t_R now, from the kit's schematic netlist). The driver's channel noise moves its line, the line tunes the ring through its varactors, and so the ring is frequency modulated. A frozen ``.noise`` point sees a varactor only as a capacitance and misses this path. The bench measures it in three steps:
 
 - Tuning gain. A fourth ring run, the tuned run, holds a copy of the dco (``dco_tuned``) in which every driver group has a rail of its own, its VSS pin for a group whose lines are low (input high, varactor on) and its VDD pin for one whose lines are high. From the first kick's time on, one group after another has its rail moved 5 mV towards mid-rail for 3.5 periods. A line through the advance over the reference over the last 2 periods of each window gives the frequency shift, and K = Δf / Δrail in Hz/V. Each coarse bit is a group of its own because the weights differ, and the fine lines form two groups, the lines held low and the lines held high. The rail step is what the driver's channel noise amounts to at low offsets: the line has no DC load, so the driver's noise acts as a voltage in series with its channel, as a move of its rail does. In the corner runs below the lines' mean voltage followed the rail step within 3 % in every window but one (FC[6] held low at ff, 0.94 of the step). The gain is fitted only after 1.5 periods, because the large FC[6] bank, held high, shifts the ring's phase for about that long after its rail moves (tt, band 57, outside CI).
 - Line noise. The dco alone, its ring nodes held at two points of the cycle (phases 0 and 0.5) and its inputs at the code, gives the noise voltage on every line from ``.noise``, each line with its own load (its varactors, its wire load and the driver). Nothing outside the dco reaches a line while the ring nodes are held. The bench takes the mean of the two points, and the densities below 130 MHz differ between points by less than 0.3 %.
@@ -338,10 +338,54 @@ The multiples without the lines are worked back from the rounded FOMs. Findings:
 
 - jitter_ps meets its 5 ps row at every corner (3.85, 4.52 and 3.68 ps). The 4 ps stretch row is missed at ss. The lines raise jitter_ps by 0.09 ps at tt, 0.05 ps at ss and 0.13 ps at ff.
 - The lines' term follows the coarse bits that the preset sets. FC[5] held low gives 3.46 GHz/V at tt, FC[6] 6.23 GHz/V at ff, and a line held high tunes the ring by less than 30 MHz/V. The lines add 0.5 dB to L(1 MHz) at tt, 0.2 dB at ss and 1.4 dB at ff.
-- L(1 MHz) with the lines is -86.7, -83.8 and -88.5 dBc/Hz, above the -90 dBc/Hz of the dco's budget at every corner. The ring has not been resized here.
+- L(1 MHz) with the lines is -86.7, -83.8 and -88.5 dBc/Hz, above the -90 dBc/Hz of the dco's budget at every corner. The ring was resized after these runs (below).
 - Against the 7.33 kT/P line, the estimate sits 0.8 dB beyond it at tt (6.17 kT/P) and 1.3 dB beyond it at ss (5.45 kT/P), and 0.8 dB above it at ff (8.71 kT/P). Without the lines it sat beyond the line at every corner, by 1.3, 1.5 and 0.6 dB. With the lines and every device on P0 in, we know of no noise path on the ring nodes or their lines that the estimate leaves out, and what remains beyond the line at tt and ss is the ring's own device noise from the kit's model. The line assumes long-channel devices (a noise factor of 2/3 and a square-law current set by VDD against VDD - Vt), which a 0.7 V FinFET ring need not meet, so we read it as a warning, not as a bound that the estimate fails. The gap is largest at ss (0.665 V, 125 °C). The paths still left out are listed under Figure of merit above.
 
 The CPU minutes of the new parts were 0.79, 0.88 and 0.83 for the frozen top (40 points of about 1 s each), which replaces the deck of the stage alone, and 1.54, 1.50 and 1.36 for the lines (the tuned run, about 1.2 CPU minutes, and 142 line points), at tt, ss and ff. That adds at most about 2.4 CPU minutes to a corner, whose total was 8.23, 7.64 and 8.18 CPU minutes in these runs.
+
+The ring, both banks and the 71 drivers were then made four times larger (DCO design note, Sizes). The table gives the model bench in the clean-clone CI run of commit d2b2d49, schematic netlists, model estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band and fine code of the ring runs
+     - 59, 30
+     - 37, 28
+     - 74, 31
+   * - dco supply power P (mW)
+     - 0.591
+     - 0.355
+     - 1.002
+   * - L(1 MHz): ISF, lines, both (dBc/Hz)
+     - -93.2, -101.4, -92.6
+     - -90.0, -98.8, -89.4
+     - -95.8, -99.8, -94.3
+   * - dco_fom_db, dco_fom_isf_db (dB)
+     - -166.0, -166.6
+     - -165.1, -165.6
+     - -165.5, -166.9
+   * - dco_fom_line_db, 7.33 kT/P (dB)
+     - -165.2
+     - -163.9
+     - -166.3
+   * - dco_fom_kt_multiple
+     - 6.12
+     - 5.68
+     - 8.84
+   * - jitter_ps
+     - 3.191
+     - 3.423
+     - 3.275
+   * - jitter_tdc_ps, jitter_dco_isf_ps, jitter_dco_lines_ps
+     - 2.950, 1.127, 0.441
+     - 2.934, 1.651, 0.598
+     - 3.133, 0.798, 0.512
+
+The ring's own term fell by 5.8 to 6.1 dB at 1 MHz, as the common factor intends, and the FOM stayed where it was, so the estimate still sits 0.8 and 1.2 dB beyond the 7.33 kT/P line at tt and ss and 0.8 dB above it at ff, for the reasons given above. L(1 MHz) now meets the dco's -90 dBc/Hz budget at tt and ff and misses it by 0.6 dB at ss. The jitter estimate meets the 4 ps stretch row at every corner. The INVx4 drivers keep the lines' term 8 to 9 dB under the ring's at tt and ss and 4 dB under it at ff. The bench took 20 to 22 CPU minutes a corner in that run, with about 50 processes on 8 cores, against 7.5 when run alone on commit c3ac61f.
 
 Lock hold margin
 ----------------

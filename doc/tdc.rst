@@ -322,6 +322,23 @@ moved the dco by 2 % and the nominal REF timing no longer applied.
 Measured figures
 ----------------
 
+The present tdc, with junction areas, the larger first stages of the group clock buffers and
+8-fin sampler tails, on the four-times dco (model bench's edge search in the clean-clone CI run
+of commit d2b2d49, schematic, no mismatch):
+
+===================================  =========  =========  =========
+Figure (nominal, no mismatch)        tt         ss         ff
+===================================  =========  =========  =========
+Aperture after REF_B 50 % (UI)       -0.0554    -0.0913    -0.0355
+Spacing error, ten ring phases       1.06 ps    1.09 ps    2.49 ps
+Spacing error, all 20 phases         2.62 ps    2.16 ps    4.75 ps
+===================================  =========  =========  =========
+
+The apertures that the sampler bench subtracts (15.7, 25.6 and 10.1 ps) come from edge searches
+on the first ring outside CI (commit 0e726fe), where the apertures were -0.0568, -0.0917 and
+-0.0366 UI. With the junctions and the first clock buffers the aperture at ss was 35 ps
+(-0.127 UI, Design failures, TDC). The table below predates the junction rule.
+
 All figures below are from the schematic netlists with the sampler dummies and the group clock
 buffers, the dco at fine code 40, and ``measure_edges`` with two workers, run on its own at each
 corner outside signoff (build/dev runs, edges placed by the estimator in

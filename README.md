@@ -21,42 +21,44 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.2 | 2.14 | 1.79 | 2.38 | dco bench, schematic |
-| band_high (GHz) | at least 4.8 | 8.02 | 5.80 | 10.83 | dco bench, schematic |
-| band_overlap (%) | at least 30 | 62.7 | 65.1 | 60.2 | dco bench, schematic |
-| band_spacing (fine codes) | at most 32 | 23.9 | 22.4 | 25.4 | dco bench, schematic |
+| band_low (GHz) | at most 3.2 | 2.17 | 1.82 | 2.41 | dco bench, schematic |
+| band_high (GHz) | at least 4.8 | 8.35 | 6.02 | 11.33 | dco bench, schematic |
+| band_overlap (%) | at least 30 | 63.7 | 65.6 | 61.3 | dco bench, schematic |
+| band_spacing (fine codes) | at most 32 | 23.3 | 22.0 | 24.6 | dco bench, schematic |
 | count_errors (and both long carries) | 0 | 0 | 0 | 0 | sampler bench, schematic |
-| duty_cycle (%) | 45 to 55 | 51.0 | 50.9 | 51.3 | buffer bench, schematic |
+| duty_cycle (%) | 45 to 55 | 51.2 | 51.0 | 51.0 | buffer bench, schematic |
 | count errors over ten mismatch seeds (3.2 GHz carry 15, 4.8 GHz carries 15 and 31) | 0 | 0 | 0 | 0 | sampler bench, schematic |
-| switch margin less the tdc's delay, nominal / worst seed (UI) | at least 0 | 0.172 / 0.168 | 0.105 / 0.094 | 0.138 / 0.135 | sampler bench, schematic |
-| CKV lag over the seeds, 4.8 GHz largest / 3.2 GHz least (UI) | 0.03 to 0.12 | 0.077 / 0.052 | 0.094 / 0.064 | 0.064 / 0.042 | sampler bench, schematic |
-| duty_cycle over ten mismatch seeds, least / largest (%) | 45 to 55 | 49.0 / 51.7 | 48.3 / 51.8 | 49.1 / 51.7 | buffer bench, schematic |
+| switch margin less the tdc's delay, nominal / worst seed (UI) | at least 0 | 0.149 / 0.141 | 0.025 / 0.014 | 0.153 / 0.150 | sampler bench, schematic |
+| CKV lag over the seeds, 4.8 GHz largest / 3.2 GHz least (UI) | 0.03 to 0.12 | 0.085 / 0.058 | 0.105 / 0.072 | 0.070 / 0.047 | sampler bench, schematic |
+| duty_cycle over ten mismatch seeds, least / largest (%) | 45 to 55 | 48.9 / 51.8 | 48.2 / 52.0 | 49.4 / 51.6 | buffer bench, schematic |
 | tdc_spacing (ps) | at most 3 | not met: 2.36 and 3.78 over seeds 1 and 2 with 8-fin trial samplers; the present samplers' seeds unresolved | not run | not run | tdc bench, schematic |
-| ten ring phases / all 20 phases, no mismatch (ps, about 1 ps numerical uncertainty) | | 1.53 / 1.87 | 1.13 / 3.03 | 2.08 / 2.99 | model bench's edge search, schematic |
+| ten ring phases / all 20 phases, no mismatch (ps, about 1 ps numerical uncertainty) | | 1.06 / 2.62 | 1.09 / 2.16 | 2.49 / 4.75 | model bench's edge search, schematic |
 | lock_time (us) | at most 3 | 1.12 | 1.12 | 1.12 | model bench, model |
-| bandwidth (MHz, worst of three calibrations and two walks across Nr) | 2 to 5 | 3.44 | 3.40 | 3.66 | model bench, model |
-| peaking (dB, same cases) | at most 2 | 1.33 | 1.34 | 1.33 | model bench, model |
+| bandwidth (MHz, worst of three calibrations and two walks across Nr) | 2 to 5 | 3.41 | 3.38 | 3.74 | model bench, model |
+| peaking (dB, same cases) | at most 2 | 1.34 | 1.35 | 1.34 | model bench, model |
 | lock_hold (events that take EN down in 131 hold cases: drift, steps, 108 supply ramps, Nr writes and walks) | 0 | 0 | 0 | 0 | model bench, model |
-| largest abs(phi_e) of the hold cases (UI, against the 8 UI slip threshold) | | 3.25 | 3.49 | 3.39 | model bench, model |
-| jitter (ps, estimate) | at most 5 (stretch 4) | 3.66 | 4.50 | 3.42 | model bench, model |
-| spur (dBc) | at most -35 | -54.0 | -49.6 | -48.5 | model bench, model |
-| lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0104 | 0.0135 | 0.0135 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner) |
-| model_agreement (%) | at most 20 | 6.3 | 7.2 | 4.8 | loop bench, settling run against the model |
-| ten transistor cycles: slips, sign (correction, model's) | 0, right | 0, right (0.250 UI, 0.250) | 0, right (0.200 UI, 0.200) | 0, right (0.300 UI, 0.200) | loop bench, schematic |
-| power (mW at 3.6 GHz) | at most 30 (stretch 20) | 5.09 | | | power bench, analog blocks on the schematic in lock, logic from its stock flow after global routing with a gate-level lock run's activity |
+| largest abs(phi_e) of the hold cases (UI, against the 8 UI slip threshold) | | 3.05 | 3.64 | 3.35 | model bench, model |
+| jitter (ps, estimate) | at most 5 (stretch 4) | 3.19 | 3.42 | 3.28 | model bench, model |
+| spur (dBc) | at most -35 | -52.5 | -54.9 | -51.8 | model bench, model |
+| lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0103 | 0.0135 | 0.0104 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner) |
+| model_agreement (%) | at most 20 | 13.1 | 6.3 | 5.8 | loop bench, settling run against the model |
+| ten transistor cycles: slips, sign (correction, model's) | 0, right | 0, right (0.250 UI, 0.250) | 0, right (0.250 UI, 0.200) | 0, right (0.300 UI, 0.200) | loop bench, schematic |
+| power (mW at 3.6 GHz) | at most 30 (stretch 20) | 5.55 | | | power bench, analog blocks on the schematic in lock, logic from its stock flow after global routing with a gate-level lock run's activity |
 | logic_bench (failures, 346 cases) | 0 | 0 | | | logic bench, RTL against the model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus |
 | setup_slack (ns, worst of the flow's slow and fast corners, 5 % derate) | at least 0 | 0.130 | | | flow bench, routed logic with extracted parasitics |
 | hold_slack (ns, same corners) | at least 0 | 0.015 | | | flow bench, routed logic with extracted parasitics |
 | route_violations | 0 | 0 | | | flow bench, the flow's detailed router |
 
-All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone CI signoff run of commit 8509f11 (SIGNOFF OPEN, 39 of 40 spec items met, tdc_spacing open, faults 4 of 4). The clean-clone CI run of 28c8571, which changes only the benches' priorities and job count, gave every figure again and took 53.2 minutes on 8 cores (bench runs 43.2, faults 9.1). The analog figures equal those of the earlier clean-clone CI runs of 863cf47 and 0c03420, whose circuits are the same. The TDC edges of runs with short and with long steps through the sampler decisions differ by up to about 1 ps (TDC design note, Time step), so the no-mismatch spacing figures move by that much from one way of running the search to another.
+All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone CI signoff run of commit d2b2d49, the first with junction areas on every FinFET, the DCO's ring, banks and drivers four times larger, the tdc's faster clock buffers and sampler tails, the real next stages on the dco and sampler benches, and the control lines' noise in the jitter estimate (SIGNOFF OPEN, every spec item met but tdc_spacing, which is on signoff/pending). The logic and flow figures equal those of the CI run of 8509f11, whose logic is the same. The ten ring phases and all 20 phases come from one edge search a corner without mismatch, whose runs differ by up to about 1 ps.
 
-Power is 5.09 mW at tt, 0.37 mW of it in the analog blocks and 4.72 mW in the logic (its leakage 0.52 mW), against 30 mW and the stretch row's 20 mW ([power note](doc/power.rst)). The logic's share is three times the plan's 1.5 mW, because the flow needs SLVT cells to close the loop update in one REF cycle at the slow corner. The logic has 44,584 cells after the stock flow, and the routed block holds setup and hold at both of the flow's corners with no routing violation ([flow note](doc/flow.rst)).
+Power is 5.55 mW at tt, 0.83 mW of it in the analog blocks (the dco 0.59 mW) and 4.72 mW in the logic (its leakage 0.52 mW), against 30 mW and the stretch row's 20 mW ([power note](doc/power.rst), CI run of d2b2d49). The logic's share is three times the plan's 1.5 mW. The logic has 44,584 cells after the stock flow, and the routed block holds setup and hold at both of the flow's corners with no routing violation ([flow note](doc/flow.rst)).
+
+The DCO's ring, banks and control drivers are four times their first size, so the ring's noise fell by about 6 dB and the jitter estimate meets the stretch row at every corner. The estimate holds every device on a ring node and the control lines' driver noise through the banks' measured tuning gain. Its figure of merit is -166.0, -165.1 and -165.5 dB at tt, ss and ff (6.1, 5.7 and 8.8 kT/P) beside the commonly cited inverter-ring line of 7.33 kT/P (-165.2, -163.9 and -166.3 dB), which rests on long-channel assumptions, so we read it as a warning line ([model note](doc/model.rst), Noise paths and figure of merit, CI run of d2b2d49, model estimate from schematic block runs). Every FinFET carries source and drain junctions from one rule on the kit's fin and gate pitch (spice/junctions.spice).
 
 The loop logic holds lock through register writes in every state of its sequence, Nr written on consecutive edges, hops and walks across Nr, carry steps in the binary coarse bank and 35 mV supply ramps of 100 ns to 1 us at every corner ([logic note](doc/logic.rst), Tracking and Logic bench). Supply ramps too slow for the frequency aid are followed by an eightfold integral gain above 1.5 UI of phase error, which brings their worst peak from about 12 UI to 3.5 UI in the model.
 
-The margins of every row with the normal and with every wire load doubled are in the datasheet's margin table ([doc/datasheet.rst](doc/datasheet.rst), Margins) and, row by row and corner by corner, in [doc/wire_loads.rst](doc/wire_loads.rst). The block benches were also run at the four crossings of the specification's ranges (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and passives against transistors), where every gating row was met ([doc/crossings.rst](doc/crossings.rst)). The sampler and buffer benches run ten fixed mismatch seeds at every corner.
+The margins of every row with the normal and with every wire load doubled are in the datasheet's margin table ([doc/datasheet.rst](doc/datasheet.rst), Margins) and, row by row and corner by corner, in [doc/wire_loads.rst](doc/wire_loads.rst). The block benches were also run at the four crossings of the specification's ranges (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and passives against transistors), where every gating row was met ([doc/crossings.rst](doc/crossings.rst)). The sampler and buffer benches run ten fixed mismatch seeds at every corner. The margin table, the doubled-load report and the crossings predate the junction rule and the four-times ring, and were not run again on the present circuits.
 
 The margin table, as the datasheet gives it: the corner with the least margin and the margin to the nearer bound, with the normal wire load (1x) and with every wire load doubled (2x). The 1x and 2x columns of the rows above power come from scripts/wire_loads.py on the runs it names (normal: clean-clone CI of 863cf47; doubled: signoff run -D wire_load=doubled of 7710852). The power and flow rows are from the CI run of 8509f11 at the normal wire load only. The flow extracts the logic's own wires, and no doubled run of the power bench was made. The logic of 8509f11 locks one cycle later (1.116 us, 1.884 us of margin); the table was not written again for it.
 
@@ -84,11 +86,11 @@ The margin table, as the datasheet gives it: the corner with the least margin an
 | hold_slack | at least 0 ns | tt | 0.0149 | 0.0149 | | | |
 | route_violations | at most 0 | tt | 0 | 0 | | | |
 
-![DCO tuning curves at tt, dco bench, schematic (`benches/dco.py --corner tt --plot` on commit 0c03420, run outside CI on the circuits of the signoff run)](doc/img/dco_tuning_tt.png)
+![DCO tuning curves at tt, dco bench, schematic (`benches/dco.py --corner tt --plot` on commit c3ac61f, run outside CI on the circuits of the CI run of d2b2d49, reach 2.17 and 8.35 GHz as there)](doc/img/dco_tuning_tt.png)
 
-![Lock from reset at tt, model bench, model (`benches/model.py --corner tt --plot` on commit 6e6cd21, run outside CI on the netlists of the signoff run, jitter 3.66 ps and spur -54.0 dBc as there)](doc/img/lock_from_reset_tt.png)
+![Lock from reset at tt, model bench, model (`benches/model.py --corner tt --plot` on commit 6e6cd21, before the junction rule and the four-times ring, not redrawn since)](doc/img/lock_from_reset_tt.png)
 
-![Phase noise by source at tt, model bench, model estimate (`benches/model.py --corner tt --plot` on commit 6e6cd21, run outside CI on the netlists of the signoff run, jitter 3.66 ps and spur -54.0 dBc as there)](doc/img/phase_noise_tt.png)
+![Phase noise by source at tt with the control lines' term, model bench, model estimate (`benches/model.py --corner tt --plot` on commit c3ac61f outside CI, jitter 3.25 ps against 3.19 ps in the CI run of d2b2d49, whose noise decks take their operating points another way)](doc/img/phase_noise_tt.png)
 
 The ten transistor cycles correct exactly as far as the model at tt and ss, and two TDC steps (0.10 UI) more at ff. Before the tdc samplers carried a device that gives the ring the same load in both halves of REF, the REF edge pulled the ring by 7 ps at tt and 10 ps at ss a REF cycle, and the loop corrected 0.05 UI against the model's 0.20 at tt.
 
@@ -100,7 +102,7 @@ The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, pre
 
 ## Release
 
-`signoff run signoff/mystic_tick.toml --release` was run once on commit 0c03420, in the clean clone of its CI run. Its last line was `SIGNOFF FAIL mystic_tick-normal (not signed off): 1 passed; failed: spec`, exit code 1, after 50 minutes. The spec check met 39 of its 40 items and failed tdc_spacing, which is open on signoff/pending and may not stand at a release. The four faults were caught. The IP is not released: the TDC's mismatch row, the benches' stand-in loads of the tdc, the junction areas of the schematics and the control lines' noise path into the DCO estimate stay open (signoff/pending). No release run was made on the later logic.
+`signoff run signoff/mystic_tick.toml --release` was run once on commit 0c03420, in the clean clone of its CI run. Its last line was `SIGNOFF FAIL mystic_tick-normal (not signed off): 1 passed; failed: spec`, exit code 1, after 50 minutes. The spec check met 39 of its 40 items and failed tdc_spacing, which is open on signoff/pending and may not stand at a release. The four faults were caught. The IP is not released: the TDC's mismatch row, and the model and loop benches' stand-in loads for the dco's frequency runs stay open (signoff/pending). The junction areas, the real loads of the dco and sampler benches and the control lines' noise path came after that run. No release run was made on the later logic.
 
 ## Building and testing
 
