@@ -148,18 +148,20 @@ Measured band figures
 
 The present dco (the four-times ring and banks, INVx4 drivers from the kit's schematic
 netlist, junctions) with the real loads of the Loads section, in the clean-clone CI run of
-commit d2b2d49 (dco bench, schematic):
+commit 06a1613 (dco bench, schematic). The earlier CI run of d2b2d49 gave the drivers the
+kit's extracted INVx4 (design failures, DCO), which moved no figure by more than 0.04 codes,
+0.02 % or 0.001 GHz and took 8.6 to 9.1 CPU minutes a corner:
 
 =============================  ========  ========  ========  =========
 Figure                         tt        ss        ff        Limit
 =============================  ========  ========  ========  =========
 reach_low_ghz                  2.173     1.824     2.413     <= 3.2
 reach_high_ghz                 8.349     6.021     11.328    >= 4.8
-overlap_min_pct                63.65     65.63     61.32     >= 30
-center_spacing_codes           23.25     22.04     24.63     <= 32
-fine step at 3.6 GHz (MHz)     1.498     1.751     1.374     < 2
-DCO supply power (mW)          0.590     0.357     1.008
-CPU minutes                    9.07      8.61      9.05
+overlap_min_pct                63.66     65.64     61.31     >= 30
+center_spacing_codes           23.25     22.03     24.67     <= 32
+fine step at 3.6 GHz (MHz)     1.499     1.752     1.375     < 2
+DCO supply power (mW)          0.589     0.357     1.008
+CPU minutes                    3.20      2.97      3.10
 =============================  ========  ========  ========  =========
 
 Against the first ring with junctions and the same real loads (2.089, 1.741 and 2.337 GHz of

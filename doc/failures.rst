@@ -70,6 +70,7 @@ DCO
 
 - **INVx1 drivers bounced the four-times banks.** With the ring and banks four times larger and the drivers left at INVx1, the varactors' RF current moved their lines, and the band spacing at ss read 25.6 codes against 22.0 with INVx4 drivers (dco bench at ss, outside CI). The drivers are INVx4.
 - **The kit's extracted INVx4 cost 2.5 times the CPU of a dco run.** Its netlist draws each finger with its own parasitic network. The drivers are copied from the kit's schematic netlist instead, two devices each, and the dco bench went back to the cost of the INVx1 drivers.
+- **CI still ran the extracted INVx4.** The Makefile built the schematic copy, and the standalone benches used it, but the sign-off configuration named INVx4_ASAP7_75t_R with no netlist of its own, so sign-off gave every dco deck the kit's extracted cell. The model bench took 20.5 CPU minutes at tt in the clean-clone CI run of d2b2d49 and 6.1 under ``signoff sim`` once the configuration named the built netlist (06a1613). The 20 to 22 minutes had been put down to the load of the CI run, which a run alone beside eight busy cores does not bear out (6.2 against 5.5 idle). The figures of the d2b2d49 run come from the extracted drivers.
 
 Junctions
 ---------

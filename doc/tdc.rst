@@ -324,14 +324,15 @@ Measured figures
 
 The present tdc, with junction areas, the larger first stages of the group clock buffers and
 8-fin sampler tails, on the four-times dco (model bench's edge search in the clean-clone CI run
-of commit d2b2d49, schematic, no mismatch):
+of commit 06a1613, schematic, no mismatch; the CI run of d2b2d49, whose dco drivers were the
+kit's extracted INVx4, read 1.06, 1.09 and 2.49 ps and 2.62, 2.16 and 4.75 ps):
 
 ===================================  =========  =========  =========
 Figure (nominal, no mismatch)        tt         ss         ff
 ===================================  =========  =========  =========
-Aperture after REF_B 50 % (UI)       -0.0554    -0.0913    -0.0355
-Spacing error, ten ring phases       1.06 ps    1.09 ps    2.49 ps
-Spacing error, all 20 phases         2.62 ps    2.16 ps    4.75 ps
+Aperture after REF_B 50 % (UI)       -0.0564    -0.0909    -0.0399
+Spacing error, ten ring phases       1.52 ps    1.09 ps    2.23 ps
+Spacing error, all 20 phases         2.94 ps    2.25 ps    4.55 ps
 ===================================  =========  =========  =========
 
 The apertures that the sampler bench subtracts (15.7, 25.6 and 10.1 ps) come from edge searches
