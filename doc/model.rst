@@ -192,7 +192,7 @@ The results in this section, up to the noise paths below, predate the junction r
      - 16.88 (1.74, 9.99, 5.15)
      -
 
-The plots below come from a tt run of the bench outside CI on commit 6e6cd21 (``--plot --lock-plot doc/img/lock_from_reset_tt.png``), after the CKV buffer change, so they belong to the present circuits rather than to the table above. It gave 3.657 ps and -54.0 dBc, the jitter and spur of the clean-clone CI run of the same commit (3.66 ps, -54.0 dBc).
+The plots below were redrawn on the present circuits, so they do not belong to the table above. The phase-noise plot comes from a tt run of the bench outside CI on commit c3ac61f (``--plot``, 3.25 ps), and the lock plot from ``make model-lock`` on commit 0b6e85f (lock at 1.116 us, 3.25 ps, -59.2 dBc, against 1.116 us, 3.24 ps and -53.4 dBc in the clean-clone CI run of 06a1613, whose edge search differs from a run outside CI within its numerical uncertainty).
 
 Measured parameters:
 
