@@ -35,7 +35,7 @@ NEAR_HZ = 3.6e9
 class Runner:
     """Measured codes, run through dco_runs several to one ngspice run."""
 
-    def __init__(self, header, netlist, folder, workers, product=None):
+    def __init__(self, header, netlist, folder, workers, product):
         self.header, self.netlist, self.product = header, netlist, product
         self.folder = Path(folder)
         self.workers = workers
@@ -50,8 +50,8 @@ class Runner:
         folder = self.folder / f"batch{self.batches:02d}"
         self.batches += 1
         frequency, power = dco_runs.measure(
-            self.header, self.netlist, codes, folder, [guess(code) for code in codes],
-            step, self.workers, self.product)
+            self.header, self.netlist, codes, folder, self.product,
+            [guess(code) for code in codes], step, self.workers)
         for code, value, watts in zip(codes, frequency, power):
             self.results[code], self.power[code] = float(value), float(watts)
 

@@ -120,11 +120,11 @@ def context_frequency(band, folder):
 def find_operating_point(folder, workers=2):
     """Band, period law, fine preset and gain for Nr at this corner.
 
-    dco runs (several codes to a run, the dco with stand-in loads) find the band at fine
-    code 32 by a coarse sweep and the codes around the band it predicts, then give the
-    band's period law. One run of the whole analog top at fine code 32 measures the extra
-    period of the ring's real loads (the tdc and the buffers), which adds to every code's
-    period alike. The preset and the gain follow from the in-context law at fine codes 16
+    dco runs (several codes to a run, the dco in the analog top with REF held low) find the
+    band at fine code 32 by a coarse sweep and the codes around the band it predicts, then
+    give the band's period law. One run of the analog top in the loop's context (REF high
+    after a real edge, EN low) at fine code 32 measures the extra period of that context,
+    which adds to every code's period alike. The preset and the gain follow from the in-context law at fine codes 16
     and 48, as calibration finds them.
     """
     folder = Path(folder)
@@ -147,7 +147,7 @@ def find_operating_point(folder, workers=2):
         coarse = [c for c in range(middle - 1, middle + 2) if 0 <= c < 128 and c not in sweep]
         guess = [1 / np.interp(c, known, periods) for c in coarse]
 
-    # Extra period of the real loads, then the band nearest Nr with it
+    # Extra period of the loop's context, then the band nearest Nr with it
     first = min(sweep, key=lambda c: abs(sweep[c] - target))
     extra = 1 / context_frequency(first, folder / f"context_{first}") - 1 / sweep[first]
     print(f"context_extra_period_ps = {extra * 1e12:.3f} (band {first})", flush=True)

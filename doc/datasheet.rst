@@ -352,4 +352,4 @@ is three times its plan. The ring draws a fifth of its plan after the fourfold r
 Not yet built or not met
 ------------------------
 
-signoff/pending lists every row, cell and fault of the specification that is not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases without mismatch at every corner, on all 20 phases at tt and ss but not at ff (4.55 ps), and is not measured under mismatch in CI; the model and loop benches still run the dco's frequency runs on stand-in loads for the tdc and the buffers.
+signoff/pending lists every row, cell and fault of the specification that is not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases without mismatch at every corner, on all 20 phases at tt and ss but not at ff (4.55 ps), and is not measured under mismatch in CI.

@@ -29,10 +29,12 @@ block runs at its corner:
    predicts. The sweep's run windows are sized from the dco bench's band law of the corner
    (``plant.BandLaw.typical``, ``slow`` and ``fast``), which lies within 0.2 % of the sweep's
    results at every corner.
-2. **Real loads.** One run of the whole analog top at fine code 32, with REF running, measures
+2. **Loop context.** One run of the whole analog top at fine code 32, with REF running, measures
    the ring's period in its own context over six laps that end before the second REF edge. The
-   difference from the dco run at the same code is the extra period of the real loads (the tdc
-   and the buffers against the dco runs' stand-ins). It is added to every code's period, and the
+   difference from the dco run at the same code, which carries the same analog top with REF
+   held low and EN high, is the extra period of that context (-0.169 ps at tt, band 59, loop
+   bench outside CI on the tree after 71cdf9a). Until then the dco runs used stand-ins for the
+   tdc and the buffers, and this difference held their loads as well. It is added to every code's period, and the
    band nearest Nr is chosen with it. Without the counter and the counter samplers the run gave
    278.7530 ps against 278.7568 ps at tt, band 57, in 29 instead of 37 CPU seconds, but the
    model bench's pulled run stopped at ff without them (doc/model.rst), so this run keeps the

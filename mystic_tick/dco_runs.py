@@ -1,6 +1,7 @@
 """DCO frequencies at many codes, several codes to one ngspice run."""
 
 import re
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -8,7 +9,6 @@ import numpy as np
 
 from mystic_tick import blocks, sampler_figures, spice
 
-CELLS = ["dco", "INVx1_ASAP7_75t_R"]
 PRODUCT_CELLS = ["dco", "ckv_buffer", "tspc_counter", "counter_sampler", "tdc", "ref_buffer",
                  "out_buffer", "INVx1_ASAP7_75t_R"]
 RING = 5
@@ -111,6 +111,7 @@ class Product:
     def __init__(self, ref_high=False):
         self.ref_high = bool(ref_high)
         self.held = {}
+        self.lock = threading.Lock()
 
     def lines(self):
         top = blocks.analog_top()
@@ -136,6 +137,10 @@ class Product:
 
     def start(self, header, netlist, folder):
         """.ic lines holding every load node, from one warm-up run for each header."""
+        with self.lock:
+            return self.warm_start(header, netlist, folder)
+
+    def warm_start(self, header, netlist, folder):
         if header not in self.held:
             text = warm_deck(header, netlist, self)
             spice.run(text, folder, "warm")
@@ -148,6 +153,10 @@ class Product:
             driven = driven_nets(self.lines()) | {net.lower() for net in PIN_NETS}
             self.held[header] = held_lines(names, rows[row], driven)
         return self.held[header]
+
+
+# Every frequencies() call of a process shares one warm-up for each header
+SHARED = Product()
 
 
 def snapshot(names, rows, vdd):
@@ -190,25 +199,7 @@ def held_lines(names, values, driven):
     return [".ic " + " ".join(held[i:i + 8]) for i in range(0, len(held), 8)]
 
 
-def stand_in_lines():
-    lines = [
-        "vdco vdd 0 {vdd}",
-        "vload vddl 0 {vdd}",
-        "xdco vdd 0 " + " ".join(PIN_NETS + RING_NETS) + " dco",
-    ]
-    for node in range(RING):
-        lines.append(f"cw{node} P_{node} 0 {{cwire*cap_scale}}")
-        # one kit inverter input stands in for the tdc
-        lines.append(f"xtdc{node} 0 vddl P_{node} t{node} INVx1_ASAP7_75t_R")
-        lines.append(f"ct{node} t{node} 0 {{cwire*cap_scale}}")
-    for name in ("ckv", "out"):
-        lines.append(f"N{name}p {name} P_0 vddl vddl pmos_lvt l=20n nfin=2 {spice.junctions(2)}")
-        lines.append(f"N{name}n {name} P_0 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}")
-        lines.append(f"c{name} {name} 0 {{cwire*cap_scale}}")
-    return lines
-
-
-def circuit(header, netlist, levels, product=None):
+def circuit(header, netlist, levels, product):
     vdd = header_vdd(header)
     lines = [
         header,
@@ -218,7 +209,7 @@ def circuit(header, netlist, levels, product=None):
         ".options method=trap noopiter",
     ]
     lines += [f"v{name} {net} 0 {level:g}" for name, net, level in zip(PIN_NAMES, PIN_NETS, levels)]
-    lines += stand_in_lines() if product is None else product.lines()
+    lines += product.lines()
     # Every ring node is set, one at mid-rail, because a start from P_0 alone
     # leaves the operating point singular at the varactor nodes.
     lines.append(f".ic v(P_0)=0 v(P_1)={vdd} v(P_2)=0 v(P_3)={vdd} v(P_4)={vdd / 2}")
@@ -235,9 +226,8 @@ def warm_deck(header, netlist, product):
     return "\n".join(lines)
 
 
-def deck(header, netlist, codes, windows, names, product=None, held=()):
-    """Transients of the codes in one run, on the stand-in loads or on a Product whose load
-    nodes the held .ic lines set."""
+def deck(header, netlist, codes, windows, names, product, held=()):
+    """Transients of the codes in one run on a Product, whose load nodes the held .ic lines set."""
     vdd = header_vdd(header)
     levels = [pin_levels(code, vdd) for code in codes]
     lines = [f"* dco frequencies, {len(codes)} codes"] + circuit(header, netlist, levels[0], product)
@@ -331,7 +321,7 @@ def read_code(time, data, settled, stop, vdd):
 
 # RUNS
 
-def chain(header, netlist, codes, guess_hz, folder, step=None, product=None, held=()):
+def chain(header, netlist, codes, guess_hz, folder, product, step=None, held=()):
     """One ngspice run through codes in order; returns frequency, power and seen arrays."""
     windows = [window(frequency, step) for frequency in guess_hz]
     names = [f"code{index}.txt" for index in range(len(codes))]
@@ -344,12 +334,12 @@ def chain(header, netlist, codes, guess_hz, folder, step=None, product=None, hel
     return out
 
 
-def measure(header, netlist, codes, folder, guess_hz=None, step=None, workers=1, product=None):
+def measure(header, netlist, codes, folder, product, guess_hz=None, step=None, workers=1):
     """Frequencies (Hz) and DCO supply powers (W) at codes, from a given header and netlist.
 
     The codes are split in order into `workers` ngspice runs. A code whose transient held
-    too few settled laps (its guess was too fast) runs again with a longer one. With a
-    Product the dco carries the analog top, and the netlist must hold PRODUCT_CELLS.
+    too few settled laps (its guess was too fast) runs again with a longer one. The dco
+    carries the Product's analog top, and the netlist must hold PRODUCT_CELLS.
     """
     codes = check_codes(codes)
     guess = np.full(len(codes), GUESS_HZ) if guess_hz is None else np.asarray(guess_hz, dtype=float)
@@ -357,14 +347,14 @@ def measure(header, netlist, codes, folder, guess_hz=None, step=None, workers=1,
         raise ValueError("guess_hz needs one positive frequency a code")
     result = np.full((3, len(codes)), np.nan)
     folder = Path(folder)
-    held = () if product is None else product.start(header, netlist, folder / "warm")
+    held = product.start(header, netlist, folder / "warm")
 
     todo = list(range(len(codes)))
     for attempt in range(RETRIES + 1):
         parts = [list(part) for part in np.array_split(todo, max(1, min(workers, len(todo))))]
         with ThreadPoolExecutor(len(parts)) as pool:
             jobs = [pool.submit(chain, header, netlist, [codes[i] for i in part], guess[part],
-                                folder / f"run{attempt}_{number}", step, product, held)
+                                folder / f"run{attempt}_{number}", product, step, held)
                     for number, part in enumerate(parts)]
             for part, job in zip(parts, jobs):
                 result[:, part] = job.result()
@@ -384,5 +374,5 @@ def frequencies(codes, folder, vdd=None, temp=None, workers=1, guess_hz=None, st
     windows and the step; without it every window is sized for 4 GHz and slower codes run again.
     """
     header = corner_header(vdd, temp)
-    netlist = spice.netlist_text(CELLS)
-    return measure(header, netlist, codes, folder, guess_hz, step, workers)[0]
+    netlist = spice.netlist_text(PRODUCT_CELLS)
+    return measure(header, netlist, codes, folder, SHARED, guess_hz, step, workers)[0]

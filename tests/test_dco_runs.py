@@ -126,7 +126,7 @@ def test_deck_alters_only_changed_pins():
     codes = [(5, 10), (5, 11), (4, 11)]
     windows = [dco_runs.window(4e9) for _ in codes]
     text = dco_runs.deck("* corner\n.param vdd=0.7\n", "* cells\n", codes, windows,
-                         ["a.txt", "b.txt", "c.txt"])
+                         ["a.txt", "b.txt", "c.txt"], dco_runs.Product())
     alters = [line for line in text.splitlines() if line.startswith("alter")]
     assert alters == ["alter vff10 dc = 0.7", "alter vfc0 dc = 0"]
     assert text.count("tran ") == 3 and text.count("destroy all") == 3
@@ -145,9 +145,9 @@ def test_corner_header_overrides(monkeypatch):
 
 def test_guess_must_match_codes():
     with pytest.raises(ValueError):
-        dco_runs.measure("", "", [(1, 1), (2, 2)], "unused", guess_hz=[4e9])
+        dco_runs.measure("", "", [(1, 1), (2, 2)], "unused", dco_runs.Product(), guess_hz=[4e9])
     with pytest.raises(ValueError):
-        dco_runs.measure("", "", [(1, 1)], "unused", guess_hz=[-4e9])
+        dco_runs.measure("", "", [(1, 1)], "unused", dco_runs.Product(), guess_hz=[-4e9])
 
 
 # PRODUCT LOADS
@@ -176,12 +176,6 @@ def test_product_deck_holds_the_analog_top():
     assert lines.index(".ic v(xtdc.vm)=0.37") < lines.index(".control")
     assert ".ic v(P_0)=0 v(P_1)=0.7 v(P_2)=0 v(P_3)=0.7 v(P_4)=0.35" in lines
     assert "vref ref_source 0 {vdd}" in product_deck(dco_runs.Product(ref_high=True)).splitlines()
-
-
-def test_stand_in_deck_keeps_its_inverters():
-    text = product_deck(None)
-    assert text.count("INVx1_ASAP7_75t_R") == 5 and "xdco vdd 0 FC_6" in text
-    assert "xckv" not in text and "REF_B" not in text
 
 
 def test_product_needs_the_dco_on_vdd(monkeypatch):
@@ -225,7 +219,7 @@ def test_warm_up_runs_once_and_holds_every_code(monkeypatch, tmp_path):
         Path(folder).mkdir(parents=True, exist_ok=True)
         (Path(folder) / "warm.raw").write_text((CASES / "dco_warm_state.txt").read_text())
 
-    def chain(header, netlist, codes, guess, folder, step, product, held):
+    def chain(header, netlist, codes, guess, folder, product, step, held):
         chains.append(held)
         return np.array([[4e9] * len(codes), [1e-4] * len(codes), [4e9] * len(codes)])
 
@@ -233,8 +227,8 @@ def test_warm_up_runs_once_and_holds_every_code(monkeypatch, tmp_path):
     monkeypatch.setattr(dco_runs, "chain", chain)
     product = dco_runs.Product()
     for batch in range(2):
-        dco_runs.measure(HEADER, "", [(1, 1), (2, 2)], tmp_path / f"batch{batch}", [4e9, 4e9],
-                         workers=2, product=product)
+        dco_runs.measure(HEADER, "", [(1, 1), (2, 2)], tmp_path / f"batch{batch}", product,
+                         [4e9, 4e9], workers=2)
     assert runs == ["warm"]
     assert chains == [[".ic v(xtdc.vm)=0.366545 v(ckv)=0.7"]] * 4
     assert not (tmp_path / "batch0" / "warm" / "warm.raw").exists()

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import dco  # noqa: E402
-from mystic_tick import dco_table  # noqa: E402
+from mystic_tick import dco_runs, dco_table  # noqa: E402
 
 LSB = 2.7e-12
 
@@ -23,7 +23,7 @@ class Exact(dco.Runner):
     """Runner whose codes follow a given frequency law instead of ngspice."""
 
     def __init__(self, frequency):
-        super().__init__("", "", "unused", 1)
+        super().__init__("", "", "unused", 1, dco_runs.Product())
         self.frequency = frequency
 
     def run(self, codes, guess, step=dco.STEP):

@@ -102,7 +102,7 @@ The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, pre
 
 ## Release
 
-`signoff run signoff/mystic_tick.toml --release` was run once on commit 0c03420, in the clean clone of its CI run. Its last line was `SIGNOFF FAIL mystic_tick-normal (not signed off): 1 passed; failed: spec`, exit code 1, after 50 minutes. The spec check met 39 of its 40 items and failed tdc_spacing, which is open on signoff/pending and may not stand at a release. The four faults were caught. The IP is not released: the TDC's mismatch row, and the model and loop benches' stand-in loads for the dco's frequency runs stay open (signoff/pending). The junction areas, the real loads of the dco and sampler benches and the control lines' noise path came after that run. No release run was made on the later logic.
+`signoff run signoff/mystic_tick.toml --release` was run once on commit 0c03420, in the clean clone of its CI run. Its last line was `SIGNOFF FAIL mystic_tick-normal (not signed off): 1 passed; failed: spec`, exit code 1, after 50 minutes. The spec check met 39 of its 40 items and failed tdc_spacing, which is open on signoff/pending and may not stand at a release. The four faults were caught. The IP is not released: the TDC's mismatch row stays open (signoff/pending). The junction areas, the real loads of the dco and sampler benches, the analog top in the model and loop benches' frequency runs and the control lines' noise path came after that run. No release run was made on the later logic.
 
 ## Building and testing
 
