@@ -471,7 +471,7 @@ Frequency runs
 Every frequency comes from ``mystic_tick/dco_runs.py``, which the loop and model
 benches use as well. All three run the dco in the analog top (``Product``) with REF held
 low, whose load nodes start from one warm-up run a supply and temperature. The loop and
-model benches ran a stand-in deck until the tree after 71cdf9a (one kit inverter input on
+model benches ran a stand-in deck until commit e6db244 (one kit inverter input on
 every node and two 2-fin inverter inputs on P0). Each code is its own transient from the same ``.ic`` start, and
 the codes of a batch run one after another in one ngspice run, the code
 sources changed with ``alter`` between transients. The batch is split in order

@@ -33,7 +33,7 @@ block runs at its corner:
    the ring's period in its own context over six laps that end before the second REF edge. The
    difference from the dco run at the same code, which carries the same analog top with REF
    held low and EN high, is the extra period of that context (-0.169 ps at tt, band 59, loop
-   bench outside CI on the tree after 71cdf9a). Until then the dco runs used stand-ins for the
+   bench outside CI on commit e6db244). Until that commit the dco runs used stand-ins for the
    tdc and the buffers, and this difference held their loads as well. It is added to every code's period, and the
    band nearest Nr is chosen with it. Without the counter and the counter samplers the run gave
    278.7530 ps against 278.7568 ps at tt, band 57, in 29 instead of 37 CPU seconds, but the

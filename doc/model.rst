@@ -125,7 +125,7 @@ Model bench
 
 ``benches/model.py`` measures the blocks at its corner and then runs the model. Every block run is the schematic netlist on the corner's models:
 
-- Band law: ``dco_runs.frequencies`` at fine codes 16 and 48 on coarse codes 0, 48, 96 and 127. Every frequency run carries the whole analog top with REF held low, as the dco bench does, from one warm-up run a supply and temperature. On the stand-in deck that these runs used before (one kit inverter input on each ring node for the tdc, two 2-fin inverter inputs on P0 for the buffers) the band law took about 0.5 CPU minutes a corner, and on the analog top it takes about 3.2 (model bench at tt outside CI on the tree after 71cdf9a, with spur -49.9 against -59.2 dBc and jitter 3.21 against 3.25 ps on the stand-ins). On that law the bench finds the band and fine preset that calibration reaches for each Nr (12.8, 14 + 2/5 and 19.2) and measures each preset band at fine codes 16 and 48 and 4 codes either side of the preset, which gives the local fine gain. A preset band that moves once its own codes are in the law is measured in turn. Every other band is interpolated linearly in period between measured bands. Against the 29 bands measured in an earlier tt run, an interpolated band was off by up to 1000 ppm (510 ppm r.m.s.) from this grid, 860 ppm (470 ppm) from a grid on every 32nd code and 830 ppm from one on every 16th code, about a tenth of a band step in each case, because the error is mostly the coarse bank's own step-to-step spread. A grid of 0, 64 and 127 gave 1460 ppm. The run windows of the grid are sized from the dco bench's band law of the corner (``plant.BandLaw.typical``, ``slow`` and ``fast``), and those of every later code from the law measured so far.
+- Band law: ``dco_runs.frequencies`` at fine codes 16 and 48 on coarse codes 0, 48, 96 and 127. Every frequency run carries the whole analog top with REF held low, as the dco bench does, from one warm-up run a supply and temperature. On the stand-in deck that these runs used before (one kit inverter input on each ring node for the tdc, two 2-fin inverter inputs on P0 for the buffers) the band law took about 0.5 CPU minutes a corner, and on the analog top it takes about 3.2 (model bench at tt outside CI on commit e6db244, with spur -49.9 against -59.2 dBc and jitter 3.21 against 3.25 ps on the stand-ins). On that law the bench finds the band and fine preset that calibration reaches for each Nr (12.8, 14 + 2/5 and 19.2) and measures each preset band at fine codes 16 and 48 and 4 codes either side of the preset, which gives the local fine gain. A preset band that moves once its own codes are in the law is measured in turn. Every other band is interpolated linearly in period between measured bands. Against the 29 bands measured in an earlier tt run, an interpolated band was off by up to 1000 ppm (510 ppm r.m.s.) from this grid, 860 ppm (470 ppm) from a grid on every 32nd code and 830 ppm from one on every 16th code, about a tenth of a band step in each case, because the error is mostly the coarse bank's own step-to-step spread. A grid of 0, 64 and 127 gave 1460 ppm. The run windows of the grid are sized from the dco bench's band law of the corner (``plant.BandLaw.typical``, ``slow`` and ``fast``), and those of every later code from the law measured so far.
 - Supply and temperature: the 3.6 GHz band at fine code 32 at VDD ± 35 mV and at -40 and 125 °C, in the same batch as the preset codes.
 - TDC edges: ``tdc_edges.measure_edges`` without mismatch.
 - The ring runs and ``.noise`` points described above.
