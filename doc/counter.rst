@@ -311,7 +311,7 @@ the Timing table, and the spread of the switch margins given above comes from th
 Switch margins in the product
 -----------------------------
 
-The bench takes k from REF_B itself, but the tdc decides 15.7, 25.6 and 10.1 ps after REF_B's
+The bench takes k from REF_B itself, but the tdc decides 11.1, 16.7 and 6.8 ps after REF_B's
 50 % crossing at tt, ss and ff (Ring-phase TDC and reference buffer, Measured figures). In the
 product every code switch therefore falls that much earlier in REF than in this bench, so
 cr_settle and cn_valid shrink by the delay and cr_hold grows by it. The bench prints these

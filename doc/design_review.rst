@@ -192,7 +192,7 @@ Three reviewers read the logic, the model and noise, and the circuits, and ran t
      - The threshold samplers' bypass pair and small input pairs put the TDC spacing near 2.5 ps sigma a gap.
      - serious
      - Samplers sized for offset, servo mirrors sized for matching, a stronger ring and isolating inverters.
-     - Open. The TDC work covers it, with row tdc_spacing in signoff/pending.
+     - Open. The samplers are sized for offset (32-fin inputs, 8-fin latches, no bypass on the threshold samplers), the servo mirrors have 48 and 18 fins and every ring node drives one isolating inverter. The ring was not made stronger. Without mismatch the ten ring phases read 3.42, 3.45 and 6.33 ps at tt, ss and ff, and seeds 1 to 4 at tt 2.92 to 4.00 ps (Ring-phase TDC and reference buffer, Measured figures). Row tdc_spacing stays in signoff/pending.
    * - R4-9
      - The tdc bench's brackets end 12 to 14 ps wide, so its figure carries no information.
      - serious
@@ -232,5 +232,5 @@ Three reviewers read the logic, the model and noise, and the circuits, and ran t
      - An isolating inverter on P0 would move the TDC's zero against CKV and eat the switch margins.
      - serious
      - The timing table budgets CKV's lag behind the edge the TDC sees, and the sampler bench runs count_errors through the real tdc.
-     - Open until the TDC work adds the isolating inverters. Rows count_errors and switch_margin run the present tdc. With junctions the tdc decided 35 ps after REF_B at ss and its edges left the model's 1/8 UI check, so its clock buffers' first stages and sampler tails were enlarged (Design failures, TDC), and the sampler bench's table of tdc delays was measured again (15.7, 25.6 and 10.1 ps at tt, ss and ff).
+     - The isolating inverters are in. The tdc's delay after REF_B, measured from the edge at the inverter's input, is 11.1, 16.7 and 6.8 ps at tt, ss and ff, and the sampler bench's table holds these figures. Rows count_errors and switch_margin were not run again on it. Before the inverters: With junctions the tdc decided 35 ps after REF_B at ss and its edges left the model's 1/8 UI check, so its clock buffers' first stages and sampler tails were enlarged (Design failures, TDC), and the sampler bench's table of tdc delays was measured again (15.7, 25.6 and 10.1 ps at tt, ss and ff).
 

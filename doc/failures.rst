@@ -39,11 +39,11 @@ TDC
 - **An nmos-input sampler stalled on the interpolated edges.** Neighbouring ring nodes cross near a rail (about 0.13 V and 0.55 V), where an nmos pair carries almost no current. The samplers use slvt pmos inputs and two small bypass devices so that the latch always finishes.
 - **Kickback moved the mid-rail reference** and skewed rising against falling ring edges by 11 ps. A 10 fF capacitor on VM brought that to 4.4 ps.
 - **The mid-rail reference could not follow the ring.** The dco's edges are uneven at mid-rail (P0 is high for 0.53 of a period at tt), and the level where the ring edges are evenly spaced is 0.41, 0.37 and 0.45 V at tt, ss and ff. A self-biased inverter moves only about 25 mV over the corners. VM is now set by five small OTAs, one per ring node, that hold VM where the nodes are high half the time.
-- **Wider input pairs pulled the ring.** Input pairs of 8 fins would cut the samplers' offset, but their kickback moved the ring by about 3 ps at every REF edge. The pairs stay at 2 fins, so the mismatch row is not met yet.
-- **Scaled dummies overcorrected the load.** With 8-fin input pairs and 4-fin rvt dummies the ring ran 0.55 to 0.60 % slower with REF_B high at every corner. Dummies of 2 and 3 fins, and a mixed rvt and sram pair, each balanced one corner only. The product keeps the 2-fin pairs.
+- **Wider input pairs pulled the ring.** Input pairs of 8 fins would cut the samplers' offset, but their kickback moved the ring by about 3 ps at every REF edge. The pairs stayed at 2 fins until isolating inverters took the samplers' load off the ring.
+- **Scaled dummies overcorrected the load.** With 8-fin input pairs and 4-fin rvt dummies the ring ran 0.55 to 0.60 % slower with REF_B high at every corner. Dummies of 2 and 3 fins, and a mixed rvt and sram pair, each balanced one corner only. The isolating inverters later made the dummies unnecessary, and they are gone.
 - **An 8-fin seed still read 3.78 ps.** The 2-fin latch and load pairs behind the larger inputs keep part of the offset (about 19 mV in seed 2 at tt).
 - **The tdc bench's seed search leaves 12 to 14 ps brackets.** It starts every seed from the nominal edges with a 0.012 UI span and three rounds, which does not follow an edge that moved further. A whole nominal search for each seed closes the brackets to 1 to 2 ps at 12 to 14 CPU minutes a seed, which is outside any CI budget.
-- **REF pulled the ring by 10 ps at ss.** The samplers' pmos inputs have a channel while REF_B is low and the nmos inputs while it is high, so the ring ran 0.49 % faster over each high half of REF (model bench at ss: pull_rising_ps 10.1, spur -32.8 dBc). The ring's phase advance ramped from the rising REF edge to the falling one, so this was a load change and not a kick. A 1-fin rvt nmos on each input, drain and source on TAIL, evens the load (model bench at ss, build/dev run: pull_rising_ps 1.39, spur -49.2 dBc).
+- **REF pulled the ring by 10 ps at ss.** The samplers' pmos inputs have a channel while REF_B is low and the nmos inputs while it is high, so the ring ran 0.49 % faster over each high half of REF (model bench at ss: pull_rising_ps 10.1, spur -32.8 dBc). The ring's phase advance ramped from the rising REF edge to the falling one, so this was a load change and not a kick. A 1-fin rvt nmos on each input, drain and source on TAIL, evened the load (model bench at ss, build/dev run: pull_rising_ps 1.39, spur -49.2 dBc). The samplers now hang on isolating inverters, which keep that load step off the ring.
 - **The crossing samplers decide 4 to 6 ps late.** A lean (VDD on the crossing samplers' bypass gate, NBYN at 25 nm) balances the two crossings against each other but does not remove their common lateness against the ring edges. Two-inverter clock buffers, one for each group of five samplers, now clock the crossing group 5.6 ps after the threshold group at tt (7.2 at ss, 4.6 at ff). A buffer on the crossing group alone could not be made shorter than 11 ps at tt, because of REF_B's own edge, and it overshot: the crossing edges then came 3 ps early, and the ring edges scattered over 5.4 ps.
 - **Sampler memory between REF edges.** Without a precharge of the StrongARM's source nodes, an edge moved by up to 1.8 ps between REF edges one and three DCO periods apart. Two 1-fin pmos now precharge SP and SN.
 - **Edge measurement across a REF kick.** Phase measured across a REF edge put every later edge up to 3 ps off. The phase is now carried from a ring edge at least 10 ps before REF_B, with the period from kick-free intervals.
@@ -54,6 +54,11 @@ TDC
 - **A largest step of a thirtieth of a period (9.3 ps)** stopped the tt start-up of the edge search after 1.5 CPU seconds, so it stays at a sixtieth.
 - **With junctions the TDC decided 35 ps after REF_B at ss.** Every edge of the model bench's search sat 0.07 to 0.13 UI early (edge 12 at -0.126 UI), past the model's check of 1/8 UI, and the loop bench stopped at ss. The clock buffers took 17 ps of it and the StrongARM's integration the rest. The sampler bench still subtracted the 23.1 ps measured before the junctions, so it printed a switch margin of 0.027 UI at ss where the true delay gave about -0.004 UI over the seeds. The threshold group's first stage grew from 6 to 32 fins, the crossing group's from 3 to 7, and the sampler tails from 4 to 8 fins, which brings the aperture to 15.7, 25.6 and 10.1 ps at tt, ss and ff (edge searches outside CI on commit 0e726fe, schematic). The sampler bench's table of delays now holds these figures.
 - **First-round REF edges landed up to 15 ps off**, because the REF_B delay and the ring's kick at each REF edge were guessed. The timing run now ends with ten REF edges that measure both, and the aperture, which moved by 9 to 16 ps with the group clock buffers.
+- **With isolating inverters the VM servo became a charge pump.** The isolated nodes swing rail to rail in a few ps, so each OTA pushes or pulls its whole tail current and VM settles where the charges balance, not where the node is high half the time. With a balanced 10-fin inverter and 24-fin mirrors the node was high for 0.443 of the period at VM, and the ring edges split by 23 ps between rising and falling (edge search at tt, schematic, run outside the benches). A skewed inverter (28 pmos, 8 nmos fins) and a mirror output smaller than its diode (18 against 48 fins) set the servo's duty instead.
+- **A 150 fF VM with the tail gated by VM never settled in a bench run.** The duty of a steep node hardly changes with the level, so the net servo current near balance was a few nA and VM crept by about 2.5 mV/ns. The tail is gated by VDD again and C2 is 60 fF.
+- **A 30 fF VM moved with the REF rate.** With REF edges about one DCO period apart, as in the edge search, VM rose by about 40 mV, where the product's REF edges 4 ns apart leave it at its quiet level. C2 is 60 fF, and VM still moves by 20 to 40 mV at each REF edge, which may be why the first edge of every search run reads early (Ring-phase TDC, What is not met).
+- **A lean on the threshold samplers did nothing.** A 2-fin lean device moved their edges by under 1 ps, because the isolated nodes cross VM at 20 to 50 mV/ps. The same device moved the crossing edges by about 6 ps at tt, so only the crossing samplers carry the lean, at 1 fin.
+- **The split between rising and falling ring edges follows the corner.** A mirror ratio that placed it at 0 ps at tt left +5.7 ps at ss and -4.0 ps at ff (edge searches at each corner, schematic). The ratio in the product balances tt and ss, and the row is not met at ff.
 
 DCO
 ---

@@ -5,121 +5,113 @@ Design
 ------
 
 The tdc resolves the DCO phase in 20 steps with ten samplers, all clocked from the rising edge of
-REF_B. Five threshold samplers compare ring node P(i) with a reference VM, so they see the ten
-ring edges. Five crossing samplers compare P(i) with P(i+1), so they see the ten interpolated
-edges between neighbouring ring edges. Every sampler is the same cell (tdc_sampler), a StrongARM
-sense amplifier followed by a hold latch. The outputs T[9:0] hold their value until the next
-REF_B rising edge. Code k (0 to 19, counted from P0's rising edge) begins at edge k, and the code
-table is unchanged.
+REF_B. Each ring node P(i) drives one isolating inverter, whose output ISO(i) is the only thing
+the samplers and the VM servo see. Five threshold samplers compare ISO(i) with a reference VM,
+so they see the ten ring edges. Five crossing samplers compare ISO(i+1) with ISO(i), so they see
+the ten interpolated edges between neighbouring ring edges. Every sampler is the same cell
+(tdc_sampler), a StrongARM sense amplifier followed by a hold latch. The outputs T[9:0] hold
+their value until the next REF_B rising edge. Code k (0 to 19, counted from P0's rising edge)
+begins at edge k, and the code table is unchanged.
 
-The dco's edges are not symmetric. Its rising edges are slower than its falling ones (34 ps
-against 25 ps, 20 to 80 %, at tt), so P0 is high for 0.53 of a period at mid-rail, and the two
-crossings of neighbouring nodes lie at different heights (0.55 V and 0.15 V at tt) and at
-different distances from the middle of their ring edges. Sampled at mid-rail, the ring itself
-puts its falling edges about 8 ps late against its rising ones. The level at which the ten ring edges
-are evenly spaced is 0.41 V at tt, 0.37 V at ss and 0.45 V at ff, which no inverter threshold
-follows (a self-biased inverter moves by about 25 mV over the corners).
+The inverters flip the polarity, so the sampler inputs are swapped against the ring order: a
+threshold sampler takes VM on INP and ISO(i) on INN, and a crossing sampler takes ISO(i+1) on
+INP and ISO(i) on INN. T[i] is still 1 while P(i) is high and T[5+i] while P(i) is above
+P(i+1), so the decode table, the edge table of the edge search and the benches are unchanged.
 
-VM is therefore set by the ring itself. Five small OTAs in unity gain, one per ring node, drive
-VM. Each one pushes current into VM while its node is above VM and pulls it out while it is
-below, so VM settles where the nodes are high for half of the period, which is the level where
-rising and falling edges sample evenly. The VM-side input is twice the size of the ring-side
-one, which lowers VM by about 27 mV. That offset makes up for the sampler's own bias toward
-early rising edges. A 30 fF capacitor holds VM against the servo ripple (about 7 mV at tt) and the
-kickback of the samplers at every REF_B edge. Every ring node carries the same load: three
-sampler inputs and one OTA input.
+The isolating inverters keep two things off the ring. Every REF_B edge kicks the sampler inputs,
+by 40 to 60 mV on an isolated node, and the gate load of a sampler input depends on the half of
+REF it is in (the nmos inputs have a channel while REF_B is high, the pmos inputs while it is
+low). On the ring that load step was a frequency step at REF rate, which lands on row spur. Each
+ring node now carries only its inverter's gate (28 pmos and 8 nmos fins), the same on all five
+nodes, so the samplers can be sized for offset. The ckv_buffer and out_buffer inputs on P0 are
+matched by the dummies on P1 to P4 inside the dco, as before.
 
-The crossing samplers decide about 5 ps later than the threshold samplers, because their inputs
-cross near a rail, where the StrongARM has little gain. Each group of five therefore has its own
-two-inverter clock buffer from REF_B, and the crossing group's buffer has a weaker first stage.
-Its clock CKX comes 5.6 ps after the threshold group's CKT at tt, 7.2 ps at ss and 4.6 ps at ff
-(50 % points, dco and tdc at fine code 40 with REF edges through the ref_buffer). The skew
-grows at ss as the decision time does. Both groups still fire within a few picoseconds of each
-other, so their kickback lands on the ring at nearly the same phase.
+The inverter delays the edge that the TDC sees by about 15 ps for a rising ring edge and 7 ps
+for a falling one (tt). The sampled ring phase is that of the inverter's input, so this delay
+comes off the tdc's delay after REF_B. The timing table budgets CKV's lag against this edge, not
+against P0.
 
-The crossing samplers get their bypass gate (the VM pin) at VDD. The bypass pair is drawn
-slightly unequal (NBYN at 25 nm against 20 nm), so with a strong gate it leans the decision
-toward INP. This moves the edge at the high crossing earlier and the one at the low crossing
-later, which brings them closer to the middle of their ring edges. The threshold samplers keep
-VM on their bypass gate, where the bypass current, and so its lean, is far smaller.
+The dco's edges are not symmetric, and neither are the inverter's, so VM is set by a servo. Five
+OTAs in unity gain, one per isolated node, pull VM down while their node is below VM and push it
+up while it is above. The isolated nodes swing rail to rail in a few ps, so each OTA works as a
+charge pump: VM settles where the up and down charges balance, which sets the share of the
+period in which the node is above VM, and the level follows the corner (0.35 V at tt). The
+mirror output is drawn smaller than its diode (18 against 48 fins), so VM settles where the node
+is high a little over half of the period. That makes up for a lean of the threshold samplers
+toward early rising ring edges. From 20/24 to 10/32 the ratio moved the split between rising and
+falling ring edges by about 7.5 ps at tt (Tuning). A 60 fF capacitor holds VM against the servo
+ripple and the samplers' kickback, which moves it by about 40 mV at every REF edge.
 
-Every ring node carries three sampler inputs, and their gate load must not depend on the half
-of REF they are in. While REF_B is low, SP, SN and TAIL sit near VDD, so the pmos inputs have a
-channel and the nmos inputs have none. While REF_B is high it is the other way round. Without a
-correction the ring ran 0.49 % faster with REF_B held high than held low at ss (0.33 % at tt,
-0.23 % at ff), which pulled it by about 10 ps over each high half of REF and put the spur row
-over its limit at ss. Each input now carries a 1-fin rvt nmos with drain and source on TAIL,
-whose channel forms only while REF_B is high. The difference falls to 0.06 % at ss, -0.02 % at
-tt and -0.07 % at ff (ring period of the dco with the tdc at fine code 40, REF_B held high
-against held low, twelve periods after 1.2 ns, a comparison run outside the benches). An lvt
-dummy of the same size overcorrected to -0.11 % at tt and -0.16 % at ff, and a 2-fin one to
--0.56 % at ss.
+The crossing samplers carry a lean. Each sampler has a 1-fin nmos from SP and one from SN to
+TAIL, gated by the pins BYP and BYN. In the crossing samplers BYP is at VDD, which pulls SP while
+they decide and leans the decision toward INP. This brings the edges at the crossings near
+ground (where only the pmos inputs conduct) and near VDD (where the nmos inputs carry the
+decision) together. In the threshold samplers both gates are at VSS, so they have no bypass.
 
-SP and SN are precharged to VDD while REF_B is low. Without this, the tail node and the latch
-source nodes carry charge from one REF edge to the next, and the edges moved by up to 2 ps
-between REF edges one and three DCO periods apart. That comparison has not been repeated with
-the precharge in place.
+Each group of five samplers has its own two-inverter clock buffer from REF_B, and the crossing
+group's buffer has a weaker first stage, so that both groups place their edges at the same
+delay after REF_B.
 
 Sampler
 -------
 
-Neighbouring ring nodes cross close to a rail, not at mid-rail, so the cell has three input
-paths per side:
-
-- an lvt nmos pair for inputs above mid-rail,
-- an slvt pmos pair from the latch source nodes (SP, SN) to TAIL for inputs near ground. The
-  pmos on the SP side is driven by INN, so a lower INN discharges SP faster, as a higher INP does,
-- two 1-fin bypass nmos gated by the VM pin, which keep a discharge path when a fast ring edge
-  turns both input devices off during the evaluation.
-
-The hold latch is a pair of cross-coupled 1-fin inverters set by 2-fin pmos driven by OUTN and
-OUTP.
+The input pairs are sized for offset: 32 lvt nmos fins (about 5 mV sigma at 20 mV/sqrt(fins))
+and 8 slvt pmos fins for the crossings near ground, with 8-fin latch pairs. The isolated nodes
+move at 30 to 50 mV/ps where the threshold samplers compare them, so 5 mV is 0.1 to 0.2 ps.
 
 ===================  ===========  ===========  ====================================================
 Device               Flavour      Fins, L      Reason
 ===================  ===========  ===========  ====================================================
-NTAIL                nmos lvt     8, 20 nm     fast tail turn-on, an early aperture after REF_B
-NINP, NINN           nmos lvt     2, 20 nm     gm above mid-rail
-NPINN, NPINP         pmos slvt    2, 20 nm     gm for crossings near ground
-NBYP                 nmos lvt     1, 20 nm     discharge path when both inputs are off
-NBYN                 nmos lvt     1, 25 nm     as NBYP, a little weaker, leans toward INP
-NLATP, NLATN         nmos lvt     2, 20 nm     regeneration
-NLOADP, NLOADN       pmos lvt     2, 20 nm     regeneration, balanced with the latch nmos
+NTAIL                nmos lvt     8, 20 nm     turns the sampler on; a 16-fin tail kicked the
+                                               isolated nodes harder
+NINP, NINN           nmos lvt     32, 20 nm    input offset about 5 mV sigma, gm above mid-rail
+NPINN, NPINP         pmos slvt    8, 20 nm     gm for crossings near ground
+NLEANP, NLEANN       nmos lvt     1, 20 nm     lean toward INP (BYP) or INN (BYN); the crossing
+                                               samplers turn NLEANP on, the threshold samplers
+                                               neither
+NLATP, NLATN         nmos lvt     8, 20 nm     regeneration, offset divided by the input gain
+NLOADP, NLOADN       pmos lvt     8, 20 nm     regeneration, balanced with the latch nmos
 NPREP, NPREN         pmos lvt     1, 20 nm     output precharge
 NPRESP, NPRESN       pmos lvt     1, 20 nm     SP and SN precharge, every decision starts from
                                                VDD
 NSETP, NSETN         pmos lvt     2, 20 nm     overpower the 1-fin keeper nmos
 NKQP/N, NKBP/N       lvt          1, 20 nm     keeper
-NDUMP, NDUMN         nmos rvt     1, 20 nm     drain and source on TAIL, the same ring load in
-                                               both halves of REF
 ===================  ===========  ===========  ====================================================
+
+==================  ===========  ===========  =====================================================
+Isolating inverter  Flavour      Fins, L      Reason
+==================  ===========  ===========  =====================================================
+NISP0..4            pmos lvt     28, 20 nm    over three times NISN: raises the level where the
+                                              isolated node is high half the time, and holds
+                                              the kickback short
+NISN0..4            nmos lvt     8, 20 nm     36 fins of gate on every ring node
+==================  ===========  ===========  =====================================================
 
 ==================  ===========  ===========  =====================================================
 Clock buffers (tdc) Flavour      Fins, L      Reason
 ==================  ===========  ===========  =====================================================
-NCTP1, NCTN1        lvt          24, 20 nm    threshold group, first stage large for an early aperture
-NCTP2, NCTN2        lvt          16, 20 nm    drives five tails and precharge devices (CKT)
-NCXP1, NCXN1        lvt          5, 20 nm     crossing group, weaker first stage for the skew
-NCXP2, NCXN2        lvt          20, 20 nm    drives five tails and precharge devices (CKX)
+NCTP1, NCTN1        lvt          32, 20 nm    threshold group, first stage large for an early
+                                              aperture
+NCTP2, NCTN2        lvt          32, 20 nm    drives five tails and precharge devices (CKT)
+NCXP1, NCXN1        lvt          15, 20 nm    crossing group, weaker first stage, places the
+                                              crossing edges with the ring edges
+NCXP2, NCXN2        lvt          40, 20 nm    drives five tails and precharge devices (CKX)
 ==================  ===========  ===========  =====================================================
 
 ==================  ===========  ===========  =====================================================
 VM servo (tdc)      Flavour      Fins, L      Reason
 ==================  ===========  ===========  =====================================================
-NMIP0..4            nmos lvt     4, 20 nm     ring input, the same load on every node
-NMIN0..4            nmos lvt     8, 20 nm     VM input, twice NMIP for the 27 mV offset
-NMLD0..4, NMLO0..4  pmos lvt     2, 20 nm     current mirror
-NMIT0..4            nmos lvt     1, 40 nm     tail, gate at VDD, a few uA
-C2                  capacitor    30 fF        holds VM against ripple and kickback
+NMIP0..4            nmos lvt     16, 20 nm    input on the isolated node, sized for matching
+NMIN0..4            nmos lvt     16, 20 nm    VM input, matches NMIP
+NMLD0..4            pmos lvt     48, 20 nm    mirror diode, sized for matching
+NMLO0..4            pmos lvt     18, 20 nm    mirror output, smaller than the diode to set the
+                                              servo's duty
+NMIT0..4            nmos lvt     1, 40 nm     tail, gate at VDD
+C2                  capacitor    60 fF        holds VM against ripple and kickback
 ==================  ===========  ===========  =====================================================
 
-The tdc has 263 FinFETs (23 per sampler, 25 in the servo and 8 in the clock buffers). The reference buffer has four.
-
-We tried larger input pairs (8 nmos and 4 pmos fins) against mismatch. Under the same REF
-pattern the ring's phase then drifted about 3 ps at every REF edge, some 30 times as fast as
-with 2-fin pairs and well over the 1 ps pulling budget, so the input pairs were kept at 2 fins.
-That drift is the same load difference between the halves of REF, so larger pairs would need
-their dummies scaled with them.
+The tdc has 253 FinFETs (21 per sampler, 25 in the servo, 10 in the isolating inverters and 8
+in the clock buffers). The reference buffer has four.
 
 Ports
 -----
@@ -128,8 +120,8 @@ Ports
 Cell               Port order                                  Note
 =================  ==========================================  =================================
 tdc                VDD VSS REF_B P[4:0] T[9:0]                 as in the block table
-tdc_sampler        VDD VSS CK INP INN VM Q                     Q is 1 when INP is above INN,
-                                                               VM gates the bypass pair
+tdc_sampler        VDD VSS CK INP INN BYP BYN Q                Q is 1 when INP is above INN,
+                                                               BYP and BYN gate the lean
 ref_buffer         VDD VSS REF_IN REF_B                        non-inverting
 =================  ==========================================  =================================
 
@@ -322,133 +314,110 @@ moved the dco by 2 % and the nominal REF timing no longer applied.
 Measured figures
 ----------------
 
-The present tdc, with junction areas, the larger first stages of the group clock buffers and
-8-fin sampler tails, on the four-times dco (model bench's edge search in the clean-clone CI run
-of commit d2b2d49, schematic, no mismatch):
+Model bench at each corner (``nice -n 19 python3 benches/model.py --corner X --workers 1``, run
+outside CI on this design before its commit, schematic, no mismatch). The ten ring phases and
+all 20 phases are the bench's spacing errors, and the delay is -tdc_aperture_ui times the period
+of the search.
 
-===================================  =========  =========  =========
-Figure (nominal, no mismatch)        tt         ss         ff
-===================================  =========  =========  =========
-Aperture after REF_B 50 % (UI)       -0.0554    -0.0913    -0.0355
-Spacing error, ten ring phases       1.06 ps    1.09 ps    2.49 ps
-Spacing error, all 20 phases         2.62 ps    2.16 ps    4.75 ps
-===================================  =========  =========  =========
+==============================  =========  =========  =========  =================
+Figure                          tt         ss         ff         Limit
+==============================  =========  =========  =========  =================
+Spacing error, ten ring phases  3.42 ps    3.45 ps    6.33 ps    at most 3 ps
+Spacing error, all 20 phases    2.44 ps    3.69 ps    6.59 ps    at most 3 ps
+tdc_aperture_ui                 -0.0400    -0.0598    -0.0244    within 1/8 UI
+Delay after REF_B 50 %          11.1 ps    16.7 ps    6.8 ps
+spur_dbc                        -50.7      -47.6      -52.8      at most -35
+jitter_ps                       3.20       3.39       3.63       at most 5
+tdc power at 250 MHz REF        149 uW     117 uW     202 uW     0.3 mW
+==============================  =========  =========  =========  =================
 
-The apertures that the sampler bench subtracts (15.7, 25.6 and 10.1 ps) come from edge searches
-on the first ring outside CI (commit 0e726fe), where the apertures were -0.0568, -0.0917 and
--0.0366 UI. With the junctions and the first clock buffers the aperture at ss was 35 ps
-(-0.127 UI, Design failures, TDC). The table below predates the junction rule.
+The tdc power comes from the same searches (the supply source of the tdc while REF_B is held
+low, and the charge of each REF edge in the search runs at 250 MHz). Most of it is the isolating
+inverters, which switch with the ring.
 
-All figures below are from the schematic netlists with the sampler dummies and the group clock
-buffers, the dco at fine code 40, and ``measure_edges`` with two workers, run on its own at each
-corner outside signoff (build/dev runs, edges placed by the estimator in
-mystic_tick/tdc_edges.py). The edge errors are after the aperture is removed, and each edge is
-known to within half the widest bracket.
+The tdc now decides 11.1, 16.7 and 6.8 ps after REF_B at tt, ss and ff, against 15.7, 25.6 and
+10.1 ps before, because the ring phase that it samples is that of the isolating inverter's input.
+The sampler bench's table of delays holds the new figures.
 
-===================================  =========  =========  =========
-Figure (nominal, no mismatch)        tt         ss         ff
-===================================  =========  =========  =========
-Band, DCO frequency                  56, 3.617  34, 3.617  72, 3.591
-                                     GHz        GHz        GHz
-VM                                   0.409 V    0.374 V    0.440 V
-Aperture after REF_B 50 %            14.5 ps    23.1 ps    8.1 ps
-Spacing error, ten ring phases       0.52 ps    1.18 ps    1.68 ps
-Spacing error, all 20 phases         0.89 ps    2.99 ps    3.00 ps
-Widest final bracket                 0.75 ps    0.76 ps    0.76 ps
-REF edges                            110        81         86
-CPU minutes of the measurement       12.0       4.7        14.8
-===================================  =========  =========  =========
+Before this design, the clean-clone CI run of commit d2b2d49 gave 1.06, 1.09 and 2.49 ps over the
+ten ring phases and 2.62, 2.16 and 4.75 ps over all 20, with apertures of -0.0554, -0.0913 and
+-0.0355 UI, spur -52.5, -54.9 and -51.8 dBc and jitter 3.19, 3.42 and 3.28 ps at tt, ss and ff.
+The power bench of that run put the tdc at 0.079 mW at tt.
 
-The aperture grew by 9 to 16 ps with the clock buffers, which the logic does not see: it is a
-fixed delay between REF and the sampled phase. Before the buffers the crossing edges sat 4 to 6
-ps late against the ring edges (all 20 phases 6.52, 8.55 and 7.58 ps at tt, ss and ff). Now, at
-ss, the edges of one crossing sampler sit 1.5 to 1.9 ps early and the ring's rising edges up to
-1.4 ps late. At ff the ring's rising edges sit 1.1 to 1.5 ps early and the crossings after them
-1.4 to 1.6 ps late. The runs at tt and ff needed the tight charge tolerance in 9 and 12 of
-their runs, which is why they cost more than the ss run.
+The errors split by edge kind. At ff the rising ring edges sit about 2.3 ps early and the falling
+ones 3.6 ps late, and the crossing edges split by 3.5 ps the same way. At ss the ring edges split
+by 2.6 ps the other way and the crossing edges by 2.4 ps. At tt the ring edges split by about
+2 ps, and the first edge of the search (k = 0) reads 1.2 ps earlier than the other four rising
+ring edges, which sets the 3.42 ps. That edge takes the first REF edge of every run after 0.7 ns
+without one, and it reads 3.7 ps early at ss and 0.4 ps at ff (What is not met).
 
-The model bench's search in the clean-clone signoff run with step breakpoints, on the same
-netlists, gave 0.36, 0.77 and 2.32 ps over the ten ring phases and 0.50, 2.74 and 3.54 ps over
-all 20 at tt, ss and ff, with apertures of -0.053, -0.084 and -0.031 UI from k/20. Its tt and
-ss runs were all plain and its ff runs all had breakpoints, where the runs of the table above
-were mostly tight at tt and ff. The spacing figures of the two differ by up to 0.4, 0.4 and
-0.6 ps at tt, ss and ff, which is within the numerical uncertainty of the search (Time step above), so neither set
-shows ff to be inside 3 ps over all 20 phases.
-
-Under mismatch we have four of the 20 seeds, at tt only. They come from the samples of
-``python3 benches/tdc.py --corner tt --seeds 10``, which stopped at seed 5: two of its edges (7
-and 8) came out at the same phase, and the spacing check refuses a missing code. The figure is
-well over the limit:
+Under mismatch we ran seeds 1 to 4 at tt, each as a whole nominal search with its own timing
+run (``measure_edges(folder, seed=N, workers=1)``, schematic, run outside the benches on this
+design). The dco has no mismatch.
 
 =======  ===============  ==============  ===============
 Seed     Ten ring phases  All 20 phases   Widest bracket
 =======  ===============  ==============  ===============
-1        5.98 ps          10.83 ps        5.32 ps
-2        4.82 ps          12.81 ps        6.24 ps
-3        6.22 ps          10.27 ps        6.93 ps
-4        3.23 ps          9.20 ps         5.85 ps
+1        3.35 ps          3.43 ps         0.76 ps
+2        4.00 ps          3.75 ps         0.76 ps
+3        2.92 ps          4.19 ps         0.75 ps
+4        3.63 ps          4.26 ps         0.78 ps
 =======  ===============  ==============  ===============
 
-Some edges moved by more than the 3.3 ps half-span a seed starts from, and three rounds did not
-close their brackets, so single edges in these rows are uncertain by up to half the widest
-bracket (up to 3.5 ps). The worst ring spacing is 6.2 ps (seed 3), which even so is far above
-3 ps, but seed 4 cannot be told from the limit at this resolution. An earlier run of the same
-four seeds read 5.91, 4.53, 7.04 and 3.64 ps. With 2-fin input pairs the input offset is about
-20 mV, against ring edge slopes of 12 to 17 mV/ps.
+The earlier 2-fin samplers read 3.2 to 6.2 ps over the ten ring phases in four seeds with
+brackets of 5 to 7 ps. The seeds now move single edges by 0.7 to 1.1 ps r.m.s. against the
+nominal search (3.7 ps at most, a crossing edge of seed 4), about twice the 0.46 ps an edge that
+the sizing aimed at, part of it the 0.78 ps resolution of each search. The nominal split between
+rising and falling ring edges and edge 0 take the rest.
+
+Tuning
+~~~~~~
+
+The sizes were found with edge searches at tt on eight edges (T0, T1, T5 and T6 on and off),
+1 to 1.5 CPU minutes each, and then whole searches at each corner:
+
+- With a balanced 10-fin inverter and 24-fin mirrors the ring edges split by 23 ps, and the
+  isolated node was high for 0.443 of the period at VM.
+- A 28/8 inverter, an 8-fin tail and a 2-fin lean on the crossing samplers left about 11 ps
+  between rising and falling ring edges. A lean on the threshold samplers moved them by under
+  1 ps, and pmos input pairs of 16 and 24 fins did not help.
+- The mirror ratio moved that split by about 7.5 ps at tt from 20/24 to 10/32. At 10/32 the
+  whole searches read 0.83, 5.71 and 4.51 ps over the ten ring phases and 1.93, 4.96 and 7.93 ps
+  over all 20 at tt, ss and ff (C2 of 30 fF, 2-fin lean), with the ring edges split by 0, +5.7
+  and -4.0 ps. The product's 18/48 and 1-fin lean balance tt against ss, and ff is left out.
 
 Power
 -----
 
-The tdc has its own supply source in the runs. With the samplers before the dummies and clock
-buffers and REF_B held low, it drew 69.8 uW at tt,
-44.1 uW at ss and 110.4 uW at ff. Each REF_B edge adds 9.0 fJ at tt, 8.4 fJ at ss and
-10.0 fJ at ff, measured with REF edges one DCO period apart. With a 250 MHz REF the tdc takes
-72.1 uW at tt, 46.2 uW at ss and 112.9 uW at ff, against 0.3 mW. These figures were not
-measured again with the present tdc.
+The tdc has its own supply source in the edge searches. With REF_B held low it drew 132 uW at
+tt, 103 uW at ss and 182 uW at ff, most of it in the isolating inverters, which switch with
+the ring, and the rest in the servo. Each REF_B edge adds 68 fJ at tt, 57 fJ at ss and 80 fJ at
+ff, measured with REF edges one DCO period apart. With a 250 MHz REF the tdc takes 149 uW at tt,
+117 uW at ss and 202 uW at ff, against 0.3 mW (model bench searches above). An earlier form of
+the tdc, before the sampler dummies and clock buffers, took 72.1 uW at tt in the same
+measurement, and the tdc before the isolating inverters took 0.079 mW in the power bench of the
+clean-clone CI run of d2b2d49.
 
 What is not met
 ---------------
 
-- All 20 phases within 3 ps. With the group clock buffers they are at 0.89, 2.99 and 3.00 ps
-  at tt, ss and ff, with no margin at ss and ff. The skew between the groups follows the
-  corners only roughly (5.6, 7.2 and 4.6 ps), and the ring's rising and falling edges split by
-  about 1.5 ps at ff.
-- The mismatch row. Three designs have been tried. The first-cut samplers read 12.0 ps with no
-  mismatch. The samplers with the servo-set mid-rail reference read 6.2 ps worst over four
-  seeds at tt, before the dummies and clock buffers. The present 2-fin samplers were run with
-  seeds 1 to 10 at tt (``benches/tdc.py --corner tt --seeds 10``, schematic, run outside CI), and
-  read 2.7 to 15.3 ps over the ten ring phases, but every seed ended with brackets 12 to 14 ps
-  wide, so these figures do not place single edges. The third design took the input pairs to 8
-  fins with the dummies, bypass pair and tail scaled with them (a patch in a separate tree, not
-  in the product). With no mismatch it put the ten ring phases within 1.50, 2.69 and 2.71 ps at
-  tt, ss and ff. Run through the whole nominal search for each seed (1 to 2 ps brackets,
-  12 to 14 CPU minutes a seed), seeds 1 and 2 read 2.36 and 3.78 ps at tt. In seed 2 the two
-  edges of one threshold sampler split by 2.7 ps, about 19 mV, which the 8-fin pairs alone do
-  not explain, so the unscaled 2-fin latch and load pairs carry part of the offset. The scaled
-  dummies also left the ring 0.55 to 0.60 % slower with REF_B high at every corner, and no rvt
-  dummy size balanced all three corners within the 0.07 % of the 2-fin samplers. With 8-fin
-  pairs the dco reaches 4.824 GHz at band 0, fine code 16, ss (5.782 GHz with the 2-fin pairs),
-  so larger pairs would also need a stronger ring.
-- The seed search. A seed starts from the nominal edges with a narrow bracket and few rounds,
-  which does not follow an edge that moved further. The earlier seed runs had brackets 5 to 7
-  ps wide, and seed 5 put two edges at the same phase.
-- The bench cost. A nominal call costs 6.6 to 10 CPU minutes in the signoff run with step
-  breakpoints (4.7 to 15 with the tight tolerance, table above) against about 1 for a bench of
-  4 CPU minutes a corner. Every REF edge teaches one bit about one edge, and some 80 to 110 REF
-  edges of about one DCO period each set a floor near 5 CPU minutes, more where the runs need
-  breakpoints or the tight charge tolerance.
-- The latch read. We tried placing each REF edge from the latch differential v(OUTP) - v(OUTN)
-  of the deciding sampler, read at a fixed delay after REF_B's crossing. A REF phase scan at tt
-  (17 REF edges about 0.2 ps apart across one edge) showed that its zero moves with the read
-  delay. For a crossing sampler it is within 0.15 ps of the decision at 12.5 to 25 ps, but for
-  a threshold sampler it sits 1.4 ps late at 12.5 ps and 0.2 ps late at 20 ps, because the
-  input keeps moving during the evaluation. At 20 ps the differential saturates at about 1 ps
-  from the edge. A search that placed REF edges from the 20 ps zero and closed the brackets by
-  decisions agreed with the bisection within 0.56 ps on every edge at tt. It took 140 REF edges
-  and 9.6 CPU minutes for a 1.2 ps widest bracket, against 120 REF edges and 0.8 ps for the
-  bisection, because a REF edge lands up to 0.9 ps from its target when the slot layout changes
-  between rounds. It was not kept. Both runs were scripts outside the benches. A
-  one-round interpolation would need a read that is linear over the bracket and has no offset
-  against the decision, for example the decision time of the latch, which was not tried.
+- Row tdc_spacing without mismatch: 3.42, 3.45 and 6.33 ps over the ten ring phases and 2.44,
+  3.69 and 6.59 ps over all 20 at tt, ss and ff. The split between rising and
+  falling ring edges follows the corner: the servo's duty is set by the mirror ratio, while the
+  lean toward early rising edges that the ratio makes up for grows from ss to ff. One ratio places the split
+  at +5.7, 0 and -4.0 ps at ss, tt and ff (Tuning above), so a fixed ratio cannot hold all three
+  within 3 ps. A servo that sets the duty by the samplers' own decisions, or a threshold sampler
+  whose lean does not depend on the direction of its input, would be needed.
+- The crossing edges split by 0.9, 2.4 and 3.5 ps at tt, ss and ff with the 1-fin lean. The
+  lean's effect also follows the corner.
+- The first edge of each search. Edge 0 takes the first REF edge of every run, after 0.7 ns
+  without one, and it reads earlier than the other rising ring edges (1.2 ps at tt and 3.7 ps at ss
+  in the model bench). In the product the REF edges are 4 ns apart, so the
+  first edge may be the closer picture and the others carry the kickback of a REF edge one period
+  before. A search with REF edges four periods apart (``slot_periods=4``) was started and stopped
+  unfinished, so this is not settled.
+- The mismatch row. Seeds 1 to 4 at tt read 2.92 to 4.00 ps over the ten ring phases and 3.43 to
+  4.26 ps over all 20, with edges moved by 0.7 to 1.1 ps r.m.s. against the nominal search. No
+  seed was run at ss or ff, and the tdc bench was not run.
 - The previous interface figures of the tdc (REF_B input charge, P input capacitance) were not
-  measured again. Each ring node now also drives one 4-fin servo input.
+  measured again. Each ring node now drives one isolating inverter of 28 pmos and 8 nmos fins.

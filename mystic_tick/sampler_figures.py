@@ -276,7 +276,7 @@ def switch_margins(theta, cr, cn):
 # Decision delay of the tdc after REF_B's 50 % crossing in ps, from Ring-phase TDC and
 # reference buffer, Measured figures (the mean aperture of the model bench's edge search).
 # The sampler bench does not simulate the tdc, so these follow every change of its timing.
-APERTURE_PS = {"tt": 15.7, "ss": 25.6, "ff": 10.1}
+APERTURE_PS = {"tt": 11.1, "ss": 16.7, "ff": 6.8}
 
 # In REF every code switch falls the aperture earlier than in the bench
 APERTURE_SIGN = dict(cr_settle=-1, cn_valid=-1, cr_hold=1)

@@ -201,7 +201,7 @@ def test_aperture_in_ui():
 def test_aperture_entry():
     assert figures.aperture_entry("ss") == "ss"
     assert figures.aperture_entry("ss_cold", "FF") == "ff"
-    assert figures.APERTURE_PS["tt"] == 15.7
+    assert figures.APERTURE_PS["tt"] == 11.1
     for corner, process in (("ss_cold", None), ("tt", "nokit"), (None, None)):
         with pytest.raises(ValueError):
             figures.aperture_entry(corner, process)
