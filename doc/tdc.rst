@@ -315,7 +315,7 @@ Measured figures
 ----------------
 
 Model bench at each corner (``nice -n 19 python3 benches/model.py --corner X --workers 1``, run
-outside CI on this design before its commit, schematic, no mismatch). The ten ring phases and
+outside CI on the netlists of commit 21aead7, schematic, no mismatch). The ten ring phases and
 all 20 phases are the bench's spacing errors, and the delay is -tdc_aperture_ui times the period
 of the search.
 
@@ -352,8 +352,8 @@ ring edges, which sets the 3.42 ps. That edge takes the first REF edge of every 
 without one, and it reads 3.7 ps early at ss and 0.4 ps at ff (What is not met).
 
 Under mismatch we ran seeds 1 to 4 at tt, each as a whole nominal search with its own timing
-run (``measure_edges(folder, seed=N, workers=1)``, schematic, run outside the benches on this
-design). The dco has no mismatch.
+run (``measure_edges(folder, seed=N, workers=1)``, schematic, run outside the benches on the
+netlists of commit 21aead7). The dco has no mismatch.
 
 =======  ===============  ==============  ===============
 Seed     Ten ring phases  All 20 phases   Widest bracket
@@ -419,5 +419,12 @@ What is not met
 - The mismatch row. Seeds 1 to 4 at tt read 2.92 to 4.00 ps over the ten ring phases and 3.43 to
   4.26 ps over all 20, with edges moved by 0.7 to 1.1 ps r.m.s. against the nominal search. No
   seed was run at ss or ff, and the tdc bench was not run.
+- The planted sampler fault (tests/faults, INP device at 128 fins against 32) no longer reaches
+  row spur: at tt it moves the ring's pull over REF's high half from 1.3 to 2.4 ps and spur from
+  -50.7 to -45.2 dBc, and at ss the edge search stops on misplaced samples. None of the wrong
+  sizings of the new circuit that we tried reached -35 dBc at tt: isolating inverters at 80 and
+  160 nm (-44.6 and -47.7 dBc), at a quarter of their fins (-53.5 dBc) and with ten times the
+  nmos (-55.4 dBc). Both input pairs at 128 fins, one input at 320 fins and the inverters at ten
+  times their fins stopped the model bench (model bench runs at tt outside CI).
 - The previous interface figures of the tdc (REF_B input charge, P input capacitance) were not
   measured again. Each ring node now drives one isolating inverter of 28 pmos and 8 nmos fins.
