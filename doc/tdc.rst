@@ -23,7 +23,9 @@ by 40 to 60 mV on an isolated node, and the gate load of a sampler input depends
 REF it is in (the nmos inputs have a channel while REF_B is high, the pmos inputs while it is
 low). On the ring that load step was a frequency step at REF rate, which lands on row spur. Each
 ring node now carries only its inverter's gate (28 pmos and 8 nmos fins), the same on all five
-nodes, so the samplers can be sized for offset. The ckv_buffer and out_buffer inputs on P0 are
+nodes, so the samplers can be sized for offset. Part of the load step still reaches the ring
+through the inverter's gate-drain capacitance: the ring gains 1.3 ps over the high half of REF at
+tt (model bench), for a REF tone of -50.7 dBc. The ckv_buffer and out_buffer inputs on P0 are
 matched by the dummies on P1 to P4 inside the dco, as before.
 
 The inverter delays the edge that the TDC sees by about 15 ps for a rising ring edge and 7 ps
@@ -40,7 +42,7 @@ mirror output is drawn smaller than its diode (18 against 48 fins), so VM settle
 is high a little over half of the period. That makes up for a lean of the threshold samplers
 toward early rising ring edges. From 20/24 to 10/32 the ratio moved the split between rising and
 falling ring edges by about 7.5 ps at tt (Tuning). A 60 fF capacitor holds VM against the servo
-ripple and the samplers' kickback, which moves it by about 40 mV at every REF edge.
+ripple and the samplers' kickback, which moves it by 20 to 40 mV at every REF edge.
 
 The crossing samplers carry a lean. Each sampler has a 1-fin nmos from SP and one from SN to
 TAIL, gated by the pins BYP and BYN. In the crossing samplers BYP is at VDD, which pulls SP while
