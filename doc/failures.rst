@@ -56,7 +56,7 @@ TDC
 - **First-round REF edges landed up to 15 ps off**, because the REF_B delay and the ring's kick at each REF edge were guessed. The timing run now ends with ten REF edges that measure both, and the aperture, which moved by 9 to 16 ps with the group clock buffers.
 - **With isolating inverters the VM servo became a charge pump.** The isolated nodes swing rail to rail in a few ps, so each OTA pushes or pulls its whole tail current and VM settles where the charges balance, not where the node is high half the time. With a balanced 10-fin inverter and 24-fin mirrors the node was high for 0.443 of the period at VM, and the ring edges split by 23 ps between rising and falling (edge search at tt, schematic, run outside the benches). A skewed inverter (28 pmos, 8 nmos fins) and a mirror output smaller than its diode (18 against 48 fins) set the servo's duty instead.
 - **A 150 fF VM with the tail gated by VM never settled in a bench run.** The duty of a steep node hardly changes with the level, so the net servo current near balance was a few nA and VM crept by about 2.5 mV/ns. The tail is gated by VDD again and C2 is 60 fF.
-- **A 30 fF VM moved with the REF rate.** With REF edges about one DCO period apart, as in the edge search, VM rose by about 40 mV, where the product's REF edges 4 ns apart leave it at its quiet level. C2 is 60 fF, and VM still moves by 20 to 40 mV at each REF edge, which may be why the first edge of every search run reads early (Ring-phase TDC, What is not met).
+- **A 30 fF VM moved with the REF rate.** With REF edges about one DCO period apart, as in the edge search, VM rose by about 40 mV, where the product's REF edges 4 ns apart leave it at its quiet level. C2 is 60 fF, and VM still moves by 20 to 40 mV at each REF edge, and an edge search with REF edges one period apart reads edges up to 1.5 ps from one with REF edges four periods apart at tt (Ring-phase TDC, What is not met).
 - **A lean on the threshold samplers did nothing.** A 2-fin lean device moved their edges by under 1 ps, because the isolated nodes cross VM at 20 to 50 mV/ps. The same device moved the crossing edges by about 6 ps at tt, so only the crossing samplers carry the lean, at 1 fin.
 - **The split between rising and falling ring edges follows the corner.** A mirror ratio that placed it at 0 ps at tt left +5.7 ps at ss and -4.0 ps at ff (edge searches at each corner, schematic). The ratio in the product (18 against 48 fins) balances tt against ss, and the ten ring phases read 3.42, 3.45 and 6.33 ps at tt, ss and ff (model bench, commit 21aead7), so the row is not met.
 

@@ -412,12 +412,15 @@ What is not met
   whose lean does not depend on the direction of its input, would be needed.
 - The crossing edges split by 0.9, 2.4 and 3.5 ps at tt, ss and ff with the 1-fin lean. The
   lean's effect also follows the corner.
-- The first edge of each search. Edge 0 takes the first REF edge of every run, after 0.7 ns
-  without one, and it reads earlier than the other rising ring edges (1.2 ps at tt and 3.7 ps at ss
-  in the model bench). In the product the REF edges are 4 ns apart, so the
-  first edge may be the closer picture and the others carry the kickback of a REF edge one period
-  before. A search with REF edges four periods apart (``slot_periods=4``) was started and stopped
-  unfinished, so this is not settled.
+- The REF spacing of the search. Edge 0 takes the first REF edge of every run, after 0.7 ns
+  without one, and it reads earlier than the other rising ring edges (1.2 ps at tt and 3.7 ps at
+  ss in the model bench). A search with REF edges four DCO periods apart (``measure_edges`` with
+  ``slot_periods=4`` at tt, 6.2 CPU minutes, widest bracket 1.39 ps, run outside the benches on
+  commit 21aead7) put edge 0 in line with the other rising ring edges (-1.27 against -0.93 to
+  -1.23 ps) and read 1.68 ps over the ten ring phases and 2.08 ps over all 20, with an aperture
+  of -0.0440 UI (12.2 ps). The kickback of a REF edge one period before therefore moves the
+  edges by 1 to 1.5 ps at tt. The product's REF edges are 4 ns apart, so the sparse search is
+  the closer picture, and the figures of the table above carry this bias.
 - The mismatch row. Seeds 1 to 4 at tt read 2.92 to 4.00 ps over the ten ring phases and 3.43 to
   4.26 ps over all 20, with edges moved by 0.7 to 1.1 ps r.m.s. against the nominal search. No
   seed was run at ss or ff, and the tdc bench was not run.
