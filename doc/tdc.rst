@@ -418,9 +418,13 @@ What is not met
   ``slot_periods=4`` at tt, 6.2 CPU minutes, widest bracket 1.39 ps, run outside the benches on
   commit 21aead7) put edge 0 in line with the other rising ring edges (-1.27 against -0.93 to
   -1.23 ps) and read 1.68 ps over the ten ring phases and 2.08 ps over all 20, with an aperture
-  of -0.0440 UI (12.2 ps). The kickback of a REF edge one period before therefore moves the
-  edges by 1 to 1.5 ps at tt. The product's REF edges are 4 ns apart, so the sparse search is
-  the closer picture, and the figures of the table above carry this bias.
+  of -0.0440 UI (12.2 ps). At ss the same search (4.2 CPU minutes, widest bracket 0.77 ps) read
+  3.76 ps over the ten ring phases and 3.11 ps over all 20, with the ring edges split by 3.5 ps
+  and an aperture of -0.0719 UI (20.0 ps). A REF edge one period before therefore moves the
+  edges by 1 to 1.5 ps and the delay after REF_B by 1.1 ps at tt and 3.3 ps at ss. The
+  product's REF edges are 4 ns apart, so the sparse search is the closer picture. The figures of
+  the table above and the sampler bench's delays, which come from the model bench, carry this
+  bias. ff was not run this way.
 - The mismatch row. Seeds 1 to 4 at tt read 2.92 to 4.00 ps over the ten ring phases and 3.43 to
   4.26 ps over all 20, with edges moved by 0.7 to 1.1 ps r.m.s. against the nominal search. No
   seed was run at ss or ff, and the tdc bench was not run.
