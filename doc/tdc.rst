@@ -145,15 +145,20 @@ Measuring the edges
 
 The edges are measured on the real dco (mystic_tick/tdc_edges.py, ``measure_edges``). The dco
 runs at fine code 40 in the band nearest 3.6 GHz, with its codes from DC rails through its kit
-inverters, and its P0 also drives copies of the ckv_buffer and out_buffer input stages. REF_IN
-comes from a PWL source with 25 ps ramps behind 50 ohm into the ref_buffer. REF_B is loaded by
-ten kit inverters in place of the counter sampler's REF-clocked flops and 5 fF for the logic
-clock root, and every T output drives one kit inverter. The tdc has its own supply source, so
-its power is read separately.
+inverters. P0 drives the blocks that the analog top places on it: the ckv_buffer with the
+counter and the counter samplers on CKV, and the out_buffer with EN high and 50 fF on CLK_OUT.
+Their instance lines and wire loads are taken from the analog top, so the run follows the
+product. REF_IN comes from a PWL source with 25 ps ramps behind 50 ohm into the ref_buffer. REF_B
+drives the counter samplers and 5 fF for the logic clock root, and every T output drives one
+kit inverter. The tdc has its own supply source, so its power is read separately.
+
+The real counter path on P0 costs about half as much again as the 2-fin copies of the buffer
+inputs that stood in for it (nominal search at tt, 2.9 against 1.9 CPU minutes), and its runs
+have not collapsed at tt.
 
 A timing run comes first. REF_B is held low for 1.5 ns, by which time the ring and the VM
-servo have settled, and for 4.5 periods more, over which the dco period, VM and the static
-power of the tdc are read. If the period is more than 0.6 % from 3.6 GHz, the band is stepped
+servo have settled, and for 4.5 periods more, over which the dco period, the fraction of the
+period for which P0 is high, VM and the static power of the tdc are read. If the period is more than 0.6 % from 3.6 GHz, the band is stepped
 and the run repeated. Ten REF edges 1.11 guessed periods apart end the run. They give the delay from
 the start of the REF_IN ramp to the REF_B crossing, and the phase by which every REF edge
 advances the ring (the kick, 0.0005 to 0.0034 UI). Before the timing run measured these, the
@@ -192,11 +197,16 @@ end moves out by the bracket's width for all of them at once. An edge outside th
 is therefore still found, at the cost of up to four more rounds, and at most eight rounds are
 run. The widest final bracket is reported with the edges.
 
-The phase at a REF_B edge is carried from the latest rising edge of any ring node at least
-10 ps before it, over at most a fifth of a period, with the period taken from ring edges that no
-REF_B edge falls between. The five rising edges are 0.2 UI apart by symmetry. This matters,
-because every REF_B edge kicks the ring by up to about 1 ps, and a phase taken across a kick puts
-the REF edges after the first up to 3 ps off.
+The phase at a REF_B edge is carried from P0's latest edge at least 10 ps before it, over at
+most about 0.57 UI. A rising edge of P0 is phase 0 and a falling edge is phase d, where d is
+the fraction of the period for which P0 is high, and both d and the period come from the quiet
+ring of the timing run (d is 0.529 at tt). The other ring nodes are not used. An earlier form
+carried the phase from the latest rising edge of any node, as if the five rising edges sat
+0.2 UI apart. Under mismatch on the ring they do not, and a threshold sampler on node P(i)
+then moves with the very edge it was timed from, which hid the ring's own mismatch. No ring
+period of a round is free of kicks, because a REF edge falls in every period, so the period is
+not read from the round itself. Every REF_B edge kicks the ring (0.00048 UI, 0.13 ps, at tt),
+and a carry that spans the falling REF_B edge of the slot before takes up to that error.
 
 The edge position is the middle of the final bracket. Where the samples of an edge disagree (a
 late decision close to the edge), it is placed where the fewest samples are misplaced, and of
@@ -312,12 +322,30 @@ and the settling of every run put the search at 5 CPU minutes at tt and ss where
 default, and at 12 to 15 where they are tight. A cut to 1 to 2 CPU minutes would need fewer REF
 edges per edge than a bisection to 0.78 ps can do with, or a cheaper DCO period.
 
-The signoff bench (benches/tdc.py) runs the nominal case and then 20 fixed seeds, each with a
-delvtrand of 20 mV / sqrt(nfin) on every FinFET of the tdc and every sampler in its own subckt
-copy. A seed starts from the nominal edges and the REF timing of the nominal first round with a
-bracket of +-0.012 UI and at most three rounds, so an edge that stays inside it is known to
-about +-0.4 ps, as in the nominal case. The dco is left without mismatch: with it, the seeds
-moved the dco by 2 % and the nominal REF timing no longer applied.
+Bench under mismatch
+~~~~~~~~~~~~~~~~~~~~
+
+The tdc bench (benches/tdc.py) runs the nominal search and then fixed seeds 1 to 10 in CI, at
+every corner, and seeds 1 to 20 under ``make tdc``. Each seed puts a delvtrand of
+20 mV / sqrt(nfin) on every FinFET under the tdc and under the dco (the ring, the banks and the
+dummy buffer inputs), and every subckt placed inside them gets its own copy. The dco's control
+drivers are kit cells and are left alone, because they only hold their lines at a rail.
+
+A seed takes its own timing run, starting the band search at the nominal band, because the
+ring's mismatch moves its period, VM and P0's high fraction. It keeps the nominal REF_B delay
+and kick, so its timing run stops after the quiet ring. Its search then starts from the
+nominal edges +-0.04 UI (+-11 ps) and bisects for at most eight rounds, until every edge lies
+between two samples at most 0.5 ps apart. Six halvings take the 0.08 UI span to 0.35 ps, and the
+last two rounds let a guessed end that the samples close on move out once. A seed that leaves
+any edge wider than 0.5 ps, or stops, has no figure, and the bench then prints no spacing
+figure and fails. The bench prints each seed's widest bracket and the widest over the seeds
+(seed_bracket_ps, row tdc_seed_bracket), so the figure comes from brackets no wider than that.
+The seeds run three at a time, one deck a round each. The nominal search keeps its 0.78 ps
+resolution, because it only places the seeds' first span.
+
+An earlier form started each seed from +-0.012 UI with three rounds and the nominal REF timing,
+without mismatch on the dco. Its edges moved by about 1.9 ps sigma, so its brackets ended 12 to
+14 ps wide and its figures (2.7 to 15.3 ps over seeds 1 to 10 at tt) placed no single edge.
 
 Measured figures
 ----------------

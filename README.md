@@ -17,7 +17,7 @@ The variable phase is the count C of DCO edges plus the fraction xi from a ring-
 
 ## Results
 
-Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Each names the bench that made it and whether it comes from the schematic, the model or a layout. The analog blocks are schematic. The loop logic is laid out by the stock OpenROAD flow, and its slack comes from that layout with parasitics extracted by the flow (OpenRCX). The model's figures take their parameters from schematic block runs made by the same bench at the same corner. Jitter is an estimate from simulated sensitivities and device noise. CI's `signoff run` runs every bench but the tdc bench, and the note under the table names the run behind each figure. signoff/pending lists every row that is not met yet.
+Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Each names the bench that made it and whether it comes from the schematic, the model or a layout. The analog blocks are schematic. The loop logic is laid out by the stock OpenROAD flow, and its slack comes from that layout with parasitics extracted by the flow (OpenRCX). The model's figures take their parameters from schematic block runs made by the same bench at the same corner. Jitter is an estimate from simulated sensitivities and device noise. CI's `signoff run` runs every bench, the tdc bench with ten fixed mismatch seeds at each corner, and the note under the table names the run behind each figure. signoff/pending lists every row that is not met yet.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The project needs ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Ver
 ```
 make          # netlists, co-simulation libraries, and the model's lock from reset at tt with its plot
 make lock     # the whole loop on transistors at tt, 180 REF cycles (about 140 CPU minutes); WIRE_LOAD=doubled for the doubled wire load
-make tdc      # the tdc under mismatch, 20 seeds at every corner (about 80 CPU minutes a corner)
+make tdc      # the tdc under mismatch, 20 seeds at every corner (about 70 CPU minutes at tt); CI runs 10
 make test     # pytest, then signoff run signoff/mystic_tick.toml
 make crossings   # the block benches at the four crossings of the specification's ranges, doc/crossings.rst
 make wire-loads  # the whole signoff run again with every wire load doubled, doc/wire_loads.rst and the datasheet's margin table
