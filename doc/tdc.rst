@@ -403,26 +403,54 @@ were mostly tight at tt and ff. The spacing figures of the two differ by up to 0
 0.6 ps at tt, ss and ff, which is within the numerical uncertainty of the search (Time step above), so neither set
 shows ff to be inside 3 ps over all 20 phases.
 
-Under mismatch we have four of the 20 seeds, at tt only. They come from the samples of
-``python3 benches/tdc.py --corner tt --seeds 10``, which stopped at seed 5: two of its edges (7
-and 8) came out at the same phase, and the spacing check refuses a missing code. The figure is
-well over the limit:
+Under mismatch
+~~~~~~~~~~~~~~
 
-=======  ===============  ==============  ===============
-Seed     Ten ring phases  All 20 phases   Widest bracket
-=======  ===============  ==============  ===============
-1        5.98 ps          10.83 ps        5.32 ps
-2        4.82 ps          12.81 ps        6.24 ps
-3        6.22 ps          10.27 ps        6.93 ps
-4        3.23 ps          9.20 ps         5.85 ps
-=======  ===============  ==============  ===============
+The tdc bench with seeds 1 to 10 (``python3 benches/tdc.py --corner C --seeds 10``, commit
+ff03045, schematic, tt with one worker and ss with two, outside signoff) gave the figures
+below. Every edge of every seed was bracketed to 0.5 ps, and every run was plain trap.
 
-Some edges moved by more than the 3.3 ps half-span a seed starts from, and three rounds did not
-close their brackets, so single edges in these rows are uncertain by up to half the widest
-bracket (up to 3.5 ps). The worst ring spacing is 6.2 ps (seed 3), which even so is far above
-3 ps, but seed 4 cannot be told from the limit at this resolution. An earlier run of the same
-four seeds read 5.91, 4.53, 7.04 and 3.64 ps. With 2-fin input pairs the input offset is about
-20 mV, against ring edge slopes of 12 to 17 mV/ps.
+======  ==========================  ==========================  ===================
+Seed    Ten ring phases (tt / ss)   All 20 phases (tt / ss)     Widest bracket (ps)
+======  ==========================  ==========================  ===================
+1       3.43 / 3.53 ps              5.51 / 5.29 ps              0.42 / 0.44
+2       3.19 / 4.14 ps              5.87 / 5.82 ps              0.50 / 0.39
+3       4.19 / 4.05 ps              7.44 / 7.14 ps              0.49 / 0.45
+4       4.34 / 4.86 ps              7.86 / 6.97 ps              0.48 / 0.43
+5       6.23 / 5.87 ps              7.37 / 6.78 ps              0.45 / 0.39
+6       6.92 / 7.59 ps              7.60 / 7.86 ps              0.49 / 0.43
+7       4.93 / 5.09 ps              4.22 / 4.49 ps              0.46 / 0.42
+8       5.97 / 6.63 ps              9.57 / 8.84 ps              0.44 / 0.39
+9       7.49 / 8.18 ps              8.85 / 8.78 ps              0.43 / 0.41
+10      3.32 / 3.76 ps              6.75 / 6.83 ps              0.43 / 0.43
+Worst   7.49 / 8.18 ps (seed 9)     9.57 / 8.84 ps (seed 8)     0.50 / 0.45
+======  ==========================  ==========================  ===================
+
+==================================  =========  =========
+Run                                 tt         ss
+==================================  =========  =========
+Nominal band, DCO frequency         59, 3.581  36, 3.615
+                                    GHz        GHz
+Nominal ten ring / all 20 phases    1.36 /     1.64 /
+                                    3.31 ps    4.21 ps
+P0 high fraction                    0.529      0.517
+Seed bands                          57 to 59   36, 37
+Rounds a seed                       6 or 7     6
+REF edges a seed                    119 to 122 120
+CPU minutes, nominal                3.0        3.6
+CPU minutes a seed                  3.0 to 3.7 2.9 to 3.6
+CPU minutes, whole bench            36.5       35.7
+==================================  =========  =========
+
+The row is missed by more than twice its limit at both corners, and the worst seed is the same
+(seed 9), so the figure is the circuit's and not the search's. Against the nominal edges, the
+seeds' edges moved by 2.0 ps sigma at tt and 2.1 ps at ss, at most 7.5 ps, inside the 11 ps
+half-span they start from. The gaps between neighbouring ring edges spread by 3.2 and 3.4 ps
+sigma, nominal errors included, against about 2.55 ps expected from the samplers' offset
+alone (design review, R4-8). These spreads come from the runs' recorded samples, placed by
+``edge_estimates`` outside the bench. The nominal figures differ from those of the model bench's search above because P0 now carries the
+real counter path and the phase is taken from P0 (1.36 against 1.06 ps over the ten ring
+phases at tt).
 
 Power
 -----
@@ -457,14 +485,11 @@ What is not met
   dummy size balanced all three corners within the 0.07 % of the 2-fin samplers. With 8-fin
   pairs the dco reaches 4.824 GHz at band 0, fine code 16, ss (5.782 GHz with the 2-fin pairs),
   so larger pairs would also need a stronger ring.
-- The seed search. A seed starts from the nominal edges with a narrow bracket and few rounds,
-  which does not follow an edge that moved further. The earlier seed runs had brackets 5 to 7
-  ps wide, and seed 5 put two edges at the same phase.
-- The bench cost. A nominal call costs 6.6 to 10 CPU minutes in the signoff run with step
-  breakpoints (4.7 to 15 with the tight tolerance, table above) against about 1 for a bench of
-  4 CPU minutes a corner. Every REF edge teaches one bit about one edge, and some 80 to 110 REF
-  edges of about one DCO period each set a floor near 5 CPU minutes, more where the runs need
-  breakpoints or the tight charge tolerance.
+- The bench cost. Ten seeds at one corner cost about 36 CPU minutes (36.5 at tt, 35.7 at ss,
+  table above), over the 30 that CI was to give the bench. A seed needs about 120 REF edges
+  (six halvings of 20 edges from +-0.04 UI) and one or two timing runs, at about 1.3 CPU
+  seconds a DCO period with the counter path on P0. Running the seeds three at a time keeps
+  the wall time near 15 minutes a corner on an idle machine.
 - The latch read. We tried placing each REF edge from the latch differential v(OUTP) - v(OUTN)
   of the deciding sampler, read at a fixed delay after REF_B's crossing. A REF phase scan at tt
   (17 REF edges about 0.2 ps apart across one edge) showed that its zero moves with the read

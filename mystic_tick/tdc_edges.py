@@ -704,6 +704,10 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
         if not todo:
             break
         count = min(workers, -(-len(todo) // DECK_SLOTS))
+        if start is not None:
+            # At ff a REF edge missed its target by 0.5 to 0.9 ps in slots 15 to 19 of a
+            # 20-slot deck, against about 0.1 ps in its first ten, so a seed never runs more.
+            count = -(-len(todo) // DECK_SLOTS)
         groups = [todo[n::count] for n in range(count)]
         jobs, slots = [], []
         for g, group in enumerate(groups):
@@ -718,7 +722,7 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
                         stop, period / STEPS_PER_PERIOD, vm, (ref_delay, ref_delay))
             jobs.append((folder / f"round{round_index}_group{g}", text, vdd, len(group),
                          period / STEPS_PER_PERIOD, collapsed, period, timing["fall_phase"]))
-        with ThreadPoolExecutor(len(jobs)) as pool:
+        with ThreadPoolExecutor(min(workers, len(jobs))) as pool:
             results = list(pool.map(lambda job: run_samples(*job), jobs))
         ran += 1
 

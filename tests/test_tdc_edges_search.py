@@ -144,7 +144,7 @@ def test_seed_brackets_every_edge_to_half_a_picosecond(monkeypatch, tmp_path):
     nominal = tdc_edges.measure_edges(tmp_path / "nominal", workers=2)
     moved = seed_edges(edges)
     runs = synthetic(monkeypatch, moved)
-    seed = tdc_edges.measure_edges(tmp_path / "seed", workers=2, start=nominal)
+    seed = tdc_edges.measure_edges(tmp_path / "seed", workers=1, start=nominal)
     # its own timing run, from the nominal band
     assert runs.bands == [(nominal["band"], False)]
     assert seed["resolved"] and seed["bracket_limit_ps"] == pytest.approx(tdc_edges.SEED_BRACKET_PS)
@@ -153,6 +153,9 @@ def test_seed_brackets_every_edge_to_half_a_picosecond(monkeypatch, tmp_path):
     # every known offset recovered within 0.2 ps
     error_ps = tdc_edges.circular(seed["edges_ui"] - moved) * PERIOD * 1e12
     assert np.abs(error_ps).max() < 0.2
+    # one worker, but no deck of more than ten REF edges
+    assert [len(run["times"]) for run in runs[:2]] == [10, 10]
+    assert max(len(run["times"]) for run in runs) <= tdc_edges.DECK_SLOTS
     rows = np.loadtxt(tmp_path / "seed" / "samples.txt", ndmin=2)
     first = rows[rows[:, 0] == 0]
     assert len(first) == 20
