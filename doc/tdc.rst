@@ -340,8 +340,17 @@ last two rounds let a guessed end that the samples close on move out once. A see
 any edge wider than 0.5 ps, or stops, has no figure, and the bench then prints no spacing
 figure and fails. The bench prints each seed's widest bracket and the widest over the seeds
 (seed_bracket_ps, row tdc_seed_bracket), so the figure comes from brackets no wider than that.
-The seeds run three at a time, one deck a round each. The nominal search keeps its 0.78 ps
-resolution, because it only places the seeds' first span.
+The seeds run three at a time, each round of a seed in decks of at most ten REF edges, one
+after the other. The nominal search keeps its 0.78 ps resolution, because it only places the
+seeds' first span.
+
+The first CI-style run at ff (``signoff sim signoff/mystic_tick.toml tdc --corner ff``, commit
+ff03045, schematic) put each round of a seed in one deck of 20 REF edges. There a REF edge
+missed its target by about 0.1 ps in the deck's first ten slots but by 0.5 to 0.9 ps in slots
+15 to 19, so every seed used all eight rounds and six of the ten ended with an edge bracketed
+0.51 to 1.02 ps wide. The bench failed, as it must, and printed no figure. At tt the misses
+stayed near 0.1 ps in every slot. A seed's round is now split into decks of at most ten REF
+edges, as the nominal search's are, for about 2.5 DCO periods of settling more a deck.
 
 An earlier form started each seed from +-0.012 UI with three rounds and the nominal REF timing,
 without mismatch on the dco. Its edges moved by about 1.9 ps sigma, so its brackets ended 12 to

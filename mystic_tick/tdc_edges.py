@@ -682,7 +682,8 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
     period, vm, static = timing["period"], timing["vm"], timing["static"]
     collapsed = careful or timing["method"] != "trap"
     ref_delay = timing["ref_delay"]
-    reference = None
+    # REF timing by deck: the slots of one deck take their REF history from the same deck
+    references = {}
     if start is None:
         x = {k: k / EDGES + timing["aperture"] for k in edges}
         span = SPAN_UI
@@ -712,10 +713,10 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
         jobs, slots = [], []
         for g, group in enumerate(groups):
             targets = [(low[k] + high[k]) / 2 for k in group]
-            if reference is None:
+            if g not in references:
                 times = first_times(timing, targets, slot_periods)
             else:
-                times = placements(*reference, targets, period)
+                times = placements(*references[g], targets, period)
             slots.append((times, targets))
             stop = times[-1] + 2 * REF_RAMP + period
             text = deck(header, netlist, vdd, band, times, period / 2 - REF_RAMP,
@@ -730,7 +731,11 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
         latest = [(times, [target + float(circular(phase - target))
                            for target, phase in zip(targets, theta)])
                   for (times, targets), (theta, _, _, _, _) in zip(slots, results)]
-        reference = slot_record(reference, latest)
+        # Decks place their slots at different ring phases, so the kicks before slot n differ
+        # between them. Slot n taken from the other deck put REF edges of a seed at ff up to
+        # 1 ps off their targets round after round.
+        for g, run in enumerate(latest):
+            references[g] = slot_record(references.get(g), [run])
         first = latest if first is None else first
         collapsed = collapsed or any(method != "trap" for *_, method in results)
         energies += [(power - static) * interval for _, _, _, (power, interval), _ in results

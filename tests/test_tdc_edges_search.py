@@ -165,6 +165,27 @@ def test_seed_brackets_every_edge_to_half_a_picosecond(monkeypatch, tmp_path):
     assert np.abs(tdc_edges.circular(first[:, 2] - aimed)).max() < 0.0045
 
 
+def test_each_deck_keeps_its_own_ref_timing(monkeypatch, tmp_path):
+    # a kick that depends on the ring phase, so decks at different phases drift apart
+    edges = spread()
+    synthetic(monkeypatch, edges)
+    nominal = tdc_edges.measure_edges(tmp_path / "nominal", workers=2)
+    moved = seed_edges(edges)
+    runs = synthetic(monkeypatch, moved)
+    plain = tdc_edges.run_samples
+
+    def run_samples(folder, times, vdd, count, step, collapsed, period, fall_phase):
+        theta, _, periods, power, method = plain(folder, times, vdd, count, step, collapsed, period, fall_phase)
+        drift = np.cumsum(np.append(0, 0.004 * np.sin(2 * np.pi * theta[:-1])))
+        theta = (theta + drift) % 1.0
+        return theta, words_for(theta, moved), periods, power, method
+
+    monkeypatch.setattr(tdc_edges, "run_samples", run_samples)
+    seed = tdc_edges.measure_edges(tmp_path / "seed", workers=1, start=nominal)
+    assert seed["resolved"] and seed["rounds"] <= 7
+    assert np.abs(tdc_edges.circular(seed["edges_ui"] - moved)).max() * PERIOD * 1e12 < 0.25
+
+
 def test_a_seed_cut_short_is_unresolved_and_has_no_figure(monkeypatch, tmp_path):
     edges = spread()
     synthetic(monkeypatch, edges)
