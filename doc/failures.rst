@@ -49,7 +49,7 @@ TDC
 - **Edge measurement across a REF kick.** Phase measured across a REF edge put every later edge up to 3 ps off. The phase is now carried from an edge of P0 at least 10 ps before REF_B.
 - **The phase taken from the nearest ring node hid the ring's mismatch.** It assumed the five rising edges 0.2 UI apart, so a threshold sampler on P(i) was timed from the node it samples, and a node moved by mismatch moved its own reference with it. The phase is now carried from P0's rising and falling edges only, with the period and P0's high fraction from the quiet ring of the timing run.
 - **The seeds' P0 load was a 2-fin copy** of the buffer inputs, where the product has the ckv_buffer's 3-fin pull-down and the counter behind it. The edge runs now place the analog top's ckv_buffer, counter, counter samplers and out_buffer, which costs about half as much again a run at tt.
-- **Seed brackets at ff stayed up to 1.02 ps wide after eight rounds.** With a seed's round in one deck of 20 REF edges, the REF edges in the deck's last five slots missed their targets by 0.5 to 0.9 ps at ff (about 0.1 ps at tt), so the bisection could not close. A seed's round is now split into decks of at most ten REF edges.
+- **Seed brackets at ff stayed up to 1.02 ps wide after eight rounds.** With a seed's round in one deck of 20 REF edges, the REF edges in the deck's last five slots missed their targets by 0.5 to 0.9 ps at ff (about 0.1 ps at tt), so the bisection could not close. A seed's round is now split into decks of at most ten REF edges. Split in two, slot n of each deck was still placed from the other deck's run, whose REF edges sit at other ring phases and kick the ring differently, and missed by up to 1 ps. Each deck now keeps its own REF record.
 - **Mismatch seeds ran on the wrong band.** A seed took the default band instead of the nominal run's, so the dco ran 2 % off. A seed now starts its own band search at the nominal run's band, because mismatch on the ring moves its period too.
 - **Edge search runs stopped at 1.46 ns at ff** on "timestep too small" at P1, in trap and in gear, so every run fell back to a 1 ps step. ngspice's default charge tolerance (10 fC) is far above the charge of fF nodes, so only the largest step limits the step, and it can land in the middle of REF_B's edge while all ten sampler tails discharge. A run that stops was repeated with chgtol 1e-17, which shortens every step of the run and about doubles its cost. It is now repeated with step breakpoints every 5 ps from 10 ps before to 50 ps after each REF_B crossing, which hold the step below 2 ps only there, and the rest of that measurement starts with them. Breakpoints over 20 to 48 ps after the ramp were not enough, because plain ff runs stopped anywhere from 36 to 54 ps after it, until the sampler outputs settled. KLU, rshunt, cshunt, itl4 and xmu did not help, and trtol 1 or chgtol 1e-16 only moved the stop later.
 - **Band 71 at ff stopped about 89 ps into the plain start-up** of the edge search. The breakpoints also cover 40 to 160 ps of every start-up.

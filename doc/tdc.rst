@@ -334,14 +334,16 @@ drivers are kit cells and are left alone, because they only hold their lines at 
 A seed takes its own timing run, starting the band search at the nominal band, because the
 ring's mismatch moves its period, VM and P0's high fraction. It keeps the nominal REF_B delay
 and kick, so its timing run stops after the quiet ring. Its search then starts from the
-nominal edges +-0.04 UI (+-11 ps) and bisects for at most eight rounds, until every edge lies
-between two samples at most 0.5 ps apart. Six halvings take the 0.08 UI span to 0.35 ps, and the
-last two rounds let a guessed end that the samples close on move out once. A seed that leaves
+nominal edges +-0.04 UI (+-11 ps) and bisects for at most ten rounds, until every edge lies
+between two samples at most 0.5 ps apart. Six halvings take the 0.08 UI span to 0.35 ps. The
+later rounds let a guessed end that the samples close on move out once, and close the few edges
+whose REF edges landed off target. They carry few edges, so each costs a few DCO periods. A seed that leaves
 any edge wider than 0.5 ps, or stops, has no figure, and the bench then prints no spacing
 figure and fails. The bench prints each seed's widest bracket and the widest over the seeds
 (seed_bracket_ps, row tdc_seed_bracket), so the figure comes from brackets no wider than that.
 The seeds run three at a time, each round of a seed in decks of at most ten REF edges, one
-after the other. The nominal search keeps its 0.78 ps resolution, because it only places the
+after the other. Each deck places its slots from the REF times and phases of the same deck in
+the round before. The nominal search keeps its 0.78 ps resolution, because it only places the
 seeds' first span.
 
 The first CI-style run at ff (``signoff sim signoff/mystic_tick.toml tdc --corner ff``, commit
@@ -350,7 +352,12 @@ missed its target by about 0.1 ps in the deck's first ten slots but by 0.5 to 0.
 15 to 19, so every seed used all eight rounds and six of the ten ended with an edge bracketed
 0.51 to 1.02 ps wide. The bench failed, as it must, and printed no figure. At tt the misses
 stayed near 0.1 ps in every slot. A seed's round is now split into decks of at most ten REF
-edges, as the nominal search's are, for about 2.5 DCO periods of settling more a deck.
+edges, as the nominal search's are, for about 2.5 DCO periods of settling more a deck. With
+that alone (commit cabf48b, stopped after five seeds) seeds 2 and 4 still ended at 0.93 and
+0.57 ps, because slot n of both decks was placed from whichever deck had run it last. The two
+decks put their REF edges at different ring phases, so the kicks before slot n differ between
+them, and slots 6 to 9 of one deck missed by 0.8 to 1.0 ps in three rounds running. Each deck
+now keeps its own record.
 
 An earlier form started each seed from +-0.012 UI with three rounds and the nominal REF timing,
 without mismatch on the dco. Its edges moved by about 1.9 ps sigma, so its brackets ended 12 to
@@ -417,7 +424,9 @@ Under mismatch
 
 The tdc bench with seeds 1 to 10 (``python3 benches/tdc.py --corner C --seeds 10``, commit
 ff03045, schematic, tt with one worker and ss with two, outside signoff) gave the figures
-below. Every edge of every seed was bracketed to 0.5 ps, and every run was plain trap.
+below. Every edge of every seed was bracketed to 0.5 ps, and every run was plain trap. These
+runs placed each round of a seed in one deck of 20 REF edges, before the two changes above,
+which came from the ff runs. Their brackets met the limit, so their figures stand.
 
 ======  ==========================  ==========================  ===================
 Seed    Ten ring phases (tt / ss)   All 20 phases (tt / ss)     Widest bracket (ps)

@@ -41,11 +41,12 @@ SPAN_UI = 0.02
 RESOLUTION_UI = 0.0028  # 0.78 ps; an edge whose bracket is this narrow takes no more REF edges
 ROUNDS = 8  # at most; the rounds after the fourth carry few edges
 # A seed starts from the nominal edges +- SEED_SPAN_UI and must bracket every edge to
-# SEED_BRACKET_PS. Six halvings take the 0.08 UI span to 0.35 ps, and two more rounds let a
-# guessed end that the samples close on move out once.
+# SEED_BRACKET_PS. Six halvings take the 0.08 UI span to 0.35 ps. The rounds after them let
+# a guessed end that the samples close on move out once, and close the few edges whose REF
+# edges landed off target (up to 0.6 ps at ff, when the edges before them in the deck change).
 SEED_SPAN_UI = 0.04
 SEED_BRACKET_PS = 0.5
-SEED_ROUNDS = 8
+SEED_ROUNDS = 10
 SLOT_PERIODS = 1
 STEPS_PER_PERIOD = 60
 # Without small first steps, trap collapses near 60 ps in the ff start-up.
