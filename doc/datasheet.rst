@@ -207,8 +207,8 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - at most 3
      - not met: 7.49 (seed 9 of 10)
      - not met: 8.18 (seed 9 of 10)
-     - FFCELL
-     - tdc bench, schematic, commit ff03045 (tt, ss) and FFCOMMIT (ff)
+     - not measured: seeds 3, 4, 10 unresolved (0.57, 0.77, 0.75 ps brackets); resolved seeds up to 8.44
+     - tdc bench, schematic, commit ff03045 (tt, ss) and 5a24006 (ff)
    * - ten ring phases with no mismatch (ps, about 1 ps numerical uncertainty)
      - -
      - 1.06, all 20: 2.62 (1.53, 1.87)
@@ -300,7 +300,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
      - flow bench, the flow's detailed router
 
-Each cell gives the figure of the clean-clone CI signoff run of commit d2b2d49 and, in parentheses, that of the CI runs of 8509f11 and 28c8571 before the junction rule, the four-times ring, the faster tdc clocking, the real loads of the dco and sampler benches and the control lines' noise term. The logic and flow figures did not change. tdc_spacing comes from tdc bench runs of commits ff03045 and FFCOMMIT, made outside a CI run; the bench now runs in CI with ten seeds. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note and was not run again on the present circuits.
+Each cell gives the figure of the clean-clone CI signoff run of commit d2b2d49 and, in parentheses, that of the CI runs of 8509f11 and 28c8571 before the junction rule, the four-times ring, the faster tdc clocking, the real loads of the dco and sampler benches and the control lines' noise term. The logic and flow figures did not change. tdc_spacing comes from tdc bench runs of commits ff03045 and 5a24006, made outside a CI run; the bench now runs in CI with ten seeds. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note and was not run again on the present circuits.
 
 The DCO's figure of merit at 1 MHz is -166.0, -165.1 and -165.5 dB at tt, ss and ff with the control lines' term (6.1, 5.7 and 8.8 kT/P), beside -165.2, -163.9 and -166.3 dB for the commonly cited ring line of 7.33 kT/P, with L(1 MHz) of -92.6, -89.4 and -94.3 dBc/Hz at 0.59, 0.35 and 1.00 mW (model bench, same CI run, model estimate). The Loop model note says why the estimate may sit beyond that line.
 

@@ -503,8 +503,14 @@ What is not met
   dummy size balanced all three corners within the 0.07 % of the 2-fin samplers. With 8-fin
   pairs the dco reaches 4.824 GHz at band 0, fine code 16, ss (5.782 GHz with the 2-fin pairs),
   so larger pairs would also need a stronger ring.
+- The bench at ff. The CI-style run of commit 5a24006 (``signoff sim signoff/mystic_tick.toml
+  tdc --corner ff``, schematic) failed, because seeds 3, 4 and 10 ended with brackets of 0.57,
+  0.77 and 0.75 ps after eight rounds. Its seven resolved seeds read 3.80 to 8.44 ps over the ten
+  ring phases (seed 9), its nominal search 3.40 ps, and it took 49.2 CPU minutes (3.8 for the
+  nominal search, 4.3 to 5.0 a seed). Seeds now take up to ten rounds, which has not been run at
+  ff, nor have decks of ten and a record per deck been run at tt and ss.
 - The bench cost. Ten seeds at one corner cost about 36 CPU minutes (36.5 at tt, 35.7 at ss,
-  table above), over the 30 that CI was to give the bench. A seed needs about 120 REF edges
+  table above) and 49 at ff, over the 30 that CI was to give the bench. A seed needs about 120 REF edges
   (six halvings of 20 edges from +-0.04 UI) and one or two timing runs, at about 1.3 CPU
   seconds a DCO period with the counter path on P0. Running the seeds three at a time keeps
   the wall time near 15 minutes a corner on an idle machine.
