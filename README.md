@@ -50,7 +50,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | hold_slack (ns, same corners) | at least 0 | 0.015 | | | flow bench, routed logic with extracted parasitics |
 | route_violations | 0 | 0 | | | flow bench, the flow's detailed router |
 
-All figures but tdc_spacing (tdc bench runs of commits ff03045 and 5a24006 outside a clean-clone CI run, every edge of ten seeds bracketed to 0.5 ps) come from the clean-clone CI signoff run of commit d2b2d49, the first with junction areas on every FinFET, the DCO's ring, banks and drivers four times larger, the tdc's faster clock buffers and sampler tails, the real next stages on the dco and sampler benches, and the control lines' noise in the jitter estimate (SIGNOFF OPEN, every spec item met but tdc_spacing, which is on signoff/pending). The logic and flow figures equal those of the CI run of 8509f11, whose logic is the same. The ten ring phases and all 20 phases come from one edge search a corner without mismatch, whose runs differ by up to about 1 ps. That CI run passed (exit 0, 530 tests, SIGNOFF OPEN with 39 of 40 spec items and faults 4 of 4) but took 68.0 minutes on 8 cores (spec 50.0, faults 17.1), over the 60 minutes that CI is held to. The model bench took 20 to 22 CPU minutes a corner in it, the tdc fault's model runs 23 to 24, the dco bench 9, the loop bench 18 to 21 and the flow 124.
+All figures but tdc_spacing (tdc bench runs outside a clean-clone CI run: commit ff03045 at tt and ss, every edge of ten seeds bracketed to 0.5 ps, and 5a24006 at ff, where three seeds were not) come from the clean-clone CI signoff run of commit d2b2d49, the first with junction areas on every FinFET, the DCO's ring, banks and drivers four times larger, the tdc's faster clock buffers and sampler tails, the real next stages on the dco and sampler benches, and the control lines' noise in the jitter estimate (SIGNOFF OPEN, every spec item met but tdc_spacing, which is on signoff/pending). The logic and flow figures equal those of the CI run of 8509f11, whose logic is the same. The ten ring phases and all 20 phases come from one edge search a corner without mismatch, whose runs differ by up to about 1 ps. That CI run passed (exit 0, 530 tests, SIGNOFF OPEN with 39 of 40 spec items and faults 4 of 4) but took 68.0 minutes on 8 cores (spec 50.0, faults 17.1), over the 60 minutes that CI is held to. The model bench took 20 to 22 CPU minutes a corner in it, the tdc fault's model runs 23 to 24, the dco bench 9, the loop bench 18 to 21 and the flow 124.
 
 Power is 5.55 mW at tt, 0.83 mW of it in the analog blocks (the dco 0.59 mW) and 4.72 mW in the logic (its leakage 0.52 mW), against 30 mW and the stretch row's 20 mW ([power note](doc/power.rst), CI run of d2b2d49). The logic's share is three times the plan's 1.5 mW. The logic has 44,584 cells after the stock flow, and the routed block holds setup and hold at both of the flow's corners with no routing violation ([flow note](doc/flow.rst)).
 
