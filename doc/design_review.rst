@@ -197,7 +197,7 @@ Three reviewers read the logic, the model and noise, and the circuits, and ran t
      - The tdc bench's brackets end 12 to 14 ps wide, so its figure carries no information.
      - serious
      - Brackets of 0.5 ps or the seed fails, mismatch on the ring too, phase from P0, and the bench in CI.
-     - The tdc bench runs in CI at every corner with seeds 1 to 10, and rows tdc_seeds and tdc_seed_bracket hold its brackets to 0.5 ps. Seeds 1 to 10 read 7.49 ps at tt and 8.18 ps at ss with every bracket within 0.50 ps (tdc bench, commit ff03045, schematic, outside signoff), and at ff the CI-style run (signoff sim, commit 5a24006) failed, as it must, because seeds 3, 4, 10 ended with brackets of 0.57, 0.77, 0.75 ps after eight rounds; its resolved seeds read up to 8.44 ps (49.2 CPU minutes). Seeds now take up to ten rounds, which has not been run at ff. Tests recover a known edge offset within 0.2 ps and fail an unresolved seed (tests/test_tdc_edges_search.py).
+     - The tdc bench runs in CI at every corner with seeds 1 to 10, and rows tdc_seeds and tdc_seed_bracket hold its brackets to 0.5 ps. Seeds 1 to 10 read 7.49 ps at tt and 8.18 ps at ss with every bracket within 0.50 ps (tdc bench, commit ff03045, schematic, outside signoff), and at ff the CI-style run (signoff sim, commit 5a24006) failed, as it must, because seeds 3, 4, 10 ended with brackets of 0.57, 0.77, 0.75 ps after eight rounds; its resolved seeds read up to 8.44 ps (49.2 CPU minutes). Seeds now take up to ten rounds. Seed 3 alone then closed to 0.49 ps in nine rounds (4.81 ps, commit 4ffabb4, a script outside the bench), and the whole bench has not been run at ff with ten rounds. Tests recover a known edge offset within 0.2 ps and fail an unresolved seed (tests/test_tdc_edges_search.py).
    * - R4-10
      - The loop update did not fit one REF cycle at the slow corner with RVT cells.
      - serious

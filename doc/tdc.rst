@@ -507,8 +507,10 @@ What is not met
   tdc --corner ff``, schematic) failed, because seeds 3, 4 and 10 ended with brackets of 0.57,
   0.77 and 0.75 ps after eight rounds. Its seven resolved seeds read 3.80 to 8.44 ps over the ten
   ring phases (seed 9), its nominal search 3.40 ps, and it took 49.2 CPU minutes (3.8 for the
-  nominal search, 4.3 to 5.0 a seed). Seeds now take up to ten rounds, which has not been run at
-  ff, nor have decks of ten and a record per deck been run at tt and ss.
+  nominal search, 4.3 to 5.0 a seed). Seeds now take up to ten rounds. Seed 3 alone with ten
+  rounds, from that run's nominal edges (commit 4ffabb4, a script outside the bench), closed in
+  nine rounds to 0.49 ps and read 4.81 ps, for 5.0 CPU minutes. The whole bench has not been
+  run at ff with ten rounds, nor with decks of ten and a record per deck at tt and ss.
 - The bench cost. Ten seeds at one corner cost about 36 CPU minutes (36.5 at tt, 35.7 at ss,
   table above) and 49 at ff, over the 30 that CI was to give the bench. A seed needs about 120 REF edges
   (six halvings of 20 edges from +-0.04 UI) and one or two timing runs, at about 1.3 CPU
