@@ -205,10 +205,10 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - buffer bench, schematic
    * - tdc_spacing (ps)
      - at most 3
-     - not met: 2.36 and 3.78 over seeds 1 and 2 with 8-fin trial samplers
-     - not run
-     - not run
-     - tdc bench, schematic
+     - not met: 7.49, worst of ten seeds (best trial design: 2.36 and 3.78 over seeds 1 and 2 with 8-fin samplers)
+     - not met: 8.18, worst of ten seeds
+     - not measured: three of ten seeds left brackets over 0.5 ps
+     - reworked tdc bench on a branch (commits ff03045 and 5a24006), outside CI, schematic
    * - ten ring phases with no mismatch (ps, about 1 ps numerical uncertainty)
      - -
      - 1.52, all 20: 2.94 (1.53, 1.87)
@@ -300,7 +300,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
      - flow bench, the flow's detailed router
 
-Each cell gives the figure of the clean-clone CI signoff run of commit 06a1613 and, in parentheses, that of the CI runs of 8509f11 and 28c8571 before the junction rule, the four-times ring, the faster tdc clocking, the real loads of the dco and sampler benches and the control lines' noise term. The logic and flow figures did not change. The run of 06a1613 has the circuits of the earlier CI run of d2b2d49, which gave the dco's control drivers the kit's extracted INVx4 in place of the schematic netlist that the design uses (design failures, DCO). The sampler, buffer and power figures of the two runs are equal, the dco figures moved by at most 0.04 codes, and the model and loop figures moved within their margins. tdc_spacing comes from the tdc bench, outside CI. Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note and was not run again on the present circuits.
+Each cell gives the figure of the clean-clone CI signoff run of commit 06a1613 and, in parentheses, that of the CI runs of 8509f11 and 28c8571 before the junction rule, the four-times ring, the faster tdc clocking, the real loads of the dco and sampler benches and the control lines' noise term. The logic and flow figures did not change. The run of 06a1613 has the circuits of the earlier CI run of d2b2d49, which gave the dco's control drivers the kit's extracted INVx4 in place of the schematic netlist that the design uses (design failures, DCO). The sampler, buffer and power figures of the two runs are equal, the dco figures moved by at most 0.04 codes, and the model and loop figures moved within their margins. tdc_spacing comes from a reworked tdc bench on a branch, outside CI (TDC design note, What is not met). Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note and was not run again on the present circuits.
 
 The DCO's figure of merit at 1 MHz is -166.0, -165.1 and -165.6 dB at tt, ss and ff with the control lines' term (6.1, 5.7 and 8.6 kT/P), beside -165.2, -163.9 and -166.3 dB for the commonly cited ring line of 7.33 kT/P, with L(1 MHz) of -92.6, -89.4 and -94.5 dBc/Hz at 0.59, 0.35 and 1.00 mW (model bench, same CI run, model estimate). The Loop model note says why the estimate may sit beyond that line.
 

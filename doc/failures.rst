@@ -54,6 +54,9 @@ TDC
 - **A largest step of a thirtieth of a period (9.3 ps)** stopped the tt start-up of the edge search after 1.5 CPU seconds, so it stays at a sixtieth.
 - **With junctions the TDC decided 35 ps after REF_B at ss.** Every edge of the model bench's search sat 0.07 to 0.13 UI early (edge 12 at -0.126 UI), past the model's check of 1/8 UI, and the loop bench stopped at ss. The clock buffers took 17 ps of it and the StrongARM's integration the rest. The sampler bench still subtracted the 23.1 ps measured before the junctions, so it printed a switch margin of 0.027 UI at ss where the true delay gave about -0.004 UI over the seeds. The threshold group's first stage grew from 6 to 32 fins, the crossing group's from 3 to 7, and the sampler tails from 4 to 8 fins, which brings the aperture to 15.7, 25.6 and 10.1 ps at tt, ss and ff (edge searches outside CI on commit 0e726fe, schematic). The sampler bench's table of delays now holds these figures.
 - **First-round REF edges landed up to 15 ps off**, because the REF_B delay and the ring's kick at each REF edge were guessed. The timing run now ends with ten REF edges that measure both, and the aperture, which moved by 9 to 16 ps with the group clock buffers.
+- **Isolating inverters turned the VM servo into a charge pump.** The isolated nodes swing rail to rail in a few ps, so each OTA pushes or pulls its whole tail current and VM settles where the charges balance, not where the node is high half the time. With a balanced 10-fin inverter and 24-fin mirrors the node was high for 0.443 of the period at VM, and the ring edges split by 23 ps between rising and falling (fourth design, edge search at tt outside the benches). A skewed inverter and a mirror output smaller than its diode set the servo's duty instead, but one ratio could not centre tt, ss and ff together (TDC design note, What is not met).
+- **The isolating inverters took the spur fault's mechanism away.** The planted fault of the sampler input pairs pulls the ring through the samplers' load step, which the inverters keep off the ring, so with them it moved spur only to -45.2 dBc at tt. The fourth design was not taken, and the fault stays as it is with the product's tdc.
+- **A whole seed search on the nominal start left 0.5 to 1 ps brackets at ff.** With one deck of 20 REF edges a round, the last slots landed 0.5 to 0.9 ps off target, and decks that took their slot records from another deck missed by up to 1 ps. The reworked bench splits a round into decks of at most ten REF edges, each placed from its own history, and allows ten rounds.
 
 DCO
 ---

@@ -414,7 +414,7 @@ What is not met
   at tt, ss and ff, with no margin at ss and ff. The skew between the groups follows the
   corners only roughly (5.6, 7.2 and 4.6 ps), and the ring's rising and falling edges split by
   about 1.5 ps at ff.
-- The mismatch row. Three designs have been tried. The first-cut samplers read 12.0 ps with no
+- The mismatch row. Four designs have been tried. The first-cut samplers read 12.0 ps with no
   mismatch. The samplers with the servo-set mid-rail reference read 6.2 ps worst over four
   seeds at tt, before the dummies and clock buffers. The present 2-fin samplers were run with
   seeds 1 to 10 at tt (``benches/tdc.py --corner tt --seeds 10``, schematic, run outside CI), and
@@ -430,9 +430,35 @@ What is not met
   dummy size balanced all three corners within the 0.07 % of the 2-fin samplers. With 8-fin
   pairs the dco reaches 4.824 GHz at band 0, fine code 16, ss (5.782 GHz with the 2-fin pairs),
   so larger pairs would also need a stronger ring.
+- The fourth design (commit 3f0fae0 on a branch, not in the product) put one isolating inverter
+  (28 pmos and 8 nmos fins) on each ring node ahead of the samplers, threshold samplers with
+  32-fin input pairs, 8-fin latches and no bypass pair, and a servo whose mirror output (18
+  fins) is smaller than its diode (48 fins), so that VM sits where the isolated nodes are high
+  the right share of the period. Under mismatch its edges moved 0.7 to 1.1 ps r.m.s., against
+  3.2 to 6.2 ps for the present samplers, and seeds 1 to 4 at tt read 2.92 to 4.00 ps (whole
+  searches with 0.75 to 0.78 ps brackets, dco without mismatch). With no mismatch, however,
+  the ten ring phases sat 3.42, 3.45 and 6.33 ps apart at tt, ss and ff (model bench outside
+  CI), because the isolated nodes cross VM in a few ps and the servo sets VM by the balance
+  of its charge, not by the node's duty. One mirror ratio that split the rising and falling
+  edges by 0 ps at tt left 5.7 ps at ss and -4.0 ps at ff. Spur and jitter stayed met at
+  every corner (-50.7, -47.6 and -52.8 dBc, 3.20, 3.39 and 3.63 ps) and the tdc drew 149 uW at
+  tt. The planted fault of the input pairs no longer reached row spur (-45.2 dBc at tt with a
+  128-fin input), because the inverters keep the samplers' load step off the ring, and none of
+  the wrong sizings tried reached -35 dBc. The design was not taken: its nominal spacing is
+  worse than the product's at every corner, and the fault that guards spur needs another
+  mechanism with it.
 - The seed search. A seed starts from the nominal edges with a narrow bracket and few rounds,
   which does not follow an edge that moved further. The earlier seed runs had brackets 5 to 7
-  ps wide, and seed 5 put two edges at the same phase.
+  ps wide, and seed 5 put two edges at the same phase. A reworked bench (commit ff03045 on a
+  branch, not yet in the product) runs a timing run for each seed, starts every edge from
+  +/-0.04 UI, bisects for up to ten rounds in decks of at most ten REF edges, carries phase
+  from P0 alone, puts mismatch on the dco as well, loads P0 with the analog top's own
+  buffers and counter, and fails a seed with any bracket over 0.5 ps. On the present tdc it
+  read 7.49 ps at tt and 8.18 ps at ss, worst of seeds 1 to 10 (seed 9), with every bracket
+  at 0.50 ps or less, and 9.57 and 8.84 ps over all 20 phases. At ff three seeds stayed
+  wider than 0.5 ps with eight rounds (commit 5a24006), and one of them closed with ten. Ten
+  seeds cost 36 CPU minutes a corner at tt and ss and 49 at ff, so the bench is not yet in
+  CI, where the flow bench already sets the length.
 - The bench cost. A nominal call costs 6.6 to 10 CPU minutes in the signoff run with step
   breakpoints (4.7 to 15 with the tight tolerance, table above) against about 1 for a bench of
   4 CPU minutes a corner. Every REF edge teaches one bit about one edge, and some 80 to 110 REF

@@ -31,7 +31,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | switch margin less the tdc's delay, nominal / worst seed (UI) | at least 0 | 0.149 / 0.141 | 0.025 / 0.014 | 0.153 / 0.150 | sampler bench, schematic |
 | CKV lag over the seeds, 4.8 GHz largest / 3.2 GHz least (UI) | 0.03 to 0.12 | 0.085 / 0.058 | 0.105 / 0.072 | 0.070 / 0.047 | sampler bench, schematic |
 | duty_cycle over ten mismatch seeds, least / largest (%) | 45 to 55 | 48.9 / 51.8 | 48.2 / 52.0 | 49.4 / 51.6 | buffer bench, schematic |
-| tdc_spacing (ps) | at most 3 | not met: 2.36 and 3.78 over seeds 1 and 2 with 8-fin trial samplers; the present samplers' seeds unresolved | not run | not run | tdc bench, schematic |
+| tdc_spacing (ps) | at most 3 | not met: 7.49 (worst of ten seeds) | not met: 8.18 (worst of ten seeds) | not measured: three of ten seeds left brackets over 0.5 ps | reworked tdc bench on a branch (commits ff03045 and 5a24006), outside CI, schematic |
 | ten ring phases / all 20 phases, no mismatch (ps, about 1 ps numerical uncertainty) | | 1.52 / 2.94 | 1.09 / 2.25 | 2.23 / 4.55 | model bench's edge search, schematic |
 | lock_time (us) | at most 3 | 1.12 | 1.12 | 1.12 | model bench, model |
 | bandwidth (MHz, worst of three calibrations and two walks across Nr) | 2 to 5 | 3.42 | 3.38 | 3.70 | model bench, model |
@@ -50,7 +50,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | hold_slack (ns, same corners) | at least 0 | 0.015 | | | flow bench, routed logic with extracted parasitics |
 | route_violations | 0 | 0 | | | flow bench, the flow's detailed router |
 
-All figures but tdc_spacing (tdc bench, outside CI) come from the clean-clone CI signoff run of commit 06a1613 (SIGNOFF OPEN, every spec item met but tdc_spacing, which is on signoff/pending). Its circuits are those of the earlier run of d2b2d49, the first with junction areas on every FinFET, the DCO's ring, banks and drivers four times larger, the tdc's faster clock buffers and sampler tails, the real next stages on the dco and sampler benches, and the control lines' noise in the jitter estimate. That earlier run gave the dco's 71 control drivers the kit's extracted INVx4, where the design uses the kit's schematic netlist, because the sign-off configuration named no netlist for the cell (design failures, DCO). The figures of the sampler, buffer, power, logic and flow benches came out the same in both runs, and those of the dco bench moved by at most 0.04 codes. The model and loop figures moved within their margins, and the most was the spur at ff (-51.8 to -58.3 dBc) and model_agreement at ss (6.3 to 8.1 %). The logic and flow figures equal those of the CI run of 8509f11, whose logic is the same. The ten ring phases and all 20 phases come from one edge search a corner without mismatch, whose runs differ by up to about 1 ps. The run of 06a1613 passed (exit 0, 530 tests, SIGNOFF OPEN with 39 of 40 spec items and faults 4 of 4) in 47.5 minutes on 8 cores (spec 41.2, faults 5.4), inside the 60 minutes that CI is held to. The flow bench sets the spec check's length (126 CPU minutes, 41 minutes of wall time at normal priority). The other benches took, in CPU minutes a corner: model 7.0 to 7.1, loop 8.3 to 9.4, sampler 13.4 to 14.5, dco 3.0 to 3.2, buffer 0.5, and power 35 and logic 1.7 once. The run of d2b2d49 took 68.0 minutes, with the model bench at 20 to 22 CPU minutes a corner and the loop bench at 18 to 21.
+All figures but tdc_spacing (a reworked tdc bench outside CI, whose every edge is bracketed to 0.5 ps, TDC design note, What is not met) come from the clean-clone CI signoff run of commit 06a1613 (SIGNOFF OPEN, every spec item met but tdc_spacing, which is on signoff/pending). Its circuits are those of the earlier run of d2b2d49, the first with junction areas on every FinFET, the DCO's ring, banks and drivers four times larger, the tdc's faster clock buffers and sampler tails, the real next stages on the dco and sampler benches, and the control lines' noise in the jitter estimate. That earlier run gave the dco's 71 control drivers the kit's extracted INVx4, where the design uses the kit's schematic netlist, because the sign-off configuration named no netlist for the cell (design failures, DCO). The figures of the sampler, buffer, power, logic and flow benches came out the same in both runs, and those of the dco bench moved by at most 0.04 codes. The model and loop figures moved within their margins, and the most was the spur at ff (-51.8 to -58.3 dBc) and model_agreement at ss (6.3 to 8.1 %). The logic and flow figures equal those of the CI run of 8509f11, whose logic is the same. The ten ring phases and all 20 phases come from one edge search a corner without mismatch, whose runs differ by up to about 1 ps. The run of 06a1613 passed (exit 0, 530 tests, SIGNOFF OPEN with 39 of 40 spec items and faults 4 of 4) in 47.5 minutes on 8 cores (spec 41.2, faults 5.4), inside the 60 minutes that CI is held to. The flow bench sets the spec check's length (126 CPU minutes, 41 minutes of wall time at normal priority). The other benches took, in CPU minutes a corner: model 7.0 to 7.1, loop 8.3 to 9.4, sampler 13.4 to 14.5, dco 3.0 to 3.2, buffer 0.5, and power 35 and logic 1.7 once. The run of d2b2d49 took 68.0 minutes, with the model bench at 20 to 22 CPU minutes a corner and the loop bench at 18 to 21.
 
 Power is 5.55 mW at tt, 0.83 mW of it in the analog blocks (the dco 0.59 mW) and 4.72 mW in the logic (its leakage 0.52 mW), against 30 mW and the stretch row's 20 mW ([power note](doc/power.rst), CI runs of d2b2d49 and 06a1613, which agree). The logic's share is three times the plan's 1.5 mW. The logic has 44,584 cells after the stock flow, and the routed block holds setup and hold at both of the flow's corners with no routing violation ([flow note](doc/flow.rst)).
 
