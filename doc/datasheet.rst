@@ -223,8 +223,8 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench, model
    * - bandwidth (MHz), worst of three calibrations and two walks across Nr
      - 2 to 5
-     - 3.42 (3.44)
-     - 3.38 (3.40)
+     - 3.43 (3.44)
+     - 3.39 (3.40)
      - 3.70 (3.66)
      - model bench, model
    * - peaking (dB), same cases
@@ -241,31 +241,31 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench, model
    * - jitter (ps, estimate)
      - at most 5
-     - 3.24 (3.66)
-     - 3.44 (4.50)
-     - 3.34 (3.42)
+     - 3.21 (3.66)
+     - 3.43 (4.50)
+     - 3.27 (3.42)
      - model bench, model
    * - spur (dBc)
      - at most -35
-     - -53.4 (-54.0)
-     - -53.9 (-49.6)
-     - -58.3 (-48.5)
+     - -51.0 (-54.0)
+     - -49.1 (-49.6)
+     - -57.4 (-48.5)
      - model bench, model
    * - lock_transistors_tt, lock_transistors (UI)
      - at most 0.05
      - 0.0103 (0.0104)
-     - 0.0135 (0.0135)
-     - 0.0135 (0.0135)
+     - 0.0103 (0.0135)
+     - 0.0197 (0.0135)
      - loop bench, settling run with behavioural DCO, counter, samplers and tdc fitted at the corner
    * - model_agreement (%)
      - at most 20
-     - 12.6 (6.3)
+     - 13.1 (6.3)
      - 8.1 (7.2)
-     - 5.9 (4.8)
+     - 4.8 (4.8)
      - loop bench, settling run against the model
    * - ten transistor cycles: slips, correction against the model's (UI)
      - 0 slips, right sign
-     - 0, 0.250 / 0.200 (0, 0.250 / 0.250)
+     - 0, 0.250 / 0.250 (0, 0.250 / 0.250)
      - 0, 0.250 / 0.250 (0, 0.200 / 0.200)
      - 0, 0.300 / 0.200 (0, 0.300 / 0.200)
      - loop bench, schematic
@@ -300,9 +300,9 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
      - flow bench, the flow's detailed router
 
-Each cell gives the figure of the clean-clone CI signoff run of commit 06a1613 and, in parentheses, that of the CI runs of 8509f11 and 28c8571 before the junction rule, the four-times ring, the faster tdc clocking, the real loads of the dco and sampler benches and the control lines' noise term. The logic and flow figures did not change. The run of 06a1613 has the circuits of the earlier CI run of d2b2d49, which gave the dco's control drivers the kit's extracted INVx4 in place of the schematic netlist that the design uses (design failures, DCO). The sampler, buffer and power figures of the two runs are equal, the dco figures moved by at most 0.04 codes, and the model and loop figures moved within their margins. tdc_spacing comes from a reworked tdc bench on a branch, outside CI (TDC design note, What is not met). Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note and was not run again on the present circuits.
+Each cell gives the figure of the clean-clone CI signoff run of commit 5d5368e and, in parentheses, that of the CI runs of 8509f11 and 28c8571 before the junction rule, the four-times ring, the faster tdc clocking, the real loads of the dco and sampler benches and the control lines' noise term. The logic and flow figures did not change. The run of 5d5368e has the circuits of the earlier CI run of d2b2d49, which gave the dco's control drivers the kit's extracted INVx4 in place of the schematic netlist that the design uses (design failures, DCO), and its model and loop benches run every dco frequency on the analog top rather than on a stand-in deck. The sampler, buffer and power figures of the two runs are equal, the dco figures moved by at most 0.04 codes, and the model and loop figures moved within their margins (README, the runs of 06a1613 and 5d5368e). tdc_spacing comes from a reworked tdc bench on a branch, outside CI (TDC design note, What is not met). Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note and was not run again on the present circuits.
 
-The DCO's figure of merit at 1 MHz is -166.0, -165.1 and -165.6 dB at tt, ss and ff with the control lines' term (6.1, 5.7 and 8.6 kT/P), beside -165.2, -163.9 and -166.3 dB for the commonly cited ring line of 7.33 kT/P, with L(1 MHz) of -92.6, -89.4 and -94.5 dBc/Hz at 0.59, 0.35 and 1.00 mW (model bench, same CI run, model estimate). The Loop model note says why the estimate may sit beyond that line.
+The DCO's figure of merit at 1 MHz is -166.0, -165.1 and -165.8 dB at tt, ss and ff with the control lines' term (6.1, 5.6 and 8.3 kT/P), beside -165.2, -163.9 and -166.3 dB for the commonly cited ring line of 7.33 kT/P, with L(1 MHz) of -92.6, -89.5 and -94.6 dBc/Hz at 0.59, 0.35 and 1.00 mW (model bench, same CI run, model estimate). The Loop model note says why the estimate may sit beyond that line.
 
 Margins
 -------
@@ -327,7 +327,7 @@ worst figures as the table gives them. The table was not written again for it.
 Power by block
 --------------
 
-Power bench at tt, 3.6 GHz in lock, in the clean-clone CI runs of commits d2b2d49 and 06a1613 (equal), with the
+Power bench at tt, 3.6 GHz in lock, in the clean-clone CI runs of commits d2b2d49, 06a1613 and 5d5368e (equal), with the
 figure of the CI run of 8509f11 (first ring, no junctions) beside it. The analog blocks are the
 schematic with each block on a supply of its own, the logic is the stock flow's design after
 global routing with the activity of a gate-level lock run (power note).

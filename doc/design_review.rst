@@ -112,7 +112,7 @@ R3-1 to R3-5 came from reading the netlists, benches, waveforms and notes of the
      - A ring at 0.15 mW might put L(1 MHz) near -81 dBc/Hz and take the jitter margin.
      - serious
      - Measure L(f) by the ISF and .noise first, and resize the ring if the DCO term costs the jitter row its margin.
-     - Model bench, row jitter and the phase-noise plot. With the whole estimate (control lines and every device on a ring node) the first ring gave L(1 MHz) of -86.7, -83.8 and -88.5 dBc/Hz and 3.85, 4.52 and 3.68 ps at tt, ss and ff (model bench on commit 1cf8f98, outside CI), so the ring, its banks and its drivers were made four times larger. L(1 MHz) is now -92.6, -89.4 and -94.5 dBc/Hz and jitter 3.24, 3.44 and 3.34 ps (clean-clone CI run of 06a1613, model estimate).
+     - Model bench, row jitter and the phase-noise plot. With the whole estimate (control lines and every device on a ring node) the first ring gave L(1 MHz) of -86.7, -83.8 and -88.5 dBc/Hz and 3.85, 4.52 and 3.68 ps at tt, ss and ff (model bench on commit 1cf8f98, outside CI), so the ring, its banks and its drivers were made four times larger. L(1 MHz) is now -92.6, -89.5 and -94.6 dBc/Hz and jitter 3.21, 3.43 and 3.27 ps (clean-clone CI run of 5d5368e, model estimate).
    * - R3-6
      - A plain band search ends on one fixed side of Nr, so the preset can fall at fine code 56 and calibration fails for an ordinary Nr.
      - serious

@@ -343,7 +343,7 @@ The multiples without the lines are worked back from the rounded FOMs. Findings:
 
 The CPU minutes of the new parts were 0.79, 0.88 and 0.83 for the frozen top (40 points of about 1 s each), which replaces the deck of the stage alone, and 1.54, 1.50 and 1.36 for the lines (the tuned run, about 1.2 CPU minutes, and 142 line points), at tt, ss and ff. That adds at most about 2.4 CPU minutes to a corner, whose total was 8.23, 7.64 and 8.18 CPU minutes in these runs.
 
-The ring, both banks and the 71 drivers were then made four times larger (DCO design note, Sizes). The table gives the model bench in the clean-clone CI run of commit 06a1613, schematic netlists, model estimate. The earlier CI run of d2b2d49 gave the same circuits the kit's extracted INVx4 as control drivers (design failures, DCO), and its figures differ from these by at most 0.1 dB in L(1 MHz) and FOM, 0.24 in the kT/P multiple and 0.06 ps in jitter.
+The ring, both banks and the 71 drivers were then made four times larger (DCO design note, Sizes). The table gives the model bench in the clean-clone CI run of commit 5d5368e, schematic netlists, model estimate, with its band law on the analog top. The earlier CI runs of d2b2d49 (the kit's extracted INVx4 as control drivers, design failures, DCO) and 06a1613 (the band law on the stand-in deck) ran the same circuits, and their figures differ from these by at most 0.3 dB in L(1 MHz) and FOM, 0.6 in the kT/P multiple and 0.07 ps in jitter, mostly at ff, where the preset moved from fine code 31 to 29.
 
 .. list-table::
    :header-rows: 1
@@ -353,39 +353,39 @@ The ring, both banks and the 71 drivers were then made four times larger (DCO de
      - ss
      - ff
    * - Band and fine code of the ring runs
-     - 59, 30
-     - 37, 28
-     - 74, 31
+     - 59, 28
+     - 37, 27
+     - 74, 29
    * - dco supply power P (mW)
      - 0.591
-     - 0.355
+     - 0.354
      - 1.002
    * - L(1 MHz): ISF, lines, both (dBc/Hz)
-     - -93.1, -101.9, -92.6
-     - -89.9, -99.1, -89.4
-     - -95.7, -100.4, -94.5
+     - -93.1, -101.8, -92.6
+     - -90.0, -99.0, -89.5
+     - -96.0, -100.3, -94.6
    * - dco_fom_db, dco_fom_isf_db (dB)
      - -166.0, -166.5
-     - -165.1, -165.6
-     - -165.6, -166.9
+     - -165.1, -165.7
+     - -165.8, -167.1
    * - dco_fom_line_db, 7.33 kT/P (dB)
      - -165.2
      - -163.9
      - -166.3
    * - dco_fom_kt_multiple
-     - 6.12
-     - 5.65
-     - 8.60
+     - 6.13
+     - 5.56
+     - 8.25
    * - jitter_ps
-     - 3.236
-     - 3.438
-     - 3.339
+     - 3.208
+     - 3.432
+     - 3.272
    * - jitter_tdc_ps, jitter_dco_isf_ps, jitter_dco_lines_ps
-     - 2.998, 1.137, 0.416
-     - 2.955, 1.653, 0.577
-     - 3.202, 0.807, 0.482
+     - 2.965, 1.142, 0.421
+     - 2.956, 1.637, 0.586
+     - 3.137, 0.786, 0.487
 
-The ring's own term fell by 5.8 to 6.1 dB at 1 MHz, as the common factor intends, and the FOM stayed where it was, so the estimate still sits 0.8 and 1.2 dB beyond the 7.33 kT/P line at tt and ss and 0.8 dB above it at ff, for the reasons given above. L(1 MHz) now meets the dco's -90 dBc/Hz budget at tt and ff and misses it by 0.6 dB at ss. The jitter estimate meets the 4 ps stretch row at every corner. The INVx4 drivers keep the lines' term 8 to 9 dB under the ring's at tt and ss and 4 dB under it at ff. The bench took 7.0 to 7.1 CPU minutes a corner in the run of 06a1613 and 20 to 22 in that of d2b2d49, whose extracted drivers drew each finger with its own parasitic network.
+The ring's own term fell by 5.8 to 6.1 dB at 1 MHz, as the common factor intends, and the FOM stayed where it was, so the estimate still sits 0.8 and 1.2 dB beyond the 7.33 kT/P line at tt and ss and 0.5 dB above it at ff, for the reasons given above. L(1 MHz) now meets the dco's -90 dBc/Hz budget at tt and ff and misses it by 0.5 dB at ss. The jitter estimate meets the 4 ps stretch row at every corner. The INVx4 drivers keep the lines' term 8 to 9 dB under the ring's at tt and ss and 4 dB under it at ff. The bench took 9.6 to 10.2 CPU minutes a corner in the run of 5d5368e, 7.0 to 7.1 in that of 06a1613 (band law on the stand-in deck) and 20 to 22 in that of d2b2d49, whose extracted drivers drew each finger with its own parasitic network.
 
 Lock hold margin
 ----------------

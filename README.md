@@ -34,15 +34,15 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | tdc_spacing (ps) | at most 3 | not met: 7.49 (worst of ten seeds) | not met: 8.18 (worst of ten seeds) | not measured: three of ten seeds left brackets over 0.5 ps | reworked tdc bench on a branch (commits ff03045 and 5a24006), outside CI, schematic |
 | ten ring phases / all 20 phases, no mismatch (ps, about 1 ps numerical uncertainty) | | 1.52 / 2.94 | 1.09 / 2.25 | 2.23 / 4.55 | model bench's edge search, schematic |
 | lock_time (us) | at most 3 | 1.12 | 1.12 | 1.12 | model bench, model |
-| bandwidth (MHz, worst of three calibrations and two walks across Nr) | 2 to 5 | 3.42 | 3.38 | 3.70 | model bench, model |
+| bandwidth (MHz, worst of three calibrations and two walks across Nr) | 2 to 5 | 3.43 | 3.39 | 3.70 | model bench, model |
 | peaking (dB, same cases) | at most 2 | 1.34 | 1.35 | 1.34 | model bench, model |
 | lock_hold (events that take EN down in 131 hold cases: drift, steps, 108 supply ramps, Nr writes and walks) | 0 | 0 | 0 | 0 | model bench, model |
-| largest abs(phi_e) of the hold cases (UI, against the 8 UI slip threshold) | | 3.30 | 3.40 | 3.45 | model bench, model |
-| jitter (ps, estimate) | at most 5 (stretch 4) | 3.24 | 3.44 | 3.34 | model bench, model |
-| spur (dBc) | at most -35 | -53.4 | -53.9 | -58.3 | model bench, model |
-| lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0103 | 0.0135 | 0.0135 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner) |
-| model_agreement (%) | at most 20 | 12.6 | 8.1 | 5.9 | loop bench, settling run against the model |
-| ten transistor cycles: slips, sign (correction, model's) | 0, right | 0, right (0.250 UI, 0.200) | 0, right (0.250 UI, 0.250) | 0, right (0.300 UI, 0.200) | loop bench, schematic |
+| largest abs(phi_e) of the hold cases (UI, against the 8 UI slip threshold) | | 3.30 | 3.75 | 2.85 | model bench, model |
+| jitter (ps, estimate) | at most 5 (stretch 4) | 3.21 | 3.43 | 3.27 | model bench, model |
+| spur (dBc) | at most -35 | -51.0 | -49.1 | -57.4 | model bench, model |
+| lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0103 | 0.0103 | 0.0197 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner) |
+| model_agreement (%) | at most 20 | 13.1 | 8.1 | 4.8 | loop bench, settling run against the model |
+| ten transistor cycles: slips, sign (correction, model's) | 0, right | 0, right (0.250 UI, 0.250) | 0, right (0.250 UI, 0.250) | 0, right (0.300 UI, 0.200) | loop bench, schematic |
 | power (mW at 3.6 GHz) | at most 30 (stretch 20) | 5.55 | | | power bench, analog blocks on the schematic in lock, logic from its stock flow after global routing with a gate-level lock run's activity |
 | logic_bench (failures, 346 cases) | 0 | 0 | | | logic bench, RTL against the model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus |
@@ -50,11 +50,11 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | hold_slack (ns, same corners) | at least 0 | 0.015 | | | flow bench, routed logic with extracted parasitics |
 | route_violations | 0 | 0 | | | flow bench, the flow's detailed router |
 
-All figures but tdc_spacing (a reworked tdc bench outside CI, whose every edge is bracketed to 0.5 ps, TDC design note, What is not met) come from the clean-clone CI signoff run of commit 06a1613 (SIGNOFF OPEN, every spec item met but tdc_spacing, which is on signoff/pending). Its circuits are those of the earlier run of d2b2d49, the first with junction areas on every FinFET, the DCO's ring, banks and drivers four times larger, the tdc's faster clock buffers and sampler tails, the real next stages on the dco and sampler benches, and the control lines' noise in the jitter estimate. That earlier run gave the dco's 71 control drivers the kit's extracted INVx4, where the design uses the kit's schematic netlist, because the sign-off configuration named no netlist for the cell (design failures, DCO). The figures of the sampler, buffer, power, logic and flow benches came out the same in both runs, and those of the dco bench moved by at most 0.04 codes. The model and loop figures moved within their margins, and the most was the spur at ff (-51.8 to -58.3 dBc) and model_agreement at ss (6.3 to 8.1 %). The logic and flow figures equal those of the CI run of 8509f11, whose logic is the same. The ten ring phases and all 20 phases come from one edge search a corner without mismatch, whose runs differ by up to about 1 ps. The run of 06a1613 passed (exit 0, 530 tests, SIGNOFF OPEN with 39 of 40 spec items and faults 4 of 4) in 47.5 minutes on 8 cores (spec 41.2, faults 5.4), inside the 60 minutes that CI is held to. The flow bench sets the spec check's length (126 CPU minutes, 41 minutes of wall time at normal priority). The other benches took, in CPU minutes a corner: model 7.0 to 7.1, loop 8.3 to 9.4, sampler 13.4 to 14.5, dco 3.0 to 3.2, buffer 0.5, and power 35 and logic 1.7 once. The run of d2b2d49 took 68.0 minutes, with the model bench at 20 to 22 CPU minutes a corner and the loop bench at 18 to 21.
+All figures but tdc_spacing (a reworked tdc bench outside CI, whose every edge is bracketed to 0.5 ps, TDC design note, What is not met) come from the clean-clone CI signoff run of commit 5d5368e (SIGNOFF OPEN, every spec item met but tdc_spacing, which is on signoff/pending). Its circuits are those of the CI run of d2b2d49, the first with junction areas on every FinFET, the DCO's ring, banks and drivers four times larger, the tdc's faster clock buffers and sampler tails, the real next stages on the dco and sampler benches, and the control lines' noise in the jitter estimate. Since then the sign-off configuration gives the dco's 71 control drivers the kit's schematic INVx4, as the design intends, where d2b2d49 ran the kit's extracted cell (design failures, DCO), and the model and loop benches run every dco frequency on the analog top instead of a stand-in deck (commit e6db244). The CI run of 06a1613 had the first change and not the second. Its figures equal those of 5d5368e for the dco, sampler, buffer, power, logic and flow benches and for the tdc edges, and its model and loop figures were jitter 3.24, 3.44 and 3.34 ps, spur -53.4, -53.9 and -58.3 dBc, lock_transistors 0.0103, 0.0135 and 0.0135 UI and model_agreement 12.6, 8.1 and 5.9 % at tt, ss and ff. The logic and flow figures equal those of the CI run of 8509f11, whose logic is the same. The ten ring phases and all 20 phases come from one edge search a corner without mismatch, whose runs differ by up to about 1 ps. The run of 5d5368e passed (exit 0, 529 tests, SIGNOFF OPEN with 39 of 40 spec items and faults 4 of 4, the tdc fault's spur at -33.9, -32.7 and -34.6 dBc) in 45.0 minutes on 8 cores (spec 38.1, faults 6.1), and that of 06a1613 in 47.5 minutes, inside the 60 minutes that CI is held to. The flow bench sets the spec check's length (124 CPU minutes, about 38 minutes of wall time at normal priority). The other benches took, in CPU minutes a corner: model 9.6 to 10.2, loop 9.5 to 10.5, sampler 14.2 to 15.5, dco 3.2 to 3.4, buffer 0.4, and power 38 and logic 1.8 once. The run of d2b2d49 took 68.0 minutes, with the model bench at 20 to 22 CPU minutes a corner and the loop bench at 18 to 21, because of the extracted drivers.
 
-Power is 5.55 mW at tt, 0.83 mW of it in the analog blocks (the dco 0.59 mW) and 4.72 mW in the logic (its leakage 0.52 mW), against 30 mW and the stretch row's 20 mW ([power note](doc/power.rst), CI runs of d2b2d49 and 06a1613, which agree). The logic's share is three times the plan's 1.5 mW. The logic has 44,584 cells after the stock flow, and the routed block holds setup and hold at both of the flow's corners with no routing violation ([flow note](doc/flow.rst)).
+Power is 5.55 mW at tt, 0.83 mW of it in the analog blocks (the dco 0.59 mW) and 4.72 mW in the logic (its leakage 0.52 mW), against 30 mW and the stretch row's 20 mW ([power note](doc/power.rst), CI runs of d2b2d49, 06a1613 and 5d5368e, which agree). The logic's share is three times the plan's 1.5 mW. The logic has 44,584 cells after the stock flow, and the routed block holds setup and hold at both of the flow's corners with no routing violation ([flow note](doc/flow.rst)).
 
-The DCO's ring, banks and control drivers are four times their first size, so the ring's noise fell by about 6 dB and the jitter estimate meets the stretch row at every corner. The estimate holds every device on a ring node and the control lines' driver noise through the banks' measured tuning gain. Its figure of merit is -166.0, -165.1 and -165.6 dB at tt, ss and ff (6.1, 5.7 and 8.6 kT/P) beside the commonly cited inverter-ring line of 7.33 kT/P (-165.2, -163.9 and -166.3 dB), which rests on long-channel assumptions, so we read it as a warning line ([model note](doc/model.rst), Noise paths and figure of merit, CI run of 06a1613, model estimate from schematic block runs). Every FinFET carries source and drain junctions from one rule on the kit's fin and gate pitch (spice/junctions.spice).
+The DCO's ring, banks and control drivers are four times their first size, so the ring's noise fell by about 6 dB and the jitter estimate meets the stretch row at every corner. The estimate holds every device on a ring node and the control lines' driver noise through the banks' measured tuning gain. Its figure of merit is -166.0, -165.1 and -165.8 dB at tt, ss and ff (6.1, 5.6 and 8.3 kT/P) beside the commonly cited inverter-ring line of 7.33 kT/P (-165.2, -163.9 and -166.3 dB), which rests on long-channel assumptions, so we read it as a warning line ([model note](doc/model.rst), Noise paths and figure of merit, CI run of 5d5368e, model estimate from schematic block runs). Every FinFET carries source and drain junctions from one rule on the kit's fin and gate pitch (spice/junctions.spice).
 
 The loop logic holds lock through register writes in every state of its sequence, Nr written on consecutive edges, hops and walks across Nr, carry steps in the binary coarse bank and 35 mV supply ramps of 100 ns to 1 us at every corner ([logic note](doc/logic.rst), Tracking and Logic bench). Supply ramps too slow for the frequency aid are followed by an eightfold integral gain above 1.5 UI of phase error, which brings their worst peak from about 12 UI to 3.5 UI in the model.
 
@@ -90,9 +90,9 @@ The margin table, as the datasheet gives it: the corner with the least margin an
 
 ![Lock from reset at tt, model bench, model (`make model-lock` on commit 0b6e85f outside CI, present circuits, lock at 1.116 us as in the CI run of 06a1613)](doc/img/lock_from_reset_tt.png)
 
-![Phase noise by source at tt with the control lines' term, model bench, model estimate (`benches/model.py --corner tt --plot` on commit c3ac61f outside CI, jitter 3.25 ps against 3.24 ps in the CI run of 06a1613, the same drivers in both)](doc/img/phase_noise_tt.png)
+![Phase noise by source at tt with the control lines' term, model bench, model estimate (`benches/model.py --corner tt --plot` on commit c3ac61f outside CI, jitter 3.25 ps against 3.24 ps in the CI run of 06a1613, the same drivers in both, and 3.21 ps in that of 5d5368e, whose band law runs on the analog top)](doc/img/phase_noise_tt.png)
 
-The ten transistor cycles correct exactly as far as the model at ss, one TDC step (0.05 UI) more at tt and two (0.10 UI) more at ff. Before the tdc samplers carried a device that gives the ring the same load in both halves of REF, the REF edge pulled the ring by 7 ps at tt and 10 ps at ss a REF cycle, and the loop corrected 0.05 UI against the model's 0.20 at tt.
+The ten transistor cycles correct exactly as far as the model at tt and ss, and two TDC steps (0.10 UI) more at ff. Before the tdc samplers carried a device that gives the ring the same load in both halves of REF, the REF edge pulled the ring by 7 ps at tt and 10 ps at ss a REF cycle, and the loop corrected 0.05 UI against the model's 0.20 at tt.
 
 The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, present circuits, logic before the start-up and tracking changes of 8509f11, which do not act in its preset-mode cycles and leave the settling run's figures unchanged) locked to 0.0104 UI with the normal and with every wire load doubled (step mismatch against the model 18.5 and 17.2 %, about 140 CPU minutes each). doc/loop.rst has the two-run method, these runs and the CPU cost.
 
