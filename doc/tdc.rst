@@ -323,7 +323,7 @@ Measured figures
 ----------------
 
 The present tdc, with junction areas, the larger first stages of the group clock buffers and
-8-fin sampler tails, on the four-times dco (model bench's edge search in the clean-clone CI run
+8-fin sampler tails, on the four-times dco (model bench's edge search in the clean-clone CI runs
 of commits 06a1613 and 5d5368e, equal, schematic, no mismatch; the CI run of d2b2d49, whose dco drivers were the
 kit's extracted INVx4, read 1.06, 1.09 and 2.49 ps and 2.62, 2.16 and 4.75 ps):
 
