@@ -124,8 +124,8 @@ def find_operating_point(folder, workers=2):
     band at fine code 32 by a coarse sweep and the codes around the band it predicts, then
     give the band's period law. One run of the analog top in the loop's context (REF high
     after a real edge, EN low) at fine code 32 measures the extra period of that context,
-    which adds to every code's period alike. The preset and the gain follow from the in-context law at fine codes 16
-    and 48, as calibration finds them.
+    which adds to every code's period alike. The preset and the gain follow from the
+    in-context law at fine codes 16 and 48, as calibration finds them.
     """
     folder = Path(folder)
     target = NR * F_REF
