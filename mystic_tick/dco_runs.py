@@ -52,7 +52,6 @@ def pin_levels(code, vdd):
 
 PIN_NAMES = [f"fc{bit}" for bit in range(6, -1, -1)] + [f"ff{unit}" for unit in range(FINE_UNITS - 1, -1, -1)]
 PIN_NETS = [f"FC_{bit}" for bit in range(6, -1, -1)] + [f"FF_{unit}" for unit in range(FINE_UNITS - 1, -1, -1)]
-RING_NETS = [f"P_{node}" for node in range(RING - 1, -1, -1)]
 
 
 def corner_header(vdd=None, temp=None):
