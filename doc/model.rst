@@ -192,7 +192,7 @@ The results in this section, up to the noise paths below, predate the junction r
      - 16.88 (1.74, 9.99, 5.15)
      -
 
-The plots below were redrawn on the present circuits, so they do not belong to the table above. The phase-noise plot comes from a tt run of the bench outside CI on commit c3ac61f (``--plot``, 3.25 ps), and the lock plot from ``make model-lock`` on commit 0b6e85f (lock at 1.116 us, 3.25 ps, -59.2 dBc, against 1.116 us, 3.24 ps and -53.4 dBc in the clean-clone CI run of 06a1613, whose edge search differs from a run outside CI within its numerical uncertainty).
+The plots below were redrawn on the present circuits, so they do not belong to the table above. The phase-noise plot comes from a tt run of the bench outside CI on commit c3ac61f (``--plot``, 3.25 ps), and the lock plot from ``make`` on a fresh clone of commit 9cd731b (lock at 1.116 us, 3.21 ps, -49.9 dBc, against 1.116 us, 3.21 ps and -51.0 dBc in the clean-clone CI run of 5d5368e, whose edge search differs from a run outside CI within its numerical uncertainty).
 
 Measured parameters:
 
