@@ -73,11 +73,11 @@ model-lock: build
 	  --lock-plot doc/img/lock_from_reset_tt.png
 
 # TDC UNDER MISMATCH
-# Nominal edges and 20 fixed seeds at every corner, about 80 CPU minutes a corner, so it runs
-# outside CI and its results are recorded in doc/tdc.rst.
+# Nominal edges and all 20 fixed seeds at every corner, three ngspice runs at a time, about 70
+# CPU minutes at tt. CI runs the first ten seeds.
 tdc: build
 	for corner in tt ss ff; do \
-	  $(PYTHON) benches/tdc.py --corner $$corner --folder build/tdc_$$corner || exit 1; \
+	  $(PYTHON) benches/tdc.py --corner $$corner --seeds 20 --folder build/tdc_$$corner || exit 1; \
 	done
 
 # TYPICAL LOCK

@@ -42,12 +42,15 @@ TDC
 - **Wider input pairs pulled the ring.** Input pairs of 8 fins would cut the samplers' offset, but their kickback moved the ring by about 3 ps at every REF edge. The pairs stay at 2 fins, so the mismatch row is not met yet.
 - **Scaled dummies overcorrected the load.** With 8-fin input pairs and 4-fin rvt dummies the ring ran 0.55 to 0.60 % slower with REF_B high at every corner. Dummies of 2 and 3 fins, and a mixed rvt and sram pair, each balanced one corner only. The product keeps the 2-fin pairs.
 - **An 8-fin seed still read 3.78 ps.** The 2-fin latch and load pairs behind the larger inputs keep part of the offset (about 19 mV in seed 2 at tt).
-- **The tdc bench's seed search leaves 12 to 14 ps brackets.** It starts every seed from the nominal edges with a 0.012 UI span and three rounds, which does not follow an edge that moved further. A whole nominal search for each seed closes the brackets to 1 to 2 ps at 12 to 14 CPU minutes a seed, which is outside any CI budget.
+- **The tdc bench's seed search left 12 to 14 ps brackets** and printed its figure from their middles. It started every seed from the nominal edges with a 0.012 UI span and three rounds, while the edges moved by about 1.9 ps sigma. A seed now starts from +-0.04 UI and bisects for up to eight rounds until every edge is bracketed to 0.5 ps, and a seed that does not get there fails the bench.
 - **REF pulled the ring by 10 ps at ss.** The samplers' pmos inputs have a channel while REF_B is low and the nmos inputs while it is high, so the ring ran 0.49 % faster over each high half of REF (model bench at ss: pull_rising_ps 10.1, spur -32.8 dBc). The ring's phase advance ramped from the rising REF edge to the falling one, so this was a load change and not a kick. A 1-fin rvt nmos on each input, drain and source on TAIL, evens the load (model bench at ss, build/dev run: pull_rising_ps 1.39, spur -49.2 dBc).
 - **The crossing samplers decide 4 to 6 ps late.** A lean (VDD on the crossing samplers' bypass gate, NBYN at 25 nm) balances the two crossings against each other but does not remove their common lateness against the ring edges. Two-inverter clock buffers, one for each group of five samplers, now clock the crossing group 5.6 ps after the threshold group at tt (7.2 at ss, 4.6 at ff). A buffer on the crossing group alone could not be made shorter than 11 ps at tt, because of REF_B's own edge, and it overshot: the crossing edges then came 3 ps early, and the ring edges scattered over 5.4 ps.
 - **Sampler memory between REF edges.** Without a precharge of the StrongARM's source nodes, an edge moved by up to 1.8 ps between REF edges one and three DCO periods apart. Two 1-fin pmos now precharge SP and SN.
-- **Edge measurement across a REF kick.** Phase measured across a REF edge put every later edge up to 3 ps off. The phase is now carried from a ring edge at least 10 ps before REF_B, with the period from kick-free intervals.
-- **Mismatch seeds ran on the wrong band.** A seed took the default band instead of the nominal run's, so the dco ran 2 % off. The seed now takes the nominal run's band.
+- **Edge measurement across a REF kick.** Phase measured across a REF edge put every later edge up to 3 ps off. The phase is now carried from an edge of P0 at least 10 ps before REF_B.
+- **The phase taken from the nearest ring node hid the ring's mismatch.** It assumed the five rising edges 0.2 UI apart, so a threshold sampler on P(i) was timed from the node it samples, and a node moved by mismatch moved its own reference with it. The phase is now carried from P0's rising and falling edges only, with the period and P0's high fraction from the quiet ring of the timing run.
+- **The seeds' P0 load was a 2-fin copy** of the buffer inputs, where the product has the ckv_buffer's 3-fin pull-down and the counter behind it. The edge runs now place the analog top's ckv_buffer, counter, counter samplers and out_buffer, which costs about half as much again a run at tt.
+- **Seed brackets at ff stayed up to 1.02 ps wide after eight rounds.** With a seed's round in one deck of 20 REF edges, the REF edges in the deck's last five slots missed their targets by 0.5 to 0.9 ps at ff (about 0.1 ps at tt), so the bisection could not close. A seed's round is now split into decks of at most ten REF edges. Split in two, slot n of each deck was still placed from the other deck's run, whose REF edges sit at other ring phases and kick the ring differently, and missed by up to 1 ps. Each deck now keeps its own REF record.
+- **Mismatch seeds ran on the wrong band.** A seed took the default band instead of the nominal run's, so the dco ran 2 % off. A seed now starts its own band search at the nominal run's band, because mismatch on the ring moves its period too.
 - **Edge search runs stopped at 1.46 ns at ff** on "timestep too small" at P1, in trap and in gear, so every run fell back to a 1 ps step. ngspice's default charge tolerance (10 fC) is far above the charge of fF nodes, so only the largest step limits the step, and it can land in the middle of REF_B's edge while all ten sampler tails discharge. A run that stops was repeated with chgtol 1e-17, which shortens every step of the run and about doubles its cost. It is now repeated with step breakpoints every 5 ps from 10 ps before to 50 ps after each REF_B crossing, which hold the step below 2 ps only there, and the rest of that measurement starts with them. Breakpoints over 20 to 48 ps after the ramp were not enough, because plain ff runs stopped anywhere from 36 to 54 ps after it, until the sampler outputs settled. KLU, rshunt, cshunt, itl4 and xmu did not help, and trtol 1 or chgtol 1e-16 only moved the stop later.
 - **Band 71 at ff stopped about 89 ps into the plain start-up** of the edge search. The breakpoints also cover 40 to 160 ps of every start-up.
 - **The ten timing REF edges sat on one phase at ff.** At 1.105 periods apart, the ff period (0.43 % longer than the guess) put all ten within 0.004 UI of one phase, so the first aperture was 2 ps off and the loop bench's three rounds left five edges with 10 ps brackets. They are now 1.11 periods apart, which leaves no gap wider than 0.013 UI at any corner.

@@ -145,15 +145,20 @@ Measuring the edges
 
 The edges are measured on the real dco (mystic_tick/tdc_edges.py, ``measure_edges``). The dco
 runs at fine code 40 in the band nearest 3.6 GHz, with its codes from DC rails through its kit
-inverters, and its P0 also drives copies of the ckv_buffer and out_buffer input stages. REF_IN
-comes from a PWL source with 25 ps ramps behind 50 ohm into the ref_buffer. REF_B is loaded by
-ten kit inverters in place of the counter sampler's REF-clocked flops and 5 fF for the logic
-clock root, and every T output drives one kit inverter. The tdc has its own supply source, so
-its power is read separately.
+inverters. P0 drives the blocks that the analog top places on it: the ckv_buffer with the
+counter and the counter samplers on CKV, and the out_buffer with EN high and 50 fF on CLK_OUT.
+Their instance lines and wire loads are taken from the analog top, so the run follows the
+product. REF_IN comes from a PWL source with 25 ps ramps behind 50 ohm into the ref_buffer. REF_B
+drives the counter samplers and 5 fF for the logic clock root, and every T output drives one
+kit inverter. The tdc has its own supply source, so its power is read separately.
+
+The real counter path on P0 costs about half as much again as the 2-fin copies of the buffer
+inputs that stood in for it (nominal search at tt, 2.9 against 1.9 CPU minutes), and its runs
+have not collapsed at tt.
 
 A timing run comes first. REF_B is held low for 1.5 ns, by which time the ring and the VM
-servo have settled, and for 4.5 periods more, over which the dco period, VM and the static
-power of the tdc are read. If the period is more than 0.6 % from 3.6 GHz, the band is stepped
+servo have settled, and for 4.5 periods more, over which the dco period, the fraction of the
+period for which P0 is high, VM and the static power of the tdc are read. If the period is more than 0.6 % from 3.6 GHz, the band is stepped
 and the run repeated. Ten REF edges 1.11 guessed periods apart end the run. They give the delay from
 the start of the REF_IN ramp to the REF_B crossing, and the phase by which every REF edge
 advances the ring (the kick, 0.0005 to 0.0034 UI). Before the timing run measured these, the
@@ -192,11 +197,16 @@ end moves out by the bracket's width for all of them at once. An edge outside th
 is therefore still found, at the cost of up to four more rounds, and at most eight rounds are
 run. The widest final bracket is reported with the edges.
 
-The phase at a REF_B edge is carried from the latest rising edge of any ring node at least
-10 ps before it, over at most a fifth of a period, with the period taken from ring edges that no
-REF_B edge falls between. The five rising edges are 0.2 UI apart by symmetry. This matters,
-because every REF_B edge kicks the ring by up to about 1 ps, and a phase taken across a kick puts
-the REF edges after the first up to 3 ps off.
+The phase at a REF_B edge is carried from P0's latest edge at least 10 ps before it, over at
+most about 0.57 UI. A rising edge of P0 is phase 0 and a falling edge is phase d, where d is
+the fraction of the period for which P0 is high, and both d and the period come from the quiet
+ring of the timing run (d is 0.529 at tt). The other ring nodes are not used. An earlier form
+carried the phase from the latest rising edge of any node, as if the five rising edges sat
+0.2 UI apart. Under mismatch on the ring they do not, and a threshold sampler on node P(i)
+then moves with the very edge it was timed from, which hid the ring's own mismatch. No ring
+period of a round is free of kicks, because a REF edge falls in every period, so the period is
+not read from the round itself. Every REF_B edge kicks the ring (0.00048 UI, 0.13 ps, at tt),
+and a carry that spans the falling REF_B edge of the slot before takes up to that error.
 
 The edge position is the middle of the final bracket. Where the samples of an edge disagree (a
 late decision close to the edge), it is placed where the fewest samples are misplaced, and of
@@ -312,12 +322,46 @@ and the settling of every run put the search at 5 CPU minutes at tt and ss where
 default, and at 12 to 15 where they are tight. A cut to 1 to 2 CPU minutes would need fewer REF
 edges per edge than a bisection to 0.78 ps can do with, or a cheaper DCO period.
 
-The signoff bench (benches/tdc.py) runs the nominal case and then 20 fixed seeds, each with a
-delvtrand of 20 mV / sqrt(nfin) on every FinFET of the tdc and every sampler in its own subckt
-copy. A seed starts from the nominal edges and the REF timing of the nominal first round with a
-bracket of +-0.012 UI and at most three rounds, so an edge that stays inside it is known to
-about +-0.4 ps, as in the nominal case. The dco is left without mismatch: with it, the seeds
-moved the dco by 2 % and the nominal REF timing no longer applied.
+Bench under mismatch
+~~~~~~~~~~~~~~~~~~~~
+
+The tdc bench (benches/tdc.py) runs the nominal search and then fixed seeds 1 to 10 in CI, at
+every corner, and seeds 1 to 20 under ``make tdc``. Each seed puts a delvtrand of
+20 mV / sqrt(nfin) on every FinFET under the tdc and under the dco (the ring, the banks and the
+dummy buffer inputs), and every subckt placed inside them gets its own copy. The dco's control
+drivers are kit cells and are left alone, because they only hold their lines at a rail.
+
+A seed takes its own timing run, starting the band search at the nominal band, because the
+ring's mismatch moves its period, VM and P0's high fraction. It keeps the nominal REF_B delay
+and kick, so its timing run stops after the quiet ring. Its search then starts from the
+nominal edges +-0.04 UI (+-11 ps) and bisects for at most ten rounds, until every edge lies
+between two samples at most 0.5 ps apart. Six halvings take the 0.08 UI span to 0.35 ps. The
+later rounds let a guessed end that the samples close on move out once, and close the few edges
+whose REF edges landed off target. They carry few edges, so each costs a few DCO periods. A seed that leaves
+any edge wider than 0.5 ps, or stops, has no figure, and the bench then prints no spacing
+figure and fails. The bench prints each seed's widest bracket and the widest over the seeds
+(seed_bracket_ps, row tdc_seed_bracket), so the figure comes from brackets no wider than that.
+The seeds run three at a time, each round of a seed in decks of at most ten REF edges, one
+after the other. Each deck places its slots from the REF times and phases of the same deck in
+the round before. The nominal search keeps its 0.78 ps resolution, because it only places the
+seeds' first span.
+
+The first CI-style run at ff (``signoff sim signoff/mystic_tick.toml tdc --corner ff``, commit
+ff03045, schematic) put each round of a seed in one deck of 20 REF edges. There a REF edge
+missed its target by about 0.1 ps in the deck's first ten slots but by 0.5 to 0.9 ps in slots
+15 to 19, so every seed used all eight rounds and six of the ten ended with an edge bracketed
+0.51 to 1.02 ps wide. The bench failed, as it must, and printed no figure. At tt the misses
+stayed near 0.1 ps in every slot. A seed's round is now split into decks of at most ten REF
+edges, as the nominal search's are, for about 2.5 DCO periods of settling more a deck. With
+that alone (commit cabf48b, stopped after five seeds) seeds 2 and 4 still ended at 0.93 and
+0.57 ps, because slot n of both decks was placed from whichever deck had run it last. The two
+decks put their REF edges at different ring phases, so the kicks before slot n differ between
+them, and slots 6 to 9 of one deck missed by 0.8 to 1.0 ps in three rounds running. Each deck
+now keeps its own record.
+
+An earlier form started each seed from +-0.012 UI with three rounds and the nominal REF timing,
+without mismatch on the dco. Its edges moved by about 1.9 ps sigma, so its brackets ended 12 to
+14 ps wide and its figures (2.7 to 15.3 ps over seeds 1 to 10 at tt) placed no single edge.
 
 Measured figures
 ----------------
@@ -376,26 +420,56 @@ were mostly tight at tt and ff. The spacing figures of the two differ by up to 0
 0.6 ps at tt, ss and ff, which is within the numerical uncertainty of the search (Time step above), so neither set
 shows ff to be inside 3 ps over all 20 phases.
 
-Under mismatch we have four of the 20 seeds, at tt only. They come from the samples of
-``python3 benches/tdc.py --corner tt --seeds 10``, which stopped at seed 5: two of its edges (7
-and 8) came out at the same phase, and the spacing check refuses a missing code. The figure is
-well over the limit:
+Under mismatch
+~~~~~~~~~~~~~~
 
-=======  ===============  ==============  ===============
-Seed     Ten ring phases  All 20 phases   Widest bracket
-=======  ===============  ==============  ===============
-1        5.98 ps          10.83 ps        5.32 ps
-2        4.82 ps          12.81 ps        6.24 ps
-3        6.22 ps          10.27 ps        6.93 ps
-4        3.23 ps          9.20 ps         5.85 ps
-=======  ===============  ==============  ===============
+The tdc bench with seeds 1 to 10 (``python3 benches/tdc.py --corner C --seeds 10``, commit
+ff03045, schematic, tt with one worker and ss with two, outside signoff) gave the figures
+below. Every edge of every seed was bracketed to 0.5 ps, and every run was plain trap. These
+runs placed each round of a seed in one deck of 20 REF edges, before the two changes above,
+which came from the ff runs. Their brackets met the limit, so their figures stand.
 
-Some edges moved by more than the 3.3 ps half-span a seed starts from, and three rounds did not
-close their brackets, so single edges in these rows are uncertain by up to half the widest
-bracket (up to 3.5 ps). The worst ring spacing is 6.2 ps (seed 3), which even so is far above
-3 ps, but seed 4 cannot be told from the limit at this resolution. An earlier run of the same
-four seeds read 5.91, 4.53, 7.04 and 3.64 ps. With 2-fin input pairs the input offset is about
-20 mV, against ring edge slopes of 12 to 17 mV/ps.
+======  ==========================  ==========================  ===================
+Seed    Ten ring phases (tt / ss)   All 20 phases (tt / ss)     Widest bracket (ps)
+======  ==========================  ==========================  ===================
+1       3.43 / 3.53 ps              5.51 / 5.29 ps              0.42 / 0.44
+2       3.19 / 4.14 ps              5.87 / 5.82 ps              0.50 / 0.39
+3       4.19 / 4.05 ps              7.44 / 7.14 ps              0.49 / 0.45
+4       4.34 / 4.86 ps              7.86 / 6.97 ps              0.48 / 0.43
+5       6.23 / 5.87 ps              7.37 / 6.78 ps              0.45 / 0.39
+6       6.92 / 7.59 ps              7.60 / 7.86 ps              0.49 / 0.43
+7       4.93 / 5.09 ps              4.22 / 4.49 ps              0.46 / 0.42
+8       5.97 / 6.63 ps              9.57 / 8.84 ps              0.44 / 0.39
+9       7.49 / 8.18 ps              8.85 / 8.78 ps              0.43 / 0.41
+10      3.32 / 3.76 ps              6.75 / 6.83 ps              0.43 / 0.43
+Worst   7.49 / 8.18 ps (seed 9)     9.57 / 8.84 ps (seed 8)     0.50 / 0.45
+======  ==========================  ==========================  ===================
+
+==================================  =========  =========
+Run                                 tt         ss
+==================================  =========  =========
+Nominal band, DCO frequency         59, 3.581  36, 3.615
+                                    GHz        GHz
+Nominal ten ring / all 20 phases    1.36 /     1.64 /
+                                    3.31 ps    4.21 ps
+P0 high fraction                    0.529      0.517
+Seed bands                          57 to 59   36, 37
+Rounds a seed                       6 or 7     6
+REF edges a seed                    119 to 122 120
+CPU minutes, nominal                3.0        3.6
+CPU minutes a seed                  3.0 to 3.7 2.9 to 3.6
+CPU minutes, whole bench            36.5       35.7
+==================================  =========  =========
+
+The row is missed by more than twice its limit at both corners, and the worst seed is the same
+(seed 9), so the figure is the circuit's and not the search's. Against the nominal edges, the
+seeds' edges moved by 2.0 ps sigma at tt and 2.1 ps at ss, at most 7.5 ps, inside the 11 ps
+half-span they start from. The gaps between neighbouring ring edges spread by 3.2 and 3.4 ps
+sigma, nominal errors included, against about 2.55 ps expected from the samplers' offset
+alone (design review, R4-8). These spreads come from the runs' recorded samples, placed by
+``edge_estimates`` outside the bench. The nominal figures differ from those of the model bench's search above because P0 now carries the
+real counter path and the phase is taken from P0 (1.36 against 1.06 ps over the ten ring
+phases at tt).
 
 Power
 -----
@@ -447,23 +521,19 @@ What is not met
   the wrong sizings tried reached -35 dBc. The design was not taken: its nominal spacing is
   worse than the product's at every corner, and the fault that guards spur needs another
   mechanism with it.
-- The seed search. A seed starts from the nominal edges with a narrow bracket and few rounds,
-  which does not follow an edge that moved further. The earlier seed runs had brackets 5 to 7
-  ps wide, and seed 5 put two edges at the same phase. A reworked bench (commit ff03045 on a
-  branch, not yet in the product) runs a timing run for each seed, starts every edge from
-  +/-0.04 UI, bisects for up to ten rounds in decks of at most ten REF edges, carries phase
-  from P0 alone, puts mismatch on the dco as well, loads P0 with the analog top's own
-  buffers and counter, and fails a seed with any bracket over 0.5 ps. On the present tdc it
-  read 7.49 ps at tt and 8.18 ps at ss, worst of seeds 1 to 10 (seed 9), with every bracket
-  at 0.50 ps or less, and 9.57 and 8.84 ps over all 20 phases. At ff three seeds stayed
-  wider than 0.5 ps with eight rounds (commit 5a24006), and one of them closed with ten. Ten
-  seeds cost 36 CPU minutes a corner at tt and ss and 49 at ff, so the bench is not yet in
-  CI, where the flow bench already sets the length.
-- The bench cost. A nominal call costs 6.6 to 10 CPU minutes in the signoff run with step
-  breakpoints (4.7 to 15 with the tight tolerance, table above) against about 1 for a bench of
-  4 CPU minutes a corner. Every REF edge teaches one bit about one edge, and some 80 to 110 REF
-  edges of about one DCO period each set a floor near 5 CPU minutes, more where the runs need
-  breakpoints or the tight charge tolerance.
+- The bench at ff. The CI-style run of commit 5a24006 (``signoff sim signoff/mystic_tick.toml
+  tdc --corner ff``, schematic) failed, because seeds 3, 4 and 10 ended with brackets of 0.57,
+  0.77 and 0.75 ps after eight rounds. Its seven resolved seeds read 3.80 to 8.44 ps over the ten
+  ring phases (seed 9), its nominal search 3.40 ps, and it took 49.2 CPU minutes (3.8 for the
+  nominal search, 4.3 to 5.0 a seed). Seeds now take up to ten rounds. Seed 3 alone with ten
+  rounds, from that run's nominal edges (commit 4ffabb4, a script outside the bench), closed in
+  nine rounds to 0.49 ps and read 4.81 ps, for 5.0 CPU minutes. The whole bench has not been
+  run at ff with ten rounds, nor with decks of ten and a record per deck at tt and ss.
+- The bench cost. Ten seeds at one corner cost about 36 CPU minutes (36.5 at tt, 35.7 at ss,
+  table above) and 49 at ff, over the 30 that CI was to give the bench. A seed needs about 120 REF edges
+  (six halvings of 20 edges from +-0.04 UI) and one or two timing runs, at about 1.3 CPU
+  seconds a DCO period with the counter path on P0. Running the seeds three at a time keeps
+  the wall time near 15 minutes a corner on an idle machine.
 - The latch read. We tried placing each REF edge from the latch differential v(OUTP) - v(OUTN)
   of the deciding sampler, read at a fixed delay after REF_B's crossing. A REF phase scan at tt
   (17 REF edges about 0.2 ps apart across one edge) showed that its zero moves with the read

@@ -7,9 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from mystic_tick import spice, tdc_code
+from mystic_tick import blocks, mismatch, spice, tdc_code
 
-CELLS = ["dco", "tdc", "ref_buffer", "INVx1_ASAP7_75t_R"]
+CELLS = ["dco", "tdc", "ref_buffer", "ckv_buffer", "tspc_counter", "counter_sampler", "out_buffer",
+         "INVx1_ASAP7_75t_R"]
+# The analog top's blocks on P0 and REF_B, placed as the top places them
+NEIGHBOURS = ("xckv", "xcounter", "xsampler", "xout")
 BANDS = {"tt": 56, "ss": 34, "ff": 72}  # first guess near 3.6 GHz at fine code 40, then searched
 FINE_CODE = 40
 SIGMA_ONE_FIN = 0.020  # delvtrand of a one-fin device, divided by sqrt(nfin)
@@ -35,10 +38,15 @@ CAL_REACH_UI = 0.2  # a timing sample counts for the edges this close to it, as 
 # The edges of the earlier nominal runs lay within 0.018 UI of their mean. An edge outside
 # the bracket is still found, by a bracket that moves after it at the cost of more rounds.
 SPAN_UI = 0.02
-SEED_SPAN_UI = 0.012
 RESOLUTION_UI = 0.0028  # 0.78 ps; an edge whose bracket is this narrow takes no more REF edges
 ROUNDS = 8  # at most; the rounds after the fourth carry few edges
-SEED_ROUNDS = 3
+# A seed starts from the nominal edges +- SEED_SPAN_UI and must bracket every edge to
+# SEED_BRACKET_PS. Six halvings take the 0.08 UI span to 0.35 ps. The rounds after them let
+# a guessed end that the samples close on move out once, and close the few edges whose REF
+# edges landed off target (up to 0.6 ps at ff, when the edges before them in the deck change).
+SEED_SPAN_UI = 0.04
+SEED_BRACKET_PS = 0.5
+SEED_ROUNDS = 10
 SLOT_PERIODS = 1
 STEPS_PER_PERIOD = 60
 # Without small first steps, trap collapses near 60 ps in the ff start-up.
@@ -70,7 +78,6 @@ BAND_TOLERANCE = 0.006  # a little over half a coarse step
 BAND_STEP = 0.009  # frequency change of one coarse code near 3.6 GHz
 BAND_TRIES = 4
 
-NODE_PHASES = [(0.6 * i) % 1.0 for i in range(5)]  # rising edge of P(i) after P0's, in UI
 KICK_LEAD = 10e-12  # a REF_B edge moves the ring from this long before its 50 % point
 COLUMNS = (["P0", "P1", "P2", "P3", "P4", "REF_B"] + [f"T{i}" for i in range(10)]
            + ["xtdc.VM", "VTDC"])
@@ -100,48 +107,18 @@ def subckts(netlist):
 
 
 def with_mismatch(netlist, seed, sigma_one_fin=SIGMA_ONE_FIN, dco=False):
-    """The netlist with a delvtrand on every FinFET of the tdc, and of the dco if asked.
+    """The netlist with a delvtrand on every FinFET under the tdc, and under the dco if asked.
 
-    Every tdc sampler gets its own subckt copy, because ngspice gives all instances of
-    one subckt the same parameters. The dco is placed once, so its own devices are
-    shifted in place. The kit inverters are left alone.
+    Every subckt placed inside them gets its own copy for each instance, and the kit's cells
+    are left alone (the dco's control drivers, which only hold their lines at a rail).
     """
-    rng = np.random.default_rng(seed)
     blocks = subckts(netlist)
-    for name in ("tdc", "tdc_sampler"):
+    tops = ["tdc", "dco"] if dco else ["tdc"]
+    for name in tops:
         if name not in blocks:
             raise spice.SimulationError(f"netlist has no {name} subckt")
-
-    def shift(block):
-        lines = []
-        for line in block.splitlines():
-            found = re.match(r"(?i)^N\S+\s.*\bnfin=(\d+)", line)
-            if found:
-                sigma = sigma_one_fin / np.sqrt(int(found.group(1)))
-                line += f" delvtrand={rng.normal(0, sigma):.5f}"
-            lines.append(line)
-        return "\n".join(lines)
-
-    sampler = blocks["tdc_sampler"].group(0)
-    top, copies = [], []
-    for line in blocks["tdc"].group(0).splitlines():
-        fields = line.split()
-        if fields and fields[0][0] in "xX" and fields[-1].lower() == "tdc_sampler":
-            name = f"tdc_sampler_{fields[0].lower()}"
-            copies.append(shift(re.sub(r"(?i)^\.subckt\s+tdc_sampler\b", f".subckt {name}", sampler)))
-            line = " ".join(fields[:-1] + [name])
-        top.append(line)
-    if len(copies) != 10:
-        raise spice.SimulationError(f"tdc has {len(copies)} samplers, expected 10")
-    shifted = {"tdc": "\n\n".join(copies + [shift("\n".join(top))])}
-    if dco and "dco" in blocks:
-        shifted["dco"] = shift(blocks["dco"].group(0))
-
-    out = netlist
-    for name, text in sorted(shifted.items(), key=lambda item: -blocks[item[0]].start()):
-        match = blocks[name]
-        out = out[:match.start()] + text + out[match.end():]
-    return out
+    keep = [name for name in blocks if re.search(r"_asap7_75t_[rls]+$", name)]
+    return mismatch.with_mismatch(netlist, tops, seed, sigma_one_fin, keep=keep)
 
 
 # DECK
@@ -178,22 +155,36 @@ def break_times(starts, delays):
     return sorted(times)
 
 
+def neighbour_lines():
+    """The analog top's blocks on P0 and REF_B, with the wire loads of the nets they drive.
+
+    P0 drives the ckv_buffer, which drives the counter and its samplers, and the out_buffer.
+    The counter samplers also load REF_B.
+    """
+    top = blocks.analog_top()
+    lines, nets = [], set()
+    for name in NEIGHBOURS:
+        nodes, cell, _ = blocks.instance(top, name)
+        lines.append(" ".join([name, *nodes, cell]))
+        nets.update(nodes)
+    lines += [line for line in top.splitlines() if blocks.is_load_on(line, nets)
+              and not re.match(r"P_\d$|REF_", line.split()[1])]
+    outputs = sorted(net for net in nets if re.match(r"C[RN]_\d$", net))
+    if len(outputs) != 10:
+        raise spice.SimulationError(f"analog top: counter samplers drive {len(outputs)} lines, expected 10")
+    lines += [f"cpin_{net} {net} 0 {{{blocks.PIN_LOAD}*cap_scale}}\ncw_{net} {net} 0 {{cwire*cap_scale}}"
+              for net in outputs]
+    lines += ["ven EN 0 {vdd}", "cclk CLK_OUT 0 {50f*cap_scale}"]
+    return re.sub(r"\bP_(\d)\b", r"P\1", "\n".join(lines))
+
+
 def deck(header, netlist, vdd, band, starts, high, stop, step, vm_start, delays):
     pins = ["hi" if band >> (6 - n) & 1 else "lo" for n in range(7)]
     pins += ["hi" if 63 - n < FINE_CODE else "lo" for n in range(64)]
     ring_loads = "\n".join(f"cw_p{i} P{i} 0 {{cwire*cap_scale}}" for i in range(5))
-    # P0 also drives the ckv_buffer and out_buffer inputs; P1 to P4 carry dummies inside the dco
-    p0_loads = "\n".join(
-        f"N{name}p {name} P0 VDD VDD pmos_lvt l=20n nfin=2 {spice.junctions(2)}\n"
-        f"N{name}n {name} P0 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}\n"
-        f"cw_{name} {name} 0 {{cwire*cap_scale}}" for name in ("ckv", "out"))
     logic_inputs = "\n".join(
         f"xlt{i} 0 VDD T{i} TL{i} INVx1_ASAP7_75t_R\n"
         f"cw_t{i} T{i} 0 {{cwire*cap_scale}}\ncw_tl{i} TL{i} 0 {{cwire*cap_scale}}"
-        for i in range(10))
-    # ten REF-clocked flops of the counter sampler and the logic clock root
-    counter_clocks = "\n".join(
-        f"xcs{i} 0 VDD REF_B CSK{i} INVx1_ASAP7_75t_R\ncw_csk{i} CSK{i} 0 {{cwire*cap_scale}}"
         for i in range(10))
     vectors = " ".join(f"v({n})" for n in COLUMNS[:-1]) + " i(vtdc)"
     return f"""* tdc edges on the dco, band {band}, fine code {FINE_CODE}
@@ -202,13 +193,16 @@ def deck(header, netlist, vdd, band, starts, high, stop, step, vm_start, delays)
 
 * SUPPLY AND CODES
 vdd VDD 0 {{vdd}}
+vss VSS 0 0
 vhi hi 0 {{vdd}}
 vlo lo 0 0
 
 * DCO
 xdco VDD 0 {" ".join(pins)} {bus("P", 5)} dco
 {ring_loads}
-{p0_loads}
+
+* P0 AND REF_B LOADS
+{neighbour_lines()}
 
 * REFERENCE
 vref ref_source 0 {ref_source(starts, high, vdd)}
@@ -216,7 +210,6 @@ rref ref_source REF_IN 50
 cw_ref_in REF_IN 0 {{cwire*cap_scale}}
 xref VDD 0 REF_IN REF_B ref_buffer
 cw_ref_b REF_B 0 {{cwire*cap_scale}}
-{counter_clocks}
 croot REF_B 0 {{5f*cap_scale}}
 
 * STEP BREAKPOINTS
@@ -248,40 +241,45 @@ def crossings(time, value, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def samples_of(time, data, vdd, count):
-    """Phase of P0 at each REF_B rising edge, the word T held until the next, and the period.
+def falling(time, value, level):
+    return crossings(time, -np.asarray(value), -level)
 
-    Every REF_B edge kicks the ring, so the phase is carried from the latest rising edge of
-    any ring node at least KICK_LEAD before it, over at most a fifth of a period, with the
-    period taken from rising edges that no REF_B edge falls between. The five rising edges
-    are 0.2 UI apart by the ring's symmetry.
+
+def samples_of(time, data, vdd, count, period, fall_phase):
+    """Phase of P0 at each REF_B rising edge, and the word T held until the next.
+
+    Every REF_B edge kicks the ring, so the phase is carried from P0's latest edge at least
+    KICK_LEAD before it, its rising edge at phase 0 and its falling edge at fall_phase, over
+    period. Both come from the quiet ring of the timing run, because no ring period of a run
+    with a REF edge in every period is free of kicks. The other ring nodes are not used,
+    because mismatch moves them from their nominal phases.
     """
+    if not 0 < period < 1e-9:
+        raise ValueError(f"period {period!r} s is not a DCO period")
+    if not 0.3 < fall_phase < 0.7:
+        raise ValueError(f"P0 falls at {fall_phase!r} UI, not near the middle of its period")
     half = vdd / 2
     ref = crossings(time, data[:, 5], half)
     if len(ref) != count:
         raise spice.SimulationError(f"{len(ref)} REF_B edges, expected {count}")
-    edges = sorted((t, NODE_PHASES[i]) for i in range(5) for t in crossings(time, data[:, i], half))
-    if len(edges) < 15:
+    rises = crossings(time, data[:, 0], half)
+    if len(rises) < 3:
         raise spice.SimulationError("dco did not start")
-    rise = np.array([t for t, _ in edges])
-    phase = np.array([p for _, p in edges])
-    quiet = [b - a for a, b in zip(rise[:-1], rise[1:])
-             if not np.any((ref > a - KICK_LEAD) & (ref <= b))]
-    if len(quiet) < 5:
-        raise spice.SimulationError("no ring edges clear of REF_B to measure the period")
-    period = 5 * float(np.median(quiet))
+    marks = sorted([(t, 0.0) for t in rises] + [(t, fall_phase) for t in falling(time, data[:, 0], half)])
+    at = np.array([t for t, _ in marks])
+    phase = np.array([p for _, p in marks])
 
     ends = np.append(ref[1:], time[-1] + 1e-12)
     theta, words = [], []
     for n, (start, end) in enumerate(zip(ref, ends)):
-        last = np.searchsorted(rise, start - KICK_LEAD) - 1
-        if last < 0 or (n and rise[last] < ref[n - 1]):
-            raise spice.SimulationError(f"no ring edge clear of REF_B before {start:.4g} s")
+        last = np.searchsorted(at, start - KICK_LEAD) - 1
+        if last < 0 or (n and at[last] < ref[n - 1]):
+            raise spice.SimulationError(f"no P0 edge clear of REF_B before {start:.4g} s")
         held = np.searchsorted(time, end - 5e-12) - 1
         levels = data[held, 6:16]
         if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
             raise spice.SimulationError(f"T not at a rail before {end:.4g} s: {np.round(levels, 3)}")
-        theta.append((phase[last] + (start - rise[last]) / period) % 1.0)
+        theta.append((phase[last] + (start - at[last]) / period) % 1.0)
         words.append(tdc_code.pattern(int(v > half) for v in levels))
     return np.array(theta), np.array(words, dtype=int), np.full(len(theta), period)
 
@@ -360,6 +358,25 @@ def spacing(edges_ui, period_s):
                 spacing_error_all_ps=float(np.max(np.abs(all_gaps))) * period_s * 1e12)
 
 
+def ring_spacing(ring_ui, period_s):
+    """Spacing error in ps of the ten ring edges alone (k = 0, 2, ... 18), as spacing() gives it.
+
+    The common aperture drops out of the gaps between neighbouring edges, so the figure is
+    the same whether it is taken from the ten ring edges or from all 20.
+    """
+    ring_ui = np.asarray(ring_ui, dtype=float)
+    if ring_ui.shape != (len(RING_EDGES),) or not np.all(np.isfinite(ring_ui)):
+        raise ValueError(f"expected {len(RING_EDGES)} finite ring edges, got {ring_ui!r}")
+    if not 0 < period_s < 1e-9:
+        raise ValueError(f"period {period_s!r} s is not a DCO period")
+    error = circular(ring_ui - RING_EDGES / EDGES)
+    error = error - float(np.mean(error))
+    gaps = np.diff(np.append(error, error[0]))
+    if np.any(gaps < -2 / EDGES - 1e-9):
+        raise ValueError(f"ring edges out of order: {np.round(ring_ui, 4)}")
+    return float(np.max(np.abs(gaps))) * period_s * 1e12
+
+
 def worst(results, key):
     """Largest figure over seeds, with the seed it came from."""
     if not results:
@@ -368,6 +385,27 @@ def worst(results, key):
     if not all(np.isfinite(value) for value, _ in values):
         raise ValueError(f"{key} is not finite for every seed")
     return max(values)
+
+
+def over_seeds(results):
+    """Worst spacing figures and widest bracket over seeds, each with the seed it came from.
+
+    A seed with an edge bracketed wider than its limit has no figure, so it fails them all.
+    """
+    if not results:
+        raise ValueError("no seeds")
+    for seed, result in results.items():
+        widest, limit = float(result["resolution_ps"]), float(result["bracket_limit_ps"])
+        if not (np.isfinite(widest) and np.isfinite(limit) and widest <= limit):
+            raise ValueError(f"seed {seed}: widest bracket {widest:.2f} ps, over its {limit:.2f} ps")
+    keys = ["spacing_error_ps", "resolution_ps"]
+    # all 20 edges are a figure when every seed measured them, and none when only the ring's
+    measured_all = sum("spacing_error_all_ps" in result for result in results.values())
+    if measured_all == len(results):
+        keys.append("spacing_error_all_ps")
+    elif measured_all:
+        raise ValueError(f"{measured_all} of {len(results)} seeds measured all 20 edges")
+    return {key: worst(results, key) for key in keys}
 
 
 # BISECTION
@@ -411,10 +449,10 @@ def supply_power(time, data, vdd, start, stop):
     return -vdd * float(np.trapezoid(data[window, 17], time[window])) / (time[window][-1] - time[window][0])
 
 
-def run_samples(folder, text, vdd, count, step, collapsed=False):
+def run_samples(folder, text, vdd, count, step, collapsed, period, fall_phase):
     method = run_deck(text, folder, step, collapsed)
     time, data = spice.read_wrdata(Path(folder) / "edges.dat", len(COLUMNS))
-    theta, words, periods = samples_of(time, data, vdd, count)
+    theta, words, periods = samples_of(time, data, vdd, count, period, fall_phase)
     ref = crossings(time, data[:, 5], vdd / 2)
     if count < 2:
         return theta, words, periods, (np.nan, np.nan), method
@@ -422,15 +460,22 @@ def run_samples(folder, text, vdd, count, step, collapsed=False):
                                    (ref[-1] - ref[0]) / (count - 1)), method
 
 
-def ring_timing(header, netlist, vdd, band, folder, collapsed=False):
-    """The loaded dco's period, VM, static tdc power and P0 rising edges, and the REF timing.
+def ring_timing(header, netlist, vdd, band, folder, collapsed=False, ref_timing=None):
+    """The loaded dco's period, VM, static tdc power and P0 edges, and the REF timing.
 
-    REF_B is held low for SETTLE and QUIET_PERIODS more, and then CAL_EDGES REF edges give
-    the REF_B delay, the phase advance (kick) of each REF edge and a first aperture.
+    REF_B is held low for SETTLE and QUIET_PERIODS more, over which the period and P0's
+    falling phase are read, and then CAL_EDGES REF edges give the REF_B delay, the phase
+    advance (kick) of each REF edge and a first aperture. Where ref_timing holds those three
+    from an earlier run (a seed's nominal), the run stops after the quiet ring.
     """
     quiet_end = SETTLE + QUIET_PERIODS * GUESS_PERIOD
-    starts = [quiet_end + (n * CAL_SPACING + 0.25) * GUESS_PERIOD for n in range(CAL_EDGES)]
-    stop = starts[-1] + 2 * REF_RAMP + GUESS_PERIOD
+    if ref_timing is None:
+        starts = [quiet_end + (n * CAL_SPACING + 0.25) * GUESS_PERIOD for n in range(CAL_EDGES)]
+        stop = starts[-1] + 2 * REF_RAMP + GUESS_PERIOD
+    else:
+        # one REF pulse past the end keeps the deck's REF source and breakpoints as they are
+        stop = quiet_end + GUESS_PERIOD / 2
+        starts = [stop + 1e-9]
     step = GUESS_PERIOD / STEPS_PER_PERIOD
     method = run_deck(deck(header, netlist, vdd, band, starts, GUESS_PERIOD / 2 - REF_RAMP, stop, step,
                            VM_START * vdd, REF_DELAY_RANGE), folder, step, collapsed)
@@ -444,17 +489,25 @@ def ring_timing(header, netlist, vdd, band, folder, collapsed=False):
     period = float(np.median(np.diff(late)))
     if not 0.5 / 3.6e9 < period < 2 / 3.6e9:
         raise spice.SimulationError(f"{folder}: dco period {period:.4g} s is far from 3.6 GHz")
+    falls = falling(time, data[:, 0], vdd / 2)
+    high = [fall - late[np.searchsorted(late, fall) - 1] for fall in falls
+            if late[0] < fall < late[-1]]
+    if len(high) < 2:
+        raise spice.SimulationError(f"{folder}: P0 has no falling edges in the quiet ring")
+    fall_phase = float(np.median(high)) / period
+    found = dict(period=period, fall_phase=fall_phase, vm=float(np.interp(quiet_end, time, data[:, 16])),
+                 static=static, rises=rises[rises > ROUND_SETTLE], method=method)
+    if ref_timing is not None:
+        return dict(found, **{key: ref_timing[key] for key in ("ref_delay", "kick", "aperture")})
 
     # REF timing
-    theta, words, _ = samples_of(time, data, vdd, CAL_EDGES)
+    theta, words, _ = samples_of(time, data, vdd, CAL_EDGES, period, fall_phase)
     ref = crossings(time, data[:, 5], vdd / 2)
     ref_delay = float(np.median(ref - np.array(starts) - REF_RAMP / 2))
     clean = rises[rises < ref[0] - KICK_LEAD][-1]
     advance = circular(theta - (ref - clean) / period)
     kick = float(np.polyfit(np.arange(CAL_EDGES), advance, 1)[0])
-    return dict(period=period, vm=float(np.interp(quiet_end, time, data[:, 16])), static=static,
-                rises=rises[rises > ROUND_SETTLE], ref_delay=ref_delay, kick=kick, method=method,
-                aperture=common_aperture(theta, words))
+    return dict(found, ref_delay=ref_delay, kick=kick, aperture=common_aperture(theta, words))
 
 
 def common_aperture(theta, words):
@@ -498,11 +551,12 @@ def first_times(timing, targets, slot_periods=SLOT_PERIODS):
     return times
 
 
-def find_band(header, netlist, vdd, band, folder):
+def find_band(header, netlist, vdd, band, folder, collapsed=False, ref_timing=None):
     """The coarse code nearest 3.6 GHz at fine code 40, from a few timing runs."""
-    tried, collapsed = {}, False
+    tried = {}
     for _ in range(BAND_TRIES):
-        tried[band] = ring_timing(header, netlist, vdd, band, Path(folder) / f"timing_band{band}", collapsed)
+        tried[band] = ring_timing(header, netlist, vdd, band, Path(folder) / f"timing_band{band}", collapsed,
+                                  ref_timing)
         collapsed = tried[band]["method"] != "trap"
         error = tried[band]["period"] * TARGET_HZ - 1
         step = int(np.clip(round(error / BAND_STEP), -20, 20))
@@ -624,10 +678,11 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
     """The 20 TDC edges at the environment's corner, with the dco near 3.6 GHz.
 
     Each round places one REF edge at the middle of the bracket of every edge that is not
-    yet known to RESOLUTION_UI, for at most rounds rounds. A round with more than DECK_SLOTS
-    such edges is shared among the workers. start is an earlier result on the same band
-    (the nominal run): its REF timing is reused, and the bisection begins at its edges with
-    a narrower span and fewer rounds.
+    yet known to the resolution, for at most rounds rounds. A round with more than DECK_SLOTS
+    such edges is shared among the workers. A seed puts mismatch on the tdc and the dco.
+    start is an earlier result (the nominal run): the band search begins at its band, and the
+    bisection at its edges +- SEED_SPAN_UI down to SEED_BRACKET_PS. Every run takes its own
+    timing run, because mismatch moves the ring's period, VM and kick.
     """
     cpu_start = spice.LEDGER.seconds(folder)
     corner = spice.corner_name()
@@ -636,7 +691,7 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
     band = BANDS[corner] if band is None else band
     netlist = spice.expand(spice.netlist_text(CELLS))
     if seed is not None:
-        netlist = with_mismatch(netlist, seed, sigma_one_fin)
+        netlist = with_mismatch(netlist, seed, sigma_one_fin, dco=True)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "samples.txt").write_text("# round edge theta_ui word period_s\n")
@@ -644,56 +699,70 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
     if any(b < a for a, b in zip(edges[:-1], edges[1:])):
         raise ValueError(f"edges must be in increasing order, got {edges}")
 
+    careful = start is not None and any(method != "trap" for method in start["methods"])
     if start is None:
         band, timing = find_band(header, netlist, vdd, band, folder)
-        period, vm, static = timing["period"], timing["vm"], timing["static"]
-        collapsed = timing["method"] != "trap"
+    else:
+        # A seed keeps the nominal REF_B delay and kick, which the ring's mismatch hardly moves
+        nominal = dict(ref_delay=start["ref_delay_s"], kick=start["kick_ui"], aperture=start["aperture_guess_ui"])
+        band, timing = find_band(header, netlist, vdd, start["band"], folder, careful, nominal)
+    period, vm, static = timing["period"], timing["vm"], timing["static"]
+    collapsed = careful or timing["method"] != "trap"
+    ref_delay = timing["ref_delay"]
+    # REF timing by deck: the slots of one deck take their REF history from the same deck
+    references = {}
+    if start is None:
         x = {k: k / EDGES + timing["aperture"] for k in edges}
         span = SPAN_UI
         rounds = ROUNDS if rounds is None else rounds
-        ref_delay = timing["ref_delay"]
-        reference = None
+        resolution = RESOLUTION_UI
     else:
-        band, period, vm, static = start["band"], start["period_s"], start["vm_v"], start["static_w"]
         x = {k: float(start["edges_ui"][k]) for k in edges}
         span = SEED_SPAN_UI
         rounds = SEED_ROUNDS if rounds is None else rounds
-        ref_delay = start["ref_delay_s"]
-        reference = slot_record(None, start["timing"])
-        collapsed = any(method != "trap" for method in start["methods"])
+        resolution = SEED_BRACKET_PS * 1e-12 / period
     low = {k: x[k] - span for k in edges}
     high = {k: x[k] + span for k in edges}
     known = set()
 
     theta_all, words_all, periods_all, energies = [], [], [], []
-    first = None
+    first, ran = None, 0
     for round_index in range(rounds):
-        todo = pending(edges, low, high, known)
+        todo = pending(edges, low, high, known, resolution)
         if not todo:
             break
         count = min(workers, -(-len(todo) // DECK_SLOTS))
+        if start is not None:
+            # At ff a REF edge missed its target by 0.5 to 0.9 ps in slots 15 to 19 of a
+            # 20-slot deck, against about 0.1 ps in its first ten, so a seed never runs more.
+            count = -(-len(todo) // DECK_SLOTS)
         groups = [todo[n::count] for n in range(count)]
         jobs, slots = [], []
         for g, group in enumerate(groups):
             targets = [(low[k] + high[k]) / 2 for k in group]
-            if reference is None:
+            if g not in references:
                 times = first_times(timing, targets, slot_periods)
             else:
-                times = placements(*reference, targets, period)
+                times = placements(*references[g], targets, period)
             slots.append((times, targets))
             stop = times[-1] + 2 * REF_RAMP + period
             text = deck(header, netlist, vdd, band, times, period / 2 - REF_RAMP,
                         stop, period / STEPS_PER_PERIOD, vm, (ref_delay, ref_delay))
             jobs.append((folder / f"round{round_index}_group{g}", text, vdd, len(group),
-                         period / STEPS_PER_PERIOD, collapsed))
-        with ThreadPoolExecutor(len(jobs)) as pool:
+                         period / STEPS_PER_PERIOD, collapsed, period, timing["fall_phase"]))
+        with ThreadPoolExecutor(min(workers, len(jobs))) as pool:
             results = list(pool.map(lambda job: run_samples(*job), jobs))
+        ran += 1
 
         # REF timing of this round, for the next and for the seeds
         latest = [(times, [target + float(circular(phase - target))
                            for target, phase in zip(targets, theta)])
                   for (times, targets), (theta, _, _, _, _) in zip(slots, results)]
-        reference = slot_record(reference, latest)
+        # Decks place their slots at different ring phases, so the kicks before slot n differ
+        # between them. Slot n taken from the other deck put REF edges of a seed at ff up to
+        # 1 ps off their targets round after round.
+        for g, run in enumerate(latest):
+            references[g] = slot_record(references.get(g), [run])
         first = latest if first is None else first
         collapsed = collapsed or any(method != "trap" for *_, method in results)
         energies += [(power - static) * interval for _, _, _, (power, interval), _ in results
@@ -711,18 +780,22 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
     found, width = edge_estimates(theta_all, words_all, edges)
     period_s = float(np.median(periods_all))
     energy = float(np.median(energies)) if energies else np.nan
+    widest = max(width.values())
     result = dict(band=band, period_s=period_s, samples=len(theta_all), vm_v=vm, static_w=static,
                   energy_j=energy, power_w=static + energy * REF_HZ,
                   theta=np.array(theta_all), words=np.array(words_all),
-                  resolution_ps=max(width.values()) * period_s * 1e12,
-                  timing=first if start is None else start["timing"],
-                  ref_delay_s=timing["ref_delay"] if start is None else start["ref_delay_s"],
-                  kick_ui=timing["kick"] if start is None else start["kick_ui"],
-                  aperture_guess_ui=timing["aperture"] if start is None else start["aperture_guess_ui"])
+                  resolution_ps=widest * period_s * 1e12, resolved=bool(widest <= resolution),
+                  bracket_limit_ps=resolution * period_s * 1e12,
+                  brackets_ps={k: w * period_s * 1e12 for k, w in width.items()},
+                  rounds=ran, timing=first, ref_delay_s=timing["ref_delay"],
+                  kick_ui=timing["kick"], fall_phase=timing["fall_phase"],
+                  aperture_guess_ui=timing["aperture"])
     result["edges_partial"] = found
     result["cpu_minutes"] = (spice.LEDGER.seconds(folder) - cpu_start) / 60
     result["methods"] = dict(Counter(path.read_text().strip() for path in folder.rglob("method.txt")))
     if len(edges) == EDGES:
         result["edges_ui"] = np.array([found[k] for k in range(EDGES)])
         result.update(spacing(result["edges_ui"], period_s))
+    elif edges == list(RING_EDGES):
+        result["spacing_error_ps"] = ring_spacing([found[k] for k in RING_EDGES], period_s)
     return result

@@ -125,6 +125,93 @@ def test_worst_over_seeds_in_both_orders(order):
     assert tdc_edges.worst(results, "spacing_error_ps") == (2.7, 2)
 
 
+def seed_result(spacing, every, bracket, limit=0.5):
+    return dict(spacing_error_ps=spacing, spacing_error_all_ps=every, resolution_ps=bracket,
+                bracket_limit_ps=limit)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_figures_over_seeds_each_from_its_own_worst_seed(order):
+    values = {1: seed_result(2.9, 4.1, 0.31), 2: seed_result(3.4, 3.8, 0.47)}
+    figures = tdc_edges.over_seeds({seed: values[seed] for seed in order})
+    assert figures["spacing_error_ps"] == (3.4, 2)
+    assert figures["spacing_error_all_ps"] == (4.1, 1)
+    assert figures["resolution_ps"] == (0.47, 2)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_an_unresolved_seed_fails_the_figures(order):
+    values = {1: seed_result(2.9, 4.1, 0.31), 2: seed_result(1.0, 1.5, 0.51)}
+    with pytest.raises(ValueError, match="seed 2"):
+        tdc_edges.over_seeds({seed: values[seed] for seed in order})
+
+
+@pytest.mark.parametrize("bad", [float("nan"), "0.3 ps", None])
+def test_missing_or_garbled_seed_figures_fail(bad):
+    with pytest.raises((ValueError, TypeError, KeyError)):
+        tdc_edges.over_seeds({1: seed_result(2.0, 2.5, bad)})
+    with pytest.raises((ValueError, TypeError, KeyError)):
+        tdc_edges.over_seeds({1: seed_result(bad, 2.5, 0.3)})
+    with pytest.raises(KeyError):
+        tdc_edges.over_seeds({1: dict(spacing_error_all_ps=2.0, resolution_ps=0.3, bracket_limit_ps=0.5)})
+    with pytest.raises(ValueError):
+        tdc_edges.over_seeds({})
+
+
+def ring_result(spacing, bracket, limit=0.5):
+    return dict(spacing_error_ps=spacing, resolution_ps=bracket, bracket_limit_ps=limit)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_ring_only_seeds_give_no_figure_for_all_twenty(order):
+    values = {1: ring_result(3.6, 0.42), 2: ring_result(2.1, 0.48)}
+    figures = tdc_edges.over_seeds({seed: values[seed] for seed in order})
+    assert figures["spacing_error_ps"] == (3.6, 1)
+    assert figures["resolution_ps"] == (0.48, 2)
+    assert "spacing_error_all_ps" not in figures
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_seeds_that_measured_different_edges_fail(order):
+    values = {1: ring_result(3.6, 0.42), 2: seed_result(2.1, 2.9, 0.48)}
+    with pytest.raises(ValueError, match="1 of 2 seeds"):
+        tdc_edges.over_seeds({seed: values[seed] for seed in order})
+
+
+# RING EDGES ALONE
+def test_ring_spacing_agrees_with_the_whole_figure():
+    edges = IDEAL.copy()
+    edges[6] += 0.009  # a ring edge 2.5 ps late: gaps of +0.009 and -0.009 UI
+    edges[7] -= 0.02  # an interpolated edge, which the ring figure leaves out
+    ring = tdc_edges.ring_spacing(edges[tdc_edges.RING_EDGES], PERIOD)
+    assert ring == pytest.approx(tdc_edges.spacing(edges, PERIOD)["spacing_error_ps"])
+    assert ring == pytest.approx(0.009 * PERIOD * 1e12)
+    assert tdc_edges.ring_spacing(edges[tdc_edges.RING_EDGES], 2 * PERIOD) == pytest.approx(2 * ring)
+
+
+def test_ring_spacing_ignores_a_common_offset_and_reads_an_early_edge():
+    edges = IDEAL[tdc_edges.RING_EDGES] - 0.05
+    assert tdc_edges.ring_spacing(edges, PERIOD) == pytest.approx(0, abs=1e-9)
+    edges[3] -= 0.006
+    assert tdc_edges.ring_spacing(edges, PERIOD) == pytest.approx(0.006 * PERIOD * 1e12)
+
+
+@pytest.mark.parametrize("bad", [IDEAL, IDEAL[tdc_edges.RING_EDGES][:9],
+                                 np.append(IDEAL[tdc_edges.RING_EDGES][:9], np.nan)])
+def test_ring_spacing_of_a_wrong_edge_list_fails(bad):
+    with pytest.raises(ValueError):
+        tdc_edges.ring_spacing(bad, PERIOD)
+
+
+def test_ring_edges_that_pass_each_other_fail():
+    edges = IDEAL[tdc_edges.RING_EDGES].copy()
+    edges[4] = edges[3] - 0.01
+    with pytest.raises(ValueError):
+        tdc_edges.ring_spacing(edges, PERIOD)
+    with pytest.raises(ValueError):
+        tdc_edges.ring_spacing(IDEAL[tdc_edges.RING_EDGES], 0)
+
+
 def test_worst_of_nothing_or_nan_fails():
     with pytest.raises(ValueError):
         tdc_edges.worst({}, "spacing_error_ps")
@@ -151,7 +238,7 @@ def test_theta_and_period_from_a_record():
     period = PERIOD
     starts = [5 * period + 0.3 * period, 8 * period + 0.75 * period]
     time, data = record(starts, period)
-    theta, words, periods = tdc_edges.samples_of(time, data, 0.7, 2)
+    theta, words, periods = tdc_edges.samples_of(time, data, 0.7, 2, period, 0.5)
     assert theta == pytest.approx([0.3, 0.75], abs=0.005)
     assert periods == pytest.approx([period, period], rel=0.01)
     assert list(words) == [0b1111100000] * 2
@@ -160,14 +247,24 @@ def test_theta_and_period_from_a_record():
 def test_missing_ref_edge_fails():
     time, data = record([5 * PERIOD])
     with pytest.raises(spice.SimulationError):
-        tdc_edges.samples_of(time, data, 0.7, 2)
+        tdc_edges.samples_of(time, data, 0.7, 2, PERIOD, 0.5)
 
 
 def test_output_between_rails_fails():
     time, data = record([5 * PERIOD])
     data[:, 6] = 0.35
     with pytest.raises(spice.SimulationError):
-        tdc_edges.samples_of(time, data, 0.7, 1)
+        tdc_edges.samples_of(time, data, 0.7, 1, PERIOD, 0.5)
+
+
+def test_a_record_without_the_ring_period_or_p0_fall_fails():
+    time, data = record([5 * PERIOD])
+    for period, fall in [(0.0, 0.5), (np.nan, 0.5), (PERIOD, 0.9), (PERIOD, np.nan)]:
+        with pytest.raises(ValueError):
+            tdc_edges.samples_of(time, data, 0.7, 1, period, fall)
+    data[:, 0] = 0.0
+    with pytest.raises(spice.SimulationError):
+        tdc_edges.samples_of(time, data, 0.7, 1, PERIOD, 0.5)
 
 
 def test_missing_and_garbled_records_fail(tmp_path):
@@ -196,17 +293,24 @@ NTAIL TAIL CK VSS VSS nmos_lvt l=20n nfin=4
 .ends
 .subckt dco VDD VSS P[0]
 NRN0 P[0] P[0] VSS VSS nmos_lvt l=40n nfin=12
+xf0 VDD VSS P[0] FF INVx4_ASAP7_75t_R
+.ends
+.subckt INVx4_ASAP7_75t_R VDD VSS A Y
+NKIT Y A VSS VSS nmos_lvt l=20n nfin=1
 .ends
 """
 
 
 def test_mismatch_gives_every_sampler_its_own_copy():
     text = tdc_edges.with_mismatch(NETLIST, 3)
-    assert text.count(".subckt tdc_sampler_x") == 10
+    assert text.count(".subckt tdc__x") == 10
     shifts = [float(v) for v in __import__("re").findall(r"delvtrand=(\S+)", text)]
     assert len(shifts) == 10 + 1
     with_dco = tdc_edges.with_mismatch(NETLIST, 3, dco=True)
     assert with_dco.count("delvtrand") == 10 + 1 + 1
+    assert "NRN0 P[0] P[0] VSS VSS nmos_lvt l=40n nfin=12 delvtrand=" in with_dco
+    # the kit's driver keeps its one copy, without mismatch
+    assert "NKIT Y A VSS VSS nmos_lvt l=20n nfin=1\n" in with_dco and with_dco.count(".subckt INVx4") == 1
     assert len(set(shifts)) == len(shifts)
     assert text == tdc_edges.with_mismatch(NETLIST, 3)
     assert text != tdc_edges.with_mismatch(NETLIST, 4)
@@ -223,20 +327,48 @@ def test_mismatch_without_the_tdc_fails():
         tdc_edges.with_mismatch(".subckt dco VDD\n.ends\n", 1)
 
 
-def test_phase_ignores_the_kick_of_each_ref_edge():
-    period, kick, vdd = PERIOD, 0.004, 0.7
-    starts = np.array([6.0, 7.25, 8.45, 9.65, 10.9]) * period
-    time = np.arange(0, 12 * period, 0.25e-12)
-    phase = time / period - kick * (time[:, None] > starts[None, :] + 5e-12).sum(axis=1)
+def kicked_ring(starts, kick=0.004, high=0.53, skew=(0, 0, 0, 0, 0), vdd=0.7):
+    """A ring record whose phase advances by kick at every REF_B edge, P0 high for high UI,
+    and node i off its nominal phase by skew[i] UI."""
+    time = np.arange(0, (max(starts) / PERIOD + 2) * PERIOD, 0.25e-12)
+    phase = time / PERIOD + kick * (time[:, None] > np.asarray(starts)[None, :] + 5e-12).sum(axis=1)
     data = np.zeros((len(time), len(tdc_edges.COLUMNS)))
     for i in range(5):
-        data[:, i] = vdd * ((phase - 0.6 * i) % 1.0 < 0.5)
+        data[:, i] = vdd * ((phase - 0.6 * i - skew[i]) % 1.0 < high)
     for start in starts:
-        data[:, 5] += vdd * ((time > start) & (time < start + period / 2))
-    theta, _, periods = tdc_edges.samples_of(time, data, vdd, len(starts))
-    expected = (starts / period - kick * np.arange(len(starts))) % 1.0
+        data[:, 5] += vdd * ((time > start) & (time < start + PERIOD / 2))
+    return time, data
+
+
+def test_phase_ignores_the_kick_of_each_ref_edge():
+    kick = 0.004
+    starts = np.array([6.0, 7.25, 8.45, 9.65, 10.9]) * PERIOD
+    time, data = kicked_ring(starts, kick, high=0.5)
+    theta, _, periods = tdc_edges.samples_of(time, data, 0.7, len(starts), PERIOD, 0.5)
+    expected = (starts / PERIOD + kick * np.arange(len(starts))) % 1.0
     assert tdc_edges.circular(theta - expected) == pytest.approx(np.zeros(len(starts)), abs=0.0015)
-    assert periods == pytest.approx(period, rel=0.002)
+    assert periods == pytest.approx(PERIOD, rel=0.002)
+
+
+@pytest.mark.parametrize("skew", [0.01, -0.01])
+def test_phase_comes_from_p0_and_not_from_the_other_nodes(skew):
+    # REF_B edges just after the rising edges of P1 to P4, far from P0's own edges
+    starts = (np.array([6.66, 8.26, 9.86, 11.46]) + 0.02) * PERIOD
+    time, data = kicked_ring(starts, kick=0.0, high=0.53, skew=(0, skew, -skew, skew, -skew))
+    theta, _, _ = tdc_edges.samples_of(time, data, 0.7, len(starts), PERIOD, 0.53)
+    # the record's 0.25 ps steps place each crossing within 0.125 ps
+    assert tdc_edges.circular(theta - starts / PERIOD) == pytest.approx(np.zeros(len(starts)), abs=0.0012)
+
+
+def test_phase_carried_from_p0_falling_edge_at_its_own_phase():
+    # a REF_B edge 0.1 UI after P0 falls, which P0 does 0.53 UI after it rises
+    starts = [6.63 * PERIOD]
+    time, data = kicked_ring(starts, kick=0.0, high=0.53)
+    theta, _, _ = tdc_edges.samples_of(time, data, 0.7, 1, PERIOD, 0.53)
+    assert theta[0] == pytest.approx(0.63, abs=0.0005)
+    # a wrong falling phase shows, so the falling edge is what it was carried from
+    wrong, _, _ = tdc_edges.samples_of(time, data, 0.7, 1, PERIOD, 0.5)
+    assert wrong[0] == pytest.approx(0.60, abs=0.0005)
 
 
 def test_supply_power_of_a_known_current():

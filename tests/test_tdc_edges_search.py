@@ -12,6 +12,10 @@ IDEAL = np.arange(20) / 20
 
 
 # SYNTHETIC TDC
+class Runs(list):
+    """The runs of a synthetic search, and the bands and care its timing runs were asked for."""
+
+
 def synthetic(monkeypatch, edges, methods=None, timing_method="trap", aperture=None):
     """measure_edges on a tdc with the given edges, each run a list of REF times.
 
@@ -19,12 +23,13 @@ def synthetic(monkeypatch, edges, methods=None, timing_method="trap", aperture=N
     REF edge before it in the same run. The timing run's figures are 0.3 ps and a tenth
     of the kick off. methods gives the method of each run in turn.
     """
-    runs = []
+    runs = Runs()
     if aperture is None:
         aperture = float(np.mean(tdc_edges.circular(edges - IDEAL)))
 
-    def run_samples(folder, times, vdd, count, step, collapsed=False):
+    def run_samples(folder, times, vdd, count, step, collapsed, period, fall_phase):
         assert len(times) == count
+        assert (period, fall_phase) == (PERIOD, 0.53)
         offset = REF_DELAY + tdc_edges.REF_RAMP / 2
         theta = np.array([((t + offset - ANCHOR) / PERIOD + KICK * n) % 1.0 for n, t in enumerate(times)])
         method = "trap breakpoints" if collapsed else "trap"
@@ -37,10 +42,18 @@ def synthetic(monkeypatch, edges, methods=None, timing_method="trap", aperture=N
     monkeypatch.setattr(spice, "netlist_text", lambda cells: "")
     monkeypatch.setattr(tdc_edges, "deck", lambda header, netlist, vdd, band, starts, *rest: starts)
     monkeypatch.setattr(tdc_edges, "run_samples", run_samples)
-    timing = dict(period=PERIOD, vm=0.4, static=70e-6, rises=ANCHOR + PERIOD * np.arange(8),
-                  ref_delay=REF_DELAY - 0.3e-12, kick=0.9 * KICK, method=timing_method,
-                  aperture=aperture)
-    monkeypatch.setattr(tdc_edges, "find_band", lambda header, netlist, vdd, band, folder: (band, timing))
+    timing = dict(period=PERIOD, fall_phase=0.53, vm=0.4, static=70e-6,
+                  rises=ANCHOR + PERIOD * np.arange(8), ref_delay=REF_DELAY - 0.3e-12, kick=0.9 * KICK,
+                  method=timing_method, aperture=aperture)
+
+    def find_band(header, netlist, vdd, band, folder, collapsed=False, ref_timing=None):
+        bands.append((band, collapsed))
+        found = dict(timing, method="trap breakpoints" if collapsed else timing_method)
+        return band, found if ref_timing is None else dict(found, **ref_timing)
+
+    bands = []
+    monkeypatch.setattr(tdc_edges, "find_band", find_band)
+    runs.bands = bands
     return runs
 
 
@@ -115,24 +128,110 @@ def test_round_limit_leaves_wide_brackets(monkeypatch, tmp_path):
     result = tdc_edges.measure_edges(tmp_path, workers=2, rounds=2)
     assert result["samples"] == 40
     assert result["resolution_ps"] > 2
+    assert not result["resolved"]
 
 
-def test_seed_reuses_the_nominal_timing(monkeypatch, tmp_path):
+# SEEDS
+def seed_edges(nominal_edges):
+    """Edges of a seed 0.2 to 6 ps off the nominal ones, in both directions."""
+    offsets = np.where(np.arange(20) % 2, 1, -1) * np.linspace(0.0007, 0.022, 20)
+    return nominal_edges + np.random.default_rng(7).permutation(offsets)
+
+
+def test_seed_brackets_every_edge_to_half_a_picosecond(monkeypatch, tmp_path):
     edges = spread()
     synthetic(monkeypatch, edges)
     nominal = tdc_edges.measure_edges(tmp_path / "nominal", workers=2)
-    moved = edges + np.where(np.arange(20) % 2, 0.002, -0.002)
+    moved = seed_edges(edges)
     runs = synthetic(monkeypatch, moved)
-    seed = tdc_edges.measure_edges(tmp_path / "seed", workers=2, start=nominal)
+    seed = tdc_edges.measure_edges(tmp_path / "seed", workers=1, start=nominal)
+    # its own timing run, from the nominal band
+    assert runs.bands == [(nominal["band"], False)]
+    assert seed["resolved"] and seed["bracket_limit_ps"] == pytest.approx(tdc_edges.SEED_BRACKET_PS)
+    assert max(seed["brackets_ps"].values()) == seed["resolution_ps"] <= tdc_edges.SEED_BRACKET_PS
+    assert seed["rounds"] <= tdc_edges.SEED_ROUNDS
+    # every known offset recovered within 0.2 ps
+    error_ps = tdc_edges.circular(seed["edges_ui"] - moved) * PERIOD * 1e12
+    assert np.abs(error_ps).max() < 0.2
+    # one worker, but no deck of more than ten REF edges
     assert [len(run["times"]) for run in runs[:2]] == [10, 10]
+    assert max(len(run["times"]) for run in runs) <= tdc_edges.DECK_SLOTS
     rows = np.loadtxt(tmp_path / "seed" / "samples.txt", ndmin=2)
     first = rows[rows[:, 0] == 0]
-    # the first REF edges land on the nominal edges within the kicks' error
+    assert len(first) == 20
+    # the first REF edges land on the nominal edges within the timing run's error, a tenth
+    # of the kick for every REF edge before them
     aimed = nominal["edges_ui"][first[:, 1].astype(int)]
-    assert np.abs(tdc_edges.circular(first[:, 2] - aimed)).max() < 0.001
-    # three halvings of the 0.024 UI seed bracket
-    assert seed["resolution_ps"] <= 0.024 / 8 * PERIOD * 1e12 + 1e-6
-    assert np.abs(tdc_edges.circular(seed["edges_ui"] - moved)).max() <= 0.0015
+    assert np.abs(tdc_edges.circular(first[:, 2] - aimed)).max() < 0.0045
+
+
+def test_a_ring_only_seed_brackets_its_ten_edges_in_one_deck_a_round(monkeypatch, tmp_path):
+    edges = spread()
+    synthetic(monkeypatch, edges)
+    nominal = tdc_edges.measure_edges(tmp_path / "nominal", workers=2)
+    moved = seed_edges(edges)
+    runs = synthetic(monkeypatch, moved)
+    ring = list(tdc_edges.RING_EDGES)
+    seed = tdc_edges.measure_edges(tmp_path / "seed", workers=1, start=nominal, edges=ring)
+    assert seed["resolved"] and seed["resolution_ps"] <= tdc_edges.SEED_BRACKET_PS
+    assert all(len(run["times"]) <= len(ring) for run in runs)
+    assert len(runs) == seed["rounds"] <= tdc_edges.SEED_ROUNDS
+    # every known ring edge offset recovered within 0.2 ps, and none of the others sampled
+    error_ps = [tdc_edges.circular(seed["edges_partial"][k] - moved[k]) * PERIOD * 1e12 for k in ring]
+    assert np.abs(error_ps).max() < 0.2
+    assert set(np.loadtxt(tmp_path / "seed" / "samples.txt", ndmin=2)[:, 1].astype(int)) == set(ring)
+    assert "spacing_error_all_ps" not in seed and "edges_ui" not in seed
+    assert seed["spacing_error_ps"] == pytest.approx(
+        tdc_edges.spacing(moved, PERIOD)["spacing_error_ps"], abs=0.3)
+
+
+def test_each_deck_keeps_its_own_ref_timing(monkeypatch, tmp_path):
+    # a kick that depends on the ring phase, so decks at different phases drift apart
+    edges = spread()
+    synthetic(monkeypatch, edges)
+    nominal = tdc_edges.measure_edges(tmp_path / "nominal", workers=2)
+    moved = seed_edges(edges)
+    runs = synthetic(monkeypatch, moved)
+    plain = tdc_edges.run_samples
+
+    def run_samples(folder, times, vdd, count, step, collapsed, period, fall_phase):
+        theta, _, periods, power, method = plain(folder, times, vdd, count, step, collapsed, period, fall_phase)
+        drift = np.cumsum(np.append(0, 0.004 * np.sin(2 * np.pi * theta[:-1])))
+        theta = (theta + drift) % 1.0
+        return theta, words_for(theta, moved), periods, power, method
+
+    monkeypatch.setattr(tdc_edges, "run_samples", run_samples)
+    seed = tdc_edges.measure_edges(tmp_path / "seed", workers=1, start=nominal)
+    assert seed["resolved"] and seed["rounds"] <= 7
+    assert np.abs(tdc_edges.circular(seed["edges_ui"] - moved)).max() * PERIOD * 1e12 < 0.25
+
+
+def test_a_seed_cut_short_is_unresolved_and_has_no_figure(monkeypatch, tmp_path):
+    edges = spread()
+    synthetic(monkeypatch, edges)
+    nominal = tdc_edges.measure_edges(tmp_path / "nominal", workers=2)
+    synthetic(monkeypatch, seed_edges(edges))
+    short = tdc_edges.measure_edges(tmp_path / "short", workers=2, start=nominal, rounds=5)
+    assert not short["resolved"] and short["resolution_ps"] > tdc_edges.SEED_BRACKET_PS
+    synthetic(monkeypatch, seed_edges(edges))
+    full = tdc_edges.measure_edges(tmp_path / "full", workers=2, start=nominal)
+    for order in ([1, 2], [2, 1]):
+        results = {seed: {1: full, 2: short}[seed] for seed in order}
+        with pytest.raises(ValueError, match="seed 2"):
+            tdc_edges.over_seeds(results)
+    assert tdc_edges.over_seeds({1: full})["spacing_error_ps"] == (full["spacing_error_ps"], 1)
+
+
+def test_an_edge_beyond_the_seed_span_fails_the_seed(monkeypatch, tmp_path):
+    edges = spread()
+    synthetic(monkeypatch, edges)
+    nominal = tdc_edges.measure_edges(tmp_path / "nominal", workers=2)
+    far = edges.copy()
+    far[6] += 0.1  # 28 ps, past the span, its moves and its neighbour
+    synthetic(monkeypatch, far)
+    with pytest.raises((spice.SimulationError, ValueError)):
+        seed = tdc_edges.measure_edges(tmp_path / "seed", workers=2, start=nominal)
+        tdc_edges.over_seeds({1: seed})
 
 
 def test_a_seed_of_a_collapsed_nominal_starts_careful(monkeypatch, tmp_path):
@@ -141,6 +240,7 @@ def test_a_seed_of_a_collapsed_nominal_starts_careful(monkeypatch, tmp_path):
     nominal["methods"] = {"trap breakpoints": 12}
     runs = synthetic(monkeypatch, spread())
     tdc_edges.measure_edges(tmp_path / "seed", workers=2, start=nominal)
+    assert runs.bands == [(nominal["band"], True)]
     assert all(run["collapsed"] for run in runs)
 
 
@@ -274,9 +374,37 @@ def test_timing_run_gives_the_ref_delay_the_kick_and_the_aperture(monkeypatch, t
     assert timing["kick"] == pytest.approx(kick, abs=2e-4)
     assert timing["aperture"] == pytest.approx(aperture, abs=0.01)
     assert timing["vm"] == pytest.approx(0.41)
+    assert timing["fall_phase"] == pytest.approx(0.5, abs=0.002)
     assert timing["static"] == pytest.approx(70e-6)
     assert timing["rises"][0] > tdc_edges.ROUND_SETTLE
     assert timing["method"] == "trap"
+
+
+def test_a_seed_timing_run_stops_after_the_quiet_ring(monkeypatch, tmp_path):
+    vdd, high = 0.7, 0.531
+
+    def run_deck(text, folder, step, collapsed=False):
+        stop = float(text.split(".tran ")[1].split()[1])
+        assert stop == pytest.approx(tdc_edges.SETTLE + (tdc_edges.QUIET_PERIODS + 0.5) * tdc_edges.GUESS_PERIOD)
+        # its one REF pulse starts after the run
+        source = [line for line in text.splitlines() if line.startswith("vref ")][0]
+        points = source.split("pwl(")[1].rstrip(")").split()
+        assert float(points[2]) > stop + 0.9e-9 and len(points) == 10
+        time = np.arange(0, stop, 0.25e-12)
+        data = np.zeros((len(time), len(tdc_edges.COLUMNS)))
+        data[:, 0] = vdd * (((time - 0.1e-9) / PERIOD) % 1.0 < high)
+        data[:, 16] = 0.42
+        data[:, 17] = -100e-6
+        np.savetxt(tmp_path / "edges.dat", np.column_stack([time, data]))
+        return "trap"
+
+    monkeypatch.setattr(tdc_edges, "run_deck", run_deck)
+    nominal = dict(ref_delay=21e-12, kick=0.0005, aperture=-0.054)
+    timing = tdc_edges.ring_timing("* header", "* cells", vdd, 56, tmp_path, ref_timing=nominal)
+    assert timing["period"] == pytest.approx(PERIOD, rel=1e-4)
+    assert timing["fall_phase"] == pytest.approx(high, abs=0.002)
+    assert timing["vm"] == pytest.approx(0.42)
+    assert {key: timing[key] for key in nominal} == nominal
 
 
 @pytest.mark.parametrize("ratio", [0.9981, 0.9986, 1.0, 1.0043])
