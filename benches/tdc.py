@@ -12,7 +12,7 @@ from mystic_tick import spice, tdc_edges  # noqa: E402
 
 SEEDS = range(1, 21)
 SIGMA_ONE_FIN = 0.020  # delvtrand sigma in V for one fin, divided by sqrt(nfin)
-WORKERS = 3  # seeds side by side, one deck a round each
+WORKERS = 5  # seeds side by side, one deck a round each; ten seeds run in two waves
 
 
 def seed_search(folder, seed, nominal, edges):
@@ -29,7 +29,7 @@ def main():
     parser.add_argument("--corner", help="corner outside signoff (signoff sets SIGNOFF_CORNER)")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/dev/tdc/bench"))
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first n of the fixed seeds")
-    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once, 1 to 3")
+    parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice runs at once, 1 to {WORKERS}")
     parser.add_argument("--edges", choices=("all", "ring"), default="all",
                         help="edges each seed brackets: all 20, or the ten ring edges of row tdc_spacing")
     args = parser.parse_args()

@@ -341,7 +341,17 @@ whose REF edges landed off target. They carry few edges, so each costs a few DCO
 any edge wider than 0.5 ps, or stops, has no figure, and the bench then prints no spacing
 figure and fails. The bench prints each seed's widest bracket and the widest over the seeds
 (seed_bracket_ps, row tdc_seed_bracket), so the figure comes from brackets no wider than that.
-The seeds run three at a time, each round of a seed in decks of at most ten REF edges, one
+In CI (``benches/tdc.py --seeds 10 --edges ring``) each seed brackets only the ten ring edges
+(k = 0, 2, ... 18), which are the phases of row tdc_spacing, so a round is one deck of ten REF
+edges. The gaps between neighbouring ring edges do not depend on the common aperture, so the
+figure is the one the whole search gives. All 20 edges of every seed are bracketed by ``make
+tdc`` (twenty seeds) and by the bench without ``--edges ring``, and the CI run prints no figure
+over all 20 phases under mismatch, only the nominal one. At tt the ring edges alone took 60 to
+62 REF edges and 2.2 to 3.8 CPU minutes a seed, and 32.4 CPU minutes for the bench (``signoff
+sim signoff/mystic_tick.toml tdc --corner tt``, the code of commit 1debcbb, schematic, with
+eight other ngspice runs on the machine), against 119 to 122 REF edges and 36.5 CPU minutes for
+all 20.
+The seeds run five at a time (three in the runs of this note), each round of a seed in decks of at most ten REF edges, one
 after the other. Each deck places its slots from the REF times and phases of the same deck in
 the round before. The nominal search keeps its 0.78 ps resolution, because it only places the
 seeds' first span.
