@@ -31,7 +31,7 @@ def main():
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first n of the fixed seeds")
     parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice runs at once, 1 to {WORKERS}")
     parser.add_argument("--edges", choices=("all", "ring"), default="all",
-                        help="edges each seed brackets: all 20, or the ten ring edges of row tdc_spacing")
+                        help="edges the nominal search and each seed bracket: all 20, or the ten ring edges of row tdc_spacing")
     args = parser.parse_args()
     if args.corner:
         if "SIGNOFF_HEADER" in os.environ:
@@ -43,11 +43,11 @@ def main():
         parser.error(f"--workers must be 1 to {WORKERS}")
     folder = Path(args.folder)
     seeds = list(SEEDS)[:args.seeds]
-    # The ring edges alone halve a seed's REF edges; the nominal search always takes all 20.
+    # The ring edges alone halve the REF edges of the nominal search and of every seed.
     edges = list(tdc_edges.RING_EDGES) if args.edges == "ring" else list(range(tdc_edges.EDGES))
 
     # a full nominal round is two decks of ten REF edges
-    nominal = tdc_edges.measure_edges(folder / "nominal", workers=min(args.workers, 2))
+    nominal = tdc_edges.measure_edges(folder / "nominal", workers=min(args.workers, 2), edges=edges)
     with ThreadPoolExecutor(args.workers) as pool:
         outcomes = dict(zip(seeds, pool.map(lambda seed: seed_search(folder, seed, nominal, edges), seeds)))
 
@@ -59,9 +59,11 @@ def main():
     print(f"frequency_ghz = {1e-9 / nominal['period_s']:.4f}")
     print(f"vm_v = {nominal['vm_v']:.4f}")
     print(f"p0_high_ui = {nominal['fall_phase']:.4f}")
+    print(f"edges = {len(edges)}")
     print(f"aperture_ps = {-nominal['aperture_ui'] * period_ps:.2f}")
     print(f"nominal_spacing_error_ps = {nominal['spacing_error_ps']:.2f}")
-    print(f"nominal_spacing_error_all_ps = {nominal['spacing_error_all_ps']:.2f}")
+    if "spacing_error_all_ps" in nominal:
+        print(f"nominal_spacing_error_all_ps = {nominal['spacing_error_all_ps']:.2f}")
     print(f"nominal_bracket_ps = {nominal['resolution_ps']:.2f}")
     print(f"nominal_ref_edges = {nominal['samples']}")
     print(f"ref_delay_ps = {nominal['ref_delay_s'] * 1e12:.2f}")
@@ -70,8 +72,12 @@ def main():
     print(f"power_uw_at_250mhz = {nominal['power_w'] * 1e6:.1f}")
     print(f"static_power_uw = {nominal['static_w'] * 1e6:.1f}")
     print(f"energy_fj_per_ref_edge = {nominal['energy_j'] * 1e15:.1f}")
-    for k in range(tdc_edges.EDGES):
-        print(f"nominal_edge{k:02d}_error_ps = {nominal['edge_error_ps'][k]:+.2f}")
+    if "edge_error_ps" in nominal:
+        for k in range(tdc_edges.EDGES):
+            print(f"nominal_edge{k:02d}_error_ps = {nominal['edge_error_ps'][k]:+.2f}")
+    else:
+        for k, error in zip(tdc_edges.RING_EDGES, nominal["ring_edge_error_ps"]):
+            print(f"nominal_edge{k:02d}_error_ps = {error:+.2f}")
 
     # SEEDS
     results, failed = {}, {}
@@ -92,7 +98,6 @@ def main():
         print(f"seed{seed:02d}_ref_edges = {outcome['samples']}")
         print(f"seed{seed:02d}_cpu_minutes = {outcome['cpu_minutes']:.1f}")
     print(f"mismatch_sigma_mv_one_fin = {SIGMA_ONE_FIN * 1e3:.0f}")
-    print(f"seed_edges = {len(edges)}")
     print(f"bracket_limit_ps = {tdc_edges.SEED_BRACKET_PS:.2f}")
     if results:
         widest, widest_seed = tdc_edges.worst(results, "resolution_ps")
@@ -127,8 +132,8 @@ def main():
         print(f"spacing_error_all_ps = {figures['spacing_error_all_ps'][0]:.2f}")
         print(f"spacing_error_all_seed = {figures['spacing_error_all_ps'][1]}")
     else:
-        print("note: the seeds bracketed the ten ring edges only, so all 20 phases have no "
-              "figure under mismatch (the nominal search gives them with no mismatch)")
+        print("note: the nominal search and the seeds bracketed the ten ring edges only, so all "
+              "20 phases have no figure here (the model bench's nominal search gives them)")
     return 0
 
 

@@ -192,12 +192,12 @@ Three reviewers read the logic, the model and noise, and the circuits, and ran t
      - The threshold samplers' bypass pair and small input pairs put the TDC spacing near 2.5 ps sigma a gap.
      - serious
      - Samplers sized for offset, servo mirrors sized for matching, a stronger ring and isolating inverters.
-     - Open. The TDC work covers it, with row tdc_spacing in signoff/pending.
+     - Open, with row tdc_spacing in signoff/pending. The stronger ring is in the product. The rest was tried as a fourth design (commit 3f0fae0, not in the product): its seeds read 2.92 to 4.00 ps at tt, but with no mismatch its ring phases sat 3.42, 3.45 and 6.33 ps apart, and the sampler fault no longer reached row spur (TDC design note, What is not met).
    * - R4-9
      - The tdc bench's brackets end 12 to 14 ps wide, so its figure carries no information.
      - serious
      - Brackets of 0.5 ps or the seed fails, mismatch on the ring too, phase from P0, and the bench in CI.
-     - Open. The TDC work covers it, with row tdc_spacing in signoff/pending.
+     - The tdc bench runs in CI at every corner with seeds 1 to 10, each from +-0.04 UI around the nominal edges, and rows tdc_seeds and tdc_seed_bracket hold every ring edge of every seed to a 0.5 ps bracket. It carries phase from P0, puts mismatch on the dco as well and loads P0 with the analog top's ckv_buffer, counter path and out_buffer. In CI the seeds bracket the ten ring edges of the row; ``make tdc`` brackets all 20 edges of twenty seeds. Tests recover known edge offsets within 0.2 ps, for all 20 edges and for the ring edges alone, and fail an unresolved seed (tests/test_tdc_edges_search.py, tests/test_tdc_edges.py).
    * - R4-10
      - The loop update did not fit one REF cycle at the slow corner with RVT cells.
      - serious
@@ -232,5 +232,5 @@ Three reviewers read the logic, the model and noise, and the circuits, and ran t
      - An isolating inverter on P0 would move the TDC's zero against CKV and eat the switch margins.
      - serious
      - The timing table budgets CKV's lag behind the edge the TDC sees, and the sampler bench runs count_errors through the real tdc.
-     - Open until the TDC work adds the isolating inverters. Rows count_errors and switch_margin run the present tdc. With junctions the tdc decided 35 ps after REF_B at ss and its edges left the model's 1/8 UI check, so its clock buffers' first stages and sampler tails were enlarged (Design failures, TDC), and the sampler bench's table of tdc delays was measured again (15.7, 25.6 and 10.1 ps at tt, ss and ff).
+     - Open (signoff/pending, sampler-through-tdc). The product has no isolating inverter, so the failing case does not arise yet. The sampler bench takes the TDC code from the REF_B phase against P0 and subtracts the tdc's decision delay from a table; it does not simulate the tdc. With junctions the tdc decided 35 ps after REF_B at ss and its edges left the model's 1/8 UI check, so its clock buffers' first stages and sampler tails were enlarged (Design failures, TDC), and the sampler bench's table of tdc delays was measured again (15.7, 25.6 and 10.1 ps at tt, ss and ff).
 

@@ -341,12 +341,13 @@ whose REF edges landed off target. They carry few edges, so each costs a few DCO
 any edge wider than 0.5 ps, or stops, has no figure, and the bench then prints no spacing
 figure and fails. The bench prints each seed's widest bracket and the widest over the seeds
 (seed_bracket_ps, row tdc_seed_bracket), so the figure comes from brackets no wider than that.
-In CI (``benches/tdc.py --seeds 10 --edges ring``) each seed brackets only the ten ring edges
-(k = 0, 2, ... 18), which are the phases of row tdc_spacing, so a round is one deck of ten REF
-edges. The gaps between neighbouring ring edges do not depend on the common aperture, so the
-figure is the one the whole search gives. All 20 edges of every seed are bracketed by ``make
-tdc`` (twenty seeds) and by the bench without ``--edges ring``, and the CI run prints no figure
-over all 20 phases under mismatch, only the nominal one. At tt the ring edges alone took 60 to
+In CI (``benches/tdc.py --seeds 10 --edges ring``) the nominal search and every seed bracket
+only the ten ring edges (k = 0, 2, ... 18), which are the phases of row tdc_spacing, so a round
+is one deck of ten REF edges. The gaps between neighbouring ring edges do not depend on the
+common aperture, so the figure is the one the whole search gives. All 20 edges are bracketed by
+``make tdc`` (twenty seeds) and by the bench without ``--edges ring``. The CI run therefore
+prints no figure over all 20 phases, and the model bench's nominal search gives them with no
+mismatch. With a nominal search of all 20 edges, the seeds' ring edges alone took 60 to
 62 REF edges and 2.2 to 3.8 CPU minutes a seed, and 32.4 CPU minutes for the bench (``signoff
 sim signoff/mystic_tick.toml tdc --corner tt``, the code of commit 1debcbb, schematic, with
 eight other ngspice runs on the machine), against 119 to 122 REF edges and 36.5 CPU minutes for
@@ -481,6 +482,32 @@ alone (design review, R4-8). These spreads come from the runs' recorded samples,
 real counter path and the phase is taken from P0 (1.36 against 1.06 ps over the ten ring
 phases at tt).
 
+At ff, seeds 1 to 10 with all 20 edges and up to ten rounds (``python3 benches/tdc.py --corner
+ff --seeds 10``, the code of commit 1debcbb, three workers, schematic, outside signoff) all
+closed: every edge within 0.50 ps after eight or nine rounds, 8.61 ps over the ten ring phases
+(seed 9) and 11.01 ps over all 20 (seed 8), with the nominal search at 3.40 and 5.06 ps. It
+took 63.9 CPU minutes, 58.6 of them in the seeds (4.6 to 6.8 a seed, 120 to 135 REF edges).
+
+The same seeds bracketing the ten ring edges alone, as CI runs them, gave:
+
+==================================  =========  =========  =========
+Ring edges alone, seeds 1 to 10     tt         ss         ff
+==================================  =========  =========  =========
+Worst ten ring phases (seed)        7.11 (9)   8.29 (9)   8.70 (9)
+Best seed                           3.20       3.40       3.93
+Widest bracket                      0.50 ps    0.44 ps    0.50 ps
+Rounds a seed                       6 or 7     6          6 to 9
+REF edges a seed                    59 to 62   60         60 to 73
+CPU minutes a seed                  2.2 to 3.8 1.9 to 2.4 2.4 to 3.4
+CPU minutes, whole bench            32.4       26.5       34.7
+==================================  =========  =========  =========
+
+These runs took the nominal search over all 20 edges (``signoff sim signoff/mystic_tick.toml
+tdc --corner tt`` and ``--corner ff`` and ``python3 benches/tdc.py --corner ss --seeds 10
+--edges ring``, the code of commit 1debcbb, schematic, three workers, with eight to ten other
+ngspice runs on the machine). The worst seed is seed 9 at every corner, and the ring figures
+agree with those of the runs over all 20 edges within 0.4 ps at every corner.
+
 Power
 -----
 
@@ -531,14 +558,6 @@ What is not met
   the wrong sizings tried reached -35 dBc. The design was not taken: its nominal spacing is
   worse than the product's at every corner, and the fault that guards spur needs another
   mechanism with it.
-- The bench at ff. The CI-style run of commit 5a24006 (``signoff sim signoff/mystic_tick.toml
-  tdc --corner ff``, schematic) failed, because seeds 3, 4 and 10 ended with brackets of 0.57,
-  0.77 and 0.75 ps after eight rounds. Its seven resolved seeds read 3.80 to 8.44 ps over the ten
-  ring phases (seed 9), its nominal search 3.40 ps, and it took 49.2 CPU minutes (3.8 for the
-  nominal search, 4.3 to 5.0 a seed). Seeds now take up to ten rounds. Seed 3 alone with ten
-  rounds, from that run's nominal edges (commit 4ffabb4, a script outside the bench), closed in
-  nine rounds to 0.49 ps and read 4.81 ps, for 5.0 CPU minutes. The whole bench has not been
-  run at ff with ten rounds, nor with decks of ten and a record per deck at tt and ss.
 - The bench cost. Ten seeds at one corner cost about 36 CPU minutes (36.5 at tt, 35.7 at ss,
   table above) and 49 at ff, over the 30 that CI was to give the bench. A seed needs about 120 REF edges
   (six halvings of 20 edges from +-0.04 UI) and one or two timing runs, at about 1.3 CPU

@@ -717,7 +717,7 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
         rounds = ROUNDS if rounds is None else rounds
         resolution = RESOLUTION_UI
     else:
-        x = {k: float(start["edges_ui"][k]) for k in edges}
+        x = {k: float(start["edges_partial"][k]) for k in edges}
         span = SEED_SPAN_UI
         rounds = SEED_ROUNDS if rounds is None else rounds
         resolution = SEED_BRACKET_PS * 1e-12 / period
@@ -797,5 +797,9 @@ def measure_edges(folder, seed=None, band=None, workers=1, rounds=None, start=No
         result["edges_ui"] = np.array([found[k] for k in range(EDGES)])
         result.update(spacing(result["edges_ui"], period_s))
     elif edges == list(RING_EDGES):
-        result["spacing_error_ps"] = ring_spacing([found[k] for k in RING_EDGES], period_s)
+        ring = np.array([found[k] for k in RING_EDGES])
+        result["spacing_error_ps"] = ring_spacing(ring, period_s)
+        error = circular(ring - RING_EDGES / EDGES)
+        result["aperture_ui"] = float(np.mean(error))
+        result["ring_edge_error_ps"] = (error - np.mean(error)) * period_s * 1e12
     return result

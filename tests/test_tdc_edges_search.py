@@ -185,6 +185,27 @@ def test_a_ring_only_seed_brackets_its_ten_edges_in_one_deck_a_round(monkeypatch
         tdc_edges.spacing(moved, PERIOD)["spacing_error_ps"], abs=0.3)
 
 
+def test_a_ring_only_nominal_starts_ring_only_seeds(monkeypatch, tmp_path):
+    edges = spread()
+    ring = list(tdc_edges.RING_EDGES)
+    synthetic(monkeypatch, edges)
+    nominal = tdc_edges.measure_edges(tmp_path / "nominal", workers=2, edges=ring)
+    # the aperture and edge errors of the ring edges, with the ring's own mean taken out
+    offsets = tdc_edges.circular(edges[ring] - tdc_edges.RING_EDGES / 20)
+    assert nominal["aperture_ui"] == pytest.approx(np.mean(offsets), abs=0.002)
+    assert nominal["ring_edge_error_ps"] == pytest.approx((offsets - np.mean(offsets)) * PERIOD * 1e12, abs=0.5)
+    moved = seed_edges(edges)
+    synthetic(monkeypatch, moved)
+    seed = tdc_edges.measure_edges(tmp_path / "seed", workers=1, start=nominal, edges=ring)
+    assert seed["resolved"]
+    error_ps = [tdc_edges.circular(seed["edges_partial"][k] - moved[k]) * PERIOD * 1e12 for k in ring]
+    assert np.abs(error_ps).max() < 0.2
+    # a seed cannot bracket an edge that the nominal search did not place
+    synthetic(monkeypatch, moved)
+    with pytest.raises(KeyError):
+        tdc_edges.measure_edges(tmp_path / "all", workers=1, start=nominal)
+
+
 def test_each_deck_keeps_its_own_ref_timing(monkeypatch, tmp_path):
     # a kick that depends on the ring phase, so decks at different phases drift apart
     edges = spread()
