@@ -203,17 +203,17 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - 48.2 / 52.0 (48.3 / 51.8)
      - 49.4 / 51.6 (49.1 / 51.7)
      - buffer bench, schematic
-   * - tdc_spacing (ps)
+   * - tdc_spacing (ps), worst of ten mismatch seeds, every ring edge bracketed to 0.5 ps
      - at most 3
-     - not met: 7.49, worst of ten seeds (best trial design: 2.36 and 3.78 over seeds 1 and 2 with 8-fin samplers)
-     - not met: 8.18, worst of ten seeds
-     - not measured: three of ten seeds left brackets over 0.5 ps
-     - reworked tdc bench on a branch (commits ff03045 and 5a24006), outside CI, schematic
+     - not met: 7.11 (best trial design: 2.36 and 3.78 over seeds 1 and 2 with 8-fin samplers)
+     - not met: 8.29
+     - not met: 8.70
+     - tdc bench, schematic
    * - ten ring phases with no mismatch (ps, about 1 ps numerical uncertainty)
      - -
-     - 1.52, all 20: 2.94 (1.53, 1.87)
-     - 1.09, all 20: 2.25 (1.13, 3.03)
-     - 2.23, all 20: 4.55 (2.08, 2.99)
+     - 0.71, all 20: 3.49 (1.52, 2.94)
+     - 1.38, all 20: 4.21 (1.09, 2.25)
+     - 3.40, all 20: 5.06 (2.23, 4.55)
      - model bench's edge search, schematic
    * - lock_time (us)
      - at most 3
@@ -223,15 +223,15 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench, model
    * - bandwidth (MHz), worst of three calibrations and two walks across Nr
      - 2 to 5
-     - 3.43 (3.44)
-     - 3.39 (3.40)
-     - 3.70 (3.66)
+     - 3.43 (3.43)
+     - 3.33 (3.39)
+     - 3.70 (3.70)
      - model bench, model
    * - peaking (dB), same cases
      - at most 2
-     - 1.34 (1.33)
-     - 1.35 (1.34)
-     - 1.34 (1.33)
+     - 1.33 (1.34)
+     - 1.36 (1.35)
+     - 1.34 (1.34)
      - model bench, model
    * - lock_hold (events that take EN down in 131 hold cases, ramps and walks included)
      - 0
@@ -241,27 +241,27 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - model bench, model
    * - jitter (ps, estimate)
      - at most 5
-     - 3.21 (3.66)
-     - 3.43 (4.50)
-     - 3.27 (3.42)
+     - 3.30 (3.21)
+     - 3.52 (3.43)
+     - 3.43 (3.27)
      - model bench, model
    * - spur (dBc)
      - at most -35
-     - -51.0 (-54.0)
-     - -49.1 (-49.6)
-     - -57.4 (-48.5)
+     - -48.0 (-51.0)
+     - -48.8 (-49.1)
+     - -57.5 (-57.4)
      - model bench, model
    * - lock_transistors_tt, lock_transistors (UI)
      - at most 0.05
-     - 0.0103 (0.0104)
-     - 0.0103 (0.0135)
-     - 0.0197 (0.0135)
+     - 0.0104 (0.0103)
+     - 0.0104 (0.0103)
+     - 0.0104 (0.0197)
      - loop bench, settling run with behavioural DCO, counter, samplers and tdc fitted at the corner
    * - model_agreement (%)
      - at most 20
-     - 13.1 (6.3)
-     - 8.1 (7.2)
-     - 4.8 (4.8)
+     - 13.6 (13.1)
+     - 8.1 (8.1)
+     - 3.4 (4.8)
      - loop bench, settling run against the model
    * - ten transistor cycles: slips, correction against the model's (UI)
      - 0 slips, right sign
@@ -300,7 +300,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
      - flow bench, the flow's detailed router
 
-Each cell gives the figure of the clean-clone CI signoff run of commit 5d5368e and, in parentheses, that of the CI runs of 8509f11 and 28c8571 before the junction rule, the four-times ring, the faster tdc clocking, the real loads of the dco and sampler benches and the control lines' noise term. The logic and flow figures did not change. The run of 5d5368e has the circuits of the earlier CI run of d2b2d49, which gave the dco's control drivers the kit's extracted INVx4 in place of the schematic netlist that the design uses (design failures, DCO), and its model and loop benches run every dco frequency on the analog top rather than on a stand-in deck. The sampler, buffer and power figures of the two runs are equal, the dco figures moved by at most 0.04 codes, and the model and loop figures moved within their margins (README, the runs of 06a1613 and 5d5368e). tdc_spacing comes from a reworked tdc bench on a branch, outside CI (TDC design note, What is not met). Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note and was not run again on the present circuits.
+Each cell gives the figure of the clean-clone CI signoff run of commit f324beb, the first with the tdc bench in CI. In parentheses, the rows from the ten ring phases to model_agreement give the CI run of 5d5368e, before the edge searches took the phase from P0 alone with the analog top's loads on P0; the other rows give the CI runs of 8509f11 and 28c8571, before the junction rule, the four-times ring, the faster tdc clocking, the real loads of the dco and sampler benches and the control lines' noise term. The dco, sampler, buffer, power, logic and flow figures of f324beb equal those of 5d5368e. The runs of 5d5368e and later have the circuits of the CI run of d2b2d49, which gave the dco's control drivers the kit's extracted INVx4 in place of the schematic netlist that the design uses (design failures, DCO). tdc_spacing comes from the tdc bench in CI, whose seeds bracket the ten ring edges (TDC design note, Under mismatch). Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note and was not run again on the present circuits.
 
 The DCO's figure of merit at 1 MHz is -166.0, -165.1 and -165.8 dB at tt, ss and ff with the control lines' term (6.1, 5.6 and 8.3 kT/P), beside -165.2, -163.9 and -166.3 dB for the commonly cited ring line of 7.33 kT/P, with L(1 MHz) of -92.6, -89.5 and -94.6 dBc/Hz at 0.59, 0.35 and 1.00 mW (model bench, same CI run, model estimate). The Loop model note says why the estimate may sit beyond that line.
 
@@ -352,4 +352,4 @@ is three times its plan. The ring draws a fifth of its plan after the fourfold r
 Not yet built or not met
 ------------------------
 
-signoff/pending lists every row, cell and fault of the specification that is not met, with its reason. In short: the tdc meets 3 ps on its ten ring phases without mismatch at every corner, on all 20 phases at tt and ss but not at ff (4.55 ps), and is not measured under mismatch in CI.
+signoff/pending lists every row, cell and fault of the specification that is not met, with its reason. In short: under mismatch the tdc's ten ring phases sit 7.11, 8.29 and 8.70 ps apart at tt, ss and ff (tdc bench, ten seeds, CI), against 3 ps. With no mismatch they sit 0.71, 1.38 and 3.40 ps apart, and all 20 phases 3.49, 4.21 and 5.06 ps (model bench, CI), so ff misses 3 ps even then.

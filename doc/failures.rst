@@ -48,6 +48,7 @@ TDC
 - **Sampler memory between REF edges.** Without a precharge of the StrongARM's source nodes, an edge moved by up to 1.8 ps between REF edges one and three DCO periods apart. Two 1-fin pmos now precharge SP and SN.
 - **Edge measurement across a REF kick.** Phase measured across a REF edge put every later edge up to 3 ps off. The phase is now carried from an edge of P0 at least 10 ps before REF_B.
 - **The phase taken from the nearest ring node hid the ring's mismatch.** It assumed the five rising edges 0.2 UI apart, so a threshold sampler on P(i) was timed from the node it samples, and a node moved by mismatch moved its own reference with it. The phase is now carried from P0's rising and falling edges only, with the period and P0's high fraction from the quiet ring of the timing run.
+- **The ring's rising edges sample 3 ps early at ff.** With the phase carried from P0 and the analog top's loads on P0, the nominal search puts the threshold samplers' rising-edge decisions 2.7 to 3.4 ps early against the falling ones at ff, so the ten ring phases read 3.40 ps with no mismatch (0.71 at tt). The servo's fixed input ratio sets one offset of VM for every corner. Not fixed: the fourth design's duty-set servo, with one mirror ratio, split them by 5.7 ps at ss and -4.0 ps at ff, and the row stays on signoff/pending.
 - **The seeds' P0 load was a 2-fin copy** of the buffer inputs, where the product has the ckv_buffer's 3-fin pull-down and the counter behind it. The edge runs now place the analog top's ckv_buffer, counter, counter samplers and out_buffer, which costs about half as much again a run at tt.
 - **Seed brackets at ff stayed up to 1.02 ps wide after eight rounds.** With a seed's round in one deck of 20 REF edges, the REF edges in the deck's last five slots missed their targets by 0.5 to 0.9 ps at ff (about 0.1 ps at tt), so the bisection could not close. A seed's round is now split into decks of at most ten REF edges. Split in two, slot n of each deck was still placed from the other deck's run, whose REF edges sit at other ring phases and kick the ring differently, and missed by up to 1 ps. Each deck now keeps its own REF record.
 - **Mismatch seeds ran on the wrong band.** A seed took the default band instead of the nominal run's, so the dco ran 2 % off. A seed now starts its own band search at the nominal run's band, because mismatch on the ring moves its period too.

@@ -189,6 +189,12 @@ with the tight charge tolerance, because that tolerance had moved the context pe
 against the dco runs. The TDC edge search is most of the cost beside the transistor cycles
 (5.05, 4.87 and 7.57 CPU minutes at tt, ss and ff).
 
+In the clean-clone CI runs of commits a5b2402 and f324beb, whose edge searches take the phase
+from P0 alone with the analog top's loads on P0, lock_error_ui read 0.0104 at every corner and
+step_mismatch_pct 13.56, 8.05 and 3.37 at tt, ss and ff. The ten transistor cycles slipped no
+count and corrected 0.250, 0.250 and 0.300 UI against the model's 0.250, 0.250 and 0.200. The
+bench took 11.2, 11.2 and 12.6 CPU minutes.
+
 In a run outside CI at tt, the same operating point and edges with RST_N released after four
 REF cycles, as before, gave 0 slips and a correction of 0.200 UI against the model's 0.200
 (r.m.s. difference 0.022 UI) in 13.1 CPU minutes and 19,522 time points, against 10.9 minutes

@@ -387,6 +387,13 @@ The ring, both banks and the 71 drivers were then made four times larger (DCO de
 
 The ring's own term fell by 5.8 to 6.1 dB at 1 MHz, as the common factor intends, and the FOM stayed where it was, so the estimate still sits 0.8 and 1.2 dB beyond the 7.33 kT/P line at tt and ss and 0.5 dB above it at ff, for the reasons given above. L(1 MHz) now meets the dco's -90 dBc/Hz budget at tt and ff and misses it by 0.5 dB at ss. The jitter estimate meets the 4 ps stretch row at every corner. The INVx4 drivers keep the lines' term 8 to 9 dB under the ring's at tt and ss and 4 dB under it at ff. The bench took 9.6 to 10.2 CPU minutes a corner in the run of 5d5368e, 7.0 to 7.1 in that of 06a1613 (band law on the stand-in deck) and 20 to 22 in that of d2b2d49, whose extracted drivers drew each finger with its own parasitic network.
 
+In the clean-clone CI runs of commits a5b2402 and f324beb the edge search takes the phase from
+P0 alone and carries the analog top's ckv_buffer, counter path and out_buffer on P0 (TDC design
+note, Measuring the edges). The dco figures of the table did not change. The TDC term rose to
+3.059, 3.051 and 3.305 ps, and jitter_ps to 3.295, 3.516 and 3.434 ps at tt, ss and ff, still
+inside the 4 ps stretch row. The worst spur moved to -48.0, -48.8 and -57.5 dBc from -51.0,
+-49.1 and -57.4, and the bench took 11.2 to 12.5 CPU minutes a corner.
+
 Lock hold margin
 ----------------
 

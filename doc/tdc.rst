@@ -212,7 +212,7 @@ The edge position is the middle of the final bracket. Where the samples of an ed
 late decision close to the edge), it is placed where the fewest samples are misplaced, and of
 several such places in the narrowest gap between two samples. One ff edge needed this, with a
 decision 0.2 ps beyond a contrary one; taking the middle one of the tied places, as before,
-gave it a 3.15 ps bracket. The aperture is the mean offset of the 20 edges from k/20, and the
+gave it a 3.15 ps bracket. The aperture is the mean offset of the measured edges from k/20 (the ten ring edges alone in CI), and the
 spacing errors are the differences of neighbouring edges after it is removed, over the ten
 ring edges (row tdc_spacing) and over all 20.
 
@@ -379,16 +379,24 @@ Measured figures
 
 The present tdc, with junction areas, the larger first stages of the group clock buffers and
 8-fin sampler tails, on the four-times dco (model bench's edge search in the clean-clone CI runs
-of commits 06a1613 and 5d5368e, equal, schematic, no mismatch; the CI run of d2b2d49, whose dco drivers were the
-kit's extracted INVx4, read 1.06, 1.09 and 2.49 ps and 2.62, 2.16 and 4.75 ps):
+of commits a5b2402 and f324beb, equal, schematic, no mismatch, with the phase carried from P0
+and the analog top's ckv_buffer, counter path and out_buffer on P0):
 
 ===================================  =========  =========  =========
 Figure (nominal, no mismatch)        tt         ss         ff
 ===================================  =========  =========  =========
-Aperture after REF_B 50 % (UI)       -0.0564    -0.0909    -0.0399
-Spacing error, ten ring phases       1.52 ps    1.09 ps    2.23 ps
-Spacing error, all 20 phases         2.94 ps    2.25 ps    4.55 ps
+Aperture after REF_B 50 % (UI)       -0.0545    -0.0878    -0.0352
+Spacing error, ten ring phases       0.71 ps    1.38 ps    3.40 ps
+Spacing error, all 20 phases         3.49 ps    4.21 ps    5.06 ps
 ===================================  =========  =========  =========
+
+The earlier search took each REF edge's phase from the latest rising edge of any ring node and
+placed the five rising edges 0.2 UI apart, and P0 carried a 2-fin copy of the buffer inputs. It
+read 1.52, 1.09 and 2.23 ps over the ten ring phases and 2.94, 2.25 and 4.55 ps over all 20, with
+apertures of -0.0564, -0.0909 and -0.0399 UI (CI runs of 06a1613 and 5d5368e). The two
+searches differ both in the phase reference and in P0's loads, and no run split the change
+between them. Under mismatch a reference taken from the other ring nodes moves with their
+mismatch, which is why the phase now comes from P0 alone (Design failures, TDC).
 
 The apertures that the sampler bench subtracts (15.7, 25.6 and 10.1 ps) come from edge searches
 on the first ring outside CI (commit 0e726fe), where the apertures were -0.0568, -0.0917 and
@@ -508,6 +516,13 @@ tdc --corner tt`` and ``--corner ff`` and ``python3 benches/tdc.py --corner ss -
 ngspice runs on the machine). The worst seed is seed 9 at every corner, and the ring figures
 agree with those of the runs over all 20 edges within 0.4 ps at every corner.
 
+``make tdc``'s command at tt (``python3 benches/tdc.py --corner tt --seeds 20 --folder
+build/tdc_tt``, the code of commit 1debcbb, three workers, schematic, run alone and not through
+make) bracketed all 20 edges of seeds 1 to 20 within 0.50 ps in six to eight rounds. Over the ten
+ring phases the seeds read 1.93 ps (seed 17) to 7.11 ps (seed 9), and only seed 17 is inside
+3 ps; over all 20 phases they read 4.16 to 11.38 ps (seed 15). It took 92.7 CPU minutes, with
+up to eight other ngspice runs on the machine.
+
 Power
 -----
 
@@ -521,10 +536,15 @@ measured again with the present tdc.
 What is not met
 ---------------
 
-- All 20 phases within 3 ps. With the group clock buffers they are at 0.89, 2.99 and 3.00 ps
-  at tt, ss and ff, with no margin at ss and ff. The skew between the groups follows the
-  corners only roughly (5.6, 7.2 and 4.6 ps), and the ring's rising and falling edges split by
-  about 1.5 ps at ff.
+- All 20 phases within 3 ps, and the ten ring phases within 3 ps at ff, with no mismatch. With
+  the phase carried from P0 they read 3.49, 4.21 and 5.06 ps over all 20 and 0.71, 1.38 and
+  3.40 ps over the ten ring phases (CI run of f324beb, Measured figures). The skew between the
+  sampler groups follows the corners only roughly (5.6, 7.2 and 4.6 ps). At ff the threshold
+  samplers see the ring's rising edges about 3 ps early against its falling ones: edges 0, 4,
+  8, 12 and 16 sit 2.7 to 3.4 ps early and edges 2, 6, 10, 14 and 18 within 0.4 ps, with the
+  crossing edges 1.3 to 1.9 ps late (the tdc bench's nominal search over all 20 edges at ff,
+  code of commit 1debcbb, outside CI). The servo's fixed input ratio, which sets VM's offset,
+  centres the two kinds of ring edge at tt (within 1.2 ps there) but not at ff.
 - The mismatch row. Four designs have been tried. The first-cut samplers read 12.0 ps with no
   mismatch. The samplers with the servo-set mid-rail reference read 6.2 ps worst over four
   seeds at tt, before the dummies and clock buffers. The present 2-fin samplers were run with
@@ -558,11 +578,14 @@ What is not met
   the wrong sizings tried reached -35 dBc. The design was not taken: its nominal spacing is
   worse than the product's at every corner, and the fault that guards spur needs another
   mechanism with it.
-- The bench cost. Ten seeds at one corner cost about 36 CPU minutes (36.5 at tt, 35.7 at ss,
-  table above) and 49 at ff, over the 30 that CI was to give the bench. A seed needs about 120 REF edges
-  (six halvings of 20 edges from +-0.04 UI) and one or two timing runs, at about 1.3 CPU
-  seconds a DCO period with the counter path on P0. Running the seeds three at a time keeps
-  the wall time near 15 minutes a corner on an idle machine.
+- The bench cost. In CI the tdc bench took 28.1, 26.1 and 35.3 CPU minutes at tt, ss and ff
+  (2.5 to 3.5 for the nominal search of the ring edges, 2.3 to 3.2 a seed), about 90 in all,
+  and CI then took 59.4 minutes on 8 cores against its 60 (clean-clone CI run of a5b2402;
+  CI2_NOTE). A seed needs about 60 REF edges (six halvings of the ten ring edges from +-0.04
+  UI), one or two timing runs, and up to three more rounds at ff, where REF edges land off
+  their targets, at about 1.3 CPU seconds a DCO period with the counter path on P0. The whole
+  run used 7.6 of the 8 cores on average, so there is little room left for more seeds or for
+  all 20 edges in CI until the logic's flow bench shrinks.
 - The latch read. We tried placing each REF edge from the latch differential v(OUTP) - v(OUTN)
   of the deciding sampler, read at a fixed delay after REF_B's crossing. A REF phase scan at tt
   (17 REF edges about 0.2 ps apart across one edge) showed that its zero moves with the read

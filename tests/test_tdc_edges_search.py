@@ -138,12 +138,18 @@ def seed_edges(nominal_edges):
     return nominal_edges + np.random.default_rng(7).permutation(offsets)
 
 
+def seed_setup(monkeypatch, tmp_path, edges=None):
+    """A nominal search over the given edges of spread(), and a seed's synthetic runs on edges
+    moved from them."""
+    nominal_edges = spread()
+    synthetic(monkeypatch, nominal_edges)
+    nominal = tdc_edges.measure_edges(tmp_path / "nominal", workers=2, edges=edges)
+    moved = seed_edges(nominal_edges)
+    return nominal, moved, synthetic(monkeypatch, moved)
+
+
 def test_seed_brackets_every_edge_to_half_a_picosecond(monkeypatch, tmp_path):
-    edges = spread()
-    synthetic(monkeypatch, edges)
-    nominal = tdc_edges.measure_edges(tmp_path / "nominal", workers=2)
-    moved = seed_edges(edges)
-    runs = synthetic(monkeypatch, moved)
+    nominal, moved, runs = seed_setup(monkeypatch, tmp_path)
     seed = tdc_edges.measure_edges(tmp_path / "seed", workers=1, start=nominal)
     # its own timing run, from the nominal band
     assert runs.bands == [(nominal["band"], False)]
@@ -166,11 +172,7 @@ def test_seed_brackets_every_edge_to_half_a_picosecond(monkeypatch, tmp_path):
 
 
 def test_a_ring_only_seed_brackets_its_ten_edges_in_one_deck_a_round(monkeypatch, tmp_path):
-    edges = spread()
-    synthetic(monkeypatch, edges)
-    nominal = tdc_edges.measure_edges(tmp_path / "nominal", workers=2)
-    moved = seed_edges(edges)
-    runs = synthetic(monkeypatch, moved)
+    nominal, moved, runs = seed_setup(monkeypatch, tmp_path)
     ring = list(tdc_edges.RING_EDGES)
     seed = tdc_edges.measure_edges(tmp_path / "seed", workers=1, start=nominal, edges=ring)
     assert seed["resolved"] and seed["resolution_ps"] <= tdc_edges.SEED_BRACKET_PS
@@ -208,11 +210,7 @@ def test_a_ring_only_nominal_starts_ring_only_seeds(monkeypatch, tmp_path):
 
 def test_each_deck_keeps_its_own_ref_timing(monkeypatch, tmp_path):
     # a kick that depends on the ring phase, so decks at different phases drift apart
-    edges = spread()
-    synthetic(monkeypatch, edges)
-    nominal = tdc_edges.measure_edges(tmp_path / "nominal", workers=2)
-    moved = seed_edges(edges)
-    runs = synthetic(monkeypatch, moved)
+    nominal, moved, runs = seed_setup(monkeypatch, tmp_path)
     plain = tdc_edges.run_samples
 
     def run_samples(folder, times, vdd, count, step, collapsed, period, fall_phase):

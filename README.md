@@ -17,7 +17,7 @@ The variable phase is the count C of DCO edges plus the fraction xi from a ring-
 
 ## Results
 
-Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Each names the bench that made it and whether it comes from the schematic, the model or a layout. The analog blocks are schematic. The loop logic is laid out by the stock OpenROAD flow, and its slack comes from that layout with parasitics extracted by the flow (OpenRCX). The model's figures take their parameters from schematic block runs made by the same bench at the same corner. Jitter is an estimate from simulated sensitivities and device noise. CI's `signoff run` runs every bench but the tdc bench, and the note under the table names the run behind each figure. signoff/pending lists every row that is not met yet.
+Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Each names the bench that made it and whether it comes from the schematic, the model or a layout. The analog blocks are schematic. The loop logic is laid out by the stock OpenROAD flow, and its slack comes from that layout with parasitics extracted by the flow (OpenRCX). The model's figures take their parameters from schematic block runs made by the same bench at the same corner. Jitter is an estimate from simulated sensitivities and device noise. CI's `signoff run` runs every bench, the tdc bench with ten fixed mismatch seeds at each corner, and the note under the table names the run behind each figure. signoff/pending lists every row that is not met yet.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -31,17 +31,17 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | switch margin less the tdc's delay, nominal / worst seed (UI) | at least 0 | 0.149 / 0.141 | 0.025 / 0.014 | 0.153 / 0.150 | sampler bench, schematic |
 | CKV lag over the seeds, 4.8 GHz largest / 3.2 GHz least (UI) | 0.03 to 0.12 | 0.085 / 0.058 | 0.105 / 0.072 | 0.070 / 0.047 | sampler bench, schematic |
 | duty_cycle over ten mismatch seeds, least / largest (%) | 45 to 55 | 48.9 / 51.8 | 48.2 / 52.0 | 49.4 / 51.6 | buffer bench, schematic |
-| tdc_spacing (ps) | at most 3 | not met: 7.49 (worst of ten seeds) | not met: 8.18 (worst of ten seeds) | not measured: three of ten seeds left brackets over 0.5 ps | reworked tdc bench on a branch (commits ff03045 and 5a24006), outside CI, schematic |
-| ten ring phases / all 20 phases, no mismatch (ps, about 1 ps numerical uncertainty) | | 1.52 / 2.94 | 1.09 / 2.25 | 2.23 / 4.55 | model bench's edge search, schematic |
+| tdc_spacing (ps, worst of ten mismatch seeds, every ring edge bracketed to 0.5 ps) | at most 3 | not met: 7.11 | not met: 8.29 | not met: 8.70 | tdc bench, schematic |
+| ten ring phases / all 20 phases, no mismatch (ps, about 1 ps numerical uncertainty) | | 0.71 / 3.49 | 1.38 / 4.21 | 3.40 / 5.06 | model bench's edge search, schematic |
 | lock_time (us) | at most 3 | 1.12 | 1.12 | 1.12 | model bench, model |
-| bandwidth (MHz, worst of three calibrations and two walks across Nr) | 2 to 5 | 3.43 | 3.39 | 3.70 | model bench, model |
-| peaking (dB, same cases) | at most 2 | 1.34 | 1.35 | 1.34 | model bench, model |
+| bandwidth (MHz, worst of three calibrations and two walks across Nr) | 2 to 5 | 3.43 | 3.33 | 3.70 | model bench, model |
+| peaking (dB, same cases) | at most 2 | 1.33 | 1.36 | 1.34 | model bench, model |
 | lock_hold (events that take EN down in 131 hold cases: drift, steps, 108 supply ramps, Nr writes and walks) | 0 | 0 | 0 | 0 | model bench, model |
-| largest abs(phi_e) of the hold cases (UI, against the 8 UI slip threshold) | | 3.30 | 3.75 | 2.85 | model bench, model |
-| jitter (ps, estimate) | at most 5 (stretch 4) | 3.21 | 3.43 | 3.27 | model bench, model |
-| spur (dBc) | at most -35 | -51.0 | -49.1 | -57.4 | model bench, model |
-| lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0103 | 0.0103 | 0.0197 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner) |
-| model_agreement (%) | at most 20 | 13.1 | 8.1 | 4.8 | loop bench, settling run against the model |
+| largest abs(phi_e) of the hold cases (UI, against the 8 UI slip threshold) | | 3.40 | 4.10 | 2.85 | model bench, model |
+| jitter (ps, estimate) | at most 5 (stretch 4) | 3.30 | 3.52 | 3.43 | model bench, model |
+| spur (dBc) | at most -35 | -48.0 | -48.8 | -57.5 | model bench, model |
+| lock_transistors_tt, lock_transistors (UI) | at most 0.05 | 0.0104 | 0.0104 | 0.0104 | loop bench, settling run (behavioural DCO, counter, samplers and tdc fitted at the corner) |
+| model_agreement (%) | at most 20 | 13.6 | 8.1 | 3.4 | loop bench, settling run against the model |
 | ten transistor cycles: slips, sign (correction, model's) | 0, right | 0, right (0.250 UI, 0.250) | 0, right (0.250 UI, 0.250) | 0, right (0.300 UI, 0.200) | loop bench, schematic |
 | power (mW at 3.6 GHz) | at most 30 (stretch 20) | 5.55 | | | power bench, analog blocks on the schematic in lock, logic from its stock flow after global routing with a gate-level lock run's activity |
 | logic_bench (failures, 346 cases) | 0 | 0 | | | logic bench, RTL against the model |
@@ -50,7 +50,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | hold_slack (ns, same corners) | at least 0 | 0.015 | | | flow bench, routed logic with extracted parasitics |
 | route_violations | 0 | 0 | | | flow bench, the flow's detailed router |
 
-All figures but tdc_spacing (a reworked tdc bench outside CI, whose every edge is bracketed to 0.5 ps, TDC design note, What is not met) come from the clean-clone CI signoff run of commit 5d5368e (SIGNOFF OPEN, every spec item met but tdc_spacing, which is on signoff/pending). Its circuits are those of the CI run of d2b2d49, the first with junction areas on every FinFET, the DCO's ring, banks and drivers four times larger, the tdc's faster clock buffers and sampler tails, the real next stages on the dco and sampler benches, and the control lines' noise in the jitter estimate. Since then the sign-off configuration gives the dco's 71 control drivers the kit's schematic INVx4, as the design intends, where d2b2d49 ran the kit's extracted cell (design failures, DCO), and the model and loop benches run every dco frequency on the analog top instead of a stand-in deck (commit e6db244). The CI run of 06a1613 had the first change and not the second. Its figures equal those of 5d5368e for the dco, sampler, buffer, power, logic and flow benches and for the tdc edges, and its model and loop figures were jitter 3.24, 3.44 and 3.34 ps, spur -53.4, -53.9 and -58.3 dBc, lock_transistors 0.0103, 0.0135 and 0.0135 UI and model_agreement 12.6, 8.1 and 5.9 % at tt, ss and ff. The logic and flow figures equal those of the CI run of 8509f11, whose logic is the same. The ten ring phases and all 20 phases come from one edge search a corner without mismatch, whose runs differ by up to about 1 ps. The run of 5d5368e passed (exit 0, 529 tests, SIGNOFF OPEN with 39 of 40 spec items and faults 4 of 4, the tdc fault's spur at -33.9, -32.7 and -34.6 dBc) in 45.0 minutes on 8 cores (spec 38.1, faults 6.1), and that of 06a1613 in 47.5 minutes, inside the 60 minutes that CI is held to. The flow bench sets the spec check's length (124 CPU minutes, about 38 minutes of wall time at normal priority). The other benches took, in CPU minutes a corner: model 9.6 to 10.2, loop 9.5 to 10.5, sampler 14.2 to 15.5, dco 3.2 to 3.4, buffer 0.4, and power 38 and logic 1.8 once. The run of d2b2d49 took 68.0 minutes, with the model bench at 20 to 22 CPU minutes a corner and the loop bench at 18 to 21, because of the extracted drivers.
+All figures come from the clean-clone CI signoff run of commit f324beb (SIGNOFF OPEN, every spec item met but tdc_spacing, which is on signoff/pending), and equal those of the run of a5b2402, whose only difference is the model bench's worker count. These are the first CI runs with the tdc bench: ten fixed mismatch seeds a corner on the tdc and the dco, every ring edge of every seed bracketed to 0.5 ps, the phase carried from P0, and the analog top's ckv_buffer, counter path and out_buffer on P0 ([TDC note](doc/tdc.rst), Under mismatch). The model and loop benches' edge searches now carry the same loads and take the phase from P0 alone. With both changes (no run split them) the ten ring phases with no mismatch now read 0.71, 1.38 and 3.40 ps at tt, ss and ff against 1.52, 1.09 and 2.23 ps in the CI run of 5d5368e, and the model's jitter and spur moved with the edges (3.21, 3.43 and 3.27 ps and -51.0, -49.1 and -57.4 dBc in that run). The circuits are those of the CI run of d2b2d49: junction areas on every FinFET, the DCO's ring, banks and drivers four times larger, the tdc's faster clock buffers and sampler tails, the real next stages on the dco and sampler benches, and the control lines' noise in the jitter estimate. The dco, sampler, buffer, power, logic and flow figures equal those of 5d5368e, and the logic and flow figures those of the CI run of 8509f11, whose logic is the same. The nominal ring and 20-phase figures come from one edge search a corner, whose runs differ by up to about 1 ps. The run of f324beb passed (exit 0, 556 tests, SIGNOFF OPEN with 41 of 42 spec items and faults 4 of 4, the tdc fault's spur at -33.9, -32.7 and -34.6 dBc) in CI2_TOTAL minutes on 8 cores (spec CI2_SPEC, faults CI2_FAULTS), and that of a5b2402 in 59.4 minutes (spec 50.8, faults 7.8), against the 60 minutes that CI is held to and the 45.0 of 5d5368e. The tdc bench added 90 CPU minutes (28.1, 26.1 and 35.3 at tt, ss and ff in the run of a5b2402), and the model and loop benches' edge searches about 1 to 2 CPU minutes a corner each. The flow bench (132 CPU minutes, 44.5 minutes of wall time at normal priority) sets the spec check's length, and the whole run used about 450 CPU minutes, 7.6 of the 8 cores on average, so CI has little room left until the logic shrinks. The other benches took, in CPU minutes a corner: model 11.2 to 12.5, loop 11.2 to 12.6, sampler 14.5 to 15.7, dco 3.0 to 3.3, buffer 0.4, and power 38 and logic 1.7 once.
 
 Power is 5.55 mW at tt, 0.83 mW of it in the analog blocks (the dco 0.59 mW) and 4.72 mW in the logic (its leakage 0.52 mW), against 30 mW and the stretch row's 20 mW ([power note](doc/power.rst), CI runs of d2b2d49, 06a1613 and 5d5368e, which agree). The logic's share is three times the plan's 1.5 mW. The logic has 44,584 cells after the stock flow, and the routed block holds setup and hold at both of the flow's corners with no routing violation ([flow note](doc/flow.rst)).
 
@@ -113,7 +113,7 @@ The project needs ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Ver
 ```
 make          # netlists, co-simulation libraries, and the model's lock from reset at tt with its plot
 make lock     # the whole loop on transistors at tt, 180 REF cycles (about 140 CPU minutes); WIRE_LOAD=doubled for the doubled wire load
-make tdc      # the tdc under mismatch, 20 seeds at every corner (about 80 CPU minutes a corner)
+make tdc      # the tdc under mismatch, all 20 edges of 20 seeds at every corner (about 90 CPU minutes at tt); CI runs 10 seeds on the ring edges
 make test     # pytest, then signoff run signoff/mystic_tick.toml
 make crossings   # the block benches at the four crossings of the specification's ranges, doc/crossings.rst
 make wire-loads  # the whole signoff run again with every wire load doubled, doc/wire_loads.rst and the datasheet's margin table
