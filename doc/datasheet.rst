@@ -300,7 +300,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
      - -
      - flow bench, the flow's detailed router
 
-Each cell gives the figure of the clean-clone CI signoff run of commit f324beb, the first with the tdc bench in CI. In parentheses, the rows from the ten ring phases to model_agreement give the CI run of 5d5368e, before the edge searches took the phase from P0 alone with the analog top's loads on P0; the other rows give the CI runs of 8509f11 and 28c8571, before the junction rule, the four-times ring, the faster tdc clocking, the real loads of the dco and sampler benches and the control lines' noise term. The dco, sampler, buffer, power, logic and flow figures of f324beb equal those of 5d5368e. The runs of 5d5368e and later have the circuits of the CI run of d2b2d49, which gave the dco's control drivers the kit's extracted INVx4 in place of the schematic netlist that the design uses (design failures, DCO). tdc_spacing comes from the tdc bench in CI, whose seeds bracket the ten ring edges (TDC design note, Under mismatch). Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note and was not run again on the present circuits.
+Each cell gives the figure of the clean-clone CI signoff run of commit a5b2402, the first with the tdc bench in CI (the run of f324beb gave the same figures). In parentheses, the rows from the ten ring phases to model_agreement give the CI run of 5d5368e, before the edge searches took the phase from P0 alone with the analog top's loads on P0; the other rows give the CI runs of 8509f11 and 28c8571, before the junction rule, the four-times ring, the faster tdc clocking, the real loads of the dco and sampler benches and the control lines' noise term. The dco, sampler, buffer, power, logic and flow figures of a5b2402 equal those of 5d5368e. The runs of 5d5368e and later have the circuits of the CI run of d2b2d49, which gave the dco's control drivers the kit's extracted INVx4 in place of the schematic netlist that the design uses (design failures, DCO). tdc_spacing comes from the tdc bench in CI, whose seeds bracket the ten ring edges (TDC design note, Under mismatch). Jitter is an estimate from simulated sensitivities and device noise. The whole loop on transistors at tt (``make lock``) is described in the loop note and was not run again on the present circuits.
 
 The DCO's figure of merit at 1 MHz is -166.0, -165.1 and -165.8 dB at tt, ss and ff with the control lines' term (6.1, 5.6 and 8.3 kT/P), beside -165.2, -163.9 and -166.3 dB for the commonly cited ring line of 7.33 kT/P, with L(1 MHz) of -92.6, -89.5 and -94.6 dBc/Hz at 0.59, 0.35 and 1.00 mW (model bench, same CI run, model estimate). The Loop model note says why the estimate may sit beyond that line.
 

@@ -516,6 +516,10 @@ tdc --corner tt`` and ``--corner ff`` and ``python3 benches/tdc.py --corner ss -
 ngspice runs on the machine). The worst seed is seed 9 at every corner, and the ring figures
 agree with those of the runs over all 20 edges within 0.4 ps at every corner.
 
+The clean-clone CI runs of commits a5b2402 and f324beb, whose nominal search also brackets the
+ring edges alone, gave the same worst figures (7.11, 8.29 and 8.70 ps, seed 9, widest brackets
+0.50, 0.44 and 0.50 ps) for 28.1, 26.1 and 35.3 CPU minutes in the run of a5b2402.
+
 ``make tdc``'s command at tt (``python3 benches/tdc.py --corner tt --seeds 20 --folder
 build/tdc_tt``, the code of commit 1debcbb, three workers, schematic, run alone and not through
 make) bracketed all 20 edges of seeds 1 to 20 within 0.50 ps in six to eight rounds. Over the ten
@@ -538,7 +542,7 @@ What is not met
 
 - All 20 phases within 3 ps, and the ten ring phases within 3 ps at ff, with no mismatch. With
   the phase carried from P0 they read 3.49, 4.21 and 5.06 ps over all 20 and 0.71, 1.38 and
-  3.40 ps over the ten ring phases (CI run of f324beb, Measured figures). The skew between the
+  3.40 ps over the ten ring phases (CI runs of a5b2402 and f324beb, Measured figures). The skew between the
   sampler groups follows the corners only roughly (5.6, 7.2 and 4.6 ps). At ff the threshold
   samplers see the ring's rising edges about 3 ps early against its falling ones: edges 0, 4,
   8, 12 and 16 sit 2.7 to 3.4 ps early and edges 2, 6, 10, 14 and 18 within 0.4 ps, with the
@@ -580,8 +584,9 @@ What is not met
   mechanism with it.
 - The bench cost. In CI the tdc bench took 28.1, 26.1 and 35.3 CPU minutes at tt, ss and ff
   (2.5 to 3.5 for the nominal search of the ring edges, 2.3 to 3.2 a seed), about 90 in all,
-  and CI then took 59.4 minutes on 8 cores against its 60 (clean-clone CI run of a5b2402;
-  CI2_NOTE). A seed needs about 60 REF edges (six halvings of the ten ring edges from +-0.04
+  and CI then took 59.4 minutes on 8 cores against its 60 (clean-clone CI run of a5b2402). A
+  run with the model bench at four ngspice runs at a time took 62.0 (f324beb), because the
+  flow bench slowed to 47 minutes under the extra runs. A seed needs about 60 REF edges (six halvings of the ten ring edges from +-0.04
   UI), one or two timing runs, and up to three more rounds at ff, where REF edges land off
   their targets, at about 1.3 CPU seconds a DCO period with the counter path on P0. The whole
   run used 7.6 of the 8 cores on average, so there is little room left for more seeds or for

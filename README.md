@@ -50,7 +50,7 @@ Figures at the specification's corners (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.7
 | hold_slack (ns, same corners) | at least 0 | 0.015 | | | flow bench, routed logic with extracted parasitics |
 | route_violations | 0 | 0 | | | flow bench, the flow's detailed router |
 
-All figures come from the clean-clone CI signoff run of commit f324beb (SIGNOFF OPEN, every spec item met but tdc_spacing, which is on signoff/pending), and equal those of the run of a5b2402, whose only difference is the model bench's worker count. These are the first CI runs with the tdc bench: ten fixed mismatch seeds a corner on the tdc and the dco, every ring edge of every seed bracketed to 0.5 ps, the phase carried from P0, and the analog top's ckv_buffer, counter path and out_buffer on P0 ([TDC note](doc/tdc.rst), Under mismatch). The model and loop benches' edge searches now carry the same loads and take the phase from P0 alone. With both changes (no run split them) the ten ring phases with no mismatch now read 0.71, 1.38 and 3.40 ps at tt, ss and ff against 1.52, 1.09 and 2.23 ps in the CI run of 5d5368e, and the model's jitter and spur moved with the edges (3.21, 3.43 and 3.27 ps and -51.0, -49.1 and -57.4 dBc in that run). The circuits are those of the CI run of d2b2d49: junction areas on every FinFET, the DCO's ring, banks and drivers four times larger, the tdc's faster clock buffers and sampler tails, the real next stages on the dco and sampler benches, and the control lines' noise in the jitter estimate. The dco, sampler, buffer, power, logic and flow figures equal those of 5d5368e, and the logic and flow figures those of the CI run of 8509f11, whose logic is the same. The nominal ring and 20-phase figures come from one edge search a corner, whose runs differ by up to about 1 ps. The run of f324beb passed (exit 0, 556 tests, SIGNOFF OPEN with 41 of 42 spec items and faults 4 of 4, the tdc fault's spur at -33.9, -32.7 and -34.6 dBc) in CI2_TOTAL minutes on 8 cores (spec CI2_SPEC, faults CI2_FAULTS), and that of a5b2402 in 59.4 minutes (spec 50.8, faults 7.8), against the 60 minutes that CI is held to and the 45.0 of 5d5368e. The tdc bench added 90 CPU minutes (28.1, 26.1 and 35.3 at tt, ss and ff in the run of a5b2402), and the model and loop benches' edge searches about 1 to 2 CPU minutes a corner each. The flow bench (132 CPU minutes, 44.5 minutes of wall time at normal priority) sets the spec check's length, and the whole run used about 450 CPU minutes, 7.6 of the 8 cores on average, so CI has little room left until the logic shrinks. The other benches took, in CPU minutes a corner: model 11.2 to 12.5, loop 11.2 to 12.6, sampler 14.5 to 15.7, dco 3.0 to 3.3, buffer 0.4, and power 38 and logic 1.7 once.
+All figures come from the clean-clone CI signoff run of commit a5b2402 (SIGNOFF OPEN, every spec item met but tdc_spacing, which is on signoff/pending), and equal those of the run of f324beb, which differs only in running the model bench with four ngspice runs at a time. These are the first CI runs with the tdc bench: ten fixed mismatch seeds a corner on the tdc and the dco, every ring edge of every seed bracketed to 0.5 ps, the phase carried from P0, and the analog top's ckv_buffer, counter path and out_buffer on P0 ([TDC note](doc/tdc.rst), Under mismatch). The model and loop benches' edge searches now carry the same loads and take the phase from P0 alone. With both changes (no run split them) the ten ring phases with no mismatch now read 0.71, 1.38 and 3.40 ps at tt, ss and ff against 1.52, 1.09 and 2.23 ps in the CI run of 5d5368e, and the model's jitter and spur moved with the edges (3.21, 3.43 and 3.27 ps and -51.0, -49.1 and -57.4 dBc in that run). The circuits are those of the CI run of d2b2d49: junction areas on every FinFET, the DCO's ring, banks and drivers four times larger, the tdc's faster clock buffers and sampler tails, the real next stages on the dco and sampler benches, and the control lines' noise in the jitter estimate. The dco, sampler, buffer, power, logic and flow figures equal those of 5d5368e, and the logic and flow figures those of the CI run of 8509f11, whose logic is the same. The nominal ring and 20-phase figures come from one edge search a corner, whose runs differ by up to about 1 ps. The run of a5b2402 passed (exit 0, 556 tests, SIGNOFF OPEN with 41 of 42 spec items and faults 4 of 4, the tdc fault's spur at -33.9, -32.7 and -34.6 dBc) in 59.4 minutes on 8 cores (spec 50.8, faults 7.8), against the 60 minutes that CI is held to and the 45.0 of 5d5368e. The run of f324beb passed as well but took 62.0 minutes (spec 53.7, faults 7.3): the extra model runs slowed the flow bench to 47 minutes, so the model bench is back at two runs at a time (commit ca62ad3, the configuration of a5b2402). CI is therefore at its limit, and a run on another machine of 8 cores may take longer than 60 minutes. The tdc bench added 90 CPU minutes (28.1, 26.1 and 35.3 at tt, ss and ff in the run of a5b2402), and the model and loop benches' edge searches about 1 to 2 CPU minutes a corner each. The flow bench (132 CPU minutes, 44.5 minutes of wall time at normal priority) sets the spec check's length, and the whole run used about 450 CPU minutes, 7.6 of the 8 cores on average, so CI has little room left until the logic shrinks. The other benches took, in CPU minutes a corner: model 11.2 to 12.5, loop 11.2 to 12.6, sampler 14.5 to 15.7, dco 3.0 to 3.3, buffer 0.4, and power 38 and logic 1.7 once.
 
 Power is 5.55 mW at tt, 0.83 mW of it in the analog blocks (the dco 0.59 mW) and 4.72 mW in the logic (its leakage 0.52 mW), against 30 mW and the stretch row's 20 mW ([power note](doc/power.rst), CI runs of d2b2d49, 06a1613 and 5d5368e, which agree). The logic's share is three times the plan's 1.5 mW. The logic has 44,584 cells after the stock flow, and the routed block holds setup and hold at both of the flow's corners with no routing violation ([flow note](doc/flow.rst)).
 
