@@ -74,8 +74,8 @@ model-lock: build
 
 # TDC UNDER MISMATCH
 # Nominal edges and all 20 fixed seeds at every corner, each seed bracketing all 20 edges,
-# five ngspice runs at a time, about 70 CPU minutes at tt and 130 at ff. CI runs the first ten
-# seeds on the ten ring edges alone.
+# five ngspice runs at a time, 80 to 110 CPU minutes a corner. CI runs the first ten seeds on
+# the ten ring edges alone.
 tdc: build
 	for corner in tt ss ff; do \
 	  $(PYTHON) benches/tdc.py --corner $$corner --seeds 20 --folder build/tdc_$$corner || exit 1; \

@@ -520,12 +520,25 @@ The clean-clone CI runs of commits a5b2402 and f324beb, whose nominal search als
 ring edges alone, gave the same worst figures (7.11, 8.29 and 8.70 ps, seed 9, widest brackets
 0.50, 0.44 and 0.50 ps) for 28.1, 26.1 and 35.3 CPU minutes in the run of a5b2402.
 
-``make tdc``'s command at tt (``python3 benches/tdc.py --corner tt --seeds 20 --folder
-build/tdc_tt``, the code of commit 1debcbb, three workers, schematic, run alone and not through
-make) bracketed all 20 edges of seeds 1 to 20 within 0.50 ps in six to eight rounds. Over the ten
-ring phases the seeds read 1.93 ps (seed 17) to 7.11 ps (seed 9), and only seed 17 is inside
-3 ps; over all 20 phases they read 4.16 to 11.38 ps (seed 15). It took 92.7 CPU minutes, with
-up to eight other ngspice runs on the machine.
+``make tdc``'s command (``python3 benches/tdc.py --corner C --seeds 20 --folder build/tdc_C``,
+schematic, run corner by corner outside make and outside signoff: tt on the code of commit
+1debcbb with three workers, ss and ff side by side on that of ca62ad3 with five) bracketed all
+20 edges of seeds 1 to 20 within 0.50 ps at every corner:
+
+==================================  ==============  ==============  ==============
+make tdc, seeds 1 to 20             tt              ss              ff
+==================================  ==============  ==============  ==============
+Ten ring phases, best (seed)        1.93 ps (17)    2.60 ps (17)    2.44 ps (11)
+Ten ring phases, worst (seed)       7.11 ps (9)     8.28 ps (9)     8.61 ps (9)
+Seeds inside 3 ps                   1 of 20         1 of 20         2 of 20
+All 20 phases, best / worst         4.16 / 11.38    4.20 / 11.41    6.00 / 12.34
+Widest bracket                      0.50 ps         0.49 ps         0.50 ps
+Rounds a seed                       6 to 8          6 or 7          8 to 10
+CPU minutes                         92.7            82.6            106.8
+==================================  ==============  ==============  ==============
+
+Seeds 1 to 10 read as in the runs above, so the worst seed of CI's ten is the worst of the
+twenty at every corner. The worst over all 20 phases is seed 15 at every corner.
 
 Power
 -----

@@ -113,7 +113,7 @@ The project needs ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Ver
 ```
 make          # netlists, co-simulation libraries, and the model's lock from reset at tt with its plot
 make lock     # the whole loop on transistors at tt, 180 REF cycles (about 140 CPU minutes); WIRE_LOAD=doubled for the doubled wire load
-make tdc      # the tdc under mismatch, all 20 edges of 20 seeds at every corner (about 90 CPU minutes at tt); CI runs 10 seeds on the ring edges
+make tdc      # the tdc under mismatch, all 20 edges of 20 seeds at every corner (80 to 110 CPU minutes a corner); CI runs 10 seeds on the ring edges
 make test     # pytest, then signoff run signoff/mystic_tick.toml
 make crossings   # the block benches at the four crossings of the specification's ranges, doc/crossings.rst
 make wire-loads  # the whole signoff run again with every wire load doubled, doc/wire_loads.rst and the datasheet's margin table
