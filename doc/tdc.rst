@@ -537,8 +537,9 @@ Rounds a seed                       6 to 8          6 or 7          8 to 10
 CPU minutes                         92.7            82.6            106.8
 ==================================  ==============  ==============  ==============
 
-Seeds 1 to 10 read as in the runs above, so the worst seed of CI's ten is the worst of the
-twenty at every corner. The worst over all 20 phases is seed 15 at every corner.
+Seeds 1 to 10 read within 0.11 ps of CI's ring-edge runs at tt and ss and within 0.45 ps at ff
+(where the rounds differ most), and seed 9, the worst of CI's ten, is the worst of the twenty at
+every corner. The worst over all 20 phases is seed 15 at every corner.
 
 Power
 -----
