@@ -46,7 +46,7 @@ def main():
     # The ring edges alone halve the REF edges of the nominal search and of every seed.
     edges = list(tdc_edges.RING_EDGES) if args.edges == "ring" else list(range(tdc_edges.EDGES))
 
-    # a full nominal round is two decks of ten REF edges
+    # a nominal round over all 20 edges is two decks of ten REF edges, over the ring edges one
     nominal = tdc_edges.measure_edges(folder / "nominal", workers=min(args.workers, 2), edges=edges)
     with ThreadPoolExecutor(args.workers) as pool:
         outcomes = dict(zip(seeds, pool.map(lambda seed: seed_search(folder, seed, nominal, edges), seeds)))
