@@ -88,7 +88,7 @@ The margin table, as the datasheet gives it: the corner with the least margin an
 
 ![DCO tuning curves at tt, dco bench, schematic (`benches/dco.py --corner tt --plot` on commit c3ac61f, run outside CI on the circuits of the CI run of d2b2d49, reach 2.17 and 8.35 GHz as there)](doc/img/dco_tuning_tt.png)
 
-![Lock from reset at tt, model bench, model (`make` on a fresh clone of commit 9cd731b outside CI, present circuits and benches, lock at 1.116 us as in the CI run of 5d5368e)](doc/img/lock_from_reset_tt.png)
+![Lock from reset at tt, model bench, model (`make` on a fresh clone of commit 9cd731b outside CI, present circuits, the edge search before it took the phase from P0, lock at 1.116 us as in the CI runs of 5d5368e and a5b2402)](doc/img/lock_from_reset_tt.png)
 
 ![Phase noise by source at tt with the control lines' term, model bench, model estimate (`benches/model.py --corner tt --plot` on commit c3ac61f outside CI, jitter 3.25 ps against 3.24 ps in the CI run of 06a1613, the same drivers in both, and 3.21 ps in that of 5d5368e, whose band law runs on the analog top)](doc/img/phase_noise_tt.png)
 
