@@ -352,7 +352,7 @@ mismatch. With a nominal search of all 20 edges, the seeds' ring edges alone too
 sim signoff/mystic_tick.toml tdc --corner tt``, the code of commit 1debcbb, schematic, with
 eight other ngspice runs on the machine), against 119 to 122 REF edges and 36.5 CPU minutes for
 all 20.
-The seeds run five at a time (three in the runs of this note), each round of a seed in decks of at most ten REF edges, one
+The seeds run five at a time (three in the runs of this note before make tdc at ss and ff), each round of a seed in decks of at most ten REF edges, one
 after the other. Each deck places its slots from the REF times and phases of the same deck in
 the round before. The nominal search keeps its 0.78 ps resolution, because it only places the
 seeds' first span.
