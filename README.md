@@ -106,7 +106,7 @@ The whole loop on transistors at tt (`make lock`, 180 REF cycles, schematic, pre
 
 ## Building and testing
 
-The project needs ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Verilog, a C++ compiler, Python 3 with its venv module (the Debian package python3-venv), the ASAP7 kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in), KLayout's Python module for the picture of the routed logic, and the sign-off command `signoff`, which judges every figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending, which CI prints.
+The project needs ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Verilog for the reset test and the power bench's run of the routed netlist, a C++ compiler, Python 3 with its venv module (the Debian package python3-venv), the ASAP7 kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in), KLayout's Python module for the picture of the routed logic, and the sign-off command `signoff`, which judges every figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending, which CI prints.
 
 `make test` starts every bench run of the sign-off at once (`signoff run -j 24`). Every bench runs niced but the two that run the logic's stock flow (flow and power), whose stages follow one another for 20 to 30 minutes, so they take the cores first. `make` and `make test` set up Python themselves. They first make a venv in build/venv with NumPy, SciPy, Matplotlib and pytest from requirements.txt, and make it again whenever that file changes (`make venv` does only this step). Every Python step and every signoff run of the Makefile finds the venv's python3 first on its PATH.
 
