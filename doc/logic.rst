@@ -16,10 +16,10 @@ Structure
 The RTL is one module a file, listed in compile order in ``rtl/adpll.f``, which every
 tool reads (Verilator, Icarus, the co-simulation build and the stock flow). Icarus
 Verilog 13 evaluates the comparisons of ``state`` with ``StTrack`` on the core's port
-connections as false, so under Icarus the core never enters track and EN stays low.
-Of the RTL, Icarus runs the reset test alone, and every run of the RTL in track uses
-Verilator. The power bench's Icarus run is of the flow's netlist, in which those
-comparisons are kit cells.
+connections and in its EN assignment as false, so under Icarus the core never enters track
+and EN stays low. Of the RTL, Icarus runs the reset test alone, and every run of the RTL
+in track uses Verilator. The power bench's Icarus run is of the flow's netlist, in which
+those comparisons are kit cells.
 
 ========================= ===================================================================
 File                      Contents
